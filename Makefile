@@ -1,0 +1,43 @@
+# KNIP: `make` builds, checks and reports every cell; `make test` runs the test suite.
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+PYTHON ?= python3.11
+PYTHON312 ?= $(shell PYENV_VERSION=$$(pyenv versions --bare 2>/dev/null | grep '^3\.12' | tail -1) pyenv which python3.12 2>/dev/null || command -v python3.12)
+VENV := .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+
+.PHONY: all env check-env gds verify test bench-verify clean
+all: check-env gds verify
+
+$(VENV)/.ready: requirements.txt
+	@command -v $(PYTHON) >/dev/null || { echo "make: $(PYTHON) not found; install Python 3.11 or set PYTHON=" >&2; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+.venv-kpex/.ready: requirements-kpex.txt
+	@test -n "$(PYTHON312)" || { echo "make: klayout-pex needs Python 3.12; install it or set PYTHON312=" >&2; exit 1; }
+	$(PYTHON312) -m venv .venv-kpex
+	.venv-kpex/bin/pip install -q -r requirements-kpex.txt
+	touch $@
+
+env: $(VENV)/.ready .venv-kpex/.ready
+
+check-env: env
+	$(PY) -m knip check-env
+
+gds: env
+	$(PY) -m knip gds
+
+verify: check-env
+	$(PY) -m knip verify -j $(JOBS)
+
+test: check-env
+	$(PY) -m pytest -n $(JOBS) --dist loadfile tests
+
+bench-verify: check-env
+	$(PY) -m knip bench-verify
+
+clean:
+	rm -rf build

@@ -1,0 +1,92 @@
+"""Command line: python -m knip <command> [cells...]"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import catalog, drc, extract, kit, layout, lvs
+from .kit import BUILD
+
+
+def cmd_check_env(_args) -> int:
+    problems = kit.check_all()
+    for p in problems:
+        print(f"missing: {p}", file=sys.stderr)
+    if not problems:
+        print(f"environment ready: PDK={kit.PDK} at {kit.kit_dir()}")
+    return 1 if problems else 0
+
+
+def _selected(args) -> list[catalog.Entry]:
+    return [catalog.entry(n) for n in (args.cells or catalog.names())]
+
+
+def cmd_gds(args) -> int:
+    for e in _selected(args):
+        layout.write_gds(e.build(), e.gds)
+        print(f"wrote {e.gds.relative_to(kit.ROOT)} (top cell {e.name})")
+    return 0
+
+
+def _verify_one(e: catalog.Entry) -> tuple[str, bool, str]:
+    if not e.gds.is_file():
+        layout.write_gds(e.build(), e.gds)
+    d = drc.run_drc(e.gds, e.name, BUILD / "drc" / e.name)
+    l = lvs.run_lvs(e.gds, e.name, e.schematic, BUILD / "lvs" / e.name)
+    return e.name, d.clean and l.match, f"{d.summary()}\n{l.summary()}"
+
+
+def cmd_verify(args) -> int:
+    entries = _selected(args)
+    ok = True
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for i, (name, good, text) in enumerate(pool.map(_verify_one, entries), 1):
+            print(f"[{i}/{len(entries)}] {text}", flush=True)
+            ok &= good
+    return 0 if ok else 1
+
+
+def cmd_bench_verify(args) -> int:
+    e = catalog.entry("primitives")
+    layout.write_gds(e.build(), e.gds)
+    t0 = time.perf_counter()
+    d = drc.run_drc(e.gds, e.name, BUILD / "bench" / "drc")
+    t1 = time.perf_counter()
+    l = lvs.run_lvs(e.gds, e.name, e.schematic, BUILD / "bench" / "lvs")
+    t2 = time.perf_counter()
+    extract.magic(e.gds, e.name, BUILD / "bench" / "magic")
+    t3 = time.perf_counter()
+    ref = extract.kit_lvs_netlist(l.extracted, e.name, BUILD / "bench" / "klayout")
+    extract.kpex(e.gds, e.name, e.schematic, ref, BUILD / "bench" / "kpex")
+    t4 = time.perf_counter()
+    print(f"gallery `primitives`: DRC {t1 - t0:.1f} s ({'clean' if d.clean else 'violations'}), "
+          f"LVS {t2 - t1:.1f} s ({'match' if l.match else 'mismatch'}), "
+          f"Magic C+RC {t3 - t2:.1f} s, kpex 2.5D CC {t4 - t3:.1f} s")
+    return 0 if d.clean and l.match else 1
+
+
+def main(argv=None) -> int:
+    kit.force_pdk_env()
+    parser = argparse.ArgumentParser(prog="python -m knip")
+    sub = parser.add_subparsers(dest="command", required=True)
+    sub.add_parser("check-env", help="report every missing tool or kit file").set_defaults(func=cmd_check_env)
+    for name, func, text in (("gds", cmd_gds, "write build/gds/<cell>.gds"),
+                             ("verify", cmd_verify, "kit DRC and LVS of each cell")):
+        p = sub.add_parser(name, help=text)
+        p.add_argument("cells", nargs="*")
+        p.add_argument("-j", "--jobs", type=int, default=4)
+        p.set_defaults(func=func)
+    sub.add_parser("bench-verify", help="wall time of DRC, LVS and extraction of the gallery").set_defaults(func=cmd_bench_verify)
+    args = parser.parse_args(argv)
+    try:
+        return args.func(args)
+    except (KeyError, kit.KitError, ValueError) as err:
+        print(f"knip: {err.args[0] if isinstance(err, KeyError) else err}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

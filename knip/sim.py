@@ -1,0 +1,107 @@
+"""ngspice runner: kit .spiceinit beside each deck, PDK forced, corners by library section name.
+
+A failed or incomplete simulation raises SimError; it never returns empty results."""
+from __future__ import annotations
+
+import re
+import shutil
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+from .netlist import for_ngspice
+
+SECTIONS = {
+    "mos": ("cornerMOSlv.lib", ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")),
+    "hbt": ("cornerHBT.lib", ("hbt_typ", "hbt_wcs", "hbt_bcs")),
+    "res": ("cornerRES.lib", ("res_typ", "res_wcs", "res_bcs")),
+}
+
+
+class SimError(RuntimeError):
+    """ngspice failed, or did not produce what the bench asked for."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    mos: str = "mos_tt"
+    hbt: str = "hbt_typ"
+    res: str = "res_typ"
+    temp_c: float = 27.0
+    vdd_scale: float = 1.0
+    name: str = "tt"
+
+    def __post_init__(self):
+        for family, section in (("mos", self.mos), ("hbt", self.hbt), ("res", self.res)):
+            if section not in SECTIONS[family][1]:
+                raise ValueError(f"unknown {family} corner {section!r}; the kit has {', '.join(SECTIONS[family][1])}")
+
+    def libraries(self) -> str:
+        return "\n".join(f".lib {SECTIONS[f][0]} {s}" for f, s in (("mos", self.mos), ("hbt", self.hbt), ("res", self.res)))
+
+    def with_(self, **changes) -> "Corner":
+        return replace(self, **changes)
+
+
+TYPICAL = Corner()
+SLOW = Corner(mos="mos_ss", hbt="hbt_wcs", res="res_wcs", temp_c=125.0, vdd_scale=0.9, name="ss")
+
+
+def prepare(workdir: Path) -> None:
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.kit_file("libs.tech", "ngspice", ".spiceinit"), workdir / ".spiceinit")
+
+
+ERROR_PATTERNS = re.compile(r"^(error|.*\berror:|.*fatal|.*simulation\(s\) aborted|.*timestep too small|"
+                            r".*no such vector|.*could not find|.*unknown subckt|.*unknown model|"
+                            r".*can't find|.*doAnalyses: .*failed)", re.I | re.M)
+
+
+def run(deck: str, workdir: Path, name: str, *, timeout_s: float = 1800) -> str:
+    """Run one deck in batch mode; returns the log text. Raises SimError on any error report."""
+    workdir = Path(workdir)
+    prepare(workdir)
+    deck_path, log = workdir / f"{name}.cir", workdir / f"{name}.log"
+    deck_path.write_text(deck)
+    code = kit.run([kit.tool("ngspice"), "-b", deck_path.name], cwd=workdir, log=log, timeout_s=timeout_s)
+    text = log.read_text(errors="replace")
+    bad = ERROR_PATTERNS.search(text)
+    if code != 0 or bad:
+        raise SimError(f"ngspice {name} failed (exit {code}): {bad.group(0).strip() if bad else ''}\n"
+                       f"{text[-1500:]}\n(deck {deck_path})")
+    return text
+
+
+def measurements(log_text: str, names: list[str]) -> dict[str, float]:
+    """Values printed by `print name` / `meas` in the log; every name must be there."""
+    found = {}
+    for name in names:
+        m = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log_text, re.M | re.I)
+        if not m:
+            raise SimError(f"ngspice printed no value for {name}")
+        found[name] = float(m[-1])
+    return found
+
+
+def read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SimError(f"ngspice wrote no data to {path}")
+    with open(path) as f:
+        header = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2:
+        raise SimError(f"{path}: fewer than two time points")
+    return {name: data[:, i] for i, name in enumerate(header)}
+
+
+def deck(title: str, corner: Corner, body: str, *, includes: list[str] = (), control: str = "") -> str:
+    """A complete deck: corner libraries, temperature, included netlists (converted for ngspice)."""
+    parts = [f"* {title}", corner.libraries(), f".temp {corner.temp_c}",
+             ".option method=gear", ".option rshunt=1e12"]  # rshunt: extracted nets that float in DC (rppd bodies)
+    parts += [for_ngspice(text) for text in includes]
+    parts += [body, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", control, ".endc", ".end"]
+    return "\n".join(parts) + "\n"

@@ -1,0 +1,37 @@
+"""The ngspice runner turns every failure into an error, never into empty results."""
+import pytest
+
+from knip import netlist, sim
+
+
+def test_unknown_corner_is_refused():
+    with pytest.raises(ValueError, match="unknown mos corner 'mos_xx'"):
+        sim.Corner(mos="mos_xx")
+
+
+def test_a_broken_deck_raises(build_dir):
+    deck = sim.deck("broken", sim.TYPICAL, "XM1 d g 0 0 no_such_device w=1u l=0.13u\nVd d 0 1.2\nVg g 0 1.2",
+                    control="op\nprint i(vd)")
+    with pytest.raises(sim.SimError):
+        sim.run(deck, build_dir, "broken")
+
+
+def test_a_missing_measurement_raises(build_dir):
+    deck = sim.deck("ok", sim.TYPICAL, "R1 a 0 1k\nV1 a 0 1", control="op\nprint i(v1)")
+    log = sim.run(deck, build_dir, "ok")
+    assert sim.measurements(log, ["i(v1)"])["i(v1)"] == pytest.approx(-1e-3)
+    with pytest.raises(sim.SimError, match="no value for i\\(v2\\)"):
+        sim.measurements(log, ["i(v2)"])
+
+
+def test_corner_libraries_and_temperature_reach_the_deck():
+    text = sim.deck("c", sim.SLOW, "")
+    assert ".lib cornerMOSlv.lib mos_ss" in text and ".lib cornerHBT.lib hbt_wcs" in text
+    assert ".lib cornerRES.lib res_wcs" in text and ".temp 125.0" in text
+
+
+def test_lvs_device_cards_become_subcircuit_calls():
+    text = "M1 d g s b sg13_lv_nmos w=1u l=0.13u\nR$2 a b sub rppd w=0.5u l=1u\nQ1 c b e s npn13G2 Nx=2\nR3 a b 1k\n"
+    out = netlist.for_ngspice(text).splitlines()
+    assert out[0].startswith("XM1 ") and out[1].startswith("XR_2 ") and out[2].startswith("XQ1 ")
+    assert out[3] == "R3 a b 1k"

@@ -1,0 +1,76 @@
+# KNIP — first-stage divider cells for IHP SG13G2
+
+KNIP is a small cell library for the IHP SG13G2 130 nm SiGe BiCMOS open PDK. It lays out rival
+first-stage frequency-divider topologies in Python (gdstk) and compares them after extraction, so a
+radar PLL team can choose its first divider stage on evidence: CML latch/÷2 with and without tail,
+TSPC flip-flop/÷2, ECL latch/÷2 on npn13G2, against the kit's `sg13g2_dfrbp_1` wired as ÷2.
+
+Every cell lives in `cells/<cell>/` with all its views side by side: a hand-written schematic
+netlist (`<cell>.spice`, never derived from layout), LEF, Verilog with specify blocks, Liberty (row
+cells) and `datasheet.md`. The generators and tools are the Python package `knip/`.
+
+## Two commands on a fresh machine
+
+```sh
+make        # creates .venv (Python 3.11) and .venv-kpex (Python 3.12) if missing, builds every cell,
+            # signs it off (kit DRC + LVS) and writes the comparison report
+make test   # the test suite (what CI runs through .ci/run)
+```
+
+Needs: the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, `$PYTHON_EXE` (a Python with klayout,
+docopt and pandas, for the kit's run_drc.py / run_lvs.py), and klayout, magic, netgen, ngspice,
+iverilog, openroad and sta on PATH. `make` stops with one line per missing piece
+(`python -m knip check-env`). `PDK` is forced to `ihp-sg13g2` inside the project whatever the shell says.
+
+Other targets: `make gds` (writes `build/gds/<cell>.gds`, top cell `<cell>`), `make verify`
+(kit DRC and LVS of every layout), `make bench-verify` (wall time of DRC, LVS and extraction of
+the primitives gallery).
+
+Python packages (pinned in `requirements.txt`): gdstk, numpy, scipy, matplotlib, pytest,
+pytest-xdist (parallel test modules) and klayout (reads LVS databases). klayout-pex, which needs
+Python 3.12, has its own venv `.venv-kpex` (`requirements-kpex.txt`). Every package named in the
+issues is served; none was replaced.
+
+## What stands on what
+
+| module | job |
+|---|---|
+| `knip/kit.py` | where the kit and tools are; one clear error per missing piece; runs tools |
+| `knip/rules.py` | rule values from `sg13g2_tech_mod.json` (`drc_rules`) and, for deck-only rules such as `npnG2.d`, from `sg13g2_maximal.drc`; layer numbers from the kit's `sg13g2.lyp` |
+| `knip/layout.py` | grid, rectangles, pins (shape on `<metal>.pin`, text on `<metal>.text`), ports, placement, GDS writing |
+| `knip/primitives.py` | `sg13_lv_nmos`, `sg13_lv_pmos` (w, l, ng; fingers joined by poly and metal), `rppd` (w, l), `npn13G2` (nx 1..10, unrotated, with the DRC marker set), `ntap1`, `ptap1` (plain taps) |
+| `knip/drc.py` | the kit's `run_drc.py`, full deck with `--no_density`, lyrdb parsed into (rule, cell, location) |
+| `knip/lvs.py` | the kit's `run_lvs.py --run_mode=deep`; match = the log signature and an lvsdb with every circuit, net name and pin matched |
+| `knip/extract.py` | Magic (C and R+C) with the npn13G2 repair, kit-LVS device netlist, klayout-pex 2.5D coupling C |
+| `knip/sim.py` | ngspice runner: kit `.spiceinit` beside each deck, corners by section name, every failure an error |
+
+### Extraction routes
+
+* **Magic** (kit magicrc): `lvs`, `c` and `rc` netlists. Magic mis-extracts npn13G2 three ways —
+  le/we swapped, Nx dropped (one device per ring) and the emitter left on an isolated node, because
+  the kit's Magic tech has no emitter-window-to-Metal1 contact. `knip.extract.fix_magic_npn`
+  repairs each npn line from the layout (emitter renamed to the Metal2 net above it, both names
+  asked of Magic with `getnode`; Nx = windows in the TRANS region; le/we as drawn), and fails
+  loudly where it cannot. The raw Magic output is kept as `*_raw.spice`.
+* **KLayout**: the kit LVS's extracted netlist (devices only; it merges parallel fingers, so it is
+  the device reference, not a simulation netlist) and **klayout-pex** 2.5D coupling capacitance
+  (`--mode CC`), which keeps fingers separate. kpex runs its own LVS and exits 0 whatever it
+  finds, so its netlist is accepted only when its devices, fingers merged, equal the kit LVS's.
+  kpex's same-layer coupling is about half of Magic's (see the kit notes); every figure says which
+  extractor it came from.
+
+### Proof of the foundation (`make test`)
+
+The gallery `primitives` (nmos/pmos w 0.15–10 µm, l 0.13–1 µm, ng 1/2/4; rppd w 0.5/1 µm,
+l 1–10 µm; npn13G2 Nx 1/2/4/8; both taps) is kit-DRC clean and LVS-matches its hand-written netlist
+`tests/cases/primitives/primitives.spice`. Drain currents at |Vgs| = |Vds| = 1.2 V, rppd resistance
+and npn Ic at Vbe = 0.85 V from the Magic C, Magic R+C and kpex netlists lie within 5 % of the
+schematic at mos_tt and at mos_ss (largest deviation: Magic R+C on the 0.5 × 1 µm rppd, +4.7 % at
+res_typ and +4.3 % at res_wcs, from the extracted head metal). Damaged copies — a Metal1 gap below
+M1.b, a gate below Gat.a, the only gate contact removed, two labels swapped — are reported as
+exactly that.
+
+## Corners
+
+`knip.sim.TYPICAL`: mos_tt / hbt_typ / res_typ, 27 °C, nominal supply.
+`knip.sim.SLOW`: mos_ss / hbt_wcs / res_wcs, 125 °C, supply −10 %.
