@@ -7,6 +7,10 @@ from typing import Callable
 
 import gdstk
 
+import importlib
+import pkgutil
+
+from . import cells as cells_pkg
 from . import gallery
 from .kit import BUILD, CELLS, ROOT
 
@@ -25,6 +29,12 @@ class Entry:
 def _entries() -> dict[str, Entry]:
     entries = {"primitives": Entry("primitives", gallery.primitives_gallery,
                                    ROOT / "tests" / "cases" / "primitives" / "primitives.spice")}
+    for info in pkgutil.iter_modules(cells_pkg.__path__):
+        module = importlib.import_module(f"{cells_pkg.__name__}.{info.name}")
+        for name, build in getattr(module, "CELLS", {}).items():
+            if name in entries:
+                raise ValueError(f"cell {name} is defined twice (again in knip.cells.{info.name})")
+            entries[name] = Entry(name, build, CELLS / name / f"{name}.spice")
     return entries
 
 
