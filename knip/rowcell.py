@@ -8,6 +8,7 @@ conventions of the kit's library, not design rules, which still come from knip.r
 from __future__ import annotations
 
 import functools
+import math
 import re
 from dataclasses import dataclass
 
@@ -291,3 +292,27 @@ def via_on(cell: gdstk.Cell, shape: Rect, y_um: float, x_um: float | None = None
     if y_um < shape.y0 or y_um > shape.y1:
         wire(cell, Rect(snap_up(x - half), min(shape.y1, y_um), round(snap_up(x - half) + rule("M1.a"), 4), max(shape.y0, y_um)))
     return pad
+
+
+def abutment_array(name: str, rows: list[list[str]], ours: dict[str, gdstk.Cell]) -> gdstk.Cell:
+    """Rows of cells side by side, kit cells by name and our cells from `ours`; odd rows are
+    flipped about their shared rail, and a name ending in ':flip' is mirrored left to right."""
+    from .views import boundary
+    kit_cells = kit_library()
+    top = gdstk.Cell(name)
+    height = template().height_um
+    for r, names in enumerate(rows):
+        x = 0.0
+        for item in names:
+            base, _, how = item.partition(":")
+            cell = ours[base] if base in ours else kit_cells[base]
+            x0, _, x1, _ = boundary(cell)
+            w = round(x1 - x0, 4)
+            flip_row, flip_lr = r % 2 == 1, how == "flip"
+            y = (r + 1) * height if flip_row else r * height
+            origin_x = x + w if flip_lr else x
+            rotation = math.pi if flip_lr else 0.0
+            # x_reflection mirrors about x; with a half turn that is a mirror about y
+            top.add(gdstk.Reference(cell, (origin_x, y), rotation=rotation, x_reflection=flip_row != flip_lr))
+            x = round(x + w, 4)
+    return top

@@ -20,8 +20,9 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import rowcell as row
-from ..layout import Rect, snap_up
+from ..layout import Rect, pin, snap_up
 from ..rules import rule
+from ..views import PinSpec, lef, pin_shapes
 
 # Total gate widths in um, all l = 0.13 um, one finger each; the reasons are in the datasheets.
 SIZES_UM = {
@@ -101,7 +102,7 @@ def _build(name: str, divider: bool) -> Tspc:
     y_s3 = round(nets["D"].y0 + row.via_pad_half_um(), 4)
     y_clk = round(y_s3 + track, 4)
     clk = [row.via_on(cell, s, y_clk) for s in (dev["P2"].g, nets["CLK"], dev["N4"].g)]
-    row.m2(cell, clk[0], clk[-1])
+    clk_run = row.m2(cell, clk[0], clk[-1])
     y_x = round(y_clk + track, 4)
     n2_gate = dev["N2"].g
     row.m2(cell, row.via_on(cell, nets["X"], y_x),
@@ -115,6 +116,8 @@ def _build(name: str, divider: bool) -> Tspc:
     pins = ["CLK", "Q", "QB"] + ([] if divider else ["D"])
     for p in pins:
         row.label_pin(cell, p, nets[p])
+    # the X run passes over the CLK gate link: the router reaches CLK on its own Metal2 run
+    pin(cell, "Metal2", "CLK", clk_run)
     return Tspc(cell, dev, nets, width)
 
 
@@ -127,3 +130,16 @@ def tspc_div2() -> gdstk.Cell:
 
 
 CELLS = {"tspc_dff": tspc_dff, "tspc_div2": tspc_div2}
+
+
+PIN_SPECS = {
+    "CLK": PinSpec("INPUT", "CLOCK"), "D": PinSpec("INPUT"), "Q": PinSpec("OUTPUT"), "QB": PinSpec("OUTPUT"),
+    "VDD": PinSpec("INOUT", "POWER"), "VSS": PinSpec("INOUT", "GROUND"),
+}
+
+
+def lef_text(name: str) -> str:
+    """The cell's LEF, written from its layout (CORE class on the kit's CoreSite)."""
+    cell = CELLS[name]()
+    specs = {p: s for p, s in PIN_SPECS.items() if p in pin_shapes(cell)}
+    return lef(cell, specs, cls="CORE", site="CoreSite")
