@@ -41,3 +41,11 @@ bench-verify: check-env
 
 clean:
 	rm -rf build
+
+# Row cells (TSPC): Liberty from our own ngspice runs, and the OpenROAD block with kit DRC/LVS sign-off.
+.PHONY: liberty block
+liberty: check-env
+	$(PY) -m knip.liberty
+
+block: check-env
+	$(PY) -m knip.flow

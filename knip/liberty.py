@@ -39,7 +39,8 @@ SLEWS_NS = (0.02, 0.12, 0.4)
 LOADS_PF = (0.001, 0.006, 0.025)
 SLEW_SPAN = 0.6            # 20-80 % of a linear ramp
 PERIOD_NS = 2.0            # of the characterisation clock; long enough for the slowest ramp
-BISECT_NS = 0.004          # resolution of setup/hold
+BISECT_NS = 0.008          # resolution of setup/hold
+CONSTRAINT_SLEWS_NS = (SLEWS_NS[0], SLEWS_NS[-1])   # 2x2 setup/hold tables: the bisections dominate the run time
 
 
 @dataclass(frozen=True)
@@ -221,7 +222,7 @@ def _captures(dut: Dut, pvt: Pvt, clk_slew: float, d_slew: float, d_rises: bool,
 def constraint(dut: Dut, pvt: Pvt, clk_slew: float, d_slew: float, d_rises: bool, hold: bool, work: Path) -> float:
     """Setup (ns before the edge) or hold (ns after it) by bisection, 50 % points."""
     edge = EDGES_NS[1]
-    lo, hi = -0.3, 0.5          # offsets: setup = edge - t_d, hold = t_d - edge
+    lo, hi = -0.2, 0.4          # offsets: setup = edge - t_d, hold = t_d - edge
     kind = "hold" if hold else "setup"
     tag = f"{kind}_{pvt.lib_name}_{'r' if d_rises else 'f'}_{clk_slew}_{d_slew}"
 
@@ -229,7 +230,11 @@ def constraint(dut: Dut, pvt: Pvt, clk_slew: float, d_slew: float, d_rises: bool
         t_d = edge + offset if hold else edge - offset
         return _captures(dut, pvt, clk_slew, d_slew, d_rises, t_d, hold, work, tag)
 
-    if not ok(hi) or ok(lo):
+    for _ in range(4):   # widen the bracket until the check fails at lo and passes at hi
+        if ok(hi) and not ok(lo):
+            break
+        lo, hi = lo - 0.3, hi + 0.3
+    else:
         raise sim.SimError(f"{dut.name} {tag}: no {kind} boundary within [{lo}, {hi}] ns")
     while hi - lo > BISECT_NS:
         mid = (lo + hi) / 2
@@ -242,25 +247,28 @@ def constraint(dut: Dut, pvt: Pvt, clk_slew: float, d_slew: float, d_rises: bool
 
 # ---------------------------------------------------------------- toggle rate (min_period)
 
-def toggles(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, load_pf: float = 0.002) -> bool:
-    """16 cycles of an ideal-ish clock; the output must make 8 full-swing, evenly alternating edges in
-    the last 8 cycles. tspc_dff is wired as a divider at its pins (QB -> D)."""
+def divider_wave(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, load_pf: float = 0.002) -> Wave:
+    """16 cycles of a clock with edges of min(5 % T, 20 ps); tspc_dff is wired as a divider at its
+    pins (QB -> D)."""
     period_ns = 1e9 / freq_hz
     edge_ns = min(0.05 * period_ns, 0.02)
     vdd = pvt.vdd_v
-    clock = (f"PULSE(0 {vdd} {period_ns / 2}n {edge_ns}n {edge_ns}n {period_ns / 2 - edge_ns}n {period_ns}n)")
-    netlist = dut.netlist
-    ports = list(dut.ports)
+    clock = f"PULSE(0 {vdd} {period_ns / 2}n {edge_ns}n {edge_ns}n {period_ns / 2 - edge_ns}n {period_ns}n)"
+    netlist, ports, name = dut.netlist, list(dut.ports), dut.name
     if dut.has_d:   # the divider's feedback, outside the cell
         ports = [p for p in ports if p != "D"]
-        netlist += (f".subckt {dut.name}_div {' '.join(ports)}\nXf {' '.join('QB' if p == 'D' else p for p in dut.ports)}"
+        name = f"{dut.name}_div"
+        netlist += (f".subckt {name} {' '.join(ports)}\nXf {' '.join('QB' if p == 'D' else p for p in dut.ports)}"
                     f" {dut.name}\n.ends\n")
-    name = f"{dut.name}_div" if dut.has_d else dut.name
-    wrapped = Dut(name, netlist, tuple(ports))
-    w = _run(wrapped, pvt, tag, {"CLK": clock}, {"Q": load_pf}, 16.5 * period_ns, work, step_ps=period_ns * 5)
-    t = w.t * 1e9
-    m = t > 8.25 * period_ns
-    q = w.v["Q"][m] / vdd
+    return _run(Dut(name, netlist, tuple(ports)), pvt, tag, {"CLK": clock}, {"Q": load_pf}, 16.5 * period_ns,
+                work, step_ps=period_ns * 5)
+
+
+def divides(w: Wave, freq_hz: float) -> bool:
+    """In the last 8 cycles Q makes 8 full-swing, alternating edges: 4 output periods."""
+    period_ns = 1e9 / freq_hz
+    m = w.t * 1e9 > 8.25 * period_ns
+    q = w.v["Q"][m] / w.vdd
     up = np.where((q[:-1] < 0.5) & (q[1:] >= 0.5))[0]
     dn = np.where((q[:-1] >= 0.5) & (q[1:] < 0.5))[0]
     if len(up) != 4 or len(dn) != 4:
@@ -273,6 +281,20 @@ def toggles(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, load_pf: f
         if (rising and seg.max() < 0.8) or (not rising and seg.min() > 0.2):
             return False
     return True
+
+
+def toggles(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str) -> bool:
+    return divides(divider_wave(dut, pvt, freq_hz, work, tag), freq_hz)
+
+
+def energy_per_output_cycle_pj(dut: Dut, pvt: Pvt, freq_hz: float, work: Path) -> float:
+    """Supply energy over the last 8 clock cycles (4 output cycles, 2 fF on Q) / 4; the run must divide."""
+    tag = f"energy_{pvt.lib_name}_{freq_hz / 1e9:g}GHz"
+    w = divider_wave(dut, pvt, freq_hz, work, tag)
+    if not divides(w, freq_hz):
+        raise sim.SimError(f"{dut.name} does not divide at {freq_hz / 1e9} GHz; no energy figure")
+    period_ns = 1e9 / freq_hz
+    return w.energy_pj(8.5 * period_ns, 16.5 * period_ns) / 4
 
 
 def fmax_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = 0.5e9, hi_hz: float = 16e9, steps: int = 8) -> float:
@@ -341,7 +363,7 @@ class Characterisation:
     delay: dict = field(default_factory=dict)      # (pin, dir) -> 3x3 (slew x load)
     transition: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)     # 'q_rise'/'q_fall' -> 3x3, 'clk_rise'/'clk_fall' -> [slew]
-    setup: dict = field(default_factory=dict)      # 'rise'/'fall' -> 3x3 (d slew x clk slew)
+    setup: dict = field(default_factory=dict)      # 'rise'/'fall' -> 2x2 (d slew x clk slew)
     hold: dict = field(default_factory=dict)
     cap_pf: dict = field(default_factory=dict)
     leakage_pw: float = 0.0
@@ -359,8 +381,8 @@ def characterise(dut: Dut, pvt: Pvt, work: Path, jobs: int = 8, progress=None) -
     if dut.has_d:
         for kind in ("setup", "hold"):
             for rises in (True, False):
-                for i, ds in enumerate(SLEWS_NS):
-                    for j, cs in enumerate(SLEWS_NS):
+                for i, ds in enumerate(CONSTRAINT_SLEWS_NS):
+                    for j, cs in enumerate(CONSTRAINT_SLEWS_NS):
                         tasks[(kind, rises, i, j)] = (constraint, dut, pvt, cs, ds, rises, kind == "hold", work)
     for pin in ("CLK", "D"):
         if pin in dut.ports:
@@ -388,7 +410,7 @@ def characterise(dut: Dut, pvt: Pvt, work: Path, jobs: int = 8, progress=None) -
     if dut.has_d:
         for kind, table in (("setup", out.setup), ("hold", out.hold)):
             for rises in (True, False):
-                table["rise" if rises else "fall"] = grid(lambda i, j: results[(kind, rises, i, j)])
+                table["rise" if rises else "fall"] = [[results[(kind, rises, i, j)] for j in range(2)] for i in range(2)]
     out.cap_pf = {k[1]: v for k, v in results.items() if k[0] == "cap"}
     out.leakage_pw = round((results[("leak", False)] + results[("leak", True)]) / 2, 3)
     out.min_period_ns = round(1e9 / results[("fmax",)], 4)
@@ -447,10 +469,10 @@ def library_text(chars: list[Characterisation], area_um2: dict[str, float], pvt:
          f"    index_2 (\"{', '.join(f'{v:g}' for v in LOADS_PF)}\");", "  }",
          "  power_lut_template (energy_3) {", "    variable_1 : input_transition_time;",
          f"    index_1 (\"{', '.join(f'{v:g}' for v in SLEWS_NS)}\");", "  }",
-         "  lu_table_template (constraint_3x3) {", "    variable_1 : constrained_pin_transition;",
+         "  lu_table_template (constraint_2x2) {", "    variable_1 : constrained_pin_transition;",
          "    variable_2 : related_pin_transition;",
-         f"    index_1 (\"{', '.join(f'{v:g}' for v in SLEWS_NS)}\");",
-         f"    index_2 (\"{', '.join(f'{v:g}' for v in SLEWS_NS)}\");", "  }"]
+         f"    index_1 (\"{', '.join(f'{v:g}' for v in CONSTRAINT_SLEWS_NS)}\");",
+         f"    index_2 (\"{', '.join(f'{v:g}' for v in CONSTRAINT_SLEWS_NS)}\");", "  }"]
     for c in chars:
         o += _cell_text(c, area_um2[c.dut])
     o += ["}", ""]
@@ -474,8 +496,8 @@ def _cell_text(c: Characterisation, area: float) -> list[str]:
         else:
             for kind, table in (("setup_rising", c.setup), ("hold_rising", c.hold)):
                 o += ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind};"]
-                o += _table("rise_constraint", "constraint_3x3", table["rise"])
-                o += _table("fall_constraint", "constraint_3x3", table["fall"])
+                o += _table("rise_constraint", "constraint_2x2", table["rise"])
+                o += _table("fall_constraint", "constraint_2x2", table["fall"])
                 o += ["      }"]
         o += ["    }"]
     for pin, func in (("Q", "IQ"), ("QB", "IQN")):
@@ -525,14 +547,18 @@ def area_um2(cell: str) -> float:
     return round((x1 - x0) * (y1 - y0), 4)
 
 
-def write_all(cells=CELLS, jobs: int = 8) -> dict[tuple[str, str], Characterisation]:
-    """Characterise every cell at both corners and write cells/<cell>/<cell>[_slow].lib."""
+def write_all(cells=CELLS, corners=tuple(CORNERS), jobs: int = 8) -> dict[tuple[str, str], Characterisation]:
+    """Characterise every cell at both corners; write cells/<cell>/<cell>[_slow].lib and, from the
+    typical library, the Verilog model cells/<cell>/<cell>.v."""
     done = {}
     for cell in cells:
         dut = extracted(cell)
-        for suffix, pvt in CORNERS.items():
+        for suffix in corners:
+            pvt = CORNERS[suffix]
             c = characterise(dut, pvt, BUILD / "liberty" / cell / pvt.lib_name, jobs, print_progress)
             lib_path(cell, suffix).write_text(library_text([c], {cell: area_um2(cell)}, pvt))
+            if pvt is TYP:
+                lib_path(cell, "").with_suffix(".v").write_text(verilog_text(cell, lib_path(cell, "").read_text()))
             done[(cell, pvt.lib_name)] = c
             print(f"{cell} {pvt.lib_name}: CLK->Q rise/fall {c.delay[('Q', 'rise')][1][1]:.4f}/"
                   f"{c.delay[('Q', 'fall')][1][1]:.4f} ns, min_period {c.min_period_ns} ns", flush=True)
@@ -542,4 +568,55 @@ def write_all(cells=CELLS, jobs: int = 8) -> dict[tuple[str, str], Characterisat
 if __name__ == "__main__":
     from .kit import force_pdk_env
     force_pdk_env()
-    write_all(sys.argv[1:] or CELLS)
+    # python -m knip.liberty [cell ...] [--slow | --typ]
+    picked = [a for a in sys.argv[1:] if not a.startswith("--")]
+    only = {"--typ": ("",), "--slow": ("_slow",)}
+    corners = next((only[a] for a in sys.argv[1:] if a in only), tuple(CORNERS))
+    write_all(picked or CELLS, corners)
+
+
+VERILOG = """// {cell}: behavioural model of the KNIP TSPC {what}, rising edge.
+// Specify delays: the typical-corner Liberty ({cell}.lib, written by knip.liberty from ngspice runs on the
+// Magic R+C netlist) at its middle point, CLK slew {slew:g} ns and load {load:g} pF.{note}
+`timescale 1ns/1ps
+module {cell} ({ports});
+  input CLK;{d_decl}
+  output Q, QB;
+  reg IQ;
+  reg notifier;
+{body}
+  always @(notifier) IQ <= 1'bx;
+  assign Q = IQ;
+  assign QB = ~IQ;
+  specify
+    {q_path} = ({q_r:.4f}, {q_f:.4f});
+    {qb_path} = ({qb_r:.4f}, {qb_f:.4f});{checks}
+    $period(posedge CLK, {period:.4f}, notifier);
+  endspecify
+endmodule
+"""
+
+
+def verilog_text(cell: str, lib_text: str) -> str:
+    """The cell's behavioural model, its specify values read from its typical Liberty."""
+    mid = lambda pin, table: float(read_table(lib_text, cell, pin, table)[1][1])
+    period = float(re.search(r"min_period : ([0-9.]+);", lib_text).group(1))
+    has_d = cell == "tspc_dff"
+    checks = ""
+    if has_d:   # the worst value of each table, as a plain check
+        su = lib_text[lib_text.index("setup_rising"):]
+        ho = lib_text[lib_text.index("hold_rising"):]
+        worst = lambda text: max(float(v) for part in re.findall(r'values \((.*?)\);', text, re.S)[:2]
+                                 for v in re.findall(r"[-0-9.]+", part))
+        checks = (f"\n    $setup(D, posedge CLK, {max(worst(su), 0.0):.4f}, notifier);"
+                  f"\n    $hold(posedge CLK, D, {max(worst(ho), 0.0):.4f}, notifier);")
+    return VERILOG.format(
+        cell=cell, what="D flip-flop" if has_d else "divide-by-2 (QB fed back to D inside the cell)",
+        slew=SLEWS_NS[1], load=LOADS_PF[1],
+        note="" if has_d else "\n// The silicon powers up in either state; the model starts at Q = 0 so that it toggles.",
+        ports="CLK, D, Q, QB" if has_d else "CLK, Q, QB", d_decl="\n  input D;" if has_d else "",
+        body=("  always @(posedge CLK) IQ <= D;" if has_d else "  initial IQ = 1'b0;\n  always @(posedge CLK) IQ <= ~IQ;"),
+        q_path="(posedge CLK => (Q +: D))" if has_d else "(CLK => Q)",
+        qb_path="(posedge CLK => (QB -: D))" if has_d else "(CLK => QB)",
+        q_r=mid("Q", "cell_rise"), q_f=mid("Q", "cell_fall"), qb_r=mid("QB", "cell_rise"), qb_f=mid("QB", "cell_fall"),
+        checks=checks, period=period)

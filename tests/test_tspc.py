@@ -1,5 +1,7 @@
 """tspc_dff and tspc_div2: kit DRC clean, LVS against the hand-written schematics, a damaged copy
 fails, the committed LEF is the one the layout gives and sits on its pins, row-cell conventions."""
+import re
+
 import gdstk
 import pytest
 
@@ -73,3 +75,40 @@ def test_no_kit_cell_is_geometrically_equal(name):
     for kit_cell in rowcell.kit_library().values():
         theirs = sorted((p.layer, p.datatype, tuple(map(tuple, p.bounding_box()))) for p in kit_cell.polygons)
         assert mine != theirs, kit_cell.name
+
+
+TESTBENCH = """`timescale 1ns/1ps
+module tb;
+  reg clk = 0, d = 0;
+  wire q, qb, t, tb_;
+  tspc_dff u_dff (.CLK(clk), .D(d), .Q(q), .QB(qb));
+  tspc_div2 u_div (.CLK(clk), .Q(t), .QB(tb_));
+  always #2 clk = ~clk;
+  integer errors = 0, toggles = 0;
+  reg last_t = 0;
+  initial begin
+    #1 d = 1; #4 if (q !== 1 || qb !== 0) errors = errors + 1;
+    d = 0; #4 if (q !== 0 || qb !== 1) errors = errors + 1;
+    #20 $display("errors=%0d toggles=%0d", errors, toggles); $finish;
+  end
+  always @(t) if ($time > 0) toggles = toggles + 1;
+endmodule
+"""
+
+
+def test_verilog_models_follow_the_liberty_and_simulate(build_dir):
+    import subprocess
+    from knip import kit, liberty
+    sources = []
+    for name in CELLS:
+        committed = (catalog.cell_dir(name) / f"{name}.v").read_text()
+        assert committed == liberty.verilog_text(name, liberty.lib_path(name, "").read_text())
+        assert "specify" in committed
+        sources.append(str(catalog.cell_dir(name) / f"{name}.v"))
+    tb = build_dir / "tb.v"
+    tb.write_text(TESTBENCH)
+    exe = build_dir / "tb.vvp"
+    subprocess.run([kit.tool("iverilog"), "-o", str(exe), str(tb), *sources], check=True)
+    out = subprocess.run(["vvp", str(exe)], capture_output=True, text=True, check=True).stdout
+    m = re.search(r"errors=(\d+) toggles=(\d+)", out)
+    assert m and m.group(1) == "0" and int(m.group(2)) >= 5, out

@@ -1,0 +1,96 @@
+"""Our Liberty: OpenSTA reads it with the kit's and times a netlist that uses the cells; one arc per
+cell re-simulated from the extracted netlist lies within 10 % of its table; a Liberty with that
+delay halved is caught by the same check."""
+import re
+import subprocess
+
+import pytest
+
+from knip import kit, liberty
+
+TOLERANCE = 0.10
+ARC = (1, 1)   # middle CLK slew, middle load
+CELLS = ["tspc_dff", "tspc_div2"]
+
+NETLIST = """module knip_sta (clk, d, q1, q2, t);
+  input clk, d; output q1, q2, t;
+  wire a, b, qb, tb;
+  sg13g2_dfrbpq_1 u0 (.CLK(clk), .D(d), .RESET_B(1'b1), .Q(a));
+  tspc_dff u1 (.CLK(clk), .D(a), .Q(b), .QB(qb));
+  sg13g2_inv_1 u2 (.A(b), .Y(q1));
+  tspc_div2 u3 (.CLK(clk), .Q(t), .QB(tb));
+  sg13g2_dfrbpq_1 u4 (.CLK(clk), .D(tb), .RESET_B(1'b1), .Q(q2));
+endmodule
+"""
+
+STA = """read_liberty {kit_lib}
+read_liberty {dff_lib}
+read_liberty {div_lib}
+read_verilog {netlist}
+link_design knip_sta
+create_clock -name clk -period 1.0 [get_ports clk]
+set_input_delay 0.1 -clock clk [get_ports d]
+set_output_delay 0.1 -clock clk [all_outputs]
+report_checks -through [get_pins u1/Q] -path_delay max -digits 4
+report_checks -from [get_pins u3/CLK] -to [get_pins u4/D] -path_delay max -digits 4
+report_checks -to [get_pins u1/D] -path_delay min -digits 4
+"""
+
+
+@pytest.mark.parametrize("suffix, kit_lib", [("", "sg13g2_stdcell_typ_1p20V_25C.lib"), ("_slow", "sg13g2_stdcell_slow_1p08V_125C.lib")])
+def test_opensta_times_a_netlist_with_our_cells(build_dir, suffix, kit_lib):
+    netlist = build_dir / "knip_sta.v"
+    netlist.write_text(NETLIST)
+    script = build_dir / f"sta{suffix}.tcl"
+    script.write_text(STA.format(kit_lib=kit.kit_file("libs.ref", "sg13g2_stdcell", "lib", kit_lib),
+                                 dff_lib=liberty.lib_path("tspc_dff", suffix),
+                                 div_lib=liberty.lib_path("tspc_div2", suffix), netlist=netlist))
+    out = subprocess.run([kit.tool("sta"), "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    text = out.stdout + out.stderr
+    assert out.returncode == 0, text
+    assert "Error" not in text and "Warning" not in text, text
+    # the CLK->Q arcs of both cells are in the reported paths with the delay of their tables
+    for inst, cell in (("u1", "tspc_dff"), ("u3", "tspc_div2")):
+        m = re.search(rf"^\s*([0-9.]+)\s+[0-9.]+\s+[\^v]\s+{inst}/Q \({cell}\)", text, re.M)
+        assert m, text
+        lib = liberty.lib_path(cell, suffix).read_text()
+        table = liberty.read_table(lib, cell, "Q", "cell_rise")
+        other = liberty.read_table(lib, cell, "Q", "cell_fall")
+        lo, hi = min(table.min(), other.min()), max(table.max(), other.max())
+        assert lo <= float(m.group(1)) <= hi, (cell, m.group(1), lo, hi)
+    assert "slack (MET)" in text or "slack (VIOLATED)" in text
+    assert re.search(r"hold_rising|library hold time", text), text
+
+
+def arc_error(lib_text: str, cell: str, measured_ns: float) -> float:
+    table = liberty.read_table(lib_text, cell, "Q", "cell_rise")
+    return abs(table[ARC] / measured_ns - 1)
+
+
+@pytest.fixture(scope="module")
+def resimulated(build_dir):
+    """CLK->Q rise at the middle table point, from a fresh extraction of each cell (typical corner)."""
+    out = {}
+    for cell in CELLS:
+        dut = liberty.extracted(cell, build_dir / cell / "magic")
+        point = liberty.arc_point(dut, liberty.TYP, liberty.SLEWS_NS[ARC[0]], liberty.LOADS_PF[ARC[1]], "Q",
+                                  build_dir / cell)
+        out[cell] = point.delay_ns[("Q", "rise")]
+    return out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_table_arc_matches_resimulation(resimulated, cell):
+    lib = liberty.lib_path(cell, "").read_text()
+    assert arc_error(lib, cell, resimulated[cell]) <= TOLERANCE
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_halved_delay_is_caught(resimulated, cell):
+    lib = liberty.lib_path(cell, "").read_text()
+    table = liberty.read_table(lib, cell, "Q", "cell_rise")
+    halved = table.copy()
+    halved[ARC] /= 2
+    bad = lib.replace(", ".join(f"{v:.5f}" for v in table[ARC[0]]), ", ".join(f"{v:.5f}" for v in halved[ARC[0]]), 1)
+    assert bad != lib
+    assert arc_error(bad, cell, resimulated[cell]) > TOLERANCE
