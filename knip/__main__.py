@@ -31,11 +31,18 @@ def cmd_gds(args) -> int:
     return 0
 
 
+def _schematic_file(e: catalog.Entry) -> Path:
+    path = BUILD / "lvs" / f"{e.name}_schematic.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(e.netlist())
+    return path
+
+
 def _verify_one(e: catalog.Entry) -> tuple[str, bool, str]:
     if not e.gds.is_file():
         layout.write_gds(e.build(), e.gds)
     d = drc.run_drc(e.gds, e.name, BUILD / "drc" / e.name)
-    l = lvs.run_lvs(e.gds, e.name, e.schematic, BUILD / "lvs" / e.name)
+    l = lvs.run_lvs(e.gds, e.name, _schematic_file(e), BUILD / "lvs" / e.name)
     return e.name, d.clean and l.match, f"{d.summary()}\n{l.summary()}"
 
 

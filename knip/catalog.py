@@ -25,6 +25,16 @@ class Entry:
     def gds(self) -> Path:
         return BUILD / "gds" / f"{self.name}.gds"
 
+    def netlist(self) -> str:
+        """The hand-written schematic with every KNIP cell it calls appended (for LVS and benches)."""
+        text = self.schematic.read_text()
+        seen = {self.name.lower()}
+        for called in _called_cells(text):
+            if called.lower() not in seen and called in names():
+                seen.add(called.lower())
+                text += "\n" + entry(called).netlist()
+        return text
+
 
 def _entries() -> dict[str, Entry]:
     entries = {"primitives": Entry("primitives", gallery.primitives_gallery,
@@ -36,6 +46,16 @@ def _entries() -> dict[str, Entry]:
                 raise ValueError(f"cell {name} is defined twice (again in knip.cells.{info.name})")
             entries[name] = Entry(name, build, CELLS / name / f"{name}.spice")
     return entries
+
+
+def _called_cells(text: str) -> list[str]:
+    from .netlist import logical_lines
+    found = []
+    for line in logical_lines(text):
+        words = [w for w in line.split() if "=" not in w]
+        if words[0][0].upper() == "X" and len(words) > 2:
+            found.append(words[-1])
+    return found
 
 
 def names() -> list[str]:

@@ -1,0 +1,258 @@
+"""CML latches and divide-by-2 cells, with tail (cml_*_tail) and without (cml_*_pseudo).
+
+One latch is one slice of the differential template (12.60 um high). Devices, bottom to top:
+  row 0  tail MT (tail variant only), mirrored so that its gate strap lands on the VB track and its
+         outer diffusion strap is the tail node T under the clock pair;
+  row 1  clock pair MC (CK, drain A) and MCB (CKB, drain B), sources on T (or VSS without tail);
+  row 2  data pair MD/MDB on A and latch pair MLB/MLA on B, drains on two Metal2 lines (Q, QB);
+         load resistors RQ/RQB at the two ends, their tops strapped to the VDD rail.
+Drains of row 1 reach row 2 through side lanes (A left, B right); clock gates rise through the gap
+between the pairs. Pins D/DB, CK/CKB and Q/QB sit in adjacent Metal3 columns above what they drive."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import gdstk
+
+from .. import primitives as prim
+from ..layout import Placement, Rect, bbox, place, port, rect, snap_up
+from ..rules import rule
+from ..template import TEMPLATE as T, signal_pin, slice_frame
+from ..wiring import via12, via12_m2_vertical, wire
+
+
+@dataclass(frozen=True)
+class LatchSizes:
+    """Widths in um, L = l_um everywhere; the loads are rppd load_w_um x load_l_um."""
+    tail_w_um: float = 16.0
+    tail_ng: int = 8
+    clock_w_um: float = 8.0
+    clock_ng: int = 4
+    data_w_um: float = 6.0
+    latch_w_um: float = 6.0
+    load_w_um: float = 1.0
+    load_l_um: float = 2.0
+    l_um: float = 0.13
+
+
+TAIL_SIZES = LatchSizes()
+PSEUDO_SIZES = LatchSizes()
+
+VIA = rule("V1.a") / 2 + rule("V1.c")          # half-width of a Via1 Metal1 landing
+CLEAR = rule("M1.b")
+ROW_GAP = 0.06                                  # poly ends of stacked rows: Gat.b apart
+
+
+def _column_at_or_after(x: float) -> int:
+    return math.ceil((x - T.column_offset_um) / T.column_pitch_um - 1e-9)
+
+
+def _pair_columns(left_strap: Rect, right_strap: Rect) -> int:
+    """A column k such that the left device's gate reaches k and the right one's k + 1."""
+    lo = left_strap.x1 + VIA + CLEAR - T.column_pitch_um + 1e-6   # k+1 clear of the left strap
+    return _column_at_or_after(max(lo, left_strap.x0 + VIA))
+
+
+def cml_lat(name: str, *, tail: bool, s: LatchSizes) -> gdstk.Cell:
+    nmos = lambda w, ng: prim.sg13_lv_nmos(w_um=w, l_um=s.l_um, ng=ng)
+    c_mc, c_d, c_l = nmos(s.clock_w_um, s.clock_ng), nmos(s.data_w_um, 2), nmos(s.latch_w_um, 2)
+    c_mt = nmos(s.tail_w_um, s.tail_ng)
+    load = prim.rppd(w_um=s.load_w_um, l_um=s.load_l_um)
+    b_mc, b_d, b_l, b_mt, b_r = bbox(c_mc), bbox(c_d), bbox(c_l), bbox(c_mt), bbox(load)
+    gap = 0.5                                    # between the two devices of a pair (Activ, poly, Metal1)
+    lane_gap = VIA + CLEAR + 0.1                 # lane centre to a device's outline
+
+    # -- rows, bottom to top (row 1 sits on the tail's mirrored outer strap when there is a tail) --
+    y0 = snap_up(T.vb_y_um + port(c_mt, "G").rect.cy)          # tail mirrored: its gate strap on the VB track
+    if tail:   # clock-pair poly ends Gat.b above the tail's; their source straps still overlap (node T)
+        y1 = round(y0 + 2 * rule("Gat.c") + rule("Gat.b"), 6)
+        s_mt, s_mc = port(c_mt, "S").rect, port(c_mc, "S").rect
+        if y1 + s_mc.y0 > y0 - s_mt.y0:
+            raise ValueError(f"{name}: tail and clock-pair source straps do not meet")
+    else:      # clock-pair source straps on the VSS rail
+        y1 = snap_up(T.rail_width_um / 2 + rule("M1.b") - port(c_mc, "S").rect.y0)
+    y2 = snap_up(y1 + b_mc.y1 + rule("Gat.b") - min(b_d.y0, b_l.y0))
+
+    # -- x: row 2 left to right --
+    x = T.edge_keepout_um
+    x_rq = round(x - b_r.x0, 6)
+    lane_a = round(x_rq + b_r.x1 + lane_gap, 6)
+    x_md = round(lane_a + lane_gap - b_d.x0, 6)
+    x_mdb = round(x_md + b_d.w + gap, 6)
+    ck_col = _column_at_or_after(x_mdb + b_d.x1 + lane_gap)
+    q_lane = T.column_x(ck_col + 2)
+    x_mlb = round(q_lane + lane_gap - b_l.x0, 6)
+    x_mla = round(x_mlb + b_l.w + gap, 6)
+    qb_lane = round(x_mla + b_l.x1 + lane_gap, 6)
+    x_rqb = round(qb_lane + lane_gap - b_r.x0, 6)
+    width = math.ceil((x_rqb + b_r.x1 + T.edge_keepout_um) / T.width_quantum_um - 1e-9) * T.width_quantum_um
+    cell = slice_frame(name, round(width, 6), vb=True)
+
+    # row 1 under the pairs: MC's gate strap ends at the CK column, MCB clear of the CKB riser
+    ck = T.column_x(ck_col)
+    g_mc = port(c_mc, "G").rect
+    x_mc = round(ck - g_mc.x1, 6)
+    x_mcb = round(x_mc + b_mc.x1 + rule("Act.b") + 0.15 - b_mc.x0, 6)
+    b_lane = qb_lane
+    if x_mcb + b_mc.x1 + lane_gap > b_lane or x_mc + b_mc.x0 < lane_a + lane_gap - 1e-6:
+        raise ValueError(f"{name}: the clock pair ({s.clock_w_um} um) does not fit under the data/latch pairs")
+
+    dev = {"MC": (c_mc, Placement(x_mc, y1)), "MCB": (c_mc, Placement(x_mcb, y1)),
+           "MD": (c_d, Placement(x_md, y2)), "MDB": (c_d, Placement(x_mdb, y2)),
+           "MLB": (c_l, Placement(x_mlb, y2)), "MLA": (c_l, Placement(x_mla, y2))}
+    if tail:
+        x_mt = round((x_mc + x_mcb + b_mc.x1) / 2 - (b_mt.x0 + b_mt.x1) / 2, 6)
+        dev["MT"] = (c_mt, Placement(x_mt, y0, mirror_x=True))
+    for c, at in dev.values():
+        place(cell, c, at)
+    P = {k: {t: port(c, t, at).rect for t in ("S", "G", "D")} for k, (c, at) in dev.items()}
+
+    # row 2 sources: A (data pair) out to the A lane, B (latch pair) out to the B lane
+    sa, sb = P["MD"]["S"], P["MDB"]["S"]
+    rect(cell, "Metal1", Rect(round(lane_a - VIA, 6), sa.y0, sb.x1, sa.y1))
+    sa, sb = P["MLB"]["S"], P["MLA"]["S"]
+    rect(cell, "Metal1", Rect(sa.x0, sa.y0, round(b_lane + VIA, 6), sa.y1))
+    for dv, lane, s_bar in (("MC", lane_a, P["MD"]["S"]), ("MCB", b_lane, P["MLA"]["S"])):
+        d = P[dv]["D"]
+        rect(cell, "Metal2", Rect(round(min(d.x0, lane - 0.145), 6), d.y0, round(max(d.x1, lane + 0.145), 6), d.y1))
+        via12(cell, lane, round(d.cy, 6))
+        wire(cell, "Metal1", lane, round(d.cy, 6), lane, round(s_bar.cy, 6))
+
+    # Q / QB lines across row 2 through the drain strips, the loads at the two ends
+    y_q = snap_up(y2 + (port(c_d, "D").rect.y0 + port(c_d, "D").rect.y1) / 2 - 0.25)
+    y_qb = round(y_q + 0.5, 6)
+    lines = {"Q": (y_q, ["MDB", "MLA"], x_rq, q_lane), "QB": (y_qb, ["MD", "MLB"], x_rqb, qb_lane)}
+    for net, (y, drains, rx, lane) in lines.items():
+        plus = port(load, "PLUS").rect
+        at = place(cell, load, Placement(rx, round(y - plus.cy, 6)))
+        head, top = port(load, "PLUS", at).rect, port(load, "MINUS", at).rect
+        xs = [round(P[d]["D"].cx, 6) for d in drains] + [lane]
+        for xv in xs:
+            via12(cell, xv, y)
+        via12(cell, round(head.cx, 6), y, m1_along_x=True)
+        xs.append(round(head.cx, 6))
+        wire(cell, "Metal2", min(xs), y, max(xs), y)
+        wire(cell, "Metal1", round(top.cx, 6), round(top.cy, 6), round(top.cx, 6), T.height_um, width_um=2 * rule("M1.a"))
+
+    # gates up to the pins
+    pin_via_y = round(T.pin_y_um - T.pin_pad[1] / 2 + rule("V1.a") / 2 + rule("M2.c1"), 6)
+
+    def riser(net: str, column: int, y_from: float) -> None:
+        xc = T.column_x(column)
+        wire(cell, "Metal1", xc, y_from, xc, pin_via_y)
+        via12_m2_vertical(cell, xc, pin_via_y)
+        signal_pin(cell, net, column)
+
+    def strap_to(g: Rect, xs: list[float]) -> None:
+        rect(cell, "Metal1", Rect(round(min([g.x0] + [v - VIA for v in xs]), 6), g.y0,
+                                  round(max([g.x1] + [v + VIA for v in xs]), 6), g.y1))
+
+    for left, right, nets in (("MD", "MDB", ("D", "DB")), ("MLB", "MLA", ("Q", "QB"))):
+        k = _pair_columns(P[left]["G"], P[right]["G"])
+        for dv, kk, net in ((left, k, nets[0]), (right, k + 1, nets[1])):
+            g = P[dv]["G"]
+            lane = {"MLB": q_lane, "MLA": qb_lane}.get(dv)
+            strap_to(g, [T.column_x(kk)] + ([lane] if lane else []))
+            riser(net, kk, round(g.cy, 6))
+            if lane:
+                wire(cell, "Metal1", lane, lines["Q" if dv == "MLB" else "QB"][0], lane, round(g.cy, 6))
+    g = P["MC"]["G"]
+    strap_to(g, [ck])
+    riser("CK", ck_col, round(g.cy, 6))
+    # CKB: from MCB's strap up one Metal2 jog to its column, clear of the CK strap
+    g = P["MCB"]["G"]
+    xv = round(g.x0 + VIA, 6)
+    y_jog = round(g.cy + 0.5, 6)
+    via12(cell, xv, round(g.cy, 6))
+    wire(cell, "Metal2", xv, round(g.cy, 6), xv, y_jog)
+    ckb = T.column_x(ck_col + 1)
+    wire(cell, "Metal2", ckb, y_jog, xv, y_jog)
+    via12(cell, ckb, y_jog)
+    riser("CKB", ck_col + 1, y_jog)
+
+    if tail:
+        t = P["MT"]
+        rect(cell, "Metal1", Rect(P["MC"]["S"].x0, t["S"].y0, P["MCB"]["S"].x1, t["S"].y1))   # T under both sources
+        via12(cell, round(t["G"].cx, 6), T.vb_y_um, m1_along_x=True)                           # gate on VB
+        d = t["D"]
+        x_mt = dev["MT"][1].x
+        for lane in (round(x_mt + b_mt.x0 - lane_gap, 6), round(x_mt + b_mt.x1 + lane_gap, 6)):   # inner diffusion: VSS
+            rect(cell, "Metal2", Rect(round(min(d.x0, lane - 0.145), 6), d.y0, round(max(d.x1, lane + 0.145), 6), d.y1))
+            via12(cell, lane, round(d.cy, 6))
+            wire(cell, "Metal1", lane, round(d.cy, 6), lane, 0.0)
+    else:
+        for dv in ("MC", "MCB"):
+            sb = P[dv]["S"]
+            rect(cell, "Metal1", Rect(sb.x0, 0.0, sb.x1, sb.y1))
+    return cell
+
+
+CELLS = {
+    "cml_lat_tail": lambda: cml_lat("cml_lat_tail", tail=True, s=TAIL_SIZES),
+    "cml_lat_pseudo": lambda: cml_lat("cml_lat_pseudo", tail=False, s=PSEUDO_SIZES),
+}
+
+
+def lef_pins(cell: gdstk.Cell) -> dict:
+    """The LEF pin specs of a latch or divider cell (pins it has: D/DB only on latches)."""
+    from ..views import PinSpec, pin_shapes
+    specs = {"CK": PinSpec("INPUT", "CLOCK"), "CKB": PinSpec("INPUT", "CLOCK"), "D": PinSpec("INPUT"),
+             "DB": PinSpec("INPUT"), "Q": PinSpec("OUTPUT"), "QB": PinSpec("OUTPUT"), "VB": PinSpec("INPUT", "ANALOG"),
+             "VDD": PinSpec("INOUT", "POWER"), "VSS": PinSpec("INOUT", "GROUND")}
+    return {k: v for k, v in specs.items() if k in pin_shapes(cell)}
+
+
+def cml_div2(name: str, latch: gdstk.Cell) -> gdstk.Cell:
+    """Master and slave latches (clocked in anti-phase, slave QB fed back to master D) abutted in a row;
+    the channel router wires CK/CKB in from the left and Q/QB out to the right, pairs length-matched."""
+    from .. import router
+    from ..layout import pin
+    from ..views import lef
+
+    w = _slice_width(latch)
+    cell = gdstk.Cell(name)
+    master, slave = Placement(0.0, 0.0), Placement(w, 0.0)
+    place(cell, latch, master)
+    place(cell, latch, slave)
+    latch_lef = lef(latch, lef_pins(latch))
+    wiring = {
+        "master": (master, {"CK": "ck", "CKB": "ckb", "D": "qb", "DB": "q", "Q": "mq", "QB": "mqb"}),
+        "slave": (slave, {"CK": "ckb", "CKB": "ck", "D": "mq", "DB": "mqb", "Q": "q", "QB": "qb"}),
+    }
+    terms, pads = [], {}
+    for inst, (at, nets) in wiring.items():
+        t, p = router.lef_terminals(latch_lef, instance=inst, at=at, nets=nets)
+        terms += t
+        pads.update(p)
+    terms += [router.Terminal("ck", 0.0, exit="left"), router.Terminal("ckb", 0.0, exit="left"),
+              router.Terminal("q", 0.0, exit="right"), router.Terminal("qb", 0.0, exit="right")]
+    routing = router.route(terms, pairs=[("ck", "ckb"), ("mq", "mqb"), ("q", "qb")], x_min=0.0, x_max=2 * w)
+    problems = router.connectivity_problems(routing, pads)
+    if problems:
+        raise router.RouteError(f"{name}: " + "; ".join(problems))
+    routing.draw(cell)
+    routing.label_exits(cell, {"ck": "CK", "ckb": "CKB", "q": "Q", "qb": "QB"})
+    half = T.rail_width_um / 2
+    pin(cell, "Metal1", "VSS", Rect(0.0, -half, 2 * w, half))
+    pin(cell, "Metal1", "VDD", Rect(0.0, round(T.height_um - half, 6), 2 * w, round(T.height_um + half, 6)))
+    vb = rule("M2.a") / 2
+    pin(cell, "Metal2", "VB", Rect(0.0, round(T.vb_y_um - vb, 6), 2 * w, round(T.vb_y_um + vb, 6)))
+    top = math.ceil(routing.channel_top_um / T.track_pitch_um - 1e-9) * T.track_pitch_um
+    rect(cell, "prBoundary.boundary", Rect(0.0, 0.0, round(2 * w, 6), round(top, 6)))
+    return cell
+
+
+def _slice_width(latch: gdstk.Cell) -> float:
+    from ..views import boundary
+    x0, _, x1, _ = boundary(latch)
+    return round(x1 - x0, 6)
+
+
+def _div2(name: str, tail: bool) -> gdstk.Cell:
+    latch = CELLS["cml_lat_tail" if tail else "cml_lat_pseudo"]()
+    return cml_div2(name, latch)
+
+
+CELLS["cml_div2_tail"] = lambda: _div2("cml_div2_tail", True)
+CELLS["cml_div2_pseudo"] = lambda: _div2("cml_div2_pseudo", False)

@@ -1,0 +1,209 @@
+"""Divide-by-2 benches shared by every rival (CML, ECL, TSPC, the kit's dfrbp_1 baseline).
+
+A DUT is a netlist with a subcircuit and a pin map. Differential DUTs take CK/CKB around a common mode
+with a differential peak amplitude A (CK - CKB = A sin wt) and give Q/QB; single-ended DUTs take CLK
+= Vdc + A sin wt and give Q. Each output carries a fixed load capacitance. Division is judged on many
+output cycles after settling: in the measurement window the output must cross once per input period,
+every interval within 30 % of the input period, and swing at least a fifth of the supply."""
+from __future__ import annotations
+
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import sim
+from .netlist import subckt_ports
+
+SETTLE_CYCLES = 16
+MEASURE_CYCLES = 32
+LOAD_F = 5e-15
+KICK_A = 100e-6
+
+
+@dataclass(frozen=True)
+class Dut:
+    name: str
+    netlist: str                    # text holding `subckt` (and anything it calls)
+    subckt: str
+    pins: dict[str, str]            # role -> subckt pin: CK, CKB | CLK ; Q, QB ; VDD, VSS ; VB ; others tied via `ties`
+    vdd: float = 1.2
+    ck_dc: float = 0.9              # common mode (diff) or DC level (single)
+    differential: bool = True
+    bias: tuple[str, str, dict[str, str]] | None = None    # (netlist, subckt, pin map) making VB from VDD
+    ties: dict[str, str] = field(default_factory=dict)     # other subckt pin -> "VDD" / "VSS"
+    extractor: str = "schematic"
+
+
+@dataclass
+class Wave:
+    t: np.ndarray
+    q: np.ndarray            # Q (single) or Q - QB (differential)
+    q_se: np.ndarray         # Q alone
+    i_vdd: float             # average supply current, A
+
+
+def _deck(dut: Dut, corner: sim.Corner, f_hz: float | None, amp: float, cycles: int, step_s: float,
+          out: str) -> str:
+    vdd = dut.vdd * corner.vdd_scale
+    ports = subckt_ports(dut.netlist, dut.subckt)
+    role_of = {pin: role for role, pin in dut.pins.items()}
+    nodes = []
+    for p in ports:
+        role = role_of.get(p)
+        if role is None:
+            tie = dut.ties.get(p)
+            if tie is None:
+                raise ValueError(f"{dut.name}: pin {p} of {dut.subckt} has no role and no tie")
+            nodes.append({"VDD": "vdd", "VSS": "0"}[tie])
+        else:
+            nodes.append({"VSS": "0", "VDD": "vdd"}.get(role, role.lower()))
+    period = 1 / f_hz if f_hz else 1 / 20e9
+    t_stop = cycles * period
+    ck_dc = dut.ck_dc * corner.vdd_scale
+    lines = [f"Vdd vdd 0 {vdd}"]
+    if dut.differential:
+        lines += [f"Vck ck 0 sin({ck_dc} {amp / 2 if f_hz else 0} {f_hz or 1e9} 0 0 0)",
+                  f"Vckb ckb 0 sin({ck_dc} {amp / 2 if f_hz else 0} {f_hz or 1e9} 0 0 180)"]
+    else:
+        lines += [f"Vclk clk 0 sin({ck_dc} {amp if f_hz else 0} {f_hz or 1e9} 0 0 0)"]
+    lines.append(f"XDUT {' '.join(nodes)} {dut.subckt}")
+    if dut.bias:
+        bnet, bsub, bpins = dut.bias
+        bports = subckt_ports(bnet, bsub)
+        lines.append(f"XBIAS {' '.join({'VDD': 'vdd', 'VSS': '0', 'VB': 'vb'}.get(bpins.get(p, ''), p + '_nc') for p in bports)} {bsub}")
+    lines += [f"Cq q 0 {LOAD_F}", f"Ikick q 0 pulse(0 {KICK_A} {period / 4} {period / 20} {period / 20} {period / 2} 1)"]
+    if "QB" in dut.pins:
+        lines.append(f"Cqb qb 0 {LOAD_F}")
+    includes = [dut.netlist] + ([dut.bias[0]] if dut.bias else [])
+    probe = "v(q) v(qb)" if "QB" in dut.pins else "v(q)"
+    control = (f"tran {step_s} {t_stop} uic\n"
+               f"meas tran iavg avg i(vdd) from={t_stop - MEASURE_CYCLES * period} to={t_stop}\n"
+               f"wrdata {out} {probe}")
+    return sim.deck(f"{dut.name} div2 bench", corner, "\n".join(lines), includes=includes, control=control)
+
+
+def simulate(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float | None, amp: float, *,
+             step_scale: float = 1.0, cycles: int = SETTLE_CYCLES + MEASURE_CYCLES) -> Wave:
+    """One transient: input at f_hz (None: no input swing, for self-oscillation) and amplitude amp."""
+    period = 1 / f_hz if f_hz else 1 / 20e9
+    step = min(period / 100, 1e-12) * step_scale
+    tag = f"{dut.name}_{corner.name}_{(f_hz or 0) / 1e9:.3f}G_{amp * 1e3:.1f}mV_s{step_scale:g}"
+    tag = tag.replace(".", "p")
+    work = Path(workdir) / tag
+    log = sim.run(_deck(dut, corner, f_hz, amp, cycles, step, "wave.txt"), work, "bench")
+    cols = sim.read_wrdata(work / "wave.txt")
+    names = list(cols)
+    t, q = cols[names[0]], cols[names[1]]
+    qb = cols[names[2]] if "QB" in dut.pins else None
+    i_avg = abs(sim.measurements(log, ["iavg"])["iavg"])
+    return Wave(t, q - qb if qb is not None else q - dut.vdd * corner.vdd_scale / 2, q, i_avg)
+
+
+def _window(w: Wave, period: float, cycles: int) -> tuple[np.ndarray, np.ndarray]:
+    m = w.t >= w.t[-1] - cycles * period
+    return w.t[m], w.q[m]
+
+
+def crossings(t: np.ndarray, v: np.ndarray) -> np.ndarray:
+    s = np.sign(v)
+    idx = np.where((s[:-1] != s[1:]) & (s[:-1] != 0))[0]
+    return np.array([t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx])
+
+
+def divides(w: Wave, f_hz: float, vdd: float) -> bool:
+    period = 1 / f_hz
+    t, v = _window(w, period, MEASURE_CYCLES)
+    x = crossings(t, v)
+    if abs(len(x) - MEASURE_CYCLES) > 1 or len(x) < 4:
+        return False
+    gaps = np.diff(x)
+    if np.any(np.abs(gaps - period) > 0.3 * period):
+        return False
+    return (v.max() - v.min()) >= 0.2 * vdd
+
+
+def oscillation_hz(w: Wave, vdd: float) -> float:
+    """Self-oscillation frequency of the output over the second half of the run (0 if it does not swing)."""
+    half = w.t >= w.t[-1] / 2
+    t, v = w.t[half], w.q[half]
+    if v.max() - v.min() < 0.1 * vdd:
+        return 0.0
+    x = crossings(t, v - np.mean(v))
+    if len(x) < 4:
+        return 0.0
+    return 1 / (2 * np.mean(np.diff(x)))
+
+
+def swing(w: Wave, f_hz: float) -> tuple[float, float]:
+    """(single-ended peak-to-peak of Q, peak-to-peak of Q - QB) in the measurement window."""
+    period = 1 / f_hz
+    m = w.t >= w.t[-1] - MEASURE_CYCLES * period
+    return float(np.ptp(w.q_se[m])), float(np.ptp(w.q[m]))
+
+
+class Progress:
+    def __init__(self, what: str, total: int):
+        self.what, self.total, self.done, self.t0 = what, total, 0, time.perf_counter()
+
+    def tick(self, note: str = "") -> None:
+        self.done += 1
+        if os.environ.get("KNIP_QUIET"):
+            return
+        print(f"  [{self.what}] {self.done}/{self.total} {note} ({time.perf_counter() - self.t0:.0f} s)", file=sys.stderr, flush=True)
+
+
+def max_rate(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, f_lo: float, f_hi: float,
+             resolution: float = 0.02) -> float:
+    """Highest input frequency in [f_lo, f_hi] that divides at amplitude amp (bisection on log f,
+    from a frequency that divides); 0 if f_lo does not divide."""
+    vdd = dut.vdd * corner.vdd_scale
+    if not divides(simulate(dut, corner, workdir, f_lo, amp), f_lo, vdd):
+        return 0.0
+    if divides(simulate(dut, corner, workdir, f_hi, amp), f_hi, vdd):
+        return f_hi
+    lo, hi = f_lo, f_hi
+    while hi / lo > 1 + resolution:
+        mid = math.sqrt(lo * hi)
+        if divides(simulate(dut, corner, workdir, mid, amp), mid, vdd):
+            lo = mid
+        else:
+            hi = mid
+    return lo
+
+
+def min_amplitude(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, a_lo: float, a_hi: float,
+                  resolution: float = 0.1) -> float | None:
+    """Smallest amplitude in [a_lo, a_hi] that divides at f_hz (bisection on log A); None if a_hi fails."""
+    vdd = dut.vdd * corner.vdd_scale
+    if not divides(simulate(dut, corner, workdir, f_hz, a_hi), f_hz, vdd):
+        return None
+    if divides(simulate(dut, corner, workdir, f_hz, a_lo), f_hz, vdd):
+        return a_lo
+    lo, hi = a_lo, a_hi
+    while hi / lo > 1 + resolution:
+        mid = math.sqrt(lo * hi)
+        if divides(simulate(dut, corner, workdir, f_hz, mid), f_hz, vdd):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def parallel(jobs: list, what: str, workers: int | None = None) -> list:
+    """Run zero-argument callables on all cores with progress; results in order."""
+    progress = Progress(what, len(jobs))
+    workers = workers or max(1, (os.cpu_count() or 2) // 2)   # ngspice uses about two cores per run
+
+    def run(job):
+        result = job()
+        progress.tick()
+        return result
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(run, jobs))

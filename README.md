@@ -70,6 +70,34 @@ res_typ and +4.3 % at res_wcs, from the extracted head metal). Damaged copies �
 M1.b, a gate below Gat.a, the only gate contact removed, two labels swapped — are reported as
 exactly that.
 
+## The differential slice template
+
+Every CML, ECL and bias slice is drawn on one template (`knip/template.py`), so any two abut, mirrored
+or not; differential cells are rows of slices with a channel above, routed by `knip/router.py`.
+
+<!-- template-table: generated from knip.template.readme_table(); tests/test_template.py keeps them equal -->
+| template | value |
+|---|---|
+| height | 12.60 um = 30 x 0.42 um Metal2 tracks |
+| width | a multiple of 0.96 um |
+| VSS / VDD rails | Metal1, 0.60 um wide, centred on y = 0 / y = 12.60 um |
+| VB | Metal2 track 2 (y = 0.84 um), 0.20 um wide, across the whole slice |
+| signal pins | Metal2 pads 0.20 x 0.72 um centred on track 27 (y = 11.34 um), on Metal3 columns x = 0.24 + k x 0.48 um; true left of complement in adjacent columns |
+| ptap1 | 0.44 um square, centred on y = 0 under the VSS rail, at x = 0.48 + k x 0.96 um |
+| ntap1 / NWell | none: the slices hold no PMOS |
+| pSD | only in the taps (y = +-0.25 um), rppd heads and npn13G2 rings |
+| edge keep-out | 0.36 um from the left/right edge for devices and signal metal |
+| Metal3 | none inside slices: reserved for the channel router's vertical branches |
+| channel | above the row: Metal2 trunks on tracks 31, 32, ... (y = k x 0.42 um), Metal3 branches on the columns |
+<!-- end template-table -->
+
+The channel router puts Metal2 trunks on the channel tracks and Metal3 branches on the columns,
+Via2 at every junction. Each differential pair is routed side by side; of the schemes it tries (true
+below complement, the reverse, or a crossover that swaps the two tracks half way on two jog tracks)
+it keeps the one with the smallest drawn-length difference, and balances what is left by extending
+the shorter trunk (a stub carries the same wire capacitance). True and complement end with the same
+number of vias. Unroutable input raises `RouteError` naming the net before anything is drawn.
+
 ## Corners
 
 `knip.sim.TYPICAL`: mos_tt / hbt_typ / res_typ, 27 °C, nominal supply.
