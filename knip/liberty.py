@@ -297,17 +297,22 @@ def energy_per_output_cycle_pj(dut: Dut, pvt: Pvt, freq_hz: float, work: Path) -
     return w.energy_pj(8.5 * period_ns, 16.5 * period_ns) / 4
 
 
-def fmax_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = 0.5e9, hi_hz: float = 16e9, steps: int = 8) -> float:
-    """Highest toggling frequency by bisection on a log scale (resolution (hi/lo)^(1/2^steps))."""
+def fmax_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = 0.5e9, hi_hz: float = 16e9, rounds: int = 4,
+            probes: int = 3) -> float:
+    """Highest toggling frequency: each round tries `probes` frequencies between lo and hi (evenly on
+    a log scale, in parallel) and keeps the bracket around the last passing one; resolution
+    (hi/lo)^(1/(probes+1)^rounds), 1.4 % with the defaults."""
     tag = f"fmax_{pvt.lib_name}"
-    if not toggles(dut, pvt, lo_hz, work, tag):
+    if not toggles(dut, pvt, lo_hz, work, f"{tag}_lo"):
         raise sim.SimError(f"{dut.name} does not divide even at {lo_hz / 1e9} GHz ({pvt.lib_name})")
-    for _ in range(steps):
-        mid = math.sqrt(lo_hz * hi_hz)
-        if toggles(dut, pvt, mid, work, tag):
-            lo_hz = mid
-        else:
-            hi_hz = mid
+    with cf.ThreadPoolExecutor(max_workers=probes) as pool:
+        for r in range(rounds):
+            ratio = (hi_hz / lo_hz) ** (1 / (probes + 1))
+            freqs = [lo_hz * ratio ** (k + 1) for k in range(probes)]
+            passed = list(pool.map(lambda kf: toggles(dut, pvt, kf[1], work, f"{tag}_{r}_{kf[0]}"), enumerate(freqs)))
+            # the highest frequency below the first failure: the pass region is contiguous from lo up
+            first_fail = passed.index(False) if False in passed else probes
+            lo_hz, hi_hz = ([lo_hz] + freqs)[first_fail], (freqs + [hi_hz])[first_fail]
     return lo_hz
 
 
@@ -565,16 +570,6 @@ def write_all(cells=CELLS, corners=tuple(CORNERS), jobs: int = 8) -> dict[tuple[
     return done
 
 
-if __name__ == "__main__":
-    from .kit import force_pdk_env
-    force_pdk_env()
-    # python -m knip.liberty [cell ...] [--slow | --typ]
-    picked = [a for a in sys.argv[1:] if not a.startswith("--")]
-    only = {"--typ": ("",), "--slow": ("_slow",)}
-    corners = next((only[a] for a in sys.argv[1:] if a in only), tuple(CORNERS))
-    write_all(picked or CELLS, corners)
-
-
 VERILOG = """// {cell}: behavioural model of the KNIP TSPC {what}, rising edge.
 // Specify delays: the typical-corner Liberty ({cell}.lib, written by knip.liberty from ngspice runs on the
 // Magic R+C netlist) at its middle point, CLK slew {slew:g} ns and load {load:g} pF.{note}
@@ -620,3 +615,13 @@ def verilog_text(cell: str, lib_text: str) -> str:
         qb_path="(posedge CLK => (QB -: D))" if has_d else "(CLK => QB)",
         q_r=mid("Q", "cell_rise"), q_f=mid("Q", "cell_fall"), qb_r=mid("QB", "cell_rise"), qb_f=mid("QB", "cell_fall"),
         checks=checks, period=period)
+
+
+if __name__ == "__main__":
+    from .kit import force_pdk_env
+    force_pdk_env()
+    # python -m knip.liberty [cell ...] [--slow | --typ]
+    picked = [a for a in sys.argv[1:] if not a.startswith("--")]
+    only = {"--typ": ("",), "--slow": ("_slow",)}
+    corners = next((only[a] for a in sys.argv[1:] if a in only), tuple(CORNERS))
+    write_all(picked or CELLS, corners)

@@ -1,6 +1,8 @@
 """The reason for tspc_div2: after Magic R+C extraction at mos_tt it toggles at least twice as fast as
 the kit's sg13g2_dfrbp_1 wired as a divide-by-2 (QN -> D, same bench, same extractor), and it uses
 less energy per output cycle at a frequency both reach."""
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from knip import extract, kit, liberty
@@ -26,14 +28,15 @@ def duts(build_dir):
 
 
 def test_twice_as_fast_as_the_kit_flop(duts, build_dir):
-    f_tspc = liberty.fmax_hz(duts["tspc"], liberty.TYP, build_dir / "tspc")
-    f_kit = liberty.fmax_hz(duts["kit"], liberty.TYP, build_dir / "kit")
+    with ThreadPoolExecutor(2) as pool:
+        f_tspc, f_kit = pool.map(lambda k: liberty.fmax_hz(duts[k], liberty.TYP, build_dir / k), ("tspc", "kit"))
     print(f"fmax tt: tspc_div2 {f_tspc / 1e9:.2f} GHz, dfrbp_1 div2 {f_kit / 1e9:.2f} GHz")
     assert f_tspc >= 2 * f_kit
 
 
 def test_less_energy_per_output_cycle(duts, build_dir):
-    e_tspc = liberty.energy_per_output_cycle_pj(duts["tspc"], liberty.TYP, COMMON_HZ, build_dir / "tspc")
-    e_kit = liberty.energy_per_output_cycle_pj(duts["kit"], liberty.TYP, COMMON_HZ, build_dir / "kit")
+    with ThreadPoolExecutor(2) as pool:
+        e_tspc, e_kit = pool.map(lambda k: liberty.energy_per_output_cycle_pj(duts[k], liberty.TYP, COMMON_HZ,
+                                                                               build_dir / k), ("tspc", "kit"))
     print(f"energy per output cycle at {COMMON_HZ / 1e9:g} GHz: tspc_div2 {e_tspc * 1e3:.1f} fJ, dfrbp_1 {e_kit * 1e3:.1f} fJ")
     assert 0 < e_tspc < e_kit
