@@ -7,6 +7,7 @@ hand-written schematics."""
 from __future__ import annotations
 
 import os
+import shutil
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -45,6 +46,8 @@ def _env(work: Path) -> dict:
 def run_orfs(work: Path, jobs: int) -> Path:
     """Synthesis to GDS; returns the results folder with 6_final.*."""
     work = Path(work).resolve()
+    for stale in ("logs", "objects", "reports", "results"):   # make would trust an earlier run's files
+        shutil.rmtree(work / stale, ignore_errors=True)
     for name in ROW_CELLS:
         layout.write_gds(catalog.entry(name).build(), work / "cells" / f"{name}.gds")
     cmd = ["make", "-f", str(kit.flow_home() / "Makefile"), f"DESIGN_CONFIG={CASE / 'config.mk'}",

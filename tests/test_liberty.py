@@ -49,13 +49,13 @@ def test_opensta_times_a_netlist_with_our_cells(build_dir, suffix, kit_lib):
     text = out.stdout + out.stderr
     assert out.returncode == 0, text
     assert "Error" not in text and "Warning" not in text, text
-    # the CLK->Q arcs of both cells are in the reported paths with the delay of their tables
-    for inst, cell in (("u1", "tspc_dff"), ("u3", "tspc_div2")):
-        m = re.search(rf"^\s*([0-9.]+)\s+[0-9.]+\s+[\^v]\s+{inst}/Q \({cell}\)", text, re.M)
+    # the CLK->Q/QB arcs of both cells are in the reported paths with delays from their tables
+    for inst, cell, pin in (("u1", "tspc_dff", "Q"), ("u3", "tspc_div2", "QB")):
+        m = re.search(rf"^\s*([0-9.]+)\s+[0-9.]+\s+[\^v]\s+{inst}/{pin} \({cell}\)", text, re.M)
         assert m, text
         lib = liberty.lib_path(cell, suffix).read_text()
-        table = liberty.read_table(lib, cell, "Q", "cell_rise")
-        other = liberty.read_table(lib, cell, "Q", "cell_fall")
+        table = liberty.read_table(lib, cell, pin, "cell_rise")
+        other = liberty.read_table(lib, cell, pin, "cell_fall")
         lo, hi = min(table.min(), other.min()), max(table.max(), other.max())
         assert lo <= float(m.group(1)) <= hi, (cell, m.group(1), lo, hi)
     assert "slack (MET)" in text or "slack (VIOLATED)" in text

@@ -18,3 +18,6 @@ export ADDITIONAL_SLOW_LIBS = $(foreach c,$(KNIP_ROW_CELLS),$(KNIP_CELLS)/$(c)/$
 # no fast-corner characterisation: the fast corner reuses the typical libraries
 export ADDITIONAL_FAST_LIBS = $(ADDITIONAL_TYP_LIBS)
 export DONT_USE_CELLS += $(KNIP_ROW_CELLS)
+# No CTS dummy loads: a dummy inverter's output is wired to nothing, and knip.lvs counts a subcircuit
+# pin that has no net in the layout as a mismatch (the kit's own summary would still say match).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
