@@ -39,8 +39,7 @@ def _schematic_file(e: catalog.Entry) -> Path:
 
 
 def _verify_one(e: catalog.Entry) -> tuple[str, bool, str]:
-    if not e.gds.is_file():
-        layout.write_gds(e.build(), e.gds)
+    layout.write_gds(e.build(), e.gds)      # always from the current source
     d = drc.run_drc(e.gds, e.name, BUILD / "drc" / e.name)
     l = lvs.run_lvs(e.gds, e.name, _schematic_file(e), BUILD / "lvs" / e.name)
     return e.name, d.clean and l.match, f"{d.summary()}\n{l.summary()}"
@@ -54,6 +53,17 @@ def cmd_verify(args) -> int:
             print(f"[{i}/{len(entries)}] {text}", flush=True)
             ok &= good
     return 0 if ok else 1
+
+
+def cmd_views(args) -> int:
+    """Write the generated views that live beside each cell (LEF now; Liberty has its own target)."""
+    for e in _selected(args):
+        if e.lef is None:
+            continue
+        path = catalog.cell_dir(e.name) / f"{e.name}.lef"
+        path.write_text(e.lef(e.name))
+        print(f"wrote {path.relative_to(kit.ROOT)}")
+    return 0
 
 
 def cmd_bench_verify(args) -> int:
@@ -86,6 +96,9 @@ def main(argv=None) -> int:
         p.add_argument("cells", nargs="*")
         p.add_argument("-j", "--jobs", type=int, default=4)
         p.set_defaults(func=func)
+    p = sub.add_parser("views", help="write cells/<cell>/<cell>.lef from the layouts")
+    p.add_argument("cells", nargs="*")
+    p.set_defaults(func=cmd_views)
     sub.add_parser("bench-verify", help="wall time of DRC, LVS and extraction of the gallery").set_defaults(func=cmd_bench_verify)
     args = parser.parse_args(argv)
     try:

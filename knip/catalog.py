@@ -20,6 +20,7 @@ class Entry:
     name: str
     build: Callable[[], gdstk.Cell]
     schematic: Path
+    lef: Callable[[str], str] | None = None      # the defining module's lef_text, if the cell has a LEF view
 
     @property
     def gds(self) -> Path:
@@ -44,7 +45,7 @@ def _entries() -> dict[str, Entry]:
         for name, build in getattr(module, "CELLS", {}).items():
             if name in entries:
                 raise ValueError(f"cell {name} is defined twice (again in knip.cells.{info.name})")
-            entries[name] = Entry(name, build, CELLS / name / f"{name}.spice")
+            entries[name] = Entry(name, build, CELLS / name / f"{name}.spice", getattr(module, "lef_text", None))
     return entries
 
 

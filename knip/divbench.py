@@ -76,7 +76,9 @@ def _deck(dut: Dut, corner: sim.Corner, f_hz: float | None, amp: float, cycles: 
     if dut.bias:
         bnet, bsub, bpins = dut.bias
         bports = subckt_ports(bnet, bsub)
-        lines.append(f"XBIAS {' '.join({'VDD': 'vdd', 'VSS': '0', 'VB': 'vb'}.get(bpins.get(p, ''), p + '_nc') for p in bports)} {bsub}")
+        # the reference has its own supply: i(vdd) is the divider's current alone
+        lines.append(f"Vddb vddb 0 {vdd}")
+        lines.append(f"XBIAS {' '.join({'VDD': 'vddb', 'VSS': '0', 'VB': 'vb'}.get(bpins.get(p, ''), p + '_nc') for p in bports)} {bsub}")
     lines += [f"Cq q 0 {LOAD_F}", f"Ikick q 0 pulse(0 {KICK_A} {period / 4} {period / 20} {period / 20} {period / 2} 1)"]
     if "QB" in dut.pins:
         lines.append(f"Cqb qb 0 {LOAD_F}")

@@ -43,7 +43,7 @@ def via1_pad(cell: gdstk.Cell, cx: float, cy: float, port: str | None = None) ->
     return rect(cell, "Metal2", via.grow(rule("M2.c1"), rule("M2.c")), port)
 
 
-def _mos(kind: str, w_um: float, l_um: float, ng: int) -> gdstk.Cell:
+def _mos(kind: str, w_um: float, l_um: float, ng: int, drain_bar: bool = True) -> gdstk.Cell:
     if not isinstance(ng, int) or ng < 1:
         raise ValueError(f"ng = {ng!r}: the number of gate fingers must be a positive integer")
     _check("l", l_um, rule("Gat.a1" if kind == "nmos" else "Gat.a2"), "Gat.a1" if kind == "nmos" else "Gat.a2")
@@ -52,7 +52,7 @@ def _mos(kind: str, w_um: float, l_um: float, ng: int) -> gdstk.Cell:
     if not on_grid(wf):
         raise ValueError(f"finger width w/ng = {w_um}/{ng} = {wf} um is off the {rule('grid')} um grid")
 
-    cell = gdstk.Cell(_name(f"sg13_lv_{kind}", "w", w_um, "l", l_um, "ng", ng))
+    cell = gdstk.Cell(_name(f"sg13_lv_{kind}", "w", w_um, "l", l_um, "ng", ng, *(() if drain_bar else ("strips",))))
     cw, enc = rule("Cnt.a"), rule("Cnt.c")
     # A finger narrower than a contacted Activ gets a dog-bone contact pad, which must keep Gat.d to the gate.
     column_h = max(wf, cw + 2 * enc)
@@ -77,7 +77,7 @@ def _mos(kind: str, w_um: float, l_um: float, ng: int) -> gdstk.Cell:
 
     source_cols, drain_cols = columns[0::2], columns[1::2]
     drain_pads = []
-    if len(drain_cols) > 1:   # several drains: join them on Metal2 over the device
+    if len(drain_cols) > 1 and drain_bar:   # several drains: join them on Metal2 over the device
         for col in drain_cols:
             drain_pads.append(via1_pad(cell, round(col.x0 + cw / 2, 6), snap_down(col.cy)))
     m1_top = max([c.y1 for c in columns] + [p.y1 - rule("M2.c1") + rule("V1.c1") for p in drain_pads])
@@ -108,8 +108,9 @@ def _mos(kind: str, w_um: float, l_um: float, ng: int) -> gdstk.Cell:
         rect(cell, "Metal1", Rect(col.x0, s_top - strap_h, col.x1, col.y0))
     if drain_pads:
         rect(cell, "Metal2", Rect(drain_pads[0].x0, drain_pads[0].y0, drain_pads[-1].x1, drain_pads[-1].y1), port="D")
-    else:
-        rect(cell, "Metal1", drain_cols[0], port="D")
+    else:   # each drain strip is a port of its own; the caller joins them
+        for col in drain_cols:
+            rect(cell, "Metal1", col, port="D")
 
     active = Rect(-enc, min(0.0, y_col), round(col_x[-1] + cw + enc, 6), max(wf, y_col + column_h))
     if kind == "pmos":
@@ -120,9 +121,10 @@ def _mos(kind: str, w_um: float, l_um: float, ng: int) -> gdstk.Cell:
     return cell
 
 
-def sg13_lv_nmos(*, w_um: float, l_um: float, ng: int = 1) -> gdstk.Cell:
-    """Low-voltage NMOS: total width w_um over ng fingers; ports S (M1 bar), D (M1, or M2 when ng > 2), G (M1)."""
-    return _mos("nmos", w_um, l_um, ng)
+def sg13_lv_nmos(*, w_um: float, l_um: float, ng: int = 1, drain_bar: bool = True) -> gdstk.Cell:
+    """Low-voltage NMOS: total width w_um over ng fingers; ports S (M1 bar), D (M1, or a M2 bar joining the
+    drain strips when ng > 2 and drain_bar; without it every drain strip is a D port), G (M1)."""
+    return _mos("nmos", w_um, l_um, ng, drain_bar)
 
 
 def sg13_lv_pmos(*, w_um: float, l_um: float, ng: int = 1) -> gdstk.Cell:

@@ -24,9 +24,9 @@ def _flat(cell: gdstk.Cell) -> gdstk.Cell:
 
 
 def boundary(cell: gdstk.Cell) -> tuple[float, float, float, float]:
-    flat = _flat(cell)
+    """The cell's own prBoundary (not those of the cells it places)."""
     lay, dt = layer("prBoundary.boundary")
-    boxes = [p.bounding_box() for p in flat.polygons if (p.layer, p.datatype) == (lay, dt)]
+    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == (lay, dt)]
     if len(boxes) != 1:
         raise ValueError(f"{cell.name}: expected one prBoundary rectangle, found {len(boxes)}")
     (x0, y0), (x1, y1) = boxes[0]
@@ -34,8 +34,9 @@ def boundary(cell: gdstk.Cell) -> tuple[float, float, float, float]:
 
 
 def pin_shapes(cell: gdstk.Cell) -> dict[str, list[tuple[str, tuple[float, float, float, float]]]]:
-    """{pin name: [(metal, rect)]}: every <metal>.pin rectangle with the <metal>.text label inside it."""
-    flat = _flat(cell)
+    """{pin name: [(metal, rect)]}: every <metal>.pin rectangle of the cell itself (not of the cells it
+    places, whose pins are internal nets of a block) with the <metal>.text label inside it."""
+    flat = cell
     found: dict[str, list] = {}
     for metal in METALS:
         pl, pd = layer(f"{metal}.pin")

@@ -16,7 +16,7 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import primitives as prim
-from ..layout import Placement, Rect, bbox, place, port, rect, snap_up
+from ..layout import Placement, Rect, bbox, place, port, ports, rect, snap_up
 from ..rules import rule
 from ..template import TEMPLATE as T, signal_pin, slice_frame
 from ..wiring import via12, via12_m2_vertical, wire
@@ -30,7 +30,9 @@ class LatchSizes:
     clock_w_um: float = 8.0
     clock_ng: int = 4
     data_w_um: float = 6.0
+    data_ng: int = 2
     latch_w_um: float = 6.0
+    latch_ng: int = 2
     load_w_um: float = 1.0
     load_l_um: float = 2.0
     l_um: float = 0.13
@@ -56,7 +58,10 @@ def _pair_columns(left_strap: Rect, right_strap: Rect) -> int:
 
 def cml_lat(name: str, *, tail: bool, s: LatchSizes) -> gdstk.Cell:
     nmos = lambda w, ng: prim.sg13_lv_nmos(w_um=w, l_um=s.l_um, ng=ng)
-    c_mc, c_d, c_l = nmos(s.clock_w_um, s.clock_ng), nmos(s.data_w_um, 2), nmos(s.latch_w_um, 2)
+    if abs(s.data_w_um / s.data_ng - s.latch_w_um / s.latch_ng) > 1e-9:
+        raise ValueError(f"{name}: data and latch pairs need one finger width (the Q/QB lines cross both)")
+    strips = lambda w, ng: prim.sg13_lv_nmos(w_um=w, l_um=s.l_um, ng=ng, drain_bar=False)
+    c_mc, c_d, c_l = nmos(s.clock_w_um, s.clock_ng), strips(s.data_w_um, s.data_ng), strips(s.latch_w_um, s.latch_ng)
     c_mt = nmos(s.tail_w_um, s.tail_ng)
     load = prim.rppd(w_um=s.load_w_um, l_um=s.load_l_um)
     b_mc, b_d, b_l, b_mt, b_r = bbox(c_mc), bbox(c_d), bbox(c_l), bbox(c_mt), bbox(load)
@@ -65,11 +70,8 @@ def cml_lat(name: str, *, tail: bool, s: LatchSizes) -> gdstk.Cell:
 
     # -- rows, bottom to top (row 1 sits on the tail's mirrored outer strap when there is a tail) --
     y0 = snap_up(T.vb_y_um + port(c_mt, "G").rect.cy)          # tail mirrored: its gate strap on the VB track
-    if tail:   # clock-pair poly ends Gat.b above the tail's; their source straps still overlap (node T)
+    if tail:   # clock-pair poly ends Gat.b above the tail's; a Metal1 bridge joins the source straps (node T)
         y1 = round(y0 + 2 * rule("Gat.c") + rule("Gat.b"), 6)
-        s_mt, s_mc = port(c_mt, "S").rect, port(c_mc, "S").rect
-        if y1 + s_mc.y0 > y0 - s_mt.y0:
-            raise ValueError(f"{name}: tail and clock-pair source straps do not meet")
     else:      # clock-pair source straps on the VSS rail
         y1 = snap_up(T.rail_width_um / 2 + rule("M1.b") - port(c_mc, "S").rect.y0)
     y2 = snap_up(y1 + b_mc.y1 + rule("Gat.b") - min(b_d.y0, b_l.y0))
@@ -107,6 +109,7 @@ def cml_lat(name: str, *, tail: bool, s: LatchSizes) -> gdstk.Cell:
     for c, at in dev.values():
         place(cell, c, at)
     P = {k: {t: port(c, t, at).rect for t in ("S", "G", "D")} for k, (c, at) in dev.items()}
+    drains = {k: [p.rect for p in ports(c, at)["D"]] for k, (c, at) in dev.items()}
 
     # row 2 sources: A (data pair) out to the A lane, B (latch pair) out to the B lane
     sa, sb = P["MD"]["S"], P["MDB"]["S"]
@@ -120,14 +123,14 @@ def cml_lat(name: str, *, tail: bool, s: LatchSizes) -> gdstk.Cell:
         wire(cell, "Metal1", lane, round(d.cy, 6), lane, round(s_bar.cy, 6))
 
     # Q / QB lines across row 2 through the drain strips, the loads at the two ends
-    y_q = snap_up(y2 + (port(c_d, "D").rect.y0 + port(c_d, "D").rect.y1) / 2 - 0.25)
+    y_q = snap_up(y2 + port(c_d, "D").rect.cy - 0.25)
     y_qb = round(y_q + 0.5, 6)
     lines = {"Q": (y_q, ["MDB", "MLA"], x_rq, q_lane), "QB": (y_qb, ["MD", "MLB"], x_rqb, qb_lane)}
-    for net, (y, drains, rx, lane) in lines.items():
+    for net, (y, drain_devs, rx, lane) in lines.items():
         plus = port(load, "PLUS").rect
         at = place(cell, load, Placement(rx, round(y - plus.cy, 6)))
         head, top = port(load, "PLUS", at).rect, port(load, "MINUS", at).rect
-        xs = [round(P[d]["D"].cx, 6) for d in drains] + [lane]
+        xs = [round(r.cx, 6) for d in drain_devs for r in drains[d]] + [lane]
         for xv in xs:
             via12(cell, xv, y)
         via12(cell, round(head.cx, 6), y, m1_along_x=True)
@@ -173,7 +176,7 @@ def cml_lat(name: str, *, tail: bool, s: LatchSizes) -> gdstk.Cell:
 
     if tail:
         t = P["MT"]
-        rect(cell, "Metal1", Rect(P["MC"]["S"].x0, t["S"].y0, P["MCB"]["S"].x1, t["S"].y1))   # T under both sources
+        rect(cell, "Metal1", Rect(P["MC"]["S"].x0, t["S"].y0, P["MCB"]["S"].x1, max(t["S"].y1, P["MC"]["S"].y0)))  # T
         via12(cell, round(t["G"].cx, 6), T.vb_y_um, m1_along_x=True)                           # gate on VB
         d = t["D"]
         x_mt = dev["MT"][1].x
@@ -256,3 +259,10 @@ def _div2(name: str, tail: bool) -> gdstk.Cell:
 
 CELLS["cml_div2_tail"] = lambda: _div2("cml_div2_tail", True)
 CELLS["cml_div2_pseudo"] = lambda: _div2("cml_div2_pseudo", False)
+
+
+def lef_text(name: str) -> str:
+    """Block LEF of a latch or divider, Metal2 signal pins, written from its layout."""
+    from ..views import lef
+    cell = CELLS[name]()
+    return lef(cell, lef_pins(cell), cls="BLOCK")

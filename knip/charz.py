@@ -1,0 +1,197 @@
+"""Characterisation of every first-stage rival from its extracted netlist (Magic R+C, the project's
+extractor of record), at the typical and slow corners (others on request):
+
+* self-oscillation: output frequency with no input swing (CML/ECL; static CMOS does not oscillate);
+* sensitivity curve: the smallest input amplitude that divides, over a frequency grid wide enough
+  to show both edges; the 200 mV band (lowest and highest input frequency divided at 200 mV);
+* highest toggle rate at the family's stated amplitude; supply current, power, output swing there;
+* area from the prBoundary; a time-step check (the toggle-rate point rerun with half the step).
+
+Results go to build/char/<rival>/<corner>.json (and the waveform at the highest toggle rate)."""
+from __future__ import annotations
+
+import json
+import math
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import catalog, divbench as B, extract, kit, layout, sim
+from .kit import BUILD
+from .netlist import subckt_ports
+from .views import boundary
+
+EXTRACTOR = "Magic R+C (kit magicrc, ext2spice with extresist)"
+CORNERS = {"tt": sim.TYPICAL, "ss": sim.SLOW}
+A_LO = 0.01
+
+
+@dataclass(frozen=True)
+class Rival:
+    name: str                    # the ÷2 cell (or the kit baseline's wrapper name)
+    family: str                  # "cml", "ecl" or "cmos"
+    cell: str                    # layout cell that is extracted
+    pins: dict[str, str]         # divbench role -> pin of the extracted subcircuit
+    vdd: float = 1.2
+    ck_dc: float = 0.95
+    toggle_amp: float = 0.4      # stated amplitude for the highest toggle rate
+    a_max: float = 1.2
+    grid_ghz: tuple[float, ...] = (1, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 24, 28, 32)
+    bias_cell: str | None = None
+
+    @property
+    def differential(self) -> bool:
+        return "CKB" in self.pins
+
+
+CML_PINS = {k: k for k in ("CK", "CKB", "Q", "QB", "VB", "VDD", "VSS")}
+CMOS_PINS = {k: k for k in ("CLK", "Q", "QB", "VDD", "VSS")}
+CMOS_GRID = (0.25, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 16)
+KIT_BASELINE = "sg13g2_dfrbp_1"
+RIVALS = {
+    "cml_div2_tail": Rival("cml_div2_tail", "cml", "cml_div2_tail", CML_PINS, bias_cell="bias_vb"),
+    "cml_div2_pseudo": Rival("cml_div2_pseudo", "cml", "cml_div2_pseudo", CML_PINS, ck_dc=0.85),
+    # CMOS rivals take a single-ended clock around VDD/2; their stated amplitude is rail to rail
+    "tspc_div2": Rival("tspc_div2", "cmos", "tspc_div2", CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6, grid_ghz=CMOS_GRID),
+    "dfrbp_div2": Rival("dfrbp_div2", "cmos", KIT_BASELINE, CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6, grid_ghz=CMOS_GRID),
+}
+
+
+def _module_rivals() -> None:
+    """Cell modules may declare their own rivals (RIVALS = {name: Rival}) beside their CELLS."""
+    import importlib
+    import pkgutil
+    from . import cells as cells_pkg
+    for info in pkgutil.iter_modules(cells_pkg.__path__):
+        for name, r in getattr(importlib.import_module(f"{cells_pkg.__name__}.{info.name}"), "RIVALS", {}).items():
+            if name in RIVALS and RIVALS[name] != r:
+                raise ValueError(f"rival {name} is declared twice")
+            RIVALS[name] = r
+
+
+_module_rivals()
+
+
+def rival(name: str) -> Rival:
+    if name not in RIVALS:
+        raise KeyError(f"unknown rival {name!r}; KNIP compares: {', '.join(RIVALS)}")
+    return RIVALS[name]
+
+
+def extracted(cell: str) -> tuple[str, str]:
+    """(netlist text, subcircuit name) of a cell after Magic R+C extraction: our cells built fresh from
+    source; the kit's sg13g2_dfrbp_1 read as it is from the kit GDS and wrapped as a ÷2 (QN to D,
+    RESET_B high) with our pin names."""
+    if cell == KIT_BASELINE:
+        gds = kit.kit_file("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+        rc = extract.magic(gds, cell, BUILD / "char" / "extract" / cell)["rc"].read_text()
+        wiring = {"D": "QB", "Q_N": "QB", "RESET_B": "VDD"}
+        ports = subckt_ports(rc, cell)
+        wrapper = f".subckt dfrbp_div2 CLK Q QB VDD VSS\nXk {' '.join(wiring.get(p, p) for p in ports)} {cell}\n.ends\n"
+        return rc + wrapper, "dfrbp_div2"
+    e = catalog.entry(cell)
+    gds = BUILD / "char" / "gds" / f"{cell}.gds"
+    layout.write_gds(e.build(), gds)
+    out = extract.magic(gds, cell, BUILD / "char" / "extract" / cell)
+    return out["rc"].read_text(), cell
+
+
+def area_um2(cell: str) -> float:
+    """Area inside the prBoundary (our cells from source, the kit cell from its GDS)."""
+    if cell == KIT_BASELINE:
+        import gdstk
+        lib = gdstk.read_gds(str(kit.kit_file("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
+        built = next(c for c in lib.cells if c.name == cell)
+    else:
+        built = catalog.entry(cell).build()
+    x0, y0, x1, y1 = boundary(built)
+    return round((x1 - x0) * (y1 - y0), 3)
+
+
+def dut_of(r: Rival) -> B.Dut:
+    net, sub = extracted(r.cell)
+    bias = None
+    if r.bias_cell:
+        bnet, bsub = extracted(r.bias_cell)
+        bias = (bnet, bsub, {"VDD": "VDD", "VSS": "VSS", "VB": "VB"})
+    pins = dict(r.pins)
+    ties = {}
+    if "VB" in pins and not r.bias_cell:      # the pseudo-differential latch's VB is a feed-through
+        ties[pins.pop("VB")] = "VSS"
+    return B.Dut(r.name, net, sub, pins, vdd=r.vdd, ck_dc=r.ck_dc, differential=r.differential, bias=bias,
+                 ties=ties, extractor=EXTRACTOR)
+
+
+def _band(curve: list[tuple[float, float | None]], amp: float) -> tuple[float, float] | None:
+    ok = [f for f, a in curve if a is not None and a <= amp + 1e-12]
+    return (min(ok), max(ok)) if ok else None
+
+
+def characterise(name: str, corner_name: str, *, quick: bool = False) -> dict:
+    r, corner = rival(name), CORNERS.get(corner_name) or extra_corner(corner_name)
+    dut = dut_of(r)
+    work = BUILD / "char" / name / corner_name
+    vdd = r.vdd * corner.vdd_scale
+    t0 = time.perf_counter()
+    grid = [f * 1e9 for f in (r.grid_ghz[::3] if quick else r.grid_ghz)]
+
+    jobs = [lambda f=f: (f, B.min_amplitude(dut, corner, work, f, A_LO, r.a_max))
+            for f in grid]
+    jobs.append(lambda: ("so", B.oscillation_hz(B.simulate(dut, corner, work, None, 0.0, cycles=96), vdd)))
+    out = B.parallel(jobs, f"{name} {corner_name} sensitivity")
+    f_so = [v for k, v in out if k == "so"][0]
+    curve = [(f, a) for f, a in out if f != "so"]
+
+    band = _band(curve, 0.2)
+    if band:       # refine the 200 mV band's upper edge between grid points
+        above = [f for f in grid if f > band[1]]
+        if above:
+            band = (band[0], B.max_rate(dut, corner, work, 0.2, band[1], above[0], 0.02))
+    passing = [f for f, a in curve if a is not None and a <= r.toggle_amp]
+    toggle = 0.0
+    if passing:
+        toggle = B.max_rate(dut, corner, work, r.toggle_amp, max(passing), 2 * max(grid), 0.02)
+    f_ref = toggle / 2 if toggle else (passing[0] if passing else grid[0])
+    w = B.simulate(dut, corner, work, f_ref, r.toggle_amp)
+    swing_se, swing_diff = B.swing(w, f_ref)
+    w_half = B.simulate(dut, corner, work, f_ref, r.toggle_amp, step_scale=0.5)
+    sw_half = B.swing(w_half, f_ref)
+    fast = B.simulate(dut, corner, work, toggle, r.toggle_amp) if toggle else None
+    if fast is not None:
+        np.savez_compressed(work / "toggle_wave.npz", t=fast.t, q=fast.q, f=toggle)
+    result = {
+        "rival": name, "family": r.family, "corner": corner_name, "extractor": EXTRACTOR,
+        "corner_libs": [corner.mos, corner.hbt, corner.res], "temp_c": corner.temp_c,
+        "vdd_v": round(vdd, 4), "ck_dc_v": round(r.ck_dc * corner.vdd_scale, 4),
+        "i_ma": round(w.i_vdd * 1e3, 4), "p_mw": round(w.i_vdd * vdd * 1e3, 4),
+        "swing_se_v": round(swing_se, 4), "swing_diff_v": round(swing_diff, 4), "swing_at_ghz": round(f_ref / 1e9, 3),
+        "f_so_ghz": round(f_so / 1e9, 3), "toggle_ghz": round(toggle / 1e9, 3), "toggle_amp_v": r.toggle_amp,
+        "band200_ghz": [round(band[0] / 1e9, 3), round(band[1] / 1e9, 3)] if band else None,
+        "curve": [[round(f / 1e9, 3), None if a is None else round(a, 4)] for f, a in curve],
+        "area_um2": area_um2(r.cell),
+        "timestep_check": {"swing_se_v": [round(swing_se, 4), round(sw_half[0], 4)],
+                           "i_ma": [round(w.i_vdd * 1e3, 4), round(w_half.i_vdd * 1e3, 4)],
+                           "divides": [B.divides(w, f_ref, vdd), B.divides(w_half, f_ref, vdd)]},
+        "seconds": round(time.perf_counter() - t0, 1),
+    }
+    work.mkdir(parents=True, exist_ok=True)
+    (work.parent / f"{corner_name}.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def extra_corner(name: str) -> sim.Corner:
+    """Corners beyond tt/ss for `make corners`: mos_ff, mos_sf, mos_fs, hbt_bcs, res_bcs, -40/125 C, supply +-10 %."""
+    table = {
+        "ff": sim.TYPICAL.with_(mos="mos_ff", hbt="hbt_bcs", res="res_bcs", name="ff"),
+        "sf": sim.TYPICAL.with_(mos="mos_sf", name="sf"),
+        "fs": sim.TYPICAL.with_(mos="mos_fs", name="fs"),
+        "cold": sim.TYPICAL.with_(temp_c=-40.0, name="cold"),
+        "hot": sim.TYPICAL.with_(temp_c=125.0, name="hot"),
+        "vlow": sim.TYPICAL.with_(vdd_scale=0.9, name="vlow"),
+        "vhigh": sim.TYPICAL.with_(vdd_scale=1.1, name="vhigh"),
+    }
+    if name not in table:
+        raise KeyError(f"unknown corner {name!r}; known: tt, ss, {', '.join(table)}")
+    return table[name]
