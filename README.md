@@ -102,3 +102,47 @@ number of vias. Unroutable input raises `RouteError` naming the net before anyth
 
 `knip.sim.TYPICAL`: mos_tt / hbt_typ / res_typ, 27 °C, nominal supply.
 `knip.sim.SLOW`: mos_ss / hbt_wcs / res_wcs, 125 °C, supply −10 %.
+
+## Row cells: TSPC flip-flop and divide-by-2
+
+`tspc_dff` (rising-edge D flip-flop, pins CLK D Q QB VDD VSS) and `tspc_div2` (the same flop with
+S3 = QB fed back to D inside the cell, pins CLK Q QB VDD VSS) are row cells on the kit's CoreSite
+grid: 11.52 × 3.78 µm (24 sites), **43.55 µm²** each, against 52.62 µm² for `sg13g2_dfrbp_1`.
+`knip/rowcell.py` reads the row conventions by code from the kit's stdcell LEF and GDS (site,
+rails, NWell band, tap strips, pSD bands, rail contact pitch, how close kit cells come to their
+boundary) and places `knip.primitives` devices in the row; `knip/cells/tspc.py` draws the cells
+(series partners side by side joined by one Metal1 strap, the other nets on vertical Metal1 spines,
+CLK and X on Metal2). Both cells **carry their own taps** (contacted ptap/ntap strips under both
+rails, like the kit's), so a lone cell passes the kit DRC including LU.b. Each is kit-DRC clean,
+LVS-matches its hand-written schematic, and is DRC clean between kit cells in rows flipped about
+their shared rails and mirrored left to right; with D and CLK labels swapped LVS fails.
+
+Sizing targets the toggle loop CLK↑ → Y↓ → S3↑ → X (details in the datasheets). After Magic R+C
+extraction at mos_tt, on the same bench (`tests/test_tspc_speed.py`, 2 fF on Q):
+
+| divider | f_max | energy per output cycle at 2 GHz |
+|---|---|---|
+| `tspc_div2` | 6.29 GHz | 46.9 fJ |
+| kit `sg13g2_dfrbp_1`, QN → D | 2.64 GHz | 129.2 fJ |
+
+**Liberty from our own ngspice runs** (`make liberty`, `knip/liberty.py`). lctime is not served by
+the package registry we reach ("no matching distribution"); charlib 1.0.0 is served but needs a
+forked PySpice published only as a git repository, and it writes neither power nor min_period. So
+the benches are our own, on top of `knip.sim`, and characterise the **Magic R+C netlist** (Magic
+is the extractor of record for the row cells). Per cell and corner (typ: mos_tt 1.20 V 25 °C in
+`<cell>.lib`; slow: mos_ss 1.08 V 125 °C in `<cell>_slow.lib`; kit units and 20/80 %, 50 %
+thresholds): CLK→Q and CLK→QB delay and transition (3 × 3: CLK slew 0.02/0.12/0.4 ns × load
+1/6/25 fF), Q internal energy (3 × 3) and CLK internal energy, setup and hold of D (`tspc_dff`,
+2 × 2 slews, pass/fail bisection to 8 ps), pin capacitance, leakage, and min_period (the fastest
+toggle as a divide-by-2). Simulations run in parallel with a progress line; both cells and both
+corners took about 15 min on the shared 8-core host under a load of 20–30. There is no fast
+library: the block reuses the typical one for the fast corner. A re-simulated CLK→Q arc lies
+within 10 % of its table entry and a Liberty with that entry halved is caught
+(`tests/test_liberty.py`); OpenSTA times a netlist of our cells with the kit's library.
+
+**Block** (`make block`, `knip/flow.py`, `tests/cases/block/`): a 4-bit counter of kit flops, a
+`tspc_dff` sampling its MSB and a `tspc_div2`, through OpenROAD-flow-scripts on ihp-sg13g2 (our
+LEF/GDS/typ/slow Liberty as ADDITIONAL_*, our cells in DONT_USE_CELLS, die 150 × 150 µm, core
+20..130 µm, no CTS dummy loads; output under `build/block`). Result: ORFS 119 s, WNS 0 at a
+2 ns clock; the merged GDS is kit-DRC clean (full deck) and kit-LVS matches the netlist from
+`write_cdl -include_fillers` over the kit CDL and our schematics.

@@ -30,8 +30,10 @@ Delays at the middle table point (CLK slew 0.12 ns, load 6 fF); constraints at 0
 | CLK / D capacitance | 7.7 / 3.4 fF | 7.5 / 3.2 fF |
 | leakage | 8.7 nW | 9.5 nW |
 
-The leakage is our ngspice figure with the kit's PSP models (mean of Q = 0 and Q = 1, CLK low);
-it is not comparable with the kit .lib's own 567 pW for dfrbp_1, which was not made with this bench.
+The leakage is our ngspice figure with the kit's PSP models (mean of Q = 0 and Q = 1, CLK low).
+The same measurement on the kit's `sg13g2_dfrbp_1` (Magic R+C, typ) gives 3.07 nW (Q = 0) and
+0.67 nW (Q = 1), mean 1.9 nW (its .lib says 567 pW): the TSPC cells leak about 4–5 × more, the
+price of wide, short devices on a dynamic node that is never restored while CLK is low.
 
 ## Sizing
 

@@ -58,4 +58,6 @@ Magic R+C extraction 6.29 GHz.
 
 * Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest**
   clock frequency (leakage); it is far below any PLL reference rate but not characterised.
+* Leakage (mean of both states, CLK low) is about 4–5 × that of the kit's `sg13g2_dfrbp_1` measured
+  the same way (1.9 nW at typ); see the `tspc_dff` datasheet.
 * It powers up in either state (no reset); the Verilog model starts at Q = 0.
