@@ -80,8 +80,7 @@ def instances(results: Path) -> dict[str, int]:
     counts: dict[str, int] = {}
     for line in (results / "6_final.v").read_text().splitlines():
         words = line.split()
-        if len(words) >= 2 and words[1] != "(" and not words[0].startswith(("module", "input", "output", "wire", "assign", "//", "endmodule", "inout")) \
-                and (words[0].startswith("sg13g2_") or words[0] in ROW_CELLS):
+        if len(words) >= 2 and (words[0].startswith("sg13g2_") or words[0] in ROW_CELLS):
             counts[words[0]] = counts.get(words[0], 0) + 1
     return counts
 

@@ -22,7 +22,6 @@ What each table is:
 from __future__ import annotations
 
 import concurrent.futures as cf
-import math
 import re
 import sys
 from dataclasses import dataclass, field
@@ -95,6 +94,7 @@ class Wave:
     v: dict
     i_vdd: np.ndarray
     vdd: float
+    i: dict            # pin -> current of its source
 
     def crossings(self, node: str, frac: float, rising: bool, after_ns: float) -> list[float]:
         y, t = self.v[node] - frac * self.vdd, self.t
@@ -112,7 +112,9 @@ class Wave:
 
 
 def _run(dut: Dut, pvt: Pvt, tag: str, sources: dict[str, str], loads: dict[str, float], stop_ns: float,
-         work: Path, step_ps: float = 5.0) -> Wave:
+         work: Path, step_ps: float = 5.0, currents: tuple[str, ...] = ()) -> Wave:
+    """One transient of the cell with the given pin sources and loads; `currents` names pins whose
+    source current is recorded too (Wave.i)."""
     vdd = pvt.vdd_v
     nodes = {p: p.lower() for p in dut.ports}
     nodes.update(VDD="vdd", VSS="0")
@@ -122,14 +124,15 @@ def _run(dut: Dut, pvt: Pvt, tag: str, sources: dict[str, str], loads: dict[str,
     for pin, c_pf in loads.items():
         lines.append(f"C{pin.lower()} {nodes[pin]} 0 {c_pf}p")
     lines.append(f"Xdut {' '.join(nodes[p] for p in dut.ports)} {dut.name}")
-    probes = ["v(clk)"] + [f"v({nodes[p]})" for p in ("Q", "QB", "D") if p in dut.ports] + ["i(vvdd)"]
+    probes = (["v(clk)"] + [f"v({nodes[p]})" for p in ("Q", "QB", "D") if p in dut.ports] + ["i(vvdd)"]
+              + [f"i(v{p.lower()})" for p in currents])
     d = work / tag
     control = f"tran {step_ps:g}p {stop_ns}n\nwrdata {tag}.dat {' '.join(probes)}"
     sim.run(sim.deck(f"{dut.name} {tag}", pvt.corner, "\n".join(lines), includes=[dut.netlist], control=control),
             d, tag)
     data = sim.read_wrdata(d / f"{tag}.dat")
     v = {p: data[f"v({nodes[p]})"] for p in ("CLK", "Q", "QB", "D") if p in dut.ports}
-    return Wave(data["time"], v, data["i(vvdd)"], vdd)
+    return Wave(data["time"], v, data["i(vvdd)"], vdd, {p: data[f"i(v{p.lower()})"] for p in currents})
 
 
 def _clock(edges_ns: list[float], slew_ns: float, vdd: float) -> str:
@@ -319,28 +322,18 @@ def fmax_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = 0.5e9, hi_hz: float =
 # ---------------------------------------------------------------- pin capacitance and leakage
 
 def pin_cap_pf(dut: Dut, pvt: Pvt, pin: str, work: Path) -> float:
-    """Charge drawn from the pin's source over a rising and a falling ramp (CLK low for D), / V."""
-    vdd = pvt.vdd_v
+    """Charge drawn from the pin's source over a rising and a falling ramp (the other inputs low), / V."""
     t_r, t_f = 1.0, 2.0
-    sources = {p: f"DC 0" for p in ("CLK", "D") if p in dut.ports}
-    sources[pin] = _pwl([(t_r, 1.0), (t_f, 0.0)], 0.0, SLEWS_NS[1], vdd)
-    tag = f"cap_{pvt.lib_name}_{pin}"
-    d = work / tag
-    nodes = {p: p.lower() for p in dut.ports}
-    nodes.update(VDD="vdd", VSS="0")
-    lines = [f"Vvdd vdd 0 {vdd}"] + [f"V{p.lower()} {nodes[p]} 0 {s}" for p, s in sources.items()]
-    lines.append(f"Xdut {' '.join(nodes[p] for p in dut.ports)} {dut.name}")
-    control = f"tran 5p 3n\nwrdata {tag}.dat i(v{pin.lower()})"
-    sim.run(sim.deck(f"{dut.name} {tag}", pvt.corner, "\n".join(lines), includes=[dut.netlist], control=control), d, tag)
-    data = sim.read_wrdata(d / f"{tag}.dat")
-    t, i = data["time"] * 1e9, data[f"i(v{pin.lower()})"]
+    sources = {p: "DC 0" for p in ("CLK", "D") if p in dut.ports}
+    sources[pin] = _pwl([(t_r, 1.0), (t_f, 0.0)], 0.0, SLEWS_NS[1], pvt.vdd_v)
+    w = _run(dut, pvt, f"cap_{pvt.lib_name}_{pin}", sources, {}, 3.0, work, currents=(pin,))
+    t, i = w.t * 1e9, w.i[pin]
 
     def charge(t_ns: float) -> float:
         m = (t > t_ns - 0.5) & (t < t_ns + 0.5)
         return abs(float(np.trapezoid(i[m], t[m] * 1e-9)))
 
-    rise, fall = charge(t_r), charge(t_f)
-    return round((rise + fall) / 2 / vdd * 1e12, 6)
+    return round((charge(t_r) + charge(t_f)) / 2 / pvt.vdd_v * 1e12, 6)
 
 
 def leakage_pw(dut: Dut, pvt: Pvt, q_high: bool, work: Path) -> float:
@@ -429,7 +422,7 @@ def print_progress(done: int, total: int, what: str) -> None:
 # ---------------------------------------------------------------- Liberty text
 
 CELL_FUNCTIONS = {
-    # cell -> (ff next_state, input pins, pin functions)
+    # cell -> (next_state of its ff group, input pins)
     "tspc_dff": ("D", ["CLK", "D"]),
     "tspc_div2": ("IQN", ["CLK"]),
 }

@@ -1,7 +1,5 @@
 """The TSPC row cells between kit cells, in rows flipped about their shared rails and mirrored left
 to right, are kit-DRC clean; a lone cell is too (it carries its own taps: LU.b)."""
-import pytest
-
 from knip import catalog, drc, layout, rowcell
 
 ROWS = [
