@@ -7,8 +7,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all env check-env gds verify test bench-verify clean
-all: check-env gds verify
+.PHONY: all env check-env gds verify views characterise report corners test bench-verify clean
+all: check-env gds verify views characterise report
 
 $(VENV)/.ready: requirements.txt
 	@command -v $(PYTHON) >/dev/null || { echo "make: $(PYTHON) not found; install Python 3.11 or set PYTHON=" >&2; exit 1; }
@@ -32,6 +32,22 @@ gds: env
 
 verify: check-env
 	$(PY) -m knip verify -j $(JOBS)
+
+views: check-env
+	$(PY) -m knip views
+
+# the divider benches on every extracted rival at tt and ss, then the report, datasheets and models
+characterise: check-env
+	$(PY) -m knip characterise --corners tt ss
+
+report: check-env
+	$(PY) -m knip report --corners tt ss
+
+# the other corners into the same table: fast/skewed MOS, best-case HBT/RES, -40 and 125 C, supply +-10 %
+CORNERS_EXTRA := ff sf fs cold hot vlow vhigh
+corners: check-env
+	$(PY) -m knip characterise --corners $(CORNERS_EXTRA)
+	$(PY) -m knip report --corners tt ss $(CORNERS_EXTRA)
 
 test: check-env
 	$(PY) -m pytest -n $(JOBS) --dist loadfile tests

@@ -66,6 +66,33 @@ def cmd_views(args) -> int:
     return 0
 
 
+def cmd_characterise(args) -> int:
+    from . import charz
+    names = args.rivals or list(charz.RIVALS)
+    for n in names:
+        charz.rival(n)
+    t0 = time.perf_counter()
+    jobs = [(n, c) for n in names for c in args.corners]
+    with ThreadPoolExecutor(max_workers=args.parallel) as pool:
+        for r in pool.map(lambda nc: charz.characterise(*nc), jobs):
+            band = r["band200_ghz"]
+            print(f"{r['rival']} {r['corner']}: toggle {r['toggle_ghz']} GHz, 200 mV band {band}, "
+                  f"{r['i_ma']} mA, {r['seconds']} s", flush=True)
+    print(f"characterisation of {len(jobs)} rival-corners took {time.perf_counter() - t0:.0f} s")
+    return 0
+
+
+def cmd_report(args) -> int:
+    from . import report
+    path = report.write(tuple(args.corners))
+    for p in report.write_cell_views():
+        print(f"wrote {p.relative_to(kit.ROOT)}")
+    report.COMMITTED.parent.mkdir(exist_ok=True)
+    report.COMMITTED.write_text(report.summary(report.load()))      # the committed summary: tt and ss
+    print(f"wrote {path.relative_to(kit.ROOT)} and {report.COMMITTED.relative_to(kit.ROOT)}")
+    return 0
+
+
 def cmd_bench_verify(args) -> int:
     e = catalog.entry("primitives")
     layout.write_gds(e.build(), e.gds)
@@ -99,6 +126,14 @@ def main(argv=None) -> int:
     p = sub.add_parser("views", help="write cells/<cell>/<cell>.lef from the layouts")
     p.add_argument("cells", nargs="*")
     p.set_defaults(func=cmd_views)
+    p = sub.add_parser("characterise", help="divider benches on the extracted rivals")
+    p.add_argument("rivals", nargs="*")
+    p.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    p.add_argument("--parallel", type=int, default=2, help="rival-corners at once (each runs its own pool)")
+    p.set_defaults(func=cmd_characterise)
+    p = sub.add_parser("report", help="comparison report, datasheets and Verilog from the measurements")
+    p.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    p.set_defaults(func=cmd_report)
     sub.add_parser("bench-verify", help="wall time of DRC, LVS and extraction of the gallery").set_defaults(func=cmd_bench_verify)
     args = parser.parse_args(argv)
     try:

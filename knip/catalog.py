@@ -21,6 +21,7 @@ class Entry:
     build: Callable[[], gdstk.Cell]
     schematic: Path
     lef: Callable[[str], str] | None = None      # the defining module's lef_text, if the cell has a LEF view
+    module: object = None                        # the defining module (None for the gallery)
 
     @property
     def gds(self) -> Path:
@@ -45,7 +46,7 @@ def _entries() -> dict[str, Entry]:
         for name, build in getattr(module, "CELLS", {}).items():
             if name in entries:
                 raise ValueError(f"cell {name} is defined twice (again in knip.cells.{info.name})")
-            entries[name] = Entry(name, build, CELLS / name / f"{name}.spice", getattr(module, "lef_text", None))
+            entries[name] = Entry(name, build, CELLS / name / f"{name}.spice", getattr(module, "lef_text", None), module)
     return entries
 
 
@@ -68,6 +69,10 @@ def entry(name: str) -> Entry:
     if name not in entries:
         raise KeyError(f"unknown cell {name!r}; KNIP has: {', '.join(entries)}")
     return entries[name]
+
+
+def module_of(name: str):
+    return entry(name).module
 
 
 def cell_dir(name: str) -> Path:

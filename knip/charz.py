@@ -38,7 +38,7 @@ class Rival:
     ck_dc: float = 0.95
     toggle_amp: float = 0.4      # stated amplitude for the highest toggle rate
     a_max: float = 1.2
-    grid_ghz: tuple[float, ...] = (1, 2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 22, 24, 28, 32)
+    grid_ghz: tuple[float, ...] = (1, 2, 4, 6, 8, 10, 12, 14, 16, 20, 24, 32)
     bias_cell: str | None = None
 
     @property
@@ -48,7 +48,7 @@ class Rival:
 
 CML_PINS = {k: k for k in ("CK", "CKB", "Q", "QB", "VB", "VDD", "VSS")}
 CMOS_PINS = {k: k for k in ("CLK", "Q", "QB", "VDD", "VSS")}
-CMOS_GRID = (0.25, 0.5, 1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 16)
+CMOS_GRID = (0.25, 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12)
 KIT_BASELINE = "sg13g2_dfrbp_1"
 RIVALS = {
     "cml_div2_tail": Rival("cml_div2_tail", "cml", "cml_div2_tail", CML_PINS, bias_cell="bias_vb"),
@@ -137,7 +137,7 @@ def characterise(name: str, corner_name: str, *, quick: bool = False) -> dict:
     t0 = time.perf_counter()
     grid = [f * 1e9 for f in (r.grid_ghz[::3] if quick else r.grid_ghz)]
 
-    jobs = [lambda f=f: (f, B.min_amplitude(dut, corner, work, f, A_LO, r.a_max))
+    jobs = [lambda f=f: (f, B.min_amplitude(dut, corner, work, f, A_LO, r.a_max, resolution=0.15))
             for f in grid]
     jobs.append(lambda: ("so", B.oscillation_hz(B.simulate(dut, corner, work, None, 0.0, cycles=96), vdd)))
     out = B.parallel(jobs, f"{name} {corner_name} sensitivity")
@@ -156,6 +156,7 @@ def characterise(name: str, corner_name: str, *, quick: bool = False) -> dict:
     f_ref = toggle / 2 if toggle else (passing[0] if passing else grid[0])
     w = B.simulate(dut, corner, work, f_ref, r.toggle_amp)
     swing_se, swing_diff = B.swing(w, f_ref)
+    delay = B.clock_to_q_s(w, f_ref) if B.divides(w, f_ref, vdd) else None
     w_half = B.simulate(dut, corner, work, f_ref, r.toggle_amp, step_scale=0.5)
     sw_half = B.swing(w_half, f_ref)
     fast = B.simulate(dut, corner, work, toggle, r.toggle_amp) if toggle else None
@@ -167,6 +168,7 @@ def characterise(name: str, corner_name: str, *, quick: bool = False) -> dict:
         "vdd_v": round(vdd, 4), "ck_dc_v": round(r.ck_dc * corner.vdd_scale, 4),
         "i_ma": round(w.i_vdd * 1e3, 4), "p_mw": round(w.i_vdd * vdd * 1e3, 4),
         "swing_se_v": round(swing_se, 4), "swing_diff_v": round(swing_diff, 4), "swing_at_ghz": round(f_ref / 1e9, 3),
+        "ck_to_q_ps": None if delay is None else round(delay * 1e12, 2),
         "f_so_ghz": round(f_so / 1e9, 3), "toggle_ghz": round(toggle / 1e9, 3), "toggle_amp_v": r.toggle_amp,
         "band200_ghz": [round(band[0] / 1e9, 3), round(band[1] / 1e9, 3)] if band else None,
         "curve": [[round(f / 1e9, 3), None if a is None else round(a, 4)] for f, a in curve],

@@ -108,6 +108,19 @@ def _probe_cmds(npns: list[Npn]) -> str:
     return "\n".join(lines)
 
 
+def _netlist_node(tokens: set[str], name: str) -> str:
+    """The node a netlist uses for the net Magic named `name` when probed: the name itself, or, where
+    extresist split a net whose only device terminal is one resistor end (in the R+C netlist an npn
+    emitter net often is: Magic does not see the emitter), that net's single subnode <stem>.t<k>."""
+    if name in tokens:
+        return name
+    subnodes = sorted(t for t in tokens if re.fullmatch(rf"{re.escape(name.rstrip('#'))}\.t\d+", t))
+    if len(subnodes) != 1:
+        raise ExtractError(f"Magic net {name} (an npn13G2 emitter) is not a node of the netlist "
+                           f"and has {len(subnodes)} extresist subnodes, not one")
+    return subnodes[0]
+
+
 def fix_magic_npn(netlist: str, npns: list[Npn], probes: str) -> str:
     """Rewrite Magic's npn13g2 lines as described in the module docstring."""
     windows: dict[str, int] = {}
@@ -119,6 +132,8 @@ def fix_magic_npn(netlist: str, npns: list[Npn], probes: str) -> str:
                 windows[node] = int(words[1])
         elif words[:1] == ["metal"] and len(words) >= 3:
             metal[int(words[1])] = words[2]
+    tokens = set(netlist.split())
+    metal = {i: _netlist_node(tokens, name) for i, name in metal.items()}
     out, fixed = [], set()
     for line in netlist.splitlines():
         words = line.split()

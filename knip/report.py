@@ -160,6 +160,7 @@ def summary(results: dict, corners=DEFAULT_CORNERS) -> str:
 
 
 def write(corners=DEFAULT_CORNERS) -> Path:
+    corners = tuple(corners)
     results = load(corners)
     if not results:
         raise FileNotFoundError("no characterisation results under build/char; run `make characterise` first")
@@ -169,3 +170,47 @@ def write(corners=DEFAULT_CORNERS) -> Path:
     full = text + "\n## Plots\n\n" + "\n".join(f"![{p.stem}]({p.name})" for p in images) + "\n"
     (REPORT / "report.md").write_text(full)
     return REPORT / "report.md"
+
+
+def measured_rows(name: str, corners=DEFAULT_CORNERS) -> list[str]:
+    """The measured table of a differential rival's datasheet, from its characterisation files."""
+    rows = ["| figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    res = {c: json.loads((BUILD / "char" / name / f"{c}.json").read_text()) for c in corners
+           if (BUILD / "char" / name / f"{c}.json").is_file()}
+    if not res:
+        return ["(not characterised yet: run `make characterise`)"]
+
+    def row(label, fn):
+        rows.append(f"| {label} | " + " | ".join(fn(res[c]) if c in res else "-" for c in corners) + " |")
+
+    row("corner (MOS / HBT / RES, T, supply)", lambda r: f"{r['corner_libs'][0]} / {r['corner_libs'][1]} / {r['corner_libs'][2]}, "
+                                                        f"{r['temp_c']:g} C, {r['vdd_v']:.2f} V")
+    row("supply current (mA)", lambda r: f"{r['i_ma']:.3f}")
+    row("power (mW)", lambda r: f"{r['p_mw']:.3f}")
+    row("output swing Q, single-ended p-p (V)", lambda r: f"{r['swing_se_v']:.3f} at {r['swing_at_ghz']:.2f} GHz")
+    row("output swing Q-QB p-p (V)", lambda r: f"{r['swing_diff_v']:.3f}")
+    row("clock-to-Q delay (ps)", lambda r: _fmt(r["ck_to_q_ps"], 1))
+    row("highest toggle rate (GHz, input amplitude)", lambda r: f"{r['toggle_ghz']:.2f} ({r['toggle_amp_v'] * 1e3:.0f} mV)")
+    row("self-oscillation (GHz, output)", lambda r: _fmt(r["f_so_ghz"] or None))
+    row("band divided at 200 mV (GHz)", lambda r: (f"{r['band200_ghz'][0]:.1f}-{r['band200_ghz'][1]:.1f}" if r["band200_ghz"] else "none"))
+    row("area (um2, prBoundary)", lambda r: _fmt(r["area_um2"], 1))
+    row("time-step check: swing at step, step/2 (V)", lambda r: f"{r['timestep_check']['swing_se_v'][0]:.3f}, {r['timestep_check']['swing_se_v'][1]:.3f}")
+    rows.append("")
+    rows.append(f"Extractor: {EXTRACTOR}. Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), "
+                f"[sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_{name}.png).")
+    return rows
+
+
+def write_cell_views() -> list[Path]:
+    """Datasheets and Verilog models of the cells whose modules write them from measurements."""
+    from . import catalog
+    written = []
+    for name in catalog.names():
+        module = catalog.module_of(name)
+        for attr, filename in (("datasheet_text", "datasheet.md"), ("verilog_text", f"{name}.v")):
+            fn = getattr(module, attr, None) if module else None
+            if fn:
+                path = catalog.cell_dir(name) / filename
+                path.write_text(fn(name))
+                written.append(path)
+    return written

@@ -50,8 +50,18 @@ SLOW = Corner(mos="mos_ss", hbt="hbt_wcs", res="res_wcs", temp_c=125.0, vdd_scal
 
 
 def prepare(workdir: Path) -> None:
+    """The kit's .spiceinit beside the deck; written atomically, as parallel runs may share a folder."""
+    import os
+    import tempfile
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.kit_file("libs.tech", "ngspice", ".spiceinit"), workdir / ".spiceinit")
+    target = workdir / ".spiceinit"
+    source = kit.kit_file("libs.tech", "ngspice", ".spiceinit")
+    if target.is_file() and target.read_bytes() == source.read_bytes():
+        return
+    fd, tmp = tempfile.mkstemp(dir=workdir, prefix=".spiceinit.")
+    os.close(fd)
+    shutil.copy(source, tmp)
+    os.replace(tmp, target)
 
 
 ERROR_PATTERNS = re.compile(r"^(error|.*\berror:|.*fatal|.*simulation\(s\) aborted|.*timestep too small|"
@@ -98,10 +108,13 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     return {name: data[:, i] for i, name in enumerate(header)}
 
 
-def deck(title: str, corner: Corner, body: str, *, includes: list[str] = (), control: str = "") -> str:
-    """A complete deck: corner libraries, temperature, included netlists (converted for ngspice)."""
+def deck(title: str, corner: Corner, body: str, *, includes: list[str] = (), control: str = "",
+         method: str = "gear", klu: bool = False) -> str:
+    """A complete deck: corner libraries, temperature, included netlists (converted for ngspice).
+
+    rshunt ties nets that float in DC (rppd bodies in extracted netlists) through 1 Tohm."""
     parts = [f"* {title}", corner.libraries(), f".temp {corner.temp_c}",
-             ".option method=gear", ".option rshunt=1e12"]  # rshunt: extracted nets that float in DC (rppd bodies)
+             f".option method={method}" + (" klu" if klu else ""), ".option rshunt=1e12"]
     parts += [for_ngspice(text) for text in includes]
     parts += [body, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", control, ".endc", ".end"]
     return "\n".join(parts) + "\n"

@@ -74,7 +74,7 @@ def lef(cell: gdstk.Cell, specs: dict[str, PinSpec], *, cls: str = "BLOCK", site
     if set(pins) != set(specs):
         raise ValueError(f"{cell.name}: layout pins {sorted(pins)} differ from the pin specs {sorted(specs)}")
     out = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {cell.name}",
-           f"  CLASS {cls} ;", f"  ORIGIN {-x0:.3f} {-y0:.3f} ;", f"  FOREIGN {cell.name} {x0:.3f} {y0:.3f} ;",
+           f"  CLASS {cls} ;", f"  ORIGIN {-x0 + 0.0:.3f} {-y0 + 0.0:.3f} ;", f"  FOREIGN {cell.name} {x0:.3f} {y0:.3f} ;",
            f"  SIZE {x1 - x0:.3f} BY {y1 - y0:.3f} ;", f"  SYMMETRY {symmetry} ;"]
     if site:
         out.append(f"  SITE {site} ;")

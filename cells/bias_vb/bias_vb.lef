@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 
 MACRO bias_vb
   CLASS BLOCK ;
-  ORIGIN -0.000 -0.000 ;
+  ORIGIN 0.000 0.000 ;
   FOREIGN bias_vb 0.000 0.000 ;
   SIZE 9.600 BY 12.600 ;
   SYMMETRY X Y ;
@@ -44,7 +44,7 @@ MACRO bias_vb
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 8.310 8.940 8.770 12.300 ;
+      RECT 8.310 5.940 8.770 12.300 ;
       RECT 0.920 1.190 5.160 11.270 ;
       RECT 6.070 0.695 8.770 4.670 ;
       RECT 6.555 1.190 6.765 3.150 ;

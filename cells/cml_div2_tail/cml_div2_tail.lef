@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 
 MACRO cml_div2_tail
   CLASS BLOCK ;
-  ORIGIN -0.000 -0.000 ;
+  ORIGIN 0.000 0.000 ;
   FOREIGN cml_div2_tail 0.000 0.000 ;
   SIZE 28.800 BY 16.380 ;
   SYMMETRY X Y ;
@@ -68,25 +68,25 @@ MACRO cml_div2_tail
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.580 10.200 1.540 12.300 ;
-      RECT 11.955 10.700 12.915 12.300 ;
-      RECT 14.980 10.200 15.940 12.300 ;
-      RECT 26.355 10.700 27.315 12.300 ;
+      RECT 0.580 9.230 1.540 12.300 ;
+      RECT 11.955 10.670 12.915 12.300 ;
+      RECT 14.980 9.230 15.940 12.300 ;
+      RECT 26.355 10.670 27.315 12.300 ;
       RECT 21.255 6.395 21.465 11.270 ;
       RECT 6.855 6.395 7.065 11.270 ;
       RECT 4.860 5.960 6.585 11.270 ;
       RECT 17.290 9.800 18.105 11.270 ;
-      RECT 9.255 8.155 11.455 11.270 ;
+      RECT 9.255 8.625 11.455 11.270 ;
       RECT 18.375 9.800 19.710 11.270 ;
-      RECT 7.335 7.655 8.985 11.270 ;
+      RECT 7.335 7.185 8.985 11.270 ;
       RECT 3.975 9.800 5.310 11.270 ;
       RECT 19.260 5.960 20.985 11.270 ;
-      RECT 21.735 7.655 23.385 11.270 ;
+      RECT 21.735 7.185 23.385 11.270 ;
       RECT 2.890 9.800 3.705 11.270 ;
-      RECT 23.655 8.155 25.855 11.270 ;
+      RECT 23.655 8.625 25.855 11.270 ;
+      RECT 24.600 6.730 24.810 9.370 ;
       RECT 10.200 6.730 10.410 9.370 ;
       RECT 7.895 4.565 11.455 9.370 ;
-      RECT 24.600 6.730 24.810 9.370 ;
       RECT 8.380 6.730 8.590 9.370 ;
       RECT 22.780 6.730 22.990 9.370 ;
       RECT 3.085 6.730 3.295 9.370 ;
@@ -96,10 +96,10 @@ MACRO cml_div2_tail
       RECT 17.485 6.730 17.695 9.370 ;
       RECT 4.905 6.730 5.115 9.370 ;
       RECT 16.440 4.565 20.000 9.370 ;
-      RECT 11.955 8.170 12.915 8.430 ;
-      RECT 26.355 8.170 27.315 8.430 ;
-      RECT 14.980 7.670 15.940 7.930 ;
-      RECT 0.580 7.670 1.540 7.930 ;
+      RECT 11.955 8.640 12.915 8.900 ;
+      RECT 26.355 8.640 27.315 8.900 ;
+      RECT 14.980 7.200 15.940 7.460 ;
+      RECT 0.580 7.200 1.540 7.460 ;
       RECT 21.960 5.895 23.580 6.185 ;
       RECT 7.560 5.895 9.180 6.185 ;
       RECT 18.970 1.190 23.870 5.690 ;
@@ -147,10 +147,10 @@ MACRO cml_div2_tail
       RECT 6.380 10.980 6.580 11.700 ;
       RECT 9.260 10.980 9.460 11.700 ;
       RECT 21.260 10.980 21.460 11.700 ;
-      RECT 17.445 8.200 26.980 8.400 ;
-      RECT 3.045 8.200 12.580 8.400 ;
-      RECT 0.915 7.700 10.450 7.900 ;
-      RECT 15.315 7.700 24.850 7.900 ;
+      RECT 17.445 8.670 26.980 8.870 ;
+      RECT 3.045 8.670 12.580 8.870 ;
+      RECT 0.915 7.230 10.450 7.430 ;
+      RECT 15.315 7.230 24.850 7.430 ;
       RECT 21.215 5.940 22.210 6.640 ;
       RECT 6.815 5.940 7.810 6.640 ;
       RECT 2.000 4.610 6.325 4.810 ;

@@ -4,16 +4,16 @@ DIVIDERCHAR "/" ;
 
 MACRO cml_lat_pseudo
   CLASS BLOCK ;
-  ORIGIN -0.000 -0.000 ;
+  ORIGIN 0.000 0.000 ;
   FOREIGN cml_lat_pseudo 0.000 0.000 ;
-  SIZE 14.400 BY 12.600 ;
+  SIZE 16.320 BY 12.600 ;
   SYMMETRY X Y ;
   PIN CK
     DIRECTION INPUT ;
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 6.380 10.980 6.580 11.700 ;
+        RECT 8.300 10.980 8.500 11.700 ;
     END
   END CK
   PIN CKB
@@ -21,7 +21,7 @@ MACRO cml_lat_pseudo
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 6.860 10.980 7.060 11.700 ;
+        RECT 8.780 10.980 8.980 11.700 ;
     END
   END CKB
   PIN D
@@ -29,7 +29,7 @@ MACRO cml_lat_pseudo
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.500 10.980 3.700 11.700 ;
+        RECT 4.460 10.980 4.660 11.700 ;
     END
   END D
   PIN DB
@@ -37,7 +37,7 @@ MACRO cml_lat_pseudo
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.980 10.980 4.180 11.700 ;
+        RECT 4.940 10.980 5.140 11.700 ;
     END
   END DB
   PIN Q
@@ -45,7 +45,7 @@ MACRO cml_lat_pseudo
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.780 10.980 8.980 11.700 ;
+        RECT 10.700 10.980 10.900 11.700 ;
     END
   END Q
   PIN QB
@@ -53,7 +53,7 @@ MACRO cml_lat_pseudo
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.260 10.980 9.460 11.700 ;
+        RECT 11.180 10.980 11.380 11.700 ;
     END
   END QB
   PIN VB
@@ -61,7 +61,7 @@ MACRO cml_lat_pseudo
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.740 14.400 0.940 ;
+        RECT 0.000 0.740 16.320 0.940 ;
     END
   END VB
   PIN VDD
@@ -70,7 +70,7 @@ MACRO cml_lat_pseudo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 12.300 14.400 12.900 ;
+        RECT 0.000 12.300 16.320 12.900 ;
     END
   END VDD
   PIN VSS
@@ -79,40 +79,42 @@ MACRO cml_lat_pseudo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.300 14.400 0.300 ;
+        RECT 0.000 -0.300 16.320 0.300 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.580 7.290 1.540 12.300 ;
-      RECT 11.955 7.790 12.915 12.300 ;
-      RECT 6.855 3.485 7.065 11.270 ;
-      RECT 4.860 3.050 6.585 11.270 ;
-      RECT 9.255 5.245 11.455 11.270 ;
-      RECT 7.335 4.745 8.985 11.270 ;
-      RECT 3.975 6.890 5.310 11.270 ;
-      RECT 2.890 6.890 3.705 11.270 ;
-      RECT 10.200 3.820 10.410 6.460 ;
-      RECT 8.380 3.820 8.590 6.460 ;
-      RECT 7.895 1.655 11.455 6.460 ;
-      RECT 4.905 3.820 5.115 6.460 ;
-      RECT 2.040 1.655 5.600 6.460 ;
+      RECT 0.580 6.820 1.540 12.300 ;
+      RECT 13.875 8.260 14.835 12.300 ;
+      RECT 6.780 3.050 8.505 11.270 ;
+      RECT 11.175 5.715 13.375 11.270 ;
+      RECT 9.255 4.275 10.905 11.270 ;
+      RECT 4.935 6.890 7.350 11.270 ;
+      RECT 2.890 6.890 4.665 11.270 ;
+      RECT 8.775 3.485 8.985 11.270 ;
       RECT 3.085 3.820 3.295 6.460 ;
-      RECT 11.955 5.260 12.915 5.520 ;
-      RECT 0.580 4.760 1.540 5.020 ;
-      RECT 7.560 2.985 9.180 3.275 ;
-      RECT 5.055 0.820 5.265 2.780 ;
-      RECT 7.270 0.300 9.470 2.780 ;
-      RECT 7.755 0.820 7.965 2.780 ;
-      RECT 8.775 0.820 8.985 2.780 ;
-      RECT 4.570 0.300 6.770 2.780 ;
-      RECT 6.075 0.820 6.285 2.780 ;
+      RECT 6.945 3.820 7.155 6.460 ;
+      RECT 2.040 1.655 7.640 6.460 ;
+      RECT 4.105 3.820 4.315 6.460 ;
+      RECT 5.925 3.820 6.135 6.460 ;
+      RECT 10.300 3.820 10.510 6.460 ;
+      RECT 9.815 1.655 13.375 6.460 ;
+      RECT 12.120 3.820 12.330 6.460 ;
+      RECT 13.875 5.730 14.835 5.990 ;
+      RECT 0.580 4.290 1.540 4.550 ;
+      RECT 9.480 2.985 11.100 3.275 ;
+      RECT 9.675 0.820 9.885 2.780 ;
+      RECT 7.995 0.820 8.205 2.780 ;
+      RECT 9.190 0.300 11.390 2.780 ;
+      RECT 6.490 0.300 8.690 2.780 ;
+      RECT 10.695 0.820 10.905 2.780 ;
+      RECT 6.975 0.820 7.185 2.780 ;
     LAYER Metal2 ;
-      RECT 3.045 5.290 12.580 5.490 ;
-      RECT 0.915 4.790 10.450 4.990 ;
-      RECT 6.815 3.030 7.810 3.730 ;
-      RECT 2.000 1.700 6.325 1.900 ;
-      RECT 7.715 1.700 11.495 1.900 ;
+      RECT 3.045 5.760 14.500 5.960 ;
+      RECT 0.915 4.320 12.370 4.520 ;
+      RECT 8.735 3.030 9.730 3.730 ;
+      RECT 2.000 1.700 8.245 1.900 ;
+      RECT 9.635 1.700 13.415 1.900 ;
   END
 END cml_lat_pseudo
 

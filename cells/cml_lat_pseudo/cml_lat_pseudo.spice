@@ -4,8 +4,8 @@
 .SUBCKT cml_lat_pseudo CK CKB D DB Q QB VB VDD VSS
 MC  A  CK  VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 MCB B  CKB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
-MD  QB D   A   VSS sg13_lv_nmos w=6u l=0.13u ng=2
-MDB Q  DB  A   VSS sg13_lv_nmos w=6u l=0.13u ng=2
+MD  QB D   A   VSS sg13_lv_nmos w=12u l=0.13u ng=4
+MDB Q  DB  A   VSS sg13_lv_nmos w=12u l=0.13u ng=4
 MLA Q  QB  B   VSS sg13_lv_nmos w=6u l=0.13u ng=2
 MLB QB Q   B   VSS sg13_lv_nmos w=6u l=0.13u ng=2
 RQ  Q  VDD VSS rppd w=1u l=2u

@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 
 MACRO cml_lat_tail
   CLASS BLOCK ;
-  ORIGIN -0.000 -0.000 ;
+  ORIGIN 0.000 0.000 ;
   FOREIGN cml_lat_tail 0.000 0.000 ;
   SIZE 14.400 BY 12.600 ;
   SYMMETRY X Y ;
@@ -84,12 +84,12 @@ MACRO cml_lat_tail
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.580 10.200 1.540 12.300 ;
-      RECT 11.955 10.700 12.915 12.300 ;
+      RECT 0.580 9.230 1.540 12.300 ;
+      RECT 11.955 10.670 12.915 12.300 ;
       RECT 6.855 6.395 7.065 11.270 ;
       RECT 4.860 5.960 6.585 11.270 ;
-      RECT 9.255 8.155 11.455 11.270 ;
-      RECT 7.335 7.655 8.985 11.270 ;
+      RECT 9.255 8.625 11.455 11.270 ;
+      RECT 7.335 7.185 8.985 11.270 ;
       RECT 3.975 9.800 5.310 11.270 ;
       RECT 2.890 9.800 3.705 11.270 ;
       RECT 4.905 6.730 5.115 9.370 ;
@@ -98,8 +98,8 @@ MACRO cml_lat_tail
       RECT 8.380 6.730 8.590 9.370 ;
       RECT 7.895 4.565 11.455 9.370 ;
       RECT 10.200 6.730 10.410 9.370 ;
-      RECT 11.955 8.170 12.915 8.430 ;
-      RECT 0.580 7.670 1.540 7.930 ;
+      RECT 11.955 8.640 12.915 8.900 ;
+      RECT 0.580 7.200 1.540 7.460 ;
       RECT 7.560 5.895 9.180 6.185 ;
       RECT 7.755 3.730 7.965 5.690 ;
       RECT 5.055 3.730 5.265 5.690 ;
@@ -114,8 +114,8 @@ MACRO cml_lat_tail
       RECT 9.525 0.300 9.735 2.315 ;
       RECT 5.225 0.735 8.885 0.945 ;
     LAYER Metal2 ;
-      RECT 3.045 8.200 12.580 8.400 ;
-      RECT 0.915 7.700 10.450 7.900 ;
+      RECT 3.045 8.670 12.580 8.870 ;
+      RECT 0.915 7.230 10.450 7.430 ;
       RECT 6.815 5.940 7.810 6.640 ;
       RECT 7.715 4.610 11.495 4.810 ;
       RECT 2.000 4.610 6.325 4.810 ;

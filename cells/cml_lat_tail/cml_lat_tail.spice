@@ -9,6 +9,6 @@ MD  QB D   A   VSS sg13_lv_nmos w=6u l=0.13u ng=2
 MDB Q  DB  A   VSS sg13_lv_nmos w=6u l=0.13u ng=2
 MLA Q  QB  B   VSS sg13_lv_nmos w=6u l=0.13u ng=2
 MLB QB Q   B   VSS sg13_lv_nmos w=6u l=0.13u ng=2
-RQ  Q  VDD VSS rppd w=1u l=2u
-RQB QB VDD VSS rppd w=1u l=2u
+RQ  Q  VDD VSS rppd w=1u l=1.5u
+RQB QB VDD VSS rppd w=1u l=1.5u
 .ENDS

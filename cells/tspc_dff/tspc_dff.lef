@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 
 MACRO tspc_dff
   CLASS CORE ;
-  ORIGIN -0.000 -0.000 ;
+  ORIGIN 0.000 0.000 ;
   FOREIGN tspc_dff 0.000 0.000 ;
   SIZE 11.520 BY 3.780 ;
   SYMMETRY X Y ;

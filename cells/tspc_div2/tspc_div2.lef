@@ -4,7 +4,7 @@ DIVIDERCHAR "/" ;
 
 MACRO tspc_div2
   CLASS CORE ;
-  ORIGIN -0.000 -0.000 ;
+  ORIGIN 0.000 0.000 ;
   FOREIGN tspc_div2 0.000 0.000 ;
   SIZE 11.520 BY 3.780 ;
   SYMMETRY X Y ;

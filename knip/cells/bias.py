@@ -25,7 +25,7 @@ class BiasSizes:
     ref_w_um: float = 4.0
     ref_ng: int = 2
     res_w_um: float = 0.5
-    res_l_um: float = 4.0
+    res_l_um: float = 1.0
 
 
 SIZES = BiasSizes()

@@ -16,7 +16,7 @@ from dataclasses import dataclass
 import gdstk
 
 from .. import primitives as prim
-from ..layout import Placement, Rect, bbox, place, port, ports, rect, snap_up
+from ..layout import Placement, Rect, bbox, place, port, ports, rect, snap_down, snap_up
 from ..rules import rule
 from ..template import TEMPLATE as T, signal_pin, slice_frame
 from ..wiring import via12, via12_m2_vertical, wire
@@ -38,8 +38,8 @@ class LatchSizes:
     l_um: float = 0.13
 
 
-TAIL_SIZES = LatchSizes()
-PSEUDO_SIZES = LatchSizes()
+TAIL_SIZES = LatchSizes(load_l_um=1.5)
+PSEUDO_SIZES = LatchSizes(data_w_um=12.0, data_ng=4, load_l_um=2.0)
 
 VIA = rule("V1.a") / 2 + rule("V1.c")          # half-width of a Via1 Metal1 landing
 CLEAR = rule("M1.b")
@@ -82,23 +82,22 @@ def cml_lat(name: str, *, tail: bool, s: LatchSizes) -> gdstk.Cell:
     lane_a = round(x_rq + b_r.x1 + lane_gap, 6)
     x_md = round(lane_a + lane_gap - b_d.x0, 6)
     x_mdb = round(x_md + b_d.w + gap, 6)
-    ck_col = _column_at_or_after(x_mdb + b_d.x1 + lane_gap)
+    g_mc = port(c_mc, "G").rect
+    # the CK column: right of the data pair, and far enough right that MC (its gate strap ending at
+    # the column) clears the A lane
+    ck_col = max(_column_at_or_after(x_mdb + b_d.x1 + lane_gap),
+                 _column_at_or_after(lane_a + lane_gap - b_mc.x0 + g_mc.x1))
+    ck = T.column_x(ck_col)
+    x_mc = round(ck - g_mc.x1, 6)
+    x_mcb = round(x_mc + b_mc.x1 + rule("Act.b") + 0.15 - b_mc.x0, 6)
     q_lane = T.column_x(ck_col + 2)
     x_mlb = round(q_lane + lane_gap - b_l.x0, 6)
     x_mla = round(x_mlb + b_l.w + gap, 6)
-    qb_lane = round(x_mla + b_l.x1 + lane_gap, 6)
+    qb_lane = round(max(x_mla + b_l.x1, x_mcb + b_mc.x1) + lane_gap, 6)     # also the B lane, below
+    b_lane = qb_lane
     x_rqb = round(qb_lane + lane_gap - b_r.x0, 6)
     width = math.ceil((x_rqb + b_r.x1 + T.edge_keepout_um) / T.width_quantum_um - 1e-9) * T.width_quantum_um
     cell = slice_frame(name, round(width, 6), vb=True)
-
-    # row 1 under the pairs: MC's gate strap ends at the CK column, MCB clear of the CKB riser
-    ck = T.column_x(ck_col)
-    g_mc = port(c_mc, "G").rect
-    x_mc = round(ck - g_mc.x1, 6)
-    x_mcb = round(x_mc + b_mc.x1 + rule("Act.b") + 0.15 - b_mc.x0, 6)
-    b_lane = qb_lane
-    if x_mcb + b_mc.x1 + lane_gap > b_lane or x_mc + b_mc.x0 < lane_a + lane_gap - 1e-6:
-        raise ValueError(f"{name}: the clock pair ({s.clock_w_um} um) does not fit under the data/latch pairs")
 
     dev = {"MC": (c_mc, Placement(x_mc, y1)), "MCB": (c_mc, Placement(x_mcb, y1)),
            "MD": (c_d, Placement(x_md, y2)), "MDB": (c_d, Placement(x_mdb, y2)),
@@ -123,8 +122,10 @@ def cml_lat(name: str, *, tail: bool, s: LatchSizes) -> gdstk.Cell:
         wire(cell, "Metal1", lane, round(d.cy, 6), lane, round(s_bar.cy, 6))
 
     # Q / QB lines across row 2 through the drain strips, the loads at the two ends
-    y_q = snap_up(y2 + port(c_d, "D").rect.cy - 0.25)
-    y_qb = round(y_q + 0.5, 6)
+    # the two lines as far apart as the drain strips allow: their coupling is differential (Miller)
+    strip = port(c_d, "D").rect
+    y_q = snap_up(y2 + strip.y0 + 0.6)
+    y_qb = snap_down(y2 + strip.y1 - 0.6)
     lines = {"Q": (y_q, ["MDB", "MLA"], x_rq, q_lane), "QB": (y_qb, ["MD", "MLB"], x_rqb, qb_lane)}
     for net, (y, drain_devs, rx, lane) in lines.items():
         plus = port(load, "PLUS").rect
@@ -206,22 +207,19 @@ def lef_pins(cell: gdstk.Cell) -> dict:
     return {k: v for k, v in specs.items() if k in pin_shapes(cell)}
 
 
-def cml_div2(name: str, latch: gdstk.Cell) -> gdstk.Cell:
-    """Master and slave latches (clocked in anti-phase, slave QB fed back to master D) abutted in a row;
-    the channel router wires CK/CKB in from the left and Q/QB out to the right, pairs length-matched."""
+def div2_routing(latch: gdstk.Cell, latch_lef: str | None = None):
+    """The channel routing of a ÷2 made of `latch`: master at x = 0, slave abutted to its right.
+
+    The router reads the latch's pins from its LEF (`latch_lef`, written from the layout when not given)
+    and its result is checked against that intent before anything is drawn."""
     from .. import router
-    from ..layout import pin
     from ..views import lef
 
     w = _slice_width(latch)
-    cell = gdstk.Cell(name)
-    master, slave = Placement(0.0, 0.0), Placement(w, 0.0)
-    place(cell, latch, master)
-    place(cell, latch, slave)
-    latch_lef = lef(latch, lef_pins(latch))
+    latch_lef = latch_lef or lef(latch, lef_pins(latch))
     wiring = {
-        "master": (master, {"CK": "ck", "CKB": "ckb", "D": "qb", "DB": "q", "Q": "mq", "QB": "mqb"}),
-        "slave": (slave, {"CK": "ckb", "CKB": "ck", "D": "mq", "DB": "mqb", "Q": "q", "QB": "qb"}),
+        "master": (Placement(0.0, 0.0), {"CK": "ck", "CKB": "ckb", "D": "qb", "DB": "q", "Q": "mq", "QB": "mqb"}),
+        "slave": (Placement(w, 0.0), {"CK": "ckb", "CKB": "ck", "D": "mq", "DB": "mqb", "Q": "q", "QB": "qb"}),
     }
     terms, pads = [], {}
     for inst, (at, nets) in wiring.items():
@@ -233,7 +231,20 @@ def cml_div2(name: str, latch: gdstk.Cell) -> gdstk.Cell:
     routing = router.route(terms, pairs=[("ck", "ckb"), ("mq", "mqb"), ("q", "qb")], x_min=0.0, x_max=2 * w)
     problems = router.connectivity_problems(routing, pads)
     if problems:
-        raise router.RouteError(f"{name}: " + "; ".join(problems))
+        raise router.RouteError("; ".join(problems))
+    return routing
+
+
+def cml_div2(name: str, latch: gdstk.Cell, latch_lef: str | None = None) -> gdstk.Cell:
+    """Master and slave latches (clocked in anti-phase, slave QB fed back to master D) abutted in a row;
+    the channel router wires CK/CKB in from the left and Q/QB out to the right, pairs length-matched."""
+    from ..layout import pin
+
+    w = _slice_width(latch)
+    routing = div2_routing(latch, latch_lef)
+    cell = gdstk.Cell(name)
+    place(cell, latch, Placement(0.0, 0.0))
+    place(cell, latch, Placement(w, 0.0))
     routing.draw(cell)
     routing.label_exits(cell, {"ck": "CK", "ckb": "CKB", "q": "Q", "qb": "QB"})
     half = T.rail_width_um / 2
@@ -266,3 +277,73 @@ def lef_text(name: str) -> str:
     from ..views import lef
     cell = CELLS[name]()
     return lef(cell, lef_pins(cell), cls="BLOCK")
+
+
+NOTES = {
+    "tail": """\
+**Why these sizes (1.2 V, with tail).** Between VSS and each load sit three NMOS: the tail MT, the clock
+pair and the data or latch pair. With the kit's low-voltage NMOS (threshold about 0.45 V once the upper
+pairs' sources rise above VSS) that leaves roughly 0.15-0.25 V of drain-source voltage per device, so
+the pairs run in moderate inversion and must be wide to carry the current, and the latch loop gain
+gm x R must stay above about 1.5 for the hold phase to regenerate. Sizing was done with the extracted
+layout in the loop (Magic R+C): loads of 1 x 1.5 um rppd (about 450 ohm) and a tail of 16 um biased at
+VB of about 0.85 V gave the fastest division; smaller loads lost the latch gain, larger ones the speed.
+The tail takes the headroom that would otherwise bias the pairs nearer peak fT: this is the cost the
+pseudo-differential rival avoids.""",
+    "pseudo": """\
+**Why these sizes (1.2 V, without tail).** The clock pair's sources sit on VSS, so the latch current
+is set by the clock's common mode (0.85 V at tt) rather than by VB; the headroom a tail would take
+biases the pairs harder. The data pair is twice the latch pair (12 vs 6 um): it must overturn the
+latch within the tracking half-period, while a smaller latch pair keeps the output nodes light. Loads
+are 1 x 2 um rppd (about 580 ohm). Sizes were chosen with the extracted layout in the loop (Magic R+C).
+The price: current, swing and speed follow the clock's common mode and amplitude, with no bias to
+hold them over corners.""",
+}
+
+
+def _variant(name: str) -> str:
+    return "tail" if name.endswith("_tail") else "pseudo"
+
+
+def sizes_table(name: str) -> str:
+    s = TAIL_SIZES if _variant(name) == "tail" else PSEUDO_SIZES
+    rows = [("MT (tail, gate on VB)", f"{s.tail_w_um:g} / {s.l_um:g} um, {s.tail_ng} fingers") if _variant(name) == "tail" else None,
+            ("MC, MCB (clock pair)", f"{s.clock_w_um:g} / {s.l_um:g} um, {s.clock_ng} fingers"),
+            ("MD, MDB (data pair)", f"{s.data_w_um:g} / {s.l_um:g} um, {s.data_ng} fingers"),
+            ("MLA, MLB (cross-coupled pair)", f"{s.latch_w_um:g} / {s.l_um:g} um, {s.latch_ng} fingers"),
+            ("RQ, RQB (loads, rppd)", f"{s.load_w_um:g} x {s.load_l_um:g} um")]
+    return "\n".join(["| device | W / L |", "|---|---|"] + [f"| {a} | {b} |" for a, b in (r for r in rows if r)])
+
+
+def datasheet_text(name: str) -> str:
+    from ..report import measured_rows
+    divider = name.replace("_lat_", "_div2_")
+    latch = name.replace("_div2_", "_lat_")
+    kind = "divide-by-2 (master-slave, slave QB fed back)" if "div2" in name else "D latch"
+    lines = [f"# {name}", "", f"CML {kind} {'with NMOS tail' if _variant(name) == 'tail' else 'without tail (pseudo-differential)'} "
+             f"on the KNIP differential slice template. Views beside this file: `{name}.spice` (hand-written schematic), "
+             f"`{name}.lef` (block LEF, Metal2 pins), `{name}.v` (behavioural model with specify). Generator: "
+             "`knip/cells/cml.py`.", "",
+             "## Pins", "", "CK/CKB (differential clock), " + ("D/DB (data), " if "lat" in name else "") +
+             "Q/QB (outputs), VB (tail bias from `bias_vb`" + ("" if _variant(name) == "tail" else "; a feed-through here") +
+             "), VDD/VSS (Metal1 rails).", "", "## Devices (per latch)", "", sizes_table(latch), "", NOTES[_variant(name)], "",
+             f"## Measured ({divider}, extracted)", ""]
+    if "lat" in name:
+        lines += [f"The latch is measured in its divider `{divider}`: current per latch is half the divider's, the "
+                  "clock-to-Q delay is the slave latch's, the maximum rate the divider's.", ""]
+    lines += measured_rows(divider)
+    if "div2" in name:
+        routing = div2_routing(CELLS[latch]())
+        lines += ["", "## Channel routing (pairs)", "", "```", routing.report(), "```"]
+    return "\n".join(lines) + "\n"
+
+
+def verilog_text(name: str) -> str:
+    from .. import verilog
+    from ..report import load
+    divider = name.replace("_lat_", "_div2_")
+    tt = load(("tt",)).get((divider, "tt"))
+    delay = tt["ck_to_q_ps"] if tt else None
+    note = (f"Delays are the extracted {divider}'s clock-to-Q at tt ({delay} ps)." if delay is not None
+            else "Delays are placeholders until the divider is characterised.")
+    return (verilog.divider if "div2" in name else verilog.latch)(name, delay_ps=delay, note=note)

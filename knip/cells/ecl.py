@@ -1,0 +1,350 @@
+"""ECL rival on npn13G2: the latch ecl_lat and the divide-by-2 ecl_div2, on the differential template.
+
+Circuit (cells/ecl_lat/ecl_lat.spice): an npn tail QT with emitter degeneration RE mirrors the
+bias_ecl reference on VB; the clock pair QC/QCB steers the tail current into the data pair QD/QDB
+(node A) or the latch pair QLA/QLB (node B); rppd loads RQ/RQB to VDD. There are no emitter
+followers: with one, the off data transistor would see VCE = VBE(follower) + VBE(on side), about
+1.75 V at hbt_typ, above the model's vce_max of 1.6 V; so the outputs drive the next pair directly
+and the swing stays small enough (about 300 mV) for the on transistor's base-collector junction to
+stay far from conduction (datasheet: headroom table).
+
+Layout: one slice holds two rows of npn13G2 (unrotated) whose substrate rings are shared, between
+neighbours in a row and between the rows; the lower ring runs under the VSS rail, the upper under VDD.
+  lower row:  QC, QT, QCB, each under a gap of the upper row; RE at the left end;
+  upper row:  QD, QDB, QLA, QLB; RQB at the left end, RQ at the right end.
+QC sits under the gap between QD and QDB, so node A is one straight Metal2 riser from QC's collector
+to the Metal2 bar joining QD's and QDB's emitters (node B likewise under QLA/QLB). The clock bases run
+on two Metal2 lanes between the VB track and the lower emitters to risers at the left edge, both lanes
+drawn to the same length. Pins: CK/CKB at the left edge, D/DB between QD and QDB, Q/QB between QLA
+and QLB, each pad clear of every TRANS region, and the cell's Metal2 merged: Magic's npn repair
+(knip.extract) takes the one Metal2 shape inside a TRANS region as the emitter."""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import gdstk
+
+from .. import primitives as prim
+from ..layout import Placement, Rect, bbox, place, port, rect, snap_down, snap_up
+from ..rules import grid_um, layer, rule
+from ..template import TEMPLATE as T, signal_pin, slice_frame
+from ..wiring import via12, via12_m2_vertical, wire
+
+
+@dataclass(frozen=True)
+class EclSizes:
+    """Loads and tail degeneration: rppd w x l (um); every npn13G2 has nx emitters of 0.07 x 0.9 um."""
+    nx: int = 2
+    load_w_um: float = 2.6
+    load_l_um: float = 0.5
+    degen_w_um: float = 4.0
+    degen_l_um: float = 0.5
+
+
+SIZES = EclSizes()
+
+VIA = rule("V1.a") / 2 + rule("V1.c")            # half-width of a Via1 Metal1 landing
+M1_CLEAR = round(VIA + rule("M1.b"), 6)          # riser centre to unrelated Metal1
+RING = prim.NPN13G2_RING_ACTIV_UM
+RING_OUT = round(rule("npnG2.c") + RING, 6)      # ring Activ beyond TRANS
+PSD_OUT = round(RING_OUT + rule("npnG2.c"), 6)  # ring pSD beyond TRANS
+RES_CLEAR = rule("EXTB.c")                       # rppd outline (EXTBlock) to any other pSD
+UPPER = ("QLA", "QLB", "QD", "QDB")
+LOWER = ("QCB", "QT", "QC")
+
+
+def trans(nx: int) -> Rect:
+    """An npn13G2's TRANS region about the middle of its emitters."""
+    t = prim.NPN13G2_SHARED["TRANS"]
+    half = round(prim.NPN13G2_STEP_UM * (nx - 1) / 2, 6)
+    return Rect(round(t.x0 - half, 6), t.y0, round(t.x1 + half, 6), t.y1)
+
+
+TRANS = trans(1)
+PITCH_Y = round(TRANS.h + 2 * RING_OUT - RING, 6)      # rows share a ring strip
+
+
+def pitch_x(nx: int) -> float:
+    """Centre distance of neighbours sharing a ring strip."""
+    return round(trans(nx).w + 2 * RING_OUT - RING, 6)
+
+
+def row_y() -> tuple[float, float]:
+    """Emitter centres of the lower and upper rows: both rings' outer Activ inside the rail footprints,
+    and the lower ring's pSD npnG2.c beyond the VSS-rail taps it swallows (they join the ring's Activ)."""
+    half = T.rail_width_um / 2
+    lo = -half - (TRANS.y0 - RING_OUT)
+    hi = min(T.height_um + half - (PITCH_Y + TRANS.y1 + RING_OUT),
+             -T.tap_side_um / 2 - rule("npnG2.c") - (TRANS.y0 - PSD_OUT))
+    yb = snap_down(hi)
+    if yb < lo:
+        raise ValueError("two npn13G2 rows do not fit in the slice height")
+    return yb, round(yb + PITCH_Y, 6)
+
+
+def tie_edges(lo_um: float, hi_um: float) -> tuple[float, float]:
+    """The lower ring's Activ (lo_um..hi_um), widened so that its ends fall between two VSS-rail taps:
+    each tap is then either inside the substrate tie (its pSD enclosure npnG2.c comes from the ring's
+    pSD) or Act.b from the tie's Activ with its pSD merged into the tie's, never cut by an edge."""
+    side, pitch = T.tap_side_um, T.tap_pitch_um
+    reach_min = pitch - side - rule("pSD.c1") - rule("npnG2.c")     # tie pSD still meets the next tap's pSD
+    reach_max = pitch - side - rule("Act.b")                          # tie Activ still Act.b from that tap
+    if reach_min > reach_max:
+        raise ValueError("the lower npn ring cannot end between two VSS-rail taps")
+    reach = snap_up((reach_min + reach_max) / 2)                      # tie end beyond the last tap it holds
+    first = T.tap_offset_um - side / 2                                # left Activ edge of tap 0
+    left = round(first + math.floor((lo_um + reach - first) / pitch + 1e-9) * pitch - reach, 6)
+    right = round(first + side + math.ceil((hi_um - reach - first - side) / pitch - 1e-9) * pitch + reach, 6)
+    return left, right
+
+
+def _gap_columns(x_gap: float) -> int:
+    """The first of two adjacent pad columns centred on a gap between upper devices."""
+    return round((x_gap - T.column_offset_um - T.column_pitch_um / 2) / T.column_pitch_um)
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Where everything of one latch goes: centres of the devices, pad columns, resistors, width."""
+    nx: int
+    c0: float              # centre of the upper row's first device
+    yb: float
+    yt: float
+    col_ck: int
+    col_q: int
+    col_d: int
+    x_res: float           # left outline of RQB and RE
+    tie: tuple[float, float]   # Activ extent of the lower ring with its end skirts
+    width: float
+
+    @property
+    def pitch(self) -> float:
+        return pitch_x(self.nx)
+
+    def upper_x(self, k: int) -> float:
+        return round(self.c0 + k * self.pitch, 6)
+
+    def lower_x(self, k: int) -> float:
+        return round(self.c0 + (k + 0.5) * self.pitch, 6)
+
+
+def plan(s: EclSizes = SIZES) -> Plan:
+    """The leftmost upper-row centre on the grid that clears the left-end resistors; Q/QB pads centred
+    between QLB and QD, D/DB between QD and QDB; the width follows from the right-hand load."""
+    yb, yt = row_y()
+    t, pitch = trans(s.nx), pitch_x(s.nx)
+    load = prim.rppd(w_um=s.load_w_um, l_um=s.load_l_um)
+    degen_w = bbox(prim.rppd(w_um=s.degen_w_um, l_um=s.degen_l_um)).w
+    col_ck = math.ceil((T.edge_keepout_um + VIA - T.column_offset_um) / T.column_pitch_um - 1e-9)
+    x_res = snap_up(T.column_x(col_ck + 1) + M1_CLEAR - (port(load, "PLUS").rect.x0 - bbox(load).x0))
+    c0 = snap_up(x_res + bbox(load).w + RES_CLEAR + PSD_OUT - t.x0)           # RQB | QLA's ring
+    while True:
+        tie = tie_edges(c0 + pitch / 2 + t.x0 - RING_OUT, c0 + 2.5 * pitch + t.x1 + RING_OUT)
+        if tie[0] - rule("npnG2.c") >= x_res + degen_w + RES_CLEAR:          # RE | the lower ring
+            break
+        c0 = round(c0 + grid_um(), 6)
+    rq_right = c0 + 3 * pitch + t.x1 + PSD_OUT + RES_CLEAR + bbox(load).w
+    width = math.ceil((rq_right + T.edge_keepout_um) / T.width_quantum_um - 1e-9) * T.width_quantum_um
+    return Plan(s.nx, c0, yb, yt, col_ck, _gap_columns(c0 + 1.5 * pitch), _gap_columns(c0 + 2.5 * pitch),
+                x_res, tie, round(width, 6))
+
+
+def _place_devices(cell: gdstk.Cell, p: Plan) -> dict[str, dict[str, Rect]]:
+    npn = prim.npn13G2(nx=p.nx)
+    shift = round(prim.NPN13G2_STEP_UM * (p.nx - 1) / 2, 6)       # the primitive's origin is its first emitter
+    at = {name: Placement(round(p.upper_x(k) - shift, 6), p.yt) for k, name in enumerate(UPPER)}
+    at.update({name: Placement(round(p.lower_x(k) - shift, 6), p.yb) for k, name in enumerate(LOWER)})
+    placed = {}
+    for name, where in at.items():
+        place(cell, npn, where)
+        placed[name] = {k: port(npn, k, where).rect for k in "CBE"}
+    draw_tie(cell, p.yb, p.tie)
+    return placed
+
+
+def draw_tie(cell: gdstk.Cell, yb: float, tie: tuple[float, float]) -> None:
+    """The lower ring's bottom strip widened to `tie` (see tie_edges), with its pSD."""
+    y0 = round(yb + TRANS.y0 - RING_OUT, 6)
+    strip = Rect(tie[0], y0, tie[1], round(y0 + RING, 6))
+    rect(cell, "Activ", strip)
+    rect(cell, "pSD", strip.grow(rule("npnG2.c")))
+
+
+def _span(cell: gdstk.Cell, layer_name: str, x0: float, x1: float, band: Rect) -> None:
+    """A horizontal strap from x0 to x1 over the y range of `band` (a terminal strip it extends)."""
+    rect(cell, layer_name, Rect(round(min(x0, x1), 6), band.y0, round(max(x0, x1), 6), band.y1))
+
+
+def _emitter_nodes(cell: gdstk.Cell, P: dict, p: Plan) -> float:
+    """Nodes A, B (pair emitters to clock-pair collectors), T (clock-pair emitters to the tail
+    collector) and the tail base on VB; returns the y of the tail-emitter strap (node TE)."""
+    for left, right, under in (("QLA", "QLB", "QCB"), ("QD", "QDB", "QC")):
+        e = P[left]["E"]
+        _span(cell, "Metal2", e.x1, P[right]["E"].x0, e)
+        c = P[under]["C"]
+        via_pair(cell, round(c.cx, 6), round(c.cy, 6))
+        wire(cell, "Metal2", round(c.cx, 6), round(c.cy, 6), round(c.cx, 6), p.yt)
+    tail_c = P["QT"]["C"]
+    reach = round(tail_c.w / 2 - VIA, 6)                 # T vias near the ends of the tail's collector strip
+    for pair in ("QC", "QCB"):
+        e = P[pair]["E"]
+        side = 1 if e.cx < tail_c.cx else -1
+        x_gap = round(e.cx + side * p.pitch / 2, 6)
+        _span(cell, "Metal2", e.x1 if side > 0 else e.x0, x_gap + side * rule("M2.a") / 2, e)
+        wire(cell, "Metal2", x_gap, p.yb, x_gap, round(tail_c.cy, 6))
+        x_via = round(tail_c.cx - side * reach, 6)
+        wire(cell, "Metal2", x_gap, round(tail_c.cy, 6), x_via, round(tail_c.cy, 6))
+        via12(cell, x_via, round(tail_c.cy, 6), m1_along_x=True)
+    # tail emitter up out of its TRANS region to the shared ring strip, then Metal1 to RE
+    xt = round(P["QT"]["E"].cx, 6)
+    y_te = round(p.yb + TRANS.y1 + RING_OUT - RING / 2, 6)
+    wire(cell, "Metal2", xt, p.yb, xt, y_te)
+    via12(cell, xt, y_te, m1_along_x=True)
+    b = P["QT"]["B"]
+    wire(cell, "Metal1", xt, round(b.cy, 6), xt, T.vb_y_um)
+    via12(cell, xt, T.vb_y_um, m1_along_x=True)
+    return y_te
+
+
+def via_pair(cell: gdstk.Cell, x: float, y: float, *, along_y: bool = False) -> None:
+    """Two Via1 cuts centred on (x, y), side by side (or stacked), their landings joined: half the
+    series resistance of one cut on the signal paths."""
+    half = round((rule("V1.a") + rule("V1.b")) / 2, 6)
+    spots = [(x, round(y - half, 6)), (x, round(y + half, 6))] if along_y else [(round(x - half, 6), y), (round(x + half, 6), y)]
+    for layer_name, grow in (("Metal1", (rule("V1.c"), rule("V1.c1"))), ("Metal2", (rule("M2.c"), rule("M2.c1")))):
+        gx, gy = grow if along_y else grow[::-1]
+        (x0, y0), (x1, y1) = spots
+        a = rule("V1.a") / 2
+        rect(cell, layer_name, Rect(round(x0 - a - gx, 6), round(y0 - a - gy, 6), round(x1 + a + gx, 6), round(y1 + a + gy, 6)))
+    for vx, vy in spots:
+        a = rule("V1.a") / 2
+        rect(cell, "Via1", Rect(round(vx - a, 6), round(vy - a, 6), round(vx + a, 6), round(vy + a, 6)))
+
+
+def resistor(cell: gdstk.Cell, res: gdstk.Cell, x: float, plus_y: float) -> tuple[Rect, Rect]:
+    """Place an rppd with its outline's left edge at x and its PLUS head centred on plus_y."""
+    plus, box = port(res, "PLUS").rect, bbox(res)
+    at = place(cell, res, Placement(round(x - box.x0, 6), round(plus_y - plus.cy, 6)))
+    return port(res, "PLUS", at).rect, port(res, "MINUS", at).rect
+
+
+def to_vdd(cell: gdstk.Cell, head: Rect) -> None:
+    wire(cell, "Metal1", round(head.cx, 6), round(head.cy, 6), round(head.cx, 6), T.height_um, width_um=2 * rule("M1.a"))
+
+
+def _degeneration(cell: gdstk.Cell, p: Plan, s: EclSizes, y_te: float, x_te: float) -> None:
+    """RE at the lower left: PLUS on the VSS rail, MINUS to the tail emitter strap."""
+    res = prim.rppd(w_um=s.degen_w_um, l_um=s.degen_l_um)
+    bottom = T.tap_side_um / 2 + rule("pSD.c1") + RES_CLEAR            # outline clear of the taps' pSD
+    plus_y = snap_up(bottom - bbox(res).y0 + port(res, "PLUS").rect.cy)
+    plus, minus = resistor(cell, res, p.x_res, plus_y)
+    wire(cell, "Metal1", round(plus.cx, 6), round(plus.cy, 6), round(plus.cx, 6), 0.0, width_um=2 * rule("M1.a"))
+    x = round(minus.cx, 6)
+    wire(cell, "Metal1", x_te, y_te, x, y_te)
+    wire(cell, "Metal1", x, y_te, x, round(minus.cy, 6))
+
+
+def _pin_via_y() -> float:
+    return round(T.pin_y_um - T.pin_pad[1] / 2 + rule("V1.a") / 2 + rule("M2.c1"), 6)
+
+
+def _pad(cell: gdstk.Cell, net: str, column: int, yt: float) -> None:
+    """A pin pad whose Metal2 reaches past the top of the upper TRANS regions, so that no Metal2 piece
+    lies wholly inside one (Magic's npn repair takes such a piece for the emitter)."""
+    signal_pin(cell, net, column)
+    xc = T.column_x(column)
+    wire(cell, "Metal2", xc, T.pin_y_um, xc, round(yt + TRANS.y1 + rule("M2.a") / 2, 6))
+
+
+def _riser(cell: gdstk.Cell, net: str, column: int, y_from: float, yt: float) -> None:
+    """A Metal1 riser from y_from up into a pin pad, joined to it by two stacked Via1 cuts."""
+    xc = T.column_x(column)
+    wire(cell, "Metal1", xc, y_from, xc, T.pin_y_um)
+    via_pair(cell, xc, T.pin_y_um, along_y=True)
+    _pad(cell, net, column, yt)
+
+
+def _inputs(cell: gdstk.Cell, P: dict, p: Plan) -> None:
+    """D/DB from the data-pair bases up between QD and QDB; CK/CKB from the clock-pair bases along two
+    Metal2 lanes of equal length to the left-edge risers."""
+    x_d, x_db = T.column_x(p.col_d), T.column_x(p.col_d + 1)
+    _span(cell, "Metal1", P["QD"]["B"].x1, x_d + VIA, P["QD"]["B"])
+    _span(cell, "Metal1", x_db - VIA, P["QDB"]["B"].x0, P["QDB"]["B"])
+    _riser(cell, "D", p.col_d, round(P["QD"]["B"].cy, 6), p.yt)
+    _riser(cell, "DB", p.col_d + 1, round(P["QDB"]["B"].cy, 6), p.yt)
+    # CK on the lower lane, CKB on the upper; CKB's lane starts right of CK's Metal2 riser, so both
+    # risers stay on Metal2 from lane to pad (no Via1 in series)
+    lane1 = round(T.vb_y_um + rule("M2.a") + rule("M2.b"), 6)
+    lane2 = round(lane1 + rule("M2.a") + rule("M2.b"), 6)
+    x_end = round(max(P["QC"]["B"].cx, P["QCB"]["B"].cx), 6)
+    reach = rule("V1.a") + rule("V1.b") / 2 + rule("V1.c")
+    for dev, lane, column, net in (("QC", lane1, p.col_ck, "CK"), ("QCB", lane2, p.col_ck + 1, "CKB")):
+        b = P[dev]["B"]
+        rect(cell, "Metal1", Rect(round(b.cx - reach, 6), round(lane - rule("V1.a") / 2 - rule("V1.c1"), 6), round(b.cx + reach, 6), b.y1))
+        via_pair(cell, round(b.cx, 6), lane)
+        xc = T.column_x(column)
+        wire(cell, "Metal2", xc, lane, x_end, lane)
+        wire(cell, "Metal2", xc, lane, xc, T.pin_y_um)
+        _pad(cell, net, column, p.yt)
+
+
+def _outputs(cell: gdstk.Cell, P: dict, p: Plan, s: EclSizes) -> None:
+    """Q = collectors of QLA and QDB, base of QLB; QB = collectors of QLB and QD, base of QLA.
+    Q runs on Metal2 over the collector strips from QLA to RQ at the right end; QB joins the two middle
+    collector strips on Metal1 and rises to its pad, then runs left above the strips to RQB."""
+    load = prim.rppd(w_um=s.load_w_um, l_um=s.load_l_um)
+    x_q, x_qb = T.column_x(p.col_q), T.column_x(p.col_q + 1)
+    c_la, c_lb, c_d, c_db = (P[k]["C"] for k in UPPER)
+    y_c = round(c_la.cy, 6)
+    # Q
+    x_rq = round(P["QDB"]["C"].cx + trans(p.nx).x1 + PSD_OUT + RES_CLEAR, 6)
+    rq, rq_top = resistor(cell, load, x_rq, y_c)
+    to_vdd(cell, rq_top)
+    for x in (c_la.cx, c_db.cx, rq.cx):
+        via_pair(cell, round(x, 6), y_c)
+    wire(cell, "Metal2", round(c_la.cx, 6), y_c, round(rq.cx, 6), y_c)
+    b_lb = P["QLB"]["B"]
+    wire(cell, "Metal2", x_q, round(b_lb.cy, 6), x_q, T.pin_y_um)       # pad down to QLB's base
+    via_pair(cell, x_q, round(b_lb.cy, 6))
+    _span(cell, "Metal1", b_lb.x1, x_q, b_lb)
+    _pad(cell, "Q", p.col_q, p.yt)
+    # QB
+    _span(cell, "Metal1", c_lb.x1, c_d.x0, c_lb)
+    _riser(cell, "QB", p.col_q + 1, y_c, p.yt)
+    rqb, rqb_top = resistor(cell, load, p.x_res, T.pin_y_um)
+    to_vdd(cell, rqb_top)
+    wire(cell, "Metal1", round(rqb.cx, 6), T.pin_y_um, x_qb, T.pin_y_um)
+    b_la = P["QLA"]["B"]
+    x_drop = round((b_la.x1 + P["QLB"]["B"].x0) / 2, 6)
+    wire(cell, "Metal1", x_drop, T.pin_y_um, x_drop, round(b_la.cy, 6))
+    _span(cell, "Metal1", b_la.x1, x_drop, b_la)
+
+
+def merge_layer(cell: gdstk.Cell, layer_name: str) -> None:
+    """Replace the cell's own shapes on a layer by their union (ports on that layer are dropped)."""
+    lay, dt = layer(layer_name)
+    mine = [q for q in cell.polygons if (q.layer, q.datatype) == (lay, dt)]
+    cell.remove(*mine)
+    cell.add(*gdstk.boolean(mine, [], "or", precision=1e-4, layer=lay, datatype=dt))
+
+
+def ecl_lat(name: str = "ecl_lat", s: EclSizes = SIZES) -> gdstk.Cell:
+    p = plan(s)
+    cell = slice_frame(name, p.width, vb=True)
+    P = _place_devices(cell, p)
+    y_te = _emitter_nodes(cell, P, p)
+    _degeneration(cell, p, s, y_te, round(P["QT"]["E"].cx, 6))
+    _inputs(cell, P, p)
+    _outputs(cell, P, p, s)
+    merge_layer(cell, "Metal2")
+    return cell
+
+
+def ecl_div2(name: str = "ecl_div2") -> gdstk.Cell:
+    """Master and slave ecl_lat, slave QB fed back to master D, routed in the channel as cml_div2 does."""
+    from .cml import cml_div2
+    return cml_div2(name, ecl_lat())
+
+
+CELLS = {"ecl_lat": ecl_lat, "ecl_div2": ecl_div2}
