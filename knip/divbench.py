@@ -4,7 +4,8 @@ A DUT is a netlist with a subcircuit and a pin map. Differential DUTs take CK/CK
 with a differential peak amplitude A (CK - CKB = A sin wt) and give Q/QB; single-ended DUTs take CLK
 = Vdc + A sin wt and give Q. Each output carries a fixed load capacitance. Division is judged on many
 output cycles after settling: in the measurement window the output must cross once per input period,
-every interval within 30 % of the input period, and swing at least a fifth of the supply."""
+every interval within 30 % of the input period, at one phase against the input (locked, not a
+free-running oscillation near half the input frequency), and swing at least a fifth of the supply."""
 from __future__ import annotations
 
 import math
@@ -23,6 +24,7 @@ from .netlist import subckt_ports
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 16
 STEPS_PER_PERIOD = 100
+LOCK_CONCENTRATION = 0.9
 LOAD_F = 5e-15
 KICK_A = 100e-6
 
@@ -130,6 +132,10 @@ def divides(w: Wave, f_hz: float, vdd: float) -> bool:
         return False
     gaps = np.diff(x)
     if np.any(np.abs(gaps - period) > 0.3 * period):
+        return False
+    # locked to the input: the crossings keep one phase against it (a free-running oscillation near
+    # half the input frequency drifts through every phase)
+    if abs(np.mean(np.exp(2j * np.pi * (x % period) / period))) < LOCK_CONCENTRATION:
         return False
     return (v.max() - v.min()) >= 0.2 * vdd
 
