@@ -21,6 +21,7 @@ and QLB, each pad clear of every TRANS region, and the cell's Metal2 merged: Mag
 from __future__ import annotations
 
 import math
+from collections.abc import Mapping
 from dataclasses import dataclass
 
 import gdstk
@@ -36,7 +37,7 @@ from ..wiring import via12, via12_m2_vertical, wire
 class EclSizes:
     """Loads and tail degeneration: rppd w x l (um); every npn13G2 has nx emitters of 0.07 x 0.9 um."""
     nx: int = 2
-    load_w_um: float = 2.6
+    load_w_um: float = 2.0
     load_l_um: float = 0.5
     degen_w_um: float = 4.0
     degen_l_um: float = 0.5
@@ -348,3 +349,30 @@ def ecl_div2(name: str = "ecl_div2") -> gdstk.Cell:
 
 
 CELLS = {"ecl_lat": ecl_lat, "ecl_div2": ecl_div2}
+
+VDD_V = 2.5            # three VBE-class drops (pairs, clock pair, tail) plus swing and degeneration
+CK_DC_V = 1.6          # clock common mode: tail VCE about 0.4 V at tt; clock-pair VBC near zero at the peaks
+PINS = {k: k for k in ("CK", "CKB", "Q", "QB", "VB", "VDD", "VSS")}
+
+
+class _Rivals(Mapping):
+    """RIVALS for knip.charz, which imports this module while it is itself being imported: the Rival is
+    built on first use, so the import order of charz and this module does not matter."""
+
+    def _table(self) -> dict:
+        from .. import charz
+        return {"ecl_div2": charz.Rival("ecl_div2", "ecl", "ecl_div2", PINS, vdd=VDD_V, ck_dc=CK_DC_V, toggle_amp=0.4,
+                                        a_max=0.8, grid_ghz=(2, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 80, 90),
+                                        bias_cell="bias_ecl")}
+
+    def __getitem__(self, key):
+        return self._table()[key]
+
+    def __iter__(self):
+        return iter(self._table())
+
+    def __len__(self) -> int:
+        return len(self._table())
+
+
+RIVALS = _Rivals()
