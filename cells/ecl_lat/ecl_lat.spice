@@ -11,6 +11,6 @@ QD  QB D   A  VSS npn13G2 Nx=2 we=0.07u le=0.9u
 QDB Q  DB  A  VSS npn13G2 Nx=2 we=0.07u le=0.9u
 QLA Q  QB  B  VSS npn13G2 Nx=2 we=0.07u le=0.9u
 QLB QB Q   B  VSS npn13G2 Nx=2 we=0.07u le=0.9u
-RQ  Q  VDD VSS rppd w=2u l=0.5u
-RQB QB VDD VSS rppd w=2u l=0.5u
+RQ  Q  VDD VSS rppd w=2.6u l=0.5u
+RQB QB VDD VSS rppd w=2.6u l=0.5u
 .ENDS

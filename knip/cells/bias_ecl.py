@@ -91,3 +91,27 @@ def lef_text(name: str) -> str:
     from ..views import PinSpec, lef
     specs = {"VB": PinSpec("OUTPUT", "ANALOG"), "VDD": PinSpec("INOUT", "POWER"), "VSS": PinSpec("INOUT", "GROUND")}
     return lef(CELLS[name](), specs, cls="BLOCK")
+
+
+def datasheet_text(name: str) -> str:
+    from ..charz import EXTRACTOR
+    from .ecl import REPLICA_VCE_V, bias_table
+    s = SIZES
+    return "\n".join([
+        f"# {name}", "",
+        "VB reference for the `ecl_lat` / `ecl_div2` tails on the KNIP differential slice template. Views beside "
+        f"this file: `{name}.spice` (hand-written schematic), `{name}.lef` (block LEF). Generator: "
+        "`knip/cells/bias_ecl.py`.", "",
+        "## Circuit", "",
+        f"RREF (rppd {s.ref_w_um:g} x {s.ref_l_um:g} um) from VDD feeds QREF, an npn13G2 Nx=1 with collector and "
+        f"base on VB and emitter degeneration RER (rppd {s.degen_w_um:g} x {s.degen_l_um:g} um). Each tail (npn13G2 "
+        "and RE of `ecl_lat`) mirrors it through the VB track; the degeneration sets the current ratio. Pins VB "
+        "(output, Metal2 track of the template), VDD, VSS. The CML reference `bias_vb` cannot serve: its VB is "
+        "an NMOS gate voltage, an npn tail with degeneration needs one VBE plus the degeneration drop. The VB "
+        "tracks of the two families must not meet in one row.", "",
+        "## DC test (extracted, both corners)", "",
+        f"The {EXTRACTOR} netlist of this cell drives a replica tail (the npn13G2 and RE of `ecl_lat`) whose "
+        f"collector is held {REPLICA_VCE_V:g} V above the top of its degeneration, as the latch's tail node is. "
+        "There is no dummy tail in the cell: the shared divider bench leaves a reference's other pins open, and "
+        "an npn with an open collector saturates and pulls its emitter current out of VB.", "",
+        *bias_table(), ""])

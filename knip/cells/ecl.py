@@ -37,7 +37,7 @@ from ..wiring import via12, via12_m2_vertical, wire
 class EclSizes:
     """Loads and tail degeneration: rppd w x l (um); every npn13G2 has nx emitters of 0.07 x 0.9 um."""
     nx: int = 2
-    load_w_um: float = 2.0
+    load_w_um: float = 2.6
     load_l_um: float = 0.5
     degen_w_um: float = 4.0
     degen_l_um: float = 0.5
@@ -362,7 +362,7 @@ class _Rivals(Mapping):
     def _table(self) -> dict:
         from .. import charz
         return {"ecl_div2": charz.Rival("ecl_div2", "ecl", "ecl_div2", PINS, vdd=VDD_V, ck_dc=CK_DC_V, toggle_amp=0.4,
-                                        a_max=0.8, grid_ghz=(2, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70, 80, 90),
+                                        a_max=0.8, grid_ghz=(2, 10, 20, 30, 40, 50, 60, 70, 80),
                                         bias_cell="bias_ecl")}
 
     def __getitem__(self, key):
@@ -376,3 +376,338 @@ class _Rivals(Mapping):
 
 
 RIVALS = _Rivals()
+
+
+# ---- measurements behind the datasheets (written to build/ecl/*.json; `python -m knip.cells.ecl`) ----
+
+FT_IC_MA = (0.25, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0)
+FT_VCE_V = 1.0                    # about the switching pairs' VCE in the latch
+REPLICA_VCE_V = 0.45              # replica tail collector above its emitter degeneration: the latch's T node
+HEADROOM_GHZ = (10.0, 40.0)       # input frequencies of the headroom transients, at the stated amplitude
+DC_SETTLE_S = 300e-12             # static clock: the state at the end of this run is the DC one
+CI_GHZ, CI_AMP_V, CI_SWING_V = 30.0, 0.4, 0.6   # stated check point: divides, Q-QB p-p at least CI_SWING_V
+
+
+def _corner(name: str):
+    from .. import charz
+    return charz.CORNERS[name]
+
+
+def _out(what: str, corner: str):
+    from ..kit import BUILD
+    return BUILD / "ecl" / f"{what}_{corner}.json"
+
+
+def ft_curve(corner: str) -> list[tuple[float, float]]:
+    """fT of one npn13G2 Nx=1 against collector current at VCE = FT_VCE_V (kit model, no layout): the base
+    is biased for each current from a Gummel sweep, then |h21| = 1 is found in an AC run."""
+    from .. import sim
+    from ..kit import BUILD
+    c = _corner(corner)
+    work = BUILD / "ecl" / "ft" / corner
+    sweep = "\n".join(f"meas dc vbe{i} when ic={ic * 1e-3}" for i, ic in enumerate(FT_IC_MA))
+    log = sim.run(sim.deck("gummel", c, f"Vc c 0 {FT_VCE_V}\nVb b 0 0.8\nXQ c b 0 0 npn13G2 Nx=1",
+                           control=f"dc Vb 0.5 1.2 0.5m\nlet ic=-i(Vc)\n{sweep}"), work / "gummel", "gummel")
+    vbe = sim.measurements(log, [f"vbe{i}" for i in range(len(FT_IC_MA))])
+    points = []
+    for i, ic in enumerate(FT_IC_MA):
+        body = (f"Vc c 0 {FT_VCE_V}\nVb bb 0 {vbe[f'vbe{i}']}\nLb bb b 1\nIb 0 b dc 0 ac 1\nVs cq c 0\n"
+                "XQ cq b 0 0 npn13G2 Nx=1")         # Lb: the bias source is open at the AC frequencies
+        log = sim.run(sim.deck("ft", c, body, control="ac dec 50 1e9 3e12\nlet h21 = mag(i(Vs))\nmeas ac ft when h21=1"),
+                      work / f"ic{i}", "ft")
+        points.append((ic, round(sim.measurements(log, ["ft"])["ft"] / 1e9, 1)))
+    return points
+
+
+def _flat(netlist: str, subckt: str, rename: dict[str, str], prefix: str) -> tuple[str, list[tuple[str, str, str, str]]]:
+    """The body of an extracted subcircuit at top level: ports renamed by `rename`, every other node
+    prefixed and stripped of characters ngspice vectors cannot carry; also the npn13G2 (name, c, b, e)."""
+    import re
+    from ..netlist import devices, logical_lines, subckt_ports
+    ports = subckt_ports(netlist, subckt)
+
+    def node(n: str) -> str:
+        return rename[n] if n in rename else prefix + re.sub(r"[^A-Za-z0-9_]", "_", n)
+
+    body, inside = [], False
+    for line in logical_lines(netlist):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == subckt
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        dev = devices(line)
+        n_nodes = len(dev[0]["nodes"]) if dev else (2 if words[0][0].upper() in "RC" else 0)
+        name = prefix + re.sub(r"[^A-Za-z0-9_]", "_", words[0])
+        body.append(" ".join([words[0][0] + name] + [node(n) for n in words[1:1 + n_nodes]] + words[1 + n_nodes:]))
+    if set(ports) - set(rename):
+        raise ValueError(f"{subckt}: ports {sorted(set(ports) - set(rename))} have no top-level node")
+    npns = [(d["name"], *d["nodes"][:3]) for d in devices("\n".join(body)) if d["model"] == "npn13g2"]
+    return "\n".join(body), npns
+
+
+def _headroom_deck(corner: str, f_ghz: float | None) -> tuple[str, list]:
+    """The extracted ÷2 and its extracted reference at the stated clock (f_ghz None: DC, CK high)."""
+    from .. import charz
+    c = _corner(corner)
+    r = charz.rival("ecl_div2")
+    vdd, ck = r.vdd * c.vdd_scale, r.ck_dc * c.vdd_scale
+    div, sub = charz.extracted("ecl_div2")
+    bias, bsub = charz.extracted("bias_ecl")
+    top = {"CK": "ck", "CKB": "ckb", "Q": "q", "QB": "qb", "VB": "vb", "VDD": "vdd", "VSS": "0"}
+    d_body, d_npn = _flat(div, sub, top, "d")
+    b_body, b_npn = _flat(bias, bsub, {"VB": "vb", "VDD": "vddb", "VSS": "0"}, "b")
+    half = r.toggle_amp / 2
+    clock = (f"Vck ck 0 sin({ck} {half} {f_ghz}g 0 0 0)\nVckb ckb 0 sin({ck} {half} {f_ghz}g 0 0 180)" if f_ghz
+             else f"Vck ck 0 {ck + half}\nVckb ckb 0 {ck - half}")
+    kick = "Ikick q 0 pulse(0 100u 5p 2p 2p 20p 1)"    # tips the loop out of its metastable operating point
+    lines = [f"Vdd vdd 0 {vdd}", f"Vddb vddb 0 {vdd}", clock, "Cq q 0 5f", "Cqb qb 0 5f", kick, d_body, b_body]
+    return "\n".join(lines), d_npn + b_npn
+
+
+def _terminal_voltages(corner: str, f_ghz: float | None) -> tuple[list, dict]:
+    """One run of the headroom deck: the npn list and the node voltages (the last sample for DC)."""
+    import numpy as np
+    from .. import sim
+    from ..kit import BUILD
+    body, npns = _headroom_deck(corner, f_ghz)
+    nodes = sorted({n for _, *ns in npns for n in ns if n != "0"})
+    stop = DC_SETTLE_S if f_ghz is None else 24 / (f_ghz * 1e9)
+    tag = "dc" if f_ghz is None else f"{f_ghz:g}GHz"
+    work = BUILD / "ecl" / "headroom" / corner / tag
+    control = f"tran {stop / 2400} {stop}\nwrdata tran.txt " + " ".join(f"v({n})" for n in nodes)
+    sim.run(sim.deck(f"ecl headroom {tag}", _corner(corner), body, control=control), work, "headroom")
+    cols = sim.read_wrdata(work / "tran.txt")
+    v = {n: np.asarray(cols[f"v({n})"])[-1:] if f_ghz is None else np.asarray(cols[f"v({n})"]) for n in nodes}
+    v["0"] = np.zeros(1)
+    return npns, v
+
+
+def headroom(corner: str) -> dict:
+    """For every npn13G2 of the extracted ÷2 and its reference: largest VCE and VBC, at DC (CK held high,
+    settled after a kick, end of the run) and over transients at the stated amplitude (HEADROOM_GHZ),
+    against the model's vce_max."""
+    from .. import divbench
+    runs = (None, *HEADROOM_GHZ)
+    done = divbench.parallel([lambda f=f: _terminal_voltages(corner, f) for f in runs], f"ecl headroom {corner}")
+    result = {"corner": corner, "vce_max_v": vce_max_v(), "devices": {}}
+    for f, (npns, v) in zip(runs, done):
+        key = "dc" if f is None else "tran"
+        for name, nc, nb, ne in npns:
+            vce, vbc = v[nc] - v[ne], v[nb] - v[nc]
+            entry = result["devices"].setdefault(name, {"nodes": [nc, nb, ne]})
+            for what, value in (("vce", vce.max()), ("vbc", vbc.max()), ("vcb", -vbc.min())):
+                entry[f"{what}_{key}_v"] = round(max(entry.get(f"{what}_{key}_v", -9.0), float(value)), 4)
+    return result
+
+
+def vce_max_v() -> float:
+    """vce_max of the npn13G2 model card, read from the kit's model file."""
+    import re
+    from ..kit import kit_file
+    text = kit_file("libs.tech", "ngspice", "models", "sg13g2_hbt_mod.lib").read_text(errors="replace")
+    block = text[text.index(".model npn13G2_NX_vbic"):]
+    return float(re.search(r"vce_max\s*=\s*([0-9.]+)", block).group(1))
+
+
+def bias_point(corner: str) -> dict:
+    """VB of the extracted bias_ecl and the current of a replica tail (npn13G2 and RE as in ecl_lat) whose
+    collector is held REPLICA_VCE_V above the top of its degeneration, like the latch's tail node."""
+    from .. import charz, sim
+    from ..kit import BUILD
+    from ..netlist import devices
+    c = _corner(corner)
+    r = charz.rival("ecl_div2")
+    vdd = r.vdd * c.vdd_scale
+    bias, bsub = charz.extracted("bias_ecl")
+    tail = {d["name"].upper(): d for d in devices(catalog_schematic("ecl_lat"))}
+    qt, re_ = tail["QT"], tail["RE"]
+    from ..netlist import subckt_ports
+    pins = " ".join({"VB": "vb", "VDD": "vdd", "VSS": "0"}[p] for p in subckt_ports(bias, bsub))
+    body = (f"Vdd vdd 0 {vdd}\nXB {pins} {bsub}\n"
+            f"XQREP t vb te 0 npn13G2 Nx={qt['params']['nx']}\n"
+            f"XRREP te 0 0 rppd w={re_['params']['w']} l={re_['params']['l']}\n"
+            f"Bt t 0 v = v(te) + {REPLICA_VCE_V}\n")
+    log = sim.run(sim.deck("bias_ecl dc", c, body, includes=[bias],
+                           control="op\nprint v(vb)\nprint -i(Vdd)\nlet itail = -i(Bt)\nprint itail"),
+                  BUILD / "ecl" / "bias" / corner, "bias")
+    m = sim.measurements(log, ["v(vb)", "-i(vdd)", "itail"])
+    return {"corner": corner, "vdd_v": round(vdd, 4), "vb_v": round(m["v(vb)"], 4),
+            "i_ref_ma": round(m["-i(vdd)"] * 1e3, 4), "i_tail_ma": round(m["itail"] * 1e3, 4),
+            "replica_vce_v": REPLICA_VCE_V, "extractor": charz.EXTRACTOR}
+
+
+def catalog_schematic(name: str) -> str:
+    from .. import catalog
+    return catalog.entry(name).schematic.read_text()
+
+
+MEASUREMENTS = {"ft": lambda k: {"corner": k, "vce_v": FT_VCE_V, "points": ft_curve(k)},
+                "bias": bias_point, "headroom": headroom}
+
+
+def measure(corners=("tt", "ss")) -> list:
+    """Bring every datasheet measurement of the ECL cells up to date (build/ecl/<what>_<corner>.json)."""
+    for corner in corners:
+        for what in MEASUREMENTS:
+            _load(what, corner)
+    return [_out(what, c) for c in corners for what in MEASUREMENTS]
+
+
+# ---- views: LEF, Verilog, datasheets (numbers only from the measurement files and this module) ----
+
+def lef_text(name: str) -> str:
+    """Block LEF of the latch or the divider, Metal2 signal pins, written from the layout."""
+    from ..views import lef
+    from .cml import lef_pins
+    cell = CELLS[name]()
+    return lef(cell, lef_pins(cell), cls="BLOCK")
+
+
+def _load(what: str, corner: str) -> dict:
+    """A measurement of the current cells: read from build/ecl, or measured (and written) when missing or
+    made from other layouts or schematics than the ones the source gives now."""
+    import json
+    path = _out(what, corner)
+    mark = _fingerprint()
+    if path.is_file():
+        data = json.loads(path.read_text())
+        if data.get("fingerprint") == mark:
+            return data
+    data = dict(MEASUREMENTS[what](corner), fingerprint=mark)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    return data
+
+
+def _fingerprint() -> str:
+    """Hash of the extracted ÷2 and reference netlists (Magic R+C) and of the hand-written schematics."""
+    import hashlib
+    from .. import charz
+    h = hashlib.sha1()
+    for cell in ("ecl_div2", "bias_ecl"):
+        h.update(charz.extracted(cell)[0].encode())
+        h.update(catalog_schematic(cell).encode())
+    return h.hexdigest()[:16]
+
+
+def verilog_text(name: str) -> str:
+    from .. import verilog
+    from ..report import load
+    tt = load(("tt",)).get(("ecl_div2", "tt"))
+    delay = tt["ck_to_q_ps"] if tt else None
+    note = (f"Delays are the extracted ecl_div2's clock-to-Q at tt ({delay} ps)." if delay is not None
+            else "Delays are placeholders until ecl_div2 is characterised.")
+    return (verilog.divider if name == "ecl_div2" else verilog.latch)(name, delay_ps=delay, note=note)
+
+
+def _role(base: str, prefix: str) -> str:
+    if prefix == "b":
+        return "QREF (bias_ecl, diode)"
+    return {"vb": "QT (tails)", "ck": "QC/QCB (clock pairs)", "ckb": "QC/QCB (clock pairs)"}.get(base, "QD/QDB/QLA/QLB (data and latch pairs)")
+
+
+def headroom_table() -> list[str]:
+    """Largest VCE and VBC per device role over both latches, DC and transient, tt and ss."""
+    rows = ["| devices | corner | VCE max DC / transient (V) | VBC max forward DC / transient (V) | VCB max reverse (V) | vs vce_max |",
+            "|---|---|---|---|---|---|"]
+    for corner in ("tt", "ss"):
+        h = _load("headroom", corner)
+        groups: dict[str, list] = {}
+        for name, d in h["devices"].items():
+            groups.setdefault(_role(d["nodes"][1], name[1].lower()), []).append(d)
+        for role, ds in groups.items():
+            vce = max(d["vce_tran_v"] for d in ds)
+            rows.append(f"| {role} | {corner} ({_corner(corner).hbt}) | {max(d['vce_dc_v'] for d in ds):.3f} / {vce:.3f} | "
+                        f"{max(d['vbc_dc_v'] for d in ds):.3f} / {max(d['vbc_tran_v'] for d in ds):.3f} | "
+                        f"{max(max(d['vcb_dc_v'], d['vcb_tran_v']) for d in ds):.3f} | "
+                        f"{'below' if vce < h['vce_max_v'] else 'OVER'} {h['vce_max_v']:g} V by {h['vce_max_v'] - vce:.2f} V |")
+    return rows
+
+
+def ft_table() -> list[str]:
+    tt, ss = _load("ft", "tt"), _load("ft", "ss")
+    rows = ["| Ic (mA), Nx=1 | " + " | ".join(f"{ic:g}" for ic, _ in tt["points"]) + " |",
+            "|---|" + "---|" * len(tt["points"])]
+    for k, d in (("hbt_typ, 27 C", tt), ("hbt_wcs, 125 C", ss)):
+        rows.append(f"| fT (GHz), {k} | " + " | ".join(f"{ft:.0f}" for _, ft in d["points"]) + " |")
+    peak = {k: max(d["points"], key=lambda p: p[1]) for k, d in (("tt", tt), ("ss", ss))}
+    rows += ["", f"fT peaks at {peak['tt'][1]:.0f} GHz near {peak['tt'][0]:g} mA per emitter at hbt_typ and at "
+                 f"{peak['ss'][1]:.0f} GHz near {peak['ss'][0]:g} mA at hbt_wcs (VCE = {tt['vce_v']:g} V, kit model without layout)."]
+    return rows
+
+
+def bias_table() -> list[str]:
+    rows = ["| figure | tt | ss |", "|---|---|---|"]
+    data = {c: _load("bias", c) for c in ("tt", "ss")}
+    for label, key, fmt in (("supply VDD (V)", "vdd_v", ".2f"), ("VB (V)", "vb_v", ".3f"),
+                            ("reference current from VDD (mA)", "i_ref_ma", ".3f"),
+                            ("replica tail current (mA)", "i_tail_ma", ".3f")):
+        rows.append(f"| {label} | " + " | ".join(format(data[c][key], fmt) for c in ("tt", "ss")) + " |")
+    nx = _tail_nx()
+    rows.append("| replica tail current per emitter (mA) | " + " | ".join(f"{data[c]['i_tail_ma'] / nx:.3f}" for c in ("tt", "ss")) + " |")
+    return rows
+
+
+def _tail_nx() -> int:
+    from ..netlist import devices
+    return int(next(d for d in devices(catalog_schematic("ecl_lat")) if d["name"].upper() == "QT")["params"]["nx"])
+
+
+def _sizes_table() -> str:
+    from ..netlist import devices
+    rows = ["| device | size |", "|---|---|"]
+    for d in devices(catalog_schematic("ecl_lat")):
+        p = d["params"]
+        size = (f"npn13G2 Nx={p['nx']} (emitters {p['we']} x {p['le']})" if d["model"] == "npn13g2"
+                else f"rppd {p['w']} x {p['l']}")
+        rows.append(f"| {d['name']} | {size} |")
+    return "\n".join(rows)
+
+
+def datasheet_text(name: str) -> str:
+    from ..charz import EXTRACTOR
+    from ..report import measured_rows
+    from .cml import div2_routing
+    kind = "divide-by-2 (master-slave, slave QB fed back to master D)" if name == "ecl_div2" else "D latch"
+    lines = [f"# {name}", "",
+             f"Bipolar current-mode (ECL family) {kind} on npn13G2, on the KNIP differential slice template. Views "
+             f"beside this file: `{name}.spice` (hand-written schematic), `{name}.lef` (block LEF, Metal2 pins), "
+             f"`{name}.v` (behavioural model with specify). Generator: `knip/cells/ecl.py`; tail bias from `bias_ecl`.", "",
+             "## Pins and supply", "",
+             "CK/CKB (differential clock), " + ("D/DB (data), " if name == "ecl_lat" else "") +
+             f"Q/QB (outputs), VB (tail bias from `bias_ecl`), VDD/VSS (Metal1 rails). Supply {VDD_V:g} V "
+             f"(-10 % at ss), clock common mode {CK_DC_V:g} V (scaled with the supply at ss).", "",
+             "## Devices (per latch)", "", _sizes_table(), "",
+             "**No emitter followers.** With a follower in front of each pair input, the off transistor of a pair "
+             "sees VCE = VBE(follower) + VBE(on side), two junction drops at high current density, above the "
+             f"npn13G2 model's vce_max of {vce_max_v():g} V at hbt_typ; the outputs therefore drive the next pair "
+             "directly. The price is the loading of each output by two pair bases (their diffusion capacitance "
+             "scales with swing x transit time / VT) and by the channel wiring to the other latch.", "",
+             "**Current density.** fT of one npn13G2 Nx=1 from the kit model:", "", *ft_table(), "",
+             "Each pair and the tail use Nx=2 so that the tail current sits on the flat top of the fT curve per "
+             "emitter (currents in the bias table of `bias_ecl` and below), inside the model's stated valid "
+             "range of 3 mA per emitter, while the doubled current halves the load resistance for a given "
+             "swing and so the delay the channel wiring adds.", "",
+             "## Headroom (extracted ÷2 and its reference, every HBT)", "",
+             f"Transients at {', '.join(f'{f:g}' for f in HEADROOM_GHZ)} GHz input, 400 mV differential peak; DC with "
+             "the clock held high. VBC is forward when positive (quasi-saturation, not breakdown); the reverse "
+             "VCB is far below the model's vbc_max.", "", *headroom_table(), "",
+             "## Measured (ecl_div2, extracted)", ""]
+    if name == "ecl_lat":
+        lines += ["The latch is measured in its divider `ecl_div2`: current per latch is half the divider's, the "
+                  "clock-to-Q delay is the slave latch's, the maximum rate the divider's.", ""]
+    lines += measured_rows("ecl_div2")
+    lines += ["", f"Every figure above comes from the {EXTRACTOR} netlist (npn13G2 repaired: Nx, we, le and the "
+                  "emitter net from the layout)."]
+    if name == "ecl_div2":
+        lines += ["", "## Channel routing (pairs)", "", "```", div2_routing(ecl_lat()).report(), "```"]
+    return "\n".join(lines) + "\n"
+
+if __name__ == "__main__":
+    for p in measure():
+        print(p)

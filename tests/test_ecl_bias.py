@@ -1,0 +1,45 @@
+"""bias_ecl: kit DRC zero errors, LVS match, LEF current; the DC test on its extracted netlist: VB and a
+replica tail's current at tt/hbt_typ and ss/hbt_wcs, the tail inside the model's valid range per emitter
+(3 mA x Nx, sg13g2_hbt_mod.lib) and within the datasheet's bounds."""
+import pytest
+
+from knip import catalog, drc, layout, lvs, views
+from knip.cells import ecl
+
+MAX_MA_PER_EMITTER = 3.0        # "ic < 0.003*Nx A" in the model file's valid range
+
+
+@pytest.fixture(scope="module")
+def gds(build_dir):
+    e = catalog.entry("bias_ecl")
+    path = build_dir / "bias_ecl.gds"
+    layout.write_gds(e.build(), path)
+    return path
+
+
+def test_drc_clean(gds, build_dir):
+    result = drc.run_drc(gds, "bias_ecl", build_dir / "drc")
+    assert result.clean, result.summary()
+
+
+def test_lvs_matches(gds, build_dir):
+    schematic = build_dir / "bias_ecl_schematic.spice"
+    schematic.write_text(catalog.entry("bias_ecl").netlist())
+    result = lvs.run_lvs(gds, "bias_ecl", schematic, build_dir / "lvs")
+    assert result.match, result.summary()
+
+
+def test_committed_lef_is_current():
+    e = catalog.entry("bias_ecl")
+    committed = (catalog.cell_dir("bias_ecl") / "bias_ecl.lef").read_text()
+    assert committed == e.lef("bias_ecl")
+    assert views.lef_matches_layout(committed, e.build()) == []
+
+
+def test_replica_tail_current_at_both_corners():
+    got = {c: ecl.bias_point(c) for c in ("tt", "ss")}
+    nx = ecl._tail_nx()
+    for c, r in got.items():
+        assert 1.0 < r["vb_v"] < 1.4, r
+        assert 1.5 < r["i_tail_ma"] / nx < MAX_MA_PER_EMITTER, r
+    assert got["ss"]["i_tail_ma"] < got["tt"]["i_tail_ma"]      # lower supply and hotter: less current
