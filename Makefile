@@ -50,7 +50,7 @@ corners: check-env
 	$(PY) -m knip report --corners tt ss $(CORNERS_EXTRA)
 
 test: check-env
-	$(PY) -m pytest -n $(JOBS) --dist loadfile tests
+	$(PY) -m pytest -n $(JOBS) --dist loadgroup tests
 
 bench-verify: check-env
 	$(PY) -m knip bench-verify

@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import json
 import math
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,6 +41,9 @@ class Rival:
     a_max: float = 1.2
     grid_ghz: tuple[float, ...] = (1, 2, 4, 6, 8, 10, 12, 14, 16, 20, 24, 32)
     bias_cell: str | None = None
+    check_ghz: float = 2.0       # a stated operating point for the model/swing checks of CI
+    check_amp: float = 0.6
+    stated_swing_v: float = 0.0  # smallest output swing (Q-QB p-p, or Q p-p single-ended) stated there
 
     @property
     def differential(self) -> bool:
@@ -80,7 +84,19 @@ def rival(name: str) -> Rival:
     return RIVALS[name]
 
 
+_EXTRACT_LOCK = threading.Lock()
+_EXTRACTED: dict[str, tuple[str, str]] = {}
+
+
 def extracted(cell: str) -> tuple[str, str]:
+    """extract_cell, once per cell and process (corners characterised in parallel share it)."""
+    with _EXTRACT_LOCK:
+        if cell not in _EXTRACTED:
+            _EXTRACTED[cell] = extract_cell(cell)
+        return _EXTRACTED[cell]
+
+
+def extract_cell(cell: str) -> tuple[str, str]:
     """(netlist text, subcircuit name) of a cell after Magic R+C extraction: our cells built fresh from
     source; the kit's sg13g2_dfrbp_1 read as it is from the kit GDS and wrapped as a ÷2 (QN to D,
     RESET_B high) with our pin names."""
@@ -153,7 +169,9 @@ def characterise(name: str, corner_name: str, *, quick: bool = False) -> dict:
     toggle = 0.0
     if passing:
         toggle = B.max_rate(dut, corner, work, r.toggle_amp, max(passing), 2 * max(grid), 0.02)
-    f_ref = toggle / 2 if toggle else (passing[0] if passing else grid[0])
+    # swing, current and delay where it divides at the stated amplitude: the passing grid point nearest
+    # half the highest toggle rate (or the toggle rate itself)
+    f_ref = min(passing, key=lambda f: abs(math.log(f / (toggle / 2)))) if passing and toggle else (toggle or grid[0])
     w = B.simulate(dut, corner, work, f_ref, r.toggle_amp)
     swing_se, swing_diff = B.swing(w, f_ref)
     delay = B.clock_to_q_s(w, f_ref) if B.divides(w, f_ref, vdd) else None

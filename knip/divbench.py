@@ -182,41 +182,32 @@ class Progress:
         print(f"  [{self.what}] {self.done}/{self.total} {note} ({time.perf_counter() - self.t0:.0f} s)", file=sys.stderr, flush=True)
 
 
+def _edge(passes, good: float, bad: float, resolution: float) -> float:
+    """Bisection on a log scale between a value that passes and one that fails; the last that passes."""
+    while max(good, bad) / min(good, bad) > 1 + resolution:
+        mid = math.sqrt(good * bad)
+        good, bad = (mid, bad) if passes(mid) else (good, mid)
+    return good
+
+
 def max_rate(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, f_lo: float, f_hi: float,
              resolution: float = 0.02) -> float:
-    """Highest input frequency in [f_lo, f_hi] that divides at amplitude amp (bisection on log f,
-    from a frequency that divides); 0 if f_lo does not divide."""
+    """Highest input frequency in [f_lo, f_hi] that divides at amplitude amp; 0 if f_lo does not divide."""
     vdd = dut.vdd * corner.vdd_scale
-    if not divides(simulate(dut, corner, workdir, f_lo, amp), f_lo, vdd):
+    ok = lambda f: divides(simulate(dut, corner, workdir, f, amp), f, vdd)
+    if not ok(f_lo):
         return 0.0
-    if divides(simulate(dut, corner, workdir, f_hi, amp), f_hi, vdd):
-        return f_hi
-    lo, hi = f_lo, f_hi
-    while hi / lo > 1 + resolution:
-        mid = math.sqrt(lo * hi)
-        if divides(simulate(dut, corner, workdir, mid, amp), mid, vdd):
-            lo = mid
-        else:
-            hi = mid
-    return lo
+    return f_hi if ok(f_hi) else _edge(ok, f_lo, f_hi, resolution)
 
 
 def min_amplitude(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, a_lo: float, a_hi: float,
                   resolution: float = 0.1) -> float | None:
-    """Smallest amplitude in [a_lo, a_hi] that divides at f_hz (bisection on log A); None if a_hi fails."""
+    """Smallest amplitude in [a_lo, a_hi] that divides at f_hz; None if a_hi does not divide."""
     vdd = dut.vdd * corner.vdd_scale
-    if not divides(simulate(dut, corner, workdir, f_hz, a_hi), f_hz, vdd):
+    ok = lambda a: divides(simulate(dut, corner, workdir, f_hz, a), f_hz, vdd)
+    if not ok(a_hi):
         return None
-    if divides(simulate(dut, corner, workdir, f_hz, a_lo), f_hz, vdd):
-        return a_lo
-    lo, hi = a_lo, a_hi
-    while hi / lo > 1 + resolution:
-        mid = math.sqrt(lo * hi)
-        if divides(simulate(dut, corner, workdir, f_hz, mid), f_hz, vdd):
-            hi = mid
-        else:
-            lo = mid
-    return hi
+    return a_lo if ok(a_lo) else _edge(ok, a_hi, a_lo, resolution)
 
 
 def parallel(jobs: list, what: str, workers: int | None = None) -> list:

@@ -193,6 +193,9 @@ def write_gds(top: gdstk.Cell, path, extra: list[gdstk.Cell] = ()) -> None:
         if cell.name not in seen:
             seen.add(cell.name)
             lib.add(cell)
-    tmp = path.with_suffix(path.suffix + ".tmp")
+    import os
+    import tempfile
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".tmp")
+    os.close(fd)
     lib.write_gds(tmp)
-    tmp.replace(path)
+    os.replace(tmp, path)

@@ -112,3 +112,27 @@ def signal_pin(cell: gdstk.Cell, name: str, column: int, t: SliceTemplate = TEMP
     rect(cell, "Metal2", pad, port=name)
     pin(cell, "Metal2", name, pad)
     return pad
+
+
+def is_slice(cell: gdstk.Cell, t: SliceTemplate = TEMPLATE) -> bool:
+    from .views import boundary
+    try:
+        x0, y0, x1, y1 = boundary(cell)
+    except ValueError:
+        return False
+    return abs(y0) < 1e-6 and abs(y1 - t.height_um) < 1e-6 and abs(x0) < 1e-6
+
+
+def abutment_array(slices: list[gdstk.Cell], name: str = "slice_array", t: SliceTemplate = TEMPLATE) -> gdstk.Cell:
+    """Every slice next to every other, as they are and mirrored left to right, in one row and again in a
+    row flipped about the shared VSS rail (rows below y = 0), so each pair of kinds abuts both ways."""
+    from .views import boundary
+    top = gdstk.Cell(name)
+    sequence = [(c, False) for c in slices] + [(c, True) for c in slices] + [(c, False) for c in reversed(slices)]
+    for flip_row in (False, True):
+        x = 0.0
+        for c, mirror in sequence:
+            w = round(boundary(c)[2], 6)
+            place(top, c, Placement(round(x + w, 6) if mirror else x, 0.0, mirror_x=flip_row, mirror_y=mirror))
+            x = round(x + w, 6)
+    return top

@@ -40,3 +40,12 @@ def via12_m2_vertical(cell: gdstk.Cell, x: float, y: float) -> Rect:
     rect(cell, "Via1", via)
     rect(cell, "Metal1", via.grow(rule("V1.c"), rule("V1.c1")))
     return rect(cell, "Metal2", via.grow(rule("M2.c"), rule("M2.c1")))
+
+
+def bar_to_lane(cell: gdstk.Cell, bar: Rect, lane_x: float, y_to: float) -> None:
+    """Take a Metal2 bar (a device's joined drains) sideways to a vertical Metal1 lane at lane_x, and
+    the lane on to y_to: the bar is extended to the lane, a Via1 drops to Metal1 there."""
+    reach = rule("V1.a") / 2 + rule("M2.c1")
+    rect(cell, "Metal2", Rect(round(min(bar.x0, lane_x - reach), 6), bar.y0, round(max(bar.x1, lane_x + reach), 6), bar.y1))
+    via12(cell, lane_x, round(bar.cy, 6))
+    wire(cell, "Metal1", lane_x, round(bar.cy, 6), lane_x, y_to)

@@ -1,4 +1,6 @@
 """Shared steps of the CML tests: build a cell, write its GDS and LVS netlist, locate damage sites."""
+import os
+
 import gdstk
 
 from knip import catalog, layout
@@ -7,7 +9,11 @@ from knip.template import TEMPLATE as T
 
 
 def built(name, build_dir):
+    """The cell's GDS and LVS netlist in a folder of this worker's own (tests of one module may run in
+    several pytest-xdist workers at once)."""
     e = catalog.entry(name)
+    build_dir = build_dir / f"worker{os.getpid()}"
+    build_dir.mkdir(parents=True, exist_ok=True)
     gds = build_dir / f"{name}.gds"
     layout.write_gds(e.build(), gds)
     netlist = build_dir / f"{name}_schematic.spice"

@@ -5,6 +5,10 @@ import pytest
 
 from knip import flow
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_block")
+
+
 
 @pytest.fixture(scope="module")
 def block(build_dir):

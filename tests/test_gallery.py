@@ -6,6 +6,10 @@ import pytest
 
 from knip import catalog, devicebench, drc, extract, layout, lvs, netlist, sim
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_gallery")
+
+
 TOLERANCE = 0.05
 
 

@@ -5,6 +5,10 @@ from knip import catalog, damage, drc, layout, lvs, primitives as prim
 from knip.layout import port
 from knip.rules import rule
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_harness_faults")
+
+
 
 @pytest.fixture(scope="module")
 def clean_gds(build_dir):

@@ -8,6 +8,10 @@ import pytest
 
 from knip import kit, liberty
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_liberty")
+
+
 TOLERANCE = 0.10
 ARC = (1, 1)   # middle CLK slew, middle load
 CELLS = ["tspc_dff", "tspc_div2"]

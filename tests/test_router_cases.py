@@ -9,6 +9,10 @@ from knip.rules import rule
 
 import router_harness as H
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_router_cases")
+
+
 VIA_PITCH_UM = rule("V2.a") + rule("V2.b")
 
 

@@ -9,6 +9,10 @@ from knip import catalog, damage, drc, layout, lvs, rowcell, views
 from knip.cells import tspc
 from knip.netlist import subckt_ports
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_tspc")
+
+
 CELLS = ["tspc_dff", "tspc_div2"]
 DFRBP_AREA_UM2 = 52.6176   # the kit's sg13g2_dfrbp_1 (.lib area), the rival to beat
 

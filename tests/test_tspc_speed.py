@@ -8,6 +8,10 @@ import pytest
 from knip import extract, kit, liberty
 from knip.netlist import subckt_ports
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_tspc_speed")
+
+
 COMMON_HZ = 2.0e9
 
 

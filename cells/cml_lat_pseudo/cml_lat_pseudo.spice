@@ -6,8 +6,8 @@ MC  A  CK  VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 MCB B  CKB VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
 MD  QB D   A   VSS sg13_lv_nmos w=12u l=0.13u ng=4
 MDB Q  DB  A   VSS sg13_lv_nmos w=12u l=0.13u ng=4
-MLA Q  QB  B   VSS sg13_lv_nmos w=6u l=0.13u ng=2
-MLB QB Q   B   VSS sg13_lv_nmos w=6u l=0.13u ng=2
+MLA Q  QB  B   VSS sg13_lv_nmos w=9u l=0.13u ng=3
+MLB QB Q   B   VSS sg13_lv_nmos w=9u l=0.13u ng=3
 RQ  Q  VDD VSS rppd w=1u l=2u
 RQB QB VDD VSS rppd w=1u l=2u
 .ENDS

@@ -16,7 +16,7 @@ from .. import primitives as prim
 from ..layout import Placement, Rect, bbox, place, port, rect, snap_up
 from ..rules import rule
 from ..template import TEMPLATE as T, signal_pin, slice_frame
-from ..wiring import via12, via12_m2_vertical, wire
+from ..wiring import bar_to_lane, via12, via12_m2_vertical, wire
 from .cml import TAIL_SIZES
 
 
@@ -64,10 +64,7 @@ def bias_vb(name: str = "bias_vb", s: BiasSizes = SIZES) -> gdstk.Cell:
 
     # inner diffusion to VSS: MDUM by its left lane, MREF by its left lane
     for key, lane in (("MDUM", lanes[0]), ("MREF", lanes[1])):
-        d = P[key]["D"]
-        rect(cell, "Metal2", Rect(round(min(d.x0, lane - 0.145), 6), d.y0, round(max(d.x1, lane + 0.145), 6), d.y1))
-        via12(cell, lane, round(d.cy, 6))
-        wire(cell, "Metal1", lane, round(d.cy, 6), lane, 0.0)
+        bar_to_lane(cell, P[key]["D"], lane, 0.0)
 
     # MREF diode: outer strap (top) down the right lane to the VB track
     s_ref = P["MREF"]["S"]
@@ -102,3 +99,48 @@ def lef_text(name: str) -> str:
     specs = {"VB": PinSpec("OUTPUT", "ANALOG"), "IOUT": PinSpec("OUTPUT", "ANALOG"),
              "VDD": PinSpec("INOUT", "POWER"), "VSS": PinSpec("INOUT", "GROUND")}
     return lef(CELLS[name](), specs, cls="BLOCK")
+
+
+# The stated DC operating point: the hand-written schematic's values (design intent), with the
+# tolerances the extracted slice must meet (+-30 mV on VB, +-20 % on the mirrored current).
+IOUT_TEST_V = 0.3                    # drain of the dummy tail in the test: a tail's drain in a running latch
+TARGETS = {"tt": {"vb_v": (0.85, 0.03), "iout_ma": (1.71, 0.34)},
+           "ss": {"vb_v": (0.82, 0.03), "iout_ma": (1.18, 0.24)}}
+
+
+def dc_point(netlist: str, corner, workdir) -> dict[str, float]:
+    """VB and the dummy tail's current with IOUT held at IOUT_TEST_V, from any netlist of bias_vb."""
+    from pathlib import Path
+    from .. import sim
+    from ..netlist import subckt_ports
+    vdd = 1.2 * corner.vdd_scale
+    node = {"VDD": "vdd", "VSS": "0", "VB": "vb", "IOUT": "iout"}
+    body = (f"Vdd vdd 0 {vdd}\nVout iout 0 {IOUT_TEST_V}\n"
+            f"XB {' '.join(node[p] for p in subckt_ports(netlist, 'bias_vb'))} bias_vb\n")
+    log = sim.run(sim.deck("bias_vb DC", corner, body, includes=[netlist], control="op\nprint v(vb)\nprint i(vout)"),
+                  Path(workdir), f"bias_dc_{corner.name}")
+    m = sim.measurements(log, ["v(vb)", "i(vout)"])
+    return {"vb_v": round(m["v(vb)"], 4), "iout_ma": round(-m["i(vout)"] * 1e3, 4)}
+
+
+def datasheet_text(name: str) -> str:
+    from .. import charz, sim
+    from ..kit import BUILD
+    net, _ = charz.extracted(name)
+    rows = ["| corner | VB (V) | stated | dummy tail current at IOUT = 0.3 V (mA) | stated |", "|---|---|---|---|---|"]
+    for corner_name, corner in (("tt", sim.TYPICAL), ("ss", sim.SLOW)):
+        m = dc_point(net, corner, BUILD / "char" / name)
+        t = TARGETS[corner_name]
+        rows.append(f"| {corner_name} ({corner.mos}/{corner.res}, {corner.temp_c:g} C, {1.2 * corner.vdd_scale:.2f} V) "
+                    f"| {m['vb_v']:.3f} | {t['vb_v'][0]} +- {t['vb_v'][1]} | {m['iout_ma']:.3f} | {t['iout_ma'][0]} +- {t['iout_ma'][1]} |")
+    s = SIZES
+    return "\n".join([
+        f"# {name}", "",
+        "VB reference for the CML tails, one slice of the differential template. It is rppd-set: RREF "
+        f"({s.res_w_um:g} x {s.res_l_um:g} um rppd) from VDD feeds the diode-connected MREF ({s.ref_w_um:g} / "
+        f"{TAIL_SIZES.l_um:g} um); every latch tail (16 um, 4x MREF) on the row mirrors it through the VB track. "
+        "Being rppd-set, the current follows the supply and the resistor corner; the tail is a short-channel "
+        "mirror, so its current also follows its own drain voltage. MDUM, a copy of the tail, brings its drain out "
+        "on IOUT for the test below. Views: `bias_vb.spice` (hand-written), `bias_vb.lef`. Generator: `knip/cells/bias.py`.",
+        "", "## DC test (extracted, Magic R+C)", "", *rows, "",
+        "The test (`tests/test_bias.py`) holds IOUT at 0.3 V and checks both figures against the stated values.", ""])

@@ -19,7 +19,7 @@ from .. import primitives as prim
 from ..layout import Placement, Rect, bbox, place, port, ports, rect, snap_down, snap_up
 from ..rules import rule
 from ..template import TEMPLATE as T, signal_pin, slice_frame
-from ..wiring import via12, via12_m2_vertical, wire
+from ..wiring import bar_to_lane, via12, via12_m2_vertical, wire
 
 
 @dataclass(frozen=True)
@@ -38,8 +38,8 @@ class LatchSizes:
     l_um: float = 0.13
 
 
-TAIL_SIZES = LatchSizes(load_l_um=1.5)
-PSEUDO_SIZES = LatchSizes(data_w_um=12.0, data_ng=4, load_l_um=2.0)
+TAIL_SIZES = LatchSizes(latch_w_um=9.0, latch_ng=3, load_l_um=2.5)
+PSEUDO_SIZES = LatchSizes(data_w_um=12.0, data_ng=4, latch_w_um=9.0, latch_ng=3, load_l_um=2.0)
 
 VIA = rule("V1.a") / 2 + rule("V1.c")          # half-width of a Via1 Metal1 landing
 CLEAR = rule("M1.b")
@@ -116,10 +116,7 @@ def cml_lat(name: str, *, tail: bool, s: LatchSizes) -> gdstk.Cell:
     sa, sb = P["MLB"]["S"], P["MLA"]["S"]
     rect(cell, "Metal1", Rect(sa.x0, sa.y0, round(b_lane + VIA, 6), sa.y1))
     for dv, lane, s_bar in (("MC", lane_a, P["MD"]["S"]), ("MCB", b_lane, P["MLA"]["S"])):
-        d = P[dv]["D"]
-        rect(cell, "Metal2", Rect(round(min(d.x0, lane - 0.145), 6), d.y0, round(max(d.x1, lane + 0.145), 6), d.y1))
-        via12(cell, lane, round(d.cy, 6))
-        wire(cell, "Metal1", lane, round(d.cy, 6), lane, round(s_bar.cy, 6))
+        bar_to_lane(cell, P[dv]["D"], lane, round(s_bar.cy, 6))
 
     # Q / QB lines across row 2 through the drain strips, the loads at the two ends
     # the two lines as far apart as the drain strips allow: their coupling is differential (Miller)
@@ -179,12 +176,9 @@ def cml_lat(name: str, *, tail: bool, s: LatchSizes) -> gdstk.Cell:
         t = P["MT"]
         rect(cell, "Metal1", Rect(P["MC"]["S"].x0, t["S"].y0, P["MCB"]["S"].x1, max(t["S"].y1, P["MC"]["S"].y0)))  # T
         via12(cell, round(t["G"].cx, 6), T.vb_y_um, m1_along_x=True)                           # gate on VB
-        d = t["D"]
         x_mt = dev["MT"][1].x
         for lane in (round(x_mt + b_mt.x0 - lane_gap, 6), round(x_mt + b_mt.x1 + lane_gap, 6)):   # inner diffusion: VSS
-            rect(cell, "Metal2", Rect(round(min(d.x0, lane - 0.145), 6), d.y0, round(max(d.x1, lane + 0.145), 6), d.y1))
-            via12(cell, lane, round(d.cy, 6))
-            wire(cell, "Metal1", lane, round(d.cy, 6), lane, 0.0)
+            bar_to_lane(cell, t["D"], lane, 0.0)
     else:
         for dv in ("MC", "MCB"):
             sb = P[dv]["S"]
@@ -286,16 +280,18 @@ pair and the data or latch pair. With the kit's low-voltage NMOS (threshold abou
 pairs' sources rise above VSS) that leaves roughly 0.15-0.25 V of drain-source voltage per device, so
 the pairs run in moderate inversion and must be wide to carry the current, and the latch loop gain
 gm x R must stay above about 1.5 for the hold phase to regenerate. Sizing was done with the extracted
-layout in the loop (Magic R+C): loads of 1 x 1.5 um rppd (about 450 ohm) and a tail of 16 um biased at
-VB of about 0.85 V gave the fastest division; smaller loads lost the latch gain, larger ones the speed.
-The tail takes the headroom that would otherwise bias the pairs nearer peak fT: this is the cost the
-pseudo-differential rival avoids.""",
+layout in the loop (Magic R+C) and a hold test at both corners: loads of 1 x 2.5 um rppd (about 730
+ohm), a tail of 16 um biased at VB of about 0.85 V, and a cross-coupled pair of 9 um (1.5x the data
+pair) are the smallest that still regenerate at mos_ss, 125 C, 1.08 V; 1.5 um loads and a 6 um pair
+were faster at tt but could not hold at ss. The tail takes the headroom that would otherwise bias the
+pairs nearer peak fT: this is the cost the pseudo-differential rival avoids.""",
     "pseudo": """\
 **Why these sizes (1.2 V, without tail).** The clock pair's sources sit on VSS, so the latch current
 is set by the clock's common mode (0.85 V at tt) rather than by VB; the headroom a tail would take
-biases the pairs harder. The data pair is twice the latch pair (12 vs 6 um): it must overturn the
-latch within the tracking half-period, while a smaller latch pair keeps the output nodes light. Loads
-are 1 x 2 um rppd (about 580 ohm). Sizes were chosen with the extracted layout in the loop (Magic R+C).
+biases the pairs harder. The data pair (12 um) is larger than the cross-coupled pair (9 um): it must
+overturn the latch within the tracking half-period. Loads are 1 x 2 um rppd (about 580 ohm). Sizes
+were chosen with the extracted layout in the loop (Magic R+C) and a hold test at both corners (a 6 um
+cross-coupled pair regenerated too slowly at mos_ss, 125 C, 1.08 V).
 The price: current, swing and speed follow the clock's common mode and amplitude, with no bias to
 hold them over corners.""",
 }

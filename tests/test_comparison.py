@@ -1,0 +1,57 @@
+"""The comparison of every rival, regenerated from scratch: each rival characterised from its extracted
+netlist at tt and ss, the committed reports/comparison.md and the datasheets/models written from the
+measurements equal to what the measurements give now, and the figures stable against the time step."""
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from knip import catalog, charz, report
+
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_comparison")
+
+
+
+@pytest.fixture(scope="module")
+def results():
+    jobs = [(name, corner) for name in charz.RIVALS for corner in report.DEFAULT_CORNERS]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        done = list(pool.map(lambda nc: charz.characterise(*nc), jobs))
+    return {(r["rival"], r["corner"]): r for r in done}
+
+
+def test_committed_comparison_is_what_the_benches_give(results):
+    assert report.summary(report.load()) == report.COMMITTED.read_text(), \
+        "reports/comparison.md differs from a fresh characterisation: run `make characterise report`"
+
+
+def test_every_rival_has_both_corners_and_an_extractor(results):
+    for name in charz.RIVALS:
+        for corner in report.DEFAULT_CORNERS:
+            r = results[(name, corner)]
+            assert r["extractor"] == charz.EXTRACTOR and r["area_um2"] > 0 and r["i_ma"] > 0
+
+
+def test_figures_do_not_move_with_the_time_step(results):
+    for (name, corner), r in results.items():
+        ts = r["timestep_check"]
+        assert ts["divides"][0] == ts["divides"][1], (name, corner, ts)
+        assert abs(ts["i_ma"][1] - ts["i_ma"][0]) <= 0.01 * ts["i_ma"][0], (name, corner, ts)
+        assert abs(ts["swing_se_v"][1] - ts["swing_se_v"][0]) <= 0.02 * max(ts["swing_se_v"][0], 0.05), (name, corner, ts)
+
+
+def test_report_and_plots_are_written(results):
+    path = report.write()
+    text = path.read_text()
+    for name in charz.RIVALS:
+        assert name in text
+    assert (report.REPORT / "sensitivity_tt.png").is_file() and (report.REPORT / "toggle_power_area.png").is_file()
+
+
+def test_generated_datasheets_and_models_are_current(results):
+    for name in catalog.names():
+        module = catalog.module_of(name)
+        for attr, filename in (("datasheet_text", "datasheet.md"), ("verilog_text", f"{name}.v")):
+            fn = getattr(module, attr, None) if module else None
+            if fn:
+                assert (catalog.cell_dir(name) / filename).read_text() == fn(name), f"{name}/{filename} is stale"

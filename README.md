@@ -43,6 +43,14 @@ issues is served; none was replaced.
 | `knip/lvs.py` | the kit's `run_lvs.py --run_mode=deep`; match = the log signature and an lvsdb with every circuit, net name and pin matched |
 | `knip/extract.py` | Magic (C and R+C) with the npn13G2 repair, kit-LVS device netlist, klayout-pex 2.5D coupling C |
 | `knip/sim.py` | ngspice runner: kit `.spiceinit` beside each deck, corners by section name, every failure an error |
+| `knip/netlist.py` | reading subcircuit ports and device cards; LVS-form cards called as kit subcircuits for ngspice |
+| `knip/catalog.py` | every layout by name: generator, hand-written schematic, LEF writer; cell modules in `knip/cells/` are found automatically |
+| `knip/template.py`, `knip/router.py`, `knip/wiring.py` | the differential slice template, the channel router, in-cell Metal1/Metal2 wiring |
+| `knip/cells/` | one module per family: `cml.py`, `bias.py`, `tspc.py` (with `rowcell.py`), `ecl.py` |
+| `knip/views.py`, `knip/verilog.py`, `knip/liberty.py` | LEF from the layout (and the check that it sits on it), behavioural Verilog, Liberty |
+| `knip/divbench.py`, `knip/charz.py`, `knip/report.py` | the divider benches, the characterisation of every rival, the comparison report and datasheets |
+| `knip/damage.py` | damaged copies of layouts, for the tests that prove a check can fail |
+| `knip/flow.py` | the OpenROAD-flow-scripts block with our row cells |
 
 ### Extraction routes
 
@@ -97,6 +105,48 @@ below complement, the reverse, or a crossover that swaps the two tracks half way
 it keeps the one with the smallest drawn-length difference, and balances what is left by extending
 the shorter trunk (a stub carries the same wire capacitance). True and complement end with the same
 number of vias. Unroutable input raises `RouteError` naming the net before anything is drawn.
+
+## CML rivals and the bias slice
+
+`cml_lat_tail` / `cml_div2_tail` (NMOS tail biased by VB) and `cml_lat_pseudo` / `cml_div2_pseudo`
+(the same latch with the clock pair's sources on VSS) are slices of the template above
+(`knip/cells/cml.py`); a ÷2 is a master and a slave latch abutted, the slave's QB fed back to the
+master's D, wired by the channel router with its three pairs (CK/CKB, the master's Q/QB, the
+slave's Q/QB) length-matched (mismatch 0.000 um, equal vias; see each ÷2's datasheet). Each cell is
+kit-DRC clean, LVS-matches its hand-written schematic, and every slice abuts every other in
+`tests/test_slice_array.py`. Sizing was done with the extracted layout in the loop; the reasoning,
+device table and measured figures are in each `datasheet.md` (generated from the measurements).
+
+`bias_vb` (`knip/cells/bias.py`) makes VB for the tails: it is **rppd-set** (RREF from VDD into a
+diode NMOS, mirrored 1:4 by every tail on the row), with a dummy tail whose drain is the pin IOUT.
+Its stated DC test on the extracted netlist (VB and the dummy tail's current with IOUT at 0.3 V, at
+mos_tt/res_typ and mos_ss/res_wcs) is in its datasheet and `tests/test_bias.py`.
+
+Planted faults (`tests/test_cml_faults.py`): the cross-coupled drains of `cml_lat_pseudo` cut from
+the Q/QB lines — the ÷2 no longer divides; the VB contact of `cml_lat_tail` removed — LVS fails on
+VB; a `cml_lat_tail` LEF with Q and QB exchanged used to route `cml_div2_tail` — LVS fails.
+
+## Characterisation and the comparison
+
+`make characterise` runs the shared divider benches (`knip/divbench.py`, `knip/charz.py`) on every
+rival's **Magic R+C** netlist (the extractor of record; the kit's `sg13g2_dfrbp_1` is read as it is
+from the kit GDS and wired as a ÷2 with QN to D) at tt and ss: self-oscillation with no input swing,
+the input-sensitivity curve (smallest amplitude that divides, by bisection, over a frequency grid
+wide enough to show both edges; the 200 mV band is read from it and its upper edge refined), the
+highest toggle rate at the family's stated amplitude (400 mV differential for CML/ECL, rail to rail
+for CMOS), current, power, swing and clock-to-Q where it divides, area from the prBoundary, and a
+time-step check (one point rerun at half the step). Division is judged on 16 output cycles after 8
+of settling: one output crossing per input period, every interval within 30 % of it, phase-locked
+to the input, and a real swing. Transients run with trapezoidal integration and the KLU solver (three
+times faster than gear on these netlists, with the same results; the time-step check guards it).
+Simulations run in parallel with a progress line and each rival-corner prints its run time.
+
+`make report` writes `build/report/report.md` with the PNG plots (sensitivity curves per corner with
+the 200 mV line, toggle rate and power against area, each rival's transient at its highest toggle
+rate), the committed summary `reports/comparison.md` (one table, the first-stage recommendation for
+a 24 GHz and a 77 GHz-after-÷2 radar PLL, and the reference papers' figures labelled with their
+node as context only), and the generated datasheets and Verilog models. `make corners` adds mos_ff,
+mos_sf, mos_fs, hbt_bcs/res_bcs, -40 °C, 125 °C and supply ±10 % to the same table.
 
 ## Corners
 
