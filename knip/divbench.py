@@ -137,7 +137,7 @@ def divides(w: Wave, f_hz: float, vdd: float) -> bool:
     # half the input frequency drifts through every phase)
     if abs(np.mean(np.exp(2j * np.pi * (x % period) / period))) < LOCK_CONCENTRATION:
         return False
-    return (v.max() - v.min()) >= 0.2 * vdd
+    return bool(v.max() - v.min() >= 0.2 * vdd)      # a Python bool: the verdict goes into JSON files
 
 
 def oscillation_hz(w: Wave, vdd: float) -> float:
