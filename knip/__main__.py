@@ -73,7 +73,7 @@ def cmd_characterise(args) -> int:
         charz.rival(n)
     t0 = time.perf_counter()
     jobs = [(n, c) for n in names for c in args.corners]
-    with ThreadPoolExecutor(max_workers=args.parallel) as pool:
+    with ThreadPoolExecutor(max_workers=args.parallel or len(jobs)) as pool:
         for r in pool.map(lambda nc: charz.characterise(*nc), jobs):
             band = r["band200_ghz"]
             print(f"{r['rival']} {r['corner']}: toggle {r['toggle_ghz']} GHz, 200 mV band {band}, "
@@ -129,7 +129,8 @@ def main(argv=None) -> int:
     p = sub.add_parser("characterise", help="divider benches on the extracted rivals")
     p.add_argument("rivals", nargs="*")
     p.add_argument("--corners", nargs="+", default=["tt", "ss"])
-    p.add_argument("--parallel", type=int, default=2, help="rival-corners at once (each runs its own pool)")
+    p.add_argument("--parallel", type=int, default=0,
+                   help="rival-corners at once (default: all; the machine's job slots bound the simulations)")
     p.set_defaults(func=cmd_characterise)
     p = sub.add_parser("report", help="comparison report, datasheets and Verilog from the measurements")
     p.add_argument("--corners", nargs="+", default=["tt", "ss"])

@@ -14,6 +14,7 @@ import json
 import math
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -44,6 +45,7 @@ class Rival:
     check_ghz: float = 2.0       # a stated operating point for the model/swing checks of CI
     check_amp: float = 0.6
     stated_swing_v: float = 0.0  # smallest output swing (Q-QB p-p, or Q p-p single-ended) stated there
+    max_step_s: float | None = None    # divbench.Dut.max_step_s
 
     @property
     def differential(self) -> bool:
@@ -89,10 +91,12 @@ _EXTRACTED: dict[str, tuple[str, str]] = {}
 
 
 def extracted(cell: str) -> tuple[str, str]:
-    """extract_cell, once per cell and process (corners characterised in parallel share it)."""
+    """extract_cell, once per cell and process (corners characterised in parallel share it), one process at a time."""
     with _EXTRACT_LOCK:
         if cell not in _EXTRACTED:
-            _EXTRACTED[cell] = extract_cell(cell)
+            # other test workers extract into the same folder
+            with kit.file_lock(BUILD / "char" / "extract" / f"{cell}.lock"):
+                _EXTRACTED[cell] = extract_cell(cell)
         return _EXTRACTED[cell]
 
 
@@ -137,7 +141,7 @@ def dut_of(r: Rival) -> B.Dut:
     if "VB" in pins and not r.bias_cell:      # the pseudo-differential latch's VB is a feed-through
         ties[pins.pop("VB")] = "VSS"
     return B.Dut(r.name, net, sub, pins, vdd=r.vdd, ck_dc=r.ck_dc, differential=r.differential, bias=bias,
-                 ties=ties, extractor=EXTRACTOR)
+                 ties=ties, extractor=EXTRACTOR, max_step_s=r.max_step_s)
 
 
 def _band(curve: list[tuple[float, float | None]], amp: float) -> tuple[float, float] | None:
@@ -145,20 +149,21 @@ def _band(curve: list[tuple[float, float | None]], amp: float) -> tuple[float, f
     return (min(ok), max(ok)) if ok else None
 
 
-def characterise(name: str, corner_name: str, *, quick: bool = False) -> dict:
+def characterise(name: str, corner_name: str) -> dict:
     r, corner = rival(name), CORNERS.get(corner_name) or extra_corner(corner_name)
     dut = dut_of(r)
     work = BUILD / "char" / name / corner_name
     vdd = r.vdd * corner.vdd_scale
     t0 = time.perf_counter()
-    grid = [f * 1e9 for f in (r.grid_ghz[::3] if quick else r.grid_ghz)]
+    grid = [f * 1e9 for f in r.grid_ghz]
 
-    jobs = [lambda f=f: (f, B.min_amplitude(dut, corner, work, f, A_LO, r.a_max, resolution=0.15))
-            for f in grid]
-    jobs.append(lambda: ("so", B.oscillation_hz(B.simulate(dut, corner, work, None, 0.0, cycles=96), vdd)))
-    out = B.parallel(jobs, f"{name} {corner_name} sensitivity")
-    f_so = [v for k, v in out if k == "so"][0]
-    curve = [(f, a) for f, a in out if f != "so"]
+    # the curve is one chain (each frequency's search starts from the last threshold); rival-corners
+    # run side by side, and the self-oscillation run beside the chain
+    progress = B.Progress(f"{name} {corner_name} sensitivity", len(grid))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        so = pool.submit(lambda: B.oscillation_hz(B.simulate(dut, corner, work, None, 0.0, cycles=96), vdd))
+        curve = B.sensitivity_curve(dut, corner, work, grid, A_LO, r.a_max, 0.15, progress)
+        f_so = so.result()
 
     band = _band(curve, 0.2)
     if band:       # refine the 200 mV band's upper edge between grid points
@@ -177,7 +182,9 @@ def characterise(name: str, corner_name: str, *, quick: bool = False) -> dict:
     delay = B.clock_to_q_s(w, f_ref) if B.divides(w, f_ref, vdd) else None
     w_half = B.simulate(dut, corner, work, f_ref, r.toggle_amp, step_scale=0.5)
     sw_half = B.swing(w_half, f_ref)
+    delay_half = B.clock_to_q_s(w_half, f_ref) if B.divides(w_half, f_ref, vdd) else None
     fast = B.simulate(dut, corner, work, toggle, r.toggle_amp) if toggle else None
+    fast_half = B.simulate(dut, corner, work, toggle, r.toggle_amp, step_scale=0.5) if toggle else None
     if fast is not None:
         np.savez_compressed(work / "toggle_wave.npz", t=fast.t, q=fast.q, f=toggle)
     result = {
@@ -193,7 +200,9 @@ def characterise(name: str, corner_name: str, *, quick: bool = False) -> dict:
         "area_um2": area_um2(r.cell),
         "timestep_check": {"swing_se_v": [round(swing_se, 4), round(sw_half[0], 4)],
                            "i_ma": [round(w.i_vdd * 1e3, 4), round(w_half.i_vdd * 1e3, 4)],
-                           "divides": [B.divides(w, f_ref, vdd), B.divides(w_half, f_ref, vdd)]},
+                           "ck_to_q_ps": [None if d is None else round(d * 1e12, 2) for d in (delay, delay_half)],
+                           "divides": [B.divides(w, f_ref, vdd), B.divides(w_half, f_ref, vdd)],
+                           "divides_at_toggle": [bool(toggle) and B.divides(x, toggle, vdd) for x in (fast, fast_half)]},
         "seconds": round(time.perf_counter() - t0, 1),
     }
     work.mkdir(parents=True, exist_ok=True)

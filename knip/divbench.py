@@ -23,7 +23,9 @@ from .netlist import subckt_ports
 
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 16
-STEPS_PER_PERIOD = 100
+# 40 points per input period: against 100 the differential output moved by under 2 mV on the extracted
+# CML divider at 8 GHz, at a third of the run time; every characterisation reruns one point at half the step
+STEPS_PER_PERIOD = 40
 LOCK_CONCENTRATION = 0.9
 LOAD_F = 5e-15
 KICK_A = 100e-6
@@ -41,6 +43,7 @@ class Dut:
     bias: tuple[str, str, dict[str, str]] | None = None    # (netlist, subckt, pin map) making VB from VDD
     ties: dict[str, str] = field(default_factory=dict)     # other subckt pin -> "VDD" / "VSS"
     extractor: str = "schematic"
+    max_step_s: float | None = None  # a cap on the time step where period / STEPS_PER_PERIOD is too coarse
 
 
 @dataclass
@@ -96,11 +99,17 @@ def _deck(dut: Dut, corner: sim.Corner, f_hz: float | None, amp: float, cycles: 
                     method="trap", klu=True)
 
 
+def step_s(dut: Dut, f_hz: float | None) -> float:
+    """The bench's time step: STEPS_PER_PERIOD per input period (a 20 GHz period with no input), capped by
+    the DUT's max_step_s."""
+    return min((1 / f_hz if f_hz else 1 / 20e9) / STEPS_PER_PERIOD, dut.max_step_s or math.inf)
+
+
 def simulate(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float | None, amp: float, *,
              step_scale: float = 1.0, cycles: int = SETTLE_CYCLES + MEASURE_CYCLES) -> Wave:
     """One transient: input at f_hz (None: no input swing, for self-oscillation) and amplitude amp."""
     period = 1 / f_hz if f_hz else 1 / 20e9
-    step = period / STEPS_PER_PERIOD * step_scale
+    step = step_s(dut, f_hz) * step_scale
     tag = f"{dut.name}_{corner.name}_{(f_hz or 0) / 1e9:.3f}G_{amp * 1e3:.1f}mV_s{step_scale:g}"
     tag = tag.replace(".", "p")
     work = Path(workdir) / tag
@@ -201,13 +210,42 @@ def max_rate(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, f_lo: floa
 
 
 def min_amplitude(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, a_lo: float, a_hi: float,
-                  resolution: float = 0.1) -> float | None:
-    """Smallest amplitude in [a_lo, a_hi] that divides at f_hz; None if a_hi does not divide."""
+                  resolution: float = 0.1, guess: float | None = None) -> float | None:
+    """Smallest amplitude in [a_lo, a_hi] that divides at f_hz; None if a_hi does not divide.
+
+    With a guess (the threshold at a neighbouring frequency) the bracket grows from it by factors of
+    (1 + resolution), squared at each step, before the bisection: two runs where the curve is flat."""
     vdd = dut.vdd * corner.vdd_scale
     ok = lambda a: divides(simulate(dut, corner, workdir, f_hz, a), f_hz, vdd)
-    if not ok(a_hi):
-        return None
-    return a_lo if ok(a_lo) else _edge(ok, a_hi, a_lo, resolution)
+    if guess is None or not a_lo < guess < a_hi:
+        if not ok(a_hi):
+            return None
+        return a_lo if ok(a_lo) else _edge(ok, a_hi, a_lo, resolution)
+    passes = ok(guess)
+    factor, probe = 1 + resolution, guess
+    while True:
+        nxt = max(a_lo, probe / factor) if passes else min(a_hi, probe * factor)
+        if ok(nxt) != passes:
+            good, bad = (probe, nxt) if passes else (nxt, probe)
+            return _edge(ok, good, bad, resolution)
+        if nxt in (a_lo, a_hi):
+            return a_lo if passes else None
+        probe, factor = nxt, factor * factor
+
+
+def sensitivity_curve(dut: Dut, corner: sim.Corner, workdir: Path, freqs_hz: list[float], a_lo: float,
+                      a_hi: float, resolution: float = 0.1, progress: "Progress | None" = None
+                      ) -> list[tuple[float, float | None]]:
+    """min_amplitude over ascending frequencies, each search started from the last threshold found."""
+    curve, guess = [], None
+    for f in sorted(freqs_hz):
+        a = min_amplitude(dut, corner, workdir, f, a_lo, a_hi, resolution, guess)
+        curve.append((f, a))
+        # past the upper edge (None) or on the floor (a_lo) the plain search is cheapest: two runs
+        guess = a if a is not None and a > a_lo else None
+        if progress:
+            progress.tick(f"{f / 1e9:g} GHz: {'-' if a is None else f'{a * 1e3:.0f} mV'}")
+    return curve
 
 
 def parallel(jobs: list, what: str, workers: int | None = None) -> list:

@@ -160,6 +160,28 @@ def fix_magic_npn(netlist: str, npns: list[Npn], probes: str) -> str:
     return text
 
 
+_CAP = re.compile(r"^C\d+ (\S+) (\S+) (.*)$")
+
+
+def _four_digits(value: str) -> str:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", value)
+    return f"{float(m.group(1)):.4g}{m.group(2)}" if m else value
+
+
+def canonical_caps(text: str) -> str:
+    """Magic writes the capacitor cards in an order that changes from run to run (the matrix order,
+    and with it the last digits of a simulation, would follow), and its R+C extraction moves a value
+    in the fifth digit now and then; sort the cards by their nodes, number them in that order and keep
+    four significant digits, so that one layout gives one netlist."""
+    lines = text.splitlines()
+    caps = [i for i, line in enumerate(lines) if _CAP.match(line)]
+    cards = sorted((tuple(sorted(_CAP.match(lines[i]).group(1, 2))), _four_digits(_CAP.match(lines[i]).group(3)))
+                   for i in caps)
+    for k, (i, ((a, b), value)) in enumerate(zip(caps, cards)):
+        lines[i] = f"C{k} {a} {b} {value}"
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def magic(gds: Path, top: str, out_dir: Path) -> dict[str, Path]:
     """Magic extraction of `top`; returns the netlists {'lvs', 'c', 'rc'} (subcircuit named `top`)."""
     gds, out_dir = Path(gds).resolve(), Path(out_dir).resolve()
@@ -181,7 +203,7 @@ def magic(gds: Path, top: str, out_dir: Path) -> dict[str, Path]:
         path.with_name(path.stem + "_raw.spice").write_text(text)   # as Magic wrote it, for the record
         if npns:
             text = fix_magic_npn(text, npns, (out_dir / "npn_probes.txt").read_text())
-        path.write_text(text)
+        path.write_text(canonical_caps(text))
     return outs
 
 

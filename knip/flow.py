@@ -6,7 +6,6 @@ every filler and decap (`write_cdl -include_fillers`), followed by the kit's std
 hand-written schematics."""
 from __future__ import annotations
 
-import os
 import shutil
 import time
 from dataclasses import dataclass
@@ -52,7 +51,7 @@ def run_orfs(work: Path, jobs: int) -> Path:
         layout.write_gds(catalog.entry(name).build(), work / "cells" / f"{name}.gds")
     cmd = ["make", "-f", str(kit.flow_home() / "Makefile"), f"DESIGN_CONFIG={CASE / 'config.mk'}",
            f"WORK_HOME={work}", f"NUM_CORES={jobs}"]
-    code = kit.run(cmd, cwd=work, log=work / "orfs.log", timeout_s=3000, env=_env(work))
+    code = kit.run(cmd, cwd=work, log=work / "orfs.log", timeout_s=3000, env=_env(work), cores=jobs)
     results = work / "results" / kit.PDK / TOP / "base"
     if code != 0 or not (results / "6_final.gds").is_file():
         tail = (work / "orfs.log").read_text(errors="replace")[-3000:]
@@ -89,7 +88,8 @@ def run_block(work: Path | None = None, jobs: int | None = None) -> BlockResult:
     work = Path(work or kit.BUILD / "block").resolve()
     work.mkdir(parents=True, exist_ok=True)
     t0 = time.perf_counter()
-    results = run_orfs(work, jobs or os.cpu_count() or 1)
+    # a block this small gains little from more threads; the slots go to other tools meanwhile
+    results = run_orfs(work, jobs or min(2, kit.job_slots()))
     flow_s = time.perf_counter() - t0
     gds = results / "6_final.gds"
     d = drc.run_drc(gds, TOP, work / "signoff" / "drc")

@@ -1,8 +1,10 @@
 """Where the kit and its tools are, checked once with one clear message per missing piece."""
 from __future__ import annotations
 
+import contextlib
 import functools
 import os
+import random
 import shutil
 from pathlib import Path
 
@@ -88,15 +90,80 @@ def flow_home() -> Path:
     return Path(home)
 
 
-def run(cmd: list[str], *, cwd: Path, log: Path, timeout_s: float = 3600, env: dict | None = None) -> int:
+def job_slots() -> int:
+    """How many tool processes may run at once on this machine, across every process of the project
+    (pytest-xdist workers, thread pools): KNIP_JOBS, else the number of cores."""
+    value = os.environ.get("KNIP_JOBS") or str(os.cpu_count() or 1)
+    if not value.isdigit() or int(value) < 1:
+        raise KitError(f"KNIP_JOBS must be a positive whole number, not {value!r}")
+    return int(value)
+
+
+@contextlib.contextmanager
+def cpu_slots(count: int = 1):
+    """Hold `count` of the machine's job slots (lock files under build/.slots, or KNIP_SLOT_DIR) while
+    a tool runs.
+
+    Every test worker and every thread pool starts its simulations through here, so the machine runs
+    at most job_slots() tools at once instead of one per thread of every worker; a tool wanting more
+    cores than there are slots gets them all."""
+    import fcntl
+    import time
+    total = job_slots()
+    count = max(1, min(count, total))
+    folder = Path(os.environ.get("KNIP_SLOT_DIR") or BUILD / ".slots")
+    folder.mkdir(parents=True, exist_ok=True)
+    held: list = []
+    try:
+        if count > 1:
+            # one multi-slot job gathers at a time, keeping what it takes: no two of them deadlock,
+            # and single-slot jobs cannot starve it
+            gate = open(folder / "gather", "a")
+            fcntl.flock(gate, fcntl.LOCK_EX)
+            held.append(gate)
+        taken = 0
+        while taken < count:
+            for i in range(total):
+                f = open(folder / f"slot{i}", "a")
+                try:
+                    fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    f.close()
+                    continue
+                held.append(f)
+                taken += 1
+                if taken == count:
+                    break
+            if taken < count:
+                time.sleep(0.05 + 0.1 * random.random())
+        yield
+    finally:
+        for f in held:
+            f.close()
+
+
+@contextlib.contextmanager
+def file_lock(path: Path):
+    """Exclusive across processes (pytest-xdist workers) for work that writes a shared folder."""
+    import fcntl
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "a") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        yield
+
+
+def run(cmd: list[str], *, cwd: Path, log: Path, timeout_s: float = 3600, env: dict | None = None,
+        cores: int = 1) -> int:
     """Run a tool with the kit environment, its output kept in `log`; returns the exit code.
 
+    The tool waits for `cores` job slots first (cpu_slots); the timeout counts from its start.
     Callers decide what the code means (the kit's LVS and netgen return 0 on a mismatch)."""
     import subprocess
     kit_dir()
     cwd.mkdir(parents=True, exist_ok=True)
     full_env = dict(os.environ, PDK=PDK, **(env or {}))
-    with open(log, "w") as out:
+    with cpu_slots(cores), open(log, "w") as out:
         try:
             proc = subprocess.run(cmd, cwd=cwd, stdout=out, stderr=subprocess.STDOUT, env=full_env, timeout=timeout_s)
         except FileNotFoundError as err:

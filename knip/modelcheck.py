@@ -47,7 +47,7 @@ def _simulate_with_data(dut: B.Dut, corner: sim.Corner, f_hz: float, amp: float,
             pts += [f"{t:.6e} {hi if level else lo}", f"{t + edge:.6e} {hi if b else lo}"]
             level = b
         return "pwl(" + " ".join(pts) + ")"
-    deck = B._deck(dut, corner, f_hz, amp, cycles, period / B.STEPS_PER_PERIOD, "wave.txt")
+    deck = B._deck(dut, corner, f_hz, amp, cycles, B.step_s(dut, f_hz), "wave.txt")
     sources = f"Vd d 0 {pwl(data)}\n" + (f"Vdb db 0 {pwl([1 - b for b in data])}\n" if dut.differential else "")
     deck = deck.replace("\nXDUT ", "\n" + sources + "XDUT ", 1)
     work = Path(work) / f"data_{corner.name}_{f_hz / 1e9:.3f}G".replace(".", "p")
@@ -63,15 +63,15 @@ module tb;
   reg clk = 1'b0, d = 1'b0;
   wire q, qb;
   {instance}
-  integer k;
+  integer c, k;   // one loop variable per process: a shared one would end both loops half way
   reg [{cycles}-1:0] pattern = {data};
   initial begin
     d = pattern[0];
-    for (k = 0; k < {cycles}; k = k + 1) begin
+    for (c = 0; c < {cycles}; c = c + 1) begin
       clk = 1'b1;
       #({half});
       clk = 1'b0;
-      if (k + 1 < {cycles}) d = pattern[k + 1];   // the data changes mid-hold, as in the spice bench
+      if (c + 1 < {cycles}) d = pattern[c + 1];   // the data changes mid-hold, as in the spice bench
       #({half});
     end
   end

@@ -3,6 +3,7 @@
 A failed or incomplete simulation raises SimError; it never returns empty results."""
 from __future__ import annotations
 
+import hashlib
 import re
 import shutil
 from dataclasses import dataclass, replace
@@ -73,7 +74,13 @@ def run(deck: str, workdir: Path, name: str, *, timeout_s: float = 1800) -> str:
     """Run one deck in batch mode; returns the log text. Raises SimError on any error report."""
     workdir = Path(workdir)
     prepare(workdir)
-    deck_path, log = workdir / f"{name}.cir", workdir / f"{name}.log"
+    deck_path, log, done = workdir / f"{name}.cir", workdir / f"{name}.log", workdir / f"{name}.done"
+    # the same deck run to completion before (same ngspice, same kit) is not run again: its log and
+    # outputs stand; `done` is written only after a clean run, so a killed run is always repeated
+    stamp = hashlib.sha256("\0".join([deck, kit.tool("ngspice"), str(kit.kit_dir())]).encode()).hexdigest()
+    if done.is_file() and done.read_text() == stamp and deck_path.is_file() and deck_path.read_text() == deck:
+        return log.read_text(errors="replace")
+    done.unlink(missing_ok=True)
     deck_path.write_text(deck)
     code = kit.run([kit.tool("ngspice"), "-b", deck_path.name], cwd=workdir, log=log, timeout_s=timeout_s)
     text = log.read_text(errors="replace")
@@ -81,6 +88,7 @@ def run(deck: str, workdir: Path, name: str, *, timeout_s: float = 1800) -> str:
     if code != 0 or bad:
         raise SimError(f"ngspice {name} failed (exit {code}): {bad.group(0).strip() if bad else ''}\n"
                        f"{text[-1500:]}\n(deck {deck_path})")
+    done.write_text(stamp)
     return text
 
 

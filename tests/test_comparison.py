@@ -15,7 +15,7 @@ pytestmark = pytest.mark.xdist_group("test_comparison")
 @pytest.fixture(scope="module")
 def results():
     jobs = [(name, corner) for name in charz.RIVALS for corner in report.DEFAULT_CORNERS]
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:     # kit.cpu_slots bounds the runs
         done = list(pool.map(lambda nc: charz.characterise(*nc), jobs))
     return {(r["rival"], r["corner"]): r for r in done}
 
@@ -38,6 +38,11 @@ def test_figures_do_not_move_with_the_time_step(results):
         assert ts["divides"][0] == ts["divides"][1], (name, corner, ts)
         assert abs(ts["i_ma"][1] - ts["i_ma"][0]) <= 0.01 * ts["i_ma"][0], (name, corner, ts)
         assert abs(ts["swing_se_v"][1] - ts["swing_se_v"][0]) <= 0.02 * max(ts["swing_se_v"][0], 0.05), (name, corner, ts)
+        d, d_half = ts["ck_to_q_ps"]
+        assert (d is None) == (d_half is None), (name, corner, ts)
+        if d is not None:
+            assert abs(d_half - d) <= max(0.03 * d, 0.5), (name, corner, ts)
+        assert ts["divides_at_toggle"][0] == ts["divides_at_toggle"][1], (name, corner, ts)
 
 
 def test_report_and_plots_are_written(results):

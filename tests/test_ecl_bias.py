@@ -6,6 +6,9 @@ import pytest
 from knip import catalog, drc, layout, lvs, views
 from knip.cells import ecl
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_ecl_bias")
+
 MAX_MA_PER_EMITTER = 3.0        # "ic < 0.003*Nx A" in the model file's valid range
 
 

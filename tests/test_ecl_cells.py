@@ -7,6 +7,9 @@ from knip import catalog, damage, drc, layout, lvs, views
 from knip.cells import cml, ecl
 from knip.rules import rule
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_ecl_cells")
+
 CELLS = ["ecl_lat", "ecl_div2"]
 
 
@@ -60,3 +63,39 @@ def test_pairs_are_matched():
     for pair in routing.pairs:
         assert abs(routing.mismatch_um(pair)) <= rule("V2.a") + rule("V2.b"), routing.report()
         assert routing.nets[pair[0]].vias == routing.nets[pair[1]].vias, routing.report()
+
+
+TESTBENCH = """`timescale 1ps/1fs
+module tb;
+  reg ck = 0, d = 0;
+  wire q, qb, lq, lqb;
+  supply1 vdd;
+  supply0 vss;
+  ecl_div2 u_div (.CK(ck), .CKB(~ck), .Q(q), .QB(qb), .VB(vdd), .VDD(vdd), .VSS(vss));
+  ecl_lat u_lat (.CK(ck), .CKB(~ck), .D(d), .DB(~d), .Q(lq), .QB(lqb), .VB(vdd), .VDD(vdd), .VSS(vss));
+  always #50 ck = ~ck;
+  integer errors = 0, toggles = 0;
+  always @(q) if ($time > 0) toggles = toggles + 1;
+  initial begin
+    #75 d = 1; #20 if (lq !== 1 || lqb !== 0) errors = errors + 1;   // transparent: follows D
+    #10 d = 0; #35 if (lq !== 1) errors = errors + 1;                 // opaque: holds
+    #1000 $display("errors=%0d toggles=%0d", errors, toggles); $finish;
+  end
+endmodule
+"""
+
+
+def test_verilog_models_simulate(build_dir):
+    import re
+    import subprocess
+    from knip import kit
+    sources = [str(catalog.cell_dir(n) / f"{n}.v") for n in CELLS]
+    for s in sources:
+        assert "specify" in open(s).read()
+    tb = build_dir / "tb.v"
+    tb.write_text(TESTBENCH)
+    exe = build_dir / "tb.vvp"
+    subprocess.run([kit.tool("iverilog"), "-o", str(exe), str(tb), *sources], check=True)
+    out = subprocess.run(["vvp", str(exe)], capture_output=True, text=True, check=True).stdout
+    m = re.search(r"errors=(\d+) toggles=(\d+)", out)
+    assert m and m.group(1) == "0" and int(m.group(2)) >= 8, out

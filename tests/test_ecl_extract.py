@@ -8,6 +8,9 @@ import pytest
 from knip import catalog, extract, layout, lvs, netlist
 from knip.cells import ecl
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_ecl_extract")
+
 N_NPN = 14      # seven per latch
 
 

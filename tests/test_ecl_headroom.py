@@ -7,6 +7,9 @@ import pytest
 
 from knip.cells import ecl
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_ecl_headroom")
+
 
 @pytest.fixture(scope="module")
 def measured():

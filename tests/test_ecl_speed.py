@@ -5,6 +5,9 @@ import pytest
 
 from knip import charz, divbench
 
+# its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
+pytestmark = pytest.mark.xdist_group("test_ecl_speed")
+
 CORNERS = ["tt", "ss"]
 
 

@@ -35,3 +35,43 @@ def test_lvs_device_cards_become_subcircuit_calls():
     out = netlist.for_ngspice(text).splitlines()
     assert out[0].startswith("XM1 ") and out[1].startswith("XR_2 ") and out[2].startswith("XQ1 ")
     assert out[3] == "R3 a b 1k"
+
+
+def test_a_finished_deck_is_not_run_again(build_dir):
+    work = build_dir / "memo"
+    deck = sim.deck("memo", sim.TYPICAL, "R1 a 0 2k\nV1 a 0 1", control="op\nprint i(v1)")
+    sim.run(deck, work, "memo")
+    first = (work / "memo.log").stat().st_mtime_ns
+    assert sim.measurements(sim.run(deck, work, "memo"), ["i(v1)"])["i(v1)"] == pytest.approx(-0.5e-3)
+    assert (work / "memo.log").stat().st_mtime_ns == first, "an unchanged finished deck ran again"
+    (work / "memo.done").unlink()            # as after a run that was killed
+    sim.run(deck, work, "memo")
+    assert (work / "memo.log").stat().st_mtime_ns != first
+    changed = deck.replace("2k", "4k")
+    assert sim.measurements(sim.run(changed, work, "memo"), ["i(v1)"])["i(v1)"] == pytest.approx(-0.25e-3)
+
+
+def test_job_slots_bound_the_tools_running_at_once(monkeypatch, tmp_path):
+    import threading
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    from knip import kit
+    monkeypatch.setenv("KNIP_JOBS", "2")
+    monkeypatch.setenv("KNIP_SLOT_DIR", str(tmp_path))     # apart from the slots the rest of the suite uses
+    lock, now, peak = threading.Lock(), [0], [0]
+
+    def job(cores):
+        with kit.cpu_slots(cores):
+            with lock:
+                now[0] += cores
+                peak[0] = max(peak[0], now[0])
+            time.sleep(0.2)
+            with lock:
+                now[0] -= cores
+
+    with ThreadPoolExecutor(6) as pool:
+        list(pool.map(job, [1, 1, 2, 1, 1, 2]))
+    assert peak[0] == 2
+    monkeypatch.setenv("KNIP_JOBS", "zero")
+    with pytest.raises(kit.KitError, match="KNIP_JOBS"):
+        kit.job_slots()

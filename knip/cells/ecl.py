@@ -3,21 +3,24 @@
 Circuit (cells/ecl_lat/ecl_lat.spice): an npn tail QT with emitter degeneration RE mirrors the
 bias_ecl reference on VB; the clock pair QC/QCB steers the tail current into the data pair QD/QDB
 (node A) or the latch pair QLA/QLB (node B); rppd loads RQ/RQB to VDD. There are no emitter
-followers: with one, the off data transistor would see VCE = VBE(follower) + VBE(on side), about
-1.75 V at hbt_typ, above the model's vce_max of 1.6 V; so the outputs drive the next pair directly
-and the swing stays small enough (about 300 mV) for the on transistor's base-collector junction to
-stay far from conduction (datasheet: headroom table).
+followers: with one, the off transistor of a pair would see VCE = VBE(follower) + VBE(on side), two
+high-density junction drops, above the model's vce_max at hbt_typ; the outputs drive the next pair
+directly (the datasheet's headroom table gives every HBT's VCE and VBC). Every npn13G2 has Nx=2 so the
+tail current sits on the flat top of the fT curve per emitter while the load resistance, and with it
+the delay of the channel wiring, halves.
 
 Layout: one slice holds two rows of npn13G2 (unrotated) whose substrate rings are shared, between
-neighbours in a row and between the rows; the lower ring runs under the VSS rail, the upper under VDD.
-  lower row:  QC, QT, QCB, each under a gap of the upper row; RE at the left end;
-  upper row:  QD, QDB, QLA, QLB; RQB at the left end, RQ at the right end.
-QC sits under the gap between QD and QDB, so node A is one straight Metal2 riser from QC's collector
-to the Metal2 bar joining QD's and QDB's emitters (node B likewise under QLA/QLB). The clock bases run
-on two Metal2 lanes between the VB track and the lower emitters to risers at the left edge, both lanes
-drawn to the same length. Pins: CK/CKB at the left edge, D/DB between QD and QDB, Q/QB between QLA
-and QLB, each pad clear of every TRANS region, and the cell's Metal2 merged: Magic's npn repair
-(knip.extract) takes the one Metal2 shape inside a TRANS region as the emitter."""
+neighbours in a row and between the rows; the lower ring runs under the VSS rail, its bottom strip
+widened to end between two of the rail's taps (tie_edges), the upper ring under the VDD rail.
+  lower row:  QCB, QT, QC, each under a gap of the upper row; RE at the left end;
+  upper row:  QLA, QLB, QD, QDB; RQB at the left end, RQ at the right end.
+QCB sits under the gap between QLA and QLB, so node B is one straight Metal2 riser from its collector
+to the Metal2 bar joining the latch pair's emitters (node A likewise under QD/QDB). The clock bases run
+on two Metal2 lanes of equal length between the VB track and the lower emitters to Metal2 risers at
+the left edge. Pins: CK/CKB at the left edge, Q/QB between QLB and QD, D/DB between QD and QDB (both
+to the right of centre: the divider's channel trunks then span about one slice each). Magic's npn
+repair (knip.extract) takes the one Metal2 shape inside a TRANS region as the emitter, so the cell's
+Metal2 is merged and every pad's Metal2 reaches past the top of the upper TRANS regions."""
 from __future__ import annotations
 
 import math
@@ -35,7 +38,9 @@ from ..wiring import via12, via12_m2_vertical, wire
 
 @dataclass(frozen=True)
 class EclSizes:
-    """Loads and tail degeneration: rppd w x l (um); every npn13G2 has nx emitters of 0.07 x 0.9 um."""
+    """Loads and tail degeneration: rppd w x l (um); every npn13G2 has nx emitters of 0.07 x 0.9 um.
+    Sized with the extracted ÷2 in the loop (Magic R+C): Nx=1 at the same current density reached about
+    10 % less, wider loads (less swing) lost the bench's swing criterion first, narrower ones speed."""
     nx: int = 2
     load_w_um: float = 2.6
     load_l_um: float = 0.5
@@ -353,6 +358,9 @@ CELLS = {"ecl_lat": ecl_lat, "ecl_div2": ecl_div2}
 VDD_V = 2.5            # three VBE-class drops (pairs, clock pair, tail) plus swing and degeneration
 CK_DC_V = 1.6          # clock common mode: tail VCE about 0.4 V at tt; clock-pair VBC near zero at the peaks
 PINS = {k: k for k in ("CK", "CKB", "Q", "QB", "VB", "VDD", "VSS")}
+# The extracted ÷2 switches in a few ps: with the trapezoidal rule at 12.5 ps steps (a 2 GHz input at 40
+# points per period) the run rang into a singular matrix; 5 and 8 ps both ran through
+MAX_STEP_S = 5e-12
 
 
 class _Rivals(Mapping):
@@ -363,7 +371,7 @@ class _Rivals(Mapping):
         from .. import charz
         return {"ecl_div2": charz.Rival("ecl_div2", "ecl", "ecl_div2", PINS, vdd=VDD_V, ck_dc=CK_DC_V, toggle_amp=0.4,
                                         a_max=0.8, grid_ghz=(2, 10, 20, 30, 40, 50, 60, 70, 80),
-                                        bias_cell="bias_ecl")}
+                                        bias_cell="bias_ecl", max_step_s=MAX_STEP_S)}
 
     def __getitem__(self, key):
         return self._table()[key]

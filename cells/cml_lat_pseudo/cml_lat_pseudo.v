@@ -1,0 +1,17 @@
+// cml_lat_pseudo: behavioural model. Delays are the extracted cml_div2_pseudo's clock-to-Q at tt (168.44 ps).
+`timescale 1ps/1fs
+module cml_lat_pseudo (CK, CKB, D, DB, Q, QB, VB, VDD, VSS);
+  input CK, CKB, D, DB, VB;
+  output reg Q;
+  output QB;
+  inout VDD, VSS;
+  initial Q = 1'b0;
+  always @(CK or CKB or D) if (CK === 1'b1 && CKB === 1'b0) Q = D;
+  assign QB = ~Q;
+  specify
+    (CK => Q) = (168.4, 168.4);
+    (D => Q) = (168.4, 168.4);
+    (CK => QB) = (168.4, 168.4);
+    (D => QB) = (168.4, 168.4);
+  endspecify
+endmodule

@@ -1,0 +1,48 @@
+# cml_lat_tail
+
+CML D latch with NMOS tail on the KNIP differential slice template. Views beside this file: `cml_lat_tail.spice` (hand-written schematic), `cml_lat_tail.lef` (block LEF, Metal2 pins), `cml_lat_tail.v` (behavioural model with specify). Generator: `knip/cells/cml.py`.
+
+## Pins
+
+CK/CKB (differential clock), D/DB (data), Q/QB (outputs), VB (tail bias from `bias_vb`), VDD/VSS (Metal1 rails).
+
+## Devices (per latch)
+
+| device | W / L |
+|---|---|
+| MT (tail, gate on VB) | 16 / 0.13 um, 8 fingers |
+| MC, MCB (clock pair) | 8 / 0.13 um, 4 fingers |
+| MD, MDB (data pair) | 6 / 0.13 um, 2 fingers |
+| MLA, MLB (cross-coupled pair) | 9 / 0.13 um, 3 fingers |
+| RQ, RQB (loads, rppd) | 1 x 2.5 um |
+
+**Why these sizes (1.2 V, with tail).** Between VSS and each load sit three NMOS: the tail MT, the clock
+pair and the data or latch pair. With the kit's low-voltage NMOS (threshold about 0.45 V once the upper
+pairs' sources rise above VSS) that leaves roughly 0.15-0.25 V of drain-source voltage per device, so
+the pairs run in moderate inversion and must be wide to carry the current, and the latch loop gain
+gm x R must stay above about 1.5 for the hold phase to regenerate. Sizing was done with the extracted
+layout in the loop (Magic R+C) and a hold test at both corners: loads of 1 x 2.5 um rppd (about 730
+ohm), a tail of 16 um biased at VB of about 0.85 V, and a cross-coupled pair of 9 um (1.5x the data
+pair) are the smallest that still regenerate at mos_ss, 125 C, 1.08 V; 1.5 um loads and a 6 um pair
+were faster at tt but could not hold at ss. The tail takes the headroom that would otherwise bias the
+pairs nearer peak fT: this is the cost the pseudo-differential rival avoids.
+
+## Measured (cml_div2_tail, extracted)
+
+The latch is measured in its divider `cml_div2_tail`: current per latch is half the divider's, the clock-to-Q delay is the slave latch's, the maximum rate the divider's.
+
+| figure | tt | ss |
+|---|---|---|
+| corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
+| supply current (mA) | 1.997 | 1.215 |
+| power (mW) | 2.396 | 1.312 |
+| output swing Q, single-ended p-p (V) | 0.571 at 4.00 GHz | 0.353 at 4.00 GHz |
+| output swing Q-QB p-p (V) | 1.133 | 0.706 |
+| clock-to-Q delay (ps) | 176.8 | 188.7 |
+| highest toggle rate (GHz, input amplitude) | 7.22 (400 mV) | 5.97 (400 mV) |
+| self-oscillation (GHz, output) | 2.58 | 2.37 |
+| band divided at 200 mV (GHz) | 4.0-6.2 | 4.0-5.4 |
+| area (um2, prBoundary) | 503.2 | 503.2 |
+| time-step check: swing at step, step/2 (V) | 0.571, 0.571 | 0.353, 0.353 |
+
+Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_cml_div2_tail.png).

@@ -1,0 +1,72 @@
+# ecl_lat
+
+Bipolar current-mode (ECL family) D latch on npn13G2, on the KNIP differential slice template. Views beside this file: `ecl_lat.spice` (hand-written schematic), `ecl_lat.lef` (block LEF, Metal2 pins), `ecl_lat.v` (behavioural model with specify). Generator: `knip/cells/ecl.py`; tail bias from `bias_ecl`.
+
+## Pins and supply
+
+CK/CKB (differential clock), D/DB (data), Q/QB (outputs), VB (tail bias from `bias_ecl`), VDD/VSS (Metal1 rails). Supply 2.5 V (-10 % at ss), clock common mode 1.6 V (scaled with the supply at ss).
+
+## Devices (per latch)
+
+| device | size |
+|---|---|
+| QT | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
+| RE | rppd 4u x 0.5u |
+| QC | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
+| QCB | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
+| QD | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
+| QDB | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
+| QLA | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
+| QLB | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
+| RQ | rppd 2.6u x 0.5u |
+| RQB | rppd 2.6u x 0.5u |
+
+**No emitter followers.** With a follower in front of each pair input, the off transistor of a pair sees VCE = VBE(follower) + VBE(on side), two junction drops at high current density, above the npn13G2 model's vce_max of 1.6 V at hbt_typ; the outputs therefore drive the next pair directly. The price is the loading of each output by two pair bases (their diffusion capacitance scales with swing x transit time / VT) and by the channel wiring to the other latch.
+
+**Current density.** fT of one npn13G2 Nx=1 from the kit model:
+
+| Ic (mA), Nx=1 | 0.25 | 0.5 | 1 | 1.5 | 2 | 2.5 | 3 | 3.5 | 4 | 5 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fT (GHz), hbt_typ, 27 C | 210 | 298 | 372 | 402 | 413 | 415 | 410 | 398 | 379 | 331 |
+| fT (GHz), hbt_wcs, 125 C | 141 | 202 | 256 | 278 | 286 | 286 | 275 | 258 | 236 | 173 |
+
+fT peaks at 415 GHz near 2.5 mA per emitter at hbt_typ and at 286 GHz near 2 mA at hbt_wcs (VCE = 1 V, kit model without layout).
+
+Each pair and the tail use Nx=2 so that the tail current sits on the flat top of the fT curve per emitter (currents in the bias table of `bias_ecl` and below), inside the model's stated valid range of 3 mA per emitter, while the doubled current halves the load resistance for a given swing and so the delay the channel wiring adds.
+
+## Headroom (extracted ÷2 and its reference, every HBT)
+
+Transients at 10, 40 GHz input, 400 mV differential peak; DC with the clock held high. VBC is forward when positive (quasi-saturation, not breakdown); the reverse VCB is far below the model's vbc_max.
+
+| devices | corner | VCE max DC / transient (V) | VBC max forward DC / transient (V) | VCB max reverse (V) | vs vce_max |
+|---|---|---|---|---|---|
+| QC/QCB (clock pairs) | tt (hbt_typ) | 0.988 / 1.052 | 0.256 / 0.487 | 0.438 | below 1.6 V by 0.55 V |
+| QD/QDB/QLA/QLB (data and latch pairs) | tt (hbt_typ) | 0.954 / 1.148 | 0.495 / 0.491 | 0.509 | below 1.6 V by 0.45 V |
+| QT (tails) | tt (hbt_typ) | 0.590 / 0.580 | 0.359 / 0.501 | -0.359 | below 1.6 V by 1.02 V |
+| QREF (bias_ecl, diode) | tt (hbt_typ) | 0.841 / 0.843 | 0.000 / 0.000 | -0.000 | below 1.6 V by 0.76 V |
+| QC/QCB (clock pairs) | ss (hbt_wcs) | 0.940 / 0.968 | 0.265 / 0.444 | 0.470 | below 1.6 V by 0.63 V |
+| QD/QDB/QLA/QLB (data and latch pairs) | ss (hbt_wcs) | 0.875 / 1.026 | 0.362 / 0.358 | 0.380 | below 1.6 V by 0.57 V |
+| QT (tails) | ss (hbt_wcs) | 0.575 / 0.563 | 0.293 / 0.434 | -0.293 | below 1.6 V by 1.04 V |
+| QREF (bias_ecl, diode) | ss (hbt_wcs) | 0.755 / 0.759 | 0.000 / 0.000 | -0.000 | below 1.6 V by 0.84 V |
+
+## Measured (ecl_div2, extracted)
+
+The latch is measured in its divider `ecl_div2`: current per latch is half the divider's, the clock-to-Q delay is the slave latch's, the maximum rate the divider's.
+
+| figure | tt | ss |
+|---|---|---|
+| corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 2.50 V | mos_ss / hbt_wcs / res_wcs, 125 C, 2.25 V |
+| supply current (mA) | 9.761 | 7.024 |
+| power (mW) | 24.403 | 15.803 |
+| output swing Q, single-ended p-p (V) | 0.467 at 30.00 GHz | 0.373 at 20.00 GHz |
+| output swing Q-QB p-p (V) | 0.868 | 0.671 |
+| clock-to-Q delay (ps) | 24.9 | 35.4 |
+| highest toggle rate (GHz, input amplitude) | 64.78 (400 mV) | 43.15 (400 mV) |
+| self-oscillation (GHz, output) | 18.24 | 15.77 |
+| band divided at 200 mV (GHz) | 10.0-64.8 | 10.0-41.1 |
+| area (um2, prBoundary) | 1320.9 | 1320.9 |
+| time-step check: swing at step, step/2 (V) | 0.467, 0.468 | 0.373, 0.374 |
+
+Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_ecl_div2.png).
+
+Every figure above comes from the Magic R+C (kit magicrc, ext2spice with extresist) netlist (npn13G2 repaired: Nx, we, le and the emitter net from the layout).

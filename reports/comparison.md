@@ -1,0 +1,25 @@
+# KNIP first-stage divider comparison
+
+Every figure is from the extracted netlist (Magic R+C (kit magicrc, ext2spice with extresist)), simulated in ngspice with the kit's models. Corners: tt = mos_tt/hbt_typ/res_typ 27 C nominal supply; ss = mos_ss/hbt_wcs/res_wcs 125 C supply -10 %. Input amplitude is the differential peak (CK-CKB) for CML/ECL and the single-ended peak around VDD/2 for CMOS; each output carries 5 fF. Power is the divider's own supply (the VB reference has its own).
+
+| rival | corner | supply V | current mA | power mW | swing Q p-p V | swing Q-QB p-p V | self-osc. GHz | toggle GHz (at amplitude) | 200 mV band GHz | area um2 | GHz/mW |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| cml_div2_tail | tt | 1.20 | 2.00 | 2.40 | 0.571 | 1.133 | 2.58 | 7.22 (400 mV) | 4.0-6.2 | 503.2 | 3.01 |
+| cml_div2_tail | ss | 1.08 | 1.22 | 1.31 | 0.353 | 0.706 | 2.37 | 5.97 (400 mV) | 4.0-5.4 | 503.2 | 4.55 |
+| cml_div2_pseudo | tt | 1.20 | 2.90 | 3.47 | 0.680 | 1.351 | 3.23 | 9.41 (400 mV) | 6.0-8.2 | 566.1 | 2.71 |
+| cml_div2_pseudo | ss | 1.08 | 1.68 | 1.82 | 0.404 | 0.803 | - | 7.49 (400 mV) | 6.0-6.8 | 566.1 | 4.12 |
+| tspc_div2 | tt | 1.20 | 0.05 | 0.06 | 1.258 | 2.456 | 0.73 | 4.35 (600 mV) | 0.5-1.4 | 43.5 | 76.32 |
+| tspc_div2 | ss | 1.08 | 0.04 | 0.04 | 1.135 | 2.213 | - | 3.25 (600 mV) | 0.2-0.9 | 43.5 | 72.31 |
+| dfrbp_div2 | tt | 1.20 | 0.06 | 0.07 | 1.246 | 2.441 | - | 2.38 (600 mV) | 0.2-1.9 | 52.6 | 33.74 |
+| dfrbp_div2 | ss | 1.08 | 0.05 | 0.06 | 1.140 | 2.203 | - | 1.49 (600 mV) | 0.2-1.1 | 52.6 | 26.67 |
+| ecl_div2 | tt | 2.50 | 9.76 | 24.40 | 0.467 | 0.868 | 18.24 | 64.78 (400 mV) | 10.0-64.8 | 1320.9 | 2.65 |
+| ecl_div2 | ss | 2.25 | 7.02 | 15.80 | 0.373 | 0.671 | 15.77 | 43.15 (400 mV) | 10.0-41.1 | 1320.9 | 2.73 |
+
+**Which first stage.** A 24 GHz radar PLL: at 24 GHz take **ecl_div2**: its 200 mV band holds 24 GHz at tt and ss (24.40 mW at tt). A 77 GHz radar PLL divided by 2 first (38.5 GHz into this stage): at 38.5 GHz take **ecl_div2**: its 200 mV band holds 38.5 GHz at tt and ss (24.40 mW at tt). Figures are from the extracted netlists (Magic R+C (kit magicrc, ext2spice with extresist)); the reference papers' numbers are context only (other processes).
+
+Context only, from the reference papers (other processes, not comparable figures):
+
+| work | node | figures |
+|---|---|---|
+| Reference [000]: 24 GHz programmable divider, CML ÷2 first stage | 65 nm CMOS | 16-32 GHz input at 200 mV (post-layout simulation); whole divider 7.3 mA from 1.2 V (8.76 mW) |
+| Reference [001]: dynamic-logic (TSPC) divider for 5 GHz WLAN | 0.18 um CMOS | 5.15-5.825 GHz; 3.6 mW at 1.8 V; 0.285 mm2 |
