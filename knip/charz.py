@@ -55,13 +55,19 @@ class Rival:
 CML_PINS = {k: k for k in ("CK", "CKB", "Q", "QB", "VB", "VDD", "VSS")}
 CMOS_PINS = {k: k for k in ("CLK", "Q", "QB", "VDD", "VSS")}
 CMOS_GRID = (0.25, 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12)
+# Rail-to-rail edges of a few tens of ps: at 25 ps steps (1 GHz, 40 per period) the sampled output of the
+# extracted dfrbp_1 ÷2 missed 2.7 % of its swing; 6.25 and 3.125 ps agree within 0.1 %, and these small
+# netlists run a 24-cycle transient at 5 ps in seconds
+CMOS_MAX_STEP_S = 5e-12
 KIT_BASELINE = "sg13g2_dfrbp_1"
 RIVALS = {
     "cml_div2_tail": Rival("cml_div2_tail", "cml", "cml_div2_tail", CML_PINS, bias_cell="bias_vb"),
     "cml_div2_pseudo": Rival("cml_div2_pseudo", "cml", "cml_div2_pseudo", CML_PINS, ck_dc=0.85),
     # CMOS rivals take a single-ended clock around VDD/2; their stated amplitude is rail to rail
-    "tspc_div2": Rival("tspc_div2", "cmos", "tspc_div2", CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6, grid_ghz=CMOS_GRID),
-    "dfrbp_div2": Rival("dfrbp_div2", "cmos", KIT_BASELINE, CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6, grid_ghz=CMOS_GRID),
+    "tspc_div2": Rival("tspc_div2", "cmos", "tspc_div2", CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6, grid_ghz=CMOS_GRID,
+                       max_step_s=CMOS_MAX_STEP_S),
+    "dfrbp_div2": Rival("dfrbp_div2", "cmos", KIT_BASELINE, CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6,
+                        grid_ghz=CMOS_GRID, max_step_s=CMOS_MAX_STEP_S),
 }
 
 

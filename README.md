@@ -27,7 +27,10 @@ Other targets: `make gds` (writes `build/gds/<cell>.gds`, top cell `<cell>`), `m
 the primitives gallery).
 
 Python packages (pinned in `requirements.txt`): gdstk, numpy, scipy, matplotlib, pytest,
-pytest-xdist (parallel test modules) and klayout (reads LVS databases). klayout-pex, which needs
+pytest-xdist (parallel test modules) and klayout (reads LVS databases). pytest stays at 8.4: with
+pytest 9, pytest-xdist 3.8 no longer tags `xdist_group` tests (pytest 9 keeps node ids elsewhere), so
+`--dist loadgroup` silently spread a module's heavy fixtures over several workers writing one folder;
+`tests/conftest.py` now stops the run if grouping is lost. klayout-pex, which needs
 Python 3.12, has its own venv `.venv-kpex` (`requirements-kpex.txt`). Every package named in the
 issues is served; none was replaced.
 
@@ -122,24 +125,61 @@ diode NMOS, mirrored 1:4 by every tail on the row), with a dummy tail whose drai
 Its stated DC test on the extracted netlist (VB and the dummy tail's current with IOUT at 0.3 V, at
 mos_tt/res_typ and mos_ss/res_wcs) is in its datasheet and `tests/test_bias.py`.
 
+**Targets.** The 24 GHz target for `cml_div2_tail` at 200 mV is not met: after Magic R+C extraction
+its 200 mV band is 4.0-6.2 GHz at tt (highest toggle 7.2 GHz at 400 mV), the pseudo-differential
+one's 6.0-8.2 GHz (9.4 GHz); the reason and the sweep behind it are in the datasheets (the three-NMOS
+stack at 1.2 V leaves the pairs too little headroom). `reports/comparison.md` has both side by side.
+
 Planted faults (`tests/test_cml_faults.py`): the cross-coupled drains of `cml_lat_pseudo` cut from
 the Q/QB lines — the ÷2 no longer divides; the VB contact of `cml_lat_tail` removed — LVS fails on
 VB; a `cml_lat_tail` LEF with Q and QB exchanged used to route `cml_div2_tail` — LVS fails.
+
+## ECL rival on npn13G2
+
+`ecl_lat` / `ecl_div2` (`knip/cells/ecl.py`) are bipolar current-mode latches on the same slice
+template: clock pair QC/QCB over data pair QD/QDB and latch pair QLA/QLB, an npn13G2 tail QT with
+emitter degeneration mirrored from `bias_ecl` (`knip/cells/bias_ecl.py`, a diode-connected npn13G2
+reference on VB), rppd loads, **no emitter followers** (a follower would put the off transistor of a
+pair at VCE = two VBE drops, over the model's vce_max). Every npn13G2 has Nx = 2 (emitters
+0.07 × 0.9 µm, unrotated) so the tail current sits on the flat top of the fT curve per emitter.
+Supply 2.5 V (−10 % at ss); the datasheet has the fT-against-current table that chose the current
+density and a headroom table of every HBT's largest VCE and VBC, DC and transient, at hbt_typ and
+hbt_wcs (largest VCE 1.15 V, against 1.6 V). Both cells are kit-DRC clean, LVS-match (Nx, we and le
+right) and abut CML and bias slices (`tests/test_ecl_abut.py`). Magic's npn13G2 errors (le/we
+swapped, Nx dropped, emitter isolated) are repaired and checked against the kit LVS extraction
+(`tests/test_ecl_extract.py`); CI checks that the extracted `ecl_div2` divides at 30 GHz with at least
+0.6 V Q−QB swing at tt and ss, and that the same bench fails it at 200 GHz (`tests/test_ecl_speed.py`).
+Measured figures (reports/comparison.md): 64.8 GHz highest toggle rate at tt and 43.2 GHz at ss, short
+of the 100 GHz target, at 24 mW.
 
 ## Characterisation and the comparison
 
 `make characterise` runs the shared divider benches (`knip/divbench.py`, `knip/charz.py`) on every
 rival's **Magic R+C** netlist (the extractor of record; the kit's `sg13g2_dfrbp_1` is read as it is
 from the kit GDS and wired as a ÷2 with QN to D) at tt and ss: self-oscillation with no input swing,
-the input-sensitivity curve (smallest amplitude that divides, by bisection, over a frequency grid
-wide enough to show both edges; the 200 mV band is read from it and its upper edge refined), the
-highest toggle rate at the family's stated amplitude (400 mV differential for CML/ECL, rail to rail
-for CMOS), current, power, swing and clock-to-Q where it divides, area from the prBoundary, and a
-time-step check (one point rerun at half the step). Division is judged on 16 output cycles after 8
-of settling: one output crossing per input period, every interval within 30 % of it, phase-locked
-to the input, and a real swing. Transients run with trapezoidal integration and the KLU solver (three
-times faster than gear on these netlists, with the same results; the time-step check guards it).
-Simulations run in parallel with a progress line and each rival-corner prints its run time.
+the input-sensitivity curve (smallest amplitude that divides, over a frequency grid wide enough to
+show both edges, to 15 % in amplitude; the frequencies are searched in ascending order, each search
+starting from the threshold found at the one before, which halves the runs against a plain
+bisection; the 200 mV band is read from it and its upper edge refined to 2 %), the highest toggle
+rate at the family's stated amplitude (400 mV differential for CML/ECL, rail to rail for CMOS),
+current, power, swing and clock-to-Q where it divides, area from the prBoundary, and a time-step
+check: the swing/current/delay point and the highest-toggle point rerun at half the step, and
+`tests/test_comparison.py` holds swing within 2 %, current within 1 %, delay within 3 % and the
+verdict at the toggle point unchanged. Division is judged on 16 input cycles after 8 of settling:
+one output crossing per input period, every interval within 30 % of it, phase-locked to the input,
+and a real swing. Transients run with trapezoidal integration and the KLU solver at 40 points per
+input period (against 100 points the extracted CML ÷2 at 8 GHz moved by under 2 mV, at a third of
+the run time); the ECL rival caps the step at 5 ps, because at 12.5 ps the trapezoidal rule rang into
+a singular matrix on its few-ps edges.
+
+Every tool run of the project (ngspice, Magic, KLayout, OpenROAD) first takes a job slot: lock files
+under `build/.slots`, as many as the machine has cores (`KNIP_JOBS` overrides), shared by every
+thread and every test worker, so parallel benches queue instead of loading the machine several times
+over. A deck that already ran to completion unchanged is not run again (`sim.run` keeps a stamp of
+deck, ngspice and kit beside its log). Magic writes its capacitor cards in a run-dependent order;
+`knip.extract.canonical_caps` sorts them and keeps four digits, so one layout gives one netlist and the
+committed comparison is reproducible. All ten rival-corners run side by side with a progress line per
+rival; `make characterise` took 17 min on 8 idle cores.
 
 `make report` writes `build/report/report.md` with the PNG plots (sensitivity curves per corner with
 the 200 mV line, toggle rate and power against area, each rival's transient at its highest toggle

@@ -27,6 +27,14 @@ pair) are the smallest that still regenerate at mos_ss, 125 C, 1.08 V; 1.5 um lo
 were faster at tt but could not hold at ss. The tail takes the headroom that would otherwise bias the
 pairs nearer peak fT: this is the cost the pseudo-differential rival avoids.
 
+**Against the 24 GHz target.** A schematic-level sweep (80 random sizings of both variants: loads 1-4 um
+long and 1-2 um wide, pairs of 1-12 um in 1 or 2 um fingers, tails of 12-32 um, clock common mode
+0.85-1.05 V, 16 fF per output for the wiring) found no sizing that both holds state below 12 GHz and
+divides above 20 GHz: a data pair carrying 1 mA needs about 0.8 V of VGS, which leaves the clock pair and
+the tail in triode at 1.2 V, and the smaller or lower-resistance latches that would be faster lose the
+latch gain (gm x R below 1) and stop dividing at any rate outside a narrow band near their
+self-oscillation. The 24 GHz stage is the ECL rival's (see reports/comparison.md).
+
 ## Measured (cml_div2_tail, extracted)
 
 The latch is measured in its divider `cml_div2_tail`: current per latch is half the divider's, the clock-to-Q delay is the slave latch's, the maximum rate the divider's.
