@@ -54,11 +54,12 @@ class Rival:
 
 CML_PINS = {k: k for k in ("CK", "CKB", "Q", "QB", "VB", "VDD", "VSS")}
 CMOS_PINS = {k: k for k in ("CLK", "Q", "QB", "VDD", "VSS")}
-CMOS_GRID = (0.25, 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12)
+CMOS_GRID = (0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12)
 # Rail-to-rail edges of a few tens of ps: at 25 ps steps (1 GHz, 40 per period) the sampled output of the
-# extracted dfrbp_1 ÷2 missed 2.7 % of its swing; 6.25 and 3.125 ps agree within 0.1 %, and these small
-# netlists run a 24-cycle transient at 5 ps in seconds
-CMOS_MAX_STEP_S = 5e-12
+# extracted dfrbp_1 ÷2 missed 2.7 % of its swing; at 12.5 ps 0.7 %, and 6.25 and 3.125 ps agree within
+# 0.1 %. 10 ps keeps the swing within the time-step check; the grid starts at 0.5 GHz, where both
+# static flops already divide the smallest amplitudes (below 0.5 GHz each run costs more points)
+CMOS_MAX_STEP_S = 10e-12
 KIT_BASELINE = "sg13g2_dfrbp_1"
 RIVALS = {
     "cml_div2_tail": Rival("cml_div2_tail", "cml", "cml_div2_tail", CML_PINS, bias_cell="bias_vb"),
