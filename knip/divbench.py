@@ -13,12 +13,12 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import sim
+from . import kit, sim
 from .netlist import subckt_ports
 
 SETTLE_CYCLES = 8
@@ -251,7 +251,7 @@ def sensitivity_curve(dut: Dut, corner: sim.Corner, workdir: Path, freqs_hz: lis
 def parallel(jobs: list, what: str, workers: int | None = None) -> list:
     """Run zero-argument callables on all cores with progress; results in order."""
     progress = Progress(what, len(jobs))
-    workers = workers or max(1, (os.cpu_count() or 2) // 2)   # ngspice uses about two cores per run
+    workers = workers or kit.job_slots()      # the job slots queue what the machine cannot run at once
 
     def run(job):
         result = job()

@@ -92,8 +92,8 @@ def flow_home() -> Path:
 
 def job_slots() -> int:
     """How many tool processes may run at once on this machine, across every process of the project
-    (pytest-xdist workers, thread pools): KNIP_JOBS, else the number of cores."""
-    value = os.environ.get("KNIP_JOBS") or str(os.cpu_count() or 1)
+    (pytest-xdist workers, thread pools): KNIP_JOBS, else the number of cores this process may use."""
+    value = os.environ.get("KNIP_JOBS") or str(len(os.sched_getaffinity(0)))   # taskset narrows it
     if not value.isdigit() or int(value) < 1:
         raise KitError(f"KNIP_JOBS must be a positive whole number, not {value!r}")
     return int(value)

@@ -545,22 +545,30 @@ def area_um2(cell: str) -> float:
     return round((x1 - x0) * (y1 - y0), 4)
 
 
-def write_all(cells=CELLS, corners=tuple(CORNERS), jobs: int = 8) -> dict[tuple[str, str], Characterisation]:
-    """Characterise every cell at both corners; write cells/<cell>/<cell>[_slow].lib and, from the
-    typical library, the Verilog model cells/<cell>/<cell>.v."""
-    done = {}
+def generate(cells=CELLS, corners=tuple(CORNERS), jobs: int = 8) -> dict[Path, str]:
+    """Characterise every cell at its corners: {path: text} of cells/<cell>/<cell>[_slow].lib and, from
+    the typical library, the Verilog model cells/<cell>/<cell>.v (nothing is written here)."""
+    texts = {}
     for cell in cells:
         dut = extracted(cell)
         for suffix in corners:
             pvt = CORNERS[suffix]
             c = characterise(dut, pvt, BUILD / "liberty" / cell / pvt.lib_name, jobs, print_progress)
-            lib_path(cell, suffix).write_text(library_text([c], {cell: area_um2(cell)}, pvt))
+            lib = library_text([c], {cell: area_um2(cell)}, pvt)
+            texts[lib_path(cell, suffix)] = lib
             if pvt is TYP:
-                lib_path(cell, "").with_suffix(".v").write_text(verilog_text(cell, lib_path(cell, "").read_text()))
-            done[(cell, pvt.lib_name)] = c
+                texts[lib_path(cell, "").with_suffix(".v")] = verilog_text(cell, lib)
             print(f"{cell} {pvt.lib_name}: CLK->Q rise/fall {c.delay[('Q', 'rise')][1][1]:.4f}/"
                   f"{c.delay[('Q', 'fall')][1][1]:.4f} ns, min_period {c.min_period_ns} ns", flush=True)
-    return done
+    return texts
+
+
+def write_all(cells=CELLS, corners=tuple(CORNERS), jobs: int = 8) -> list[Path]:
+    """generate() and write its files, only once every bench has run (nothing half-written)."""
+    texts = generate(cells, corners, jobs)
+    for path, text in texts.items():
+        path.write_text(text)
+    return list(texts)
 
 
 VERILOG = """// {cell}: behavioural model of the KNIP TSPC {what}, rising edge.

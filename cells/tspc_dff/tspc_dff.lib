@@ -50,7 +50,7 @@ library (knip_tspc_dff_typ_1p20V_25C) {
   }
   cell (tspc_dff) {
     area : 43.5456;
-    cell_leakage_power : 8677.761;
+    cell_leakage_power : 8675.150;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -126,7 +126,7 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         }
         rise_transition (delay_3x3) {
           values ("0.03177, 0.05307, 0.13818", \
-            "0.03305, 0.05388, 0.13841", \
+            "0.03305, 0.05388, 0.13842", \
             "0.04310, 0.06106, 0.14168");
         }
         cell_fall (delay_3x3) {
@@ -137,7 +137,7 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         fall_transition (delay_3x3) {
           values ("0.02846, 0.05095, 0.13965", \
             "0.02858, 0.05100, 0.13966", \
-            "0.02896, 0.05130, 0.13984");
+            "0.02897, 0.05130, 0.13984");
         }
       }
       internal_power () {
@@ -180,7 +180,7 @@ library (knip_tspc_dff_typ_1p20V_25C) {
             "0.21474, 0.24538, 0.35153");
         }
         fall_transition (delay_3x3) {
-          values ("0.02534, 0.06099, 0.20387", \
+          values ("0.02534, 0.06098, 0.20387", \
             "0.02554, 0.06106, 0.20388", \
             "0.02651, 0.06152, 0.20396");
         }

@@ -50,7 +50,7 @@ library (knip_tspc_dff_slow_1p08V_125C) {
   }
   cell (tspc_dff) {
     area : 43.5456;
-    cell_leakage_power : 9544.974;
+    cell_leakage_power : 9542.846;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -166,7 +166,7 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
           values ("0.21823, 0.26130, 0.41492", \
-            "0.26148, 0.30455, 0.45816", \
+            "0.26148, 0.30454, 0.45816", \
             "0.32947, 0.37253, 0.52617");
         }
         rise_transition (delay_3x3) {
@@ -177,7 +177,7 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         cell_fall (delay_3x3) {
           values ("0.18575, 0.23660, 0.41677", \
             "0.22898, 0.27985, 0.46005", \
-            "0.31748, 0.36852, 0.54895");
+            "0.31749, 0.36852, 0.54896");
         }
         fall_transition (delay_3x3) {
           values ("0.04144, 0.10265, 0.34524", \

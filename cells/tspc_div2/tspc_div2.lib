@@ -50,7 +50,7 @@ library (knip_tspc_div2_typ_1p20V_25C) {
   }
   cell (tspc_div2) {
     area : 43.5456;
-    cell_leakage_power : 10855.403;
+    cell_leakage_power : 10855.342;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -95,14 +95,14 @@ library (knip_tspc_div2_typ_1p20V_25C) {
             "0.23029, 0.25465, 0.32115");
         }
         rise_transition (delay_3x3) {
-          values ("0.03924, 0.05974, 0.14094", \
+          values ("0.03924, 0.05974, 0.14095", \
             "0.04020, 0.06048, 0.14145", \
             "0.05114, 0.06884, 0.14511");
         }
         cell_fall (delay_3x3) {
           values ("0.12332, 0.14321, 0.20912", \
             "0.15845, 0.17831, 0.24419", \
-            "0.20348, 0.22341, 0.28935");
+            "0.20348, 0.22341, 0.28934");
         }
         fall_transition (delay_3x3) {
           values ("0.03177, 0.05351, 0.13999", \
@@ -146,7 +146,7 @@ library (knip_tspc_div2_typ_1p20V_25C) {
         }
         cell_fall (delay_3x3) {
           values ("0.14852, 0.17912, 0.28525", \
-            "0.19004, 0.22067, 0.32681", \
+            "0.19004, 0.22068, 0.32682", \
             "0.27314, 0.30406, 0.41043");
         }
         fall_transition (delay_3x3) {

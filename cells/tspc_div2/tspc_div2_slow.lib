@@ -50,7 +50,7 @@ library (knip_tspc_div2_slow_1p08V_125C) {
   }
   cell (tspc_div2) {
     area : 43.5456;
-    cell_leakage_power : 12824.168;
+    cell_leakage_power : 12824.128;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -106,8 +106,8 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         }
         fall_transition (delay_3x3) {
           values ("0.05019, 0.08667, 0.23158", \
-            "0.05025, 0.08668, 0.23160", \
-            "0.05054, 0.08701, 0.23194");
+            "0.05025, 0.08668, 0.23161", \
+            "0.05054, 0.08701, 0.23195");
         }
       }
       internal_power () {
@@ -136,7 +136,7 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
           values ("0.24712, 0.29028, 0.44398", \
-            "0.29132, 0.33448, 0.48818", \
+            "0.29132, 0.33449, 0.48818", \
             "0.36169, 0.40486, 0.55858");
         }
         rise_transition (delay_3x3) {
@@ -146,7 +146,7 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         }
         cell_fall (delay_3x3) {
           values ("0.23705, 0.28824, 0.46876", \
-            "0.28217, 0.33340, 0.51396", \
+            "0.28217, 0.33341, 0.51396", \
             "0.39000, 0.44127, 0.62194");
         }
         fall_transition (delay_3x3) {

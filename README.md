@@ -225,8 +225,9 @@ thresholds): CLK→Q and CLK→QB delay and transition (3 × 3: CLK slew 0.02/0.
 1/6/25 fF), Q internal energy (3 × 3) and CLK internal energy, setup and hold of D (`tspc_dff`,
 2 × 2 slews, pass/fail bisection to 8 ps), pin capacitance, leakage, and min_period (the fastest
 toggle as a divide-by-2). Simulations run in parallel with a progress line; `make liberty` (both cells,
-both corners) took 12 min 44 s on the shared 8-core host under a load of 8–20, and rewrote the
-committed libraries unchanged. There is no fast
+both corners) takes 7 min on 8 idle cores, and `tests/test_liberty_current.py` regenerates every
+Liberty file and Verilog model the same way and compares it with the committed one as text (the
+benches are deterministic since the Magic netlists are canonical). There is no fast
 library: the block reuses the typical one for the fast corner. A re-simulated CLK→Q arc lies
 within 10 % of its table entry and a Liberty with that entry halved is caught
 (`tests/test_liberty.py`); OpenSTA times a netlist of our cells with the kit's library.
