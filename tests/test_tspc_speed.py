@@ -1,6 +1,6 @@
-"""The reason for tspc_div2: after Magic R+C extraction at mos_tt it toggles at least twice as fast as
-the kit's sg13g2_dfrbp_1 wired as a divide-by-2 (QN -> D, same bench, same extractor), and it uses
-less energy per output cycle at a frequency both reach."""
+"""The reason for tspc_div2: after Magic R+C extraction, at mos_tt and at mos_ss, it toggles at least
+twice as fast as the kit's sg13g2_dfrbp_1 wired as a divide-by-2 (QN -> D, same bench, same extractor),
+and it uses less energy per output cycle at a frequency both reach at that corner."""
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -12,7 +12,8 @@ from knip.netlist import subckt_ports
 pytestmark = pytest.mark.xdist_group("test_tspc_speed")
 
 
-COMMON_HZ = 2.0e9
+# corner -> a toggle rate both dividers reach there
+CORNERS = {"tt": (liberty.TYP, 2.0e9), "ss": (liberty.SLOW, 1.0e9)}
 
 
 def kit_divider(out_dir):
@@ -31,16 +32,21 @@ def duts(build_dir):
     return {"tspc": liberty.extracted("tspc_div2", build_dir / "tspc_magic"), "kit": kit_divider(build_dir / "kit_magic")}
 
 
-def test_twice_as_fast_as_the_kit_flop(duts, build_dir):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_twice_as_fast_as_the_kit_flop(duts, build_dir, corner):
+    pvt = CORNERS[corner][0]
     with ThreadPoolExecutor(2) as pool:
-        f_tspc, f_kit = pool.map(lambda k: liberty.fmax_hz(duts[k], liberty.TYP, build_dir / k), ("tspc", "kit"))
-    print(f"fmax tt: tspc_div2 {f_tspc / 1e9:.2f} GHz, dfrbp_1 div2 {f_kit / 1e9:.2f} GHz")
+        f_tspc, f_kit = pool.map(lambda k: liberty.fmax_hz(duts[k], pvt, build_dir / k / corner), ("tspc", "kit"))
+    print(f"fmax {corner}: tspc_div2 {f_tspc / 1e9:.2f} GHz, dfrbp_1 div2 {f_kit / 1e9:.2f} GHz")
     assert f_tspc >= 2 * f_kit
 
 
-def test_less_energy_per_output_cycle(duts, build_dir):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_less_energy_per_output_cycle(duts, build_dir, corner):
+    pvt, common_hz = CORNERS[corner]
     with ThreadPoolExecutor(2) as pool:
-        e_tspc, e_kit = pool.map(lambda k: liberty.energy_per_output_cycle_pj(duts[k], liberty.TYP, COMMON_HZ,
-                                                                               build_dir / k), ("tspc", "kit"))
-    print(f"energy per output cycle at {COMMON_HZ / 1e9:g} GHz: tspc_div2 {e_tspc * 1e3:.1f} fJ, dfrbp_1 {e_kit * 1e3:.1f} fJ")
+        e_tspc, e_kit = pool.map(lambda k: liberty.energy_per_output_cycle_pj(duts[k], pvt, common_hz,
+                                                                               build_dir / k / corner), ("tspc", "kit"))
+    print(f"energy per output cycle at {common_hz / 1e9:g} GHz, {corner}: tspc_div2 {e_tspc * 1e3:.1f} fJ, "
+          f"dfrbp_1 {e_kit * 1e3:.1f} fJ")
     assert 0 < e_tspc < e_kit

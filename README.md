@@ -208,12 +208,12 @@ LVS-matches its hand-written schematic, and is DRC clean between kit cells in ro
 their shared rails and mirrored left to right; with D and CLK labels swapped LVS fails.
 
 Sizing targets the toggle loop CLK↑ → Y↓ → S3↑ → X (details in the datasheets). After Magic R+C
-extraction at mos_tt, on the same bench (`tests/test_tspc_speed.py`, 2 fF on Q):
+extraction, on the same bench (`tests/test_tspc_speed.py`, square clock, 2 fF on Q):
 
-| divider | f_max | energy per output cycle at 2 GHz |
-|---|---|---|
-| `tspc_div2` | 6.29 GHz | 46.9 fJ |
-| kit `sg13g2_dfrbp_1`, QN → D | 2.64 GHz | 129.2 fJ |
+| divider | f_max tt | f_max ss | energy per output cycle, tt at 2 GHz / ss at 1 GHz |
+|---|---|---|---|
+| `tspc_div2` | 6.29 GHz | 3.91 GHz | 46.9 fJ / 37.8 fJ |
+| kit `sg13g2_dfrbp_1`, QN → D | 2.64 GHz | 1.62 GHz | 129.2 fJ / 103.5 fJ |
 
 **Liberty from our own ngspice runs** (`make liberty`, `knip/liberty.py`). lctime is not served by
 the package registry we reach ("no matching distribution"); charlib 1.0.0 is served but needs a
