@@ -124,12 +124,20 @@ class _Plan:
     n_tracks: int
     cross_at: int | None = None
     track: int | None = None
+    gap: int = 1                   # track distance between a pair's true and complement
     stub: tuple[str, str, float] | None = None   # (net, "left"/"right", um): balancing trunk extension
 
 
 def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min: float, x_max: float,
-          channel_track0: int | None = None, max_tracks: int = 40, t: SliceTemplate = TEMPLATE) -> Routing:
-    """Route every net of `terminals` in the channel over [x_min, x_max] (x_min on the slice grid)."""
+          channel_track0: int | None = None, max_tracks: int = 40, pair_gap_tracks: int = 1,
+          t: SliceTemplate = TEMPLATE) -> Routing:
+    """Route every net of `terminals` in the channel over [x_min, x_max] (x_min on the slice grid).
+
+    pair_gap_tracks: track distance between the true and complement trunks of a pair; 1 is side by side,
+    2 leaves an empty track between them (less coupling between the two, which a differential signal
+    sees twice: Miller)."""
+    if pair_gap_tracks < 1:
+        raise RouteError(f"pair_gap_tracks must be 1 or more, not {pair_gap_tracks}")
     g = _Geometry(t, t.height_tracks + 1 if channel_track0 is None else channel_track0)
     span = (x_max - x_min) / t.column_pitch_um
     if x_max <= x_min or abs(span - round(span)) > 1e-6:
@@ -175,14 +183,15 @@ def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min
     def measure(plan: _Plan) -> tuple[float, int]:
         """(length of true - complement, via difference) of a pair plan, drawn on track 0 in scratch lists."""
         scratch_routes: dict[str, NetRoute] = {}
-        _draw_plan(_Plan(plan.nets, plan.lo, plan.hi, plan.scheme, plan.n_tracks, plan.cross_at, 0, plan.stub),
+        _draw_plan(_Plan(plan.nets, plan.lo, plan.hi, plan.scheme, plan.n_tracks, plan.cross_at, 0,
+                         stub=plan.stub, gap=plan.gap),
                    nets, cols, g, t, x_min, edge_lo, edge_hi, [], scratch_routes, {})
         a, b = (scratch_routes[name] for name in plan.nets)
         return round(a.length_um - b.length_um, 6), a.vias - b.vias
 
     plans: list[_Plan] = [_Plan((n,), min(cols[n]), max(cols[n]), "single", 1) for n in nets if n not in paired]
     for p, n in pairs:
-        plans.append(_plan_pair(p, n, cols, owner, measure, nets, edge_lo, edge_hi, t.column_pitch_um))
+        plans.append(_plan_pair(p, n, cols, owner, measure, nets, edge_lo, edge_hi, t.column_pitch_um, pair_gap_tracks))
 
     # left-edge track assignment; a pair needs its tracks adjacent
     free_from: list[int] = []
@@ -209,16 +218,16 @@ def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min
 
 
 def _plan_pair(p: str, n: str, cols: dict[str, list[int]], owner: dict[int, str], measure,
-               nets: dict[str, list[Terminal]], edge_lo: int, edge_hi: int, pitch_um: float) -> _Plan:
+               nets: dict[str, list[Terminal]], edge_lo: int, edge_hi: int, pitch_um: float, gap: int) -> _Plan:
     """The pair scheme with the least mismatch; what is left is balanced by a stub on the shorter trunk."""
     lo, hi = min(cols[p] + cols[n]), max(cols[p] + cols[n])
-    candidates = [_Plan((p, n), lo, hi, scheme, 2) for scheme in ("direct-P", "direct-N")]
+    candidates = [_Plan((p, n), lo, hi, scheme, 1 + gap, gap=gap) for scheme in ("direct-P", "direct-N")]
     for c0 in range(lo + 1, hi - 4):
         # four jog columns c0, c0+1, c0+3, c0+4 and the one between: no pin may sit there
         if any(c in owner for c in range(c0, c0 + 5)):
             continue
         if all(any(c < c0 for c in cols[x]) and any(c > c0 + 4 for c in cols[x]) for x in (p, n)):
-            candidates.append(_Plan((p, n), lo, hi, "cross", 4, c0))
+            candidates.append(_Plan((p, n), lo, hi, "cross", 1 + 3 * gap, c0, gap=gap))
 
     def score(pl: _Plan):
         diff, vias = measure(pl)
@@ -291,12 +300,13 @@ def _draw_plan(plan, nets, cols, g, t, x_min, edge_lo, edge_hi, shapes, routes, 
         p, n = plan.nets
         lower = p if plan.scheme == "direct-P" else n
         single(lower, base)
-        single(n if lower == p else p, base + 1)
+        single(n if lower == p else p, base + plan.gap)
     else:
         p, n = plan.nets
         c0 = plan.cross_at
         c1, c2, c3 = c0 + 1, c0 + 3, c0 + 4
-        t_jp, t_p, t_n, t_jn = base + 3, base + 1, base + 2, base   # P starts on t_p, N on t_n
+        k = plan.gap
+        t_jp, t_p, t_n, t_jn = base + 3 * k, base + k, base + 2 * k, base   # P starts on t_p, N on t_n
         routes[p] = NetRoute(p, [t_p, t_jp, t_n])
         routes[n] = NetRoute(n, [t_n, t_jn, t_p])
         for net, (first, jog, second), (ca, cb) in ((p, (t_p, t_jp, t_n), (c0, c2)), (n, (t_n, t_jn, t_p), (c1, c3))):

@@ -47,7 +47,7 @@ def test_a_lef_pin_moved_off_its_shape_is_caught():
 
 @pytest.mark.parametrize("variant", ["tail", "pseudo"])
 def test_pairs_are_matched(variant):
-    routing = cml.div2_routing(cml.CELLS[f"cml_lat_{variant}"]())
+    routing, _ = cml.div2_routing(cml.CELLS[f"cml_lat_{variant}"]())
     for pair in routing.pairs:
         assert abs(routing.mismatch_um(pair)) <= rule("V2.a") + rule("V2.b"), routing.report()
         assert routing.nets[pair[0]].vias == routing.nets[pair[1]].vias, routing.report()

@@ -59,7 +59,7 @@ def test_committed_lef_is_current_and_on_the_pins(name):
 
 
 def test_pairs_are_matched():
-    routing = cml.div2_routing(ecl.ecl_lat())
+    routing, _ = cml.div2_routing(ecl.ecl_lat())
     for pair in routing.pairs:
         assert abs(routing.mismatch_um(pair)) <= rule("V2.a") + rule("V2.b"), routing.report()
         assert routing.nets[pair[0]].vias == routing.nets[pair[1]].vias, routing.report()

@@ -26,6 +26,25 @@ def test_reversed_pair_order_is_matched_too():
     assert abs(r.mismatch_um(("q", "qb"))) <= rule("V2.a") + rule("V2.b")
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pair_gap_leaves_empty_tracks_between_true_and_complement(reverse):
+    far = (15, 14) if reverse else (14, 15)
+    terms = [router.Terminal("q", X(3), Y), router.Terminal("qb", X(4), Y),
+             router.Terminal("q", X(far[0]), Y), router.Terminal("qb", X(far[1]), Y),
+             router.Terminal("n", X(6), Y), router.Terminal("n", X(12), Y)]
+    for gap in (1, 2, 3):
+        r = router.route(terms, pairs=[("q", "qb")], x_min=0.0, x_max=10 * T.width_quantum_um, pair_gap_tracks=gap)
+        tracks = r.nets["q"].track + r.nets["qb"].track
+        # segment by segment along x (a crossover swaps the two tracks half way)
+        distances = [abs(a - b) for a, b in zip(r.nets["q"].track, r.nets["qb"].track)]
+        assert min(distances) == gap, (gap, tracks)
+        assert all(k % gap == min(tracks) % gap for k in tracks)
+        assert abs(r.mismatch_um(("q", "qb"))) <= rule("V2.a") + rule("V2.b")
+        assert r.nets["q"].vias == r.nets["qb"].vias
+    with pytest.raises(router.RouteError, match="pair_gap_tracks must be 1 or more"):
+        router.route(terms, pairs=[("q", "qb")], x_min=0.0, x_max=10 * T.width_quantum_um, pair_gap_tracks=0)
+
+
 def test_too_many_nets_names_the_net():
     terms = [router.Terminal(f"n{i}", X(2 * i), Y) for i in range(6)] + \
             [router.Terminal(f"n{i}", X(2 * i + 13), Y) for i in range(6)]

@@ -201,46 +201,65 @@ def lef_pins(cell: gdstk.Cell) -> dict:
     return {k: v for k, v in specs.items() if k in pin_shapes(cell)}
 
 
+# Floorplan of every differential ÷2, measured on the extracted ecl_div2 (Magic R+C, tt, 400 mV): with the
+# slave as drawn beside the master, pair trunks side by side and Q/QB led out to the right edge it toggled
+# to 65.6 GHz, the output nets carrying 24 fF to ground and 14 fF to each other; an empty track between a
+# pair's trunks gave 77.1 GHz, the slave mirrored (the pins of both latches, right of a latch's centre,
+# then face each other across the shared edge) with the slave's own Q/QB pads as the pins 79.9 GHz. Three
+# tracks apart gained nothing more (78.5 GHz). cml_div2_tail went from 7.27 to 7.83 GHz, pseudo 9.37 to 10.30.
+PAIR_GAP_TRACKS = 2
+
+
+def _placements(w: float) -> dict[str, Placement]:
+    return {"master": Placement(0.0, 0.0), "slave": Placement(2 * w, 0.0, mirror_y=True)}
+
+
 def div2_routing(latch: gdstk.Cell, latch_lef: str | None = None):
-    """The channel routing of a ÷2 made of `latch`: master at x = 0, slave abutted to its right.
+    """The channel routing of a ÷2 made of `latch`: master at x = 0, slave mirrored and abutted to its right.
 
     The router reads the latch's pins from its LEF (`latch_lef`, written from the layout when not given)
-    and its result is checked against that intent before anything is drawn."""
+    and its result is checked against that intent before anything is drawn. Returns the routing and the
+    pads (instance.PIN -> (net, Metal2 rect))."""
     from .. import router
     from ..views import lef
 
     w = _slice_width(latch)
     latch_lef = latch_lef or lef(latch, lef_pins(latch))
+    at = _placements(w)
     wiring = {
-        "master": (Placement(0.0, 0.0), {"CK": "ck", "CKB": "ckb", "D": "qb", "DB": "q", "Q": "mq", "QB": "mqb"}),
-        "slave": (Placement(w, 0.0), {"CK": "ckb", "CKB": "ck", "D": "mq", "DB": "mqb", "Q": "q", "QB": "qb"}),
+        "master": {"CK": "ck", "CKB": "ckb", "D": "qb", "DB": "q", "Q": "mq", "QB": "mqb"},
+        "slave": {"CK": "ckb", "CKB": "ck", "D": "mq", "DB": "mqb", "Q": "q", "QB": "qb"},
     }
     terms, pads = [], {}
-    for inst, (at, nets) in wiring.items():
-        t, p = router.lef_terminals(latch_lef, instance=inst, at=at, nets=nets)
+    for inst, nets in wiring.items():
+        t, p = router.lef_terminals(latch_lef, instance=inst, at=at[inst], nets=nets)
         terms += t
         pads.update(p)
-    terms += [router.Terminal("ck", 0.0, exit="left"), router.Terminal("ckb", 0.0, exit="left"),
-              router.Terminal("q", 0.0, exit="right"), router.Terminal("qb", 0.0, exit="right")]
-    routing = router.route(terms, pairs=[("ck", "ckb"), ("mq", "mqb"), ("q", "qb")], x_min=0.0, x_max=2 * w)
+    terms += [router.Terminal("ck", 0.0, exit="left"), router.Terminal("ckb", 0.0, exit="left")]
+    routing = router.route(terms, pairs=[("ck", "ckb"), ("mq", "mqb"), ("q", "qb")], x_min=0.0, x_max=2 * w,
+                           pair_gap_tracks=PAIR_GAP_TRACKS)
     problems = router.connectivity_problems(routing, pads)
     if problems:
         raise router.RouteError("; ".join(problems))
-    return routing
+    return routing, pads
 
 
 def cml_div2(name: str, latch: gdstk.Cell, latch_lef: str | None = None) -> gdstk.Cell:
-    """Master and slave latches (clocked in anti-phase, slave QB fed back to master D) abutted in a row;
-    the channel router wires CK/CKB in from the left and Q/QB out to the right, pairs length-matched."""
+    """Master and slave latches (clocked in anti-phase, slave QB fed back to master D) abutted in a row,
+    the slave mirrored; the channel router wires CK/CKB in from the left, the master's Q/QB to the slave's
+    D/DB and the slave's Q/QB back to the master's D/DB, pairs length-matched. The slave's Q/QB pads are
+    the divider's output pins."""
     from ..layout import pin
 
     w = _slice_width(latch)
-    routing = div2_routing(latch, latch_lef)
+    routing, pads = div2_routing(latch, latch_lef)
     cell = gdstk.Cell(name)
-    place(cell, latch, Placement(0.0, 0.0))
-    place(cell, latch, Placement(w, 0.0))
+    for at in _placements(w).values():
+        place(cell, latch, at)
     routing.draw(cell)
-    routing.label_exits(cell, {"ck": "CK", "ckb": "CKB", "q": "Q", "qb": "QB"})
+    routing.label_exits(cell, {"ck": "CK", "ckb": "CKB"})
+    for net in ("Q", "QB"):
+        pin(cell, "Metal2", net, pads[f"slave.{net}"][1])
     half = T.rail_width_um / 2
     pin(cell, "Metal1", "VSS", Rect(0.0, -half, 2 * w, half))
     pin(cell, "Metal1", "VDD", Rect(0.0, round(T.height_um - half, 6), 2 * w, round(T.height_um + half, 6)))
@@ -337,7 +356,7 @@ def datasheet_text(name: str) -> str:
                   "clock-to-Q delay is the slave latch's, the maximum rate the divider's.", ""]
     lines += measured_rows(divider)
     if "div2" in name:
-        routing = div2_routing(CELLS[latch]())
+        routing, _ = div2_routing(CELLS[latch]())
         lines += ["", "## Channel routing (pairs)", "", "```", routing.report(), "```"]
     return "\n".join(lines) + "\n"
 

@@ -18,7 +18,8 @@ QCB sits under the gap between QLA and QLB, so node B is one straight Metal2 ris
 to the Metal2 bar joining the latch pair's emitters (node A likewise under QD/QDB). The clock bases run
 on two Metal2 lanes of equal length between the VB track and the lower emitters to Metal2 risers at
 the left edge. Pins: CK/CKB at the left edge, Q/QB between QLB and QD, D/DB between QD and QDB (both
-to the right of centre: the divider's channel trunks then span about one slice each). Magic's npn
+to the right of centre: the divider mirrors its slave, so both latches' pins face each other across
+the shared edge and the master-slave and feedback trunks span less than a slice). Magic's npn
 repair (knip.extract) takes the one Metal2 shape inside a TRANS region as the emitter, so the cell's
 Metal2 is merged and every pad's Metal2 reaches past the top of the upper TRANS regions."""
 from __future__ import annotations
@@ -713,7 +714,7 @@ def datasheet_text(name: str) -> str:
     lines += ["", f"Every figure above comes from the {EXTRACTOR} netlist (npn13G2 repaired: Nx, we, le and the "
                   "emitter net from the layout)."]
     if name == "ecl_div2":
-        lines += ["", "## Channel routing (pairs)", "", "```", div2_routing(ecl_lat()).report(), "```"]
+        lines += ["", "## Channel routing (pairs)", "", "```", div2_routing(ecl_lat())[0].report(), "```"]
     return "\n".join(lines) + "\n"
 
 if __name__ == "__main__":

@@ -103,8 +103,10 @@ or not; differential cells are rows of slices with a channel above, routed by `k
 <!-- end template-table -->
 
 The channel router puts Metal2 trunks on the channel tracks and Metal3 branches on the columns,
-Via2 at every junction. Each differential pair is routed side by side; of the schemes it tries (true
-below complement, the reverse, or a crossover that swaps the two tracks half way on two jog tracks)
+Via2 at every junction. Each differential pair is routed on two tracks `pair_gap_tracks` apart (1:
+side by side; the dividers use 2, an empty track between true and complement, whose coupling a
+differential signal sees twice); of the schemes it tries (true below complement, the reverse, or a
+crossover that swaps the two tracks half way on two jog tracks)
 it keeps the one with the smallest drawn-length difference, and balances what is left by extending
 the shorter trunk (a stub carries the same wire capacitance). True and complement end with the same
 number of vias. Unroutable input raises `RouteError` naming the net before anything is drawn.
@@ -113,9 +115,16 @@ number of vias. Unroutable input raises `RouteError` naming the net before anyth
 
 `cml_lat_tail` / `cml_div2_tail` (NMOS tail biased by VB) and `cml_lat_pseudo` / `cml_div2_pseudo`
 (the same latch with the clock pair's sources on VSS) are slices of the template above
-(`knip/cells/cml.py`); a ÷2 is a master and a slave latch abutted, the slave's QB fed back to the
-master's D, wired by the channel router with its three pairs (CK/CKB, the master's Q/QB, the
-slave's Q/QB) length-matched (mismatch 0.000 um, equal vias; see each ÷2's datasheet). Each cell is
+(`knip/cells/cml.py`); a ÷2 is a master and a slave latch abutted, the slave mirrored so that the
+pins of both latches face each other across the shared edge, the slave's QB fed back to the master's
+D, wired by the channel router with its three pairs (CK/CKB, the master's Q/QB, the slave's Q/QB)
+length-matched (mismatch 0.000 um, equal vias; see each ÷2's datasheet); the slave's Q/QB pads are
+the divider's output pins. This floorplan was chosen on the extracted `ecl_div2`, the rival most
+sensitive to wiring (Magic R+C, tt, 400 mV): the first one (slave as drawn, pair trunks side by side,
+Q/QB led out to the right edge) toggled to 65.6 GHz with 24 fF to ground and 14 fF between Q and QB
+on each output net; an empty track between a pair's trunks gave 77.1 GHz, the mirrored slave with
+the pads as pins 79.9 GHz (three tracks apart: 78.5 GHz, nothing more). The CML dividers gained
+7.27 → 7.83 GHz (tail) and 9.37 → 10.30 GHz (pseudo) from it. Each cell is
 kit-DRC clean, LVS-matches its hand-written schematic, and every slice abuts every other in
 `tests/test_slice_array.py`. Sizing was done with the extracted layout in the loop; the reasoning,
 device table and measured figures are in each `datasheet.md` (generated from the measurements).
@@ -126,8 +135,8 @@ Its stated DC test on the extracted netlist (VB and the dummy tail's current wit
 mos_tt/res_typ and mos_ss/res_wcs) is in its datasheet and `tests/test_bias.py`.
 
 **Targets.** The 24 GHz target for `cml_div2_tail` at 200 mV is not met: after Magic R+C extraction
-its 200 mV band is 4.0-6.2 GHz at tt (highest toggle 7.2 GHz at 400 mV), the pseudo-differential
-one's 6.0-8.2 GHz (9.4 GHz); the reason and the sweep behind it are in the datasheets (the three-NMOS
+its 200 mV band is 6.0-6.7 GHz at tt (highest toggle 7.8 GHz at 400 mV), the pseudo-differential
+one's 6.0-8.9 GHz (10.3 GHz); the reason and the sweep behind it are in the datasheets (the three-NMOS
 stack at 1.2 V leaves the pairs too little headroom). `reports/comparison.md` has both side by side.
 
 Planted faults (`tests/test_cml_faults.py`): the cross-coupled drains of `cml_lat_pseudo` cut from
@@ -144,13 +153,16 @@ pair at VCE = two VBE drops, over the model's vce_max). Every npn13G2 has Nx = 2
 0.07 × 0.9 µm, unrotated) so the tail current sits on the flat top of the fT curve per emitter.
 Supply 2.5 V (−10 % at ss); the datasheet has the fT-against-current table that chose the current
 density and a headroom table of every HBT's largest VCE and VBC, DC and transient, at hbt_typ and
-hbt_wcs (largest VCE 1.15 V, against 1.6 V). Both cells are kit-DRC clean, LVS-match (Nx, we and le
+hbt_wcs (largest VCE 1.09 V, against 1.6 V). Both cells are kit-DRC clean, LVS-match (Nx, we and le
 right) and abut CML and bias slices (`tests/test_ecl_abut.py`). Magic's npn13G2 errors (le/we
 swapped, Nx dropped, emitter isolated) are repaired and checked against the kit LVS extraction
 (`tests/test_ecl_extract.py`); CI checks that the extracted `ecl_div2` divides at 30 GHz with at least
 0.6 V Q−QB swing at tt and ss, and that the same bench fails it at 200 GHz (`tests/test_ecl_speed.py`).
-Measured figures (reports/comparison.md): 64.8 GHz highest toggle rate at tt and 43.2 GHz at ss, short
-of the 100 GHz target, at 24 mW.
+Measured figures (reports/comparison.md): 80.0 GHz highest toggle rate at tt and 50.0 GHz at ss, short
+of the 100 GHz target, at 24 mW. The schematic alone toggles to about 130 GHz; the rest is wiring. With
+every capacitance on the four output nets removed from the extracted netlist (first floorplan) it reached 119 GHz, so
+the target needs a latch whose output nets are shorter, not faster devices: Nx = 3 at the same
+current density (36 mW) reached 86 GHz, Nx = 4 84 GHz, Nx = 1 64 GHz (same floorplan, tt).
 
 ## Characterisation and the comparison
 

@@ -29,24 +29,24 @@ hold them over corners.
 | figure | tt | ss |
 |---|---|---|
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
-| supply current (mA) | 2.895 | 1.683 |
-| power (mW) | 3.474 | 1.817 |
-| output swing Q, single-ended p-p (V) | 0.680 at 4.00 GHz | 0.404 at 4.00 GHz |
-| output swing Q-QB p-p (V) | 1.351 | 0.803 |
-| clock-to-Q delay (ps) | 168.4 | 178.8 |
-| highest toggle rate (GHz, input amplitude) | 9.41 (400 mV) | 7.49 (400 mV) |
-| self-oscillation (GHz, output) | 3.23 | - |
-| band divided at 200 mV (GHz) | 6.0-8.2 | 6.0-6.8 |
-| area (um2, prBoundary) | 566.1 | 566.1 |
-| time-step check: swing at step, step/2 (V) | 0.680, 0.681 | 0.404, 0.404 |
+| supply current (mA) | 2.892 | 1.686 |
+| power (mW) | 3.470 | 1.821 |
+| output swing Q, single-ended p-p (V) | 0.624 at 6.00 GHz | 0.432 at 4.00 GHz |
+| output swing Q-QB p-p (V) | 1.246 | 0.860 |
+| clock-to-Q delay (ps) | 124.3 | 172.4 |
+| highest toggle rate (GHz, input amplitude) | 10.29 (400 mV) | 8.00 (400 mV) |
+| self-oscillation (GHz, output) | 3.50 | - |
+| band divided at 200 mV (GHz) | 6.0-8.9 | 6.0-7.4 |
+| area (um2, prBoundary) | 696.7 | 696.7 |
+| time-step check: swing at step, step/2 (V) | 0.624, 0.625 | 0.432, 0.432 |
 
 Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_cml_div2_pseudo.png).
 
 ## Channel routing (pairs)
 
 ```
-6 nets, 3 pairs, 8 tracks
-  pair ck/ckb: 29.880 / 29.880 um, mismatch +0.000 um, vias 4/4
-  pair mq/mqb: 19.800 / 19.800 um, mismatch +0.000 um, vias 8/8
-  pair q/qb: 35.400 / 35.400 um, mismatch +0.000 um, vias 4/4
+6 nets, 3 pairs, 17 tracks
+  pair ck/ckb: 34.560 / 34.560 um, mismatch +0.000 um, vias 8/8
+  pair mq/mqb: 34.560 / 34.560 um, mismatch +0.000 um, vias 4/4
+  pair q/qb: 32.520 / 32.520 um, mismatch +0.000 um, vias 8/8
 ```

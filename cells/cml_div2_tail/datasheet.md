@@ -40,24 +40,24 @@ self-oscillation. The 24 GHz stage is the ECL rival's (see reports/comparison.md
 | figure | tt | ss |
 |---|---|---|
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
-| supply current (mA) | 1.997 | 1.215 |
-| power (mW) | 2.396 | 1.312 |
-| output swing Q, single-ended p-p (V) | 0.571 at 4.00 GHz | 0.353 at 4.00 GHz |
-| output swing Q-QB p-p (V) | 1.133 | 0.706 |
-| clock-to-Q delay (ps) | 176.8 | 188.7 |
-| highest toggle rate (GHz, input amplitude) | 7.22 (400 mV) | 5.97 (400 mV) |
-| self-oscillation (GHz, output) | 2.58 | 2.37 |
-| band divided at 200 mV (GHz) | 4.0-6.2 | 4.0-5.4 |
-| area (um2, prBoundary) | 503.2 | 503.2 |
-| time-step check: swing at step, step/2 (V) | 0.571, 0.571 | 0.353, 0.353 |
+| supply current (mA) | 1.995 | 1.221 |
+| power (mW) | 2.394 | 1.319 |
+| output swing Q, single-ended p-p (V) | 0.600 at 4.00 GHz | 0.380 at 4.00 GHz |
+| output swing Q-QB p-p (V) | 1.198 | 0.758 |
+| clock-to-Q delay (ps) | 168.9 | 181.2 |
+| highest toggle rate (GHz, input amplitude) | 7.77 (400 mV) | 6.46 (400 mV) |
+| self-oscillation (GHz, output) | 2.78 | 2.52 |
+| band divided at 200 mV (GHz) | 6.0-6.7 | 4.0-5.8 |
+| area (um2, prBoundary) | 619.3 | 619.3 |
+| time-step check: swing at step, step/2 (V) | 0.600, 0.600 | 0.380, 0.380 |
 
 Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_cml_div2_tail.png).
 
 ## Channel routing (pairs)
 
 ```
-6 nets, 3 pairs, 8 tracks
-  pair ck/ckb: 26.040 / 26.040 um, mismatch +0.000 um, vias 4/4
-  pair mq/mqb: 18.840 / 18.840 um, mismatch +0.000 um, vias 8/8
-  pair q/qb: 32.520 / 32.520 um, mismatch +0.000 um, vias 4/4
+6 nets, 3 pairs, 17 tracks
+  pair ck/ckb: 32.640 / 32.640 um, mismatch +0.000 um, vias 8/8
+  pair mq/mqb: 33.600 / 33.600 um, mismatch +0.000 um, vias 4/4
+  pair q/qb: 31.560 / 31.560 um, mismatch +0.000 um, vias 8/8
 ```

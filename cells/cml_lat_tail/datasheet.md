@@ -42,15 +42,15 @@ The latch is measured in its divider `cml_div2_tail`: current per latch is half 
 | figure | tt | ss |
 |---|---|---|
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
-| supply current (mA) | 1.997 | 1.215 |
-| power (mW) | 2.396 | 1.312 |
-| output swing Q, single-ended p-p (V) | 0.571 at 4.00 GHz | 0.353 at 4.00 GHz |
-| output swing Q-QB p-p (V) | 1.133 | 0.706 |
-| clock-to-Q delay (ps) | 176.8 | 188.7 |
-| highest toggle rate (GHz, input amplitude) | 7.22 (400 mV) | 5.97 (400 mV) |
-| self-oscillation (GHz, output) | 2.58 | 2.37 |
-| band divided at 200 mV (GHz) | 4.0-6.2 | 4.0-5.4 |
-| area (um2, prBoundary) | 503.2 | 503.2 |
-| time-step check: swing at step, step/2 (V) | 0.571, 0.571 | 0.353, 0.353 |
+| supply current (mA) | 1.995 | 1.221 |
+| power (mW) | 2.394 | 1.319 |
+| output swing Q, single-ended p-p (V) | 0.600 at 4.00 GHz | 0.380 at 4.00 GHz |
+| output swing Q-QB p-p (V) | 1.198 | 0.758 |
+| clock-to-Q delay (ps) | 168.9 | 181.2 |
+| highest toggle rate (GHz, input amplitude) | 7.77 (400 mV) | 6.46 (400 mV) |
+| self-oscillation (GHz, output) | 2.78 | 2.52 |
+| band divided at 200 mV (GHz) | 6.0-6.7 | 4.0-5.8 |
+| area (um2, prBoundary) | 619.3 | 619.3 |
+| time-step check: swing at step, step/2 (V) | 0.600, 0.600 | 0.380, 0.380 |
 
 Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_cml_div2_tail.png).

@@ -40,13 +40,13 @@ Transients at 10, 40 GHz input, 400 mV differential peak; DC with the clock held
 
 | devices | corner | VCE max DC / transient (V) | VBC max forward DC / transient (V) | VCB max reverse (V) | vs vce_max |
 |---|---|---|---|---|---|
-| QC/QCB (clock pairs) | tt (hbt_typ) | 0.988 / 1.052 | 0.256 / 0.487 | 0.438 | below 1.6 V by 0.55 V |
-| QD/QDB/QLA/QLB (data and latch pairs) | tt (hbt_typ) | 0.954 / 1.148 | 0.495 / 0.491 | 0.509 | below 1.6 V by 0.45 V |
-| QT (tails) | tt (hbt_typ) | 0.590 / 0.580 | 0.359 / 0.501 | -0.359 | below 1.6 V by 1.02 V |
+| QC/QCB (clock pairs) | tt (hbt_typ) | 0.988 / 1.057 | 0.254 / 0.474 | 0.439 | below 1.6 V by 0.54 V |
+| QD/QDB/QLA/QLB (data and latch pairs) | tt (hbt_typ) | 0.954 / 1.086 | 0.440 / 0.476 | 0.481 | below 1.6 V by 0.51 V |
+| QT (tails) | tt (hbt_typ) | 0.590 / 0.579 | 0.359 / 0.502 | -0.353 | below 1.6 V by 1.02 V |
 | QREF (bias_ecl, diode) | tt (hbt_typ) | 0.841 / 0.843 | 0.000 / 0.000 | -0.000 | below 1.6 V by 0.76 V |
-| QC/QCB (clock pairs) | ss (hbt_wcs) | 0.940 / 0.968 | 0.265 / 0.444 | 0.470 | below 1.6 V by 0.63 V |
-| QD/QDB/QLA/QLB (data and latch pairs) | ss (hbt_wcs) | 0.875 / 1.026 | 0.362 / 0.358 | 0.380 | below 1.6 V by 0.57 V |
-| QT (tails) | ss (hbt_wcs) | 0.575 / 0.563 | 0.293 / 0.434 | -0.293 | below 1.6 V by 1.04 V |
+| QC/QCB (clock pairs) | ss (hbt_wcs) | 1.010 / 0.972 | 0.262 / 0.438 | 0.547 | below 1.6 V by 0.63 V |
+| QD/QDB/QLA/QLB (data and latch pairs) | ss (hbt_wcs) | 0.872 / 1.005 | 0.344 / 0.360 | 0.364 | below 1.6 V by 0.59 V |
+| QT (tails) | ss (hbt_wcs) | 0.576 / 0.562 | 0.293 / 0.435 | -0.288 | below 1.6 V by 1.04 V |
 | QREF (bias_ecl, diode) | ss (hbt_wcs) | 0.755 / 0.759 | 0.000 / 0.000 | -0.000 | below 1.6 V by 0.84 V |
 
 ## Measured (ecl_div2, extracted)
@@ -54,16 +54,16 @@ Transients at 10, 40 GHz input, 400 mV differential peak; DC with the clock held
 | figure | tt | ss |
 |---|---|---|
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 2.50 V | mos_ss / hbt_wcs / res_wcs, 125 C, 2.25 V |
-| supply current (mA) | 9.761 | 7.024 |
-| power (mW) | 24.403 | 15.803 |
-| output swing Q, single-ended p-p (V) | 0.467 at 30.00 GHz | 0.373 at 20.00 GHz |
-| output swing Q-QB p-p (V) | 0.868 | 0.671 |
-| clock-to-Q delay (ps) | 24.9 | 35.4 |
-| highest toggle rate (GHz, input amplitude) | 64.78 (400 mV) | 43.15 (400 mV) |
-| self-oscillation (GHz, output) | 18.24 | 15.77 |
-| band divided at 200 mV (GHz) | 10.0-64.8 | 10.0-41.1 |
-| area (um2, prBoundary) | 1320.9 | 1320.9 |
-| time-step check: swing at step, step/2 (V) | 0.467, 0.468 | 0.373, 0.374 |
+| supply current (mA) | 9.493 | 6.866 |
+| power (mW) | 23.732 | 15.449 |
+| output swing Q, single-ended p-p (V) | 0.439 at 40.00 GHz | 0.344 at 30.00 GHz |
+| output swing Q-QB p-p (V) | 0.805 | 0.611 |
+| clock-to-Q delay (ps) | 18.9 | 25.0 |
+| highest toggle rate (GHz, input amplitude) | 80.00 (400 mV) | 50.00 (400 mV) |
+| self-oscillation (GHz, output) | 24.33 | 19.75 |
+| band divided at 200 mV (GHz) | 10.0-78.7 | 10.0-48.6 |
+| area (um2, prBoundary) | 1625.7 | 1625.7 |
+| time-step check: swing at step, step/2 (V) | 0.439, 0.439 | 0.344, 0.344 |
 
 Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_ecl_div2.png).
 
@@ -72,8 +72,8 @@ Every figure above comes from the Magic R+C (kit magicrc, ext2spice with extresi
 ## Channel routing (pairs)
 
 ```
-6 nets, 3 pairs, 8 tracks
-  pair ck/ckb: 45.240 / 45.240 um, mismatch +0.000 um, vias 4/4
-  pair mq/mqb: 55.560 / 55.560 um, mismatch +0.000 um, vias 8/8
-  pair q/qb: 61.800 / 61.800 um, mismatch +0.000 um, vias 4/4
+6 nets, 3 pairs, 17 tracks
+  pair ck/ckb: 88.320 / 88.320 um, mismatch +0.000 um, vias 8/8
+  pair mq/mqb: 43.080 / 43.080 um, mismatch +0.000 um, vias 4/4
+  pair q/qb: 49.440 / 49.440 um, mismatch +0.000 um, vias 8/8
 ```
