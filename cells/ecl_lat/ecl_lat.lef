@@ -6,7 +6,7 @@ MACRO ecl_lat
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN ecl_lat 0.000 0.000 ;
-  SIZE 40.320 BY 12.600 ;
+  SIZE 39.360 BY 12.600 ;
   SYMMETRY X Y ;
   PIN CK
     DIRECTION INPUT ;
@@ -29,7 +29,7 @@ MACRO ecl_lat
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.500 10.980 27.700 11.700 ;
+        RECT 27.020 10.980 27.220 11.700 ;
     END
   END D
   PIN DB
@@ -37,7 +37,7 @@ MACRO ecl_lat
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 27.980 10.980 28.180 11.700 ;
+        RECT 27.500 10.980 27.700 11.700 ;
     END
   END DB
   PIN Q
@@ -61,7 +61,7 @@ MACRO ecl_lat
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.740 40.320 0.940 ;
+        RECT 0.000 0.740 39.360 0.940 ;
     END
   END VB
   PIN VDD
@@ -70,7 +70,7 @@ MACRO ecl_lat
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 12.300 40.320 12.900 ;
+        RECT 0.000 12.300 39.360 12.900 ;
     END
   END VDD
   PIN VSS
@@ -79,57 +79,57 @@ MACRO ecl_lat
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.300 40.320 0.300 ;
+        RECT 0.000 -0.300 39.360 0.300 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.485 12.240 4.045 12.300 ;
-      RECT 36.605 11.260 39.165 12.300 ;
-      RECT 1.485 7.860 26.000 11.690 ;
-      RECT 27.975 7.860 33.700 11.690 ;
-      RECT 22.250 7.860 27.705 11.690 ;
-      RECT 7.000 10.140 10.700 10.580 ;
-      RECT 29.950 10.140 33.650 10.580 ;
-      RECT 36.605 10.230 39.165 10.490 ;
-      RECT 15.225 8.335 15.925 9.890 ;
-      RECT 24.725 8.335 25.425 9.890 ;
-      RECT 17.075 8.335 17.775 9.890 ;
-      RECT 22.875 8.335 23.575 9.890 ;
-      RECT 7.575 8.335 8.275 9.890 ;
-      RECT 9.425 8.335 10.125 9.890 ;
-      RECT 32.375 8.335 33.075 9.890 ;
-      RECT 30.525 8.335 31.225 9.890 ;
-      RECT 14.600 7.860 20.270 8.100 ;
-      RECT 1.485 1.820 20.470 6.345 ;
-      RECT 26.125 3.930 29.825 4.370 ;
-      RECT 18.435 3.930 22.215 4.370 ;
-      RECT 10.825 3.930 14.525 4.370 ;
-      RECT 19.050 2.125 19.750 3.680 ;
-      RECT 20.900 2.125 21.600 3.680 ;
-      RECT 11.400 2.125 12.100 3.680 ;
-      RECT 13.250 2.125 13.950 3.680 ;
-      RECT 28.550 2.125 29.250 3.680 ;
-      RECT 26.700 2.125 27.400 3.680 ;
-      RECT 10.775 1.515 14.575 1.890 ;
-      RECT 26.075 1.105 29.875 1.890 ;
-      RECT 18.425 0.735 22.225 1.890 ;
-      RECT 1.485 0.300 5.445 1.050 ;
+      RECT 1.485 12.240 3.645 12.300 ;
+      RECT 36.205 11.260 38.365 12.300 ;
+      RECT 1.485 7.860 25.600 11.690 ;
+      RECT 27.495 7.860 33.300 11.690 ;
+      RECT 21.850 7.860 27.225 11.690 ;
+      RECT 29.550 10.140 33.250 10.580 ;
+      RECT 6.600 10.140 10.300 10.580 ;
+      RECT 36.205 10.230 38.365 10.490 ;
+      RECT 24.325 8.335 25.025 9.890 ;
+      RECT 14.825 8.335 15.525 9.890 ;
+      RECT 22.475 8.335 23.175 9.890 ;
+      RECT 9.025 8.335 9.725 9.890 ;
+      RECT 7.175 8.335 7.875 9.890 ;
+      RECT 31.975 8.335 32.675 9.890 ;
+      RECT 16.675 8.335 17.375 9.890 ;
+      RECT 30.125 8.335 30.825 9.890 ;
+      RECT 14.200 7.860 20.270 8.100 ;
+      RECT 1.485 1.820 20.070 6.345 ;
+      RECT 18.035 3.930 21.815 4.370 ;
+      RECT 25.725 3.930 29.425 4.370 ;
+      RECT 10.425 3.930 14.125 4.370 ;
+      RECT 11.000 2.125 11.700 3.680 ;
+      RECT 20.500 2.125 21.200 3.680 ;
+      RECT 18.650 2.125 19.350 3.680 ;
+      RECT 28.150 2.125 28.850 3.680 ;
+      RECT 12.850 2.125 13.550 3.680 ;
+      RECT 26.300 2.125 27.000 3.680 ;
+      RECT 10.375 1.515 14.175 1.890 ;
+      RECT 18.025 0.735 21.825 1.890 ;
+      RECT 25.675 1.105 29.475 1.890 ;
+      RECT 1.485 0.300 6.245 1.050 ;
     LAYER Metal2 ;
       RECT 20.300 11.700 20.500 12.200 ;
       RECT 19.820 11.700 20.020 12.200 ;
+      RECT 27.020 11.700 27.220 12.200 ;
       RECT 27.500 11.700 27.700 12.200 ;
-      RECT 27.980 11.700 28.180 12.200 ;
       RECT 0.620 11.700 0.820 12.200 ;
       RECT 1.100 11.700 1.300 12.200 ;
-      RECT 7.000 4.050 18.350 9.890 ;
-      RECT 22.300 4.050 33.650 9.890 ;
-      RECT 18.475 2.125 22.175 6.340 ;
-      RECT 10.825 2.125 18.725 4.250 ;
-      RECT 21.925 2.125 29.825 4.250 ;
-      RECT 0.620 1.150 28.325 10.980 ;
-      RECT 1.100 1.560 28.075 10.980 ;
-      RECT 8.500 7.880 38.235 10.980 ;
+      RECT 6.600 4.050 17.950 9.890 ;
+      RECT 21.900 4.050 33.250 9.890 ;
+      RECT 18.075 2.125 21.775 6.340 ;
+      RECT 10.425 2.125 18.325 4.250 ;
+      RECT 21.525 2.125 29.425 4.250 ;
+      RECT 0.620 1.150 27.925 10.980 ;
+      RECT 1.100 1.560 27.675 10.980 ;
+      RECT 8.100 7.880 37.635 10.980 ;
   END
 END ecl_lat
 

@@ -40,12 +40,18 @@ from ..wiring import via12, via12_m2_vertical, wire
 @dataclass(frozen=True)
 class EclSizes:
     """Loads and tail degeneration: rppd w x l (um); every npn13G2 has nx emitters of 0.07 x 0.9 um.
-    Sized with the extracted ÷2 in the loop (Magic R+C): Nx=1 at the same current density reached about
-    10 % less, wider loads (less swing) lost the bench's swing criterion first, narrower ones speed."""
+    Sized with the extracted ÷2 in the loop (Magic R+C, tt, highest toggle at 400 mV, on the mirrored
+    floorplan of cml_div2): with the wiring the layout adds, more tail current is speed until the limit
+    per emitter. RE 4.0 / 4.6 / 5.2 / 6.0 um wide (tail 2.4 / 2.6 / 2.8 / 3.0 mA per emitter) toggled to
+    79.9 / 84.3 / 89.0 / 89.0 GHz with 2.6 um loads; 2.2 um loads (more swing) 81.4 / 85.9 / 90.6 /
+    90.6 GHz, 2.0 um loads 89.0 at RE 6.0, 3.0 um loads 77.1 at RE 4.0. At RE 5.2 the bias_ecl replica
+    tail drew 3.01 mA per emitter at tt, over the model's valid 3 mA; RE 4.8 with 2.2 um loads (89.0 GHz)
+    keeps a margin. At the same current density Nx=3 reached 86 and Nx=4 84 GHz (RE 4.0 scaled), Nx=1
+    64 GHz."""
     nx: int = 2
-    load_w_um: float = 2.6
+    load_w_um: float = 2.2
     load_l_um: float = 0.5
-    degen_w_um: float = 4.0
+    degen_w_um: float = 4.8
     degen_l_um: float = 0.5
 
 
@@ -371,7 +377,7 @@ class _Rivals(Mapping):
     def _table(self) -> dict:
         from .. import charz
         return {"ecl_div2": charz.Rival("ecl_div2", "ecl", "ecl_div2", PINS, vdd=VDD_V, ck_dc=CK_DC_V, toggle_amp=0.4,
-                                        a_max=0.8, grid_ghz=(2, 10, 20, 30, 40, 50, 60, 70, 80),
+                                        a_max=0.8, grid_ghz=(2, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100),
                                         bias_cell="bias_ecl", max_step_s=MAX_STEP_S)}
 
     def __getitem__(self, key):

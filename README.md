@@ -153,16 +153,21 @@ pair at VCE = two VBE drops, over the model's vce_max). Every npn13G2 has Nx = 2
 0.07 × 0.9 µm, unrotated) so the tail current sits on the flat top of the fT curve per emitter.
 Supply 2.5 V (−10 % at ss); the datasheet has the fT-against-current table that chose the current
 density and a headroom table of every HBT's largest VCE and VBC, DC and transient, at hbt_typ and
-hbt_wcs (largest VCE 1.09 V, against 1.6 V). Both cells are kit-DRC clean, LVS-match (Nx, we and le
+hbt_wcs (largest VCE 1.16 V, against 1.6 V). Both cells are kit-DRC clean, LVS-match (Nx, we and le
 right) and abut CML and bias slices (`tests/test_ecl_abut.py`). Magic's npn13G2 errors (le/we
 swapped, Nx dropped, emitter isolated) are repaired and checked against the kit LVS extraction
 (`tests/test_ecl_extract.py`); CI checks that the extracted `ecl_div2` divides at 30 GHz with at least
 0.6 V Q−QB swing at tt and ss, and that the same bench fails it at 200 GHz (`tests/test_ecl_speed.py`).
-Measured figures (reports/comparison.md): 80.0 GHz highest toggle rate at tt and 50.0 GHz at ss, short
-of the 100 GHz target, at 24 mW. The schematic alone toggles to about 130 GHz; the rest is wiring. With
-every capacitance on the four output nets removed from the extracted netlist (first floorplan) it reached 119 GHz, so
-the target needs a latch whose output nets are shorter, not faster devices: Nx = 3 at the same
-current density (36 mW) reached 86 GHz, Nx = 4 84 GHz, Nx = 1 64 GHz (same floorplan, tt).
+Measured figures (reports/comparison.md): 89.7 GHz highest toggle rate at tt and 58.2 GHz at ss, short
+of the 100 GHz target, at 26.5 mW. The schematic alone toggles to about 130 GHz; the rest is wiring.
+With every capacitance on the four output nets removed from the extracted netlist (first floorplan)
+it reached 119 GHz. Moving from there: the mirrored floorplan of the dividers (65.6 → 79.9 GHz, see
+above), then more tail current with slightly larger loads (RE 4.0 → 4.8 µm, loads 2.6 → 2.2 µm wide:
+89.0 GHz in the sizing sweep, 89.7 GHz in the characterisation), stopped by the model's valid 3 mA
+per emitter (the `bias_ecl` replica tail draws 2.89 mA per emitter at tt). More emitters at the same
+density do not help (Nx = 3: 86 GHz at 36 mW, Nx = 4: 84 GHz); the next step is a latch whose
+output nets are shorter (the load resistors sit at the two ends of the row, so one output spans the
+whole latch). The sweep is in `EclSizes` (`knip/cells/ecl.py`).
 
 ## Characterisation and the comparison
 

@@ -12,10 +12,10 @@ Every figure is from the extracted netlist (Magic R+C (kit magicrc, ext2spice wi
 | tspc_div2 | ss | 1.08 | 0.04 | 0.04 | 1.137 | 2.214 | - | 3.25 (600 mV) | 0.5-0.9 | 43.5 | 72.31 |
 | dfrbp_div2 | tt | 1.20 | 0.06 | 0.07 | 1.277 | 2.447 | - | 2.38 (600 mV) | 0.5-1.9 | 52.6 | 33.88 |
 | dfrbp_div2 | ss | 1.08 | 0.05 | 0.06 | 1.155 | 2.205 | - | 1.49 (600 mV) | 0.5-1.1 | 52.6 | 26.71 |
-| ecl_div2 | tt | 2.50 | 9.49 | 23.73 | 0.439 | 0.805 | 24.33 | 80.00 (400 mV) | 10.0-78.7 | 1625.7 | 3.37 |
-| ecl_div2 | ss | 2.25 | 6.87 | 15.45 | 0.344 | 0.611 | 19.75 | 50.00 (400 mV) | 10.0-48.6 | 1625.7 | 3.24 |
+| ecl_div2 | tt | 2.50 | 10.60 | 26.51 | 0.510 | 0.915 | 21.97 | 89.71 (400 mV) | 10.0-86.1 | 1587.0 | 3.38 |
+| ecl_div2 | ss | 2.25 | 7.56 | 17.01 | 0.422 | 0.760 | 18.19 | 58.19 (400 mV) | 10.0-56.7 | 1587.0 | 3.42 |
 
-**Which first stage.** A 24 GHz radar PLL: at 24 GHz take **ecl_div2**: its 200 mV band holds 24 GHz at tt and ss (23.73 mW at tt). A 77 GHz radar PLL divided by 2 first (38.5 GHz into this stage): at 38.5 GHz take **ecl_div2**: its 200 mV band holds 38.5 GHz at tt and ss (23.73 mW at tt). Figures are from the extracted netlists (Magic R+C (kit magicrc, ext2spice with extresist)); the reference papers' numbers are context only (other processes).
+**Which first stage.** A 24 GHz radar PLL: at 24 GHz take **ecl_div2**: its 200 mV band holds 24 GHz at tt and ss (26.51 mW at tt). A 77 GHz radar PLL divided by 2 first (38.5 GHz into this stage): at 38.5 GHz take **ecl_div2**: its 200 mV band holds 38.5 GHz at tt and ss (26.51 mW at tt). Figures are from the extracted netlists (Magic R+C (kit magicrc, ext2spice with extresist)); the reference papers' numbers are context only (other processes).
 
 Context only, from the reference papers (other processes, not comparable figures):
 

@@ -13,7 +13,7 @@ The Magic R+C (kit magicrc, ext2spice with extresist) netlist of this cell drive
 | figure | tt | ss |
 |---|---|---|
 | supply VDD (V) | 2.50 | 2.25 |
-| VB (V) | 1.216 | 1.079 |
-| reference current from VDD (mA) | 0.471 | 0.387 |
-| replica tail current (mA) | 5.179 | 3.817 |
-| replica tail current per emitter (mA) | 2.590 | 1.909 |
+| VB (V) | 1.213 | 1.075 |
+| reference current from VDD (mA) | 0.472 | 0.388 |
+| replica tail current (mA) | 5.779 | 4.220 |
+| replica tail current per emitter (mA) | 2.890 | 2.110 |
