@@ -9,9 +9,6 @@ from knip.cells import ecl
 # its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
 pytestmark = pytest.mark.xdist_group("test_ecl_bias")
 
-MAX_MA_PER_EMITTER = 3.0        # "ic < 0.003*Nx A" in the model file's valid range
-
-
 @pytest.fixture(scope="module")
 def gds(build_dir):
     e = catalog.entry("bias_ecl")
@@ -39,10 +36,14 @@ def test_committed_lef_is_current():
     assert views.lef_matches_layout(committed, e.build()) == []
 
 
+def test_valid_current_per_emitter_is_read_from_the_model_file():
+    assert ecl.ic_max_ma_per_emitter() == pytest.approx(3.0)
+
+
 def test_replica_tail_current_at_both_corners():
     got = {c: ecl.bias_point(c) for c in ("tt", "ss")}
     nx = ecl._tail_nx()
     for c, r in got.items():
         assert 1.0 < r["vb_v"] < 1.4, r
-        assert 1.5 < r["i_tail_ma"] / nx < MAX_MA_PER_EMITTER, r
+        assert 1.5 < r["i_tail_ma"] / nx < ecl.ic_max_ma_per_emitter(), r
     assert got["ss"]["i_tail_ma"] < got["tt"]["i_tail_ma"]      # lower supply and hotter: less current

@@ -529,6 +529,18 @@ def vce_max_v() -> float:
     return float(re.search(r"vce_max\s*=\s*([0-9.]+)", block).group(1))
 
 
+def ic_max_ma_per_emitter() -> float:
+    """The collector current per emitter up to which the kit states the npn13G2 model valid ("ic: <(0.003*Nx) A"
+    in the model file's header)."""
+    import re
+    from ..kit import kit_file
+    text = kit_file("libs.tech", "ngspice", "models", "sg13g2_hbt_mod.lib").read_text(errors="replace")
+    found = re.search(r"ic:\s*<\s*\(\s*([0-9.eE+-]+)\s*\*\s*Nx\s*\)\s*A", text)
+    if not found:
+        raise ValueError("sg13g2_hbt_mod.lib states no valid collector-current range per emitter")
+    return float(found.group(1)) * 1e3
+
+
 def bias_point(corner: str) -> dict:
     """VB of the extracted bias_ecl and the current of a replica tail (npn13G2 and RE as in ecl_lat) whose
     collector is held REPLICA_VCE_V above the top of its degeneration, like the latch's tail node."""
@@ -706,7 +718,7 @@ def datasheet_text(name: str) -> str:
              "**Current density.** fT of one npn13G2 Nx=1 from the kit model:", "", *ft_table(), "",
              "Each pair and the tail use Nx=2 so that the tail current sits on the flat top of the fT curve per "
              "emitter (currents in the bias table of `bias_ecl` and below), inside the model's stated valid "
-             "range of 3 mA per emitter, while the doubled current halves the load resistance for a given "
+             f"range of {ic_max_ma_per_emitter():g} mA per emitter, while the doubled current halves the load resistance for a given "
              "swing and so the delay the channel wiring adds.", "",
              "## Headroom (extracted ÷2 and its reference, every HBT)", "",
              f"Transients at {', '.join(f'{f:g}' for f in HEADROOM_GHZ)} GHz input, 400 mV differential peak; DC with "
