@@ -255,3 +255,22 @@ LEF/GDS/typ/slow Liberty as ADDITIONAL_*, our cells in DONT_USE_CELLS, die 150 Ã
 20..130 Âµm, no CTS dummy loads; output under `build/block`). Result: ORFS 119 s, WNS 0 at a
 2 ns clock; the merged GDS is kit-DRC clean (full deck) and kit-LVS matches the netlist from
 `write_cdl -include_fillers` over the kit CDL and our schematics.
+
+## CI and its time
+
+`.ci/run` runs `make test` on a clean clone (fresh `.venv` and `.venv-kpex`, every cell rebuilt,
+signed off, extracted and characterised from source; nothing cached is committed) with one pytest
+worker per core (`nproc`, so `taskset` limits it too); `tests/conftest.py` prints the time of each
+stage (test module) at the end. Measured on this machine:
+
+| cores | wall time | result | longest stages |
+|---|---|---|---|
+| 8 (idle) | 31.2 min (1869 s, of which set-up 70 s) | 200 passed | test_liberty_current 1773 s, test_comparison 1772 s, test_models 1396 s, test_tspc_speed 820 s, test_cml_faults 472 s, test_cml_cells 407 s |
+| 6 (`taskset -c 2-7`, the two-core run beside it) | 52.2 min (3134 s) | 201 passed | test_liberty_current 3028 s, test_comparison 2946 s, test_models 1504 s, test_tspc_speed 1387 s |
+| 2 (`taskset -c 0,1`) | not finished after 2 h 40 min (stopped for the session's end) | 59 of 200 passed, none failed | both workers still in the characterisation of the five rivals (test_comparison) and the Liberty re-characterisation |
+
+The three long stages are the work itself: a full Liberty re-characterisation of both row cells at
+both corners compared with the committed files, the characterisation of all five rivals at tt and
+ss behind `reports/comparison.md`, and the model-against-extracted-netlist checks of every cell at
+both corners. They share the job slots, so more cores shorten them almost in proportion; on two
+cores CI does not fit the hour (the 8-core budget of the mission is met with half an hour to spare).
