@@ -10,7 +10,7 @@ RouteError naming the net; nothing is drawn then."""
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import gdstk
 
@@ -121,11 +121,16 @@ class _Plan:
     lo: int                        # leftmost column (exits at the edge column)
     hi: int
     scheme: str                    # "single", "direct-P", "direct-N", "cross"
-    n_tracks: int
     cross_at: int | None = None
     track: int | None = None
     gap: int = 1                   # track distance between a pair's true and complement
     stub: tuple[str, str, float] | None = None   # (net, "left"/"right", um): balancing trunk extension
+
+    @property
+    def n_tracks(self) -> int:
+        """Tracks the plan occupies from its first: a crossover's four tracks, a direct pair's two, each
+        `gap` apart."""
+        return {"single": 1, "cross": 1 + 3 * self.gap}.get(self.scheme, 1 + self.gap)
 
 
 def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min: float, x_max: float,
@@ -183,17 +188,16 @@ def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min
     def measure(plan: _Plan) -> tuple[float, int]:
         """(length of true - complement, via difference) of a pair plan, drawn on track 0 in scratch lists."""
         scratch_routes: dict[str, NetRoute] = {}
-        _draw_plan(_Plan(plan.nets, plan.lo, plan.hi, plan.scheme, plan.n_tracks, plan.cross_at, 0,
-                         stub=plan.stub, gap=plan.gap),
+        _draw_plan(replace(plan, track=0),
                    nets, cols, g, t, x_min, edge_lo, edge_hi, [], scratch_routes, {})
         a, b = (scratch_routes[name] for name in plan.nets)
         return round(a.length_um - b.length_um, 6), a.vias - b.vias
 
-    plans: list[_Plan] = [_Plan((n,), min(cols[n]), max(cols[n]), "single", 1) for n in nets if n not in paired]
+    plans: list[_Plan] = [_Plan((n,), min(cols[n]), max(cols[n]), "single") for n in nets if n not in paired]
     for p, n in pairs:
         plans.append(_plan_pair(p, n, cols, owner, measure, nets, edge_lo, edge_hi, t.column_pitch_um, pair_gap_tracks))
 
-    # left-edge track assignment; a pair needs its tracks adjacent
+    # left-edge track assignment; a pair takes every track of its span, the empty ones between its trunks too
     free_from: list[int] = []
     for plan in sorted(plans, key=lambda pl: (pl.lo, -pl.n_tracks)):
         for start in itertools.count():
@@ -221,13 +225,13 @@ def _plan_pair(p: str, n: str, cols: dict[str, list[int]], owner: dict[int, str]
                nets: dict[str, list[Terminal]], edge_lo: int, edge_hi: int, pitch_um: float, gap: int) -> _Plan:
     """The pair scheme with the least mismatch; what is left is balanced by a stub on the shorter trunk."""
     lo, hi = min(cols[p] + cols[n]), max(cols[p] + cols[n])
-    candidates = [_Plan((p, n), lo, hi, scheme, 1 + gap, gap=gap) for scheme in ("direct-P", "direct-N")]
+    candidates = [_Plan((p, n), lo, hi, scheme, gap=gap) for scheme in ("direct-P", "direct-N")]
     for c0 in range(lo + 1, hi - 4):
         # four jog columns c0, c0+1, c0+3, c0+4 and the one between: no pin may sit there
         if any(c in owner for c in range(c0, c0 + 5)):
             continue
         if all(any(c < c0 for c in cols[x]) and any(c > c0 + 4 for c in cols[x]) for x in (p, n)):
-            candidates.append(_Plan((p, n), lo, hi, "cross", 1 + 3 * gap, c0, gap=gap))
+            candidates.append(_Plan((p, n), lo, hi, "cross", c0, gap=gap))
 
     def score(pl: _Plan):
         diff, vias = measure(pl)

@@ -520,11 +520,15 @@ def headroom(corner: str) -> dict:
     return result
 
 
+def _hbt_model_text() -> str:
+    from ..kit import kit_file
+    return kit_file("libs.tech", "ngspice", "models", "sg13g2_hbt_mod.lib").read_text(errors="replace")
+
+
 def vce_max_v() -> float:
     """vce_max of the npn13G2 model card, read from the kit's model file."""
     import re
-    from ..kit import kit_file
-    text = kit_file("libs.tech", "ngspice", "models", "sg13g2_hbt_mod.lib").read_text(errors="replace")
+    text = _hbt_model_text()
     block = text[text.index(".model npn13G2_NX_vbic"):]
     return float(re.search(r"vce_max\s*=\s*([0-9.]+)", block).group(1))
 
@@ -533,9 +537,7 @@ def ic_max_ma_per_emitter() -> float:
     """The collector current per emitter up to which the kit states the npn13G2 model valid ("ic: <(0.003*Nx) A"
     in the model file's header)."""
     import re
-    from ..kit import kit_file
-    text = kit_file("libs.tech", "ngspice", "models", "sg13g2_hbt_mod.lib").read_text(errors="replace")
-    found = re.search(r"ic:\s*<\s*\(\s*([0-9.eE+-]+)\s*\*\s*Nx\s*\)\s*A", text)
+    found = re.search(r"ic:\s*<\s*\(\s*([0-9.eE+-]+)\s*\*\s*Nx\s*\)\s*A", _hbt_model_text())
     if not found:
         raise ValueError("sg13g2_hbt_mod.lib states no valid collector-current range per emitter")
     return float(found.group(1)) * 1e3
