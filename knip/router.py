@@ -5,8 +5,9 @@ Differential pairs (true, complement) are routed side by side and length-matched
 scheme (true on the lower track, complement on the lower track, or a crossover that swaps the two
 tracks half-way using two jog tracks) is measured and the best kept; the report gives each pair's
 drawn-length mismatch and via counts. Input that cannot be routed (too many nets for the channel,
-pins off the column grid, two nets on one column, a pair leaving on different sides) raises
-RouteError naming the net; nothing is drawn then."""
+pins off the column grid or off the template's pin track, two nets on one column, a pair leaving on
+different sides, a pair that cannot be matched within one via pitch with equal vias) raises
+RouteError naming the net or pair; route() then returns nothing, so nothing can be drawn."""
 from __future__ import annotations
 
 import itertools
@@ -94,6 +95,17 @@ class _Geometry:
         return rule("V2.a")
 
     @property
+    def via_pitch(self) -> float:
+        """The pair-mismatch limit of the issue ("at most one via pitch"): Via2 size plus Via2 spacing."""
+        return round(rule("V2.a") + rule("V2.b"), 6)
+
+    @property
+    def pin_y(self) -> float:
+        """Pin-track y of the row below the channel: the channel starts on the track right above the row
+        (template: channel tracks height_tracks + 1, + 2, ... from the row's origin)."""
+        return self.y(self.t.pin_track - self.t.height_tracks - 1)
+
+    @property
     def end_m2(self) -> float:          # trunk reach beyond a via centre
         return round(rule("V2.a") / 2 + rule("M2.c1"), 6)
 
@@ -108,10 +120,11 @@ class _Geometry:
         return int(-(-need // self.t.column_pitch_um))
 
 
-def _column(x: float, t: SliceTemplate, x0: float) -> int:
+def _column(x: float, t: SliceTemplate, x0: float, net: str) -> int:
     c = (x - x0 - t.column_offset_um) / t.column_pitch_um
     if abs(c - round(c)) > 1e-6:
-        raise RouteError(f"x = {x} um is off the Metal3 column grid ({t.column_offset_um} + k x {t.column_pitch_um} um)")
+        raise RouteError(f"net {net}: pin at x = {x} um is off the Metal3 column grid "
+                         f"({x0} + {t.column_offset_um} + k x {t.column_pitch_um} um)")
     return int(round(c))
 
 
@@ -124,7 +137,7 @@ class _Plan:
     cross_at: int | None = None
     track: int | None = None
     gap: int = 1                   # track distance between a pair's true and complement
-    stub: tuple[str, str, float] | None = None   # (net, "left"/"right", um): balancing trunk extension
+    stubs: list[tuple[str, str, float]] = field(default_factory=list)   # (net, "left"/"right", um): balancing trunk extensions
 
     @property
     def n_tracks(self) -> int:
@@ -150,7 +163,8 @@ def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min
     nets: dict[str, list[Terminal]] = {}
     for term in terminals:
         nets.setdefault(term.net, []).append(term)
-    edge_lo, edge_hi = _column(x_min + t.column_offset_um, t, x_min) - 1, _column(x_max - t.column_offset_um, t, x_min) + 1
+    # the span was checked above to be whole columns, so these two cannot be off the grid
+    edge_lo, edge_hi = -1, round(span)
     cols: dict[str, list[int]] = {}
     owner: dict[int, str] = {}
     for name, terms in nets.items():
@@ -163,11 +177,14 @@ def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min
                     raise RouteError(f"net {name}: exit must be 'left' or 'right', not {term.exit!r}")
                 cs.append(edge_lo if term.exit == "left" else edge_hi)
                 continue
-            c = _column(term.x, t, x_min)
+            c = _column(term.x, t, x_min, name)
             if not 0 <= c <= edge_hi - 1:
                 raise RouteError(f"net {name}: pin at x = {term.x} um is outside the channel [{x_min}, {x_max}]")
-            if term.y >= g.y(0) - g.end_m3:
-                raise RouteError(f"net {name}: pin at y = {term.y} um is not below the channel (first track y = {g.y(0)})")
+            # the branch runs from the pad centre straight up: a pad elsewhere would leave it hanging or
+            # reaching into the slice
+            if abs(term.y - g.pin_y) > 1e-6:
+                raise RouteError(f"net {name}: pin at y = {term.y} um is off the template's pin track "
+                                 f"(track {t.pin_track} of the row below the channel, y = {g.pin_y} um)")
             if owner.get(c, name) != name:
                 raise RouteError(f"nets {owner[c]} and {name} both have a pin on column {c} (x = {term.x} um)")
             owner[c] = name
@@ -188,14 +205,14 @@ def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min
     def measure(plan: _Plan) -> tuple[float, int]:
         """(length of true - complement, via difference) of a pair plan, drawn on track 0 in scratch lists."""
         scratch_routes: dict[str, NetRoute] = {}
-        _draw_plan(replace(plan, track=0),
+        _draw_plan(replace(plan, track=0, stubs=[]),
                    nets, cols, g, t, x_min, edge_lo, edge_hi, [], scratch_routes, {})
         a, b = (scratch_routes[name] for name in plan.nets)
         return round(a.length_um - b.length_um, 6), a.vias - b.vias
 
     plans: list[_Plan] = [_Plan((n,), min(cols[n]), max(cols[n]), "single") for n in nets if n not in paired]
     for p, n in pairs:
-        plans.append(_plan_pair(p, n, cols, owner, measure, nets, edge_lo, edge_hi, t.column_pitch_um, pair_gap_tracks))
+        plans.append(_plan_pair(p, n, cols, owner, measure, edge_lo, edge_hi, t.column_pitch_um, pair_gap_tracks))
 
     # left-edge track assignment; a pair takes every track of its span, the empty ones between its trunks too
     free_from: list[int] = []
@@ -217,13 +234,24 @@ def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min
     exits: dict[str, Rect] = {}
     for plan in plans:
         _draw_plan(plan, nets, cols, g, t, x_min, edge_lo, edge_hi, shapes, routes, exits)
+    # the issue's limit on every pair, whatever the plan could do: checked on what was drawn, before
+    # anything is returned
+    for p, n in pairs:
+        a, b = routes[p], routes[n]
+        if a.vias != b.vias:
+            raise RouteError(f"pair {p}/{n}: true and complement would have {a.vias} and {b.vias} vias")
+        mismatch = round(a.length_um - b.length_um, 6)
+        if abs(mismatch) > g.via_pitch + 1e-6:
+            raise RouteError(f"pair {p}/{n}: drawn lengths {a.length_um:.3f} / {b.length_um:.3f} um differ by "
+                             f"{abs(mismatch):.3f} um, more than one via pitch ({g.via_pitch:.3f} um); the channel "
+                             f"has no room for the balancing stub or a crossover")
     used = max((pl.track + pl.n_tracks for pl in plans), default=0)
     return Routing(shapes, routes, list(pairs), exits, used, round(g.y(used) - g.t.track_pitch_um / 2 + g.w2, 6))
 
 
 def _plan_pair(p: str, n: str, cols: dict[str, list[int]], owner: dict[int, str], measure,
-               nets: dict[str, list[Terminal]], edge_lo: int, edge_hi: int, pitch_um: float, gap: int) -> _Plan:
-    """The pair scheme with the least mismatch; what is left is balanced by a stub on the shorter trunk."""
+               edge_lo: int, edge_hi: int, pitch_um: float, gap: int) -> _Plan:
+    """The pair scheme with the least mismatch once balanced by stubs on the shorter trunk."""
     lo, hi = min(cols[p] + cols[n]), max(cols[p] + cols[n])
     candidates = [_Plan((p, n), lo, hi, scheme, gap=gap) for scheme in ("direct-P", "direct-N")]
     for c0 in range(lo + 1, hi - 4):
@@ -233,21 +261,37 @@ def _plan_pair(p: str, n: str, cols: dict[str, list[int]], owner: dict[int, str]
         if all(any(c < c0 for c in cols[x]) and any(c > c0 + 4 for c in cols[x]) for x in (p, n)):
             candidates.append(_Plan((p, n), lo, hi, "cross", c0, gap=gap))
 
+    def balance(pl: _Plan) -> tuple[float, list[tuple[str, str, float]], int, int]:
+        """Stubs on the shorter net's own trunk ends: one on the right if it has room, else one on the
+        left, else as much as each side holds. Returns the mismatch they leave, the stubs and the plan's
+        columns with them. A stub ends no further out than a trunk on the channel's last column would."""
+        diff, _ = measure(pl)
+        left_over, stubs, lo_, hi_ = abs(diff), [], pl.lo, pl.hi
+        if left_over <= 1e-6:
+            return 0.0, stubs, lo_, hi_
+        short = n if diff > 0 else p
+        first, last = min(cols[short]), max(cols[short])
+        # an exit (edge column) leaves no room on its side
+        room = {"right": 0 if last == edge_hi else edge_hi - 1 - last, "left": 0 if first == edge_lo else first}
+        sides = [side for side in ("right", "left") if room[side] * pitch_um >= left_over - 1e-6][:1] or ["right", "left"]
+        for side in sides:
+            extra = round(min(left_over, room[side] * pitch_um), 6)
+            if extra <= 1e-6:
+                continue
+            stubs.append((short, side, extra))
+            reach = int(-(-round(extra / pitch_um, 6) // 1))
+            lo_, hi_ = (lo_, max(hi_, last + reach)) if side == "right" else (min(lo_, first - reach), hi_)
+            left_over = round(left_over - extra, 6)
+        return left_over, stubs, lo_, hi_
+
     def score(pl: _Plan):
         diff, vias = measure(pl)
-        return vias != 0, abs(diff), pl.n_tracks
+        return vias != 0, balance(pl)[0], abs(diff), pl.n_tracks
 
+    # least mismatch left after balancing first (a scheme whose stub has no room loses to one that
+    # needs none), then the least to balance, then the fewest tracks
     best = min(candidates, key=score)
-    diff, _ = measure(best)
-    if abs(diff) > 1e-6:
-        short = n if diff > 0 else p
-        exits = {term.exit for term in nets[short] if term.exit}
-        reach = int(-(-abs(diff) // pitch_um))
-        side = "right" if "right" not in exits and hi + reach < edge_hi else \
-            ("left" if "left" not in exits and lo - reach > edge_lo else None)
-        if side:
-            best.stub = (short, side, abs(diff))
-            best.lo, best.hi = (best.lo, best.hi + reach) if side == "right" else (best.lo - reach, best.hi)
+    _, best.stubs, best.lo, best.hi = balance(best)
     return best
 
 
@@ -324,8 +368,7 @@ def _draw_plan(plan, nets, cols, g, t, x_min, edge_lo, edge_hi, shapes, routes, 
             for term, c in zip(nets[net], cols[net]):
                 if term.exit is None:
                     vertical(net, c, term.y, g.y(first if c < ca else second))
-    if plan.stub:
-        net, side, extra = plan.stub
+    for net, side, extra in plan.stubs:
         own = [r for layer_name, r, owner_net in shapes if owner_net == net and layer_name == "Metal2"]
         end = max(own, key=lambda r: r.x1) if side == "right" else min(own, key=lambda r: r.x0)
         ext = Rect(end.x1, end.y0, round(end.x1 + extra, 6), end.y1) if side == "right" else \

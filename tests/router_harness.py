@@ -12,7 +12,8 @@ from knip.rules import rule
 from knip.template import TEMPLATE as T, slice_frame, signal_pin
 
 CASES = sorted((Path(__file__).parent / "cases" / "router").glob("case_*.json"))
-CASE_PITCH_UM = 40.0
+# rows on the Metal2 track grid (96 x 0.42 um): the router refuses pins off the template's pin track
+CASE_PITCH_UM = 40.32
 ACTIVE_Y = (1.6, 2.1)
 GATE_L = 0.13
 

@@ -1,5 +1,6 @@
 """20 seeded random channels (tests/cases/router): routed, kit-DRC clean, LVS-connected against the
 intended netlist written from each case, pair mismatch reported; a LEF with a pair swapped is caught."""
+import importlib.util
 import json
 
 import pytest
@@ -35,6 +36,14 @@ def routed(build_dir):
 def test_there_are_twenty_seeded_cases():
     assert len(H.CASES) >= 20
     assert len({json.loads(p.read_text())["seed"] for p in H.CASES}) == len(H.CASES)
+
+
+def test_committed_cases_are_what_their_generator_writes():
+    path = H.CASES[0].parent / "make_cases.py"
+    spec = importlib.util.spec_from_file_location("make_cases", path)
+    make_cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(make_cases)
+    assert {p.name: p.read_text() for p in H.CASES} == make_cases.case_files()
 
 
 def test_router_connectivity_matches_the_lef_intent(routed):

@@ -51,6 +51,11 @@ def make_case(seed: int) -> dict:
     return {"seed": seed, "slices": slices, "nets": nets, "pairs": pairs}
 
 
+def case_files() -> dict[str, str]:
+    """File name -> text of every case, as committed (tests/test_router_cases.py compares the two)."""
+    return {f"case_{i:02d}.json": json.dumps(make_case(1000 + i), indent=1) + "\n" for i in range(20)}
+
+
 if __name__ == "__main__":
-    for i in range(20):
-        (HERE / f"case_{i:02d}.json").write_text(json.dumps(make_case(1000 + i), indent=1) + "\n")
+    for name, text in case_files().items():
+        (HERE / name).write_text(text)
