@@ -95,3 +95,47 @@ def test_slow_corner_is_slower(netlists, build_dir):
     tt = devicebench.measure(netlists["schematic"].read_text(), sim.TYPICAL, build_dir / "sim", "schem_tt2")
     ss = devicebench.measure(netlists["schematic"].read_text(), sim.SLOW, build_dir / "sim", "schem_ss2")
     assert ss["n4"] < tt["n4"] and ss["p4"] < tt["p4"] and ss["r1"] > tt["r1"]
+
+
+# What Magic wrote for a lone npn13G2 Nx=2 (knip.primitives, placed at the origin of a cell `top`):
+# one device for both emitters, le/we swapped, and the emitter on the node of the second window; the
+# probes as it answered them. The capacitor card is added: it puts the emitter Metal2 net in the
+# netlist, as any wiring to the emitter does (a lone device has none, see the first refusal below).
+MAGIC_NPN_RAW = """\
+.subckt top
+X0 a_n185_196# w_n203_n494# a_363_n90# a_n630_n626# npn13g2 le=70n we=0.9u
+C0 m1_n70_n157# a_n630_n626# 1.5f
+.ends
+"""
+MAGIC_NPN_PROBES = "window 0 0 a_n7_n90#\nwindow 0 1 a_363_n90#\nmetal 0 m1_n70_n157#\n"
+NPN_NX2 = extract.Npn(emitters=[(0.0, 0.0), (1.85, 0.0)], pin=(-0.725, -0.0075), we_um=0.07, le_um=0.9)
+
+
+def test_fix_magic_npn_repairs_what_it_can():
+    # the control for the refusals below: the same input, unbroken, is repaired
+    fixed = [d for d in netlist.devices(extract.fix_magic_npn(MAGIC_NPN_RAW, [NPN_NX2], MAGIC_NPN_PROBES))
+             if d["model"] == "npn13g2"]
+    assert len(fixed) == 1 and fixed[0]["nodes"][2] == "m1_n70_n157#"
+    assert fixed[0]["params"]["nx"] == "2"
+    assert netlist.si_value(fixed[0]["params"]["we"]) == pytest.approx(0.07e-6)
+    assert netlist.si_value(fixed[0]["params"]["le"]) == pytest.approx(0.9e-6)
+
+
+@pytest.mark.parametrize("raw, probes, npns, message", [
+    # an emitter Metal2 that reaches nothing else: Magic keeps no node for it (seen on a lone npn)
+    (MAGIC_NPN_RAW.replace("C0 m1_n70_n157# a_n630_n626# 1.5f\n", ""), MAGIC_NPN_PROBES, [NPN_NX2],
+     r"Magic net m1_n70_n157# \(an npn13G2 emitter\) is not a node of the netlist and has 0 extresist subnodes"),
+    # extresist split the emitter net in two: which piece the emitter sits on cannot be told
+    (MAGIC_NPN_RAW.replace("C0 m1_n70_n157# a_n630_n626# 1.5f",
+                           "R0 m1_n70_n157.t1 m1_n70_n157.t2 3\nC0 m1_n70_n157.t1 a_n630_n626# 1.5f"),
+     MAGIC_NPN_PROBES, [NPN_NX2], r"has 2 extresist subnodes, not one"),
+    # the device's emitter is on a node that no probe of a window returned
+    (MAGIC_NPN_RAW, MAGIC_NPN_PROBES.replace("a_363_n90#", "a_999_n90#"), [NPN_NX2],
+     r"Magic npn13g2 X0: emitter node a_363_n90# is not one of the probed windows"),
+    # Magic wrote no device line for an npn13G2 of the layout
+    (MAGIC_NPN_RAW.replace("X0 ", "* X0 "), MAGIC_NPN_PROBES, [NPN_NX2],
+     r"Magic wrote no npn13g2 line for 1 of 1 npn13G2 device"),
+], ids=["emitter-net-absent", "emitter-net-split", "emitter-not-probed", "device-dropped"])
+def test_fix_magic_npn_refuses_what_it_cannot_repair(raw, probes, npns, message):
+    with pytest.raises(extract.ExtractError, match=message):
+        extract.fix_magic_npn(raw, npns, probes)

@@ -1,7 +1,9 @@
 """The harness can fail: damaged copies of the gallery are reported, and exactly for what was damaged."""
+import re
+
 import pytest
 
-from knip import catalog, damage, drc, layout, lvs, primitives as prim
+from knip import catalog, damage, drc, layout, lvs, netlist, primitives as prim
 from knip.layout import port
 from knip.rules import rule
 
@@ -39,6 +41,17 @@ def test_gate_below_gat_a_is_reported_as_gat_a(clean_gds, build_dir):
     assert set(result.counts()) == {"Gat.a", "Gat.a1"}, result.summary()
 
 
+def _gallery_nets() -> set[str]:
+    """Every net of the gallery (all are ports of its hand-written netlist: n*, p*, r*, q* and sub)."""
+    return {n.lower() for n in netlist.subckt_ports(catalog.entry("primitives").schematic.read_text(), "primitives")}
+
+
+def _nets_named(problems: list[str]) -> set[str]:
+    """The gallery nets a mismatch summary names, matched as whole words (n1_d is not n11_d)."""
+    words = set(re.findall(r"[\w$]+", "\n".join(problems).lower()))
+    return words & _gallery_nets()
+
+
 def test_only_gate_contact_removed_is_an_lvs_mismatch_on_that_gate(clean_gds, build_dir):
     cell = prim.sg13_lv_nmos(w_um=0.15, l_um=0.13)
     g = port(cell, "G").rect
@@ -46,17 +59,22 @@ def test_only_gate_contact_removed_is_an_lvs_mismatch_on_that_gate(clean_gds, bu
     schematic = catalog.entry("primitives").schematic
     result = lvs.run_lvs(bad, "primitives", schematic, build_dir / "lvs_nocont")
     assert not result.match
-    text = "\n".join(result.problems).lower()
-    assert "n0_g" in text, result.summary()
-    assert not any(f"n{i}_" in text for i in range(1, 12)), result.summary()
+    assert len(_gallery_nets()) > 100          # the whole gallery is ruled out below, not an empty set
+    assert _nets_named(result.problems) == {"n0_g"}, result.summary()
+    # nor an unnamed layout net ($12): the cut gate must be the only thing reported
+    assert not re.search(r"\$\d", "\n".join(result.problems)), result.summary()
 
 
 def test_swapped_labels_are_an_lvs_mismatch_on_those_nets(clean_gds, build_dir):
     bad = damage.swap_labels(clean_gds, build_dir / "swap.gds", "primitives", "n4_g", "n4_d")
     result = lvs.run_lvs(bad, "primitives", catalog.entry("primitives").schematic, build_dir / "lvs_swap")
     assert not result.match
-    text = "\n".join(result.problems).lower()
-    assert "n4_g" in text or "n4_d" in text, result.summary()
+    assert _nets_named(result.problems) == {"n4_g", "n4_d"}, result.summary()
+    # each label is reported on the net that carries the other one, and nothing else is reported
+    pairs = {(m.group(1).lower(), m.group(2).lower()) for p in result.problems
+             if (m := re.fullmatch(r"primitives: layout net (\S+) is schematic net (\S+) \(labels misplaced\)", p))}
+    assert pairs == {("n4_g", "n4_d"), ("n4_d", "n4_g")}, result.summary()
+    assert len(pairs) == len(result.problems), result.summary()
 
 
 def test_undamaged_copy_passes(clean_gds, build_dir):

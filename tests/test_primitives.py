@@ -1,28 +1,44 @@
 """Primitive generators: bad parameters are refused by name, good ones give on-grid, ported cells."""
+import re
+
 import pytest
 
 from knip import layout, primitives as prim
-from knip.rules import layer, rule
+from knip.rules import layer, pcell, rule
 
 
-@pytest.mark.parametrize("call, message", [
-    (lambda: prim.sg13_lv_nmos(w_um=0.1, l_um=0.13), r"below Act\.a"),
-    (lambda: prim.sg13_lv_nmos(w_um=1.0, l_um=0.12), r"below Gat\.a1"),
-    (lambda: prim.sg13_lv_pmos(w_um=1.0, l_um=0.1), r"below Gat\.a2"),
-    (lambda: prim.sg13_lv_nmos(w_um=0.2, l_um=0.13, ng=2), r"below Act\.a x ng"),
-    (lambda: prim.sg13_lv_nmos(w_um=1.0, l_um=0.131), r"off the 0\.005 um grid"),
-    (lambda: prim.sg13_lv_nmos(w_um=1.0, l_um=0.13, ng=3), r"w/ng = 1\.0/3"),
-    (lambda: prim.sg13_lv_nmos(w_um=1.0, l_um=0.13, ng=0), r"positive integer"),
-    (lambda: prim.rppd(w_um=0.4, l_um=2.0), r"below Rppd\.a"),
-    (lambda: prim.rppd(w_um=0.5, l_um=0.4), r"below Rppd\.e"),
-    (lambda: prim.npn13G2(nx=0), r"outside the kit's range 1\.\.10"),
-    (lambda: prim.npn13G2(nx=11), r"outside the kit's range 1\.\.10"),
-    (lambda: prim.ptap1(w_um=0.25, l_um=1.0), r"below Cnt\.a \+ 2 Cnt\.c"),
-    (lambda: prim.ptap1(w_um=0.3, l_um=0.3), r"below Act\.d"),
+# Each case: the call, a pattern that must hold the offending value next to the rule it breaks, and the
+# limits the message must quote. The limits are read from the kit tables (knip.rules), never retyped.
+@pytest.mark.parametrize("call, message, limits", [
+    (lambda: prim.sg13_lv_nmos(w_um=0.1, l_um=0.13), r"w = 0\.1 um is below Act\.a", lambda: [rule("Act.a")]),
+    (lambda: prim.sg13_lv_nmos(w_um=1.0, l_um=0.12), r"l = 0\.12 um is below Gat\.a1", lambda: [rule("Gat.a1")]),
+    (lambda: prim.sg13_lv_pmos(w_um=1.0, l_um=0.1), r"l = 0\.1 um is below Gat\.a2", lambda: [rule("Gat.a2")]),
+    (lambda: prim.sg13_lv_nmos(w_um=0.2, l_um=0.13, ng=2), r"w = 0\.2 um is below Act\.a x ng",
+     lambda: [rule("Act.a"), 2 * rule("Act.a")]),
+    (lambda: prim.sg13_lv_nmos(w_um=1.0, l_um=0.131), r"l = 0\.131 um is off the \S+ um grid", lambda: [rule("grid")]),
+    (lambda: prim.sg13_lv_nmos(w_um=1.0, l_um=0.13, ng=3), r"w/ng = 1\.0/3 = 0\.333333 um is off the \S+ um grid",
+     lambda: [rule("grid")]),
+    (lambda: prim.sg13_lv_nmos(w_um=1.0, l_um=0.13, ng=0), r"ng = 0: .*positive integer", lambda: []),
+    (lambda: prim.rppd(w_um=0.4, l_um=2.0), r"w = 0\.4 um is below Rppd\.a", lambda: [rule("Rppd.a")]),
+    (lambda: prim.rppd(w_um=0.5, l_um=0.4), r"l = 0\.4 um is below Rppd\.e", lambda: [rule("Rppd.e")]),
+    (lambda: prim.npn13G2(nx=0), r"nx = 0 is outside the kit's range",
+     lambda: [pcell("npn13G2_minNX"), pcell("npn13G2_maxNX")]),
+    (lambda: prim.npn13G2(nx=11), r"nx = 11 is outside the kit's range",
+     lambda: [pcell("npn13G2_minNX"), pcell("npn13G2_maxNX")]),
+    (lambda: prim.ptap1(w_um=0.25, l_um=1.0), r"ptap1 w = 0\.25 um is below Cnt\.a \+ 2 Cnt\.c",
+     lambda: [rule("Cnt.a") + 2 * rule("Cnt.c")]),
+    (lambda: prim.ptap1(w_um=0.3, l_um=0.3), r"ptap1 0\.3 x 0\.3 um: Activ area 0\.09\d* um2 is below Act\.d",
+     lambda: [rule("Act.d")]),
 ])
-def test_bad_parameters_name_the_rule(call, message):
-    with pytest.raises(ValueError, match=message):
+def test_bad_parameters_name_the_rule(call, message, limits):
+    with pytest.raises(ValueError) as err:
         call()
+    text = str(err.value)
+    assert re.search(message, text), text
+    # the numbers quoted in the message, so that a limit printed as "0.3" or "0.30" both count
+    quoted = [float(n) for n in re.findall(r"(?<!\w)\d+(?:\.\d+)?", text)]
+    for limit in limits():
+        assert any(abs(q - limit) < 1e-9 for q in quoted), f"limit {limit} not quoted in: {text}"
 
 
 def _all_cells():

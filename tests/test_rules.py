@@ -1,6 +1,10 @@
-"""The rule and layer tables equal the kit's files, read independently here at test time."""
+"""The rule and layer tables equal the kit's files, read independently here at test time; a missing kit
+piece or tool is named, one line each (check-env)."""
 import json
+import os
 import re
+import subprocess
+import sys
 
 import pytest
 
@@ -68,3 +72,55 @@ def test_pdk_is_forced_whatever_the_shell_says(monkeypatch):
     monkeypatch.setenv("PDK", "sky130A")
     kit.force_pdk_env()
     assert __import__("os").environ["PDK"] == "ihp-sg13g2"
+
+
+def _check_env(tmp_path, *, missing_tools=(), python_exe=True):
+    """`python -m knip check-env` on a PATH of stand-ins: every tool of kit.TOOLS but `missing_tools`,
+    so that what is reported depends on the case, not on what this machine has installed."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    for name in [*kit.TOOLS, "eda-python"]:
+        if name not in missing_tools:
+            stub = bin_dir / name
+            stub.write_text("#!/bin/sh\nexit 0\n")
+            stub.chmod(0o755)
+    env = dict(os.environ, PATH=str(bin_dir), PYTHON_EXE=str(bin_dir / "eda-python"))
+    if not python_exe:
+        del env["PYTHON_EXE"]
+    return subprocess.run([sys.executable, "-m", "knip", "check-env"], cwd=kit.ROOT, env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_check_env_is_ready_when_nothing_is_missing(tmp_path):
+    # the control for the cases below: the stand-ins alone satisfy check-env
+    run = _check_env(tmp_path)
+    assert run.returncode == 0 and run.stderr == "", run.stderr
+    assert run.stdout.startswith(f"environment ready: PDK={kit.PDK}")
+
+
+@pytest.mark.parametrize("tool", list(kit.TOOLS))
+def test_check_env_names_a_missing_tool_and_how_to_get_it(tmp_path, tool):
+    run = _check_env(tmp_path, missing_tools=(tool,))
+    assert run.returncode == 1
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1, run.stderr
+    assert lines[0].startswith("missing: ") and f"`{tool}` is not on PATH" in lines[0], lines[0]
+    assert f"install {kit.TOOLS[tool]}" in lines[0], lines[0]
+    assert "environment ready" not in run.stdout
+
+
+def test_check_env_names_an_unset_python_exe(tmp_path):
+    run = _check_env(tmp_path, python_exe=False)
+    assert run.returncode == 1
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1, run.stderr
+    assert lines[0].startswith("missing: PYTHON_EXE is not set") and "export PYTHON_EXE=" in lines[0], lines[0]
+
+
+def test_check_env_gives_one_line_per_missing_piece(tmp_path):
+    run = _check_env(tmp_path, missing_tools=("magic", "ngspice"), python_exe=False)
+    assert run.returncode == 1
+    lines = run.stderr.splitlines()
+    assert len(lines) == 3, run.stderr
+    assert sum("PYTHON_EXE" in line for line in lines) == 1
+    assert sum("`magic`" in line for line in lines) == 1 and sum("`ngspice`" in line for line in lines) == 1

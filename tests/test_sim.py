@@ -75,3 +75,15 @@ def test_job_slots_bound_the_tools_running_at_once(monkeypatch, tmp_path):
     monkeypatch.setenv("KNIP_JOBS", "zero")
     with pytest.raises(kit.KitError, match="KNIP_JOBS"):
         kit.job_slots()
+
+
+def test_the_kit_spiceinit_is_copied_beside_the_deck(tmp_path):
+    from knip import kit
+    kit_init = kit.kit_file("libs.tech", "ngspice", ".spiceinit").read_bytes()
+    fresh, stale = tmp_path / "fresh", tmp_path / "stale"
+    stale.mkdir()
+    (stale / ".spiceinit").write_text("* not the kit's\n")     # left by an older kit: must be replaced
+    for work in (fresh, stale):
+        deck = sim.deck("init", sim.TYPICAL, "R1 a 0 1k\nV1 a 0 1", control="op\nprint i(v1)")
+        sim.run(deck, work, "init")
+        assert (work / ".spiceinit").read_bytes() == kit_init, work
