@@ -67,17 +67,24 @@ def cmd_views(args) -> int:
 
 
 def cmd_characterise(args) -> int:
-    from . import charz
+    from . import charz, rowbench
     names = args.rivals or list(charz.RIVALS)
     for n in names:
         charz.rival(n)
     t0 = time.perf_counter()
     jobs = [(n, c) for n in names for c in args.corners]
-    with ThreadPoolExecutor(max_workers=args.parallel or len(jobs)) as pool:
+    # the row-cell divider against the kit flop on the square clock, beside them (the TSPC datasheets' figures)
+    row_corners = [c for c in args.corners if c in rowbench.CORNERS] if "tspc_div2" in names else []
+    with ThreadPoolExecutor(max_workers=args.parallel or len(jobs) + len(row_corners)) as pool:
+        row = [pool.submit(rowbench.measure, c) for c in row_corners]
         for r in pool.map(lambda nc: charz.characterise(*nc), jobs):
             band = r["band200_ghz"]
             print(f"{r['rival']} {r['corner']}: toggle {r['toggle_ghz']} GHz, 200 mV band {band}, "
                   f"{r['i_ma']} mA, {r['seconds']} s", flush=True)
+        for f in row:
+            r = f.result()
+            print(f"row bench {r['corner']}: f_max tspc_div2 {r['tspc_div2']['fmax_ghz']} GHz, "
+                  f"dfrbp_1 div2 {r['dfrbp_div2']['fmax_ghz']} GHz", flush=True)
     print(f"characterisation of {len(jobs)} rival-corners took {time.perf_counter() - t0:.0f} s")
     return 0
 

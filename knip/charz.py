@@ -44,7 +44,7 @@ class Rival:
     bias_cell: str | None = None
     check_ghz: float = 2.0       # a stated operating point for the model/swing checks of CI
     check_amp: float = 0.6
-    stated_swing_v: float = 0.0  # smallest output swing (Q-QB p-p, or Q p-p single-ended) stated there
+    stated_swing_v: float | None = None  # smallest Q-QB p-p swing stated there (current-mode and HBT rivals)
     max_step_s: float | None = None    # divbench.Dut.max_step_s
 
     @property
@@ -62,11 +62,12 @@ CMOS_GRID = (0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12)
 CMOS_MAX_STEP_S = 10e-12
 KIT_BASELINE = "sg13g2_dfrbp_1"
 RIVALS = {
-    "cml_div2_tail": Rival("cml_div2_tail", "cml", "cml_div2_tail", CML_PINS, bias_cell="bias_vb"),
-    "cml_div2_pseudo": Rival("cml_div2_pseudo", "cml", "cml_div2_pseudo", CML_PINS, ck_dc=0.85),
+    # stated: Q-QB at least 0.6 V p-p at 2 GHz from a 600 mV input, enough to switch the next CML pair fully
+    "cml_div2_tail": Rival("cml_div2_tail", "cml", "cml_div2_tail", CML_PINS, bias_cell="bias_vb", stated_swing_v=0.6),
+    "cml_div2_pseudo": Rival("cml_div2_pseudo", "cml", "cml_div2_pseudo", CML_PINS, ck_dc=0.85, stated_swing_v=0.6),
     # CMOS rivals take a single-ended clock around VDD/2; their stated amplitude is rail to rail
     "tspc_div2": Rival("tspc_div2", "cmos", "tspc_div2", CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6, grid_ghz=CMOS_GRID,
-                       max_step_s=CMOS_MAX_STEP_S),
+                       check_ghz=1.0, max_step_s=CMOS_MAX_STEP_S),
     "dfrbp_div2": Rival("dfrbp_div2", "cmos", KIT_BASELINE, CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6,
                         grid_ghz=CMOS_GRID, max_step_s=CMOS_MAX_STEP_S),
 }
@@ -173,10 +174,10 @@ def characterise(name: str, corner_name: str) -> dict:
         f_so = so.result()
 
     band = _band(curve, 0.2)
-    if band:       # refine the 200 mV band's upper edge between grid points
-        above = [f for f in grid if f > band[1]]
-        if above:
-            band = (band[0], B.max_rate(dut, corner, work, 0.2, band[1], above[0], 0.02))
+    if band:       # refine both edges of the 200 mV band between grid points
+        below, above = [f for f in grid if f < band[0]], [f for f in grid if f > band[1]]
+        band = (B.min_rate(dut, corner, work, 0.2, below[-1], band[0], 0.02) if below else band[0],
+                B.max_rate(dut, corner, work, 0.2, band[1], above[0], 0.02) if above else band[1])
     passing = [f for f, a in curve if a is not None and a <= r.toggle_amp]
     toggle = 0.0
     if passing:

@@ -199,14 +199,27 @@ def _edge(passes, good: float, bad: float, resolution: float) -> float:
     return good
 
 
+def _divides_at(dut: Dut, corner: sim.Corner, workdir: Path, amp: float):
+    vdd = dut.vdd * corner.vdd_scale
+    return lambda f: divides(simulate(dut, corner, workdir, f, amp), f, vdd)
+
+
 def max_rate(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, f_lo: float, f_hi: float,
              resolution: float = 0.02) -> float:
     """Highest input frequency in [f_lo, f_hi] that divides at amplitude amp; 0 if f_lo does not divide."""
-    vdd = dut.vdd * corner.vdd_scale
-    ok = lambda f: divides(simulate(dut, corner, workdir, f, amp), f, vdd)
+    ok = _divides_at(dut, corner, workdir, amp)
     if not ok(f_lo):
         return 0.0
     return f_hi if ok(f_hi) else _edge(ok, f_lo, f_hi, resolution)
+
+
+def min_rate(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, f_lo: float, f_hi: float,
+             resolution: float = 0.02) -> float:
+    """Lowest input frequency in [f_lo, f_hi] that divides at amplitude amp (f_hi must divide)."""
+    ok = _divides_at(dut, corner, workdir, amp)
+    if not ok(f_hi):
+        raise ValueError(f"{dut.name}: {f_hi / 1e9:g} GHz does not divide at {amp * 1e3:.0f} mV")
+    return f_lo if ok(f_lo) else _edge(ok, f_hi, f_lo, resolution)
 
 
 def min_amplitude(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, a_lo: float, a_hi: float,

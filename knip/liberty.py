@@ -530,6 +530,16 @@ def read_table(lib_text: str, cell: str, pin: str, table: str) -> np.ndarray:
     return np.array([[float(v) for v in r.split(",")] for r in rows])
 
 
+def interpolate(lib_text: str, cell: str, pin: str, table: str, slew_ns: float, load_pf: float) -> float:
+    """A delay-table value between its grid points, bilinear in slew and load as OpenSTA reads it
+    (the point must lie inside the grid: extrapolation is not what is being checked)."""
+    if not (SLEWS_NS[0] <= slew_ns <= SLEWS_NS[-1] and LOADS_PF[0] <= load_pf <= LOADS_PF[-1]):
+        raise ValueError(f"({slew_ns} ns, {load_pf} pF) lies outside the table grid")
+    values = read_table(lib_text, cell, pin, table)
+    by_slew = [np.interp(load_pf, LOADS_PF, row) for row in values]
+    return float(np.interp(slew_ns, SLEWS_NS, by_slew))
+
+
 CELLS = ("tspc_dff", "tspc_div2")
 CORNERS = {"": TYP, "_slow": SLOW}   # file suffix -> corner
 

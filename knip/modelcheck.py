@@ -5,7 +5,10 @@ The spice side drives sines like the divider benches (differential CK/CKB around
 single-ended CLK around VDD/2) and, for cells with a data input, a square data pattern that changes
 half a period after each rising clock edge. The Verilog side (Icarus, specify delays on) sees ideal
 edges at the sines' zero crossings. A divider's initial state is arbitrary in the circuit, so its
-sequence is compared up to inversion; a data cell's must match exactly after its first capture."""
+sequence is compared up to inversion; a data cell's must match exactly after its first capture.
+Sampled once per period, a divider that toggles on the other clock edge gives the same sequence, so its
+edge is checked apart: the circuit's output must cross nearer the model's delay after the rising edge
+than half a period later (`edge_problem`)."""
 from __future__ import annotations
 
 import re
@@ -110,3 +113,28 @@ def verilog_bits(model: Path, module: str, pins: dict[str, str], f_hz: float, cy
     if len(found) != cycles:
         raise RuntimeError(f"the model printed {len(found)} of {cycles} bits: {run.stdout[-500:]}")
     return found
+
+
+def specify_delay_s(model: Path, pin: str = "Q") -> float:
+    """The rise delay of the clock-to-`pin` arc in a model's specify block, in seconds (its `timescale unit)."""
+    text = Path(model).read_text()
+    unit = re.search(r"`timescale\s+1\s*(ps|ns)", text)
+    if not unit:
+        raise ValueError(f"{model}: no `timescale of 1ps or 1ns to read its specify delays in")
+    m = re.search(rf"\((?:CK|CLK) => {pin}\)\s*=\s*\(\s*([0-9.]+)", text)
+    if not m:
+        raise ValueError(f"{model}: no clock-to-{pin} arc in its specify block")
+    return float(m.group(1)) * {"ps": 1e-12, "ns": 1e-9}[unit.group(1)]
+
+
+def edge_problem(w: B.Wave, f_hz: float, model: Path) -> str | None:
+    """Why the circuit's output does not follow the model's clock edge, or None. The circuit's delay
+    (rising input crossing to output crossing, divbench.clock_to_q_s) must lie within a quarter period
+    of the model's: a toggle on the other edge is half a period away."""
+    period = 1 / f_hz
+    circuit, model_d = B.clock_to_q_s(w, f_hz), specify_delay_s(model)
+    off = (circuit - model_d + period / 2) % period - period / 2
+    if abs(off) >= period / 4:
+        return (f"the circuit's output crosses {circuit * 1e12:.1f} ps after the rising clock edge, the model's "
+                f"{model_d * 1e12:.1f} ps: {off * 1e12:+.1f} ps of a {period * 1e12:.1f} ps period")
+    return None

@@ -40,6 +40,15 @@ def fom(r: dict) -> float | None:
     return r["toggle_ghz"] / r["p_mw"] if r["p_mw"] > 0 and r["toggle_ghz"] > 0 else None
 
 
+def band_text(r: dict) -> str:
+    """The 200 mV band, its lower edge marked when it is the grid's lowest point (divides lower still)."""
+    band = r["band200_ghz"]
+    if not band:
+        return "none"
+    floor = "<=" if band[0] <= r["curve"][0][0] else ""
+    return f"{floor}{band[0]:.1f}-{band[1]:.1f}"
+
+
 def table(results: dict, corners=DEFAULT_CORNERS) -> str:
     head = ("| rival | corner | supply V | current mA | power mW | swing Q p-p V | swing Q-QB p-p V | self-osc. GHz "
             "| toggle GHz (at amplitude) | 200 mV band GHz | area um2 | GHz/mW |")
@@ -49,7 +58,7 @@ def table(results: dict, corners=DEFAULT_CORNERS) -> str:
             r = results.get((name, corner))
             if r is None:
                 continue
-            band = f"{r['band200_ghz'][0]:.1f}-{r['band200_ghz'][1]:.1f}" if r["band200_ghz"] else "none"
+            band = band_text(r)
             lines.append(f"| {name} | {corner} | {r['vdd_v']:.2f} | {r['i_ma']:.2f} | {r['p_mw']:.2f} | {r['swing_se_v']:.3f} "
                          f"| {r['swing_diff_v']:.3f} | {_fmt(r['f_so_ghz'] or None)} | {r['toggle_ghz']:.2f} ({r['toggle_amp_v'] * 1e3:.0f} mV) "
                          f"| {band} | {_fmt(r['area_um2'], 1)} | {_fmt(fom(r))} |")
@@ -189,12 +198,17 @@ def measured_rows(name: str, corners=DEFAULT_CORNERS) -> list[str]:
     row("power (mW)", lambda r: f"{r['p_mw']:.3f}")
     row("output swing Q, single-ended p-p (V)", lambda r: f"{r['swing_se_v']:.3f} at {r['swing_at_ghz']:.2f} GHz")
     row("output swing Q-QB p-p (V)", lambda r: f"{r['swing_diff_v']:.3f}")
-    row("clock-to-Q delay (ps)", lambda r: _fmt(r["ck_to_q_ps"], 1))
+    row("clock-to-Q delay (ps, rising clock crossing to output crossing)", lambda r: _fmt(r["ck_to_q_ps"], 1))
     row("highest toggle rate (GHz, input amplitude)", lambda r: f"{r['toggle_ghz']:.2f} ({r['toggle_amp_v'] * 1e3:.0f} mV)")
     row("self-oscillation (GHz, output)", lambda r: _fmt(r["f_so_ghz"] or None))
-    row("band divided at 200 mV (GHz)", lambda r: (f"{r['band200_ghz'][0]:.1f}-{r['band200_ghz'][1]:.1f}" if r["band200_ghz"] else "none"))
+    row("band divided at 200 mV (GHz)", band_text)
     row("area (um2, prBoundary)", lambda r: _fmt(r["area_um2"], 1))
     row("time-step check: swing at step, step/2 (V)", lambda r: f"{r['timestep_check']['swing_se_v'][0]:.3f}, {r['timestep_check']['swing_se_v'][1]:.3f}")
+    r = RIVALS[name]
+    if r.stated_swing_v:
+        rows += ["", f"Stated point, checked in CI at tt and ss on the extracted netlist (`tests/test_models.py`): at "
+                     f"{r.check_ghz:g} GHz and {r.check_amp * 1e3:.0f} mV input it divides, follows its Verilog model "
+                     f"(clock edge and output sequence) and gives at least {r.stated_swing_v:g} V Q-QB p-p."]
     rows.append("")
     rows.append(f"Extractor: {EXTRACTOR}. Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), "
                 f"[sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_{name}.png).")

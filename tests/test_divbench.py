@@ -43,3 +43,22 @@ def test_clock_to_q_reads_the_delay():
 
 def test_oscillation_frequency():
     assert B.oscillation_hz(wave(7.3e9), 1.2) == pytest.approx(7.3e9, rel=0.01)
+
+
+def _model(tmp_path, delay_ps):
+    path = tmp_path / "m.v"
+    path.write_text("`timescale 1ps/1fs\nmodule m; specify\n    (CK => Q) = (%.1f, %.1f);\n  endspecify\nendmodule\n"
+                    % (delay_ps, delay_ps))
+    return path
+
+
+def test_a_divider_on_its_models_edge_passes(tmp_path):
+    from knip import modelcheck
+    assert modelcheck.edge_problem(wave(F / 2, delay=23e-12), F, _model(tmp_path, 19.0)) is None
+
+
+def test_a_divider_toggling_on_the_other_edge_is_caught(tmp_path):
+    """The same sequence once per period, but half a period after the model's edge."""
+    from knip import modelcheck
+    problem = modelcheck.edge_problem(wave(F / 2, delay=23e-12 + 0.5 / F), F, _model(tmp_path, 23.0))
+    assert problem and "73.0 ps after the rising clock edge, the model's 23.0 ps" in problem

@@ -1,6 +1,6 @@
 """Our Liberty: OpenSTA reads it with the kit's and times a netlist that uses the cells; one arc per
-cell re-simulated from the extracted netlist lies within 10 % of its table; a Liberty with that
-delay halved is caught by the same check."""
+cell and corner re-simulated from the extracted netlist, between table points, lies within 10 % of
+the table's interpolation; a Liberty with that delay table halved is caught by the same check."""
 import re
 import subprocess
 
@@ -13,7 +13,6 @@ pytestmark = pytest.mark.xdist_group("test_liberty")
 
 
 TOLERANCE = 0.10
-ARC = (1, 1)   # middle CLK slew, middle load
 CELLS = ["tspc_dff", "tspc_div2"]
 
 NETLIST = """module knip_sta (clk, d, q1, q2, t);
@@ -66,35 +65,71 @@ def test_opensta_times_a_netlist_with_our_cells(build_dir, suffix, kit_lib):
     assert re.search(r"hold_rising|library hold time", text), text
 
 
+# Between grid points, where the table has to be interpolated (as OpenSTA does): a fresh simulation there
+# is not the run that made any table entry, so a bench error or a stale table shows.
+OFF_GRID = (0.06, 0.003)    # CLK slew ns, load pF
+
+
 def arc_error(lib_text: str, cell: str, measured_ns: float) -> float:
-    table = liberty.read_table(lib_text, cell, "Q", "cell_rise")
-    return abs(table[ARC] / measured_ns - 1)
+    return abs(liberty.interpolate(lib_text, cell, "Q", "cell_rise", *OFF_GRID) / measured_ns - 1)
 
 
 @pytest.fixture(scope="module")
 def resimulated(build_dir):
-    """CLK->Q rise at the middle table point, from a fresh extraction of each cell (typical corner)."""
+    """CLK->Q rise at OFF_GRID from a fresh extraction of each cell, at both corners."""
     out = {}
     for cell in CELLS:
         dut = liberty.extracted(cell, build_dir / cell / "magic")
-        point = liberty.arc_point(dut, liberty.TYP, liberty.SLEWS_NS[ARC[0]], liberty.LOADS_PF[ARC[1]], "Q",
-                                  build_dir / cell)
-        out[cell] = point.delay_ns[("Q", "rise")]
+        for suffix, pvt in liberty.CORNERS.items():
+            point = liberty.arc_point(dut, pvt, *OFF_GRID, "Q", build_dir / cell)
+            out[(cell, suffix)] = point.delay_ns[("Q", "rise")]
     return out
 
 
+@pytest.mark.parametrize("suffix", liberty.CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
-def test_table_arc_matches_resimulation(resimulated, cell):
-    lib = liberty.lib_path(cell, "").read_text()
-    assert arc_error(lib, cell, resimulated[cell]) <= TOLERANCE
+def test_table_arc_matches_resimulation(resimulated, cell, suffix):
+    lib = liberty.lib_path(cell, suffix).read_text()
+    assert arc_error(lib, cell, resimulated[(cell, suffix)]) <= TOLERANCE
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_halved_delay_is_caught(resimulated, cell):
     lib = liberty.lib_path(cell, "").read_text()
     table = liberty.read_table(lib, cell, "Q", "cell_rise")
-    halved = table.copy()
-    halved[ARC] /= 2
-    bad = lib.replace(", ".join(f"{v:.5f}" for v in table[ARC[0]]), ", ".join(f"{v:.5f}" for v in halved[ARC[0]]), 1)
+    rows = lambda t: ", \\\n            ".join('"' + ", ".join(f"{v:.5f}" for v in r) + '"' for r in t)
+    bad = lib.replace(rows(table), rows(table / 2), 1)
     assert bad != lib
-    assert arc_error(bad, cell, resimulated[cell]) > TOLERANCE
+    assert arc_error(bad, cell, resimulated[(cell, "")]) > TOLERANCE
+
+
+def test_interpolation_is_refused_outside_the_grid():
+    lib = liberty.lib_path("tspc_dff", "").read_text()
+    with pytest.raises(ValueError, match="outside the table grid"):
+        liberty.interpolate(lib, "tspc_dff", "Q", "cell_rise", 1.0, 0.003)
+
+
+@pytest.mark.parametrize("suffix", liberty.CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_named_table_is_in_the_library(cell, suffix):
+    """Delay and transition of both outputs, setup and hold of D, pin capacitance, internal and leakage
+    power and a min clock period, each with values (not just a header)."""
+    lib = liberty.lib_path(cell, suffix).read_text()
+    for pin in ("Q", "QB"):
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert (liberty.read_table(lib, cell, pin, table) > 0).all(), (pin, table)
+    assert (liberty.read_table(lib, cell, "Q", "rise_power") != 0).any()
+    body = lib[lib.index(f"cell ({cell})"):]
+    leak = re.search(r"cell_leakage_power : ([0-9.eE+-]+);", body)
+    period = re.search(r"min_period : ([0-9.eE+-]+);", body)
+    assert leak and float(leak.group(1)) > 0 and period and float(period.group(1)) > 0
+    inputs = ["CLK", "D"] if cell == "tspc_dff" else ["CLK"]
+    for pin in inputs:
+        cap = re.search(rf"pin \({pin}\) \{{.*?capacitance : ([0-9.eE+-]+);", body, re.S)
+        assert cap and float(cap.group(1)) > 0, pin
+    assert "internal_power" in body[body.index("pin (CLK)"):body.index("pin (Q)")]
+    if cell == "tspc_dff":
+        d_pin = body[body.index("pin (D)"):body.index("pin (Q)")]
+        assert "timing_type : setup_rising;" in d_pin and "timing_type : hold_rising;" in d_pin
+        for kind in ("rise_constraint", "fall_constraint"):
+            assert d_pin.count(f"{kind} (constraint_2x2)") == 2

@@ -1,6 +1,7 @@
 """The behavioural Verilog models against the extracted netlists (Magic R+C) at tt and ss: the same
 clock (and data) into both, the output sequences compared; current-mode and HBT dividers must also
-reach their stated swing at the stated operating point (knip.charz.Rival.check_*)."""
+reach their stated swing at the stated operating point (knip.charz.Rival.check_*), and every divider's
+output must follow the model's clock edge (modelcheck.edge_problem)."""
 import pytest
 
 from knip import catalog, charz, divbench as B, modelcheck, sim
@@ -27,33 +28,42 @@ def test_divider_follows_its_model(name, corner_name, corner, build_dir):
     s, m = spice[settled], model[settled]
     assert s == m or s == [1 - b for b in m], f"{name} {corner_name}: circuit {s} model {m}"
     assert len(set(s)) == 2, f"{name} {corner_name} does not toggle: {s}"
-    if r.family in ("cml", "ecl"):
-        w = B.simulate(dut, corner, work, f, r.check_amp)
+    w = B.simulate(dut, corner, work, f, r.check_amp, cycles=CYCLES)
+    problem = modelcheck.edge_problem(w, f, _model(r.cell))
+    assert problem is None, f"{name} {corner_name}: {problem}"
+    if r.family in ("cml", "ecl"):   # current-mode and HBT dividers state their swing
+        assert r.stated_swing_v, f"{name} states no swing"
         assert B.swing(w, f)[1] >= r.stated_swing_v, f"{name} {corner_name}: swing {B.swing(w, f)}"
 
 
-LATCHES = {"cml_lat_tail": "cml_div2_tail", "cml_lat_pseudo": "cml_div2_pseudo"}
+# the cells with a data input, each checked at the operating point of the divider built from it
+DATA_CELLS = {"cml_lat_tail": "cml_div2_tail", "cml_lat_pseudo": "cml_div2_pseudo", "ecl_lat": "ecl_div2",
+              "tspc_dff": "tspc_div2"}
 
 
 @pytest.mark.parametrize("corner_name, corner", CORNERS)
-@pytest.mark.parametrize("latch", LATCHES)
-def test_latch_follows_its_model(latch, corner_name, corner, build_dir):
-    r = charz.rival(LATCHES[latch])
-    net, sub = charz.extracted(latch)
+@pytest.mark.parametrize("cell", DATA_CELLS)
+def test_data_cell_follows_its_model(cell, corner_name, corner, build_dir):
+    r = charz.rival(DATA_CELLS[cell])
+    net, sub = charz.extracted(cell)
     bias = None
     if r.bias_cell:
         bnet, bsub = charz.extracted(r.bias_cell)
         bias = (bnet, bsub, {"VDD": "VDD", "VSS": "VSS", "VB": "VB"})
-    pins = {k: k for k in ("CK", "CKB", "D", "DB", "Q", "QB", "VDD", "VSS")}
+    roles = ("CK", "CKB", "D", "DB", "Q", "QB", "VDD", "VSS") if r.differential else ("CLK", "D", "Q", "QB", "VDD", "VSS")
+    pins = {k: k for k in roles}
     ties = {}
-    if bias:
-        pins["VB"] = "VB"
-    else:
-        ties["VB"] = "VSS"
-    dut = B.Dut(latch, net, sub, pins, ck_dc=r.ck_dc, bias=bias, ties=ties)
+    if r.differential:
+        if bias:
+            pins["VB"] = "VB"
+        else:
+            ties["VB"] = "VSS"
+    dut = B.Dut(cell, net, sub, pins, vdd=r.vdd, ck_dc=r.ck_dc, differential=r.differential, bias=bias, ties=ties,
+                max_step_s=r.max_step_s)
     data = [1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1]
     f = r.check_ghz * 1e9
-    work = build_dir / latch / corner_name
+    work = build_dir / cell / corner_name
     spice = modelcheck.spice_bits(dut, corner, f, r.check_amp, len(data), work, data=data)
-    model = modelcheck.verilog_bits(_model(latch), latch, pins, f, len(data), work / "v", data=data)
-    assert spice[2:] == model[2:], f"{latch} {corner_name}: circuit {spice} model {model}"
+    model = modelcheck.verilog_bits(_model(cell), cell, pins, f, len(data), work / "v", data=data)
+    assert spice[2:] == model[2:], f"{cell} {corner_name}: circuit {spice} model {model}"
+    assert len(set(spice[2:])) == 2

@@ -170,12 +170,12 @@ MACRO cml_div2_pseudo
       RECT 22.700 11.195 22.900 16.945 ;
       RECT 13.580 14.555 13.780 15.685 ;
       RECT 12.140 13.715 12.340 15.685 ;
-      RECT 8.780 11.195 8.980 14.845 ;
+      RECT 8.300 11.195 8.500 14.845 ;
       RECT 12.620 12.875 12.820 14.845 ;
-      RECT 25.580 11.195 25.780 14.845 ;
-      RECT 26.060 11.195 26.260 14.005 ;
+      RECT 26.060 11.195 26.260 14.845 ;
+      RECT 25.580 11.195 25.780 14.005 ;
       RECT 14.060 12.875 14.260 14.005 ;
-      RECT 8.300 11.195 8.500 14.005 ;
+      RECT 8.780 11.195 8.980 14.005 ;
   END
 END cml_div2_pseudo
 

@@ -145,7 +145,6 @@ MACRO cml_div2_tail
       RECT 12.095 13.760 24.385 13.960 ;
       RECT 0.200 13.760 10.465 13.960 ;
       RECT 10.655 12.920 12.385 13.120 ;
-      RECT 23.660 10.980 23.860 11.700 ;
       RECT 6.860 10.980 7.060 11.700 ;
       RECT 27.020 10.980 27.220 11.700 ;
       RECT 6.380 10.980 6.580 11.700 ;
@@ -155,6 +154,7 @@ MACRO cml_div2_tail
       RECT 9.260 10.980 9.460 11.700 ;
       RECT 3.980 10.980 4.180 11.700 ;
       RECT 3.500 10.980 3.700 11.700 ;
+      RECT 23.660 10.980 23.860 11.700 ;
       RECT 17.120 8.670 27.675 8.870 ;
       RECT 3.045 8.670 13.600 8.870 ;
       RECT 18.740 7.230 29.805 7.430 ;
@@ -182,12 +182,12 @@ MACRO cml_div2_tail
       RECT 20.780 11.195 20.980 16.945 ;
       RECT 11.660 14.555 11.860 15.685 ;
       RECT 10.220 13.715 10.420 15.685 ;
-      RECT 6.860 11.195 7.060 14.845 ;
+      RECT 6.380 11.195 6.580 14.845 ;
       RECT 10.700 12.875 10.900 14.845 ;
-      RECT 23.660 11.195 23.860 14.845 ;
-      RECT 24.140 11.195 24.340 14.005 ;
+      RECT 24.140 11.195 24.340 14.845 ;
+      RECT 23.660 11.195 23.860 14.005 ;
       RECT 12.140 12.875 12.340 14.005 ;
-      RECT 6.380 11.195 6.580 14.005 ;
+      RECT 6.860 11.195 7.060 14.005 ;
   END
 END cml_div2_tail
 

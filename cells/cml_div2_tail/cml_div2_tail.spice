@@ -1,7 +1,7 @@
 * cml_div2_tail: divide-by-2 from two cml_lat_tail latches, written by hand (LVS form).
-* The master is transparent on CK, the slave on CKB; the slave's QB feeds the master's D, so Q
-* toggles once per CK period. Q/QB are the slave outputs.
+* The master is transparent while CK is low, the slave while CK is high; the slave's QB feeds the
+* master's D, so Q toggles after every rising edge of CK (CK - CKB going positive). Q/QB are the slave outputs.
 .SUBCKT cml_div2_tail CK CKB Q QB VB VDD VSS
-XMASTER CK  CKB QB Q   MQ MQB VB VDD VSS cml_lat_tail
-XSLAVE  CKB CK  MQ MQB Q  QB  VB VDD VSS cml_lat_tail
+XMASTER CKB CK  QB Q   MQ MQB VB VDD VSS cml_lat_tail
+XSLAVE  CK  CKB MQ MQB Q  QB  VB VDD VSS cml_lat_tail
 .ENDS

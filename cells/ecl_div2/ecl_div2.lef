@@ -140,8 +140,8 @@ MACRO ecl_div2
       RECT 20.255 16.700 51.265 16.900 ;
       RECT 19.775 15.860 52.465 16.060 ;
       RECT 1.535 15.440 3.265 15.640 ;
-      RECT 2.975 14.600 78.145 14.800 ;
       RECT 0.200 14.600 2.305 14.800 ;
+      RECT 2.975 14.600 78.145 14.800 ;
       RECT 3.455 13.760 78.145 13.960 ;
       RECT 0.200 13.760 1.825 13.960 ;
       RECT 2.015 12.920 3.745 13.120 ;
@@ -183,12 +183,12 @@ MACRO ecl_div2
       RECT 19.820 11.195 20.020 16.105 ;
       RECT 3.020 14.555 3.220 15.685 ;
       RECT 1.580 13.715 1.780 15.685 ;
-      RECT 1.100 11.195 1.300 14.845 ;
+      RECT 0.620 11.195 0.820 14.845 ;
       RECT 2.060 12.875 2.260 14.845 ;
-      RECT 77.420 11.195 77.620 14.845 ;
-      RECT 77.900 11.195 78.100 14.005 ;
+      RECT 77.900 11.195 78.100 14.845 ;
+      RECT 77.420 11.195 77.620 14.005 ;
       RECT 3.500 12.875 3.700 14.005 ;
-      RECT 0.620 11.195 0.820 14.005 ;
+      RECT 1.100 11.195 1.300 14.005 ;
   END
 END ecl_div2
 

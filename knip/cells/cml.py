@@ -43,7 +43,6 @@ PSEUDO_SIZES = LatchSizes(data_w_um=12.0, data_ng=4, latch_w_um=9.0, latch_ng=3,
 
 VIA = rule("V1.a") / 2 + rule("V1.c")          # half-width of a Via1 Metal1 landing
 CLEAR = rule("M1.b")
-ROW_GAP = 0.06                                  # poly ends of stacked rows: Gat.b apart
 
 
 def _column_at_or_after(x: float) -> int:
@@ -227,8 +226,9 @@ def div2_routing(latch: gdstk.Cell, latch_lef: str | None = None):
     latch_lef = latch_lef or lef(latch, lef_pins(latch))
     at = _placements(w)
     wiring = {
-        "master": {"CK": "ck", "CKB": "ckb", "D": "qb", "DB": "q", "Q": "mq", "QB": "mqb"},
-        "slave": {"CK": "ckb", "CKB": "ck", "D": "mq", "DB": "mqb", "Q": "q", "QB": "qb"},
+        # master transparent while CK is low, slave while it is high: Q toggles after CK rises
+        "master": {"CK": "ckb", "CKB": "ck", "D": "qb", "DB": "q", "Q": "mq", "QB": "mqb"},
+        "slave": {"CK": "ck", "CKB": "ckb", "D": "mq", "DB": "mqb", "Q": "q", "QB": "qb"},
     }
     terms, pads = [], {}
     for inst, nets in wiring.items():
@@ -245,7 +245,8 @@ def div2_routing(latch: gdstk.Cell, latch_lef: str | None = None):
 
 
 def cml_div2(name: str, latch: gdstk.Cell, latch_lef: str | None = None) -> gdstk.Cell:
-    """Master and slave latches (clocked in anti-phase, slave QB fed back to master D) abutted in a row,
+    """Master and slave latches (master transparent while CK is low, slave while it is high, so Q toggles
+    after each rising edge of CK; slave QB fed back to master D) abutted in a row,
     the slave mirrored; the channel router wires CK/CKB in from the left, the master's Q/QB to the slave's
     D/DB and the slave's Q/QB back to the master's D/DB, pairs length-matched. The slave's Q/QB pads are
     the divider's output pins."""

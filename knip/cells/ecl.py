@@ -378,7 +378,8 @@ class _Rivals(Mapping):
         from .. import charz
         return {"ecl_div2": charz.Rival("ecl_div2", "ecl", "ecl_div2", PINS, vdd=VDD_V, ck_dc=CK_DC_V, toggle_amp=0.4,
                                         a_max=0.8, grid_ghz=(2, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100),
-                                        bias_cell="bias_ecl", max_step_s=MAX_STEP_S)}
+                                        bias_cell="bias_ecl", max_step_s=MAX_STEP_S,
+                                        check_ghz=30.0, check_amp=0.4, stated_swing_v=0.6)}
 
     def __getitem__(self, key):
         return self._table()[key]
@@ -400,7 +401,6 @@ FT_VCE_V = 1.0                    # about the switching pairs' VCE in the latch
 REPLICA_VCE_V = 0.45              # replica tail collector above its emitter degeneration: the latch's T node
 HEADROOM_GHZ = (10.0, 40.0)       # input frequencies of the headroom transients, at the stated amplitude
 DC_SETTLE_S = 300e-12             # static clock: the state at the end of this run is the DC one
-CI_GHZ, CI_AMP_V, CI_SWING_V = 30.0, 0.4, 0.6   # stated check point: divides, Q-QB p-p at least CI_SWING_V
 
 
 def _corner(name: str):

@@ -143,3 +143,149 @@ def lef_text(name: str) -> str:
     cell = CELLS[name]()
     specs = {p: s for p, s in PIN_SPECS.items() if p in pin_shapes(cell)}
     return lef(cell, specs, cls="CORE", site="CoreSite")
+
+
+# ---------------------------------------------------------------- datasheet (written from measurements)
+
+WHY = {
+    ("P1", "P2"): "stage 1 pull-up, series: X must rise through both within the CLK-low half",
+    ("N1",): "stage 1 pull-down: X also falls during CLK high, so it has the whole period",
+    ("P3",): "Y precharge in the low half; wider only loads CLK",
+    ("N2", "N3"): "Y evaluate, series: the first step of the toggle loop after the CLK edge; N2 is lifted off "
+                  "the rail by M1.b, and its width is the most that stays NW.d below the NWell band",
+    ("P4",): "S3 rise, the slowest edge of the loop: the tallest PMOS between the NWell edge (NW.c) and the "
+             "ntap strip (pSD.d1); the schematic sweep gained f_max up to this width",
+    ("N4", "N5"): "S3 fall, series: only discharge S3 in the high half; wider loads CLK and Y and was slower",
+    ("P6", "N6"): "Q inverter: drives Q and the QB inverter",
+    ("P7", "N7"): "QB inverter: small, QB is not on the loop",
+}
+
+_INTRO = {
+    "tspc_dff": "A true single-phase clock (Yuan–Svensson) rising-edge D flip-flop with buffered outputs: stage 1 "
+                "X = !D while CLK is low (P1–P2 series from VDD, N1), stage 2 Y = !X evaluated on CLK high and "
+                "precharged on CLK low (P3, N2–N3), stage 3 S3 = !Y held through CLK low (P4, N4–N5), then "
+                "Q = !S3 and QB = !Q (static inverters, so no pin ever loads a dynamic node). Pins: `D`, `CLK` "
+                "(Metal1 gate links; CLK also on its own Metal2 run), `Q`, `QB` (Metal1 spines), `VDD`/`VSS`.",
+    "tspc_div2": "The same TSPC flip-flop with its stage-3 output S3 (= QB) fed back to D inside the cell: Q "
+                 "toggles on every rising CLK edge. Built as the rival of a CML divider for the first stage of "
+                 "a radar PLL. Pins: `CLK` (Metal1 gate link, and its own Metal2 run), `Q`, `QB` (Metal1 "
+                 "spines), `VDD`/`VSS`.",
+}
+
+
+def _lib_value(lib: str, cell: str, pattern: str) -> float:
+    import re
+    body = lib[lib.index(f"cell ({cell})"):]
+    return float(re.search(pattern, body, re.S).group(1))
+
+
+def _liberty_rows(name: str) -> list[str]:
+    """Middle table point (CLK slew, load) and the scalar figures of both libraries."""
+    from .. import liberty as lib_
+    libs = {s: lib_.lib_path(name, s).read_text() for s in lib_.CORNERS}
+    mid = lambda lib, pin, t: lib_.read_table(lib, name, pin, t)[1][1]
+    rows = ["| | typ | slow |", "|---|---|---|"]
+
+    def row(label: str, fn) -> None:
+        rows.append(f"| {label} | " + " | ".join(fn(libs[s]) for s in lib_.CORNERS) + " |")
+
+    for pin in ("Q", "QB"):
+        row(f"CLK→{pin} rise / fall (ns)", lambda lib, p=pin: f"{mid(lib, p, 'cell_rise'):.3f} / {mid(lib, p, 'cell_fall'):.3f}")
+        row(f"{pin} transition rise / fall (ns)",
+            lambda lib, p=pin: f"{mid(lib, p, 'rise_transition'):.3f} / {mid(lib, p, 'fall_transition'):.3f}")
+    if name == "tspc_dff":
+        import re
+
+        def worst(lib: str, kind: str) -> str:
+            d_pin = lib[lib.index(f"cell ({name})"):]
+            d_pin = d_pin[d_pin.index("pin (D)"):d_pin.index("pin (Q)")]
+            block = d_pin[d_pin.index(f"timing_type : {kind}_rising;"):]
+            vals = []
+            for t in ("rise_constraint", "fall_constraint"):
+                m = re.search(rf"{t} \(constraint_2x2\) \{{.*?values \((.*?)\);", block, re.S)
+                vals.append(max(float(v) for r in re.findall(r'"([^"]*)"', m.group(1)) for v in r.split(",")))
+            return f"{vals[0]:.3f} / {vals[1]:.3f}"
+        row("setup, D rise / fall, worst of the table (ns)", lambda lib: worst(lib, "setup"))
+        row("hold, D rise / fall, worst of the table (ns)", lambda lib: worst(lib, "hold"))
+    row("min_period (ns)", lambda lib: f"{_lib_value(lib, name, r'min_period : ([0-9.]+);'):.3f} "
+                                       f"({1 / _lib_value(lib, name, r'min_period : ([0-9.]+);'):.2f} GHz)")
+    for pin in (["CLK", "D"] if name == "tspc_dff" else ["CLK"]):
+        pattern = rf"pin \({pin}\) \{{.*?capacitance : ([0-9.]+);"
+        row(f"{pin} capacitance (fF)", lambda lib, pat=pattern: f"{_lib_value(lib, name, pat) * 1e3:.1f}")
+    row("leakage, mean of Q = 0 and 1, CLK low (nW)",
+        lambda lib: f"{_lib_value(lib, name, r'cell_leakage_power : ([0-9.]+);') / 1e3:.1f}")
+    return rows
+
+
+def _rowbench_rows() -> list[str]:
+    from .. import rowbench
+    found = {c: rowbench.load(c) for c in rowbench.CORNERS}
+    if not all(found.values()):
+        return ["(not measured yet: run `make characterise`)"]
+    rows = ["| divider | corner | f_max (GHz) | energy per output cycle (fJ, at) | leakage (nW) |", "|---|---|---|---|---|"]
+    for name in ("tspc_div2", "dfrbp_div2"):
+        for c, r in found.items():
+            m = r[name]
+            rows.append(f"| {'**tspc_div2**' if name == 'tspc_div2' else 'kit `sg13g2_dfrbp_1`, QN → D'} | {c} ({r['lib_corner']}) "
+                        f"| {m['fmax_ghz']:.2f} | {m['energy_fj']:.1f} at {r['energy_at_ghz']:g} GHz | {m['leakage_nw']:.2f} |")
+    ratios = ", ".join(f"{c}: {r['tspc_div2']['fmax_ghz'] / r['dfrbp_div2']['fmax_ghz']:.2f} × the f_max, "
+                       f"{r['tspc_div2']['energy_fj'] / r['dfrbp_div2']['energy_fj']:.2f} × the energy"
+                       for c, r in found.items())
+    return rows + ["", f"tspc_div2 against the kit flop: {ratios}."]
+
+
+def datasheet_text(name: str) -> str:
+    from .. import catalog, charz, liberty, report
+    from ..netlist import logical_lines
+    t = row.template()
+    area, kit_area = liberty.area_um2(name), charz.area_um2(charz.KIT_BASELINE)
+    width = round(area / t.height_um, 2)
+    devices = sum(1 for line in logical_lines(catalog.entry(name).schematic.read_text()) if line.split()[0][0].upper() == "M")
+    lines = [
+        f"# {name} — TSPC {'divide-by-2' if name == 'tspc_div2' else 'D flip-flop'} row cell", "",
+        _INTRO[name], "",
+        f"Views beside this file: `{name}.spice` (hand-written schematic), `{name}.lef`, `{name}.lib` / "
+        f"`{name}_slow.lib` (Liberty from our ngspice runs), `{name}.v` (Verilog with specify from the typical "
+        "Liberty). Generator: `knip/cells/tspc.py`. Every number below is written from the measurements "
+        "(`python -m knip report`).", "",
+        "| item | value |", "|---|---|",
+        f"| size | {width:.2f} × {t.height_um:.2f} µm ({round(width / t.site_w_um)} CoreSites), **{area:.2f} µm²** "
+        f"(kit `{charz.KIT_BASELINE}`: {kit_area:.2f} µm²) |",
+        f"| rails | Metal1 VSS y = {t.vss_rail.y0:.2f}..{t.vss_rail.y1:.2f} µm, VDD y = {t.vdd_rail.y0:.2f}..{t.vdd_rail.y1:.2f} µm, as the kit's rows |",
+        f"| devices | {devices} lv MOS, l = 0.13 µm (hand-written schematic `{name}.spice`) |",
+        "| taps | **carries its own taps**: contacted ptap/ntap strips under both rails over the full width, like the "
+        "kit cells; a lone cell passes the kit DRC including LU.b |",
+        "| sign-off | kit DRC (full deck) 0 errors; kit LVS match; between kit cells in flipped/mirrored rows 0 errors "
+        "(`tests/test_tspc*.py`); placed and routed in the ORFS block (`tests/test_block.py`) |",
+        "| extractor of record | Magic R+C (`knip.extract.magic`) |", "",
+        "## Liberty (`{0}.lib` typ 1.20 V 25 °C, `{0}_slow.lib` mos_ss 1.08 V 125 °C)".format(name), "",
+        f"From `make liberty` (ngspice on the Magic R+C netlist; method in the README). Delays at the middle "
+        f"table point (CLK slew {liberty.SLEWS_NS[1]:g} ns, load {liberty.LOADS_PF[1] * 1e3:g} fF), kit "
+        "thresholds (50 % delay, 20/80 % transition).", "",
+        *_liberty_rows(name), "",
+        "## Against the kit flop (square clock, knip.rowbench)", "",
+        "Both dividers after Magic R+C extraction on the same bench: a square clock with edges of min(5 % T, "
+        "20 ps), 2 fF on Q; tspc_dff measures as tspc_div2 (the same flop).", "",
+        *_rowbench_rows(), "",
+    ]
+    if name == "tspc_div2":
+        lines += ["## Shared first-stage bench (sine clock, knip.charz)", "",
+                  "The bench every first-stage rival takes: a sine clock around VDD/2, 5 fF on each output; the "
+                  "stated amplitude of CMOS rivals is rail to rail (600 mV peak). A sine's slope is what a VCO "
+                  "gives, and a dynamic flop is slower on it than on the square clock above: its precharge and "
+                  "evaluate devices conduct together while the clock crosses mid-rail.", "",
+                  *report.measured_rows(name), ""]
+    lines += ["## Sizing (all l = 0.13 µm, one finger each)", "", "| device | w (µm) | why |", "|---|---|---|"]
+    for devs, why in WHY.items():
+        lines.append(f"| {', '.join(devs)} | {', '.join(f'{SIZES_UM[d]:g}' for d in devs)} | {why} |")
+    lines += ["", "## Caveats", "",
+              "* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** "
+              "clock frequency (leakage); it is far below any PLL reference rate but not characterised.",
+              "* The leakage is our ngspice figure with the kit's PSP models; the kit flop measured the same way is "
+              "in the table above (its own .lib states less).",
+              "* It powers up in either state (no reset); the Verilog model starts at Q = 0.",
+              "* Setup/hold are pass/fail bisections (D captured or not, 8 ps resolution), not a 10 % push-out "
+              "criterion." if name == "tspc_dff" else "* Its shared-bench toggle rate (sine clock) is below the square-"
+              "clock f_max: drive it from a buffer with sharp edges where the last GHz matters."]
+    return "\n".join(lines) + "\n"
+

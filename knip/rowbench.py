@@ -1,0 +1,68 @@
+"""The row-cell divider against the kit's sg13g2_dfrbp_1 wired as a ÷2 (QN -> D, RESET_B high), both
+after Magic R+C extraction, on the Liberty benches' square clock (knip.liberty.divider_wave: edges of
+min(5 % T, 20 ps), 2 fF on Q): highest toggle rate, energy per output cycle at a rate both reach, and
+leakage. The shared sine-clock bench of every first-stage rival is knip.charz; this one isolates the
+flops from the clock's slope.
+
+Results: build/char/rowbench/<corner>.json, read by the TSPC datasheets and asserted by
+tests/test_tspc_speed.py. The ngspice runs of a second caller are memoised (knip.sim), so the test and
+`make characterise` share one measurement."""
+from __future__ import annotations
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import extract, kit, liberty
+from .kit import BUILD
+from .netlist import subckt_ports
+
+KIT_FLOP = "sg13g2_dfrbp_1"
+# corner -> (Liberty corner, a toggle rate both dividers reach there, for the energy figure)
+CORNERS = {"tt": (liberty.TYP, 2.0e9), "ss": (liberty.SLOW, 1.0e9)}
+WORK = BUILD / "char" / "rowbench"
+
+
+def kit_divider(out_dir: Path) -> liberty.Dut:
+    """sg13g2_dfrbp_1 from the kit GDS, Magic R+C, wrapped as a divider with the pins of ours."""
+    gds = kit.kit_file("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+    rc = extract.magic(gds, KIT_FLOP, out_dir)["rc"].read_text()
+    ports = subckt_ports(rc, KIT_FLOP)
+    wiring = {"D": "QB", "Q_N": "QB", "RESET_B": "VDD"}
+    wrapper = (f".subckt dfrbp_div2 CLK Q QB VDD VSS\nXk {' '.join(wiring.get(p, p) for p in ports)} {KIT_FLOP}\n"
+               ".ends\n")
+    return liberty.Dut("dfrbp_div2", rc + wrapper, ("CLK", "Q", "QB", "VDD", "VSS"))
+
+
+def _duts() -> dict[str, liberty.Dut]:
+    return {"tspc_div2": liberty.extracted("tspc_div2", WORK / "tspc_div2" / "magic"),
+            "dfrbp_div2": kit_divider(WORK / "dfrbp_div2" / "magic")}
+
+
+def measure(corner: str) -> dict:
+    """f_max (GHz), energy per output cycle (fJ) and leakage (nW, mean of Q low and high, CLK low) of
+    both dividers at one corner; written to build/char/rowbench/<corner>.json and returned."""
+    if corner not in CORNERS:
+        raise KeyError(f"unknown corner {corner!r} for the row-cell bench; known: {', '.join(CORNERS)}")
+    pvt, common_hz = CORNERS[corner]
+    with kit.file_lock(WORK / f"{corner}.lock"):
+        duts = _duts()
+
+        def one(name: str) -> dict:
+            dut, work = duts[name], WORK / name / corner
+            leak = [liberty.leakage_pw(dut, pvt, q, work) for q in (False, True)]
+            return {"fmax_ghz": round(liberty.fmax_hz(dut, pvt, work) / 1e9, 3),
+                    "energy_fj": round(liberty.energy_per_output_cycle_pj(dut, pvt, common_hz, work) * 1e3, 2),
+                    "leakage_nw": round(sum(leak) / 2 / 1e3, 3)}
+
+        with ThreadPoolExecutor(2) as pool:
+            found = dict(zip(duts, pool.map(one, duts)))
+        result = {"corner": corner, "lib_corner": pvt.lib_name, "energy_at_ghz": common_hz / 1e9,
+                  "extractor": "Magic R+C", **found}
+        (WORK / f"{corner}.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def load(corner: str) -> dict | None:
+    path = WORK / f"{corner}.json"
+    return json.loads(path.read_text()) if path.is_file() else None

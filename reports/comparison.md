@@ -4,18 +4,18 @@ Every figure is from the extracted netlist (Magic R+C (kit magicrc, ext2spice wi
 
 | rival | corner | supply V | current mA | power mW | swing Q p-p V | swing Q-QB p-p V | self-osc. GHz | toggle GHz (at amplitude) | 200 mV band GHz | area um2 | GHz/mW |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| cml_div2_tail | tt | 1.20 | 1.99 | 2.39 | 0.600 | 1.198 | 2.78 | 7.77 (400 mV) | 6.0-6.7 | 619.3 | 3.25 |
-| cml_div2_tail | ss | 1.08 | 1.22 | 1.32 | 0.380 | 0.758 | 2.52 | 6.46 (400 mV) | 4.0-5.8 | 619.3 | 4.90 |
-| cml_div2_pseudo | tt | 1.20 | 2.89 | 3.47 | 0.624 | 1.246 | 3.50 | 10.29 (400 mV) | 6.0-8.9 | 696.7 | 2.97 |
-| cml_div2_pseudo | ss | 1.08 | 1.69 | 1.82 | 0.432 | 0.860 | - | 8.00 (400 mV) | 6.0-7.4 | 696.7 | 4.39 |
-| tspc_div2 | tt | 1.20 | 0.05 | 0.06 | 1.259 | 2.457 | 0.73 | 4.35 (600 mV) | 0.5-1.4 | 43.5 | 76.32 |
-| tspc_div2 | ss | 1.08 | 0.04 | 0.04 | 1.137 | 2.214 | - | 3.25 (600 mV) | 0.5-0.9 | 43.5 | 72.31 |
-| dfrbp_div2 | tt | 1.20 | 0.06 | 0.07 | 1.277 | 2.447 | - | 2.38 (600 mV) | 0.5-1.9 | 52.6 | 33.88 |
-| dfrbp_div2 | ss | 1.08 | 0.05 | 0.06 | 1.155 | 2.205 | - | 1.49 (600 mV) | 0.5-1.1 | 52.6 | 26.71 |
-| ecl_div2 | tt | 2.50 | 10.60 | 26.51 | 0.510 | 0.915 | 21.97 | 89.71 (400 mV) | 10.0-86.1 | 1587.0 | 3.38 |
-| ecl_div2 | ss | 2.25 | 7.56 | 17.01 | 0.422 | 0.760 | 18.19 | 58.19 (400 mV) | 10.0-56.7 | 1587.0 | 3.42 |
+| cml_div2_tail | tt | 1.20 | 1.99 | 2.39 | 0.599 | 1.197 | 2.78 | 7.77 (400 mV) | 4.2-6.7 | 619.3 | 3.25 |
+| cml_div2_tail | ss | 1.08 | 1.22 | 1.32 | 0.379 | 0.758 | 2.52 | 6.34 (400 mV) | 3.7-5.8 | 619.3 | 4.81 |
+| cml_div2_pseudo | tt | 1.20 | 2.89 | 3.47 | 0.624 | 1.246 | 3.50 | 10.15 (400 mV) | 4.8-8.9 | 696.7 | 2.92 |
+| cml_div2_pseudo | ss | 1.08 | 1.69 | 1.82 | 0.432 | 0.860 | - | 8.13 (400 mV) | 5.0-7.4 | 696.7 | 4.46 |
+| tspc_div2 | tt | 1.20 | 0.05 | 0.06 | 1.259 | 2.457 | 0.73 | 4.35 (600 mV) | <=0.5-1.4 | 43.5 | 76.32 |
+| tspc_div2 | ss | 1.08 | 0.04 | 0.04 | 1.137 | 2.214 | - | 3.25 (600 mV) | <=0.5-0.9 | 43.5 | 72.31 |
+| dfrbp_div2 | tt | 1.20 | 0.06 | 0.07 | 1.277 | 2.447 | - | 2.38 (600 mV) | <=0.5-1.9 | 52.6 | 33.88 |
+| dfrbp_div2 | ss | 1.08 | 0.05 | 0.06 | 1.155 | 2.205 | - | 1.49 (600 mV) | <=0.5-1.1 | 52.6 | 26.71 |
+| ecl_div2 | tt | 2.50 | 10.60 | 26.50 | 0.506 | 0.914 | 21.97 | 90.00 (400 mV) | 2.8-88.7 | 1587.0 | 3.40 |
+| ecl_div2 | ss | 2.25 | 7.56 | 17.01 | 0.419 | 0.759 | 18.19 | 57.56 (400 mV) | 3.1-56.7 | 1587.0 | 3.38 |
 
-**Which first stage.** A 24 GHz radar PLL: at 24 GHz take **ecl_div2**: its 200 mV band holds 24 GHz at tt and ss (26.51 mW at tt). A 77 GHz radar PLL divided by 2 first (38.5 GHz into this stage): at 38.5 GHz take **ecl_div2**: its 200 mV band holds 38.5 GHz at tt and ss (26.51 mW at tt). Figures are from the extracted netlists (Magic R+C (kit magicrc, ext2spice with extresist)); the reference papers' numbers are context only (other processes).
+**Which first stage.** A 24 GHz radar PLL: at 24 GHz take **ecl_div2**: its 200 mV band holds 24 GHz at tt and ss (26.50 mW at tt). A 77 GHz radar PLL divided by 2 first (38.5 GHz into this stage): at 38.5 GHz take **ecl_div2**: its 200 mV band holds 38.5 GHz at tt and ss (26.50 mW at tt). Figures are from the extracted netlists (Magic R+C (kit magicrc, ext2spice with extresist)); the reference papers' numbers are context only (other processes).
 
 Context only, from the reference papers (other processes, not comparable figures):
 

@@ -42,14 +42,16 @@ self-oscillation. The 24 GHz stage is the ECL rival's (see reports/comparison.md
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
 | supply current (mA) | 1.995 | 1.221 |
 | power (mW) | 2.394 | 1.319 |
-| output swing Q, single-ended p-p (V) | 0.600 at 4.00 GHz | 0.380 at 4.00 GHz |
-| output swing Q-QB p-p (V) | 1.198 | 0.758 |
-| clock-to-Q delay (ps) | 168.9 | 181.2 |
-| highest toggle rate (GHz, input amplitude) | 7.77 (400 mV) | 6.46 (400 mV) |
+| output swing Q, single-ended p-p (V) | 0.599 at 4.00 GHz | 0.379 at 4.00 GHz |
+| output swing Q-QB p-p (V) | 1.197 | 0.758 |
+| clock-to-Q delay (ps, rising clock crossing to output crossing) | 43.9 | 56.2 |
+| highest toggle rate (GHz, input amplitude) | 7.77 (400 mV) | 6.34 (400 mV) |
 | self-oscillation (GHz, output) | 2.78 | 2.52 |
-| band divided at 200 mV (GHz) | 6.0-6.7 | 4.0-5.8 |
+| band divided at 200 mV (GHz) | 4.2-6.7 | 3.7-5.8 |
 | area (um2, prBoundary) | 619.3 | 619.3 |
-| time-step check: swing at step, step/2 (V) | 0.600, 0.600 | 0.380, 0.380 |
+| time-step check: swing at step, step/2 (V) | 0.599, 0.599 | 0.379, 0.379 |
+
+Stated point, checked in CI at tt and ss on the extracted netlist (`tests/test_models.py`): at 2 GHz and 600 mV input it divides, follows its Verilog model (clock edge and output sequence) and gives at least 0.6 V Q-QB p-p.
 
 Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_cml_div2_tail.png).
 

@@ -31,15 +31,17 @@ The latch is measured in its divider `cml_div2_pseudo`: current per latch is hal
 | figure | tt | ss |
 |---|---|---|
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
-| supply current (mA) | 2.892 | 1.686 |
-| power (mW) | 3.470 | 1.821 |
+| supply current (mA) | 2.892 | 1.687 |
+| power (mW) | 3.471 | 1.821 |
 | output swing Q, single-ended p-p (V) | 0.624 at 6.00 GHz | 0.432 at 4.00 GHz |
 | output swing Q-QB p-p (V) | 1.246 | 0.860 |
-| clock-to-Q delay (ps) | 124.3 | 172.4 |
-| highest toggle rate (GHz, input amplitude) | 10.29 (400 mV) | 8.00 (400 mV) |
+| clock-to-Q delay (ps, rising clock crossing to output crossing) | 40.9 | 47.4 |
+| highest toggle rate (GHz, input amplitude) | 10.15 (400 mV) | 8.13 (400 mV) |
 | self-oscillation (GHz, output) | 3.50 | - |
-| band divided at 200 mV (GHz) | 6.0-8.9 | 6.0-7.4 |
+| band divided at 200 mV (GHz) | 4.8-8.9 | 5.0-7.4 |
 | area (um2, prBoundary) | 696.7 | 696.7 |
 | time-step check: swing at step, step/2 (V) | 0.624, 0.625 | 0.432, 0.432 |
+
+Stated point, checked in CI at tt and ss on the extracted netlist (`tests/test_models.py`): at 2 GHz and 600 mV input it divides, follows its Verilog model (clock edge and output sequence) and gives at least 0.6 V Q-QB p-p.
 
 Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_cml_div2_pseudo.png).

@@ -40,13 +40,13 @@ Transients at 10, 40 GHz input, 400 mV differential peak; DC with the clock held
 
 | devices | corner | VCE max DC / transient (V) | VBC max forward DC / transient (V) | VCB max reverse (V) | vs vce_max |
 |---|---|---|---|---|---|
-| QD/QDB/QLA/QLB (data and latch pairs) | tt (hbt_typ) | 0.972 / 1.164 | 0.566 / 0.598 | 0.610 | below 1.6 V by 0.44 V |
-| QC/QCB (clock pairs) | tt (hbt_typ) | 0.999 / 1.061 | 0.272 / 0.541 | 0.435 | below 1.6 V by 0.54 V |
-| QT (tails) | tt (hbt_typ) | 0.591 / 0.581 | 0.370 / 0.506 | -0.363 | below 1.6 V by 1.02 V |
+| QD/QDB/QLA/QLB (data and latch pairs) | tt (hbt_typ) | 0.969 / 1.168 | 0.571 / 0.598 | 0.610 | below 1.6 V by 0.43 V |
+| QC/QCB (clock pairs) | tt (hbt_typ) | 0.994 / 1.062 | 0.272 / 0.552 | 0.431 | below 1.6 V by 0.54 V |
+| QT (tails) | tt (hbt_typ) | 0.592 / 0.581 | 0.369 / 0.505 | -0.363 | below 1.6 V by 1.02 V |
 | QREF (bias_ecl, diode) | tt (hbt_typ) | 0.840 / 0.843 | 0.000 / 0.000 | -0.000 | below 1.6 V by 0.76 V |
-| QD/QDB/QLA/QLB (data and latch pairs) | ss (hbt_wcs) | 0.885 / 1.067 | 0.413 / 0.452 | 0.458 | below 1.6 V by 0.53 V |
-| QC/QCB (clock pairs) | ss (hbt_wcs) | 1.010 / 0.974 | 0.275 / 0.486 | 0.538 | below 1.6 V by 0.63 V |
-| QT (tails) | ss (hbt_wcs) | 0.581 / 0.566 | 0.298 / 0.437 | -0.292 | below 1.6 V by 1.03 V |
+| QD/QDB/QLA/QLB (data and latch pairs) | ss (hbt_wcs) | 0.881 / 1.061 | 0.419 / 0.441 | 0.457 | below 1.6 V by 0.54 V |
+| QC/QCB (clock pairs) | ss (hbt_wcs) | 0.933 / 0.975 | 0.276 / 0.493 | 0.454 | below 1.6 V by 0.63 V |
+| QT (tails) | ss (hbt_wcs) | 0.579 / 0.566 | 0.300 / 0.436 | -0.294 | below 1.6 V by 1.03 V |
 | QREF (bias_ecl, diode) | ss (hbt_wcs) | 0.754 / 0.758 | 0.000 / 0.000 | -0.000 | below 1.6 V by 0.84 V |
 
 ## Measured (ecl_div2, extracted)
@@ -54,16 +54,18 @@ Transients at 10, 40 GHz input, 400 mV differential peak; DC with the clock held
 | figure | tt | ss |
 |---|---|---|
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 2.50 V | mos_ss / hbt_wcs / res_wcs, 125 C, 2.25 V |
-| supply current (mA) | 10.602 | 7.559 |
-| power (mW) | 26.505 | 17.009 |
-| output swing Q, single-ended p-p (V) | 0.510 at 50.00 GHz | 0.422 at 30.00 GHz |
-| output swing Q-QB p-p (V) | 0.915 | 0.760 |
-| clock-to-Q delay (ps) | 16.7 | 25.6 |
-| highest toggle rate (GHz, input amplitude) | 89.71 (400 mV) | 58.19 (400 mV) |
+| supply current (mA) | 10.601 | 7.559 |
+| power (mW) | 26.503 | 17.008 |
+| output swing Q, single-ended p-p (V) | 0.506 at 50.00 GHz | 0.419 at 30.00 GHz |
+| output swing Q-QB p-p (V) | 0.914 | 0.759 |
+| clock-to-Q delay (ps, rising clock crossing to output crossing) | 6.7 | 8.9 |
+| highest toggle rate (GHz, input amplitude) | 90.00 (400 mV) | 57.56 (400 mV) |
 | self-oscillation (GHz, output) | 21.97 | 18.19 |
-| band divided at 200 mV (GHz) | 10.0-86.1 | 10.0-56.7 |
+| band divided at 200 mV (GHz) | 2.8-88.7 | 3.1-56.7 |
 | area (um2, prBoundary) | 1587.0 | 1587.0 |
-| time-step check: swing at step, step/2 (V) | 0.510, 0.512 | 0.422, 0.423 |
+| time-step check: swing at step, step/2 (V) | 0.506, 0.508 | 0.419, 0.420 |
+
+Stated point, checked in CI at tt and ss on the extracted netlist (`tests/test_models.py`): at 30 GHz and 400 mV input it divides, follows its Verilog model (clock edge and output sequence) and gives at least 0.6 V Q-QB p-p.
 
 Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_ecl_div2.png).
 

@@ -1,50 +1,64 @@
 # tspc_dff — TSPC D flip-flop row cell
 
-A true single-phase clock (Yuan–Svensson) rising-edge D flip-flop with buffered outputs:
-stage 1 X = !D while CLK is low (P1–P2 series from VDD, N1), stage 2 Y = !X evaluated on CLK
-high and precharged on CLK low (P3, N2–N3), stage 3 S3 = !Y held through CLK low (P4, N4–N5),
-then Q = !S3 and QB = !Q (static inverters, so no pin ever loads a dynamic node). Pins: `D`, `CLK`
-(Metal1 gate links; CLK also on its own Metal2 run), `Q`, `QB` (Metal1 spines), `VDD`/`VSS`
-(Metal1 rails, 0.44 µm, centred on y = 3.78 and y = 0).
+A true single-phase clock (Yuan–Svensson) rising-edge D flip-flop with buffered outputs: stage 1 X = !D while CLK is low (P1–P2 series from VDD, N1), stage 2 Y = !X evaluated on CLK high and precharged on CLK low (P3, N2–N3), stage 3 S3 = !Y held through CLK low (P4, N4–N5), then Q = !S3 and QB = !Q (static inverters, so no pin ever loads a dynamic node). Pins: `D`, `CLK` (Metal1 gate links; CLK also on its own Metal2 run), `Q`, `QB` (Metal1 spines), `VDD`/`VSS`.
+
+Views beside this file: `tspc_dff.spice` (hand-written schematic), `tspc_dff.lef`, `tspc_dff.lib` / `tspc_dff_slow.lib` (Liberty from our ngspice runs), `tspc_dff.v` (Verilog with specify from the typical Liberty). Generator: `knip/cells/tspc.py`. Every number below is written from the measurements (`python -m knip report`).
 
 | item | value |
 |---|---|
 | size | 11.52 × 3.78 µm (24 CoreSites), **43.55 µm²** (kit `sg13g2_dfrbp_1`: 52.62 µm²) |
-| devices | 13 × l = 0.13 µm lv MOS (hand-written schematic `tspc_dff.spice`) |
+| rails | Metal1 VSS y = -0.22..0.22 µm, VDD y = 3.56..4.00 µm, as the kit's rows |
+| devices | 13 lv MOS, l = 0.13 µm (hand-written schematic `tspc_dff.spice`) |
 | taps | **carries its own taps**: contacted ptap/ntap strips under both rails over the full width, like the kit cells; a lone cell passes the kit DRC including LU.b |
-| sign-off | kit DRC (full deck) 0 errors; kit LVS match; D/CLK labels swapped → LVS mismatch; between kit cells in flipped/mirrored rows 0 errors (`tests/test_tspc*.py`) |
+| sign-off | kit DRC (full deck) 0 errors; kit LVS match; between kit cells in flipped/mirrored rows 0 errors (`tests/test_tspc*.py`); placed and routed in the ORFS block (`tests/test_block.py`) |
 | extractor of record | Magic R+C (`knip.extract.magic`) |
 
 ## Liberty (`tspc_dff.lib` typ 1.20 V 25 °C, `tspc_dff_slow.lib` mos_ss 1.08 V 125 °C)
 
-From `python -m knip.liberty` (ngspice on the Magic R+C netlist; see the README for the method).
-Delays at the middle table point (CLK slew 0.12 ns, load 6 fF); constraints at 0.02/0.4 ns slews.
+From `make liberty` (ngspice on the Magic R+C netlist; method in the README). Delays at the middle table point (CLK slew 0.12 ns, load 6 fF), kit thresholds (50 % delay, 20/80 % transition).
 
 | | typ | slow |
 |---|---|---|
-| CLK→Q rise / fall | 0.136 / 0.158 ns | 0.194 / 0.237 ns |
-| CLK→QB rise / fall | 0.201 / 0.187 ns | 0.305 / 0.280 ns |
-| setup (D rise / fall), worst | 0.058 / 0.156 ns | 0.081 / 0.255 ns |
-| hold (D rise / fall), worst | 0.086 / −0.041 ns | 0.128 / -0.059 ns |
-| min_period (wired QB → D at the pins) | 0.185 ns (5.42 GHz) | 0.305 ns (3.28 GHz) |
-| CLK / D capacitance | 7.7 / 3.4 fF | 7.5 / 3.2 fF |
-| leakage | 8.7 nW | 9.5 nW |
+| CLK→Q rise / fall (ns) | 0.136 / 0.158 | 0.194 / 0.237 |
+| Q transition rise / fall (ns) | 0.054 / 0.051 | 0.082 / 0.083 |
+| CLK→QB rise / fall (ns) | 0.201 / 0.187 | 0.305 / 0.280 |
+| QB transition rise / fall (ns) | 0.059 / 0.061 | 0.091 / 0.103 |
+| setup, D rise / fall, worst of the table (ns) | 0.058 / 0.156 | 0.081 / 0.255 |
+| hold, D rise / fall, worst of the table (ns) | 0.086 / -0.041 | 0.128 / -0.059 |
+| min_period (ns) | 0.185 (5.42 GHz) | 0.305 (3.28 GHz) |
+| CLK capacitance (fF) | 7.7 | 7.5 |
+| D capacitance (fF) | 3.4 | 3.2 |
+| leakage, mean of Q = 0 and 1, CLK low (nW) | 8.7 | 9.5 |
 
-The leakage is our ngspice figure with the kit's PSP models (mean of Q = 0 and Q = 1, CLK low).
-The same measurement on the kit's `sg13g2_dfrbp_1` (Magic R+C, typ) gives 3.07 nW (Q = 0) and
-0.67 nW (Q = 1), mean 1.9 nW (its .lib says 567 pW): the TSPC cells leak about 4–5 × more, the
-price of wide, short devices on a dynamic node that is never restored while CLK is low.
+## Against the kit flop (square clock, knip.rowbench)
 
-## Sizing
+Both dividers after Magic R+C extraction on the same bench: a square clock with edges of min(5 % T, 20 ps), 2 fF on Q; tspc_dff measures as tspc_div2 (the same flop).
 
-Same devices and reasons as `tspc_div2` (see its datasheet): the sizing targets the toggle loop
-CLK↑ → Y↓ (N2–N3) → S3↑ (P4) → X (P1–P2 / N1); P4 at 1.24 µm is the largest PMOS the row allows
-and was worth +13 % f_max in the schematic sweep, N4/N5 are kept small because they only load CLK
-and Y. The output inverters (Q 1.0/0.5 µm, QB 0.6/0.3 µm) isolate S3 from the pins.
+| divider | corner | f_max (GHz) | energy per output cycle (fJ, at) | leakage (nW) |
+|---|---|---|---|---|
+| **tspc_div2** | tt (typ_1p20V_25C) | 6.29 | 47.0 at 2 GHz | 10.86 |
+| **tspc_div2** | ss (slow_1p08V_125C) | 3.91 | 37.8 at 1 GHz | 12.82 |
+| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | 129.2 at 2 GHz | 7.88 |
+| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | 103.5 at 1 GHz | 12.11 |
+
+tspc_div2 against the kit flop: tt: 2.38 × the f_max, 0.36 × the energy, ss: 2.41 × the f_max, 0.37 × the energy.
+
+## Sizing (all l = 0.13 µm, one finger each)
+
+| device | w (µm) | why |
+|---|---|---|
+| P1, P2 | 1, 1 | stage 1 pull-up, series: X must rise through both within the CLK-low half |
+| N1 | 0.5 | stage 1 pull-down: X also falls during CLK high, so it has the whole period |
+| P3 | 0.8 | Y precharge in the low half; wider only loads CLK |
+| N2, N3 | 0.66, 0.96 | Y evaluate, series: the first step of the toggle loop after the CLK edge; N2 is lifted off the rail by M1.b, and its width is the most that stays NW.d below the NWell band |
+| P4 | 1.24 | S3 rise, the slowest edge of the loop: the tallest PMOS between the NWell edge (NW.c) and the ntap strip (pSD.d1); the schematic sweep gained f_max up to this width |
+| N4, N5 | 0.66, 0.52 | S3 fall, series: only discharge S3 in the high half; wider loads CLK and Y and was slower |
+| P6, N6 | 1, 0.5 | Q inverter: drives Q and the QB inverter |
+| P7, N7 | 0.6, 0.3 | QB inverter: small, QB is not on the loop |
 
 ## Caveats
 
-* Dynamic: S3 floats while CLK is low, X and Y while CLK is high; there is a lowest clock
-  frequency (not characterised). Do not gate CLK for long with data to keep.
-* Setup/hold are pass/fail bisections (D captured or not, 8 ps resolution), not a 10 % push-out
-  criterion.
+* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** clock frequency (leakage); it is far below any PLL reference rate but not characterised.
+* The leakage is our ngspice figure with the kit's PSP models; the kit flop measured the same way is in the table above (its own .lib states less).
+* It powers up in either state (no reset); the Verilog model starts at Q = 0.
+* Setup/hold are pass/fail bisections (D captured or not, 8 ps resolution), not a 10 % push-out criterion.

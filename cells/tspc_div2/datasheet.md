@@ -1,63 +1,81 @@
 # tspc_div2 — TSPC divide-by-2 row cell
 
-A true single-phase clock (Yuan–Svensson) flip-flop whose stage-3 output S3 (= QB) is fed back to
-D inside the cell: Q toggles on every rising CLK edge. Built as the rival of a CML divider for the
-first stage of a radar PLL. Pins: `CLK` (Metal1 gate link, and its own Metal2 run), `Q`, `QB`
-(Metal1 spines), `VDD`/`VSS` (Metal1 rails, 0.44 µm, centred on y = 3.78 and y = 0).
+The same TSPC flip-flop with its stage-3 output S3 (= QB) fed back to D inside the cell: Q toggles on every rising CLK edge. Built as the rival of a CML divider for the first stage of a radar PLL. Pins: `CLK` (Metal1 gate link, and its own Metal2 run), `Q`, `QB` (Metal1 spines), `VDD`/`VSS`.
+
+Views beside this file: `tspc_div2.spice` (hand-written schematic), `tspc_div2.lef`, `tspc_div2.lib` / `tspc_div2_slow.lib` (Liberty from our ngspice runs), `tspc_div2.v` (Verilog with specify from the typical Liberty). Generator: `knip/cells/tspc.py`. Every number below is written from the measurements (`python -m knip report`).
 
 | item | value |
 |---|---|
 | size | 11.52 × 3.78 µm (24 CoreSites), **43.55 µm²** (kit `sg13g2_dfrbp_1`: 52.62 µm²) |
-| devices | 13 × l = 0.13 µm lv MOS (hand-written schematic `tspc_div2.spice`) |
+| rails | Metal1 VSS y = -0.22..0.22 µm, VDD y = 3.56..4.00 µm, as the kit's rows |
+| devices | 13 lv MOS, l = 0.13 µm (hand-written schematic `tspc_div2.spice`) |
 | taps | **carries its own taps**: contacted ptap/ntap strips under both rails over the full width, like the kit cells; a lone cell passes the kit DRC including LU.b |
-| sign-off | kit DRC (full deck) 0 errors; kit LVS match; between kit cells in flipped/mirrored rows 0 errors (`tests/test_tspc*.py`) |
+| sign-off | kit DRC (full deck) 0 errors; kit LVS match; between kit cells in flipped/mirrored rows 0 errors (`tests/test_tspc*.py`); placed and routed in the ORFS block (`tests/test_block.py`) |
 | extractor of record | Magic R+C (`knip.extract.magic`) |
-
-## Speed and energy (Magic R+C, mos_tt, 1.2 V; same bench for both, 2 fF on Q)
-
-| divider | f_max | energy per output cycle at 2 GHz |
-|---|---|---|
-| **tspc_div2** | **6.29 GHz** | **46.9 fJ** |
-| kit `sg13g2_dfrbp_1`, QN → D | 2.64 GHz | 129.2 fJ |
-
-`tests/test_tspc_speed.py` measures both every run and asserts f_max ≥ 2 × the kit flop's and lower
-energy. Bench (`knip.liberty.divider_wave`/`divides`): 16 clock cycles, edges min(5 % T, 20 ps);
-a frequency passes when Q makes 8 full-swing (20/80 %) alternating edges in the last 8 cycles.
-Slow corner (mos_ss, 1.08 V, 125 °C): min_period in `tspc_div2_slow.lib`.
 
 ## Liberty (`tspc_div2.lib` typ 1.20 V 25 °C, `tspc_div2_slow.lib` mos_ss 1.08 V 125 °C)
 
-From `python -m knip.liberty` (ngspice on the Magic R+C netlist; see the README for the method).
-Middle table point (CLK slew 0.12 ns, load 6 fF):
+From `make liberty` (ngspice on the Magic R+C netlist; method in the README). Delays at the middle table point (CLK slew 0.12 ns, load 6 fF), kit thresholds (50 % delay, 20/80 % transition).
 
 | | typ | slow |
 |---|---|---|
-| CLK→Q rise / fall | 0.171 / 0.178 ns | 0.249 / 0.267 ns |
-| CLK→QB rise / fall | 0.221 / 0.221 ns | 0.249 / 0.267 nsB |
-| min_period | 0.159 ns | 0.255 ns |
-| CLK capacitance | 8.7 fF | 8.4 fF |
-| leakage | 10.9 nW | 12.8 nW |
+| CLK→Q rise / fall (ns) | 0.171 / 0.178 | 0.249 / 0.267 |
+| Q transition rise / fall (ns) | 0.060 / 0.053 | 0.093 / 0.087 |
+| CLK→QB rise / fall (ns) | 0.221 / 0.221 | 0.334 / 0.333 |
+| QB transition rise / fall (ns) | 0.059 / 0.061 | 0.092 / 0.103 |
+| min_period (ns) | 0.159 (6.29 GHz) | 0.256 (3.91 GHz) |
+| CLK capacitance (fF) | 8.7 | 8.4 |
+| leakage, mean of Q = 0 and 1, CLK low (nW) | 10.9 | 12.8 |
+
+## Against the kit flop (square clock, knip.rowbench)
+
+Both dividers after Magic R+C extraction on the same bench: a square clock with edges of min(5 % T, 20 ps), 2 fF on Q; tspc_dff measures as tspc_div2 (the same flop).
+
+| divider | corner | f_max (GHz) | energy per output cycle (fJ, at) | leakage (nW) |
+|---|---|---|---|---|
+| **tspc_div2** | tt (typ_1p20V_25C) | 6.29 | 47.0 at 2 GHz | 10.86 |
+| **tspc_div2** | ss (slow_1p08V_125C) | 3.91 | 37.8 at 1 GHz | 12.82 |
+| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | 129.2 at 2 GHz | 7.88 |
+| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | 103.5 at 1 GHz | 12.11 |
+
+tspc_div2 against the kit flop: tt: 2.38 × the f_max, 0.36 × the energy, ss: 2.41 × the f_max, 0.37 × the energy.
+
+## Shared first-stage bench (sine clock, knip.charz)
+
+The bench every first-stage rival takes: a sine clock around VDD/2, 5 fF on each output; the stated amplitude of CMOS rivals is rail to rail (600 mV peak). A sine's slope is what a VCO gives, and a dynamic flop is slower on it than on the square clock above: its precharge and evaluate devices conduct together while the clock crosses mid-rail.
+
+| figure | tt | ss |
+|---|---|---|
+| corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
+| supply current (mA) | 0.048 | 0.042 |
+| power (mW) | 0.057 | 0.045 |
+| output swing Q, single-ended p-p (V) | 1.259 at 2.00 GHz | 1.137 at 2.00 GHz |
+| output swing Q-QB p-p (V) | 2.457 | 2.214 |
+| clock-to-Q delay (ps, rising clock crossing to output crossing) | 202.0 | 294.6 |
+| highest toggle rate (GHz, input amplitude) | 4.35 (600 mV) | 3.25 (600 mV) |
+| self-oscillation (GHz, output) | 0.73 | - |
+| band divided at 200 mV (GHz) | <=0.5-1.4 | <=0.5-0.9 |
+| area (um2, prBoundary) | 43.5 | 43.5 |
+| time-step check: swing at step, step/2 (V) | 1.259, 1.262 | 1.137, 1.138 |
+
+Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_tspc_div2.png).
 
 ## Sizing (all l = 0.13 µm, one finger each)
 
 | device | w (µm) | why |
 |---|---|---|
-| P1, P2 (stage 1 pull-up, series) | 1.0, 1.0 | X must rise through two series PMOS within the CLK-low half |
-| N1 (stage 1 pull-down) | 0.5 | X falls during CLK high too, so it has the whole period |
-| P3 (Y precharge) | 0.8 | precharges Y in the low half; wider only loads CLK |
-| N2, N3 (Y evaluate, series) | 0.66, 0.96 | first step of the loop after the CLK edge; N2 is a stacked device lifted off the rail by M1.b, and 0.66 µm is the most that stays NW.d below the NWell band |
-| P4 (S3 rise) | 1.24 | the slowest edge of the loop; schematic sweep: 1.0 → 1.6 µm gave +13 % f_max; 1.24 µm is the tallest PMOS between the NWell edge (NW.c) and the ntap strip (pSD.d1) |
-| N4, N5 (S3 fall, series) | 0.66, 0.52 | only discharge S3 in the high half; wider loads CLK and Y and was slower in the sweep |
-| P6/N6 (Q inverter) | 1.0 / 0.5 | drives Q and the QB inverter |
-| P7/N7 (QB inverter) | 0.6 / 0.3 | small: QB is not on the loop |
-
-Schematic sweep (ngspice, mos_tt, 2 fF on Q): first sizing 6.9 GHz, this sizing 8.1 GHz; after
-Magic R+C extraction 6.29 GHz.
+| P1, P2 | 1, 1 | stage 1 pull-up, series: X must rise through both within the CLK-low half |
+| N1 | 0.5 | stage 1 pull-down: X also falls during CLK high, so it has the whole period |
+| P3 | 0.8 | Y precharge in the low half; wider only loads CLK |
+| N2, N3 | 0.66, 0.96 | Y evaluate, series: the first step of the toggle loop after the CLK edge; N2 is lifted off the rail by M1.b, and its width is the most that stays NW.d below the NWell band |
+| P4 | 1.24 | S3 rise, the slowest edge of the loop: the tallest PMOS between the NWell edge (NW.c) and the ntap strip (pSD.d1); the schematic sweep gained f_max up to this width |
+| N4, N5 | 0.66, 0.52 | S3 fall, series: only discharge S3 in the high half; wider loads CLK and Y and was slower |
+| P6, N6 | 1, 0.5 | Q inverter: drives Q and the QB inverter |
+| P7, N7 | 0.6, 0.3 | QB inverter: small, QB is not on the loop |
 
 ## Caveats
 
-* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest**
-  clock frequency (leakage); it is far below any PLL reference rate but not characterised.
-* Leakage (mean of both states, CLK low) is about 4–5 × that of the kit's `sg13g2_dfrbp_1` measured
-  the same way (1.9 nW at typ); see the `tspc_dff` datasheet.
+* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** clock frequency (leakage); it is far below any PLL reference rate but not characterised.
+* The leakage is our ngspice figure with the kit's PSP models; the kit flop measured the same way is in the table above (its own .lib states less).
 * It powers up in either state (no reset); the Verilog model starts at Q = 0.
+* Its shared-bench toggle rate (sine clock) is below the square-clock f_max: drive it from a buffer with sharp edges where the last GHz matters.
