@@ -115,20 +115,36 @@ def signal_pin(cell: gdstk.Cell, name: str, column: int, t: SliceTemplate = TEMP
 
 
 def is_slice(cell: gdstk.Cell, t: SliceTemplate = TEMPLATE) -> bool:
+    """One slice: its prBoundary is the template's row."""
+    return on_template(cell, t) and abs(_boundary_or_none(cell)[3] - t.height_um) < 1e-6
+
+
+def on_template(cell: gdstk.Cell, t: SliceTemplate = TEMPLATE) -> bool:
+    """A slice, or a block of slices with its channel above (the dividers): prBoundary from the origin,
+    at least one row high."""
+    b = _boundary_or_none(cell)
+    return b is not None and abs(b[0]) < 1e-6 and abs(b[1]) < 1e-6 and b[3] >= t.height_um - 1e-6
+
+
+def _boundary_or_none(cell: gdstk.Cell):
     from .views import boundary
     try:
-        x0, y0, x1, y1 = boundary(cell)
+        return boundary(cell)
     except ValueError:
-        return False
-    return abs(y0) < 1e-6 and abs(y1 - t.height_um) < 1e-6 and abs(x0) < 1e-6
+        return None
 
 
-def abutment_array(slices: list[gdstk.Cell], name: str = "slice_array", t: SliceTemplate = TEMPLATE) -> gdstk.Cell:
-    """Every slice next to every other, as they are and mirrored left to right, in one row and again in a
-    row flipped about the shared VSS rail (rows below y = 0), so each pair of kinds abuts both ways."""
+def abutment_array(cells: list[gdstk.Cell], name: str = "slice_array", t: SliceTemplate = TEMPLATE) -> gdstk.Cell:
+    """Every two cells of the template side by side with each pair of their edges facing: for each pair
+    {A, B} (A = B included) the run A, B, A~, B~, A (~: mirrored left to right) puts A's right edge against
+    B's left, B's right against A's right, A's left against B's right and B's left against A's left. The
+    row is placed once as drawn and once flipped about the shared VSS rail (below y = 0)."""
     from .views import boundary
     top = gdstk.Cell(name)
-    sequence = [(c, False) for c in slices] + [(c, True) for c in slices] + [(c, False) for c in reversed(slices)]
+    sequence = []
+    for i, a in enumerate(cells):
+        for b in cells[i:]:
+            sequence += [(a, False), (b, False), (a, True), (b, True), (a, False)]
     for flip_row in (False, True):
         x = 0.0
         for c, mirror in sequence:
