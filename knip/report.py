@@ -108,6 +108,7 @@ def plots(results: dict, corners=DEFAULT_CORNERS) -> list[Path]:
                 ax.plot(*zip(*pts), marker="o", label=name)
         ax.axhline(200, color="k", ls="--", lw=1, label="200 mV")
         ax.set_yscale("log")
+        ax.set_xscale("log")          # CMOS rivals live at 0.5-5 GHz, ECL up to 100: one decade each
         ax.set_xlabel("input frequency (GHz)")
         ax.set_ylabel("minimum input amplitude (mV)")
         ax.set_title(f"Input sensitivity, {corner}, extracted ({EXTRACTOR.split(' (')[0]})")

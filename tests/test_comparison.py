@@ -50,7 +50,11 @@ def test_report_and_plots_are_written(results):
     text = path.read_text()
     for name in charz.RIVALS:
         assert name in text
-    assert (report.REPORT / "sensitivity_tt.png").is_file() and (report.REPORT / "toggle_power_area.png").is_file()
+    plots = ["sensitivity_tt.png", "sensitivity_ss.png", "toggle_power_area.png"] + \
+        [f"transient_{name}.png" for name in charz.RIVALS]
+    for plot in plots:
+        assert (report.REPORT / plot).stat().st_size > 10_000, plot      # a drawn figure, not an empty file
+        assert f"({plot})" in text, f"the report does not show {plot}"
 
 
 def test_generated_datasheets_and_models_are_current(results):

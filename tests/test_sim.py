@@ -87,3 +87,34 @@ def test_the_kit_spiceinit_is_copied_beside_the_deck(tmp_path):
         deck = sim.deck("init", sim.TYPICAL, "R1 a 0 1k\nV1 a 0 1", control="op\nprint i(v1)")
         sim.run(deck, work, "init")
         assert (work / ".spiceinit").read_bytes() == kit_init, work
+
+
+def _device_currents(corner, work):
+    """|I| of an nmos and a pmos at |Vgs| = |Vds| = 1.2 V, an npn13G2 at Vbe = 0.85 V and a 0.5 x 1 um
+    rppd at 1 V, at one corner."""
+    body = ("Vd d 0 1.2\nXMN d d 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n"
+            "Vp p 0 0\nVs s 0 1.2\nXMP p 0 s s sg13_lv_pmos w=1u l=0.13u ng=1\n"
+            "Vc c 0 1.2\nVb b 0 0.85\nXQ1 c b 0 0 npn13G2 Nx=1 we=0.07u le=0.9u\n"
+            "Vr r 0 1.0\nXR r 0 0 rppd w=0.5u l=1u\n")
+    log = sim.run(sim.deck(f"devices {corner.name}", corner, body, control="op\nprint i(vd) i(vp) i(vc) i(vr)"),
+                  work, f"devices_{corner.name}")
+    m = sim.measurements(log, ["i(vd)", "i(vp)", "i(vc)", "i(vr)"])
+    return {"n": abs(m["i(vd)"]), "p": abs(m["i(vp)"]), "npn": abs(m["i(vc)"]), "res": abs(m["i(vr)"])}
+
+
+def test_every_extra_corner_runs_and_moves_the_devices_its_way(build_dir):
+    """The corners of `make corners` (knip.charz.extra_corner): each deck runs, and each device moves
+    the way its corner says against tt."""
+    from knip import charz
+    tt = _device_currents(sim.TYPICAL, build_dir / "corners")
+    up, down = (lambda a, b: a > 1.01 * b), (lambda a, b: a < 0.99 * b)
+    expected = {"ff": {"n": up, "p": up, "npn": up, "res": up}, "sf": {"n": down, "p": up},
+                "fs": {"n": up, "p": down}, "cold": {"n": up}, "hot": {"n": down}}
+    for name in ("ff", "sf", "fs", "cold", "hot", "vlow", "vhigh"):
+        corner = charz.extra_corner(name)
+        got = _device_currents(corner, build_dir / "corners")
+        for device, moved in expected.get(name, {}).items():
+            assert moved(got[device], tt[device]), (name, device, got[device], tt[device])
+    assert charz.extra_corner("vlow").vdd_scale == 0.9 and charz.extra_corner("vhigh").vdd_scale == 1.1
+    with pytest.raises(KeyError, match="unknown corner 'xx'"):
+        charz.extra_corner("xx")
