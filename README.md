@@ -79,7 +79,11 @@ and npn Ic at Vbe = 0.85 V from the Magic C, Magic R+C and kpex netlists lie wit
 schematic at mos_tt and at mos_ss (largest deviation: Magic R+C on the 0.5 × 1 µm rppd, +4.7 % at
 res_typ and +4.3 % at res_wcs, from the extracted head metal). Damaged copies — a Metal1 gap below
 M1.b, a gate below Gat.a, the only gate contact removed, two labels swapped — are reported as
-exactly that.
+exactly that (the named nets and nothing else). Our npn13G2 equals the kit's own PCell (KLayout,
+SG13_dev) layer by layer for Nx = 1, 2, 4, 8, 10 (`tests/test_npn_geometry.py`), except the Nx = 1
+collector strap on Metal1, which the kit draws shorter; both cover the contact and the kit LVS reads
+the collector from Activ. `python -m knip check-env` names each missing tool on its own line
+(tested with a stand-in PATH).
 
 ## The differential slice template
 
@@ -108,8 +112,16 @@ side by side; the dividers use 2, an empty track between true and complement, wh
 differential signal sees twice); of the schemes it tries (true below complement, the reverse, or a
 crossover that swaps the two tracks half way on two jog tracks)
 it keeps the one with the smallest drawn-length difference, and balances what is left by extending
-the shorter trunk (a stub carries the same wire capacitance). True and complement end with the same
-number of vias. Unroutable input raises `RouteError` naming the net before anything is drawn.
+the shorter trunk from its own ends (a stub carries the same wire capacitance). True and complement end
+with the same number of vias. Unroutable input raises `RouteError` naming the net or pair before
+anything is drawn: too many nets for the channel, a pin off the Metal3 column grid or off the template's
+pin track, two nets on one column, a pair leaving on different sides, and a pair whose drawn lengths
+would still differ by more than one via pitch (V2.a + V2.b = 0.41 um) or whose via counts differ
+(`tests/test_router.py`, with 1000 seeded random pairs: each routes within the limit or is refused by name).
+
+Every cell of the template, dividers included, abuts every other: `tests/test_slice_array.py` puts each
+pair of the eight cells side by side with each pair of their edges facing (A, B, A mirrored, B mirrored,
+A), once as drawn and once flipped about the shared VSS rail, 360 placements, kit-DRC clean.
 
 ## CML rivals and the bias slice
 
@@ -124,9 +136,12 @@ sensitive to wiring (Magic R+C, tt, 400 mV): the first one (slave as drawn, pair
 Q/QB led out to the right edge) toggled to 65.6 GHz with 24 fF to ground and 14 fF between Q and QB
 on each output net; an empty track between a pair's trunks gave 77.1 GHz, the mirrored slave with
 the pads as pins 79.9 GHz (three tracks apart: 78.5 GHz, nothing more). The CML dividers gained
-7.27 → 7.83 GHz (tail) and 9.37 → 10.30 GHz (pseudo) from it. Each cell is
-kit-DRC clean, LVS-matches its hand-written schematic, and every slice abuts every other in
-`tests/test_slice_array.py`. Sizing was done with the extracted layout in the loop; the reasoning,
+7.27 → 7.83 GHz (tail) and 9.37 → 10.30 GHz (pseudo) from it. The master latch is clocked by CKB
+and the slave by CK, so Q toggles after every rising edge of CK − CKB, as the Verilog model says; the
+datasheets' clock-to-Q is measured from that edge (until this was put right, the master ran on CK, the
+output moved after the falling edge, and the model carried half a period inside its "delay": 168.9 ps
+for cml_div2_tail, whose delay is 43.9 ps). Each cell is kit-DRC clean, LVS-matches its hand-written
+schematic, and abuts every other cell of the template. Sizing was done with the extracted layout in the loop; the reasoning,
 device table and measured figures are in each `datasheet.md` (generated from the measurements).
 
 `bias_vb` (`knip/cells/bias.py`) makes VB for the tails: it is **rppd-set** (RREF from VDD into a
@@ -177,9 +192,11 @@ from the kit GDS and wired as a ÷2 with QN to D) at tt and ss: self-oscillation
 the input-sensitivity curve (smallest amplitude that divides, over a frequency grid wide enough to
 show both edges, to 15 % in amplitude; the frequencies are searched in ascending order, each search
 starting from the threshold found at the one before, which halves the runs against a plain
-bisection; the 200 mV band is read from it and its upper edge refined to 2 %), the highest toggle
+bisection; the 200 mV band is read from it and both its edges refined to 2 % between grid points;
+a lower edge on the grid's lowest point is shown as "<=", the divider going lower still), the highest toggle
 rate at the family's stated amplitude (400 mV differential for CML/ECL, rail to rail for CMOS),
-current, power, swing and clock-to-Q where it divides, area from the prBoundary, and a time-step
+current, power, swing and clock-to-Q (rising input crossing to output crossing) where it divides,
+area from the prBoundary, and a time-step
 check: the swing/current/delay point and the highest-toggle point rerun at half the step, and
 `tests/test_comparison.py` holds swing within 2 %, current within 1 %, delay within 3 % and the
 verdict at the toggle point unchanged. Division is judged on 16 input cycles after 8 of settling:
@@ -196,14 +213,25 @@ over. A deck that already ran to completion unchanged is not run again (`sim.run
 deck, ngspice and kit beside its log). Magic writes its capacitor cards in a run-dependent order;
 `knip.extract.canonical_caps` sorts them and keeps four digits, so one layout gives one netlist and the
 committed comparison is reproducible. All ten rival-corners run side by side with a progress line per
-rival; `make characterise` took 17 min on 8 idle cores.
+rival, beside the row bench of the TSPC datasheets (`knip/rowbench.py`); `make characterise` took
+12 min on 8 cores.
+
+The Verilog models are held to the extracted netlists (`tests/test_models.py`, tt and ss): every
+divider and every cell with a data input (`cml_lat_*`, `ecl_lat`, `tspc_dff`, with a 24-bit data
+pattern) gives the model's output sequence, sampled once per period; and since a divider toggling on
+the wrong clock edge gives the same sequence, its output must also cross within a quarter period of
+the model's delay after the rising edge (`modelcheck.edge_problem`). Current-mode and HBT dividers
+state a swing at their check point (CML: 0.6 V Q−QB p-p at 2 GHz and 600 mV; ECL: 0.6 V at 30 GHz and
+400 mV), checked there at both corners and written in their datasheets.
 
 `make report` writes `build/report/report.md` with the PNG plots (sensitivity curves per corner with
 the 200 mV line, toggle rate and power against area, each rival's transient at its highest toggle
 rate), the committed summary `reports/comparison.md` (one table, the first-stage recommendation for
 a 24 GHz and a 77 GHz-after-÷2 radar PLL, and the reference papers' figures labelled with their
 node as context only), and the generated datasheets and Verilog models. `make corners` adds mos_ff,
-mos_sf, mos_fs, hbt_bcs/res_bcs, -40 °C, 125 °C and supply ±10 % to the same table.
+mos_sf, mos_fs, hbt_bcs/res_bcs, -40 °C, 125 °C and supply ±10 % to the same table; a test runs a deck
+at each of these corners and checks that nmos, pmos, npn13G2 and rppd currents move their way
+against tt (`tests/test_sim.py`).
 
 ## Corners
 
@@ -224,13 +252,19 @@ rails, like the kit's), so a lone cell passes the kit DRC including LU.b. Each i
 LVS-matches its hand-written schematic, and is DRC clean between kit cells in rows flipped about
 their shared rails and mirrored left to right; with D and CLK labels swapped LVS fails.
 
-Sizing targets the toggle loop CLK↑ → Y↓ → S3↑ → X (details in the datasheets). After Magic R+C
-extraction, on the same bench (`tests/test_tspc_speed.py`, square clock, 2 fF on Q):
+Sizing targets the toggle loop CLK↑ → Y↓ → S3↑ → X (details in the datasheets, which are written
+from the measurements like every other). Two benches compare `tspc_div2` with the kit's flop wired as a
+÷2, both after Magic R+C extraction:
 
-| divider | f_max tt | f_max ss | energy per output cycle, tt at 2 GHz / ss at 1 GHz |
-|---|---|---|---|
-| `tspc_div2` | 6.29 GHz | 3.91 GHz | 46.9 fJ / 37.8 fJ |
-| kit `sg13g2_dfrbp_1`, QN → D | 2.64 GHz | 1.62 GHz | 129.2 fJ / 103.5 fJ |
+* the **row bench** (`knip/rowbench.py`, asserted by `tests/test_tspc_speed.py`): a square clock with
+  edges of min(5 % T, 20 ps), 2 fF on Q — the flops themselves. tspc_div2 reaches 6.29 GHz at tt and
+  3.91 GHz at ss against 2.64 and 1.62 GHz (2.38× and 2.41×), at 0.36× and 0.37× the energy per output
+  cycle (47.0 fJ at 2 GHz, 37.8 fJ at 1 GHz); area 43.55 against 52.62 µm².
+* the **shared first-stage bench** (`knip/charz.py`, every rival): a sine clock of 600 mV peak around
+  VDD/2, as a VCO would give it, 5 fF per output. There tspc_div2 toggles to 4.35 GHz at tt and
+  3.25 GHz at ss against 2.38 and 1.49 GHz: **1.83×** at tt (short of the 2× target on this bench) and
+  2.18× at ss. A dynamic flop loses more on a slow clock edge, its precharge and evaluate devices
+  conducting together while the clock crosses mid-rail; behind a sharp-edged buffer it keeps its 2×.
 
 **Liberty from our own ngspice runs** (`make liberty`, `knip/liberty.py`). lctime is not served by
 the package registry we reach ("no matching distribution"); charlib 1.0.0 is served but needs a
@@ -245,9 +279,13 @@ toggle as a divide-by-2). Simulations run in parallel with a progress line; `mak
 both corners) takes 7 min on 8 idle cores, and `tests/test_liberty_current.py` regenerates every
 Liberty file and Verilog model the same way and compares it with the committed one as text (the
 benches are deterministic since the Magic netlists are canonical). There is no fast
-library: the block reuses the typical one for the fast corner. A re-simulated CLK→Q arc lies
-within 10 % of its table entry and a Liberty with that entry halved is caught
-(`tests/test_liberty.py`); OpenSTA times a netlist of our cells with the kit's library.
+library: the block reuses the typical one for the fast corner. `tests/test_liberty.py` re-simulates
+the CLK→Q rise of each cell at both corners **between table points** (CLK slew 0.06 ns, 3 fF), where
+no table run was made, and holds it within 10 % of the table's bilinear interpolation, as OpenSTA reads
+it (all arcs there lie within 2.5 %); a Liberty with that table halved is caught; every named item
+(delay and transition of Q and QB, setup and hold, pin capacitance, internal and leakage power,
+min_period) is checked present with values; and OpenSTA times a netlist of our cells with the kit's
+library.
 
 **Block** (`make block`, `knip/flow.py`, `tests/cases/block/`): a 4-bit counter of kit flops, a
 `tspc_dff` sampling its MSB and a `tspc_div2`, through OpenROAD-flow-scripts on ihp-sg13g2 (our
