@@ -123,16 +123,33 @@ def dc_point(netlist: str, corner, workdir) -> dict[str, float]:
     return {"vb_v": round(m["v(vb)"], 4), "iout_ma": round(-m["i(vout)"] * 1e3, 4)}
 
 
+def without_wiring_of(netlist: str, net: str) -> str:
+    """An extracted (Magic R+C) netlist with the wiring resistors of one net shorted, to see what they cost."""
+    out = []
+    for line in netlist.splitlines():
+        w = line.split()
+        if w and w[0][0].upper() == "R" and len(w) >= 4 and w[1].split(".")[0] == net == w[2].split(".")[0]:
+            line = " ".join(w[:3] + ["1e-3"])
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
 def datasheet_text(name: str) -> str:
-    from .. import charz, sim
+    from .. import catalog, charz, sim
     from ..kit import BUILD
+    from ..netlist import for_ngspice
     net, _ = charz.extracted(name)
-    rows = ["| corner | VB (V) | stated | dummy tail current at IOUT = 0.3 V (mA) | stated |", "|---|---|---|---|---|"]
+    schematic = for_ngspice(catalog.entry(name).netlist())
+    rows = ["| corner | VB (V) | stated | dummy tail current at IOUT = 0.3 V (mA) | stated | schematic | extracted, VSS wiring shorted |",
+            "|---|---|---|---|---|---|---|"]
     for corner_name, corner in (("tt", sim.TYPICAL), ("ss", sim.SLOW)):
         m = dc_point(net, corner, BUILD / "char" / name)
+        ideal = dc_point(schematic, corner, BUILD / "char" / name / "schematic")
+        no_vss = dc_point(without_wiring_of(net, "VSS"), corner, BUILD / "char" / name / "vss_shorted")
         t = TARGETS[corner_name]
         rows.append(f"| {corner_name} ({corner.mos}/{corner.res}, {corner.temp_c:g} C, {1.2 * corner.vdd_scale:.2f} V) "
-                    f"| {m['vb_v']:.3f} | {t['vb_v'][0]} +- {t['vb_v'][1]} | {m['iout_ma']:.3f} | {t['iout_ma'][0]} +- {t['iout_ma'][1]} |")
+                    f"| {m['vb_v']:.3f} | {t['vb_v'][0]} +- {t['vb_v'][1]} | {m['iout_ma']:.3f} | {t['iout_ma'][0]} +- {t['iout_ma'][1]} "
+                    f"| {ideal['iout_ma']:.3f} | {no_vss['iout_ma']:.3f} |")
     s = SIZES
     return "\n".join([
         f"# {name}", "",
@@ -143,4 +160,7 @@ def datasheet_text(name: str) -> str:
         "mirror, so its current also follows its own drain voltage. MDUM, a copy of the tail, brings its drain out "
         "on IOUT for the test below. Views: `bias_vb.spice` (hand-written), `bias_vb.lef`. Generator: `knip/cells/bias.py`.",
         "", "## DC test (extracted, Magic R+C)", "", *rows, "",
-        "The test (`tests/test_bias.py`) holds IOUT at 0.3 V and checks both figures against the stated values.", ""])
+        "The test (`tests/test_bias.py`) holds IOUT at 0.3 V and checks both figures against the stated values, "
+        "which are the hand-written schematic's. The extracted mirror gives less current than the schematic at the "
+        "same VB; most of the loss is the resistance of the mirror's source wiring to the VSS rail (the last column: "
+        "the same extracted netlist with its VSS wiring resistors shorted).", ""])
