@@ -319,6 +319,29 @@ def fmax_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = 0.5e9, hi_hz: float =
     return lo_hz
 
 
+# below 2 kHz the square clock's edges and its period are eight decades apart, more than ngspice's step
+# control takes at 125 C: the lowest-rate search stops there
+FMIN_FLOOR_HZ = 2e3
+
+
+def fmin_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = FMIN_FLOOR_HZ, hi_hz: float = 1e6,
+            resolution: float = 0.25) -> float:
+    """Lowest toggling frequency of a divider (a dynamic one loses its floating nodes to leakage while the
+    clock is slow): hi_hz must toggle; lo_hz is returned when even it toggles (the divider goes lower).
+    Log bisection to `resolution`."""
+    tag = f"fmin_{pvt.lib_name}"
+    ok = lambda f: toggles(dut, pvt, f, work, f"{tag}_{f:.0f}")
+    if not ok(hi_hz):
+        raise sim.SimError(f"{dut.name} does not divide at {hi_hz / 1e6:g} MHz ({pvt.lib_name})")
+    if ok(lo_hz):
+        return lo_hz
+    good, bad = hi_hz, lo_hz
+    while good / bad > 1 + resolution:
+        mid = (good * bad) ** 0.5
+        good, bad = (mid, bad) if ok(mid) else (good, mid)
+    return good
+
+
 # ---------------------------------------------------------------- pin capacitance and leakage
 
 def pin_cap_pf(dut: Dut, pvt: Pvt, pin: str, work: Path) -> float:

@@ -217,17 +217,25 @@ def _liberty_rows(name: str) -> list[str]:
     return rows
 
 
+def _fmin(khz: float) -> str:
+    """The lowest toggle rate; the search's floor means "static down to there"."""
+    from ..liberty import FMIN_FLOOR_HZ
+    return f"<= {khz:g} (static)" if khz <= FMIN_FLOOR_HZ / 1e3 else f"{khz:g}"
+
+
 def _rowbench_rows() -> list[str]:
     from .. import rowbench
     found = {c: rowbench.load(c) for c in rowbench.CORNERS}
     if not all(found.values()):
         return ["(not measured yet: run `make characterise`)"]
-    rows = ["| divider | corner | f_max (GHz) | energy per output cycle (fJ, at) | leakage (nW) |", "|---|---|---|---|---|"]
+    rows = ["| divider | corner | f_max (GHz) | lowest toggle rate (kHz) | energy per output cycle (fJ, at) | leakage (nW) |",
+            "|---|---|---|---|---|---|"]
     for name in ("tspc_div2", "dfrbp_div2"):
         for c, r in found.items():
             m = r[name]
             rows.append(f"| {'**tspc_div2**' if name == 'tspc_div2' else 'kit `sg13g2_dfrbp_1`, QN → D'} | {c} ({r['lib_corner']}) "
-                        f"| {m['fmax_ghz']:.2f} | {m['energy_fj']:.1f} at {r['energy_at_ghz']:g} GHz | {m['leakage_nw']:.2f} |")
+                        f"| {m['fmax_ghz']:.2f} | {_fmin(m['fmin_khz'])} | {m['energy_fj']:.1f} at {r['energy_at_ghz']:g} GHz "
+                        f"| {m['leakage_nw']:.2f} |")
     ratios = ", ".join(f"{c}: {r['tspc_div2']['fmax_ghz'] / r['dfrbp_div2']['fmax_ghz']:.2f} × the f_max, "
                        f"{r['tspc_div2']['energy_fj'] / r['dfrbp_div2']['energy_fj']:.2f} × the energy"
                        for c, r in found.items())
@@ -280,7 +288,8 @@ def datasheet_text(name: str) -> str:
         lines.append(f"| {', '.join(devs)} | {', '.join(f'{SIZES_UM[d]:g}' for d in devs)} | {why} |")
     lines += ["", "## Caveats", "",
               "* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** "
-              "clock frequency (leakage); it is far below any PLL reference rate but not characterised.",
+              "clock frequency, set by leakage (table above, worst at 125 C); it lies far below any PLL reference "
+              "rate, but a gated or stopped clock loses the state.",
               "* The leakage is our ngspice figure with the kit's PSP models; the kit flop measured the same way is "
               "in the table above (its own .lib states less).",
               "* It powers up in either state (no reset); the Verilog model starts at Q = 0.",

@@ -34,12 +34,12 @@ From `make liberty` (ngspice on the Magic R+C netlist; method in the README). De
 
 Both dividers after Magic R+C extraction on the same bench: a square clock with edges of min(5 % T, 20 ps), 2 fF on Q; tspc_dff measures as tspc_div2 (the same flop).
 
-| divider | corner | f_max (GHz) | energy per output cycle (fJ, at) | leakage (nW) |
-|---|---|---|---|---|
-| **tspc_div2** | tt (typ_1p20V_25C) | 6.29 | 47.0 at 2 GHz | 10.86 |
-| **tspc_div2** | ss (slow_1p08V_125C) | 3.91 | 37.8 at 1 GHz | 12.82 |
-| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | 129.2 at 2 GHz | 7.88 |
-| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | 103.5 at 1 GHz | 12.11 |
+| divider | corner | f_max (GHz) | lowest toggle rate (kHz) | energy per output cycle (fJ, at) | leakage (nW) |
+|---|---|---|---|---|---|
+| **tspc_div2** | tt (typ_1p20V_25C) | 6.29 | 2.9 | 47.0 at 2 GHz | 10.86 |
+| **tspc_div2** | ss (slow_1p08V_125C) | 3.91 | 44.7 | 37.8 at 1 GHz | 12.82 |
+| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | <= 2 (static) | 129.2 at 2 GHz | 7.88 |
+| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | <= 2 (static) | 103.5 at 1 GHz | 12.11 |
 
 tspc_div2 against the kit flop: tt: 2.38 × the f_max, 0.36 × the energy, ss: 2.41 × the f_max, 0.37 × the energy.
 
@@ -58,7 +58,7 @@ tspc_div2 against the kit flop: tt: 2.38 × the f_max, 0.36 × the energy, ss: 2
 
 ## Caveats
 
-* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** clock frequency (leakage); it is far below any PLL reference rate but not characterised.
+* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** clock frequency, set by leakage (table above, worst at 125 C); it lies far below any PLL reference rate, but a gated or stopped clock loses the state.
 * The leakage is our ngspice figure with the kit's PSP models; the kit flop measured the same way is in the table above (its own .lib states less).
 * It powers up in either state (no reset); the Verilog model starts at Q = 0.
 * Setup/hold are pass/fail bisections (D captured or not, 8 ps resolution), not a 10 % push-out criterion.
