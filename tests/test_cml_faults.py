@@ -48,3 +48,7 @@ def test_q_qb_swapped_on_the_latch_lef_fails_lvs(build_dir):
     netlist.write_text(catalog.entry("cml_div2_tail").netlist())
     result = lvs.run_lvs(gds, "cml_div2_tail", netlist, build_dir / "lvs_swapped")
     assert not result.match, result.summary()
+    # the fault is the output pair: Q and QB land on the master's outputs, nothing else is wrong
+    named = "\n".join(result.problems)
+    assert "layout net Q is schematic net MQB" in named and "layout net QB is schematic net MQ" in named, named
+    assert not any(n in named for n in ("CK", " VB", " VDD", " VSS")), named
