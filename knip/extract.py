@@ -7,6 +7,15 @@
   npn13g2 line from the layout itself: the emitter node is renamed to the net of the Metal2 above
   it (both names asked of Magic with getnode), le/we are set to the drawn window and Nx to the
   number of windows in the TRANS region. A line it cannot repair raises ExtractError.
+* Magic's R+C netlist miscounts capacitance (upstream issue RTimothyEdwards/magic#550): extresist adds
+  every coupling capacitor of a net it splits into a resistor network to that net's capacitance to
+  substrate, and ext2spice still writes the coupling capacitor where the net keeps its name (the labelled
+  nets: pins, master outputs), so those carry their coupling twice (+60 % on a divider's Q), while a net
+  it renames loses its coupling altogether. `fix_magic_rc_caps` rebuilds the R+C netlist's capacitors
+  from the C netlist, which is right: each net's capacitance to substrate spread over its resistor
+  subnodes in the proportions extresist gave them, each coupling capacitor between the two nets' named
+  nodes, as ext2spice itself places those it keeps. Per net, the repaired R+C netlist then carries
+  exactly the C netlist's capacitance; the resistors are Magic's.
 * KLayout: the kit LVS's extracted netlist (devices, no parasitics) and klayout-pex 2.5D coupling
   capacitances (`kpex`), from its own Python 3.12 venv. kpex runs its own LVS without merging
   fingers and exits 0 whatever it finds, so its netlist is accepted only when its devices, with
@@ -161,6 +170,61 @@ def fix_magic_npn(netlist: str, npns: list[Npn], probes: str) -> str:
 
 
 _CAP = re.compile(r"^C\d+ (\S+) (\S+) (.*)$")
+_SUBNODE = re.compile(r"\.[nt]\d+$")          # extresist's resistor-network nodes of a net: <net>.n3, <net>.t0
+
+
+def _caps(text: str) -> list[tuple[str, str, float]]:
+    return [(m.group(1), m.group(2), si_value(m.group(3).split()[0]))
+            for m in map(_CAP.match, text.splitlines()) if m]
+
+
+def fix_magic_rc_caps(rc: str, c: str) -> str:
+    """The R+C netlist with its capacitors rebuilt from the C netlist (see the module docstring)."""
+    rc_caps = _caps(rc)
+    partners = collections.Counter(y if _SUBNODE.search(x) else x for x, y, _ in rc_caps
+                                   if _SUBNODE.search(x) or _SUBNODE.search(y))
+    if not partners:
+        return rc                      # no net was split: nothing was moved
+    substrate = partners.most_common(1)[0][0]
+    nodes = {w for line in logical_lines(rc) if line[0].upper() in "XRCMQD" for w in line.split()[1:] if "=" not in w}
+    groups: dict[str, list[str]] = collections.defaultdict(list)
+    for n in nodes:
+        groups[_SUBNODE.sub("", n)].append(n)
+    weight: dict[str, float] = collections.Counter()
+    for x, y, v in rc_caps:
+        if y == substrate:
+            weight[x] += v
+        elif x == substrate:
+            weight[y] += v
+
+    def group(name: str) -> list[str]:
+        for key in (name, name.rstrip("#")):        # a renamed net loses its '#'
+            if key in groups:
+                return sorted(groups[key])
+        raise ExtractError(f"net {name} of Magic's C netlist is not in its R+C netlist")
+
+    def named(name: str) -> str:
+        """The node a net's coupling goes to: its own name, or its subnode with the most capacitance."""
+        members = group(name)
+        return name if name in members else max(members, key=lambda n: (weight[n], n))
+
+    out: list[str] = []
+    for a, b, v in _caps(c):
+        if v == 0:
+            continue
+        if substrate in (a, b):
+            net = b if a == substrate else a
+            if net == substrate:
+                continue
+            members = [n for n in group(net) if weight[n] > 0] or [named(net)]
+            total = sum(weight[n] for n in members) or 1.0
+            out += [(n, substrate, v * (weight[n] / total if weight[n] else 1.0)) for n in members]
+        else:
+            out.append((named(a), named(b), v))
+    lines = [line for line in rc.splitlines() if not _CAP.match(line)]
+    end = max(i for i, line in enumerate(lines) if line.lower().startswith(".ends"))
+    cards = [f"C{k} {x} {y} {v:.6g}" for k, (x, y, v) in enumerate(out)]
+    return "\n".join(lines[:end] + cards + lines[end:]) + "\n"
 
 
 def _four_digits(value: str) -> str:
@@ -196,6 +260,7 @@ def magic(gds: Path, top: str, out_dir: Path) -> dict[str, Path]:
     rc = kit.kit_file("libs.tech", "magic", "ihp-sg13g2.magicrc")
     code = kit.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"],
                    cwd=out_dir, log=out_dir / "magic.log")
+    texts = {}
     for kind, path in outs.items():
         if code != 0 or not path.is_file():
             raise ExtractError(f"Magic extraction of {top} failed (exit {code}, no {kind} netlist); see {out_dir}/magic.log")
@@ -203,7 +268,10 @@ def magic(gds: Path, top: str, out_dir: Path) -> dict[str, Path]:
         path.with_name(path.stem + "_raw.spice").write_text(text)   # as Magic wrote it, for the record
         if npns:
             text = fix_magic_npn(text, npns, (out_dir / "npn_probes.txt").read_text())
-        path.write_text(canonical_caps(text))
+        texts[kind] = text
+    texts["rc"] = fix_magic_rc_caps(texts["rc"], texts["c"])
+    for kind, path in outs.items():
+        path.write_text(canonical_caps(texts[kind]))
     return outs
 
 
