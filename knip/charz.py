@@ -63,8 +63,9 @@ CMOS_MAX_STEP_S = 10e-12
 KIT_BASELINE = "sg13g2_dfrbp_1"
 RIVALS = {
     # stated: Q-QB at least 0.6 V p-p at 2 GHz from a 600 mV input, enough to switch the next CML pair fully
-    "cml_div2_tail": Rival("cml_div2_tail", "cml", "cml_div2_tail", CML_PINS, bias_cell="bias_vb", stated_swing_v=0.6),
-    "cml_div2_pseudo": Rival("cml_div2_pseudo", "cml", "cml_div2_pseudo", CML_PINS, ck_dc=0.85, stated_swing_v=0.6),
+    "cml_div2_tail": Rival("cml_div2_tail", "cml", "cml_div2_tail", CML_PINS, ck_dc=0.8, bias_cell="bias_vb",
+                           stated_swing_v=0.6),
+    "cml_div2_pseudo": Rival("cml_div2_pseudo", "cml", "cml_div2_pseudo", CML_PINS, ck_dc=0.75, stated_swing_v=0.6),
     # CMOS rivals take a single-ended clock around VDD/2; their stated amplitude is rail to rail
     "tspc_div2": Rival("tspc_div2", "cmos", "tspc_div2", CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6, grid_ghz=CMOS_GRID,
                        check_ghz=1.0, max_step_s=CMOS_MAX_STEP_S),
@@ -152,9 +153,18 @@ def dut_of(r: Rival) -> B.Dut:
                  ties=ties, extractor=EXTRACTOR, max_step_s=r.max_step_s)
 
 
-def _band(curve: list[tuple[float, float | None]], amp: float) -> tuple[float, float] | None:
-    ok = [f for f, a in curve if a is not None and a <= amp + 1e-12]
-    return (min(ok), max(ok)) if ok else None
+CURVE_RESOLUTION = 0.15         # of the sensitivity curve's amplitudes
+
+
+def _band(curve: list[tuple[float, float | None]], amp: float, divides_at) -> tuple[float, float] | None:
+    """Lowest and highest grid frequency that divides at `amp`. A threshold found to within the curve's
+    resolution leaves `amp` undecided where the bracket holds it: those frequencies are run at `amp`."""
+    def ok(f: float, a: float | None) -> bool:
+        if a is None or a / (1 + CURVE_RESOLUTION) > amp + 1e-12:
+            return False
+        return a <= amp + 1e-12 or divides_at(f)
+    passing = [f for f, a in curve if ok(f, a)]
+    return (min(passing), max(passing)) if passing else None
 
 
 def characterise(name: str, corner_name: str) -> dict:
@@ -170,10 +180,10 @@ def characterise(name: str, corner_name: str) -> dict:
     progress = B.Progress(f"{name} {corner_name} sensitivity", len(grid))
     with ThreadPoolExecutor(max_workers=2) as pool:
         so = pool.submit(lambda: B.oscillation_hz(B.simulate(dut, corner, work, None, 0.0, cycles=96), vdd))
-        curve = B.sensitivity_curve(dut, corner, work, grid, A_LO, r.a_max, 0.15, progress)
+        curve = B.sensitivity_curve(dut, corner, work, grid, A_LO, r.a_max, CURVE_RESOLUTION, progress)
         f_so = so.result()
 
-    band = _band(curve, 0.2)
+    band = _band(curve, 0.2, lambda f: B.divides(B.simulate(dut, corner, work, f, 0.2), f, vdd))
     if band:       # refine both edges of the 200 mV band between grid points
         below, above = [f for f in grid if f < band[0]], [f for f in grid if f > band[1]]
         band = (B.min_rate(dut, corner, work, 0.2, below[-1], band[0], 0.02) if below else band[0],

@@ -112,9 +112,9 @@ class Wave:
 
 
 def _run(dut: Dut, pvt: Pvt, tag: str, sources: dict[str, str], loads: dict[str, float], stop_ns: float,
-         work: Path, step_ps: float = 5.0, currents: tuple[str, ...] = ()) -> Wave:
+         work: Path, step_ps: float = 5.0, currents: tuple[str, ...] = (), max_step_ns: float | None = None) -> Wave:
     """One transient of the cell with the given pin sources and loads; `currents` names pins whose
-    source current is recorded too (Wave.i)."""
+    source current is recorded too (Wave.i); `max_step_ns` caps ngspice's internal step."""
     vdd = pvt.vdd_v
     nodes = {p: p.lower() for p in dut.ports}
     nodes.update(VDD="vdd", VSS="0")
@@ -127,7 +127,8 @@ def _run(dut: Dut, pvt: Pvt, tag: str, sources: dict[str, str], loads: dict[str,
     probes = (["v(clk)"] + [f"v({nodes[p]})" for p in ("Q", "QB", "D") if p in dut.ports] + ["i(vvdd)"]
               + [f"i(v{p.lower()})" for p in currents])
     d = work / tag
-    control = f"tran {step_ps:g}p {stop_ns}n\nwrdata {tag}.dat {' '.join(probes)}"
+    cap = f" 0 {max_step_ns:g}n" if max_step_ns else ""
+    control = f"tran {step_ps:g}p {stop_ns}n{cap}\nwrdata {tag}.dat {' '.join(probes)}"
     sim.run(sim.deck(f"{dut.name} {tag}", pvt.corner, "\n".join(lines), includes=[dut.netlist], control=control),
             d, tag)
     data = sim.read_wrdata(d / f"{tag}.dat")
@@ -250,7 +251,8 @@ def constraint(dut: Dut, pvt: Pvt, clk_slew: float, d_slew: float, d_rises: bool
 
 # ---------------------------------------------------------------- toggle rate (min_period)
 
-def divider_wave(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, load_pf: float = 0.002) -> Wave:
+def divider_wave(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, load_pf: float = 0.002,
+                 max_step_ns: float | None = None) -> Wave:
     """16 cycles of a clock with edges of min(5 % T, 20 ps); tspc_dff is wired as a divider at its
     pins (QB -> D)."""
     period_ns = 1e9 / freq_hz
@@ -264,7 +266,7 @@ def divider_wave(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, load_
         netlist += (f".subckt {name} {' '.join(ports)}\nXf {' '.join('QB' if p == 'D' else p for p in dut.ports)}"
                     f" {dut.name}\n.ends\n")
     return _run(Dut(name, netlist, tuple(ports)), pvt, tag, {"CLK": clock}, {"Q": load_pf}, 16.5 * period_ns,
-                work, step_ps=period_ns * 5)
+                work, step_ps=period_ns * 5, max_step_ns=max_step_ns)
 
 
 def divides(w: Wave, freq_hz: float) -> bool:
@@ -286,8 +288,8 @@ def divides(w: Wave, freq_hz: float) -> bool:
     return True
 
 
-def toggles(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str) -> bool:
-    return divides(divider_wave(dut, pvt, freq_hz, work, tag), freq_hz)
+def toggles(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, max_step_ns: float | None = None) -> bool:
+    return divides(divider_wave(dut, pvt, freq_hz, work, tag, max_step_ns=max_step_ns), freq_hz)
 
 
 def energy_per_output_cycle_pj(dut: Dut, pvt: Pvt, freq_hz: float, work: Path) -> float:
@@ -319,9 +321,11 @@ def fmax_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = 0.5e9, hi_hz: float =
     return lo_hz
 
 
-# below 2 kHz the square clock's edges and its period are eight decades apart, more than ngspice's step
-# control takes at 125 C: the lowest-rate search stops there
-FMIN_FLOOR_HZ = 2e3
+# The lowest-rate search stops at 10 kHz, and follows the floating nodes' leakage droop in steps of at most
+# 10 ns: with ngspice's own step (T/200, microseconds) the extracted tspc_div2 at 125 C ran into "timestep
+# too small" on Q while S3 drooped through mid-rail
+FMIN_FLOOR_HZ = 10e3
+FMIN_MAX_STEP_NS = 10.0
 
 
 def fmin_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = FMIN_FLOOR_HZ, hi_hz: float = 1e6,
@@ -330,7 +334,7 @@ def fmin_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = FMIN_FLOOR_HZ, hi_hz:
     clock is slow): hi_hz must toggle; lo_hz is returned when even it toggles (the divider goes lower).
     Log bisection to `resolution`."""
     tag = f"fmin_{pvt.lib_name}"
-    ok = lambda f: toggles(dut, pvt, f, work, f"{tag}_{f:.0f}")
+    ok = lambda f: toggles(dut, pvt, f, work, f"{tag}_{f:.0f}", max_step_ns=FMIN_MAX_STEP_NS)
     if not ok(hi_hz):
         raise sim.SimError(f"{dut.name} does not divide at {hi_hz / 1e6:g} MHz ({pvt.lib_name})")
     if ok(lo_hz):

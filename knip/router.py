@@ -148,12 +148,19 @@ class _Plan:
 
 def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min: float, x_max: float,
           channel_track0: int | None = None, max_tracks: int = 40, pair_gap_tracks: int = 1,
+          pair_separation_tracks: int = 0, first: tuple[str, ...] = (), stub_before_cross: bool = False,
           t: SliceTemplate = TEMPLATE) -> Routing:
     """Route every net of `terminals` in the channel over [x_min, x_max] (x_min on the slice grid).
 
     pair_gap_tracks: track distance between the true and complement trunks of a pair; 1 is side by side,
     2 leaves an empty track between them (less coupling between the two, which a differential signal
-    sees twice: Miller)."""
+    sees twice: Miller).
+    pair_separation_tracks: empty tracks kept above each pair, so that the next net's trunk does not run
+    beside one side of the pair only.
+    first: nets whose plans take tracks before all others, in this order (the lowest tracks, nearest the
+    pins: the shortest branches); the rest follow in left-edge order.
+    stub_before_cross: balance a pair by stubs on a direct route wherever they balance it fully, rather
+    than by a crossover (two vias and two jog branches more per net)."""
     if pair_gap_tracks < 1:
         raise RouteError(f"pair_gap_tracks must be 1 or more, not {pair_gap_tracks}")
     g = _Geometry(t, t.height_tracks + 1 if channel_track0 is None else channel_track0)
@@ -212,13 +219,24 @@ def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min
 
     plans: list[_Plan] = [_Plan((n,), min(cols[n]), max(cols[n]), "single") for n in nets if n not in paired]
     for p, n in pairs:
-        plans.append(_plan_pair(p, n, cols, owner, measure, edge_lo, edge_hi, t.column_pitch_um, pair_gap_tracks))
+        plan = None
+        if stub_before_cross:
+            plan = _plan_pair(p, n, cols, owner, measure, edge_lo, edge_hi, t.column_pitch_um, pair_gap_tracks,
+                              cross=False)
+            if abs(abs(measure(plan)[0]) - sum(extra for _, _, extra in plan.stubs)) > 1e-6:
+                plan = None                 # the stubs cannot balance it: a crossover may
+        plans.append(plan or _plan_pair(p, n, cols, owner, measure, edge_lo, edge_hi, t.column_pitch_um,
+                                        pair_gap_tracks))
 
-    # left-edge track assignment; a pair takes every track of its span, the empty ones between its trunks too
+    def rank(plan: _Plan) -> int:
+        return min((first.index(x) for x in plan.nets if x in first), default=len(first))
+
+    # left-edge track assignment (after the `first` nets); a pair takes every track of its span, the empty
+    # ones between its trunks and the separation above it too
     free_from: list[int] = []
-    for plan in sorted(plans, key=lambda pl: (pl.lo, -pl.n_tracks)):
+    for plan in sorted(plans, key=lambda pl: (rank(pl), pl.lo, -pl.n_tracks)):
         for start in itertools.count():
-            need = range(start, start + plan.n_tracks)
+            need = range(start, start + plan.n_tracks + (pair_separation_tracks if len(plan.nets) == 2 else 0))
             while len(free_from) < need.stop:
                 free_from.append(-10**6)
             if all(free_from[k] + g.min_gap_columns <= plan.lo for k in need):
@@ -250,11 +268,12 @@ def route(terminals: list[Terminal], *, pairs: list[tuple[str, str]] = (), x_min
 
 
 def _plan_pair(p: str, n: str, cols: dict[str, list[int]], owner: dict[int, str], measure,
-               edge_lo: int, edge_hi: int, pitch_um: float, gap: int) -> _Plan:
-    """The pair scheme with the least mismatch once balanced by stubs on the shorter trunk."""
+               edge_lo: int, edge_hi: int, pitch_um: float, gap: int, cross: bool = True) -> _Plan:
+    """The pair scheme with the least mismatch once balanced by stubs on the shorter trunk (crossovers
+    only if `cross`)."""
     lo, hi = min(cols[p] + cols[n]), max(cols[p] + cols[n])
     candidates = [_Plan((p, n), lo, hi, scheme, gap=gap) for scheme in ("direct-P", "direct-N")]
-    for c0 in range(lo + 1, hi - 4):
+    for c0 in range(lo + 1, hi - 4) if cross else ():
         # four jog columns c0, c0+1, c0+3, c0+4 and the one between: no pin may sit there
         if any(c in owner for c in range(c0, c0 + 5)):
             continue

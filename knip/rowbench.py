@@ -10,6 +10,7 @@ tests/test_tspc_speed.py. The ngspice runs of a second caller are memoised (knip
 from __future__ import annotations
 
 import json
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -34,9 +35,18 @@ def kit_divider(out_dir: Path) -> liberty.Dut:
     return liberty.Dut("dfrbp_div2", rc + wrapper, ("CLK", "Q", "QB", "VDD", "VSS"))
 
 
+_EXTRACTED: dict[str, liberty.Dut] = {}
+_EXTRACT_LOCK = threading.Lock()
+
+
 def _duts() -> dict[str, liberty.Dut]:
-    return {"tspc_div2": liberty.extracted("tspc_div2", WORK / "tspc_div2" / "magic"),
-            "dfrbp_div2": kit_divider(WORK / "dfrbp_div2" / "magic")}
+    """Both dividers extracted once per process (corners measured side by side share them), and one
+    process at a time (test workers and `make characterise` extract into the same folders)."""
+    with _EXTRACT_LOCK, kit.file_lock(WORK / "extract.lock"):
+        if not _EXTRACTED:
+            _EXTRACTED["tspc_div2"] = liberty.extracted("tspc_div2", WORK / "tspc_div2" / "magic")
+            _EXTRACTED["dfrbp_div2"] = kit_divider(WORK / "dfrbp_div2" / "magic")
+        return dict(_EXTRACTED)
 
 
 def measure(corner: str) -> dict:

@@ -1,4 +1,4 @@
-// cml_div2_pseudo: behavioural model. Delays are the extracted cml_div2_pseudo's clock-to-Q at tt (40.91 ps).
+// cml_div2_pseudo: behavioural model. Delays are the extracted cml_div2_pseudo's clock-to-Q at tt (40.17 ps).
 `timescale 1ps/1fs
 module cml_div2_pseudo (CK, CKB, Q, QB, VB, VDD, VSS);
   input CK, CKB, VB;
@@ -10,7 +10,7 @@ module cml_div2_pseudo (CK, CKB, Q, QB, VB, VDD, VSS);
   always @(posedge CK) if (CKB === 1'b0) Q <= ~Q;
   assign QB = ~Q;
   specify
-    (CK => Q) = (40.9, 40.9);
-    (CK => QB) = (40.9, 40.9);
+    (CK => Q) = (40.2, 40.2);
+    (CK => QB) = (40.2, 40.2);
   endspecify
 endmodule

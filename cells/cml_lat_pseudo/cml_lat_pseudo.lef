@@ -6,14 +6,14 @@ MACRO cml_lat_pseudo
   CLASS BLOCK ;
   ORIGIN 0.000 0.000 ;
   FOREIGN cml_lat_pseudo 0.000 0.000 ;
-  SIZE 17.280 BY 12.600 ;
+  SIZE 18.240 BY 12.600 ;
   SYMMETRY X Y ;
   PIN CK
     DIRECTION INPUT ;
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 8.300 10.980 8.500 11.700 ;
+        RECT 10.220 10.980 10.420 11.700 ;
     END
   END CK
   PIN CKB
@@ -21,7 +21,7 @@ MACRO cml_lat_pseudo
     USE CLOCK ;
     PORT
       LAYER Metal2 ;
-        RECT 8.780 10.980 8.980 11.700 ;
+        RECT 10.700 10.980 10.900 11.700 ;
     END
   END CKB
   PIN D
@@ -29,7 +29,7 @@ MACRO cml_lat_pseudo
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.460 10.980 4.660 11.700 ;
+        RECT 5.420 10.980 5.620 11.700 ;
     END
   END D
   PIN DB
@@ -37,7 +37,7 @@ MACRO cml_lat_pseudo
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.940 10.980 5.140 11.700 ;
+        RECT 5.900 10.980 6.100 11.700 ;
     END
   END DB
   PIN Q
@@ -45,7 +45,7 @@ MACRO cml_lat_pseudo
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.180 10.980 11.380 11.700 ;
+        RECT 12.620 10.980 12.820 11.700 ;
     END
   END Q
   PIN QB
@@ -53,7 +53,7 @@ MACRO cml_lat_pseudo
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 11.660 10.980 11.860 11.700 ;
+        RECT 13.100 10.980 13.300 11.700 ;
     END
   END QB
   PIN VB
@@ -61,7 +61,7 @@ MACRO cml_lat_pseudo
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 0.740 17.280 0.940 ;
+        RECT 0.000 0.740 18.240 0.940 ;
     END
   END VB
   PIN VDD
@@ -70,7 +70,7 @@ MACRO cml_lat_pseudo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 12.300 17.280 12.900 ;
+        RECT 0.000 12.300 18.240 12.900 ;
     END
   END VDD
   PIN VSS
@@ -79,44 +79,44 @@ MACRO cml_lat_pseudo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.300 17.280 0.300 ;
+        RECT 0.000 -0.300 18.240 0.300 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.580 6.820 1.540 12.300 ;
-      RECT 14.895 8.260 15.855 12.300 ;
-      RECT 6.780 3.050 8.505 11.270 ;
-      RECT 2.890 6.890 4.665 11.270 ;
-      RECT 8.775 3.485 8.985 11.270 ;
-      RECT 11.655 5.715 14.395 11.270 ;
-      RECT 4.935 6.890 7.350 11.270 ;
-      RECT 9.255 4.275 11.385 11.270 ;
-      RECT 6.945 3.820 7.155 6.460 ;
-      RECT 5.925 3.820 6.135 6.460 ;
-      RECT 3.085 3.820 3.295 6.460 ;
-      RECT 4.105 3.820 4.315 6.460 ;
-      RECT 2.040 1.655 7.640 6.460 ;
-      RECT 11.320 3.820 11.530 6.460 ;
-      RECT 10.300 3.820 10.510 6.460 ;
-      RECT 13.650 3.820 13.860 6.460 ;
-      RECT 12.630 3.820 12.840 6.460 ;
-      RECT 9.815 1.655 14.395 6.460 ;
-      RECT 14.895 5.730 15.855 5.990 ;
-      RECT 0.580 4.290 1.540 4.550 ;
-      RECT 9.480 2.985 11.100 3.275 ;
-      RECT 6.490 0.300 8.690 2.780 ;
-      RECT 6.975 0.820 7.185 2.780 ;
-      RECT 9.675 0.820 9.885 2.780 ;
-      RECT 10.695 0.820 10.905 2.780 ;
-      RECT 7.995 0.820 8.205 2.780 ;
-      RECT 9.190 0.300 11.390 2.780 ;
+      RECT 0.580 8.580 1.540 12.300 ;
+      RECT 15.795 11.040 16.755 12.300 ;
+      RECT 13.095 8.575 15.295 11.270 ;
+      RECT 9.380 4.900 10.425 11.270 ;
+      RECT 2.890 9.740 5.625 11.270 ;
+      RECT 5.895 9.740 9.390 11.270 ;
+      RECT 10.695 5.335 10.905 11.270 ;
+      RECT 11.175 6.115 12.825 11.270 ;
+      RECT 2.040 2.505 9.680 9.320 ;
+      RECT 3.085 5.660 3.295 9.320 ;
+      RECT 7.965 5.660 8.175 9.320 ;
+      RECT 5.125 5.660 5.335 9.320 ;
+      RECT 4.105 5.660 4.315 9.320 ;
+      RECT 8.985 5.660 9.195 9.320 ;
+      RECT 6.945 5.660 7.155 9.320 ;
+      RECT 14.040 5.660 14.250 9.320 ;
+      RECT 12.220 5.660 12.430 9.320 ;
+      RECT 11.735 2.505 15.295 9.320 ;
+      RECT 15.795 8.590 16.755 8.850 ;
+      RECT 0.580 6.130 1.540 6.390 ;
+      RECT 11.570 4.835 12.510 5.125 ;
+      RECT 12.700 0.820 12.910 4.480 ;
+      RECT 11.195 0.300 12.375 4.480 ;
+      RECT 9.490 0.820 9.700 4.480 ;
+      RECT 11.680 0.820 11.890 4.480 ;
+      RECT 10.510 0.820 10.720 4.480 ;
+      RECT 9.005 0.300 10.185 4.480 ;
     LAYER Metal2 ;
-      RECT 3.045 5.760 15.520 5.960 ;
-      RECT 0.915 4.320 13.900 4.520 ;
-      RECT 8.735 3.030 9.730 3.730 ;
-      RECT 2.000 1.700 8.245 1.900 ;
-      RECT 9.635 1.700 14.435 1.900 ;
+      RECT 3.045 8.620 16.420 8.820 ;
+      RECT 0.915 6.160 14.290 6.360 ;
+      RECT 10.655 4.880 11.820 5.580 ;
+      RECT 2.000 2.550 10.760 2.750 ;
+      RECT 11.640 2.550 15.335 2.750 ;
   END
 END cml_lat_pseudo
 

@@ -1,4 +1,4 @@
-// cml_lat_pseudo: behavioural model. Delays are the extracted cml_div2_pseudo's clock-to-Q at tt (40.91 ps).
+// cml_lat_pseudo: behavioural model. Delays are the extracted cml_div2_pseudo's clock-to-Q at tt (40.17 ps).
 `timescale 1ps/1fs
 module cml_lat_pseudo (CK, CKB, D, DB, Q, QB, VB, VDD, VSS);
   input CK, CKB, D, DB, VB;
@@ -9,9 +9,9 @@ module cml_lat_pseudo (CK, CKB, D, DB, Q, QB, VB, VDD, VSS);
   always @(CK or CKB or D) if (CK === 1'b1 && CKB === 1'b0) Q = D;
   assign QB = ~Q;
   specify
-    (CK => Q) = (40.9, 40.9);
-    (D => Q) = (40.9, 40.9);
-    (CK => QB) = (40.9, 40.9);
-    (D => QB) = (40.9, 40.9);
+    (CK => Q) = (40.2, 40.2);
+    (D => Q) = (40.2, 40.2);
+    (CK => QB) = (40.2, 40.2);
+    (D => QB) = (40.2, 40.2);
   endspecify
 endmodule

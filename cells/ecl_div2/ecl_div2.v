@@ -1,4 +1,4 @@
-// ecl_div2: behavioural model. Delays are the extracted ecl_div2's clock-to-Q at tt (6.72 ps).
+// ecl_div2: behavioural model. Delays are the extracted ecl_div2's clock-to-Q at tt (5.78 ps).
 `timescale 1ps/1fs
 module ecl_div2 (CK, CKB, Q, QB, VB, VDD, VSS);
   input CK, CKB, VB;
@@ -10,7 +10,7 @@ module ecl_div2 (CK, CKB, Q, QB, VB, VDD, VSS);
   always @(posedge CK) if (CKB === 1'b0) Q <= ~Q;
   assign QB = ~Q;
   specify
-    (CK => Q) = (6.7, 6.7);
-    (CK => QB) = (6.7, 6.7);
+    (CK => Q) = (5.8, 5.8);
+    (CK => QB) = (5.8, 5.8);
   endspecify
 endmodule

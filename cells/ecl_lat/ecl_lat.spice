@@ -4,13 +4,13 @@
 * drive the next pair's bases directly. The tail QT with degeneration RE mirrors VB (cell bias_ecl).
 .SUBCKT ecl_lat CK CKB D DB Q QB VB VDD VSS
 QT  T  VB  TE VSS npn13G2 Nx=2 we=0.07u le=0.9u
-RE  TE VSS VSS rppd w=4.8u l=0.5u
+RE  TE VSS VSS rppd w=5u l=0.5u
 QC  A  CK  T  VSS npn13G2 Nx=2 we=0.07u le=0.9u
 QCB B  CKB T  VSS npn13G2 Nx=2 we=0.07u le=0.9u
 QD  QB D   A  VSS npn13G2 Nx=2 we=0.07u le=0.9u
 QDB Q  DB  A  VSS npn13G2 Nx=2 we=0.07u le=0.9u
 QLA Q  QB  B  VSS npn13G2 Nx=2 we=0.07u le=0.9u
 QLB QB Q   B  VSS npn13G2 Nx=2 we=0.07u le=0.9u
-RQ  Q  VDD VSS rppd w=2.2u l=0.5u
-RQB QB VDD VSS rppd w=2.2u l=0.5u
+RQ  Q  VDD VSS rppd w=2.4u l=0.5u
+RQB QB VDD VSS rppd w=2.4u l=0.5u
 .ENDS

@@ -1,4 +1,4 @@
-// ecl_lat: behavioural model. Delays are the extracted ecl_div2's clock-to-Q at tt (6.72 ps).
+// ecl_lat: behavioural model. Delays are the extracted ecl_div2's clock-to-Q at tt (5.78 ps).
 `timescale 1ps/1fs
 module ecl_lat (CK, CKB, D, DB, Q, QB, VB, VDD, VSS);
   input CK, CKB, D, DB, VB;
@@ -9,9 +9,9 @@ module ecl_lat (CK, CKB, D, DB, Q, QB, VB, VDD, VSS);
   always @(CK or CKB or D) if (CK === 1'b1 && CKB === 1'b0) Q = D;
   assign QB = ~Q;
   specify
-    (CK => Q) = (6.7, 6.7);
-    (D => Q) = (6.7, 6.7);
-    (CK => QB) = (6.7, 6.7);
-    (D => QB) = (6.7, 6.7);
+    (CK => Q) = (5.8, 5.8);
+    (D => Q) = (5.8, 5.8);
+    (CK => QB) = (5.8, 5.8);
+    (D => QB) = (5.8, 5.8);
   endspecify
 endmodule

@@ -50,7 +50,7 @@ library (knip_tspc_dff_typ_1p20V_25C) {
   }
   cell (tspc_dff) {
     area : 43.5456;
-    cell_leakage_power : 8675.150;
+    cell_leakage_power : 8899.499;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -67,15 +67,15 @@ library (knip_tspc_dff_typ_1p20V_25C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.007733;
+      capacitance : 0.007493;
       clock : true;
-      min_period : 0.1846;
+      min_period : 0.1821;
       internal_power () {
           rise_power (energy_3) {
-            values ("0.00311, 0.00256, 0.00329");
+            values ("0.00343, 0.00286, 0.00355");
           }
           fall_power (energy_3) {
-            values ("0.01074, 0.01064, 0.01105");
+            values ("0.01125, 0.01112, 0.01153");
           }
       }
     }
@@ -83,29 +83,29 @@ library (knip_tspc_dff_typ_1p20V_25C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.003383;
+      capacitance : 0.003287;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_2x2) {
-          values ("-0.00780, -0.06410", \
-            "0.05780, -0.01720");
+          values ("-0.00310, -0.06410", \
+            "0.08590, -0.00780");
         }
         fall_constraint (constraint_2x2) {
-          values ("0.04840, 0.09530", \
-            "0.10940, 0.15620");
+          values ("0.03910, 0.08590", \
+            "0.09060, 0.14220");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_2x2) {
-          values ("0.02030, 0.08590", \
-            "-0.04060, 0.03910");
+          values ("0.01560, 0.08590", \
+            "-0.06880, 0.03440");
         }
         fall_constraint (constraint_2x2) {
-          values ("-0.04060, -0.08750", \
-            "-0.09220, -0.13910");
+          values ("-0.03590, -0.07810", \
+            "-0.07340, -0.12500");
         }
       }
     }
@@ -120,37 +120,37 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.07878, 0.09690, 0.15750", \
-            "0.11779, 0.13605, 0.19686", \
-            "0.17391, 0.19422, 0.25635");
+          values ("0.07970, 0.09844, 0.15950", \
+            "0.11919, 0.13803, 0.19933", \
+            "0.17721, 0.19841, 0.26115");
         }
         rise_transition (delay_3x3) {
-          values ("0.03177, 0.05307, 0.13818", \
-            "0.03305, 0.05388, 0.13842", \
-            "0.04310, 0.06106, 0.14168");
+          values ("0.03039, 0.05166, 0.13676", \
+            "0.03159, 0.05245, 0.13705", \
+            "0.04248, 0.06018, 0.14063");
         }
         cell_fall (delay_3x3) {
-          values ("0.10557, 0.12388, 0.18923", \
-            "0.13996, 0.15830, 0.22356", \
-            "0.18313, 0.20159, 0.26695");
+          values ("0.10241, 0.12115, 0.18679", \
+            "0.13940, 0.15813, 0.22367", \
+            "0.18678, 0.20563, 0.27126");
         }
         fall_transition (delay_3x3) {
-          values ("0.02846, 0.05095, 0.13965", \
-            "0.02858, 0.05100, 0.13966", \
-            "0.02897, 0.05130, 0.13984");
+          values ("0.02663, 0.04907, 0.13797", \
+            "0.02671, 0.04920, 0.13800", \
+            "0.02730, 0.04953, 0.13820");
         }
       }
       internal_power () {
         related_pin : "CLK";
           rise_power (energy_3x3) {
-            values ("0.00352, 0.00361, 0.00373", \
-            "0.00375, 0.00381, 0.00396", \
-            "0.00294, 0.00296, 0.00306");
+            values ("0.00316, 0.00328, 0.00345", \
+            "0.00340, 0.00347, 0.00366", \
+            "0.00259, 0.00263, 0.00276");
           }
           fall_power (energy_3x3) {
-            values ("0.00860, 0.00868, 0.00883", \
-            "0.00832, 0.00840, 0.00853", \
-            "0.00772, 0.00780, 0.00794");
+            values ("0.00789, 0.00802, 0.00821", \
+            "0.00750, 0.00761, 0.00777", \
+            "0.00685, 0.00697, 0.00714");
           }
       }
     }
@@ -165,24 +165,24 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.13938, 0.16694, 0.26497", \
-            "0.17382, 0.20134, 0.29939", \
-            "0.21710, 0.24462, 0.34269");
+          values ("0.13361, 0.16128, 0.25930", \
+            "0.17064, 0.19828, 0.29631", \
+            "0.21813, 0.24579, 0.34383");
         }
         rise_transition (delay_3x3) {
-          values ("0.02431, 0.05892, 0.19870", \
-            "0.02418, 0.05895, 0.19868", \
-            "0.02433, 0.05893, 0.19868");
+          values ("0.02202, 0.05667, 0.19654", \
+            "0.02194, 0.05670, 0.19653", \
+            "0.02206, 0.05671, 0.19658");
         }
         cell_fall (delay_3x3) {
-          values ("0.11698, 0.14730, 0.25318", \
-            "0.15618, 0.18652, 0.29245", \
-            "0.21474, 0.24538, 0.35153");
+          values ("0.11519, 0.14569, 0.25158", \
+            "0.15489, 0.18540, 0.29134", \
+            "0.21565, 0.24656, 0.35275");
         }
         fall_transition (delay_3x3) {
-          values ("0.02534, 0.06098, 0.20387", \
-            "0.02554, 0.06106, 0.20388", \
-            "0.02651, 0.06152, 0.20396");
+          values ("0.02309, 0.05873, 0.20167", \
+            "0.02316, 0.05875, 0.20167", \
+            "0.02436, 0.05932, 0.20177");
         }
       }
     }

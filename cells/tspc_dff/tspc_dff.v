@@ -13,10 +13,10 @@ module tspc_dff (CLK, D, Q, QB);
   assign Q = IQ;
   assign QB = ~IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.1361, 0.1583);
-    (posedge CLK => (QB -: D)) = (0.2013, 0.1865);
-    $setup(D, posedge CLK, 0.1562, notifier);
+    (posedge CLK => (Q +: D)) = (0.1380, 0.1581);
+    (posedge CLK => (QB -: D)) = (0.1983, 0.1854);
+    $setup(D, posedge CLK, 0.1422, notifier);
     $hold(posedge CLK, D, 0.0859, notifier);
-    $period(posedge CLK, 0.1846, notifier);
+    $period(posedge CLK, 0.1821, notifier);
   endspecify
 endmodule

@@ -50,7 +50,7 @@ library (knip_tspc_dff_slow_1p08V_125C) {
   }
   cell (tspc_dff) {
     area : 43.5456;
-    cell_leakage_power : 9542.846;
+    cell_leakage_power : 10097.752;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -67,15 +67,15 @@ library (knip_tspc_dff_slow_1p08V_125C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.007472;
+      capacitance : 0.007222;
       clock : true;
-      min_period : 0.3046;
+      min_period : 0.3005;
       internal_power () {
           rise_power (energy_3) {
-            values ("0.00253, 0.00211, 0.00222");
+            values ("0.00285, 0.00233, 0.00242");
           }
           fall_power (energy_3) {
-            values ("0.00851, 0.00838, 0.00836");
+            values ("0.00893, 0.00878, 0.00875");
           }
       }
     }
@@ -83,29 +83,29 @@ library (knip_tspc_dff_slow_1p08V_125C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.003218;
+      capacitance : 0.003121;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_2x2) {
-          values ("-0.01250, -0.09690", \
-            "0.08130, -0.02660");
+          values ("-0.00780, -0.09690", \
+            "0.11410, -0.01250");
         }
         fall_constraint (constraint_2x2) {
-          values ("0.06720, 0.16090", \
-            "0.17030, 0.25470");
+          values ("0.05780, 0.14690", \
+            "0.15160, 0.23130");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_2x2) {
-          values ("0.02970, 0.12810", \
-            "-0.05470, 0.05780");
+          values ("0.02030, 0.12340", \
+            "-0.09220, 0.04370");
         }
         fall_constraint (constraint_2x2) {
-          values ("-0.05940, -0.14840", \
-            "-0.15310, -0.22810");
+          values ("-0.05000, -0.13910", \
+            "-0.12970, -0.20940");
         }
       }
     }
@@ -120,37 +120,37 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.12228, 0.15054, 0.24521", \
-            "0.16525, 0.19368, 0.28869", \
-            "0.25178, 0.28189, 0.37852");
+          values ("0.12383, 0.15310, 0.24847", \
+            "0.16729, 0.19673, 0.29249", \
+            "0.25596, 0.28721, 0.38465");
         }
         rise_transition (delay_3x3) {
-          values ("0.04815, 0.08103, 0.21178", \
-            "0.04906, 0.08184, 0.21216", \
-            "0.05733, 0.08779, 0.21443");
+          values ("0.04589, 0.07885, 0.20955", \
+            "0.04687, 0.07977, 0.21001", \
+            "0.05558, 0.08602, 0.21237");
         }
         cell_fall (delay_3x3) {
-          values ("0.16309, 0.19358, 0.30315", \
-            "0.20632, 0.23676, 0.34616", \
-            "0.27420, 0.30477, 0.41445");
+          values ("0.15728, 0.18838, 0.29840", \
+            "0.20225, 0.23329, 0.34309", \
+            "0.27701, 0.30816, 0.41828");
         }
         fall_transition (delay_3x3) {
-          values ("0.04539, 0.08333, 0.23131", \
-            "0.04554, 0.08341, 0.23133", \
-            "0.04594, 0.08376, 0.23170");
+          values ("0.04218, 0.08023, 0.22848", \
+            "0.04235, 0.08026, 0.22851", \
+            "0.04284, 0.08066, 0.22893");
         }
       }
       internal_power () {
         related_pin : "CLK";
           rise_power (energy_3x3) {
-            values ("0.00286, 0.00293, 0.00300", \
-            "0.00309, 0.00314, 0.00321", \
-            "0.00283, 0.00286, 0.00179");
+            values ("0.00252, 0.00262, 0.00272", \
+            "0.00284, 0.00291, 0.00301", \
+            "0.00257, 0.00262, 0.00157");
           }
           fall_power (energy_3x3) {
-            values ("0.00700, 0.00707, 0.00716", \
-            "0.00683, 0.00689, 0.00696", \
-            "0.00658, 0.00664, 0.00655");
+            values ("0.00644, 0.00653, 0.00665", \
+            "0.00620, 0.00628, 0.00638", \
+            "0.00596, 0.00605, 0.00598");
           }
       }
     }
@@ -165,24 +165,24 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.21823, 0.26130, 0.41492", \
-            "0.26148, 0.30454, 0.45816", \
-            "0.32947, 0.37253, 0.52617");
+          values ("0.20811, 0.25134, 0.40494", \
+            "0.25312, 0.29634, 0.44994", \
+            "0.32798, 0.37118, 0.52482");
         }
         rise_transition (delay_3x3) {
-          values ("0.03729, 0.09148, 0.30800", \
-            "0.03731, 0.09148, 0.30800", \
-            "0.03730, 0.09150, 0.30802");
+          values ("0.03376, 0.08799, 0.30466", \
+            "0.03369, 0.08799, 0.30466", \
+            "0.03360, 0.08798, 0.30468");
         }
         cell_fall (delay_3x3) {
-          values ("0.18575, 0.23660, 0.41677", \
-            "0.22898, 0.27985, 0.46005", \
-            "0.31749, 0.36852, 0.54896");
+          values ("0.18282, 0.23397, 0.41416", \
+            "0.22658, 0.27776, 0.45798", \
+            "0.31741, 0.36878, 0.54925");
         }
         fall_transition (delay_3x3) {
-          values ("0.04144, 0.10265, 0.34524", \
-            "0.04154, 0.10269, 0.34525", \
-            "0.04215, 0.10302, 0.34530");
+          values ("0.03757, 0.09885, 0.34151", \
+            "0.03768, 0.09890, 0.34151", \
+            "0.03833, 0.09928, 0.34158");
         }
       }
     }

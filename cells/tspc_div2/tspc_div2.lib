@@ -50,7 +50,7 @@ library (knip_tspc_div2_typ_1p20V_25C) {
   }
   cell (tspc_div2) {
     area : 43.5456;
-    cell_leakage_power : 10855.342;
+    cell_leakage_power : 9692.945;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -67,15 +67,15 @@ library (knip_tspc_div2_typ_1p20V_25C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.008732;
+      capacitance : 0.009139;
       clock : true;
-      min_period : 0.1591;
+      min_period : 0.1612;
       internal_power () {
           rise_power (energy_3) {
             values ("0.00000, 0.00000, 0.00000");
           }
           fall_power (energy_3) {
-            values ("0.00954, 0.00942, 0.00938");
+            values ("0.01175, 0.01134, 0.01101");
           }
       }
     }
@@ -90,37 +90,37 @@ library (knip_tspc_div2_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.10842, 0.12974, 0.19338", \
-            "0.14971, 0.17121, 0.23520", \
-            "0.23029, 0.25465, 0.32115");
+          values ("0.12266, 0.14537, 0.21033", \
+            "0.16409, 0.18701, 0.25242", \
+            "0.24853, 0.27449, 0.34322");
         }
         rise_transition (delay_3x3) {
-          values ("0.03924, 0.05974, 0.14095", \
-            "0.04020, 0.06048, 0.14145", \
-            "0.05114, 0.06884, 0.14511");
+          values ("0.03879, 0.05934, 0.14022", \
+            "0.03971, 0.06029, 0.14088", \
+            "0.05064, 0.06890, 0.14535");
         }
         cell_fall (delay_3x3) {
-          values ("0.12332, 0.14321, 0.20912", \
-            "0.15845, 0.17831, 0.24419", \
-            "0.20348, 0.22341, 0.28934");
+          values ("0.12138, 0.14225, 0.20916", \
+            "0.15772, 0.17854, 0.24517", \
+            "0.20800, 0.22868, 0.29474");
         }
         fall_transition (delay_3x3) {
-          values ("0.03177, 0.05351, 0.13999", \
-            "0.03192, 0.05347, 0.13998", \
-            "0.03217, 0.05373, 0.14007");
+          values ("0.03065, 0.05260, 0.13858", \
+            "0.03067, 0.05256, 0.13854", \
+            "0.03067, 0.05227, 0.13767");
         }
       }
       internal_power () {
         related_pin : "CLK";
           rise_power (energy_3x3) {
-            values ("0.00940, 0.00948, 0.00963", \
-            "0.00914, 0.00919, 0.00933", \
-            "0.00898, 0.00899, 0.00899");
+            values ("0.00931, 0.00943, 0.00963", \
+            "0.00896, 0.00904, 0.00923", \
+            "0.00864, 0.00865, 0.00865");
           }
           fall_power (energy_3x3) {
-            values ("0.01645, 0.01655, 0.01671", \
-            "0.01558, 0.01568, 0.01582", \
-            "0.01572, 0.01582, 0.01598");
+            values ("0.01624, 0.01638, 0.01662", \
+            "0.01491, 0.01504, 0.01523", \
+            "0.01478, 0.01490, 0.01509");
           }
       }
     }
@@ -135,24 +135,24 @@ library (knip_tspc_div2_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.15801, 0.18565, 0.28374", \
-            "0.19314, 0.22077, 0.31886", \
-            "0.23823, 0.26587, 0.36398");
+          values ("0.15367, 0.18150, 0.27960", \
+            "0.19005, 0.21782, 0.31594", \
+            "0.24029, 0.26805, 0.36616");
         }
         rise_transition (delay_3x3) {
-          values ("0.02472, 0.05900, 0.19867", \
-            "0.02464, 0.05906, 0.19865", \
-            "0.02475, 0.05900, 0.19868");
+          values ("0.02257, 0.05686, 0.19659", \
+            "0.02250, 0.05688, 0.19657", \
+            "0.02252, 0.05685, 0.19652");
         }
         cell_fall (delay_3x3) {
-          values ("0.14852, 0.17912, 0.28525", \
-            "0.19004, 0.22068, 0.32682", \
-            "0.27314, 0.30406, 0.41043");
+          values ("0.16036, 0.19121, 0.29740", \
+            "0.20204, 0.23293, 0.33917", \
+            "0.28905, 0.32027, 0.42676");
         }
         fall_transition (delay_3x3) {
-          values ("0.02624, 0.06143, 0.20396", \
-            "0.02623, 0.06146, 0.20397", \
-            "0.02735, 0.06195, 0.20407");
+          values ("0.02405, 0.05922, 0.20179", \
+            "0.02425, 0.05933, 0.20181", \
+            "0.02540, 0.05989, 0.20197");
         }
       }
     }

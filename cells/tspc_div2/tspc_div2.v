@@ -14,8 +14,8 @@ module tspc_div2 (CLK, Q, QB);
   assign Q = IQ;
   assign QB = ~IQ;
   specify
-    (CLK => Q) = (0.1712, 0.1783);
-    (CLK => QB) = (0.2208, 0.2207);
-    $period(posedge CLK, 0.1591, notifier);
+    (CLK => Q) = (0.1870, 0.1785);
+    (CLK => QB) = (0.2178, 0.2329);
+    $period(posedge CLK, 0.1612, notifier);
   endspecify
 endmodule

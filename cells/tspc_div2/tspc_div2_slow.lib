@@ -50,7 +50,7 @@ library (knip_tspc_div2_slow_1p08V_125C) {
   }
   cell (tspc_div2) {
     area : 43.5456;
-    cell_leakage_power : 12824.128;
+    cell_leakage_power : 12117.075;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : "VDD";
@@ -67,15 +67,15 @@ library (knip_tspc_div2_slow_1p08V_125C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.008444;
+      capacitance : 0.009079;
       clock : true;
-      min_period : 0.2555;
+      min_period : 0.2293;
       internal_power () {
           rise_power (energy_3) {
             values ("0.00000, 0.00000, 0.00000");
           }
           fall_power (energy_3) {
-            values ("0.00762, 0.00751, 0.00738");
+            values ("0.00947, 0.00915, 0.00880");
           }
       }
     }
@@ -90,37 +90,37 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.17037, 0.20367, 0.30296", \
-            "0.21506, 0.24879, 0.34873", \
-            "0.32150, 0.35662, 0.45740");
+          values ("0.19361, 0.22910, 0.33041", \
+            "0.23986, 0.27597, 0.37822", \
+            "0.34904, 0.38595, 0.48871");
         }
         rise_transition (delay_3x3) {
-          values ("0.05992, 0.09129, 0.21595", \
-            "0.06127, 0.09262, 0.21682", \
-            "0.06773, 0.09682, 0.21801");
+          values ("0.05901, 0.09063, 0.21480", \
+            "0.06072, 0.09238, 0.21601", \
+            "0.06600, 0.09556, 0.21694");
         }
         cell_fall (delay_3x3) {
-          values ("0.19074, 0.22332, 0.33345", \
-            "0.23496, 0.26747, 0.37751", \
-            "0.30531, 0.33788, 0.44820");
+          values ("0.18731, 0.22139, 0.33299", \
+            "0.23133, 0.26526, 0.37639", \
+            "0.30820, 0.34175, 0.45289");
         }
         fall_transition (delay_3x3) {
-          values ("0.05019, 0.08667, 0.23158", \
-            "0.05025, 0.08668, 0.23161", \
-            "0.05054, 0.08701, 0.23195");
+          values ("0.04790, 0.08494, 0.22901", \
+            "0.04801, 0.08484, 0.22898", \
+            "0.04763, 0.08444, 0.22927");
         }
       }
       internal_power () {
         related_pin : "CLK";
           rise_power (energy_3x3) {
-            values ("0.00752, 0.00759, 0.00767", \
-            "0.00735, 0.00740, 0.00744", \
-            "0.00715, 0.00717, 0.00436");
+            values ("0.00746, 0.00755, 0.00768", \
+            "0.00726, 0.00734, 0.00741", \
+            "0.00695, 0.00698, 0.00319");
           }
           fall_power (energy_3x3) {
-            values ("0.01337, 0.01344, 0.01354", \
-            "0.01271, 0.01278, 0.01287", \
-            "0.01244, 0.01251, 0.01233");
+            values ("0.01333, 0.01343, 0.01360", \
+            "0.01226, 0.01236, 0.01249", \
+            "0.01179, 0.01189, 0.01172");
           }
       }
     }
@@ -135,24 +135,24 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_3x3) {
-          values ("0.24712, 0.29028, 0.44398", \
-            "0.29132, 0.33449, 0.48818", \
-            "0.36169, 0.40486, 0.55858");
+          values ("0.23978, 0.28319, 0.43691", \
+            "0.28380, 0.32718, 0.48091", \
+            "0.36039, 0.40377, 0.55749");
         }
         rise_transition (delay_3x3) {
-          values ("0.03772, 0.09162, 0.30799", \
-            "0.03772, 0.09162, 0.30799", \
-            "0.03775, 0.09160, 0.30799");
+          values ("0.03437, 0.08823, 0.30470", \
+            "0.03429, 0.08821, 0.30470", \
+            "0.03433, 0.08822, 0.30465");
         }
         cell_fall (delay_3x3) {
-          values ("0.23705, 0.28824, 0.46876", \
-            "0.28217, 0.33341, 0.51396", \
-            "0.39000, 0.44127, 0.62194");
+          values ("0.25630, 0.30787, 0.48850", \
+            "0.30311, 0.35476, 0.53544", \
+            "0.41322, 0.46487, 0.64566");
         }
         fall_transition (delay_3x3) {
-          values ("0.04247, 0.10315, 0.34534", \
-            "0.04267, 0.10325, 0.34535", \
-            "0.04308, 0.10342, 0.34540");
+          values ("0.03892, 0.09952, 0.34165", \
+            "0.03906, 0.09962, 0.34167", \
+            "0.03946, 0.09977, 0.34182");
         }
       }
     }

@@ -104,8 +104,8 @@ def lef_text(name: str) -> str:
 # The stated DC operating point: the hand-written schematic's values (design intent), with the
 # tolerances the extracted slice must meet (+-30 mV on VB, +-20 % on the mirrored current).
 IOUT_TEST_V = 0.3                    # drain of the dummy tail in the test: a tail's drain in a running latch
-TARGETS = {"tt": {"vb_v": (0.85, 0.03), "iout_ma": (1.71, 0.34)},
-           "ss": {"vb_v": (0.82, 0.03), "iout_ma": (1.18, 0.24)}}
+TARGETS = {"tt": {"vb_v": (0.85, 0.03), "iout_ma": (2.35, 0.47)},
+           "ss": {"vb_v": (0.82, 0.03), "iout_ma": (1.62, 0.32)}}
 
 
 def dc_point(netlist: str, corner, workdir) -> dict[str, float]:
@@ -155,7 +155,8 @@ def datasheet_text(name: str) -> str:
         f"# {name}", "",
         "VB reference for the CML tails, one slice of the differential template. It is rppd-set: RREF "
         f"({s.res_w_um:g} x {s.res_l_um:g} um rppd) from VDD feeds the diode-connected MREF ({s.ref_w_um:g} / "
-        f"{TAIL_SIZES.l_um:g} um); every latch tail (16 um, 4x MREF) on the row mirrors it through the VB track. "
+        f"{TAIL_SIZES.l_um:g} um); every latch tail ({TAIL_SIZES.tail_w_um:g} um, {TAIL_SIZES.tail_w_um / SIZES.ref_w_um:g}x MREF) on the row "
+        "mirrors it through the VB track. "
         "Being rppd-set, the current follows the supply and the resistor corner; the tail is a short-channel "
         "mirror, so its current also follows its own drain voltage. MDUM, a copy of the tail, brings its drain out "
         "on IOUT for the test below. Views: `bias_vb.spice` (hand-written), `bias_vb.lef`. Generator: `knip/cells/bias.py`.",

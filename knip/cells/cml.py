@@ -38,8 +38,10 @@ class LatchSizes:
     l_um: float = 0.13
 
 
-TAIL_SIZES = LatchSizes(latch_w_um=9.0, latch_ng=3, load_l_um=2.5)
-PSEUDO_SIZES = LatchSizes(data_w_um=12.0, data_ng=4, latch_w_um=9.0, latch_ng=3, load_l_um=2.0)
+TAIL_SIZES = LatchSizes(tail_w_um=22.0, tail_ng=11, clock_w_um=14.0, clock_ng=7, data_w_um=15.0, data_ng=5,
+                        latch_w_um=6.0, latch_ng=2, load_w_um=1.0, load_l_um=2.4)
+PSEUDO_SIZES = LatchSizes(clock_w_um=12.0, clock_ng=3, data_w_um=24.0, data_ng=6, latch_w_um=8.0, latch_ng=2,
+                          load_w_um=1.0, load_l_um=1.92)
 
 VIA = rule("V1.a") / 2 + rule("V1.c")          # half-width of a Via1 Metal1 landing
 CLEAR = rule("M1.b")
@@ -206,7 +208,15 @@ def lef_pins(cell: gdstk.Cell) -> dict:
 # pair's trunks gave 77.1 GHz, the slave mirrored (the pins of both latches, right of a latch's centre,
 # then face each other across the shared edge) with the slave's own Q/QB pads as the pins 79.9 GHz. Three
 # tracks apart gained nothing more (78.5 GHz). cml_div2_tail went from 7.27 to 7.83 GHz, pseudo 9.37 to 10.30.
-PAIR_GAP_TRACKS = 2
+# Then (ecl_div2 at 2.2 um loads, highest contiguous toggle rate on a 1 GHz grid, Magic R+C, tt, 400 mV): the
+# slave's Q/QB pair first, on the lowest tracks (shortest branches; it is the output, with the bench load),
+# each pair balanced by a stub instead of a crossover, four tracks between true and complement and two empty
+# tracks above each pair (the master's pair no longer runs beside one side of the slave's): 90 -> 96 GHz.
+# By toggle-rate bisection: with two tracks between true and complement 93.2 GHz, three 95.1-95.4, four and
+# five 96.0; the master's pair first 92.6; one track (side by side) 82.4; the clock pair first (as before) 88.1.
+PAIR_GAP_TRACKS = 4
+PAIR_SEPARATION_TRACKS = 2
+ROUTE_FIRST = ("q", "mq")
 
 
 def _placements(w: float) -> dict[str, Placement]:
@@ -237,7 +247,8 @@ def div2_routing(latch: gdstk.Cell, latch_lef: str | None = None):
         pads.update(p)
     terms += [router.Terminal("ck", 0.0, exit="left"), router.Terminal("ckb", 0.0, exit="left")]
     routing = router.route(terms, pairs=[("ck", "ckb"), ("mq", "mqb"), ("q", "qb")], x_min=0.0, x_max=2 * w,
-                           pair_gap_tracks=PAIR_GAP_TRACKS)
+                           pair_gap_tracks=PAIR_GAP_TRACKS, pair_separation_tracks=PAIR_SEPARATION_TRACKS,
+                           first=ROUTE_FIRST, stub_before_cross=True)
     problems = router.connectivity_problems(routing, pads)
     if problems:
         raise router.RouteError("; ".join(problems))
@@ -295,31 +306,30 @@ def lef_text(name: str) -> str:
 
 NOTES = {
     "tail": """\
-**Why these sizes (1.2 V, with tail).** Between VSS and each load sit three NMOS: the tail MT, the clock
-pair and the data or latch pair. With the kit's low-voltage NMOS (threshold about 0.45 V once the upper
-pairs' sources rise above VSS) that leaves roughly 0.15-0.25 V of drain-source voltage per device, so
-the pairs run in moderate inversion and must be wide to carry the current, and the latch loop gain
-gm x R must stay above about 1.5 for the hold phase to regenerate. Sizing was done with the extracted
-layout in the loop (Magic R+C) and a hold test at both corners: loads of 1 x 2.5 um rppd (about 730
-ohm), a tail of 16 um biased at VB of about 0.85 V, and a cross-coupled pair of 9 um (1.5x the data
-pair) are the smallest that still regenerate at mos_ss, 125 C, 1.08 V; 1.5 um loads and a 6 um pair
-were faster at tt but could not hold at ss. The tail takes the headroom that would otherwise bias the
-pairs nearer peak fT: this is the cost the pseudo-differential rival avoids.
+**Why these sizes (1.2 V, with tail).** Chosen by a schematic-level search (kit models, 15-27 fF per output
+node for the wiring, hold checked with a 1 GHz, 1.2 V input at mos_tt and at mos_ss, 125 C, 1.08 V) and then
+on the extracted layout (Magic R+C). The kit's sg13_lv_nmos reaches its peak fT (about 63 GHz at VDS 0.6 V,
+45 GHz at 0.3 V) only at 0.2-0.35 mA/um, i.e. VGS 1.0-1.15 V; under a three-high stack at 1.2 V the pairs run
+at 0.03-0.08 mA/um (VGS 0.65-0.8 V, fT 25-45 GHz, gm/Id 6-9 /V). A latch regenerates only while gm/Id x
+swing / 2 stays above about 1.3, so the swing cannot drop to 300-400 mV: loads of 300-500 ohm at peak-fT
+density gave a loop gain below 1 and the outputs collapsed to 20-50 mV. What did help: a cross-coupled pair
+well under half the data pair (6 vs 15 um), a clock pair as wide as the data pair, a wide tail (22 um, on
+`bias_vb`'s VB, 5.5x its MREF) that runs near triode so the pairs get the headroom, the clock common mode at
+0.8 V, and 3 um data fingers (a narrower slice, so shorter Q/QB lines). Loads 1 x 2.4 um rppd (about 690 ohm; 2.1 um was as fast at tt but lost the 200 mV band at ss).
 
-**Against the 24 GHz target.** A schematic-level sweep (80 random sizings of both variants: loads 1-4 um
-long and 1-2 um wide, pairs of 1-12 um in 1 or 2 um fingers, tails of 12-32 um, clock common mode
-0.85-1.05 V, 16 fF per output for the wiring) found no sizing that both holds state below 12 GHz and
-divides above 20 GHz: a data pair carrying 1 mA needs about 0.8 V of VGS, which leaves the clock pair and
-the tail in triode at 1.2 V, and the smaller or lower-resistance latches that would be faster lose the
-latch gain (gm x R below 1) and stop dividing at any rate outside a narrow band near their
-self-oscillation. The 24 GHz stage is the ECL rival's (see reports/comparison.md).""",
+**Against the 24 GHz target.** Not met. Schematic level (15 fF per output node): the best sizing that still
+holds divides 200 mV up to 16 GHz at tt (400 mV: 18 GHz), and 20 GHz with no wiring at all. After extraction each output node carries about 14 fF to ground and 6 fF to its
+complement (about 26 fF effective), which brings it to the figures below. The 24 GHz stage is the ECL rival's.""",
     "pseudo": """\
 **Why these sizes (1.2 V, without tail).** The clock pair's sources sit on VSS, so the latch current
-is set by the clock's common mode (0.85 V at tt) rather than by VB; the headroom a tail would take
-biases the pairs harder. The data pair (12 um) is larger than the cross-coupled pair (9 um): it must
-overturn the latch within the tracking half-period. Loads are 1 x 2 um rppd (about 580 ohm). Sizes
-were chosen with the extracted layout in the loop (Magic R+C) and a hold test at both corners (a 6 um
-cross-coupled pair regenerated too slowly at mos_ss, 125 C, 1.08 V).
+is set by the clock's common mode (0.75 V at tt) rather than by VB; the headroom a tail would take
+biases the pairs harder. Chosen like the tail variant (schematic search with a hold check at tt and ss, then
+the extracted layout): the data pair (24 um) is three times the cross-coupled pair (8 um), which only has to
+hold; 4 um fingers keep the slice narrow (the output wiring is the largest capacitance on Q/QB); loads are
+1 x 1.92 um rppd (about 560 ohm). The clock common mode is 0.75 V: at 0.8-0.85 V the clock's low level left
+the data pair on enough that the latch did not hold against a full-swing D at tt. A 4 um cross-coupled pair reached 16 GHz at 200 mV (extracted, tt) but no
+longer divided a 1 GHz input; at schematic level, with 15 fF per output node, the best holding sizing divides
+200 mV to 18 GHz, 26 GHz only with no wiring and no hold.
 The price: current, swing and speed follow the clock's common mode and amplitude, with no bias to
 hold them over corners.""",
 }

@@ -13,15 +13,17 @@ Layout: one slice holds two rows of npn13G2 (unrotated) whose substrate rings ar
 neighbours in a row and between the rows; the lower ring runs under the VSS rail, its bottom strip
 widened to end between two of the rail's taps (tie_edges), the upper ring under the VDD rail.
   lower row:  QCB, QT, QC, each under a gap of the upper row; RE at the left end;
-  upper row:  QLA, QLB, QD, QDB; RQB at the left end, RQ at the right end.
-QCB sits under the gap between QLA and QLB, so node B is one straight Metal2 riser from its collector
+  upper row:  QLB, QLA, QD, QDB; RQB at the left end, RQ at the right end.
+QCB sits under the gap between QLB and QLA, so node B is one straight Metal2 riser from its collector
 to the Metal2 bar joining the latch pair's emitters (node A likewise under QD/QDB). The clock bases run
 on two Metal2 lanes of equal length between the VB track and the lower emitters to Metal2 risers at
-the left edge. Pins: CK/CKB at the left edge, Q/QB between QLB and QD, D/DB between QD and QDB (both
-to the right of centre: the divider mirrors its slave, so both latches' pins face each other across
-the shared edge and the master-slave and feedback trunks span less than a slice). Magic's npn
-repair (knip.extract) takes the one Metal2 shape inside a TRANS region as the emitter, so the cell's
-Metal2 is merged and every pad's Metal2 reaches past the top of the upper TRANS regions."""
+the left edge. Pins: CK/CKB at the left edge, Q/QB over QD, D/DB between QD and QDB, one empty column
+between the two pairs (all right of centre: the divider mirrors its slave, so both latches' pins face
+each other across the shared edge and the master-slave and feedback trunks span less than a slice).
+The latch pair is drawn QLB, QLA (not QLA, QLB) so that Q, the collectors of QLA and QDB, spans three
+devices instead of four, and QB no longer runs beside it over the collector strips of QLB and QD.
+Magic's npn repair (knip.extract) takes the one Metal2 shape inside a TRANS region as the emitter, so the
+cell's Metal2 is merged and every pad's Metal2 reaches past the top of the upper TRANS regions."""
 from __future__ import annotations
 
 import math
@@ -47,11 +49,18 @@ class EclSizes:
     90.6 GHz, 2.0 um loads 89.0 at RE 6.0, 3.0 um loads 77.1 at RE 4.0. At RE 5.2 the bias_ecl replica
     tail drew 3.01 mA per emitter at tt, over the model's valid 3 mA; RE 4.8 with 2.2 um loads (89.0 GHz)
     keeps a margin. At the same current density Nx=3 reached 86 and Nx=4 84 GHz (RE 4.0 scaled), Nx=1
-    64 GHz."""
+    64 GHz.
+    On the shorter channel routes of cml.div2_routing and the QLB-first row (highest contiguous toggle
+    rate on a 1 GHz grid at tt): loads 2.2 um 96 GHz, 2.4 um 97 (2.3 and 2.35 um fail earlier on
+    toggling, 2.45 um and more widen the slice by a column and fail on swing); with the Q/QB pads over QD
+    still 97, with the QLB-first row 100, and RE 5.0 um 101 GHz (63 at ss; replica tail 2.95 mA per emitter
+    at tt, under the model's 3 mA; the divider itself draws 2.5 mA per emitter at 100 GHz). Near 100 GHz the
+    verdict is not monotonic (99.4 and 99.7 GHz fail by a missed toggle, 100 and 101 pass): the
+    characterisation's bisection reads 98.2 GHz at tt, 62.3 at ss."""
     nx: int = 2
-    load_w_um: float = 2.2
+    load_w_um: float = 2.4
     load_l_um: float = 0.5
-    degen_w_um: float = 4.8
+    degen_w_um: float = 5.0
     degen_l_um: float = 0.5
 
 
@@ -63,7 +72,7 @@ RING = prim.NPN13G2_RING_ACTIV_UM
 RING_OUT = round(rule("npnG2.c") + RING, 6)      # ring Activ beyond TRANS
 PSD_OUT = round(RING_OUT + rule("npnG2.c"), 6)  # ring pSD beyond TRANS
 RES_CLEAR = rule("EXTB.c")                       # rppd outline (EXTBlock) to any other pSD
-UPPER = ("QLA", "QLB", "QD", "QDB")
+UPPER = ("QLB", "QLA", "QD", "QDB")
 LOWER = ("QCB", "QT", "QC")
 
 
@@ -143,8 +152,9 @@ class Plan:
 
 
 def plan(s: EclSizes = SIZES) -> Plan:
-    """The leftmost upper-row centre on the grid that clears the left-end resistors; Q/QB pads centred
-    between QLB and QD, D/DB between QD and QDB; the width follows from the right-hand load."""
+    """The leftmost upper-row centre on the grid that clears the left-end resistors; D/DB pads centred
+    between QD and QDB, Q/QB one empty column left of them (over QD); the width follows from the
+    right-hand load."""
     yb, yt = row_y()
     t, pitch = trans(s.nx), pitch_x(s.nx)
     load = prim.rppd(w_um=s.load_w_um, l_um=s.load_l_um)
@@ -159,8 +169,8 @@ def plan(s: EclSizes = SIZES) -> Plan:
         c0 = round(c0 + grid_um(), 6)
     rq_right = c0 + 3 * pitch + t.x1 + PSD_OUT + RES_CLEAR + bbox(load).w
     width = math.ceil((rq_right + T.edge_keepout_um) / T.width_quantum_um - 1e-9) * T.width_quantum_um
-    return Plan(s.nx, c0, yb, yt, col_ck, _gap_columns(c0 + 1.5 * pitch), _gap_columns(c0 + 2.5 * pitch),
-                x_res, tie, round(width, 6))
+    col_d = _gap_columns(c0 + 2.5 * pitch)
+    return Plan(s.nx, c0, yb, yt, col_ck, col_d - 3, col_d, x_res, tie, round(width, 6))
 
 
 def _place_devices(cell: gdstk.Cell, p: Plan) -> dict[str, dict[str, Rect]]:
@@ -192,7 +202,8 @@ def _span(cell: gdstk.Cell, layer_name: str, x0: float, x1: float, band: Rect) -
 def _emitter_nodes(cell: gdstk.Cell, P: dict, p: Plan) -> float:
     """Nodes A, B (pair emitters to clock-pair collectors), T (clock-pair emitters to the tail
     collector) and the tail base on VB; returns the y of the tail-emitter strap (node TE)."""
-    for left, right, under in (("QLA", "QLB", "QCB"), ("QD", "QDB", "QC")):
+    for pair, under in ((("QLA", "QLB"), "QCB"), (("QD", "QDB"), "QC")):
+        left, right = sorted(pair, key=lambda k: P[k]["E"].cx)
         e = P[left]["E"]
         _span(cell, "Metal2", e.x1, P[right]["E"].x0, e)
         c = P[under]["C"]
@@ -303,35 +314,41 @@ def _inputs(cell: gdstk.Cell, P: dict, p: Plan) -> None:
 
 
 def _outputs(cell: gdstk.Cell, P: dict, p: Plan, s: EclSizes) -> None:
-    """Q = collectors of QLA and QDB, base of QLB; QB = collectors of QLB and QD, base of QLA.
-    Q runs on Metal2 over the collector strips from QLA to RQ at the right end; QB joins the two middle
-    collector strips on Metal1 and rises to its pad, then runs left above the strips to RQB."""
+    """Q = collectors of QLA and QDB, base of QLB: one Metal2 line over the collector strips from the gap
+    between QLB and QLA to RQ at the right end, a Metal1 drop in that gap to QLB's base, and the pad above
+    the line. QB = collectors of QLB and QD, base of QLA: QD's collector strip extended to the QB riser,
+    then Metal1 along the pad row to RQB at the left end, dropping onto QLB's collector strip and, in the
+    gap between QLB and QLA, down to QLA's base."""
     load = prim.rppd(w_um=s.load_w_um, l_um=s.load_l_um)
     x_q, x_qb = T.column_x(p.col_q), T.column_x(p.col_q + 1)
-    c_la, c_lb, c_d, c_db = (P[k]["C"] for k in UPPER)
+    c_lb, c_la, c_d, c_db = (P[k]["C"] for k in UPPER)
+    b_lb, b_la = P["QLB"]["B"], P["QLA"]["B"]
     y_c = round(c_la.cy, 6)
+    land = round(rule("V1.a") + rule("V1.b") / 2 + rule("V1.c1"), 6)      # half-width of a via pair's Metal1 landing
+    x_dq = snap_up(c_lb.x1 + rule("M1.b") + land)                          # Q's drop to QLB's base
+    x_dqb = snap_up(x_dq + land + rule("M1.b") + rule("M1.a") / 2)          # QB's drop to QLA's base
+    if x_dqb + rule("M1.a") / 2 + rule("M1.b") > c_la.x0:
+        raise ValueError("no room for the two base drops between QLB and QLA")
     # Q
-    x_rq = round(P["QDB"]["C"].cx + trans(p.nx).x1 + PSD_OUT + RES_CLEAR, 6)
+    x_rq = round(c_db.cx + trans(p.nx).x1 + PSD_OUT + RES_CLEAR, 6)
     rq, rq_top = resistor(cell, load, x_rq, y_c)
     to_vdd(cell, rq_top)
-    for x in (c_la.cx, c_db.cx, rq.cx):
+    for x in (x_dq, c_la.cx, c_db.cx, rq.cx):
         via_pair(cell, round(x, 6), y_c)
-    wire(cell, "Metal2", round(c_la.cx, 6), y_c, round(rq.cx, 6), y_c)
-    b_lb = P["QLB"]["B"]
-    wire(cell, "Metal2", x_q, round(b_lb.cy, 6), x_q, T.pin_y_um)       # pad down to QLB's base
-    via_pair(cell, x_q, round(b_lb.cy, 6))
-    _span(cell, "Metal1", b_lb.x1, x_q, b_lb)
+    wire(cell, "Metal2", x_dq, y_c, round(rq.cx, 6), y_c)
+    wire(cell, "Metal1", x_dq, y_c, x_dq, round(b_lb.cy, 6))
+    _span(cell, "Metal1", b_lb.x1, x_dq, b_lb)
+    wire(cell, "Metal2", x_q, y_c, x_q, T.pin_y_um)
     _pad(cell, "Q", p.col_q, p.yt)
     # QB
-    _span(cell, "Metal1", c_lb.x1, c_d.x0, c_lb)
+    _span(cell, "Metal1", c_d.x0, max(c_d.x1, x_qb + VIA), c_d)
     _riser(cell, "QB", p.col_q + 1, y_c, p.yt)
     rqb, rqb_top = resistor(cell, load, p.x_res, T.pin_y_um)
     to_vdd(cell, rqb_top)
     wire(cell, "Metal1", round(rqb.cx, 6), T.pin_y_um, x_qb, T.pin_y_um)
-    b_la = P["QLA"]["B"]
-    x_drop = round((b_la.x1 + P["QLB"]["B"].x0) / 2, 6)
-    wire(cell, "Metal1", x_drop, T.pin_y_um, x_drop, round(b_la.cy, 6))
-    _span(cell, "Metal1", b_la.x1, x_drop, b_la)
+    wire(cell, "Metal1", round(c_lb.cx, 6), T.pin_y_um, round(c_lb.cx, 6), y_c)
+    wire(cell, "Metal1", x_dqb, T.pin_y_um, x_dqb, round(b_la.cy, 6))
+    _span(cell, "Metal1", x_dqb, b_la.x0, b_la)
 
 
 def merge_layer(cell: gdstk.Cell, layer_name: str) -> None:
@@ -377,7 +394,7 @@ class _Rivals(Mapping):
     def _table(self) -> dict:
         from .. import charz
         return {"ecl_div2": charz.Rival("ecl_div2", "ecl", "ecl_div2", PINS, vdd=VDD_V, ck_dc=CK_DC_V, toggle_amp=0.4,
-                                        a_max=0.8, grid_ghz=(2, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100),
+                                        a_max=0.8, grid_ghz=(2, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100, 110, 120),
                                         bias_cell="bias_ecl", max_step_s=MAX_STEP_S,
                                         check_ghz=30.0, check_amp=0.4, stated_swing_v=0.6)}
 

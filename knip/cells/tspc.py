@@ -218,9 +218,9 @@ def _liberty_rows(name: str) -> list[str]:
 
 
 def _fmin(khz: float) -> str:
-    """The lowest toggle rate; the search's floor means "static down to there"."""
+    """The lowest toggle rate; on the search's floor it divides lower still."""
     from ..liberty import FMIN_FLOOR_HZ
-    return f"<= {khz:g} (static)" if khz <= FMIN_FLOOR_HZ / 1e3 else f"{khz:g}"
+    return f"<= {khz:g}" if khz <= FMIN_FLOOR_HZ / 1e3 else f"{khz:g}"
 
 
 def _rowbench_rows() -> list[str]:

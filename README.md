@@ -63,6 +63,19 @@ issues is served; none was replaced.
   repairs each npn line from the layout (emitter renamed to the Metal2 net above it, both names
   asked of Magic with `getnode`; Nx = windows in the TRANS region; le/we as drawn), and fails
   loudly where it cannot. The raw Magic output is kept as `*_raw.spice`.
+  Magic's **R+C** netlist also miscounts capacitance (upstream issue magic#550): `extresist` adds every
+  coupling capacitor of a net it splits into a resistor network to that net's capacitance to substrate,
+  and `ext2spice` still writes the coupling card where the net keeps its name. Labelled nets (pins,
+  the master latch's outputs) so carried their coupling twice — on `cml_div2_tail` Q 18.0 fF against
+  the C netlist's 11.1 fF, CK 15.2 against 9.0 — while nets it renamed lost theirs (5.1 → 2.6 fF).
+  `knip.extract.fix_magic_rc_caps` rebuilds the R+C capacitors from the C netlist: each net's
+  capacitance to substrate spread over its resistor subnodes in the proportions extresist gave them,
+  each coupling capacitor between the nets' named nodes (where ext2spice itself puts the ones it
+  keeps); resistors and devices stay Magic's, and per net the repaired netlist carries exactly the C
+  netlist's capacitance (`tests/test_extract_rc_caps.py`, which also shows the defect in Magic's own
+  output). On `ecl_div2` at tt the highest toggle rate was 90.4 GHz as Magic wrote the netlist, is
+  96.6 GHz repaired and 99.2 GHz from the C netlist alone (no wiring resistance). Every figure of the
+  project from before this repair was pessimistic on the pin nets.
 * **KLayout**: the kit LVS's extracted netlist (devices only; it merges parallel fingers, so it is
   the device reference, not a simulation netlist) and **klayout-pex** 2.5D coupling capacitance
   (`--mode CC`), which keeps fingers separate. kpex runs its own LVS and exits 0 whatever it
@@ -132,11 +145,13 @@ pins of both latches face each other across the shared edge, the slave's QB fed 
 D, wired by the channel router with its three pairs (CK/CKB, the master's Q/QB, the slave's Q/QB)
 length-matched (mismatch 0.000 um, equal vias; see each ÷2's datasheet); the slave's Q/QB pads are
 the divider's output pins. This floorplan was chosen on the extracted `ecl_div2`, the rival most
-sensitive to wiring (Magic R+C, tt, 400 mV): the first one (slave as drawn, pair trunks side by side,
-Q/QB led out to the right edge) toggled to 65.6 GHz with 24 fF to ground and 14 fF between Q and QB
-on each output net; an empty track between a pair's trunks gave 77.1 GHz, the mirrored slave with
-the pads as pins 79.9 GHz (three tracks apart: 78.5 GHz, nothing more). The CML dividers gained
-7.27 → 7.83 GHz (tail) and 9.37 → 10.30 GHz (pseudo) from it. The master latch is clocked by CKB
+sensitive to wiring (Magic R+C before its capacitance repair, tt, 400 mV): the first one (slave as
+drawn, pair trunks side by side, Q/QB led out to the right edge) toggled to 65.6 GHz; an empty track
+between a pair's trunks gave 77.1 GHz, the mirrored slave with the pads as pins 79.9 GHz. The channel
+then routes the slave's Q/QB pair first (lowest tracks, shortest branches: it is the output), balances
+each pair by stubs rather than a crossover where stubs suffice, keeps four tracks between true and
+complement and two empty tracks above each pair (`cml.PAIR_GAP_TRACKS`, `PAIR_SEPARATION_TRACKS`,
+`ROUTE_FIRST`): ecl_div2 90 → 96 GHz, at the price of a taller channel (17 → 27 tracks). The master latch is clocked by CKB
 and the slave by CK, so Q toggles after every rising edge of CK − CKB, as the Verilog model says; the
 datasheets' clock-to-Q is measured from that edge (until this was put right, the master ran on CK, the
 output moved after the falling edge, and the model carried half a period inside its "delay": 168.9 ps
@@ -145,18 +160,32 @@ schematic, and abuts every other cell of the template. Sizing was done with the 
 device table and measured figures are in each `datasheet.md` (generated from the measurements).
 
 `bias_vb` (`knip/cells/bias.py`) makes VB for the tails: it is **rppd-set** (RREF from VDD into a
-diode NMOS, mirrored 1:4 by every tail on the row), with a dummy tail whose drain is the pin IOUT.
-Its stated DC test on the extracted netlist (VB and the dummy tail's current with IOUT at 0.3 V, at
-mos_tt/res_typ and mos_ss/res_wcs) is in its datasheet and `tests/test_bias.py`.
+diode NMOS, mirrored 1:5.5 by every 22 um tail on the row), with a dummy tail whose drain is the pin
+IOUT. Its stated DC test on the extracted netlist (VB and the dummy tail's current with IOUT at 0.3 V,
+at mos_tt/res_typ and mos_ss/res_wcs, against the hand-written schematic's values) is in its datasheet
+and `tests/test_bias.py`; the extracted mirror gives 18 % less current than the schematic at tt, most
+of it lost in the source wiring to the VSS rail (the datasheet shows the netlist with that wiring
+shorted).
 
-**Targets.** The 24 GHz target for `cml_div2_tail` at 200 mV is not met: after Magic R+C extraction
-its 200 mV band is 6.0-6.7 GHz at tt (highest toggle 7.8 GHz at 400 mV), the pseudo-differential
-one's 6.0-8.9 GHz (10.3 GHz); the reason and the sweep behind it are in the datasheets (the three-NMOS
-stack at 1.2 V leaves the pairs too little headroom). `reports/comparison.md` has both side by side.
+**Sizing and targets.** The CML latches were re-sized by a schematic-level search (about 600 designs,
+kit models, 15 fF per output node for wiring, a hold check at 1 GHz at tt and at ss, 125 °C, 1.08 V)
+and then on the extracted layout. The kit's sg13_lv_nmos reaches its peak fT (about 63 GHz at
+VDS 0.6 V) only at 0.2–0.35 mA/um, VGS 1.0–1.15 V, which a stack at 1.2 V cannot give the pairs; they
+run at 0.03–0.08 mA/um (fT 25–45 GHz, gm/Id 6–9 /V), and a latch that still holds needs about 0.5 V of
+swing. What helped: a cross-coupled pair well under half the data pair, a clock pair as wide as the
+data pair, a wide tail near triode (tail variant), a lower clock common mode (0.8 V tail, 0.75 V
+pseudo), narrow fingers for a narrow slice. **The 24 GHz target is not met**: after extraction
+`cml_div2_tail` divides 200 mV from 7.1 to 12.2 GHz at tt and 6.1 to 8.0 GHz at ss (highest toggle
+13.5 / 9.1 GHz at 400 mV; it was 4.2–6.7 / 3.7–5.8 GHz before the re-sizing and the capacitance
+repair), the pseudo-differential one 5.3–11.3 / 5.5–8.5 GHz (12.8 / 9.6 GHz). No amplitude up to 1.2 V
+divides at 24 GHz; the best holding sizing found reaches 16 GHz (tail) and 18 GHz (pseudo) at 200 mV at
+schematic level, so the devices, not the wiring, set the limit. `reports/comparison.md` has both side
+by side; the datasheets give the sizes and the reasoning.
 
 Planted faults (`tests/test_cml_faults.py`): the cross-coupled drains of `cml_lat_pseudo` cut from
 the Q/QB lines — the ÷2 no longer divides; the VB contact of `cml_lat_tail` removed — LVS fails on
-VB; a `cml_lat_tail` LEF with Q and QB exchanged used to route `cml_div2_tail` — LVS fails.
+VB; a `cml_lat_tail` LEF with Q and QB exchanged used to route `cml_div2_tail` — LVS fails, naming
+the output pair.
 
 ## ECL rival on npn13G2
 
@@ -168,21 +197,25 @@ pair at VCE = two VBE drops, over the model's vce_max). Every npn13G2 has Nx = 2
 0.07 × 0.9 µm, unrotated) so the tail current sits on the flat top of the fT curve per emitter.
 Supply 2.5 V (−10 % at ss); the datasheet has the fT-against-current table that chose the current
 density and a headroom table of every HBT's largest VCE and VBC, DC and transient, at hbt_typ and
-hbt_wcs (largest VCE 1.16 V, against 1.6 V). Both cells are kit-DRC clean, LVS-match (Nx, we and le
-right) and abut CML and bias slices (`tests/test_ecl_abut.py`). Magic's npn13G2 errors (le/we
-swapped, Nx dropped, emitter isolated) are repaired and checked against the kit LVS extraction
+hbt_wcs (largest VCE 1.11 V, against 1.6 V). Both cells are kit-DRC clean, LVS-match (Nx, we and le
+right) and abut every other cell of the template (`tests/test_slice_array.py`). Magic's npn13G2 errors
+(le/we swapped, Nx dropped, emitter isolated) are repaired and checked against the kit LVS extraction
 (`tests/test_ecl_extract.py`); CI checks that the extracted `ecl_div2` divides at 30 GHz with at least
-0.6 V Q−QB swing at tt and ss, and that the same bench fails it at 200 GHz (`tests/test_ecl_speed.py`).
-Measured figures (reports/comparison.md): 89.7 GHz highest toggle rate at tt and 58.2 GHz at ss, short
-of the 100 GHz target, at 26.5 mW. The schematic alone toggles to about 130 GHz; the rest is wiring.
-With every capacitance on the four output nets removed from the extracted netlist (first floorplan)
-it reached 119 GHz. Moving from there: the mirrored floorplan of the dividers (65.6 → 79.9 GHz, see
-above), then more tail current with slightly larger loads (RE 4.0 → 4.8 µm, loads 2.6 → 2.2 µm wide:
-89.0 GHz in the sizing sweep, 89.7 GHz in the characterisation), stopped by the model's valid 3 mA
-per emitter (the `bias_ecl` replica tail draws 2.89 mA per emitter at tt). More emitters at the same
-density do not help (Nx = 3: 86 GHz at 36 mW, Nx = 4: 84 GHz); the next step is a latch whose
-output nets are shorter (the load resistors sit at the two ends of the row, so one output spans the
-whole latch). The sweep is in `EclSizes` (`knip/cells/ecl.py`).
+0.6 V Q−QB swing and follows its Verilog model at tt and ss (`tests/test_models.py`), and that the
+same bench fails it at 200 GHz (`tests/test_ecl_speed.py`).
+
+**Measured (reports/comparison.md): 102.8 GHz highest toggle rate at tt (target 100 GHz: met) and
+66.9 GHz at ss**, 200 mV band 4.3–102.4 GHz at tt, 27.3 mW. The way there, on the extracted ÷2 at tt
+(the sweep is in `EclSizes`, `knip/cells/ecl.py`): the schematic alone toggles to about 130 GHz; the
+first floorplan reached 65.6 GHz, the mirrored divider floorplan 79.9, more tail current with smaller
+loads 89.7 (stopped by the model's valid 3 mA per emitter; the `bias_ecl` replica tail now draws
+2.95 mA per emitter at tt), the channel routing above 96; then a shorter Q net (the latch pair drawn
+QLB, QLA, so Q spans three devices instead of four, and Q/QB pads over QD), 2.4 um loads and RE 5.0 um
+gave 101 GHz on Magic's R+C netlist as it was, and its capacitance repair (see Extraction routes) the
+102.8 GHz of the characterisation. More emitters at the same density do not help (Nx = 3: 86 GHz,
+Nx = 4: 84 GHz on the earlier floorplan). Near 100 GHz on the unrepaired netlist single rates dropped a
+toggle (99.4, 99.7 GHz) while 100 and 101 GHz divided; on the repaired one every 1 GHz step from 60
+to 103 GHz divides and 104 GHz does not.
 
 ## Characterisation and the comparison
 
@@ -257,14 +290,16 @@ from the measurements like every other). Two benches compare `tspc_div2` with th
 ÷2, both after Magic R+C extraction:
 
 * the **row bench** (`knip/rowbench.py`, asserted by `tests/test_tspc_speed.py`): a square clock with
-  edges of min(5 % T, 20 ps), 2 fF on Q — the flops themselves. tspc_div2 reaches 6.29 GHz at tt and
-  3.91 GHz at ss against 2.64 and 1.62 GHz (2.38× and 2.41×), at 0.36× and 0.37× the energy per output
-  cycle (47.0 fJ at 2 GHz, 37.8 fJ at 1 GHz); area 43.55 against 52.62 µm².
+  edges of min(5 % T, 20 ps), 2 fF on Q — the flops themselves. tspc_div2 reaches 6.20 GHz at tt and
+  4.36 GHz at ss against 2.64 and 1.62 GHz (**2.35× and 2.69×**), at 0.37× the energy per output
+  cycle at both corners (51.0 against 137.3 fJ at 2 GHz, 41.2 against 111.0 fJ at 1 GHz); area 43.55
+  against 52.62 µm². Being dynamic, it has a lowest toggle rate: 31.6 kHz at ss (125 °C); at tt it
+  still divides at the search's 10 kHz floor.
 * the **shared first-stage bench** (`knip/charz.py`, every rival): a sine clock of 600 mV peak around
-  VDD/2, as a VCO would give it, 5 fF per output. There tspc_div2 toggles to 4.35 GHz at tt and
-  3.25 GHz at ss against 2.38 and 1.49 GHz: **1.83×** at tt (short of the 2× target on this bench) and
-  2.18× at ss. A dynamic flop loses more on a slow clock edge, its precharge and evaluate devices
-  conducting together while the clock crosses mid-rail; behind a sharp-edged buffer it keeps its 2×.
+  VDD/2, as a VCO would give it, 5 fF per output. There tspc_div2 toggles to 3.83 GHz at tt and
+  2.68 GHz at ss against 2.38 and 1.47 GHz: **1.61×** at tt and 1.82× at ss, short of 2× on this bench.
+  A dynamic flop loses more on a slow clock edge, its precharge and evaluate devices conducting
+  together while the clock crosses mid-rail; behind a sharp-edged buffer it keeps its 2×.
 
 **Liberty from our own ngspice runs** (`make liberty`, `knip/liberty.py`). lctime is not served by
 the package registry we reach ("no matching distribution"); charlib 1.0.0 is served but needs a

@@ -13,7 +13,7 @@ The Magic R+C (kit magicrc, ext2spice with extresist) netlist of this cell drive
 | figure | tt | ss |
 |---|---|---|
 | supply VDD (V) | 2.50 | 2.25 |
-| VB (V) | 1.213 | 1.075 |
-| reference current from VDD (mA) | 0.472 | 0.388 |
-| replica tail current (mA) | 5.779 | 4.220 |
-| replica tail current per emitter (mA) | 2.890 | 2.110 |
+| VB (V) | 1.212 | 1.074 |
+| reference current from VDD (mA) | 0.472 | 0.389 |
+| replica tail current (mA) | 5.907 | 4.309 |
+| replica tail current per emitter (mA) | 2.953 | 2.154 |

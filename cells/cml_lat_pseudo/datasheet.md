@@ -10,17 +10,20 @@ CK/CKB (differential clock), D/DB (data), Q/QB (outputs), VB (tail bias from `bi
 
 | device | W / L |
 |---|---|
-| MC, MCB (clock pair) | 8 / 0.13 um, 4 fingers |
-| MD, MDB (data pair) | 12 / 0.13 um, 4 fingers |
-| MLA, MLB (cross-coupled pair) | 9 / 0.13 um, 3 fingers |
-| RQ, RQB (loads, rppd) | 1 x 2 um |
+| MC, MCB (clock pair) | 12 / 0.13 um, 3 fingers |
+| MD, MDB (data pair) | 24 / 0.13 um, 6 fingers |
+| MLA, MLB (cross-coupled pair) | 8 / 0.13 um, 2 fingers |
+| RQ, RQB (loads, rppd) | 1 x 1.92 um |
 
 **Why these sizes (1.2 V, without tail).** The clock pair's sources sit on VSS, so the latch current
-is set by the clock's common mode (0.85 V at tt) rather than by VB; the headroom a tail would take
-biases the pairs harder. The data pair (12 um) is larger than the cross-coupled pair (9 um): it must
-overturn the latch within the tracking half-period. Loads are 1 x 2 um rppd (about 580 ohm). Sizes
-were chosen with the extracted layout in the loop (Magic R+C) and a hold test at both corners (a 6 um
-cross-coupled pair regenerated too slowly at mos_ss, 125 C, 1.08 V).
+is set by the clock's common mode (0.75 V at tt) rather than by VB; the headroom a tail would take
+biases the pairs harder. Chosen like the tail variant (schematic search with a hold check at tt and ss, then
+the extracted layout): the data pair (24 um) is three times the cross-coupled pair (8 um), which only has to
+hold; 4 um fingers keep the slice narrow (the output wiring is the largest capacitance on Q/QB); loads are
+1 x 1.92 um rppd (about 560 ohm). The clock common mode is 0.75 V: at 0.8-0.85 V the clock's low level left
+the data pair on enough that the latch did not hold against a full-swing D at tt. A 4 um cross-coupled pair reached 16 GHz at 200 mV (extracted, tt) but no
+longer divided a 1 GHz input; at schematic level, with 15 fF per output node, the best holding sizing divides
+200 mV to 18 GHz, 26 GHz only with no wiring and no hold.
 The price: current, swing and speed follow the clock's common mode and amplitude, with no bias to
 hold them over corners.
 
@@ -31,16 +34,16 @@ The latch is measured in its divider `cml_div2_pseudo`: current per latch is hal
 | figure | tt | ss |
 |---|---|---|
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
-| supply current (mA) | 2.892 | 1.687 |
-| power (mW) | 3.471 | 1.821 |
-| output swing Q, single-ended p-p (V) | 0.624 at 6.00 GHz | 0.432 at 4.00 GHz |
-| output swing Q-QB p-p (V) | 1.246 | 0.860 |
-| clock-to-Q delay (ps, rising clock crossing to output crossing) | 40.9 | 47.4 |
-| highest toggle rate (GHz, input amplitude) | 10.15 (400 mV) | 8.13 (400 mV) |
-| self-oscillation (GHz, output) | 3.50 | - |
-| band divided at 200 mV (GHz) | 4.8-8.9 | 5.0-7.4 |
-| area (um2, prBoundary) | 696.7 | 696.7 |
-| time-step check: swing at step, step/2 (V) | 0.624, 0.625 | 0.432, 0.432 |
+| supply current (mA) | 3.096 | 1.809 |
+| power (mW) | 3.716 | 1.954 |
+| output swing Q, single-ended p-p (V) | 0.625 at 6.00 GHz | 0.470 at 4.00 GHz |
+| output swing Q-QB p-p (V) | 1.238 | 0.896 |
+| clock-to-Q delay (ps, rising clock crossing to output crossing) | 40.2 | 50.0 |
+| highest toggle rate (GHz, input amplitude) | 12.81 (400 mV) | 9.56 (400 mV) |
+| self-oscillation (GHz, output) | 4.23 | - |
+| band divided at 200 mV (GHz) | 5.3-11.3 | 5.5-8.5 |
+| area (um2, prBoundary) | 766.1 | 766.1 |
+| time-step check: swing at step, step/2 (V) | 0.625, 0.625 | 0.470, 0.470 |
 
 Stated point, checked in CI at tt and ss on the extracted netlist (`tests/test_models.py`): at 2 GHz and 600 mV input it divides, follows its Verilog model (clock edge and output sequence) and gives at least 0.6 V Q-QB p-p.
 

@@ -10,30 +10,26 @@ CK/CKB (differential clock), D/DB (data), Q/QB (outputs), VB (tail bias from `bi
 
 | device | W / L |
 |---|---|
-| MT (tail, gate on VB) | 16 / 0.13 um, 8 fingers |
-| MC, MCB (clock pair) | 8 / 0.13 um, 4 fingers |
-| MD, MDB (data pair) | 6 / 0.13 um, 2 fingers |
-| MLA, MLB (cross-coupled pair) | 9 / 0.13 um, 3 fingers |
-| RQ, RQB (loads, rppd) | 1 x 2.5 um |
+| MT (tail, gate on VB) | 22 / 0.13 um, 11 fingers |
+| MC, MCB (clock pair) | 14 / 0.13 um, 7 fingers |
+| MD, MDB (data pair) | 15 / 0.13 um, 5 fingers |
+| MLA, MLB (cross-coupled pair) | 6 / 0.13 um, 2 fingers |
+| RQ, RQB (loads, rppd) | 1 x 2.4 um |
 
-**Why these sizes (1.2 V, with tail).** Between VSS and each load sit three NMOS: the tail MT, the clock
-pair and the data or latch pair. With the kit's low-voltage NMOS (threshold about 0.45 V once the upper
-pairs' sources rise above VSS) that leaves roughly 0.15-0.25 V of drain-source voltage per device, so
-the pairs run in moderate inversion and must be wide to carry the current, and the latch loop gain
-gm x R must stay above about 1.5 for the hold phase to regenerate. Sizing was done with the extracted
-layout in the loop (Magic R+C) and a hold test at both corners: loads of 1 x 2.5 um rppd (about 730
-ohm), a tail of 16 um biased at VB of about 0.85 V, and a cross-coupled pair of 9 um (1.5x the data
-pair) are the smallest that still regenerate at mos_ss, 125 C, 1.08 V; 1.5 um loads and a 6 um pair
-were faster at tt but could not hold at ss. The tail takes the headroom that would otherwise bias the
-pairs nearer peak fT: this is the cost the pseudo-differential rival avoids.
+**Why these sizes (1.2 V, with tail).** Chosen by a schematic-level search (kit models, 15-27 fF per output
+node for the wiring, hold checked with a 1 GHz, 1.2 V input at mos_tt and at mos_ss, 125 C, 1.08 V) and then
+on the extracted layout (Magic R+C). The kit's sg13_lv_nmos reaches its peak fT (about 63 GHz at VDS 0.6 V,
+45 GHz at 0.3 V) only at 0.2-0.35 mA/um, i.e. VGS 1.0-1.15 V; under a three-high stack at 1.2 V the pairs run
+at 0.03-0.08 mA/um (VGS 0.65-0.8 V, fT 25-45 GHz, gm/Id 6-9 /V). A latch regenerates only while gm/Id x
+swing / 2 stays above about 1.3, so the swing cannot drop to 300-400 mV: loads of 300-500 ohm at peak-fT
+density gave a loop gain below 1 and the outputs collapsed to 20-50 mV. What did help: a cross-coupled pair
+well under half the data pair (6 vs 15 um), a clock pair as wide as the data pair, a wide tail (22 um, on
+`bias_vb`'s VB, 5.5x its MREF) that runs near triode so the pairs get the headroom, the clock common mode at
+0.8 V, and 3 um data fingers (a narrower slice, so shorter Q/QB lines). Loads 1 x 2.4 um rppd (about 690 ohm; 2.1 um was as fast at tt but lost the 200 mV band at ss).
 
-**Against the 24 GHz target.** A schematic-level sweep (80 random sizings of both variants: loads 1-4 um
-long and 1-2 um wide, pairs of 1-12 um in 1 or 2 um fingers, tails of 12-32 um, clock common mode
-0.85-1.05 V, 16 fF per output for the wiring) found no sizing that both holds state below 12 GHz and
-divides above 20 GHz: a data pair carrying 1 mA needs about 0.8 V of VGS, which leaves the clock pair and
-the tail in triode at 1.2 V, and the smaller or lower-resistance latches that would be faster lose the
-latch gain (gm x R below 1) and stop dividing at any rate outside a narrow band near their
-self-oscillation. The 24 GHz stage is the ECL rival's (see reports/comparison.md).
+**Against the 24 GHz target.** Not met. Schematic level (15 fF per output node): the best sizing that still
+holds divides 200 mV up to 16 GHz at tt (400 mV: 18 GHz), and 20 GHz with no wiring at all. After extraction each output node carries about 14 fF to ground and 6 fF to its
+complement (about 26 fF effective), which brings it to the figures below. The 24 GHz stage is the ECL rival's.
 
 ## Measured (cml_div2_tail, extracted)
 
@@ -42,16 +38,16 @@ The latch is measured in its divider `cml_div2_tail`: current per latch is half 
 | figure | tt | ss |
 |---|---|---|
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
-| supply current (mA) | 1.995 | 1.221 |
-| power (mW) | 2.394 | 1.319 |
-| output swing Q, single-ended p-p (V) | 0.599 at 4.00 GHz | 0.379 at 4.00 GHz |
-| output swing Q-QB p-p (V) | 1.197 | 0.758 |
-| clock-to-Q delay (ps, rising clock crossing to output crossing) | 43.9 | 56.2 |
-| highest toggle rate (GHz, input amplitude) | 7.77 (400 mV) | 6.34 (400 mV) |
-| self-oscillation (GHz, output) | 2.78 | 2.52 |
-| band divided at 200 mV (GHz) | 4.2-6.7 | 3.7-5.8 |
-| area (um2, prBoundary) | 619.3 | 619.3 |
-| time-step check: swing at step, step/2 (V) | 0.599, 0.599 | 0.379, 0.379 |
+| supply current (mA) | 2.179 | 1.306 |
+| power (mW) | 2.614 | 1.410 |
+| output swing Q, single-ended p-p (V) | 0.557 at 6.00 GHz | 0.394 at 4.00 GHz |
+| output swing Q-QB p-p (V) | 1.107 | 0.781 |
+| clock-to-Q delay (ps, rising clock crossing to output crossing) | 38.4 | 44.4 |
+| highest toggle rate (GHz, input amplitude) | 13.50 (400 mV) | 9.11 (400 mV) |
+| self-oscillation (GHz, output) | 4.93 | - |
+| band divided at 200 mV (GHz) | 7.1-12.2 | 6.1-8.0 |
+| area (um2, prBoundary) | 725.8 | 725.8 |
+| time-step check: swing at step, step/2 (V) | 0.557, 0.557 | 0.394, 0.394 |
 
 Stated point, checked in CI at tt and ss on the extracted netlist (`tests/test_models.py`): at 2 GHz and 600 mV input it divides, follows its Verilog model (clock edge and output sequence) and gives at least 0.6 V Q-QB p-p.
 

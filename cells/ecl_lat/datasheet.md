@@ -11,15 +11,15 @@ CK/CKB (differential clock), D/DB (data), Q/QB (outputs), VB (tail bias from `bi
 | device | size |
 |---|---|
 | QT | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
-| RE | rppd 4.8u x 0.5u |
+| RE | rppd 5u x 0.5u |
 | QC | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
 | QCB | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
 | QD | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
 | QDB | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
 | QLA | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
 | QLB | npn13G2 Nx=2 (emitters 0.07u x 0.9u) |
-| RQ | rppd 2.2u x 0.5u |
-| RQB | rppd 2.2u x 0.5u |
+| RQ | rppd 2.4u x 0.5u |
+| RQB | rppd 2.4u x 0.5u |
 
 **No emitter followers.** With a follower in front of each pair input, the off transistor of a pair sees VCE = VBE(follower) + VBE(on side), two junction drops at high current density, above the npn13G2 model's vce_max of 1.6 V at hbt_typ; the outputs therefore drive the next pair directly. The price is the loading of each output by two pair bases (their diffusion capacitance scales with swing x transit time / VT) and by the channel wiring to the other latch.
 
@@ -40,14 +40,14 @@ Transients at 10, 40 GHz input, 400 mV differential peak; DC with the clock held
 
 | devices | corner | VCE max DC / transient (V) | VBC max forward DC / transient (V) | VCB max reverse (V) | vs vce_max |
 |---|---|---|---|---|---|
-| QD/QDB/QLA/QLB (data and latch pairs) | tt (hbt_typ) | 0.969 / 1.168 | 0.571 / 0.598 | 0.610 | below 1.6 V by 0.43 V |
-| QC/QCB (clock pairs) | tt (hbt_typ) | 0.994 / 1.062 | 0.272 / 0.552 | 0.431 | below 1.6 V by 0.54 V |
-| QT (tails) | tt (hbt_typ) | 0.592 / 0.581 | 0.369 / 0.505 | -0.363 | below 1.6 V by 1.02 V |
-| QREF (bias_ecl, diode) | tt (hbt_typ) | 0.840 / 0.843 | 0.000 / 0.000 | -0.000 | below 1.6 V by 0.76 V |
-| QD/QDB/QLA/QLB (data and latch pairs) | ss (hbt_wcs) | 0.881 / 1.061 | 0.419 / 0.441 | 0.457 | below 1.6 V by 0.54 V |
-| QC/QCB (clock pairs) | ss (hbt_wcs) | 0.933 / 0.975 | 0.276 / 0.493 | 0.454 | below 1.6 V by 0.63 V |
-| QT (tails) | ss (hbt_wcs) | 0.579 / 0.566 | 0.300 / 0.436 | -0.294 | below 1.6 V by 1.03 V |
-| QREF (bias_ecl, diode) | ss (hbt_wcs) | 0.754 / 0.758 | 0.000 / 0.000 | -0.000 | below 1.6 V by 0.84 V |
+| QD/QDB/QLA/QLB (data and latch pairs) | tt (hbt_typ) | 0.969 / 1.113 | 0.527 / 0.610 | 0.610 | below 1.6 V by 0.49 V |
+| QT (tails) | tt (hbt_typ) | 0.593 / 0.578 | 0.371 / 0.506 | -0.364 | below 1.6 V by 1.02 V |
+| QC/QCB (clock pairs) | tt (hbt_typ) | 0.997 / 1.065 | 0.271 / 0.501 | 0.433 | below 1.6 V by 0.53 V |
+| QREF (bias_ecl, diode) | tt (hbt_typ) | 0.840 / 0.844 | 0.000 / 0.000 | -0.000 | below 1.6 V by 0.76 V |
+| QD/QDB/QLA/QLB (data and latch pairs) | ss (hbt_wcs) | 0.881 / 1.039 | 0.384 / 0.457 | 0.457 | below 1.6 V by 0.56 V |
+| QT (tails) | ss (hbt_wcs) | 0.582 / 0.565 | 0.299 / 0.436 | -0.293 | below 1.6 V by 1.04 V |
+| QC/QCB (clock pairs) | ss (hbt_wcs) | 1.010 / 0.978 | 0.275 / 0.487 | 0.532 | below 1.6 V by 0.62 V |
+| QREF (bias_ecl, diode) | ss (hbt_wcs) | 0.754 / 0.759 | 0.000 / 0.000 | -0.000 | below 1.6 V by 0.84 V |
 
 ## Measured (ecl_div2, extracted)
 
@@ -56,16 +56,16 @@ The latch is measured in its divider `ecl_div2`: current per latch is half the d
 | figure | tt | ss |
 |---|---|---|
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 2.50 V | mos_ss / hbt_wcs / res_wcs, 125 C, 2.25 V |
-| supply current (mA) | 10.601 | 7.559 |
-| power (mW) | 26.503 | 17.008 |
-| output swing Q, single-ended p-p (V) | 0.506 at 50.00 GHz | 0.419 at 30.00 GHz |
-| output swing Q-QB p-p (V) | 0.914 | 0.759 |
-| clock-to-Q delay (ps, rising clock crossing to output crossing) | 6.7 | 8.9 |
-| highest toggle rate (GHz, input amplitude) | 90.00 (400 mV) | 57.56 (400 mV) |
-| self-oscillation (GHz, output) | 21.97 | 18.19 |
-| band divided at 200 mV (GHz) | 2.8-88.7 | 3.1-56.7 |
-| area (um2, prBoundary) | 1587.0 | 1587.0 |
-| time-step check: swing at step, step/2 (V) | 0.506, 0.508 | 0.419, 0.420 |
+| supply current (mA) | 10.905 | 7.718 |
+| power (mW) | 27.262 | 17.365 |
+| output swing Q, single-ended p-p (V) | 0.551 at 50.00 GHz | 0.420 at 30.00 GHz |
+| output swing Q-QB p-p (V) | 1.008 | 0.779 |
+| clock-to-Q delay (ps, rising clock crossing to output crossing) | 5.8 | 7.7 |
+| highest toggle rate (GHz, input amplitude) | 102.77 (400 mV) | 66.86 (400 mV) |
+| self-oscillation (GHz, output) | 27.37 | 21.61 |
+| band divided at 200 mV (GHz) | 4.3-102.4 | 4.4-66.1 |
+| area (um2, prBoundary) | 1917.6 | 1917.6 |
+| time-step check: swing at step, step/2 (V) | 0.551, 0.552 | 0.420, 0.421 |
 
 Stated point, checked in CI at tt and ss on the extracted netlist (`tests/test_models.py`): at 30 GHz and 400 mV input it divides, follows its Verilog model (clock edge and output sequence) and gives at least 0.6 V Q-QB p-p.
 

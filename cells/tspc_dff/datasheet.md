@@ -19,16 +19,16 @@ From `make liberty` (ngspice on the Magic R+C netlist; method in the README). De
 
 | | typ | slow |
 |---|---|---|
-| CLK→Q rise / fall (ns) | 0.136 / 0.158 | 0.194 / 0.237 |
-| Q transition rise / fall (ns) | 0.054 / 0.051 | 0.082 / 0.083 |
-| CLK→QB rise / fall (ns) | 0.201 / 0.187 | 0.305 / 0.280 |
-| QB transition rise / fall (ns) | 0.059 / 0.061 | 0.091 / 0.103 |
-| setup, D rise / fall, worst of the table (ns) | 0.058 / 0.156 | 0.081 / 0.255 |
-| hold, D rise / fall, worst of the table (ns) | 0.086 / -0.041 | 0.128 / -0.059 |
-| min_period (ns) | 0.185 (5.42 GHz) | 0.305 (3.28 GHz) |
-| CLK capacitance (fF) | 7.7 | 7.5 |
-| D capacitance (fF) | 3.4 | 3.2 |
-| leakage, mean of Q = 0 and 1, CLK low (nW) | 8.7 | 9.5 |
+| CLK→Q rise / fall (ns) | 0.138 / 0.158 | 0.197 / 0.233 |
+| Q transition rise / fall (ns) | 0.052 / 0.049 | 0.080 / 0.080 |
+| CLK→QB rise / fall (ns) | 0.198 / 0.185 | 0.296 / 0.278 |
+| QB transition rise / fall (ns) | 0.057 / 0.059 | 0.088 / 0.099 |
+| setup, D rise / fall, worst of the table (ns) | 0.086 / 0.142 | 0.114 / 0.231 |
+| hold, D rise / fall, worst of the table (ns) | 0.086 / -0.036 | 0.123 / -0.050 |
+| min_period (ns) | 0.182 (5.49 GHz) | 0.300 (3.33 GHz) |
+| CLK capacitance (fF) | 7.5 | 7.2 |
+| D capacitance (fF) | 3.3 | 3.1 |
+| leakage, mean of Q = 0 and 1, CLK low (nW) | 8.9 | 10.1 |
 
 ## Against the kit flop (square clock, knip.rowbench)
 
@@ -36,12 +36,12 @@ Both dividers after Magic R+C extraction on the same bench: a square clock with 
 
 | divider | corner | f_max (GHz) | lowest toggle rate (kHz) | energy per output cycle (fJ, at) | leakage (nW) |
 |---|---|---|---|---|---|
-| **tspc_div2** | tt (typ_1p20V_25C) | 6.29 | 2.9 | 47.0 at 2 GHz | 10.86 |
-| **tspc_div2** | ss (slow_1p08V_125C) | 3.91 | 44.7 | 37.8 at 1 GHz | 12.82 |
-| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | <= 2 (static) | 129.2 at 2 GHz | 7.88 |
-| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | <= 2 (static) | 103.5 at 1 GHz | 12.11 |
+| **tspc_div2** | tt (typ_1p20V_25C) | 6.20 | <= 10 | 51.0 at 2 GHz | 9.69 |
+| **tspc_div2** | ss (slow_1p08V_125C) | 4.36 | 31.6 | 41.2 at 1 GHz | 12.12 |
+| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | <= 10 | 137.3 at 2 GHz | 9.20 |
+| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | <= 10 | 111.0 at 1 GHz | 13.99 |
 
-tspc_div2 against the kit flop: tt: 2.38 × the f_max, 0.36 × the energy, ss: 2.41 × the f_max, 0.37 × the energy.
+tspc_div2 against the kit flop: tt: 2.35 × the f_max, 0.37 × the energy, ss: 2.69 × the f_max, 0.37 × the energy.
 
 ## Sizing (all l = 0.13 µm, one finger each)
 

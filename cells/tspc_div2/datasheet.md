@@ -19,13 +19,13 @@ From `make liberty` (ngspice on the Magic R+C netlist; method in the README). De
 
 | | typ | slow |
 |---|---|---|
-| CLK→Q rise / fall (ns) | 0.171 / 0.178 | 0.249 / 0.267 |
-| Q transition rise / fall (ns) | 0.060 / 0.053 | 0.093 / 0.087 |
-| CLK→QB rise / fall (ns) | 0.221 / 0.221 | 0.334 / 0.333 |
-| QB transition rise / fall (ns) | 0.059 / 0.061 | 0.092 / 0.103 |
-| min_period (ns) | 0.159 (6.29 GHz) | 0.256 (3.91 GHz) |
-| CLK capacitance (fF) | 8.7 | 8.4 |
-| leakage, mean of Q = 0 and 1, CLK low (nW) | 10.9 | 12.8 |
+| CLK→Q rise / fall (ns) | 0.187 / 0.179 | 0.276 / 0.265 |
+| Q transition rise / fall (ns) | 0.060 / 0.053 | 0.092 / 0.085 |
+| CLK→QB rise / fall (ns) | 0.218 / 0.233 | 0.327 / 0.355 |
+| QB transition rise / fall (ns) | 0.057 / 0.059 | 0.088 / 0.100 |
+| min_period (ns) | 0.161 (6.20 GHz) | 0.229 (4.36 GHz) |
+| CLK capacitance (fF) | 9.1 | 9.1 |
+| leakage, mean of Q = 0 and 1, CLK low (nW) | 9.7 | 12.1 |
 
 ## Against the kit flop (square clock, knip.rowbench)
 
@@ -33,12 +33,12 @@ Both dividers after Magic R+C extraction on the same bench: a square clock with 
 
 | divider | corner | f_max (GHz) | lowest toggle rate (kHz) | energy per output cycle (fJ, at) | leakage (nW) |
 |---|---|---|---|---|---|
-| **tspc_div2** | tt (typ_1p20V_25C) | 6.29 | 2.9 | 47.0 at 2 GHz | 10.86 |
-| **tspc_div2** | ss (slow_1p08V_125C) | 3.91 | 44.7 | 37.8 at 1 GHz | 12.82 |
-| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | <= 2 (static) | 129.2 at 2 GHz | 7.88 |
-| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | <= 2 (static) | 103.5 at 1 GHz | 12.11 |
+| **tspc_div2** | tt (typ_1p20V_25C) | 6.20 | <= 10 | 51.0 at 2 GHz | 9.69 |
+| **tspc_div2** | ss (slow_1p08V_125C) | 4.36 | 31.6 | 41.2 at 1 GHz | 12.12 |
+| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | <= 10 | 137.3 at 2 GHz | 9.20 |
+| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | <= 10 | 111.0 at 1 GHz | 13.99 |
 
-tspc_div2 against the kit flop: tt: 2.38 × the f_max, 0.36 × the energy, ss: 2.41 × the f_max, 0.37 × the energy.
+tspc_div2 against the kit flop: tt: 2.35 × the f_max, 0.37 × the energy, ss: 2.69 × the f_max, 0.37 × the energy.
 
 ## Shared first-stage bench (sine clock, knip.charz)
 
@@ -47,16 +47,16 @@ The bench every first-stage rival takes: a sine clock around VDD/2, 5 fF on each
 | figure | tt | ss |
 |---|---|---|
 | corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
-| supply current (mA) | 0.048 | 0.042 |
-| power (mW) | 0.057 | 0.045 |
-| output swing Q, single-ended p-p (V) | 1.259 at 2.00 GHz | 1.137 at 2.00 GHz |
-| output swing Q-QB p-p (V) | 2.457 | 2.214 |
-| clock-to-Q delay (ps, rising clock crossing to output crossing) | 202.0 | 294.6 |
-| highest toggle rate (GHz, input amplitude) | 4.35 (600 mV) | 3.25 (600 mV) |
-| self-oscillation (GHz, output) | 0.73 | - |
-| band divided at 200 mV (GHz) | <=0.5-1.4 | <=0.5-0.9 |
+| supply current (mA) | 0.050 | 0.022 |
+| power (mW) | 0.060 | 0.024 |
+| output swing Q, single-ended p-p (V) | 1.267 at 2.00 GHz | 1.145 at 1.00 GHz |
+| output swing Q-QB p-p (V) | 2.465 | 2.223 |
+| clock-to-Q delay (ps, rising clock crossing to output crossing) | 208.5 | 345.6 |
+| highest toggle rate (GHz, input amplitude) | 3.83 (600 mV) | 2.68 (600 mV) |
+| self-oscillation (GHz, output) | - | - |
+| band divided at 200 mV (GHz) | <=0.5-1.3 | <=0.5-0.7 |
 | area (um2, prBoundary) | 43.5 | 43.5 |
-| time-step check: swing at step, step/2 (V) | 1.259, 1.262 | 1.137, 1.138 |
+| time-step check: swing at step, step/2 (V) | 1.267, 1.270 | 1.145, 1.146 |
 
 Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_tspc_div2.png).
 
