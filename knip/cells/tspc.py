@@ -276,6 +276,10 @@ def datasheet_text(name: str) -> str:
         "20 ps), 2 fF on Q; tspc_dff measures as tspc_div2 (the same flop).", "",
         *_rowbench_rows(), "",
     ]
+    if name == "tspc_dff":
+        lines += ["Plots of the divider built from this flop (`tspc_div2`, shared bench): "
+                  "[sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), "
+                  "[transient](../../build/report/transient_tspc_div2.png).", ""]
     if name == "tspc_div2":
         lines += ["## Shared first-stage bench (sine clock, knip.charz)", "",
                   "The bench every first-stage rival takes: a sine clock around VDD/2, 5 fF on each output; the "

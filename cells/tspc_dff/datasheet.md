@@ -43,6 +43,8 @@ Both dividers after Magic R+C extraction on the same bench: a square clock with 
 
 tspc_div2 against the kit flop: tt: 2.35 × the f_max, 0.37 × the energy, ss: 2.69 × the f_max, 0.37 × the energy.
 
+Plots of the divider built from this flop (`tspc_div2`, shared bench): [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_tspc_div2.png).
+
 ## Sizing (all l = 0.13 µm, one finger each)
 
 | device | w (µm) | why |
