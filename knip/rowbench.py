@@ -1,7 +1,7 @@
 """The row-cell divider against the kit's sg13g2_dfrbp_1 wired as a ÷2 (QN -> D, RESET_B high), both
 after Magic R+C extraction, on the Liberty benches' square clock (knip.liberty.divider_wave: edges of
-min(5 % T, 20 ps), 2 fF on Q): highest and lowest toggle rate, energy per output cycle at a rate both
-reach, and leakage. The shared sine-clock bench of every first-stage rival is knip.charz; this one isolates the
+min(5 % T, 20 ps), 2 fF on Q): highest toggle rate (and tspc_div2's lowest), energy per output cycle at
+a rate both reach, and leakage. The shared sine-clock bench of every first-stage rival is knip.charz; this one isolates the
 flops from the clock's slope.
 
 Results: build/char/rowbench/<corner>.json, read by the TSPC datasheets and asserted by
@@ -50,8 +50,8 @@ def _duts() -> dict[str, liberty.Dut]:
 
 
 def measure(corner: str) -> dict:
-    """f_max (GHz), the lowest toggle rate (kHz; liberty.fmin_hz), energy per output cycle (fJ) and
-    leakage (nW, mean of Q low and high, CLK low) of both dividers at one corner; written to build/char/rowbench/<corner>.json and returned."""
+    """f_max (GHz), the lowest toggle rate of the dynamic tspc_div2 (kHz; liberty.fmin_hz), energy per
+    output cycle (fJ) and leakage (nW, mean of Q low and high, CLK low) of both dividers at one corner; written to build/char/rowbench/<corner>.json and returned."""
     if corner not in CORNERS:
         raise KeyError(f"unknown corner {corner!r} for the row-cell bench; known: {', '.join(CORNERS)}")
     pvt, common_hz = CORNERS[corner]
@@ -61,8 +61,9 @@ def measure(corner: str) -> dict:
         def one(name: str) -> dict:
             dut, work = duts[name], WORK / name / corner
             leak = [liberty.leakage_pw(dut, pvt, q, work) for q in (False, True)]
-            return {"fmax_ghz": round(liberty.fmax_hz(dut, pvt, work) / 1e9, 3),
-                    "fmin_khz": round(liberty.fmin_hz(dut, pvt, work) / 1e3, 1),
+            # only the dynamic flop has a lowest rate: the kit's static flop holds its state at any rate
+            fmin = round(liberty.fmin_hz(dut, pvt, work) / 1e3, 1) if name == "tspc_div2" else None
+            return {"fmax_ghz": round(liberty.fmax_hz(dut, pvt, work) / 1e9, 3), "fmin_khz": fmin,
                     "energy_fj": round(liberty.energy_per_output_cycle_pj(dut, pvt, common_hz, work) * 1e3, 2),
                     "leakage_nw": round(sum(leak) / 2 / 1e3, 3)}
 

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from knip import catalog, charz, report
+from knip import catalog, charz, report, rowbench
 
 # its module fixtures are heavy: keep the module on one worker (pytest-xdist --dist loadgroup)
 pytestmark = pytest.mark.xdist_group("test_comparison")
@@ -14,9 +14,14 @@ pytestmark = pytest.mark.xdist_group("test_comparison")
 
 @pytest.fixture(scope="module")
 def results():
+    """Every rival at tt and ss, and beside them the row bench the TSPC datasheets quote (the same
+    measurement as tests/test_tspc_speed.py: one of the two runs it, the other finds it memoised)."""
     jobs = [(name, corner) for name in charz.RIVALS for corner in report.DEFAULT_CORNERS]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:     # kit.cpu_slots bounds the runs
+    with ThreadPoolExecutor(max_workers=len(jobs) + len(rowbench.CORNERS)) as pool:     # kit.cpu_slots bounds the runs
+        row = [pool.submit(rowbench.measure, c) for c in rowbench.CORNERS]
         done = list(pool.map(lambda nc: charz.characterise(*nc), jobs))
+        for f in row:
+            f.result()
     return {(r["rival"], r["corner"]): r for r in done}
 
 

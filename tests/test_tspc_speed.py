@@ -1,6 +1,8 @@
 """The reason for tspc_div2: after Magic R+C extraction, at mos_tt and at mos_ss, it toggles at least
 twice as fast as the kit's sg13g2_dfrbp_1 wired as a divide-by-2 (QN -> D, same bench, same extractor),
 and it uses less energy per output cycle at a frequency both reach at that corner (knip.rowbench)."""
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from knip import rowbench
@@ -9,9 +11,15 @@ from knip import rowbench
 pytestmark = pytest.mark.xdist_group("test_tspc_speed")
 
 
-@pytest.fixture(scope="module", params=list(rowbench.CORNERS))
-def measured(request):
-    return rowbench.measure(request.param)
+@pytest.fixture(scope="module")
+def both_corners():
+    with ThreadPoolExecutor(len(rowbench.CORNERS)) as pool:     # the job slots bound the simulations
+        return dict(zip(rowbench.CORNERS, pool.map(rowbench.measure, rowbench.CORNERS)))
+
+
+@pytest.fixture(params=list(rowbench.CORNERS))
+def measured(both_corners, request):
+    return both_corners[request.param]
 
 
 def test_twice_as_fast_as_the_kit_flop(measured):
@@ -28,3 +36,8 @@ def test_less_energy_per_output_cycle(measured):
 def test_an_unknown_corner_is_refused():
     with pytest.raises(KeyError, match="unknown corner 'xx'"):
         rowbench.measure("xx")
+
+
+def test_only_the_dynamic_flop_has_a_lowest_rate(both_corners):
+    for corner, m in both_corners.items():
+        assert m["tspc_div2"]["fmin_khz"] > 0 and m["dfrbp_div2"]["fmin_khz"] is None, corner

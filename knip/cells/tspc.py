@@ -217,9 +217,11 @@ def _liberty_rows(name: str) -> list[str]:
     return rows
 
 
-def _fmin(khz: float) -> str:
-    """The lowest toggle rate; on the search's floor it divides lower still."""
+def _fmin(khz: float | None) -> str:
+    """The lowest toggle rate; on the search's floor it divides lower still; None: a static flop."""
     from ..liberty import FMIN_FLOOR_HZ
+    if khz is None:
+        return "none (static)"
     return f"<= {khz:g}" if khz <= FMIN_FLOOR_HZ / 1e3 else f"{khz:g}"
 
 

@@ -35,8 +35,8 @@ Both dividers after Magic R+C extraction on the same bench: a square clock with 
 |---|---|---|---|---|---|
 | **tspc_div2** | tt (typ_1p20V_25C) | 6.20 | <= 10 | 51.0 at 2 GHz | 9.69 |
 | **tspc_div2** | ss (slow_1p08V_125C) | 4.36 | 31.6 | 41.2 at 1 GHz | 12.12 |
-| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | <= 10 | 137.3 at 2 GHz | 9.20 |
-| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | <= 10 | 111.0 at 1 GHz | 13.99 |
+| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | none (static) | 137.3 at 2 GHz | 9.20 |
+| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | none (static) | 111.0 at 1 GHz | 13.99 |
 
 tspc_div2 against the kit flop: tt: 2.35 × the f_max, 0.37 × the energy, ss: 2.69 × the f_max, 0.37 × the energy.
 
