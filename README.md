@@ -44,7 +44,7 @@ issues is served; none was replaced.
 | `knip/primitives.py` | `sg13_lv_nmos`, `sg13_lv_pmos` (w, l, ng; fingers joined by poly and metal), `rppd` (w, l), `npn13G2` (nx 1..10, unrotated, with the DRC marker set), `ntap1`, `ptap1` (plain taps) |
 | `knip/drc.py` | the kit's `run_drc.py`, full deck with `--no_density`, lyrdb parsed into (rule, cell, location) |
 | `knip/lvs.py` | the kit's `run_lvs.py --run_mode=deep`; match = the log signature and an lvsdb with every circuit, net name and pin matched |
-| `knip/extract.py` | Magic (C and R+C) with the npn13G2 repair, kit-LVS device netlist, klayout-pex 2.5D coupling C |
+| `knip/extract.py` | Magic (C and R+C) with the npn13G2 repair and the R+C capacitance repair, kit-LVS device netlist, klayout-pex 2.5D coupling C |
 | `knip/sim.py` | ngspice runner: kit `.spiceinit` beside each deck, corners by section name, every failure an error |
 | `knip/netlist.py` | reading subcircuit ports and device cards; LVS-form cards called as kit subcircuits for ngspice |
 | `knip/catalog.py` | every layout by name: generator, hand-written schematic, LEF writer; cell modules in `knip/cells/` are found automatically |
@@ -52,6 +52,7 @@ issues is served; none was replaced.
 | `knip/cells/` | one module per family: `cml.py`, `bias.py`, `tspc.py` (with `rowcell.py`), `ecl.py` |
 | `knip/views.py`, `knip/verilog.py`, `knip/liberty.py` | LEF from the layout (and the check that it sits on it), behavioural Verilog, Liberty |
 | `knip/divbench.py`, `knip/charz.py`, `knip/report.py` | the divider benches, the characterisation of every rival, the comparison report and datasheets |
+| `knip/rowbench.py`, `knip/modelcheck.py` | tspc_div2 against the kit flop on a square clock; the Verilog models against the extracted netlists |
 | `knip/damage.py` | damaged copies of layouts, for the tests that prove a check can fail |
 | `knip/flow.py` | the OpenROAD-flow-scripts block with our row cells |
 
@@ -247,7 +248,7 @@ deck, ngspice and kit beside its log). Magic writes its capacitor cards in a run
 `knip.extract.canonical_caps` sorts them and keeps four digits, so one layout gives one netlist and the
 committed comparison is reproducible. All ten rival-corners run side by side with a progress line per
 rival, beside the row bench of the TSPC datasheets (`knip/rowbench.py`); `make characterise` took
-12 min on 8 cores.
+18 min on 8 idle cores from a clean build.
 
 The Verilog models are held to the extracted netlists (`tests/test_models.py`, tt and ss): every
 divider and every cell with a data input (`cml_lat_*`, `ecl_lat`, `tspc_dff`, with a 24-bit data
@@ -311,7 +312,7 @@ thresholds): CLK→Q and CLK→QB delay and transition (3 × 3: CLK slew 0.02/0.
 1/6/25 fF), Q internal energy (3 × 3) and CLK internal energy, setup and hold of D (`tspc_dff`,
 2 × 2 slews, pass/fail bisection to 8 ps), pin capacitance, leakage, and min_period (the fastest
 toggle as a divide-by-2). Simulations run in parallel with a progress line; `make liberty` (both cells,
-both corners) takes 7 min on 8 idle cores, and `tests/test_liberty_current.py` regenerates every
+both corners) takes 6 min on 8 idle cores, and `tests/test_liberty_current.py` regenerates every
 Liberty file and Verilog model the same way and compares it with the committed one as text (the
 benches are deterministic since the Magic netlists are canonical). There is no fast
 library: the block reuses the typical one for the fast corner. `tests/test_liberty.py` re-simulates
