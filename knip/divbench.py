@@ -105,15 +105,28 @@ def step_s(dut: Dut, f_hz: float | None) -> float:
     return min((1 / f_hz if f_hz else 1 / 20e9) / STEPS_PER_PERIOD, dut.max_step_s or math.inf)
 
 
+# ngspice can stop on "timestep too small" where the start from zero (uic) meets a strong device: the
+# extracted ecl_div2 at mos_ff/hbt_bcs did, in bias_ecl's diode, 0.17 ns into a 2 GHz run. Such a run is
+# repeated with half the step, at most twice; a third failure is an error like any other.
+STEP_HALVINGS = 2
+
+
 def simulate(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float | None, amp: float, *,
-             step_scale: float = 1.0, cycles: int = SETTLE_CYCLES + MEASURE_CYCLES) -> Wave:
+             step_scale: float = 1.0, cycles: int = SETTLE_CYCLES + MEASURE_CYCLES,
+             halvings_left: int = STEP_HALVINGS) -> Wave:
     """One transient: input at f_hz (None: no input swing, for self-oscillation) and amplitude amp."""
     period = 1 / f_hz if f_hz else 1 / 20e9
     step = step_s(dut, f_hz) * step_scale
     tag = f"{dut.name}_{corner.name}_{(f_hz or 0) / 1e9:.3f}G_{amp * 1e3:.1f}mV_s{step_scale:g}"
     tag = tag.replace(".", "p")
     work = Path(workdir) / tag
-    log = sim.run(_deck(dut, corner, f_hz, amp, cycles, step, "wave.txt"), work, "bench")
+    try:
+        log = sim.run(_deck(dut, corner, f_hz, amp, cycles, step, "wave.txt"), work, "bench")
+    except sim.SimError as e:
+        if "Timestep too small" not in str(e) or halvings_left == 0:
+            raise
+        return simulate(dut, corner, workdir, f_hz, amp, step_scale=step_scale / 2, cycles=cycles,
+                        halvings_left=halvings_left - 1)
     cols = sim.read_wrdata(work / "wave.txt")
     names = list(cols)
     t, q = cols[names[0]], cols[names[1]]
