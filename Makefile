@@ -36,18 +36,18 @@ verify: check-env
 views: check-env
 	$(PY) -m knip views
 
-# the divider benches on every extracted rival at tt and ss, then the report, datasheets and models
+# the divider benches on every extracted rival at the spec's default corners (typ, slow), gathered into
+# reports/measurements.json; then the report, datasheets and models written from that file
 characterise: check-env
-	$(PY) -m knip characterise --corners tt ss
+	$(PY) -m knip characterise
 
 report: check-env
-	$(PY) -m knip report --corners tt ss
+	$(PY) -m knip report
 
-# the other corners into the same table: fast/skewed MOS, best-case HBT/RES, -40 and 125 C, supply +-10 %
-CORNERS_EXTRA := ff sf fs cold hot vlow vhigh
+# the spec's other corners into the same file and table: fast, skewed MOS, -40 and 125 C, supply +-10 %
 corners: check-env
-	$(PY) -m knip characterise --corners $(CORNERS_EXTRA)
-	$(PY) -m knip report --corners tt ss $(CORNERS_EXTRA)
+	$(PY) -m knip characterise --corners $$($(PY) -c 'from knip import spec; print(*spec.corner_set("extra"))')
+	$(PY) -m knip report --corners $$($(PY) -c 'from knip import spec; print(*spec.corner_set("default"), *spec.corner_set("extra"))')
 
 test: check-env
 	$(PY) -m pytest -n $(JOBS) --dist loadgroup tests

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import catalog, drc, extract, kit, layout, lvs
+from . import catalog, drc, extract, kit, layout, lvs, spec
 from .kit import BUILD
 
 
@@ -67,36 +67,45 @@ def cmd_views(args) -> int:
 
 
 def cmd_characterise(args) -> int:
-    from . import charz, rowbench
+    from . import charz, measurements, rowbench, sim
     names = args.rivals or list(charz.RIVALS)
     for n in names:
         charz.rival(n)
+    corners = args.corners or spec.corner_set("default")
+    for c in corners:
+        sim.corner(c)
     t0 = time.perf_counter()
-    jobs = [(n, c) for n in names for c in args.corners]
+    jobs = [(n, c) for n in names for c in corners]
     # the row-cell divider against the kit flop on the square clock, beside them (the TSPC datasheets' figures)
-    row_corners = [c for c in args.corners if c in rowbench.CORNERS] if "tspc_div2" in names else []
+    row_corners = [c for c in corners if c in rowbench.CORNERS] if "tspc_div2" in names else []
     with ThreadPoolExecutor(max_workers=args.parallel or len(jobs) + len(row_corners)) as pool:
         row = [pool.submit(rowbench.measure, c) for c in row_corners]
         for r in pool.map(lambda nc: charz.characterise(*nc), jobs):
-            band = r["band200_ghz"]
-            print(f"{r['rival']} {r['corner']}: toggle {r['toggle_ghz']} GHz, 200 mV band {band}, "
-                  f"{r['i_ma']} mA, {r['seconds']} s", flush=True)
+            print(f"{r['rival']} {r['corner']}: toggle {r['toggle_ghz']} GHz ({r['toggle_limit']}), 200 mV band "
+                  f"{r['band200_min_ghz']}-{r['band200_max_ghz']} GHz, self-oscillation {r['self_osc_ghz']} GHz, "
+                  f"{r['i_ma']} mA", flush=True)
         for f in row:
             r = f.result()
             print(f"row bench {r['corner']}: f_max tspc_div2 {r['tspc_div2']['fmax_ghz']} GHz, "
                   f"dfrbp_1 div2 {r['dfrbp_div2']['fmax_ghz']} GHz", flush=True)
-    print(f"characterisation of {len(jobs)} rival-corners took {time.perf_counter() - t0:.0f} s")
+    path = measurements.write(measurements.gather(corners))
+    print(f"characterisation of {len(jobs)} rival-corners took {time.perf_counter() - t0:.0f} s; "
+          f"wrote {path.relative_to(kit.ROOT)}")
     return 0
 
 
 def cmd_report(args) -> int:
-    from . import report
-    path = report.write(tuple(args.corners))
+    from . import measurements, report
+    corners = args.corners or list(report.DEFAULT_CORNERS)
+    for c in corners:
+        spec.corner_table(c)
+    path = report.write(corners)
     for p in report.write_cell_views():
         print(f"wrote {p.relative_to(kit.ROOT)}")
-    report.COMMITTED.parent.mkdir(exist_ok=True)
-    report.COMMITTED.write_text(report.summary(report.load()))      # the committed summary: tt and ss
-    print(f"wrote {path.relative_to(kit.ROOT)} and {report.COMMITTED.relative_to(kit.ROOT)}")
+    # the committed summary holds the spec's default corners, whatever else this report shows
+    report.COMMITTED.write_text(report.summary(report.load()))
+    print(f"wrote {path.relative_to(kit.ROOT)} and {report.COMMITTED.relative_to(kit.ROOT)} "
+          f"from {measurements.PATH.relative_to(kit.ROOT)}")
     return 0
 
 
@@ -135,12 +144,12 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_views)
     p = sub.add_parser("characterise", help="divider benches on the extracted rivals")
     p.add_argument("rivals", nargs="*")
-    p.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    p.add_argument("--corners", nargs="+", help="spec corners (default: the spec's default set)")
     p.add_argument("--parallel", type=int, default=0,
                    help="rival-corners at once (default: all; the machine's job slots bound the simulations)")
     p.set_defaults(func=cmd_characterise)
     p = sub.add_parser("report", help="comparison report, datasheets and Verilog from the measurements")
-    p.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    p.add_argument("--corners", nargs="+", help="spec corners (default: the spec's default set)")
     p.set_defaults(func=cmd_report)
     sub.add_parser("bench-verify", help="wall time of DRC, LVS and extraction of the gallery").set_defaults(func=cmd_bench_verify)
     args = parser.parse_args(argv)

@@ -1,13 +1,17 @@
 """Characterisation of every first-stage rival from its extracted netlist (Magic R+C, the project's
-extractor of record), at the typical and slow corners (others on request):
+extractor of record), at the spec's default corners (typ, slow; others on request):
 
-* self-oscillation: output frequency with no input swing (CML/ECL; static CMOS does not oscillate);
+* self-oscillation: output frequency with the clock held at its common mode, over a run long enough for
+  division.SO_PERIODS of the slowest oscillation it states (else a bound: none above it);
 * sensitivity curve: the smallest input amplitude that divides, over a frequency grid wide enough
   to show both edges; the 200 mV band (lowest and highest input frequency divided at 200 mV);
-* highest toggle rate at the family's stated amplitude; supply current, power, output swing there;
-* area from the prBoundary; a time-step check (the toggle-rate point rerun with half the step).
+* highest toggle rate at the family's stated amplitude, labelled by what ends it (division, or the
+  swing falling below the floor, with the rate where division itself stops beside it);
+* supply current, power, output swing, clock-to-Q delay and energy per output cycle at a stated point;
+* area from the prBoundary; a time-step check (the stated point and the toggle rate rerun at half the step).
 
-Results go to build/char/<rival>/<corner>.json (and the waveform at the highest toggle rate)."""
+Results go to build/char/<rival>/<corner>.json (and the waveform at the highest toggle rate);
+knip.measurements gathers them into reports/measurements.json."""
 from __future__ import annotations
 
 import json
@@ -18,7 +22,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from . import catalog, divbench as B, extract, kit, layout, sim
 from .kit import BUILD
@@ -26,7 +29,6 @@ from .netlist import subckt_ports
 from .views import boundary
 
 EXTRACTOR = "Magic R+C (kit magicrc, ext2spice with extresist)"
-CORNERS = {"tt": sim.TYPICAL, "ss": sim.SLOW}
 A_LO = 0.01
 
 
@@ -46,6 +48,8 @@ class Rival:
     check_amp: float = 0.6
     stated_swing_v: float | None = None  # smallest Q-QB p-p swing stated there (current-mode and HBT rivals)
     max_step_s: float | None = None    # divbench.Dut.max_step_s
+    so_run_ns: float = 20.0      # self-oscillation run: states none above division.SO_PERIODS / (half of it)
+    so_step_s: float = 1.25e-12
 
     @property
     def differential(self) -> bool:
@@ -60,6 +64,9 @@ CMOS_GRID = (0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12)
 # 0.1 %. 10 ps keeps the swing within the time-step check; the grid starts at 0.5 GHz, where both
 # static flops already divide the smallest amplitudes (below 0.5 GHz each run costs more points)
 CMOS_MAX_STEP_S = 10e-12
+# tspc_div2 with its clock held at VDD/2 oscillates near 0.34 GHz at slow: 200 ns (a 100 ns window) sees
+# anything from 0.2 GHz up
+CMOS_SO_RUN_NS = 200.0
 KIT_BASELINE = "sg13g2_dfrbp_1"
 RIVALS = {
     # stated: Q-QB at least 0.6 V p-p at 2 GHz from a 600 mV input, enough to switch the next CML pair fully
@@ -68,9 +75,9 @@ RIVALS = {
     "cml_div2_pseudo": Rival("cml_div2_pseudo", "cml", "cml_div2_pseudo", CML_PINS, ck_dc=0.75, stated_swing_v=0.6),
     # CMOS rivals take a single-ended clock around VDD/2; their stated amplitude is rail to rail
     "tspc_div2": Rival("tspc_div2", "cmos", "tspc_div2", CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6, grid_ghz=CMOS_GRID,
-                       check_ghz=1.0, max_step_s=CMOS_MAX_STEP_S),
+                       check_ghz=1.0, max_step_s=CMOS_MAX_STEP_S, so_run_ns=CMOS_SO_RUN_NS, so_step_s=CMOS_MAX_STEP_S),
     "dfrbp_div2": Rival("dfrbp_div2", "cmos", KIT_BASELINE, CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6,
-                        grid_ghz=CMOS_GRID, max_step_s=CMOS_MAX_STEP_S),
+                        grid_ghz=CMOS_GRID, max_step_s=CMOS_MAX_STEP_S, so_run_ns=CMOS_SO_RUN_NS, so_step_s=CMOS_MAX_STEP_S),
 }
 
 
@@ -157,88 +164,90 @@ CURVE_RESOLUTION = 0.15         # of the sensitivity curve's amplitudes
 
 
 def _band(curve: list[tuple[float, float | None]], amp: float, divides_at) -> tuple[float, float] | None:
-    """Lowest and highest grid frequency that divides at `amp`. A threshold found to within the curve's
-    resolution leaves `amp` undecided where the bracket holds it: those frequencies are run at `amp`."""
+    """Lowest and highest grid frequency that divides at `amp`, each decided by a run at `amp` itself
+    wherever the curve's threshold (known to within its resolution) does not rule it out."""
     def ok(f: float, a: float | None) -> bool:
         if a is None or a / (1 + CURVE_RESOLUTION) > amp + 1e-12:
             return False
-        return a <= amp + 1e-12 or divides_at(f)
+        return divides_at(f)
     passing = [f for f, a in curve if ok(f, a)]
     return (min(passing), max(passing)) if passing else None
 
 
 def characterise(name: str, corner_name: str) -> dict:
-    r, corner = rival(name), CORNERS.get(corner_name) or extra_corner(corner_name)
+    r, c = rival(name), sim.corner(corner_name)
     dut = dut_of(r)
     work = BUILD / "char" / name / corner_name
-    vdd = r.vdd * corner.vdd_scale
+    vdd = r.vdd * c.vdd_scale
     t0 = time.perf_counter()
     grid = [f * 1e9 for f in r.grid_ghz]
+    divides = lambda f, a, floor=B.SWING_FLOOR: B.divides(B.simulate(dut, c, work, f, a), f, vdd, floor)
 
     # the curve is one chain (each frequency's search starts from the last threshold); rival-corners
     # run side by side, and the self-oscillation run beside the chain
     progress = B.Progress(f"{name} {corner_name} sensitivity", len(grid))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        so = pool.submit(lambda: B.oscillation_hz(B.simulate(dut, corner, work, None, 0.0, cycles=96), vdd))
-        curve = B.sensitivity_curve(dut, corner, work, grid, A_LO, r.a_max, CURVE_RESOLUTION, progress)
-        f_so = so.result()
+        so = pool.submit(B.self_oscillation, dut, c, work, r.so_run_ns * 1e-9, r.so_step_s)
+        curve = B.sensitivity_curve(dut, c, work, grid, A_LO, r.a_max, CURVE_RESOLUTION, progress)
+        osc = so.result()
 
-    band = _band(curve, 0.2, lambda f: B.divides(B.simulate(dut, corner, work, f, 0.2), f, vdd))
+    band = _band(curve, 0.2, lambda f: divides(f, 0.2))
     if band:       # refine both edges of the 200 mV band between grid points
         below, above = [f for f in grid if f < band[0]], [f for f in grid if f > band[1]]
-        band = (B.min_rate(dut, corner, work, 0.2, below[-1], band[0], 0.02) if below else band[0],
-                B.max_rate(dut, corner, work, 0.2, band[1], above[0], 0.02) if above else band[1])
+        band = (B.rate_edge(dut, c, work, 0.2, band[0], below[-1]).f_hz if below else band[0],
+                B.rate_edge(dut, c, work, 0.2, band[1], above[0]).f_hz if above else band[1])
     passing = [f for f, a in curve if a is not None and a <= r.toggle_amp]
-    toggle = 0.0
-    if passing:
-        toggle = B.max_rate(dut, corner, work, r.toggle_amp, max(passing), 2 * max(grid), 0.02)
+    # the highest toggle rate, walked from the highest grid point that divides at the stated amplitude
+    start = next((f for f in sorted(passing, reverse=True) if divides(f, r.toggle_amp)), None)
+    toggle = division_limit = 0.0
+    limit = "none"
+    if start:
+        edge = B.rate_edge(dut, c, work, r.toggle_amp, start, 2 * max(grid))
+        toggle = division_limit = edge.f_hz
+        if edge.stop is not None and edge.stop.reason == "swing":   # where division itself stops, at the
+            division_limit = B.rate_edge(dut, c, work, r.toggle_amp, toggle, 2 * max(grid),   # smallest swing
+                                         floor=B.DIVISION_FLOOR).f_hz
+        # the swing sets the rate only where the output still divides past it (the decision tells the swing first)
+        limit = "swing" if division_limit > toggle else "division"
     # swing, current and delay where it divides at the stated amplitude: the passing grid point nearest
-    # half the highest toggle rate (or the toggle rate itself)
-    f_ref = min(passing, key=lambda f: abs(math.log(f / (toggle / 2)))) if passing and toggle else (toggle or grid[0])
-    w = B.simulate(dut, corner, work, f_ref, r.toggle_amp)
-    swing_se, swing_diff = B.swing(w, f_ref)
-    delay = B.clock_to_q_s(w, f_ref) if B.divides(w, f_ref, vdd) else None
-    w_half = B.simulate(dut, corner, work, f_ref, r.toggle_amp, step_scale=0.5)
-    sw_half = B.swing(w_half, f_ref)
-    delay_half = B.clock_to_q_s(w_half, f_ref) if B.divides(w_half, f_ref, vdd) else None
-    fast = B.simulate(dut, corner, work, toggle, r.toggle_amp) if toggle else None
-    fast_half = B.simulate(dut, corner, work, toggle, r.toggle_amp, step_scale=0.5) if toggle else None
-    if fast is not None:
-        np.savez_compressed(work / "toggle_wave.npz", t=fast.t, q=fast.q, f=toggle)
+    # half the highest toggle rate
+    f_ref = min(passing, key=lambda f: abs(math.log(f / (toggle / 2)))) if toggle else grid[0]
+    point, point_half = (B.simulate(dut, c, work, f_ref, r.toggle_amp, step_scale=k) for k in (1.0, 0.5))
+    swing_se, swing_diff = B.swing(point, f_ref)
+    sw_half = B.swing(point_half, f_ref)
+    ok_ref, ok_ref_half = B.divides(point, f_ref, vdd), B.divides(point_half, f_ref, vdd)
+    delay = B.clock_to_q_s(point, f_ref, vdd) if ok_ref else None
+    delay_half = B.clock_to_q_s(point_half, f_ref, vdd) if ok_ref_half else None
+    fast = B.simulate(dut, c, work, toggle, r.toggle_amp) if toggle else None
+    fast_half = B.simulate(dut, c, work, toggle, r.toggle_amp, step_scale=0.5) if toggle else None
+    p_w = point.i_vdd * vdd
     result = {
         "rival": name, "family": r.family, "corner": corner_name, "extractor": EXTRACTOR,
-        "corner_libs": [corner.mos, corner.hbt, corner.res], "temp_c": corner.temp_c,
-        "vdd_v": round(vdd, 4), "ck_dc_v": round(r.ck_dc * corner.vdd_scale, 4),
-        "i_ma": round(w.i_vdd * 1e3, 4), "p_mw": round(w.i_vdd * vdd * 1e3, 4),
-        "swing_se_v": round(swing_se, 4), "swing_diff_v": round(swing_diff, 4), "swing_at_ghz": round(f_ref / 1e9, 3),
-        "ck_to_q_ps": None if delay is None else round(delay * 1e12, 2),
-        "f_so_ghz": round(f_so / 1e9, 3), "toggle_ghz": round(toggle / 1e9, 3), "toggle_amp_v": r.toggle_amp,
-        "band200_ghz": [round(band[0] / 1e9, 3), round(band[1] / 1e9, 3)] if band else None,
+        "corner_libs": f"{c.mos} / {c.hbt} / {c.res}", "temp_c": c.temp_c,
+        "vdd_v": round(vdd, 4), "ck_dc_v": round(r.ck_dc * c.vdd_scale, 4),
+        "point_ghz": round(f_ref / 1e9, 3), "point_amp_v": r.toggle_amp,
+        "i_ma": round(point.i_vdd * 1e3, 4), "p_mw": round(p_w * 1e3, 4),
+        "swing_se_v": round(swing_se, 4), "swing_v": round(swing_diff, 4),
+        "delay_ps": None if delay is None else round(delay * 1e12, 2),
+        # supply energy per output cycle (two input periods) at the stated point
+        "energy_fj": round(p_w * 2 / f_ref * 1e15, 2),
+        "self_osc_ghz": None if osc.f_hz is None else round(osc.f_hz / 1e9, 4), "self_osc_sense": "output",
+        "self_osc_bound_ghz": round(osc.bound_hz / 1e9, 4),
+        "toggle_ghz": round(toggle / 1e9, 3), "toggle_amp_v": r.toggle_amp, "toggle_limit": limit,
+        "toggle_division_ghz": round(division_limit / 1e9, 3),
+        "ghz_per_mw": round(toggle / 1e9 / (p_w * 1e3), 3) if toggle and p_w > 0 else None,
+        "band200_min_ghz": round(band[0] / 1e9, 3) if band else None,
+        "band200_max_ghz": round(band[1] / 1e9, 3) if band else None,
+        "band200_min_on_grid_floor": bool(band) and band[0] <= grid[0],
         "curve": [[round(f / 1e9, 3), None if a is None else round(a, 4)] for f, a in curve],
         "area_um2": area_um2(r.cell),
         "timestep_check": {"swing_se_v": [round(swing_se, 4), round(sw_half[0], 4)],
-                           "i_ma": [round(w.i_vdd * 1e3, 4), round(w_half.i_vdd * 1e3, 4)],
-                           "ck_to_q_ps": [None if d is None else round(d * 1e12, 2) for d in (delay, delay_half)],
-                           "divides": [B.divides(w, f_ref, vdd), B.divides(w_half, f_ref, vdd)],
-                           "divides_at_toggle": [bool(toggle) and B.divides(x, toggle, vdd) for x in (fast, fast_half)]},
-        "seconds": round(time.perf_counter() - t0, 1),
+                           "i_ma": [round(point.i_vdd * 1e3, 4), round(point_half.i_vdd * 1e3, 4)],
+                           "delay_ps": [None if d is None else round(d * 1e12, 2) for d in (delay, delay_half)],
+                           "divides": [bool(ok_ref), bool(ok_ref_half)],
+                           "divides_at_toggle": [bool(toggle) and bool(B.divides(x, toggle, vdd)) for x in (fast, fast_half)]},
     }
     work.mkdir(parents=True, exist_ok=True)
     (work.parent / f"{corner_name}.json").write_text(json.dumps(result, indent=1) + "\n")
+    print(f"{name} {corner_name}: characterised in {time.perf_counter() - t0:.0f} s", flush=True)
     return result
-
-
-def extra_corner(name: str) -> sim.Corner:
-    """Corners beyond tt/ss for `make corners`: mos_ff, mos_sf, mos_fs, hbt_bcs, res_bcs, -40/125 C, supply +-10 %."""
-    table = {
-        "ff": sim.TYPICAL.with_(mos="mos_ff", hbt="hbt_bcs", res="res_bcs", name="ff"),
-        "sf": sim.TYPICAL.with_(mos="mos_sf", name="sf"),
-        "fs": sim.TYPICAL.with_(mos="mos_fs", name="fs"),
-        "cold": sim.TYPICAL.with_(temp_c=-40.0, name="cold"),
-        "hot": sim.TYPICAL.with_(temp_c=125.0, name="hot"),
-        "vlow": sim.TYPICAL.with_(vdd_scale=0.9, name="vlow"),
-        "vhigh": sim.TYPICAL.with_(vdd_scale=1.1, name="vhigh"),
-    }
-    if name not in table:
-        raise KeyError(f"unknown corner {name!r}; known: tt, ss, {', '.join(table)}")
-    return table[name]

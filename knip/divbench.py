@@ -2,10 +2,8 @@
 
 A DUT is a netlist with a subcircuit and a pin map. Differential DUTs take CK/CKB around a common mode
 with a differential peak amplitude A (CK - CKB = A sin wt) and give Q/QB; single-ended DUTs take CLK
-= Vdc + A sin wt and give Q. Each output carries a fixed load capacitance. Division is judged on many
-output cycles after settling: in the measurement window the output must cross once per input period,
-every interval within 30 % of the input period, at one phase against the input (locked, not a
-free-running oscillation near half the input frequency), and swing at least a fifth of the supply."""
+= Vdc + A sin wt and give Q. Each output carries a fixed load capacitance. Whether a run divides is
+knip.division's decision, on its counted periods after its settling ones."""
 from __future__ import annotations
 
 import math
@@ -18,15 +16,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, sim
+from . import division, kit, sim
 from .netlist import subckt_ports
 
-SETTLE_CYCLES = 8
-MEASURE_CYCLES = 16
+# a real swing, what a next stage takes: the figures' floor; and the smallest swing the decision still
+# counts as division, which tells a toggle rate that the swing sets from one that division sets
+SWING_FLOOR = 0.2               # of the supply
+DIVISION_FLOOR = 0.05
+# with no input swing the bench runs at a 20 GHz reference period (time step and cycle count)
+NO_INPUT_HZ = 20e9
 # 40 points per input period: against 100 the differential output moved by under 2 mV on the extracted
 # CML divider at 8 GHz, at a third of the run time; every characterisation reruns one point at half the step
 STEPS_PER_PERIOD = 40
-LOCK_CONCENTRATION = 0.9
 LOAD_F = 5e-15
 KICK_A = 100e-6
 
@@ -69,7 +70,7 @@ def _deck(dut: Dut, corner: sim.Corner, f_hz: float | None, amp: float, cycles: 
             nodes.append({"VDD": "vdd", "VSS": "0"}[tie])
         else:
             nodes.append({"VSS": "0", "VDD": "vdd"}.get(role, role.lower()))
-    period = 1 / f_hz if f_hz else 1 / 20e9
+    period = 1 / (f_hz or NO_INPUT_HZ)
     t_stop = cycles * period
     ck_dc = dut.ck_dc * corner.vdd_scale
     lines = [f"Vdd vdd 0 {vdd}"]
@@ -91,7 +92,7 @@ def _deck(dut: Dut, corner: sim.Corner, f_hz: float | None, amp: float, cycles: 
     includes = [dut.netlist] + ([dut.bias[0]] if dut.bias else [])
     probe = "v(q) v(qb)" if "QB" in dut.pins else "v(q)"
     control = (f"tran {step_s} {t_stop} uic\n"
-               f"meas tran iavg avg i(vdd) from={t_stop - MEASURE_CYCLES * period} to={t_stop}\n"
+               f"meas tran iavg avg i(vdd) from={t_stop - division.COUNT_CYCLES * period} to={t_stop}\n"
                f"wrdata {out} {probe}")
     # trapezoidal integration with the KLU solver: three times faster than gear here, same results
     # (the time-step check of every characterisation reruns one point at half the step)
@@ -100,9 +101,9 @@ def _deck(dut: Dut, corner: sim.Corner, f_hz: float | None, amp: float, cycles: 
 
 
 def step_s(dut: Dut, f_hz: float | None) -> float:
-    """The bench's time step: STEPS_PER_PERIOD per input period (a 20 GHz period with no input), capped by
+    """The bench's time step: STEPS_PER_PERIOD per input period (NO_INPUT_HZ's with no input), capped by
     the DUT's max_step_s."""
-    return min((1 / f_hz if f_hz else 1 / 20e9) / STEPS_PER_PERIOD, dut.max_step_s or math.inf)
+    return min(1 / (f_hz or NO_INPUT_HZ) / STEPS_PER_PERIOD, dut.max_step_s or math.inf)
 
 
 # ngspice can stop on "timestep too small" where the start from zero (uic) meets a strong device: the
@@ -112,12 +113,12 @@ STEP_HALVINGS = 2
 
 
 def simulate(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float | None, amp: float, *,
-             step_scale: float = 1.0, cycles: int = SETTLE_CYCLES + MEASURE_CYCLES,
-             halvings_left: int = STEP_HALVINGS) -> Wave:
-    """One transient: input at f_hz (None: no input swing, for self-oscillation) and amplitude amp."""
-    period = 1 / f_hz if f_hz else 1 / 20e9
-    step = step_s(dut, f_hz) * step_scale
-    tag = f"{dut.name}_{corner.name}_{(f_hz or 0) / 1e9:.3f}G_{amp * 1e3:.1f}mV_s{step_scale:g}"
+             step_scale: float = 1.0, cycles: int = division.SETTLE_CYCLES + division.COUNT_CYCLES + 1,
+             step: float | None = None, halvings_left: int = STEP_HALVINGS) -> Wave:
+    """One transient: input at f_hz (None: no input swing, for self-oscillation; cycles then count
+    NO_INPUT_HZ periods) and amplitude amp, at the bench's step (or `step`) times step_scale."""
+    step = (step or step_s(dut, f_hz)) * step_scale
+    tag = f"{dut.name}_{corner.name}_{(f_hz or 0) / 1e9:.3f}G_{amp * 1e3:.1f}mV_{cycles}c_{step * 1e15:.0f}fs"
     tag = tag.replace(".", "p")
     work = Path(workdir) / tag
     try:
@@ -125,7 +126,7 @@ def simulate(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float | None, am
     except sim.SimError as e:
         if "Timestep too small" not in str(e) or halvings_left == 0:
             raise
-        return simulate(dut, corner, workdir, f_hz, amp, step_scale=step_scale / 2, cycles=cycles,
+        return simulate(dut, corner, workdir, f_hz, amp, cycles=cycles, step=step / 2,
                         halvings_left=halvings_left - 1)
     cols = sim.read_wrdata(work / "wave.txt")
     names = list(cols)
@@ -135,61 +136,27 @@ def simulate(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float | None, am
     return Wave(t, q - qb if qb is not None else q - dut.vdd * corner.vdd_scale / 2, q, i_avg)
 
 
-def _window(w: Wave, period: float, cycles: int) -> tuple[np.ndarray, np.ndarray]:
-    m = w.t >= w.t[-1] - cycles * period
-    return w.t[m], w.q[m]
+def divides(w: Wave, f_hz: float, vdd: float, floor: float = SWING_FLOOR) -> division.Verdict:
+    """knip.division's verdict on the last division.COUNT_CYCLES periods, with a swing floor of floor x vdd."""
+    return division.judge(w.t, w.q, f_hz, floor_v=floor * vdd, count_cycles=division.COUNT_CYCLES)
 
 
-def crossings(t: np.ndarray, v: np.ndarray) -> np.ndarray:
-    s = np.sign(v)
-    idx = np.where((s[:-1] != s[1:]) & (s[:-1] != 0))[0]
-    return np.array([t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx])
+def self_oscillation(dut: Dut, corner: sim.Corner, workdir: Path, run_s: float, step: float) -> division.Oscillation:
+    """The output with the clock held at its common mode (DC level) for run_s; judged on the second half."""
+    w = simulate(dut, corner, workdir, None, 0.0, cycles=round(run_s * NO_INPUT_HZ), step=step)
+    return division.oscillation(w.t, w.q, dut.vdd * corner.vdd_scale, run_s / 2)
 
 
-def divides(w: Wave, f_hz: float, vdd: float) -> bool:
-    period = 1 / f_hz
-    t, v = _window(w, period, MEASURE_CYCLES)
-    x = crossings(t, v)
-    if abs(len(x) - MEASURE_CYCLES) > 1 or len(x) < 4:
-        return False
-    gaps = np.diff(x)
-    if np.any(np.abs(gaps - period) > 0.3 * period):
-        return False
-    # locked to the input: the crossings keep one phase against it (a free-running oscillation near
-    # half the input frequency drifts through every phase)
-    if abs(np.mean(np.exp(2j * np.pi * (x % period) / period))) < LOCK_CONCENTRATION:
-        return False
-    return bool(v.max() - v.min() >= 0.2 * vdd)      # a Python bool: the verdict goes into JSON files
-
-
-def oscillation_hz(w: Wave, vdd: float) -> float:
-    """Self-oscillation frequency of the output over the second half of the run (0 if it does not swing)."""
-    half = w.t >= w.t[-1] / 2
-    t, v = w.t[half], w.q[half]
-    if v.max() - v.min() < 0.1 * vdd:
-        return 0.0
-    x = crossings(t, v - np.mean(v))
-    if len(x) < 4:
-        return 0.0
-    return 1 / (2 * np.mean(np.diff(x)))
-
-
-def clock_to_q_s(w: Wave, f_hz: float) -> float:
-    """Mean delay from the rising input crossing (at k / f_hz: the input is a sine of zero phase) to the
-    output crossing that follows, over the measurement window; the ÷2 output crosses once per period."""
-    period = 1 / f_hz
-    t, v = _window(w, period, MEASURE_CYCLES)
-    x = crossings(t, v)
-    if len(x) < 4:
-        raise ValueError("the output does not toggle: no clock-to-Q delay")
-    phase = np.angle(np.mean(np.exp(2j * np.pi * (x % period) / period)))
-    return float((phase % (2 * np.pi)) / (2 * np.pi) * period)
+def clock_to_q_s(w: Wave, f_hz: float, vdd: float) -> float:
+    """Rising input crossing (at k / f_hz: the input is a sine of zero phase) to the output crossing that
+    follows (knip.division.clock_to_q_s), over the measurement window."""
+    return division.clock_to_q_s(w.t, w.q, f_hz, division.COUNT_CYCLES, division.HYSTERESIS * SWING_FLOOR * vdd)
 
 
 def swing(w: Wave, f_hz: float) -> tuple[float, float]:
     """(single-ended peak-to-peak of Q, peak-to-peak of Q - QB) in the measurement window."""
     period = 1 / f_hz
-    m = w.t >= w.t[-1] - MEASURE_CYCLES * period
+    m = w.t >= w.t[-1] - division.COUNT_CYCLES * period
     return float(np.ptp(w.q_se[m])), float(np.ptp(w.q[m]))
 
 
@@ -212,27 +179,39 @@ def _edge(passes, good: float, bad: float, resolution: float) -> float:
     return good
 
 
-def _divides_at(dut: Dut, corner: sim.Corner, workdir: Path, amp: float):
+def _divides_at(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, floor: float = SWING_FLOOR):
     vdd = dut.vdd * corner.vdd_scale
-    return lambda f: divides(simulate(dut, corner, workdir, f, amp), f, vdd)
+    return lambda f: divides(simulate(dut, corner, workdir, f, amp), f, vdd, floor)
 
 
-def max_rate(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, f_lo: float, f_hi: float,
-             resolution: float = 0.02) -> float:
-    """Highest input frequency in [f_lo, f_hi] that divides at amplitude amp; 0 if f_lo does not divide."""
-    ok = _divides_at(dut, corner, workdir, amp)
-    if not ok(f_lo):
-        return 0.0
-    return f_hi if ok(f_hi) else _edge(ok, f_lo, f_hi, resolution)
+@dataclass(frozen=True)
+class Edge:
+    f_hz: float                     # the last frequency that divides
+    stop: division.Verdict | None   # the verdict one step past it (None: the walk reached its limit)
 
 
-def min_rate(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, f_lo: float, f_hi: float,
-             resolution: float = 0.02) -> float:
-    """Lowest input frequency in [f_lo, f_hi] that divides at amplitude amp (f_hi must divide)."""
-    ok = _divides_at(dut, corner, workdir, amp)
-    if not ok(f_hi):
-        raise ValueError(f"{dut.name}: {f_hi / 1e9:g} GHz does not divide at {amp * 1e3:.0f} mV")
-    return f_lo if ok(f_lo) else _edge(ok, f_hi, f_lo, resolution)
+def rate_edge(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, f_from: float, f_limit: float,
+              step: float = 0.02, floor: float = SWING_FLOOR) -> Edge:
+    """Walk from f_from, which must divide at amplitude amp, toward f_limit (up or down) in steps of
+    `step`: the last frequency that divides before the first that does not, or f_limit. Near its edge a
+    divider's verdict need not be monotonic: a bisection lands anywhere among islands that divide, the
+    walk on the edge of the region that divides throughout."""
+    ok = _divides_at(dut, corner, workdir, amp, floor)
+    first = ok(f_from)
+    if not first:
+        raise ValueError(f"{dut.name}: {f_from / 1e9:g} GHz does not divide at {amp * 1e3:.0f} mV ({corner.name}): "
+                         f"{first.reason} {first.detail}")
+    factor = 1 + step if f_limit > f_from else 1 / (1 + step)
+    f = f_from
+    while True:
+        nxt = f * factor
+        if (nxt - f_limit) * (factor - 1) >= 0:         # past the limit
+            last = ok(f_limit)
+            return Edge(f_limit, None) if last else Edge(f, last)
+        verdict = ok(nxt)
+        if not verdict:
+            return Edge(f, verdict)
+        f = nxt
 
 
 def min_amplitude(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, a_lo: float, a_hi: float,
@@ -242,7 +221,7 @@ def min_amplitude(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, a_lo
     With a guess (the threshold at a neighbouring frequency) the bracket grows from it by factors of
     (1 + resolution), squared at each step, before the bisection: two runs where the curve is flat."""
     vdd = dut.vdd * corner.vdd_scale
-    ok = lambda a: divides(simulate(dut, corner, workdir, f_hz, a), f_hz, vdd)
+    ok = lambda a: bool(divides(simulate(dut, corner, workdir, f_hz, a), f_hz, vdd))
     if guess is None or not a_lo < guess < a_hi:
         if not ok(a_hi):
             return None

@@ -74,11 +74,12 @@ def tool(name: str) -> str:
 
 def check_all() -> list[str]:
     """Every missing piece, one line each (empty when the machine is ready)."""
+    from . import spec
     problems = []
-    for check in (kit_dir, eda_python, *(functools.partial(tool, t) for t in TOOLS)):
+    for check in (kit_dir, eda_python, spec.load, *(functools.partial(tool, t) for t in TOOLS)):
         try:
             check()
-        except KitError as err:
+        except (KitError, spec.SpecError) as err:
             problems.append(str(err))
     return problems
 

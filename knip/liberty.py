@@ -29,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extract, layout, sim
+from . import division, extract, layout, sim, spec
 from .catalog import entry
 from .kit import BUILD
 from .netlist import subckt_ports
@@ -52,8 +52,13 @@ class Pvt:
         return round(1.2 * self.corner.vdd_scale, 4)
 
 
-TYP = Pvt("typ_1p20V_25C", sim.TYPICAL.with_(temp_c=25.0, name="typ"))
-SLOW = Pvt("slow_1p08V_125C", sim.SLOW)
+def pvt(corner: str) -> Pvt:
+    """A corner of the spec with its Liberty name ([corners.<corner>].liberty)."""
+    return Pvt(spec.corner_table(corner)["liberty"], sim.corner(corner))
+
+
+TYP = pvt("typ")
+SLOW = pvt("slow")
 
 
 @dataclass(frozen=True)
@@ -251,10 +256,14 @@ def constraint(dut: Dut, pvt: Pvt, clk_slew: float, d_slew: float, d_rises: bool
 
 # ---------------------------------------------------------------- toggle rate (min_period)
 
+SWING_FLOOR = 0.6          # of VDD: a row cell's output crosses both the 20 % and the 80 % level
+
+
 def divider_wave(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, load_pf: float = 0.002,
-                 max_step_ns: float | None = None) -> Wave:
-    """16 cycles of a clock with edges of min(5 % T, 20 ps); tspc_dff is wired as a divider at its
-    pins (QB -> D)."""
+                 max_step_ns: float | None = None, settle: int = division.SETTLE_CYCLES,
+                 count: int = division.COUNT_CYCLES) -> Wave:
+    """settle + count + 1 cycles of a clock with edges of min(5 % T, 20 ps); tspc_dff is wired as a
+    divider at its pins (QB -> D)."""
     period_ns = 1e9 / freq_hz
     edge_ns = min(0.05 * period_ns, 0.02)
     vdd = pvt.vdd_v
@@ -265,41 +274,35 @@ def divider_wave(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, load_
         name = f"{dut.name}_div"
         netlist += (f".subckt {name} {' '.join(ports)}\nXf {' '.join('QB' if p == 'D' else p for p in dut.ports)}"
                     f" {dut.name}\n.ends\n")
-    return _run(Dut(name, netlist, tuple(ports)), pvt, tag, {"CLK": clock}, {"Q": load_pf}, 16.5 * period_ns,
+    cycles = settle + count + 1
+    return _run(Dut(name, netlist, tuple(ports)), pvt, tag, {"CLK": clock}, {"Q": load_pf}, cycles * period_ns,
                 work, step_ps=period_ns * 5, max_step_ns=max_step_ns)
 
 
-def divides(w: Wave, freq_hz: float) -> bool:
-    """In the last 8 cycles Q makes 8 full-swing, alternating edges: 4 output periods."""
+def divides(w: Wave, freq_hz: float, count: int = division.COUNT_CYCLES) -> division.Verdict:
+    """knip.division's verdict on Q - VDD/2 over the last `count` clock periods (the clock rises at
+    (k + 1/2) T here, so the verdict's phase is against that edge, which the decision does not need)."""
+    return division.judge(w.t, w.v["Q"] - w.vdd / 2, freq_hz, floor_v=SWING_FLOOR * w.vdd, count_cycles=count)
+
+
+def toggles(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, max_step_ns: float | None = None,
+            settle: int = division.SETTLE_CYCLES, count: int = division.COUNT_CYCLES) -> bool:
+    w = divider_wave(dut, pvt, freq_hz, work, tag, max_step_ns=max_step_ns, settle=settle, count=count)
+    return bool(divides(w, freq_hz, count))
+
+
+def energy_per_output_cycle_pj(dut: Dut, pvt: Pvt, freq_hz: float, work: Path,
+                               max_step_ns: float | None = None) -> float:
+    """Supply energy over the counted clock cycles (2 fF on Q) per output cycle; the run must divide."""
+    tag = f"energy_{pvt.lib_name}_{freq_hz / 1e9:g}GHz" + (f"_{max_step_ns:g}ns" if max_step_ns else "")
+    w = divider_wave(dut, pvt, freq_hz, work, tag, max_step_ns=max_step_ns)
+    verdict = divides(w, freq_hz)
+    if not verdict:
+        raise sim.SimError(f"{dut.name} does not divide at {freq_hz / 1e9} GHz ({verdict.reason}: {verdict.detail}); "
+                           "no energy figure")
     period_ns = 1e9 / freq_hz
-    m = w.t * 1e9 > 8.25 * period_ns
-    q = w.v["Q"][m] / w.vdd
-    up = np.where((q[:-1] < 0.5) & (q[1:] >= 0.5))[0]
-    dn = np.where((q[:-1] >= 0.5) & (q[1:] < 0.5))[0]
-    if len(up) != 4 or len(dn) != 4:
-        return False
-    edges = sorted([(i, True) for i in up] + [(i, False) for i in dn])
-    if any(a[1] == b[1] for a, b in zip(edges, edges[1:])):
-        return False
-    for (a, rising), (b, _) in zip(edges, edges[1:]):
-        seg = q[a + 1:b + 1]
-        if (rising and seg.max() < 0.8) or (not rising and seg.min() > 0.2):
-            return False
-    return True
-
-
-def toggles(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, max_step_ns: float | None = None) -> bool:
-    return divides(divider_wave(dut, pvt, freq_hz, work, tag, max_step_ns=max_step_ns), freq_hz)
-
-
-def energy_per_output_cycle_pj(dut: Dut, pvt: Pvt, freq_hz: float, work: Path) -> float:
-    """Supply energy over the last 8 clock cycles (4 output cycles, 2 fF on Q) / 4; the run must divide."""
-    tag = f"energy_{pvt.lib_name}_{freq_hz / 1e9:g}GHz"
-    w = divider_wave(dut, pvt, freq_hz, work, tag)
-    if not divides(w, freq_hz):
-        raise sim.SimError(f"{dut.name} does not divide at {freq_hz / 1e9} GHz; no energy figure")
-    period_ns = 1e9 / freq_hz
-    return w.energy_pj(8.5 * period_ns, 16.5 * period_ns) / 4
+    end_ns = (division.SETTLE_CYCLES + division.COUNT_CYCLES + 1) * period_ns
+    return w.energy_pj(end_ns - division.COUNT_CYCLES * period_ns, end_ns) / (division.COUNT_CYCLES / 2)
 
 
 def fmax_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = 0.5e9, hi_hz: float = 16e9, rounds: int = 4,
@@ -323,18 +326,26 @@ def fmax_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = 0.5e9, hi_hz: float =
 
 # The lowest-rate search stops at 10 kHz, and follows the floating nodes' leakage droop in steps of at most
 # 10 ns: with ngspice's own step (T/200, microseconds) the extracted tspc_div2 at 125 C ran into "timestep
-# too small" on Q while S3 drooped through mid-rail
+# too small" on Q while S3 drooped through mid-rail. Its runs count fewer periods: a node that leaks away
+# does so within one period of a slow clock, and each period there costs thousands of steps.
 FMIN_FLOOR_HZ = 10e3
 FMIN_MAX_STEP_NS = 10.0
+FMIN_SETTLE_CYCLES, FMIN_COUNT_CYCLES = 2, 4
+
+
+def slow_toggles(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str) -> bool:
+    """Does the divider still toggle at a low rate (the lowest-rate runs)?"""
+    return toggles(dut, pvt, freq_hz, work, tag, max_step_ns=FMIN_MAX_STEP_NS, settle=FMIN_SETTLE_CYCLES,
+                   count=FMIN_COUNT_CYCLES)
 
 
 def fmin_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = FMIN_FLOOR_HZ, hi_hz: float = 1e6,
-            resolution: float = 0.25) -> float:
+            resolution: float = 0.05) -> float:
     """Lowest toggling frequency of a divider (a dynamic one loses its floating nodes to leakage while the
     clock is slow): hi_hz must toggle; lo_hz is returned when even it toggles (the divider goes lower).
     Log bisection to `resolution`."""
     tag = f"fmin_{pvt.lib_name}"
-    ok = lambda f: toggles(dut, pvt, f, work, f"{tag}_{f:.0f}", max_step_ns=FMIN_MAX_STEP_NS)
+    ok = lambda f: slow_toggles(dut, pvt, f, work, f"{tag}_{f:.0f}")
     if not ok(hi_hz):
         raise sim.SimError(f"{dut.name} does not divide at {hi_hz / 1e6:g} MHz ({pvt.lib_name})")
     if ok(lo_hz):

@@ -127,12 +127,12 @@ def specify_delay_s(model: Path, pin: str = "Q") -> float:
     return float(m.group(1)) * {"ps": 1e-12, "ns": 1e-9}[unit.group(1)]
 
 
-def edge_problem(w: B.Wave, f_hz: float, model: Path) -> str | None:
+def edge_problem(w: B.Wave, f_hz: float, model: Path, vdd: float) -> str | None:
     """Why the circuit's output does not follow the model's clock edge, or None. The circuit's delay
     (rising input crossing to output crossing, divbench.clock_to_q_s) must lie within a quarter period
     of the model's: a toggle on the other edge is half a period away."""
     period = 1 / f_hz
-    circuit, model_d = B.clock_to_q_s(w, f_hz), specify_delay_s(model)
+    circuit, model_d = B.clock_to_q_s(w, f_hz, vdd), specify_delay_s(model)
     off = (circuit - model_d + period / 2) % period - period / 2
     if abs(off) >= period / 4:
         return (f"the circuit's output crosses {circuit * 1e12:.1f} ps after the rising clock edge, the model's "

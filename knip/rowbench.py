@@ -1,12 +1,11 @@
 """The row-cell divider against the kit's sg13g2_dfrbp_1 wired as a ÷2 (QN -> D, RESET_B high), both
 after Magic R+C extraction, on the Liberty benches' square clock (knip.liberty.divider_wave: edges of
-min(5 % T, 20 ps), 2 fF on Q): highest toggle rate (and tspc_div2's lowest), energy per output cycle at
-a rate both reach, and leakage. The shared sine-clock bench of every first-stage rival is knip.charz; this one isolates the
-flops from the clock's slope.
+min(5 % T, 20 ps), 2 fF on Q): highest toggle rate (and tspc_div2's lowest) and energy per output cycle
+at a rate both reach. The shared sine-clock bench of every first-stage rival is knip.charz; this one
+isolates the flops from the clock's slope.
 
-Results: build/char/rowbench/<corner>.json, read by the TSPC datasheets and asserted by
-tests/test_tspc_speed.py. The ngspice runs of a second caller are memoised (knip.sim), so the test and
-`make characterise` share one measurement."""
+Results: build/char/rowbench/<corner>.json, gathered into reports/measurements.json (row_* figures) by
+`make characterise`; CI checks them by runs of its own (knip.figcheck)."""
 from __future__ import annotations
 
 import json
@@ -20,7 +19,7 @@ from .netlist import subckt_ports
 
 KIT_FLOP = "sg13g2_dfrbp_1"
 # corner -> (Liberty corner, a toggle rate both dividers reach there, for the energy figure)
-CORNERS = {"tt": (liberty.TYP, 2.0e9), "ss": (liberty.SLOW, 1.0e9)}
+CORNERS = {"typ": (liberty.TYP, 2.0e9), "slow": (liberty.SLOW, 1.0e9)}
 WORK = BUILD / "char" / "rowbench"
 
 
@@ -39,7 +38,7 @@ _EXTRACTED: dict[str, liberty.Dut] = {}
 _EXTRACT_LOCK = threading.Lock()
 
 
-def _duts() -> dict[str, liberty.Dut]:
+def duts() -> dict[str, liberty.Dut]:
     """Both dividers extracted once per process (corners measured side by side share them), and one
     process at a time (test workers and `make characterise` extract into the same folders)."""
     with _EXTRACT_LOCK, kit.file_lock(WORK / "extract.lock"):
@@ -50,31 +49,27 @@ def _duts() -> dict[str, liberty.Dut]:
 
 
 def measure(corner: str) -> dict:
-    """f_max (GHz), the lowest toggle rate of the dynamic tspc_div2 (kHz; liberty.fmin_hz), energy per
-    output cycle (fJ) and leakage (nW, mean of Q low and high, CLK low) of both dividers at one corner; written to build/char/rowbench/<corner>.json and returned."""
+    """f_max (GHz), the lowest toggle rate of the dynamic tspc_div2 (kHz; liberty.fmin_hz) and energy per
+    output cycle (fJ) of both dividers at one corner; written to build/char/rowbench/<corner>.json and returned.
+    (Leakage is the Liberty files' figure.)"""
     if corner not in CORNERS:
         raise KeyError(f"unknown corner {corner!r} for the row-cell bench; known: {', '.join(CORNERS)}")
     pvt, common_hz = CORNERS[corner]
     with kit.file_lock(WORK / f"{corner}.lock"):
-        duts = _duts()
+        found_duts = duts()
 
         def one(name: str) -> dict:
-            dut, work = duts[name], WORK / name / corner
-            leak = [liberty.leakage_pw(dut, pvt, q, work) for q in (False, True)]
+            dut, work = found_duts[name], WORK / name / corner
             # only the dynamic flop has a lowest rate: the kit's static flop holds its state at any rate
-            fmin = round(liberty.fmin_hz(dut, pvt, work) / 1e3, 1) if name == "tspc_div2" else None
+            fmin = round(liberty.fmin_hz(dut, pvt, work) / 1e3, 2) if name == "tspc_div2" else None
             return {"fmax_ghz": round(liberty.fmax_hz(dut, pvt, work) / 1e9, 3), "fmin_khz": fmin,
-                    "energy_fj": round(liberty.energy_per_output_cycle_pj(dut, pvt, common_hz, work) * 1e3, 2),
-                    "leakage_nw": round(sum(leak) / 2 / 1e3, 3)}
+                    "fmin_on_floor": fmin is not None and fmin <= liberty.FMIN_FLOOR_HZ / 1e3,
+                    "energy_fj": round(liberty.energy_per_output_cycle_pj(dut, pvt, common_hz, work) * 1e3, 2)}
 
         with ThreadPoolExecutor(2) as pool:
-            found = dict(zip(duts, pool.map(one, duts)))
+            found = dict(zip(found_duts, pool.map(one, found_duts)))
         result = {"corner": corner, "lib_corner": pvt.lib_name, "energy_at_ghz": common_hz / 1e9,
                   "extractor": "Magic R+C", **found}
         (WORK / f"{corner}.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
-
-def load(corner: str) -> dict | None:
-    path = WORK / f"{corner}.json"
-    return json.loads(path.read_text()) if path.is_file() else None

@@ -27,12 +27,12 @@ class SimError(RuntimeError):
 
 @dataclass(frozen=True)
 class Corner:
-    mos: str = "mos_tt"
-    hbt: str = "hbt_typ"
-    res: str = "res_typ"
-    temp_c: float = 27.0
-    vdd_scale: float = 1.0
-    name: str = "tt"
+    mos: str
+    hbt: str
+    res: str
+    temp_c: float
+    vdd_scale: float
+    name: str
 
     def __post_init__(self):
         for family, section in (("mos", self.mos), ("hbt", self.hbt), ("res", self.res)):
@@ -46,8 +46,21 @@ class Corner:
         return replace(self, **changes)
 
 
-TYPICAL = Corner()
-SLOW = Corner(mos="mos_ss", hbt="hbt_wcs", res="res_wcs", temp_c=125.0, vdd_scale=0.9, name="ss")
+def corner(name: str) -> Corner:
+    """A corner of the spec's [corners] by its name there (typ, slow, fast, mos_sf, ...)."""
+    from . import spec
+    t = spec.corner_table(name)
+    return Corner(mos=t["mos"], hbt=t["hbt"], res=t["res"], temp_c=float(t["temp_c"]),
+                  vdd_scale=float(t["supply_scale"]), name=name)
+
+
+def __getattr__(attr: str) -> Corner:
+    """TYPICAL and SLOW, the spec's default corners, read when first asked for (a missing spec is then a
+    clear error, not an import failure of every module)."""
+    names = {"TYPICAL": "typ", "SLOW": "slow"}
+    if attr not in names:
+        raise AttributeError(f"module {__name__!r} has no attribute {attr!r}")
+    return corner(names[attr])
 
 
 def prepare(workdir: Path) -> None:
@@ -71,9 +84,15 @@ ERROR_PATTERNS = re.compile(r"^(error|.*\berror:|.*fatal|.*simulation\(s\) abort
 
 
 def run(deck: str, workdir: Path, name: str, *, timeout_s: float = 1800) -> str:
-    """Run one deck in batch mode; returns the log text. Raises SimError on any error report."""
+    """Run one deck in batch mode; returns the log text. Raises SimError on any error report. Two callers
+    of the same deck in the same folder (threads, test workers) take turns: the second finds it done."""
     workdir = Path(workdir)
     prepare(workdir)
+    with kit.file_lock(workdir / f"{name}.lock"):
+        return _run_once(deck, workdir, name, timeout_s)
+
+
+def _run_once(deck: str, workdir: Path, name: str, timeout_s: float) -> str:
     deck_path, log, done = workdir / f"{name}.cir", workdir / f"{name}.log", workdir / f"{name}.done"
     # the same deck run to completion before (same ngspice, same kit) is not run again: its log and
     # outputs stand; `done` is written only after a clean run, so a killed run is always repeated
@@ -124,5 +143,8 @@ def deck(title: str, corner: Corner, body: str, *, includes: list[str] = (), con
     parts = [f"* {title}", corner.libraries(), f".temp {corner.temp_c}",
              f".option method={method}" + (" klu" if klu else ""), ".option rshunt=1e12"]
     parts += [for_ngspice(text) for text in includes]
-    parts += [body, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9", control, ".endc", ".end"]
+    # one thread a run: ngspice's default two OpenMP threads doubled the CPU time and gained no wall time
+    # (the extracted CML ÷2 at 8 GHz: 2.3 s either way, 4.3 s of CPU against 2.5 s); the job slots count runs
+    parts += [body, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              control, ".endc", ".end"]
     return "\n".join(parts) + "\n"

@@ -1,4 +1,4 @@
-"""bias_vb: kit DRC clean, LVS match, and the stated DC test on its extracted netlist at tt and ss."""
+"""bias_vb: kit DRC clean, LVS match, and the stated DC test on its extracted netlist at typ and slow."""
 import pytest
 
 from knip import catalog, charz, drc, lvs, sim, views
@@ -22,7 +22,7 @@ def test_committed_lef_is_current():
     assert views.lef_matches_layout(committed, e.build()) == []
 
 
-@pytest.mark.parametrize("corner_name, corner", [("tt", sim.TYPICAL), ("ss", sim.SLOW)])
+@pytest.mark.parametrize("corner_name, corner", [("typ", sim.TYPICAL), ("slow", sim.SLOW)])
 def test_extracted_dc_point_meets_the_stated_values(corner_name, corner, build_dir):
     net, _ = charz.extracted("bias_vb")
     m = bias.dc_point(net, corner, build_dir)

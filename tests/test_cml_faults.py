@@ -9,7 +9,7 @@ from knip.cells import cml
 
 from cml_support import VB_Y, built, latch_pair_drain_vias, vias_on_track
 
-F_HZ, AMP = 4e9, 0.6      # an easy point: the healthy ÷2 divides here at tt
+F_HZ, AMP = 4e9, 0.6      # an easy point: the healthy ÷2 divides here at typ
 
 
 def _divides(gds, work):

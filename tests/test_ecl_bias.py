@@ -1,5 +1,5 @@
 """bias_ecl: kit DRC zero errors, LVS match, LEF current; the DC test on its extracted netlist: VB and a
-replica tail's current at tt/hbt_typ and ss/hbt_wcs, the tail inside the model's valid range per emitter
+replica tail's current at typ/hbt_typ and slow/hbt_wcs, the tail inside the model's valid range per emitter
 (3 mA x Nx, sg13g2_hbt_mod.lib) and within the datasheet's bounds."""
 import pytest
 
@@ -41,9 +41,9 @@ def test_valid_current_per_emitter_is_read_from_the_model_file():
 
 
 def test_replica_tail_current_at_both_corners():
-    got = {c: ecl.bias_point(c) for c in ("tt", "ss")}
+    got = {c: ecl.bias_point(c) for c in ("typ", "slow")}
     nx = ecl._tail_nx()
     for c, r in got.items():
         assert 1.0 < r["vb_v"] < 1.4, r
         assert 1.5 < r["i_tail_ma"] / nx < ecl.ic_max_ma_per_emitter(), r
-    assert got["ss"]["i_tail_ma"] < got["tt"]["i_tail_ma"]      # lower supply and hotter: less current
+    assert got["slow"]["i_tail_ma"] < got["typ"]["i_tail_ma"]      # lower supply and hotter: less current

@@ -14,10 +14,10 @@ pytestmark = pytest.mark.xdist_group("test_ecl_headroom")
 @pytest.fixture(scope="module")
 def measured():
     with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(zip(("tt", "ss"), pool.map(ecl.headroom, ("tt", "ss"))))
+        return dict(zip(("typ", "slow"), pool.map(ecl.headroom, ("typ", "slow"))))
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_no_hbt_over_vce_max(measured, corner):
     h = measured[corner]
     assert h["vce_max_v"] == pytest.approx(1.6)

@@ -1,13 +1,13 @@
-"""The behavioural Verilog models against the extracted netlists (Magic R+C) at tt and ss: the same
+"""The behavioural Verilog models against the extracted netlists (Magic R+C) at typ and slow: the same
 clock (and data) into both, the output sequences compared; current-mode and HBT dividers must also
 reach their stated swing at the stated operating point (knip.charz.Rival.check_*), and every divider's
 output must follow the model's clock edge (modelcheck.edge_problem)."""
 import pytest
 
-from knip import catalog, charz, divbench as B, modelcheck, sim
+from knip import catalog, charz, division, divbench as B, modelcheck, sim, spec
 
-CYCLES = 24
-CORNERS = [("tt", sim.TYPICAL), ("ss", sim.SLOW)]
+CYCLES = division.SETTLE_CYCLES + division.COUNT_CYCLES + 1     # the divider bench's own run
+CORNERS = [(c, sim.corner(c)) for c in spec.corner_set("default")]
 DIVIDERS = [n for n, r in charz.RIVALS.items() if r.cell in catalog.names()]
 
 
@@ -24,12 +24,12 @@ def test_divider_follows_its_model(name, corner_name, corner, build_dir):
     work = build_dir / name / corner_name
     spice = modelcheck.spice_bits(dut, corner, f, r.check_amp, CYCLES, work)
     model = modelcheck.verilog_bits(_model(r.cell), r.cell, r.pins, f, CYCLES, work / "v")
-    settled = slice(B.SETTLE_CYCLES, CYCLES)
+    settled = slice(division.SETTLE_CYCLES, CYCLES)
     s, m = spice[settled], model[settled]
     assert s == m or s == [1 - b for b in m], f"{name} {corner_name}: circuit {s} model {m}"
     assert len(set(s)) == 2, f"{name} {corner_name} does not toggle: {s}"
     w = B.simulate(dut, corner, work, f, r.check_amp, cycles=CYCLES)
-    problem = modelcheck.edge_problem(w, f, _model(r.cell))
+    problem = modelcheck.edge_problem(w, f, _model(r.cell), r.vdd * corner.vdd_scale)
     assert problem is None, f"{name} {corner_name}: {problem}"
     if r.family in ("cml", "ecl"):   # current-mode and HBT dividers state their swing
         assert r.stated_swing_v, f"{name} states no swing"

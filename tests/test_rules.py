@@ -74,7 +74,7 @@ def test_pdk_is_forced_whatever_the_shell_says(monkeypatch):
     assert __import__("os").environ["PDK"] == "ihp-sg13g2"
 
 
-def _check_env(tmp_path, *, missing_tools=(), python_exe=True):
+def _check_env(tmp_path, *, missing_tools=(), python_exe=True, spec_path=None):
     """`python -m knip check-env` on a PATH of stand-ins: every tool of kit.TOOLS but `missing_tools`,
     so that what is reported depends on the case, not on what this machine has installed."""
     bin_dir = tmp_path / "bin"
@@ -87,6 +87,8 @@ def _check_env(tmp_path, *, missing_tools=(), python_exe=True):
     env = dict(os.environ, PATH=str(bin_dir), PYTHON_EXE=str(bin_dir / "eda-python"))
     if not python_exe:
         del env["PYTHON_EXE"]
+    if spec_path:
+        env["KNIP_SPEC"] = str(spec_path)
     return subprocess.run([sys.executable, "-m", "knip", "check-env"], cwd=kit.ROOT, env=env,
                           capture_output=True, text=True, timeout=300)
 
@@ -124,3 +126,11 @@ def test_check_env_gives_one_line_per_missing_piece(tmp_path):
     assert len(lines) == 3, run.stderr
     assert sum("PYTHON_EXE" in line for line in lines) == 1
     assert sum("`magic`" in line for line in lines) == 1 and sum("`ngspice`" in line for line in lines) == 1
+
+
+def test_check_env_names_a_missing_spec(tmp_path):
+    missing = tmp_path / "nowhere" / "knip.toml"
+    run = _check_env(tmp_path, spec_path=missing)
+    assert run.returncode == 1
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1 and f"the KNIP specification {missing} is missing" in lines[0], run.stderr

@@ -1,12 +1,12 @@
 """The ngspice runner turns every failure into an error, never into empty results."""
 import pytest
 
-from knip import netlist, sim
+from knip import netlist, sim, spec
 
 
 def test_unknown_corner_is_refused():
     with pytest.raises(ValueError, match="unknown mos corner 'mos_xx'"):
-        sim.Corner(mos="mos_xx")
+        sim.TYPICAL.with_(mos="mos_xx")
 
 
 def test_a_broken_deck_raises(build_dir):
@@ -103,18 +103,18 @@ def _device_currents(corner, work):
 
 
 def test_every_extra_corner_runs_and_moves_the_devices_its_way(build_dir):
-    """The corners of `make corners` (knip.charz.extra_corner): each deck runs, and each device moves
-    the way its corner says against tt."""
-    from knip import charz
-    tt = _device_currents(sim.TYPICAL, build_dir / "corners")
+    """The spec's corners of `make corners`: each deck runs, and each device moves the way its corner
+    says against typ; the best-case HBT and resistor sections move their way at typ's temperature."""
+    typ = _device_currents(sim.TYPICAL, build_dir / "corners")
     up, down = (lambda a, b: a > 1.01 * b), (lambda a, b: a < 0.99 * b)
-    expected = {"ff": {"n": up, "p": up, "npn": up, "res": up}, "sf": {"n": down, "p": up},
-                "fs": {"n": up, "p": down}, "cold": {"n": up}, "hot": {"n": down}}
-    for name in ("ff", "sf", "fs", "cold", "hot", "vlow", "vhigh"):
-        corner = charz.extra_corner(name)
-        got = _device_currents(corner, build_dir / "corners")
+    expected = {"fast": {"n": up, "p": up}, "mos_sf": {"n": down, "p": up}, "mos_fs": {"n": up, "p": down},
+                "cold_m40C": {"n": up}, "hot_125C": {"n": down}}
+    for name in spec.corner_set("extra"):
+        got = _device_currents(sim.corner(name), build_dir / "corners")
         for device, moved in expected.get(name, {}).items():
-            assert moved(got[device], tt[device]), (name, device, got[device], tt[device])
-    assert charz.extra_corner("vlow").vdd_scale == 0.9 and charz.extra_corner("vhigh").vdd_scale == 1.1
+            assert moved(got[device], typ[device]), (name, device, got[device], typ[device])
+    best = _device_currents(sim.TYPICAL.with_(hbt="hbt_bcs", res="res_bcs", name="bcs_typ"), build_dir / "corners")
+    assert up(best["npn"], typ["npn"]) and up(best["res"], typ["res"]), (best, typ)
+    assert sim.corner("supply_m10").vdd_scale == 0.9 and sim.corner("supply_p10").vdd_scale == 1.1
     with pytest.raises(KeyError, match="unknown corner 'xx'"):
-        charz.extra_corner("xx")
+        sim.corner("xx")

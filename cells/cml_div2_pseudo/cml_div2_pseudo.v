@@ -1,4 +1,4 @@
-// cml_div2_pseudo: behavioural model. Delays are the extracted cml_div2_pseudo's clock-to-Q at tt (40.17 ps).
+// cml_div2_pseudo: behavioural model. Delays are the extracted cml_div2_pseudo's clock-to-Q at typ (40.2 ps).
 `timescale 1ps/1fs
 module cml_div2_pseudo (CK, CKB, Q, QB, VB, VDD, VSS);
   input CK, CKB, VB;

@@ -1,4 +1,4 @@
-// cml_div2_tail: behavioural model. Delays are the extracted cml_div2_tail's clock-to-Q at tt (38.4 ps).
+// cml_div2_tail: behavioural model. Delays are the extracted cml_div2_tail's clock-to-Q at typ (38.5 ps).
 `timescale 1ps/1fs
 module cml_div2_tail (CK, CKB, Q, QB, VB, VDD, VSS);
   input CK, CKB, VB;
@@ -10,7 +10,7 @@ module cml_div2_tail (CK, CKB, Q, QB, VB, VDD, VSS);
   always @(posedge CK) if (CKB === 1'b0) Q <= ~Q;
   assign QB = ~Q;
   specify
-    (CK => Q) = (38.4, 38.4);
-    (CK => QB) = (38.4, 38.4);
+    (CK => Q) = (38.5, 38.5);
+    (CK => QB) = (38.5, 38.5);
   endspecify
 endmodule

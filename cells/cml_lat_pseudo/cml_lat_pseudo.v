@@ -1,4 +1,4 @@
-// cml_lat_pseudo: behavioural model. Delays are the extracted cml_div2_pseudo's clock-to-Q at tt (40.17 ps).
+// cml_lat_pseudo: behavioural model. Delays are the extracted cml_div2_pseudo's clock-to-Q at typ (40.2 ps).
 `timescale 1ps/1fs
 module cml_lat_pseudo (CK, CKB, D, DB, Q, QB, VB, VDD, VSS);
   input CK, CKB, D, DB, VB;

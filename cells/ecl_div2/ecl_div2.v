@@ -1,4 +1,4 @@
-// ecl_div2: behavioural model. Delays are the extracted ecl_div2's clock-to-Q at tt (5.78 ps).
+// ecl_div2: behavioural model. Delays are the extracted ecl_div2's clock-to-Q at typ (5.8 ps).
 `timescale 1ps/1fs
 module ecl_div2 (CK, CKB, Q, QB, VB, VDD, VSS);
   input CK, CKB, VB;

@@ -1,4 +1,4 @@
-// ecl_lat: behavioural model. Delays are the extracted ecl_div2's clock-to-Q at tt (5.78 ps).
+// ecl_lat: behavioural model. Delays are the extracted ecl_div2's clock-to-Q at typ (5.8 ps).
 `timescale 1ps/1fs
 module ecl_lat (CK, CKB, D, DB, Q, QB, VB, VDD, VSS);
   input CK, CKB, D, DB, VB;

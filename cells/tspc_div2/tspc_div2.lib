@@ -69,7 +69,7 @@ library (knip_tspc_div2_typ_1p20V_25C) {
       related_power_pin : "VDD";
       capacitance : 0.009139;
       clock : true;
-      min_period : 0.1612;
+      min_period : 0.1371;
       internal_power () {
           rise_power (energy_3) {
             values ("0.00000, 0.00000, 0.00000");

@@ -16,6 +16,6 @@ module tspc_div2 (CLK, Q, QB);
   specify
     (CLK => Q) = (0.1870, 0.1785);
     (CLK => QB) = (0.2178, 0.2329);
-    $period(posedge CLK, 0.1612, notifier);
+    $period(posedge CLK, 0.1371, notifier);
   endspecify
 endmodule

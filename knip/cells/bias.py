@@ -104,8 +104,8 @@ def lef_text(name: str) -> str:
 # The stated DC operating point: the hand-written schematic's values (design intent), with the
 # tolerances the extracted slice must meet (+-30 mV on VB, +-20 % on the mirrored current).
 IOUT_TEST_V = 0.3                    # drain of the dummy tail in the test: a tail's drain in a running latch
-TARGETS = {"tt": {"vb_v": (0.85, 0.03), "iout_ma": (2.35, 0.47)},
-           "ss": {"vb_v": (0.82, 0.03), "iout_ma": (1.62, 0.32)}}
+TARGETS = {"typ": {"vb_v": (0.85, 0.03), "iout_ma": (2.35, 0.47)},
+           "slow": {"vb_v": (0.82, 0.03), "iout_ma": (1.62, 0.32)}}
 
 
 def dc_point(netlist: str, corner, workdir) -> dict[str, float]:
@@ -142,7 +142,7 @@ def datasheet_text(name: str) -> str:
     schematic = for_ngspice(catalog.entry(name).netlist())
     rows = ["| corner | VB (V) | stated | dummy tail current at IOUT = 0.3 V (mA) | stated | schematic | extracted, VSS wiring shorted |",
             "|---|---|---|---|---|---|---|"]
-    for corner_name, corner in (("tt", sim.TYPICAL), ("ss", sim.SLOW)):
+    for corner_name, corner in (("typ", sim.TYPICAL), ("slow", sim.SLOW)):
         m = dc_point(net, corner, BUILD / "char" / name)
         ideal = dc_point(schematic, corner, BUILD / "char" / name / "schematic")
         no_vss = dc_point(without_wiring_of(net, "VSS"), corner, BUILD / "char" / name / "vss_shorted")

@@ -12,10 +12,11 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import gdstk
 
-from .. import primitives as prim
+from .. import measurements, primitives as prim
 from ..layout import Placement, Rect, bbox, place, port, ports, rect, snap_down, snap_up
 from ..rules import rule
 from ..template import TEMPLATE as T, signal_pin, slice_frame
@@ -349,7 +350,8 @@ def sizes_table(name: str) -> str:
     return "\n".join(["| device | W / L |", "|---|---|"] + [f"| {a} | {b} |" for a, b in (r for r in rows if r)])
 
 
-def datasheet_text(name: str) -> str:
+def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
+    """The datasheet; its measured part from the measurements file at `path`."""
     from ..report import measured_rows
     divider = name.replace("_lat_", "_div2_")
     latch = name.replace("_div2_", "_lat_")
@@ -365,19 +367,16 @@ def datasheet_text(name: str) -> str:
     if "lat" in name:
         lines += [f"The latch is measured in its divider `{divider}`: current per latch is half the divider's, the "
                   "clock-to-Q delay is the slave latch's, the maximum rate the divider's.", ""]
-    lines += measured_rows(divider)
+    lines += measured_rows(divider, path=path)
     if "div2" in name:
         routing, _ = div2_routing(CELLS[latch]())
         lines += ["", "## Channel routing (pairs)", "", "```", routing.report(), "```"]
     return "\n".join(lines) + "\n"
 
 
-def verilog_text(name: str) -> str:
+def verilog_text(name: str, path: Path = measurements.PATH) -> str:
+    """The behavioural model, its delays the divider's clock-to-Q at typ from the measurements file."""
     from .. import verilog
-    from ..report import load
-    divider = name.replace("_lat_", "_div2_")
-    tt = load(("tt",)).get((divider, "tt"))
-    delay = tt["ck_to_q_ps"] if tt else None
-    note = (f"Delays are the extracted {divider}'s clock-to-Q at tt ({delay} ps)." if delay is not None
-            else "Delays are placeholders until the divider is characterised.")
+    from ..report import verilog_delay
+    delay, note = verilog_delay(name.replace("_lat_", "_div2_"), path)
     return (verilog.divider if "div2" in name else verilog.latch)(name, delay_ps=delay, note=note)

@@ -29,10 +29,11 @@ from __future__ import annotations
 import math
 from collections.abc import Mapping
 from dataclasses import dataclass
+from pathlib import Path
 
 import gdstk
 
-from .. import primitives as prim
+from .. import measurements, primitives as prim, sim
 from ..layout import Placement, Rect, bbox, place, port, rect, snap_down, snap_up
 from ..rules import grid_um, layer, rule
 from ..template import TEMPLATE as T, signal_pin, slice_frame
@@ -385,6 +386,8 @@ PINS = {k: k for k in ("CK", "CKB", "Q", "QB", "VB", "VDD", "VSS")}
 # The extracted ÷2 switches in a few ps: with the trapezoidal rule at 12.5 ps steps (a 2 GHz input at 40
 # points per period) the run rang into a singular matrix; 5 and 8 ps both ran through
 MAX_STEP_S = 5e-12
+# it self-oscillates above 20 GHz: 10 ns (a 5 ns window) sees anything from 4 GHz up
+ECL_SO_RUN_NS = 10.0
 
 
 class _Rivals(Mapping):
@@ -394,9 +397,10 @@ class _Rivals(Mapping):
     def _table(self) -> dict:
         from .. import charz
         return {"ecl_div2": charz.Rival("ecl_div2", "ecl", "ecl_div2", PINS, vdd=VDD_V, ck_dc=CK_DC_V, toggle_amp=0.4,
-                                        a_max=0.8, grid_ghz=(2, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100, 110, 120),
+                                        a_max=0.8, grid_ghz=(2, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100, 110, 120, 140),
                                         bias_cell="bias_ecl", max_step_s=MAX_STEP_S,
-                                        check_ghz=30.0, check_amp=0.4, stated_swing_v=0.6)}
+                                        check_ghz=30.0, check_amp=0.4, stated_swing_v=0.6,
+                                        so_run_ns=ECL_SO_RUN_NS)}
 
     def __getitem__(self, key):
         return self._table()[key]
@@ -420,11 +424,6 @@ HEADROOM_GHZ = (10.0, 40.0)       # input frequencies of the headroom transients
 DC_SETTLE_S = 300e-12             # static clock: the state at the end of this run is the DC one
 
 
-def _corner(name: str):
-    from .. import charz
-    return charz.CORNERS[name]
-
-
 def _out(what: str, corner: str):
     from ..kit import BUILD
     return BUILD / "ecl" / f"{what}_{corner}.json"
@@ -433,9 +432,8 @@ def _out(what: str, corner: str):
 def ft_curve(corner: str) -> list[tuple[float, float]]:
     """fT of one npn13G2 Nx=1 against collector current at VCE = FT_VCE_V (kit model, no layout): the base
     is biased for each current from a Gummel sweep, then |h21| = 1 is found in an AC run."""
-    from .. import sim
     from ..kit import BUILD
-    c = _corner(corner)
+    c = sim.corner(corner)
     work = BUILD / "ecl" / "ft" / corner
     sweep = "\n".join(f"meas dc vbe{i} when ic={ic * 1e-3}" for i, ic in enumerate(FT_IC_MA))
     log = sim.run(sim.deck("gummel", c, f"Vc c 0 {FT_VCE_V}\nVb b 0 0.8\nXQ c b 0 0 npn13G2 Nx=1",
@@ -485,7 +483,7 @@ def _flat(netlist: str, subckt: str, rename: dict[str, str], prefix: str) -> tup
 def _headroom_deck(corner: str, f_ghz: float | None) -> tuple[str, list]:
     """The extracted ÷2 and its extracted reference at the stated clock (f_ghz None: DC, CK high)."""
     from .. import charz
-    c = _corner(corner)
+    c = sim.corner(corner)
     r = charz.rival("ecl_div2")
     vdd, ck = r.vdd * c.vdd_scale, r.ck_dc * c.vdd_scale
     div, sub = charz.extracted("ecl_div2")
@@ -504,7 +502,6 @@ def _headroom_deck(corner: str, f_ghz: float | None) -> tuple[str, list]:
 def _terminal_voltages(corner: str, f_ghz: float | None) -> tuple[list, dict]:
     """One run of the headroom deck: the npn list and the node voltages (the last sample for DC)."""
     import numpy as np
-    from .. import sim
     from ..kit import BUILD
     body, npns = _headroom_deck(corner, f_ghz)
     nodes = sorted({n for _, *ns in npns for n in ns if n != "0"})
@@ -512,7 +509,7 @@ def _terminal_voltages(corner: str, f_ghz: float | None) -> tuple[list, dict]:
     tag = "dc" if f_ghz is None else f"{f_ghz:g}GHz"
     work = BUILD / "ecl" / "headroom" / corner / tag
     control = f"tran {stop / 2400} {stop}\nwrdata tran.txt " + " ".join(f"v({n})" for n in nodes)
-    sim.run(sim.deck(f"ecl headroom {tag}", _corner(corner), body, control=control), work, "headroom")
+    sim.run(sim.deck(f"ecl headroom {tag}", sim.corner(corner), body, control=control), work, "headroom")
     cols = sim.read_wrdata(work / "tran.txt")
     v = {n: np.asarray(cols[f"v({n})"])[-1:] if f_ghz is None else np.asarray(cols[f"v({n})"]) for n in nodes}
     v["0"] = np.zeros(1)
@@ -563,10 +560,10 @@ def ic_max_ma_per_emitter() -> float:
 def bias_point(corner: str) -> dict:
     """VB of the extracted bias_ecl and the current of a replica tail (npn13G2 and RE as in ecl_lat) whose
     collector is held REPLICA_VCE_V above the top of its degeneration, like the latch's tail node."""
-    from .. import charz, sim
+    from .. import charz
     from ..kit import BUILD
     from ..netlist import devices
-    c = _corner(corner)
+    c = sim.corner(corner)
     r = charz.rival("ecl_div2")
     vdd = r.vdd * c.vdd_scale
     bias, bsub = charz.extracted("bias_ecl")
@@ -596,7 +593,7 @@ MEASUREMENTS = {"ft": lambda k: {"corner": k, "vce_v": FT_VCE_V, "points": ft_cu
                 "bias": bias_point, "headroom": headroom}
 
 
-def measure(corners=("tt", "ss")) -> list:
+def measure(corners=("typ", "slow")) -> list:
     """Bring every datasheet measurement of the ECL cells up to date (build/ecl/<what>_<corner>.json)."""
     for corner in corners:
         for what in MEASUREMENTS:
@@ -641,13 +638,11 @@ def _fingerprint() -> str:
     return h.hexdigest()[:16]
 
 
-def verilog_text(name: str) -> str:
+def verilog_text(name: str, path: Path = measurements.PATH) -> str:
+    """The behavioural model, its delays ecl_div2's clock-to-Q at typ from the measurements file."""
     from .. import verilog
-    from ..report import load
-    tt = load(("tt",)).get(("ecl_div2", "tt"))
-    delay = tt["ck_to_q_ps"] if tt else None
-    note = (f"Delays are the extracted ecl_div2's clock-to-Q at tt ({delay} ps)." if delay is not None
-            else "Delays are placeholders until ecl_div2 is characterised.")
+    from ..report import verilog_delay
+    delay, note = verilog_delay("ecl_div2", path)
     return (verilog.divider if name == "ecl_div2" else verilog.latch)(name, delay_ps=delay, note=note)
 
 
@@ -658,17 +653,17 @@ def _role(base: str, prefix: str) -> str:
 
 
 def headroom_table() -> list[str]:
-    """Largest VCE and VBC per device role over both latches, DC and transient, tt and ss."""
+    """Largest VCE and VBC per device role over both latches, DC and transient, typ and slow."""
     rows = ["| devices | corner | VCE max DC / transient (V) | VBC max forward DC / transient (V) | VCB max reverse (V) | vs vce_max |",
             "|---|---|---|---|---|---|"]
-    for corner in ("tt", "ss"):
+    for corner in ("typ", "slow"):
         h = _load("headroom", corner)
         groups: dict[str, list] = {}
         for name, d in h["devices"].items():
             groups.setdefault(_role(d["nodes"][1], name[1].lower()), []).append(d)
         for role, ds in groups.items():
             vce = max(d["vce_tran_v"] for d in ds)
-            rows.append(f"| {role} | {corner} ({_corner(corner).hbt}) | {max(d['vce_dc_v'] for d in ds):.3f} / {vce:.3f} | "
+            rows.append(f"| {role} | {corner} ({sim.corner(corner).hbt}) | {max(d['vce_dc_v'] for d in ds):.3f} / {vce:.3f} | "
                         f"{max(d['vbc_dc_v'] for d in ds):.3f} / {max(d['vbc_tran_v'] for d in ds):.3f} | "
                         f"{max(max(d['vcb_dc_v'], d['vcb_tran_v']) for d in ds):.3f} | "
                         f"{'below' if vce < h['vce_max_v'] else 'OVER'} {h['vce_max_v']:g} V by {h['vce_max_v'] - vce:.2f} V |")
@@ -676,26 +671,27 @@ def headroom_table() -> list[str]:
 
 
 def ft_table() -> list[str]:
-    tt, ss = _load("ft", "tt"), _load("ft", "ss")
+    tt, ss = _load("ft", "typ"), _load("ft", "slow")
     rows = ["| Ic (mA), Nx=1 | " + " | ".join(f"{ic:g}" for ic, _ in tt["points"]) + " |",
             "|---|" + "---|" * len(tt["points"])]
-    for k, d in (("hbt_typ, 27 C", tt), ("hbt_wcs, 125 C", ss)):
-        rows.append(f"| fT (GHz), {k} | " + " | ".join(f"{ft:.0f}" for _, ft in d["points"]) + " |")
-    peak = {k: max(d["points"], key=lambda p: p[1]) for k, d in (("tt", tt), ("ss", ss))}
-    rows += ["", f"fT peaks at {peak['tt'][1]:.0f} GHz near {peak['tt'][0]:g} mA per emitter at hbt_typ and at "
-                 f"{peak['ss'][1]:.0f} GHz near {peak['ss'][0]:g} mA at hbt_wcs (VCE = {tt['vce_v']:g} V, kit model without layout)."]
+    at = {c: sim.corner(c) for c in ("typ", "slow")}      # the section and temperature each curve ran at
+    for c, d in (("typ", tt), ("slow", ss)):
+        rows.append(f"| fT (GHz), {at[c].hbt}, {at[c].temp_c:g} C | " + " | ".join(f"{ft:.0f}" for _, ft in d["points"]) + " |")
+    peak = {k: max(d["points"], key=lambda p: p[1]) for k, d in (("typ", tt), ("slow", ss))}
+    rows += ["", f"fT peaks at {peak['typ'][1]:.0f} GHz near {peak['typ'][0]:g} mA per emitter at {at['typ'].hbt} and at "
+                 f"{peak['slow'][1]:.0f} GHz near {peak['slow'][0]:g} mA at {at['slow'].hbt} (VCE = {tt['vce_v']:g} V, kit model without layout)."]
     return rows
 
 
 def bias_table() -> list[str]:
-    rows = ["| figure | tt | ss |", "|---|---|---|"]
-    data = {c: _load("bias", c) for c in ("tt", "ss")}
+    rows = ["| figure | typ | slow |", "|---|---|---|"]
+    data = {c: _load("bias", c) for c in ("typ", "slow")}
     for label, key, fmt in (("supply VDD (V)", "vdd_v", ".2f"), ("VB (V)", "vb_v", ".3f"),
                             ("reference current from VDD (mA)", "i_ref_ma", ".3f"),
                             ("replica tail current (mA)", "i_tail_ma", ".3f")):
-        rows.append(f"| {label} | " + " | ".join(format(data[c][key], fmt) for c in ("tt", "ss")) + " |")
+        rows.append(f"| {label} | " + " | ".join(format(data[c][key], fmt) for c in ("typ", "slow")) + " |")
     nx = _tail_nx()
-    rows.append("| replica tail current per emitter (mA) | " + " | ".join(f"{data[c]['i_tail_ma'] / nx:.3f}" for c in ("tt", "ss")) + " |")
+    rows.append("| replica tail current per emitter (mA) | " + " | ".join(f"{data[c]['i_tail_ma'] / nx:.3f}" for c in ("typ", "slow")) + " |")
     return rows
 
 
@@ -715,11 +711,13 @@ def _sizes_table() -> str:
     return "\n".join(rows)
 
 
-def datasheet_text(name: str) -> str:
+def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
+    """The datasheet; its measured part from the measurements file at `path`."""
     from ..charz import EXTRACTOR
     from ..report import measured_rows
     from .cml import div2_routing
     kind = "divide-by-2 (master-slave, slave QB fed back to master D)" if name == "ecl_div2" else "D latch"
+    slow = sim.corner("slow").vdd_scale
     lines = [f"# {name}", "",
              f"Bipolar current-mode (ECL family) {kind} on npn13G2, on the KNIP differential slice template. Views "
              f"beside this file: `{name}.spice` (hand-written schematic), `{name}.lef` (block LEF, Metal2 pins), "
@@ -727,7 +725,8 @@ def datasheet_text(name: str) -> str:
              "## Pins and supply", "",
              "CK/CKB (differential clock), " + ("D/DB (data), " if name == "ecl_lat" else "") +
              f"Q/QB (outputs), VB (tail bias from `bias_ecl`), VDD/VSS (Metal1 rails). Supply {VDD_V:g} V "
-             f"(-10 % at ss), clock common mode {CK_DC_V:g} V (scaled with the supply at ss).", "",
+             f"({VDD_V * slow:.2f} V at slow), clock common mode {CK_DC_V:g} V, scaled with the supply "
+             f"({CK_DC_V * slow:.2f} V at slow).", "",
              "## Devices (per latch)", "", _sizes_table(), "",
              "**No emitter followers.** With a follower in front of each pair input, the off transistor of a pair "
              "sees VCE = VBE(follower) + VBE(on side), two junction drops at high current density, above the "
@@ -747,7 +746,7 @@ def datasheet_text(name: str) -> str:
     if name == "ecl_lat":
         lines += ["The latch is measured in its divider `ecl_div2`: current per latch is half the divider's, the "
                   "clock-to-Q delay is the slave latch's, the maximum rate the divider's.", ""]
-    lines += measured_rows("ecl_div2")
+    lines += measured_rows("ecl_div2", path=path)
     lines += ["", f"Every figure above comes from the {EXTRACTOR} netlist (npn13G2 repaired: Nx, we, le and the "
                   "emitter net from the layout)."]
     if name == "ecl_div2":

@@ -16,10 +16,11 @@ Metal2 run and X reaches the N2 gate on another; tspc_div2 adds a Metal2 run fro
 from __future__ import annotations
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import gdstk
 
-from .. import rowcell as row
+from .. import measurements, rowcell as row
 from ..layout import Rect, pin, snap_up
 from ..rules import rule
 from ..views import PinSpec, lef, pin_shapes
@@ -184,7 +185,7 @@ def _liberty_rows(name: str) -> list[str]:
     from .. import liberty as lib_
     libs = {s: lib_.lib_path(name, s).read_text() for s in lib_.CORNERS}
     mid = lambda lib, pin, t: lib_.read_table(lib, name, pin, t)[1][1]
-    rows = ["| | typ | slow |", "|---|---|---|"]
+    rows = ["| | " + " | ".join(p.corner.name for p in lib_.CORNERS.values()) + " |", "|---|" + "---|" * len(libs)]
 
     def row(label: str, fn) -> None:
         rows.append(f"| {label} | " + " | ".join(fn(libs[s]) for s in lib_.CORNERS) + " |")
@@ -217,45 +218,95 @@ def _liberty_rows(name: str) -> list[str]:
     return rows
 
 
-def _fmin(khz: float | None) -> str:
-    """The lowest toggle rate; on the search's floor it divides lower still; None: a static flop."""
-    from ..liberty import FMIN_FLOOR_HZ
-    if khz is None:
+ROW_DIVIDERS = ("tspc_div2", "dfrbp_div2")       # the row bench's two dividers, by their measurement names
+
+
+def _row_label(name: str) -> str:
+    from .. import spec
+    return "**tspc_div2**" if name == "tspc_div2" else f"kit `{spec.baseline()['kit_cell']}`, QN → D"
+
+
+def _fmin_text(m: dict) -> str:
+    """The lowest toggle rate (kHz): none for a static flop; "<=" where it still divides at the search's floor."""
+    if m["row_fmin_khz"] is None:
         return "none (static)"
-    return f"<= {khz:g}" if khz <= FMIN_FLOOR_HZ / 1e3 else f"{khz:g}"
+    return f"{'<= ' if m['row_fmin_on_floor'] else ''}{m['row_fmin_khz']:g}"
 
 
-def _rowbench_rows() -> list[str]:
-    from .. import rowbench
-    found = {c: rowbench.load(c) for c in rowbench.CORNERS}
-    if not all(found.values()):
+def _row_measured(path: Path) -> dict[str, dict[str, dict]]:
+    """{corner: {divider: figures}} at the default corners where the row bench measured both dividers."""
+    from .. import report
+    found = report.load(path)
+    return {c: {n: found[(n, c)] for n in ROW_DIVIDERS} for c in report.DEFAULT_CORNERS
+            if all(found.get((n, c), {}).get("row_toggle_ghz") is not None for n in ROW_DIVIDERS)}
+
+
+def _rowbench_rows(path: Path) -> list[str]:
+    from .. import spec
+    found = _row_measured(path)
+    if not found:
         return ["(not measured yet: run `make characterise`)"]
-    rows = ["| divider | corner | f_max (GHz) | lowest toggle rate (kHz) | energy per output cycle (fJ, at) | leakage (nW) |",
-            "|---|---|---|---|---|---|"]
-    for name in ("tspc_div2", "dfrbp_div2"):
-        for c, r in found.items():
-            m = r[name]
-            rows.append(f"| {'**tspc_div2**' if name == 'tspc_div2' else 'kit `sg13g2_dfrbp_1`, QN → D'} | {c} ({r['lib_corner']}) "
-                        f"| {m['fmax_ghz']:.2f} | {_fmin(m['fmin_khz'])} | {m['energy_fj']:.1f} at {r['energy_at_ghz']:g} GHz "
-                        f"| {m['leakage_nw']:.2f} |")
-    ratios = ", ".join(f"{c}: {r['tspc_div2']['fmax_ghz'] / r['dfrbp_div2']['fmax_ghz']:.2f} × the f_max, "
-                       f"{r['tspc_div2']['energy_fj'] / r['dfrbp_div2']['energy_fj']:.2f} × the energy"
-                       for c, r in found.items())
-    return rows + ["", f"tspc_div2 against the kit flop: {ratios}."]
+    rows = ["| divider | corner | f_max (GHz) | lowest toggle rate (kHz) | energy per output cycle (fJ, at) |",
+            "|---|---|---|---|---|"]
+    for name in ROW_DIVIDERS:
+        for c, ms in found.items():
+            m = ms[name]
+            rows.append(f"| {_row_label(name)} | {c} ({spec.corner_table(c)['liberty']}) | {m['row_toggle_ghz']:.2f} "
+                        f"| {_fmin_text(m)} | {m['row_energy_fj']:.1f} at {m['row_energy_at_ghz']:g} GHz |")
+
+    def ratio(c: str, ms: dict) -> str:
+        t, k = ms["tspc_div2"], ms["dfrbp_div2"]
+        shared = t.get("toggle_ratio_to_baseline")
+        return (f"{c}: {t['row_toggle_ratio_to_baseline']:.2f} × the f_max"
+                + (f" ({shared:.2f} × the highest toggle rate on the shared sine bench)" if shared is not None else "")
+                + f", {t['row_energy_fj'] / k['row_energy_fj']:.2f} × the energy")
+    return rows + ["", "tspc_div2 against the kit flop: " + "; ".join(ratio(c, ms) for c, ms in found.items()) + "."]
 
 
-def datasheet_text(name: str) -> str:
-    from .. import catalog, charz, liberty, report
+def _fmin_caveat(path: Path) -> str:
+    """The lowest clock rate of the dynamic flop, at each corner with its temperature."""
+    from .. import spec
+    found = _row_measured(path)
+    rates = ", ".join(f"{_fmin_text(ms['tspc_div2'])} kHz at {c} ({spec.corner_table(c)['temp_c']:g} C)"
+                      for c, ms in found.items())
+    return ("* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** "
+            "clock frequency, set by leakage" + (f": {rates} on the row bench (\"<=\": it still divides at the "
+            "search's floor)" if rates else "") + "; it lies far below any PLL reference rate, but a gated or "
+            "stopped clock loses the state.")
+
+
+def _self_osc_caveat(name: str, path: Path) -> str:
+    """What tspc_div2 does with its clock held mid-rail, as the shared bench measured it."""
+    from .. import report
+    found = report.load(path)
+    at = {c: found[("tspc_div2", c)] for c in report.DEFAULT_CORNERS if ("tspc_div2", c) in found}
+    who = "It" if name == "tspc_div2" else "Wired as a divider (`tspc_div2`, D fed from S3), it"
+    freq = lambda r: (f"none above {report.ghz(r['self_osc_bound_ghz'])} GHz" if r["self_osc_ghz"] is None
+                      else f"{report.ghz(r['self_osc_ghz'])} GHz")
+    measured = ", ".join(f"{freq(r)} at {c} (CLK at {r['ck_dc_v']:.2f} V)" for c, r in at.items())
+    return (f"* {who} runs free with no clock swing: with CLK held at VDD/2 every stage conducts like an "
+            "inverter, and the loop D → X → Y → S3 → D holds three inversions, a ring oscillator. Its output "
+            "frequency, measured on the shared bench: " + (measured or "not characterised yet") + ". A clock that idles "
+            "at mid-rail (an AC-coupled VCO that stops, say) leaves a free-running output, not a silent one.")
+
+
+def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
+    """The datasheet; the bench figures from the measurements file at `path`, the Liberty ones from the
+    committed Liberty files."""
+    from .. import catalog, charz, divbench, liberty, report
     from ..netlist import logical_lines
     t = row.template()
     area, kit_area = liberty.area_um2(name), charz.area_um2(charz.KIT_BASELINE)
     width = round(area / t.height_um, 2)
+    lib_files = " / ".join(f"`{name}{suffix}.lib`" for suffix in liberty.CORNERS)
+    lib_corners = ", ".join(f"`{name}{suffix}.lib` {p.corner.name}: {p.corner.mos} {p.vdd_v:.2f} V {p.corner.temp_c:g} °C"
+                            for suffix, p in liberty.CORNERS.items())
     devices = sum(1 for line in logical_lines(catalog.entry(name).schematic.read_text()) if line.split()[0][0].upper() == "M")
     lines = [
         f"# {name} — TSPC {'divide-by-2' if name == 'tspc_div2' else 'D flip-flop'} row cell", "",
         _INTRO[name], "",
-        f"Views beside this file: `{name}.spice` (hand-written schematic), `{name}.lef`, `{name}.lib` / "
-        f"`{name}_slow.lib` (Liberty from our ngspice runs), `{name}.v` (Verilog with specify from the typical "
+        f"Views beside this file: `{name}.spice` (hand-written schematic), `{name}.lef`, {lib_files} "
+        f"(Liberty from our ngspice runs), `{name}.v` (Verilog with specify from the typical "
         "Liberty). Generator: `knip/cells/tspc.py`. Every number below is written from the measurements "
         "(`python -m knip report`).", "",
         "| item | value |", "|---|---|",
@@ -268,7 +319,7 @@ def datasheet_text(name: str) -> str:
         "| sign-off | kit DRC (full deck) 0 errors; kit LVS match; between kit cells in flipped/mirrored rows 0 errors "
         "(`tests/test_tspc*.py`); placed and routed in the ORFS block (`tests/test_block.py`) |",
         "| extractor of record | Magic R+C (`knip.extract.magic`) |", "",
-        "## Liberty (`{0}.lib` typ 1.20 V 25 °C, `{0}_slow.lib` mos_ss 1.08 V 125 °C)".format(name), "",
+        f"## Liberty ({lib_corners})", "",
         f"From `make liberty` (ngspice on the Magic R+C netlist; method in the README). Delays at the middle "
         f"table point (CLK slew {liberty.SLEWS_NS[1]:g} ns, load {liberty.LOADS_PF[1] * 1e3:g} fF), kit "
         "thresholds (50 % delay, 20/80 % transition).", "",
@@ -276,28 +327,25 @@ def datasheet_text(name: str) -> str:
         "## Against the kit flop (square clock, knip.rowbench)", "",
         "Both dividers after Magic R+C extraction on the same bench: a square clock with edges of min(5 % T, "
         "20 ps), 2 fF on Q; tspc_dff measures as tspc_div2 (the same flop).", "",
-        *_rowbench_rows(), "",
+        *_rowbench_rows(path), "",
     ]
     if name == "tspc_dff":
-        lines += ["Plots of the divider built from this flop (`tspc_div2`, shared bench): "
-                  "[sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), "
-                  "[transient](../../build/report/transient_tspc_div2.png).", ""]
+        lines += [f"Plots of the divider built from this flop (`tspc_div2`, shared bench): {report.plot_links('tspc_div2')}.", ""]
     if name == "tspc_div2":
         lines += ["## Shared first-stage bench (sine clock, knip.charz)", "",
-                  "The bench every first-stage rival takes: a sine clock around VDD/2, 5 fF on each output; the "
-                  "stated amplitude of CMOS rivals is rail to rail (600 mV peak). A sine's slope is what a VCO "
-                  "gives, and a dynamic flop is slower on it than on the square clock above: its precharge and "
-                  "evaluate devices conduct together while the clock crosses mid-rail.", "",
-                  *report.measured_rows(name), ""]
+                  f"The bench every first-stage rival takes: a sine clock around VDD/2, {divbench.LOAD_F * 1e15:g} fF on "
+                  f"each output; the stated amplitude of CMOS rivals is rail to rail "
+                  f"({charz.rival(name).toggle_amp * 1e3:.0f} mV peak). A sine's slope is what a VCO gives, and a "
+                  "dynamic flop is slower on it than on the square clock above: its precharge and evaluate devices "
+                  "conduct together while the clock crosses mid-rail.", "",
+                  *report.measured_rows(name, path=path), ""]
     lines += ["## Sizing (all l = 0.13 µm, one finger each)", "", "| device | w (µm) | why |", "|---|---|---|"]
     for devs, why in WHY.items():
         lines.append(f"| {', '.join(devs)} | {', '.join(f'{SIZES_UM[d]:g}' for d in devs)} | {why} |")
     lines += ["", "## Caveats", "",
-              "* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** "
-              "clock frequency, set by leakage (table above, worst at 125 C); it lies far below any PLL reference "
-              "rate, but a gated or stopped clock loses the state.",
-              "* The leakage is our ngspice figure with the kit's PSP models; the kit flop measured the same way is "
-              "in the table above (its own .lib states less).",
+              _fmin_caveat(path),
+              _self_osc_caveat(name, path),
+              "* The leakage in the Liberty table is our ngspice figure with the kit's PSP models.",
               "* It powers up in either state (no reset); the Verilog model starts at Q = 0.",
               "* Setup/hold are pass/fail bisections (D captured or not, 8 ps resolution), not a 10 % push-out "
               "criterion." if name == "tspc_dff" else "* Its shared-bench toggle rate (sine clock) is below the square-"

@@ -39,6 +39,7 @@ issues is served; none was replaced.
 | module | job |
 |---|---|
 | `knip/kit.py` | where the kit and tools are; one clear error per missing piece; runs tools |
+| `knip/spec.py` | reads the spec, `../shared/spec/knip.toml` (or `$KNIP_SPEC`): corners, corner sets, baseline, checks |
 | `knip/rules.py` | rule values from `sg13g2_tech_mod.json` (`drc_rules`) and, for deck-only rules such as `npnG2.d`, from `sg13g2_maximal.drc`; layer numbers from the kit's `sg13g2.lyp` |
 | `knip/layout.py` | grid, rectangles, pins (shape on `<metal>.pin`, text on `<metal>.text`), ports, placement, GDS writing |
 | `knip/primitives.py` | `sg13_lv_nmos`, `sg13_lv_pmos` (w, l, ng; fingers joined by poly and metal), `rppd` (w, l), `npn13G2` (nx 1..10, unrotated, with the DRC marker set), `ntap1`, `ptap1` (plain taps) |
@@ -51,7 +52,9 @@ issues is served; none was replaced.
 | `knip/template.py`, `knip/router.py`, `knip/wiring.py` | the differential slice template, the channel router, in-cell Metal1/Metal2 wiring |
 | `knip/cells/` | one module per family: `cml.py`, `bias.py`, `tspc.py` (with `rowcell.py`), `ecl.py` |
 | `knip/views.py`, `knip/verilog.py`, `knip/liberty.py` | LEF from the layout (and the check that it sits on it), behavioural Verilog, Liberty |
+| `knip/division.py` | the one decision on division (and self-oscillation) that every bench and check uses |
 | `knip/divbench.py`, `knip/charz.py`, `knip/report.py` | the divider benches, the characterisation of every rival, the comparison report and datasheets |
+| `knip/measurements.py`, `knip/figcheck.py` | `reports/measurements.json` (every committed figure); CI's checks of each figure by simulations of their own |
 | `knip/rowbench.py`, `knip/modelcheck.py` | tspc_div2 against the kit flop on a square clock; the Verilog models against the extracted netlists |
 | `knip/damage.py` | damaged copies of layouts, for the tests that prove a check can fail |
 | `knip/flow.py` | the OpenROAD-flow-scripts block with our row cells |
@@ -176,10 +179,13 @@ run at 0.03–0.08 mA/um (fT 25–45 GHz, gm/Id 6–9 /V), and a latch that stil
 swing. What helped: a cross-coupled pair well under half the data pair, a clock pair as wide as the
 data pair, a wide tail near triode (tail variant), a lower clock common mode (0.8 V tail, 0.75 V
 pseudo), narrow fingers for a narrow slice. **The 24 GHz target is not met**: after extraction
-`cml_div2_tail` divides 200 mV from 7.1 to 12.2 GHz at tt and 6.1 to 8.0 GHz at ss (highest toggle
-13.5 / 9.1 GHz at 400 mV; it was 4.2–6.7 / 3.7–5.8 GHz before the re-sizing and the capacitance
-repair), the pseudo-differential one 5.3–11.3 / 5.5–8.5 GHz (12.8 / 9.6 GHz). No amplitude up to 1.2 V
-divides at 24 GHz; the best holding sizing found reaches 16 GHz (tail) and 18 GHz (pseudo) at 200 mV at
+`cml_div2_tail` divides 200 mV from 6.96 to 12.2 GHz at typ and 6.18 to 8.0 GHz at slow (highest toggle
+13.5 / 9.19 GHz at 400 mV; it was 4.2–6.7 / 3.7–5.8 GHz before the re-sizing and the capacitance
+repair), the pseudo-differential one 5.22–11.3 / 5.54–8.32 GHz (12.7 GHz at typ; at slow its output
+swing falls below 0.2 × VDD at 9.56 GHz while it still divides to 9.95 GHz). The clock's common mode
+scales with the supply: 0.80 / 0.72 V (tail) and 0.75 / 0.675 V (pseudo) at typ / slow; left at 0.8 V,
+cml_div2_tail does not divide 4 GHz at slow. No amplitude up to 1.2 V divides at 24 GHz; the best
+holding sizing found reaches 16 GHz (tail) and 18 GHz (pseudo) at 200 mV at
 schematic level, so the devices, not the wiring, set the limit. `reports/comparison.md` has both side
 by side; the datasheets give the sizes and the reasoning.
 
@@ -196,61 +202,110 @@ emitter degeneration mirrored from `bias_ecl` (`knip/cells/bias_ecl.py`, a diode
 reference on VB), rppd loads, **no emitter followers** (a follower would put the off transistor of a
 pair at VCE = two VBE drops, over the model's vce_max). Every npn13G2 has Nx = 2 (emitters
 0.07 × 0.9 µm, unrotated) so the tail current sits on the flat top of the fT curve per emitter.
-Supply 2.5 V (−10 % at ss); the datasheet has the fT-against-current table that chose the current
+Supply 2.5 V (×0.9 at slow, the clock common mode with it); the datasheet has the fT-against-current table that chose the current
 density and a headroom table of every HBT's largest VCE and VBC, DC and transient, at hbt_typ and
 hbt_wcs (largest VCE 1.11 V, against 1.6 V). Both cells are kit-DRC clean, LVS-match (Nx, we and le
 right) and abut every other cell of the template (`tests/test_slice_array.py`). Magic's npn13G2 errors
 (le/we swapped, Nx dropped, emitter isolated) are repaired and checked against the kit LVS extraction
 (`tests/test_ecl_extract.py`); CI checks that the extracted `ecl_div2` divides at 30 GHz with at least
-0.6 V Q−QB swing and follows its Verilog model at tt and ss (`tests/test_models.py`), and that the
+0.6 V Q−QB swing and follows its Verilog model at typ and slow (`tests/test_models.py`), and that the
 same bench fails it at 200 GHz (`tests/test_ecl_speed.py`).
 
-**Measured (reports/comparison.md): 102.8 GHz highest toggle rate at tt (target 100 GHz: met) and
-66.9 GHz at ss**, 200 mV band 4.3–102.4 GHz at tt, 27.3 mW. The way there, on the extracted ÷2 at tt
+**Measured (reports/measurements.json): 102.0 GHz highest toggle rate at typ**, set by division (the
+brief's 100 GHz is met; the spec's 120 GHz is not), **66.2 GHz at slow**,
+where the output Q−QB swing falls below 0.2 × VDD (0.45 V) while the divider still divides to 74.6 GHz;
+200 mV band 4.27–102.0 GHz at typ and 4.44–64.9 GHz at slow, 27.3 mW at typ. The way there, on the extracted ÷2 at tt
 (the sweep is in `EclSizes`, `knip/cells/ecl.py`): the schematic alone toggles to about 130 GHz; the
 first floorplan reached 65.6 GHz, the mirrored divider floorplan 79.9, more tail current with smaller
 loads 89.7 (stopped by the model's valid 3 mA per emitter; the `bias_ecl` replica tail now draws
 2.95 mA per emitter at tt), the channel routing above 96; then a shorter Q net (the latch pair drawn
 QLB, QLA, so Q spans three devices instead of four, and Q/QB pads over QD), 2.4 um loads and RE 5.0 um
-gave 101 GHz on Magic's R+C netlist as it was, and its capacitance repair (see Extraction routes) the
-102.8 GHz of the characterisation. More emitters at the same density do not help (Nx = 3: 86 GHz,
+gave 101 GHz on Magic's R+C netlist as it was, and its capacitance repair (see Extraction routes)
+102.8 GHz under the old division decision (102.0 GHz under the present one and its 2 % walk). More emitters at the same density do not help (Nx = 3: 86 GHz,
 Nx = 4: 84 GHz on the earlier floorplan). Near 100 GHz on the unrepaired netlist single rates dropped a
 toggle (99.4, 99.7 GHz) while 100 and 101 GHz divided; on the repaired one every 1 GHz step from 60
 to 103 GHz divides and 104 GHz does not.
 
 ## Characterisation and the comparison
 
+**Corners** come from the spec (`../shared/spec/knip.toml`, read by `knip/spec.py`, never copied):
+`sim.corner(name)` builds any `[corners.<name>]` section (MOS, HBT and RES library sections,
+temperature, supply scale); `sim.TYPICAL` and `sim.SLOW` are the spec's `typ` (mos_tt / hbt_typ /
+res_typ, 25 °C, nominal supply) and `slow` (mos_ss / hbt_wcs / res_wcs, 125 °C, supply × 0.9). Every
+figure is made at the spec's default set (typ, slow); `make corners` runs its `extra` set (fast,
+mos_sf, mos_fs, cold_m40C, hot_125C, supply_m10, supply_p10) into the same file and table. A test
+runs a deck at each of them and checks that nmos and pmos currents move their way against typ, and the
+best-case HBT and resistor sections theirs (`tests/test_sim.py`). A missing spec is one line of
+`python -m knip check-env`.
+
+**One division decision** (`knip/division.py`) serves every bench: the shared divider bench, the row
+bench, the Liberty min_period, the model checks and CI's figure checks. Each run settles 20 input
+periods and counts 16 (one more as slack; near its edge a divider takes many periods to lock from its
+start: tspc_div2 at 4.7 GHz did not within 8 and did within 36). Division is judged on the **rising**
+crossings of the output alone (Q − QB, or Q − VDD/2), so a duty cycle away from 50 % costs nothing: a
+real swing (0.2 × VDD for the figures), one phase against the input (the rising crossings modulo the
+input period concentrate to at least 0.9), exactly 8 rising crossings in the 16 counted periods (the
+window's edges placed half a period from the crossings' phase, so a clock-to-Q near a whole period is
+never miscounted), and every rising-to-rising interval 2T within 10 %. Rising crossings are counted
+with hysteresis (a quarter of the swing floor), so ringing around zero is one crossing. Each gate has
+its just-inside and just-past cases in `tests/test_divbench.py` (one crossing too many and too few, an
+interval 9 % and 11 % off, a phase concentration of 0.915 and 0.885, a swing 1 % over and under the
+floor). The clock-to-Q delay is the mean of the rising and the falling output crossings' phases after
+the rising input crossing, each taken on its own. **Self-oscillation** (the clock held at its common
+mode) is reported when the output swings at least 0.1 × VDD and completes at least 20 periods in the
+second half of a run long enough for the slowest oscillation of its family (CMOS 200 ns, CML 20 ns,
+ECL 10 ns); otherwise the figure is "none above" 20 / that half (0.2, 2 and 4 GHz).
+
 `make characterise` runs the shared divider benches (`knip/divbench.py`, `knip/charz.py`) on every
 rival's **Magic R+C** netlist (the extractor of record; the kit's `sg13g2_dfrbp_1` is read as it is
-from the kit GDS and wired as a ÷2 with QN to D) at tt and ss: self-oscillation with no input swing,
-the input-sensitivity curve (smallest amplitude that divides, over a frequency grid wide enough to
-show both edges, to 15 % in amplitude; the frequencies are searched in ascending order, each search
-starting from the threshold found at the one before, which halves the runs against a plain
-bisection; the 200 mV band is read from it and both its edges refined to 2 % between grid points;
-a lower edge on the grid's lowest point is shown as "<=", the divider going lower still), the highest toggle
-rate at the family's stated amplitude (400 mV differential for CML/ECL, rail to rail for CMOS),
-current, power, swing and clock-to-Q (rising input crossing to output crossing) where it divides,
-area from the prBoundary, and a time-step
-check: the swing/current/delay point and the highest-toggle point rerun at half the step, and
-`tests/test_comparison.py` holds swing within 2 %, current within 1 %, delay within 3 % and the
-verdict at the toggle point unchanged. Division is judged on 16 input cycles after 8 of settling:
-one output crossing per input period, every interval within 30 % of it, phase-locked to the input,
-and a real swing. Transients run with trapezoidal integration and the KLU solver at 40 points per
-input period (against 100 points the extracted CML ÷2 at 8 GHz moved by under 2 mV, at a third of
-the run time); the ECL rival caps the step at 5 ps, because at 12.5 ps the trapezoidal rule rang into
-a singular matrix on its few-ps edges.
+from the kit GDS and wired as a ÷2 with QN to D) at typ and slow: self-oscillation, the
+input-sensitivity curve (smallest amplitude that divides, over a frequency grid wide enough to show
+both edges, to 15 % in amplitude; the frequencies are searched in ascending order, each search
+starting from the threshold found at the one before), the 200 mV band read from it and both its edges
+walked in 2 % steps from the grid point that divides toward the one that does not (a lower edge on the
+grid's lowest point is shown as "<="), the highest toggle rate at the family's stated amplitude (400 mV
+differential for CML/ECL, rail to rail for CMOS) walked the same way (near its edge a divider's verdict
+need not be monotonic: a bisection lands anywhere among islands, the walk on the edge of the region
+that divides throughout), **labelled by what ends it**: `division`, or `swing` where the output falls
+below the 0.2 × VDD floor while it still divides, with the rate where division itself stops (at a
+0.05 × VDD floor) beside it; current, power, Q−QB and Q swing, clock-to-Q and energy per output cycle
+at a stated point (the grid frequency nearest half the toggle rate, at the stated amplitude); area from
+the prBoundary; and a time-step check (that point and the toggle rate rerun at half the step). The
+clock's common mode (CML, ECL) and DC level (CMOS) scale with the supply at every corner, like every
+other DC level of the bench; the datasheets state both values (left at 0.8 V at slow, cml_div2_tail
+does not divide 4 GHz). Transients run with trapezoidal integration and the KLU solver at 40 points per
+input period (against 100 points the extracted CML ÷2 at 8 GHz moved by under 2 mV); the ECL rival caps
+the step at 5 ps (at 12.5 ps the trapezoidal rule rang into a singular matrix on its few-ps edges), CMOS
+rivals at 10 ps.
+
+The figures go to **one committed file, `reports/measurements.json`**, keyed
+`<cell>.<corner>.<quantity>` (`knip/measurements.py` names every quantity): the comparison
+(`reports/comparison.md`), the datasheets' measured tables, the Verilog models' delays and the plots are
+written from it by `make report`, and nothing else. **CI does not regenerate it**: `tests/test_figures.py`
+holds every figure in it to simulations of its own at bracket points (`knip/figcheck.py`): a toggle rate
+divides at 0.95× and, at 1.10×, does not divide (or, swing-limited, its swing falls below the floor there,
+and its division limit is checked the same way); a 200 mV band divides at 1.05× its lower and 0.95× its
+upper edge and not at 0.90× the lower (a grid floor: divides there) nor 1.10× the upper; each curve
+threshold divides at 1.05× and not at 1/1.25×; self-oscillation is found again within 5 % at half the
+step, and none where none is stated; current, power, swings, delay and energy are rerun at half the
+step within 5 %; area is read back from the GDS with KLayout; supplies, common modes, corner sections
+and temperatures are compared with the spec and the rival's declaration, ratios with the figures they
+divide; a figure that no check covers fails. `tests/test_figcheck_cases.py` shows that each kind of check
+fails just past its limit: the committed figure ×2 and ×0.5, the typ and slow figures exchanged, a band's
+edges exchanged, a delay taken from the other clock edge, a point figure 7 % off, a swing-limited rate
+labelled as a division limit, a ratio doubled. The full characterisation (curves, searches, plots) stays
+in `make` and `make characterise`, which prints its time.
 
 Every tool run of the project (ngspice, Magic, KLayout, OpenROAD) first takes a job slot: lock files
 under `build/.slots`, as many as the machine has cores (`KNIP_JOBS` overrides), shared by every
 thread and every test worker, so parallel benches queue instead of loading the machine several times
 over. A deck that already ran to completion unchanged is not run again (`sim.run` keeps a stamp of
-deck, ngspice and kit beside its log). Magic writes its capacitor cards in a run-dependent order;
-`knip.extract.canonical_caps` sorts them and keeps four digits, so one layout gives one netlist and the
-committed comparison is reproducible. All ten rival-corners run side by side with a progress line per
-rival, beside the row bench of the TSPC datasheets (`knip/rowbench.py`); `make characterise` took
-18 min on 8 idle cores from a clean build.
+deck, ngspice and kit beside its log), and two callers of one deck in one folder take turns. Magic
+writes its capacitor cards in a run-dependent order; `knip.extract.canonical_caps` sorts them and keeps
+four digits, so one layout gives one netlist. All ten rival-corners run side by side with a progress
+line per rival, beside the row bench of the TSPC datasheets (`knip/rowbench.py`).
 
-The Verilog models are held to the extracted netlists (`tests/test_models.py`, tt and ss): every
+The Verilog models are held to the extracted netlists (`tests/test_models.py`, typ and slow): every
 divider and every cell with a data input (`cml_lat_*`, `ecl_lat`, `tspc_dff`, with a 24-bit data
 pattern) gives the model's output sequence, sampled once per period; and since a divider toggling on
 the wrong clock edge gives the same sequence, its output must also cross within a quarter period of
@@ -262,15 +317,7 @@ state a swing at their check point (CML: 0.6 V Q−QB p-p at 2 GHz and 600 mV; E
 the 200 mV line, toggle rate and power against area, each rival's transient at its highest toggle
 rate), the committed summary `reports/comparison.md` (one table, the first-stage recommendation for
 a 24 GHz and a 77 GHz-after-÷2 radar PLL, and the reference papers' figures labelled with their
-node as context only), and the generated datasheets and Verilog models. `make corners` adds mos_ff,
-mos_sf, mos_fs, hbt_bcs/res_bcs, -40 °C, 125 °C and supply ±10 % to the same table; a test runs a deck
-at each of these corners and checks that nmos, pmos, npn13G2 and rppd currents move their way
-against tt (`tests/test_sim.py`).
-
-## Corners
-
-`knip.sim.TYPICAL`: mos_tt / hbt_typ / res_typ, 27 °C, nominal supply.
-`knip.sim.SLOW`: mos_ss / hbt_wcs / res_wcs, 125 °C, supply −10 %.
+node as context only), and the generated datasheets and Verilog models.
 
 ## Row cells: TSPC flip-flop and divide-by-2
 
@@ -290,17 +337,24 @@ Sizing targets the toggle loop CLK↑ → Y↓ → S3↑ → X (details in the d
 from the measurements like every other). Two benches compare `tspc_div2` with the kit's flop wired as a
 ÷2, both after Magic R+C extraction:
 
-* the **row bench** (`knip/rowbench.py`, asserted by `tests/test_tspc_speed.py`): a square clock with
-  edges of min(5 % T, 20 ps), 2 fF on Q — the flops themselves. tspc_div2 reaches 6.20 GHz at tt and
-  4.36 GHz at ss against 2.64 and 1.62 GHz (**2.35× and 2.69×**), at 0.37× the energy per output
+* the **row bench** (`knip/rowbench.py`, figures checked by `tests/test_figures.py`): a square clock with
+  edges of min(5 % T, 20 ps), 2 fF on Q — the flops themselves. tspc_div2 reaches 7.30 GHz at typ and
+  4.36 GHz at slow against 2.64 and 1.62 GHz (**2.76× and 2.69×**), at 0.37× the energy per output
   cycle at both corners (51.0 against 137.3 fJ at 2 GHz, 41.2 against 111.0 fJ at 1 GHz); area 43.55
-  against 52.62 µm². Being dynamic, it has a lowest toggle rate: 31.6 kHz at ss (125 °C); at tt it
-  still divides at the search's 10 kHz floor.
+  against 52.62 µm². (The 6.20 GHz this bench gave before was a counting artefact of its old decision:
+  with CLK→Q between 0.75 T and T its fixed window held one crossing too many.) Being dynamic, it has a
+  lowest toggle rate: 30.5 kHz at slow (125 °C); at typ it still divides at the search's 10 kHz floor.
 * the **shared first-stage bench** (`knip/charz.py`, every rival): a sine clock of 600 mV peak around
-  VDD/2, as a VCO would give it, 5 fF per output. There tspc_div2 toggles to 3.83 GHz at tt and
-  2.68 GHz at ss against 2.38 and 1.47 GHz: **1.61×** at tt and 1.82× at ss, short of 2× on this bench.
-  A dynamic flop loses more on a slow clock edge, its precharge and evaluate devices conducting
-  together while the clock crosses mid-rail; behind a sharp-edged buffer it keeps its 2×.
+  VDD/2, as a VCO would give it, 5 fF per output. There tspc_div2 toggles to 4.69 GHz at typ and
+  3.12 GHz at slow against 2.39 and 1.46 GHz: **1.96×** at typ (the spec's 2× is not met there) and **2.14×** at slow; its 200 mV band is <=0.5–1.92 GHz at typ and <=0.5–1.15 GHz at slow
+  (the kit flop's <=0.5–1.78 and <=0.5–1.08). The figures before this bench's decision was put right
+  (3.83 / 2.68 GHz, 1.61× / 1.82×) were low: its lock test took every crossing, rising and falling, so a
+  divider whose duty cycle drifted from 50 % near its limit was called failed. A dynamic flop still loses
+  more on a slow clock edge than the static one, its precharge and evaluate devices conducting together
+  while the clock crosses mid-rail; behind a sharp-edged buffer it keeps its 2.7×.
+* **self-oscillation**: with its clock held at VDD/2 every TSPC stage conducts like an inverter and the
+  loop D → X → Y → S3 → D is a ring of three inversions: tspc_div2 oscillates at 0.637 GHz (output) at
+  typ and 0.340 GHz at slow. The old 4.8 ns run could not see it; the kit flop shows none above 0.2 GHz.
 
 **Liberty from our own ngspice runs** (`make liberty`, `knip/liberty.py`). lctime is not served by
 the package registry we reach ("no matching distribution"); charlib 1.0.0 is served but needs a

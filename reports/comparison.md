@@ -1,21 +1,23 @@
 # KNIP first-stage divider comparison
 
-Every figure is from the extracted netlist (Magic R+C (kit magicrc, ext2spice with extresist)), simulated in ngspice with the kit's models. Corners: tt = mos_tt/hbt_typ/res_typ 27 C nominal supply; ss = mos_ss/hbt_wcs/res_wcs 125 C supply -10 %. Input amplitude is the differential peak (CK-CKB) for CML/ECL and the single-ended peak around VDD/2 for CMOS; each output carries 5 fF. Power is the divider's own supply (the VB reference has its own).
+Every figure is from the extracted netlist (Magic R+C (kit magicrc, ext2spice with extresist)), simulated in ngspice with the kit's models, and read from `reports/measurements.json`. Corners: typ = mos_tt / hbt_typ / res_typ, 25 C; slow = mos_ss / hbt_wcs / res_wcs, 125 C; at slow every supply and clock common mode is 0.90 x typ's. Input amplitude is the differential peak (CK-CKB) for CML/ECL and, for CMOS, the single-ended peak around the clock's DC level (VDD/2); 'clock CM' is that common mode or DC level at the corner. Each output carries 5 fF. Current, power, energy per output cycle (two input periods), Q-QB swing and clock-to-Q delay are taken at the input frequency in 'point', at the toggle amplitude; power is the divider's own supply (the VB reference has its own). The highest toggle rate ends where division does, or, marked 'swing', where the output Q-QB swing falls below 0.2 x VDD while it still divides (to the rate after 'divides to', judged at 0.05 x VDD); GHz/mW is that rate per mW at the point. Self-oscillation is the output frequency with the clock held at its common mode; 'none above' gives the lowest rate the run would have seen. A 200 mV band starting with '<=' starts at the grid's lowest point and divides lower still.
 
-| rival | corner | supply V | current mA | power mW | swing Q p-p V | swing Q-QB p-p V | self-osc. GHz | toggle GHz (at amplitude) | 200 mV band GHz | area um2 | GHz/mW |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| cml_div2_tail | tt | 1.20 | 2.18 | 2.61 | 0.557 | 1.107 | 4.93 | 13.50 (400 mV) | 7.1-12.2 | 725.8 | 5.16 |
-| cml_div2_tail | ss | 1.08 | 1.31 | 1.41 | 0.394 | 0.781 | - | 9.11 (400 mV) | 6.1-8.0 | 725.8 | 6.46 |
-| cml_div2_pseudo | tt | 1.20 | 3.10 | 3.72 | 0.625 | 1.238 | 4.23 | 12.81 (400 mV) | 5.3-11.3 | 766.1 | 3.45 |
-| cml_div2_pseudo | ss | 1.08 | 1.81 | 1.95 | 0.470 | 0.896 | - | 9.56 (400 mV) | 5.5-8.5 | 766.1 | 4.90 |
-| tspc_div2 | tt | 1.20 | 0.05 | 0.06 | 1.267 | 2.465 | - | 3.83 (600 mV) | <=0.5-1.3 | 43.5 | 63.80 |
-| tspc_div2 | ss | 1.08 | 0.02 | 0.02 | 1.145 | 2.223 | - | 2.68 (600 mV) | <=0.5-0.7 | 43.5 | 110.58 |
-| dfrbp_div2 | tt | 1.20 | 0.06 | 0.07 | 1.281 | 2.451 | - | 2.38 (600 mV) | <=0.5-1.8 | 52.6 | 31.84 |
-| dfrbp_div2 | ss | 1.08 | 0.05 | 0.06 | 1.160 | 2.209 | - | 1.47 (600 mV) | <=0.5-1.1 | 52.6 | 24.90 |
-| ecl_div2 | tt | 2.50 | 10.90 | 27.26 | 0.551 | 1.008 | 27.37 | 102.77 (400 mV) | 4.3-102.4 | 1917.6 | 3.77 |
-| ecl_div2 | ss | 2.25 | 7.72 | 17.37 | 0.420 | 0.779 | 21.61 | 66.86 (400 mV) | 4.4-66.1 | 1917.6 | 3.85 |
+| rival | corner | supply V | clock CM V | point GHz | current mA | power mW | energy fJ/cycle | swing Q-QB p-p V | delay ps | self-osc. GHz | toggle GHz | 200 mV band GHz | area um2 | GHz/mW |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| cml_div2_tail | typ | 1.20 | 0.800 | 6 | 2.18 | 2.61 | 871 | 1.107 | 38.5 | 4.92 (output) | 13.5 (400 mV) | 6.96-12.2 | 725.8 | 5.17 |
+| cml_div2_tail | slow | 1.08 | 0.720 | 4 | 1.31 | 1.41 | 705 | 0.781 | 44.4 | none above 2 | 9.19 (400 mV) | 6.18-8 | 725.8 | 6.52 |
+| cml_div2_pseudo | typ | 1.20 | 0.750 | 6 | 3.09 | 3.71 | 1237 | 1.236 | 40.2 | 4.22 (output) | 12.7 (400 mV) | 5.22-11.3 | 766.1 | 3.43 |
+| cml_div2_pseudo | slow | 1.08 | 0.675 | 4 | 1.81 | 1.95 | 977 | 0.896 | 50.0 | none above 2 | 9.56 (400 mV, swing; divides to 9.95) | 5.54-8.32 | 766.1 | 4.89 |
+| tspc_div2 | typ | 1.20 | 0.600 | 2 | 0.0499 | 0.0599 | 59.9 | 2.465 | 208.5 | 0.637 (output) | 4.69 (600 mV) | <=0.5-1.92 | 43.5 | 78.2 |
+| tspc_div2 | slow | 1.08 | 0.540 | 2 | 0.0434 | 0.0469 | 46.9 | 2.220 | 302.2 | 0.34 (output) | 3.12 (600 mV) | <=0.5-1.15 | 43.5 | 66.5 |
+| dfrbp_div2 | typ | 1.20 | 0.600 | 1 | 0.0623 | 0.0747 | 149 | 2.451 | 276.0 | none above 0.2 | 2.39 (600 mV) | <=0.5-1.78 | 52.6 | 32.0 |
+| dfrbp_div2 | slow | 1.08 | 0.540 | 1 | 0.0547 | 0.0590 | 118 | 2.209 | 395.1 | none above 0.2 | 1.46 (600 mV) | <=0.5-1.08 | 52.6 | 24.7 |
+| ecl_div2 | typ | 2.50 | 1.600 | 50 | 10.9 | 27.3 | 1093 | 1.010 | 5.8 | 27.4 (output) | 102.0 (400 mV) | 4.27-102.0 | 1917.6 | 3.73 |
+| ecl_div2 | slow | 2.25 | 1.440 | 30 | 7.73 | 17.4 | 1159 | 0.779 | 7.7 | 21.6 (output) | 66.2 (400 mV, swing; divides to 74.6) | 4.44-64.9 | 1917.6 | 3.81 |
 
-**Which first stage.** A 24 GHz radar PLL: at 24 GHz take **ecl_div2**: its 200 mV band holds 24 GHz at tt and ss (27.26 mW at tt). A 77 GHz radar PLL divided by 2 first (38.5 GHz into this stage): at 38.5 GHz take **ecl_div2**: its 200 mV band holds 38.5 GHz at tt and ss (27.26 mW at tt). Figures are from the extracted netlists (Magic R+C (kit magicrc, ext2spice with extresist)); the reference papers' numbers are context only (other processes).
+Against the kit flop wired as a ÷2 (dfrbp_div2) on this bench, tspc_div2 toggles 1.96x as fast at typ and 2.14x as fast at slow (on the square-clock row bench of its datasheet: 2.76x at typ and 2.69x at slow).
+
+**Which first stage.** A 24 GHz radar PLL: at 24 GHz take **ecl_div2**: its 200 mV band holds 24 GHz at typ and slow (27.3 mW at typ). A 77 GHz radar PLL divided by 2 first (38.5 GHz into this stage): at 38.5 GHz take **ecl_div2**: its 200 mV band holds 38.5 GHz at typ and slow (27.3 mW at typ). Figures are from the extracted netlists (Magic R+C (kit magicrc, ext2spice with extresist)); the reference papers' numbers are context only (other processes).
 
 Context only, from the reference papers (other processes, not comparable figures):
 

@@ -10,10 +10,10 @@ RREF (rppd 0.5 x 5 um) from VDD feeds QREF, an npn13G2 Nx=1 with collector and b
 
 The Magic R+C (kit magicrc, ext2spice with extresist) netlist of this cell drives a replica tail (the npn13G2 and RE of `ecl_lat`) whose collector is held 0.45 V above the top of its degeneration, as the latch's tail node is. There is no dummy tail in the cell: the shared divider bench leaves a reference's other pins open, and an npn with an open collector saturates and pulls its emitter current out of VB.
 
-| figure | tt | ss |
+| figure | typ | slow |
 |---|---|---|
 | supply VDD (V) | 2.50 | 2.25 |
-| VB (V) | 1.212 | 1.074 |
+| VB (V) | 1.214 | 1.074 |
 | reference current from VDD (mA) | 0.472 | 0.389 |
-| replica tail current (mA) | 5.907 | 4.309 |
-| replica tail current per emitter (mA) | 2.953 | 2.154 |
+| replica tail current (mA) | 5.908 | 4.309 |
+| replica tail current per emitter (mA) | 2.954 | 2.154 |

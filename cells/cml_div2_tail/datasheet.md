@@ -33,23 +33,30 @@ complement (about 26 fF effective), which brings it to the figures below. The 24
 
 ## Measured (cml_div2_tail, extracted)
 
-| figure | tt | ss |
+| figure | typ | slow |
 |---|---|---|
-| corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
-| supply current (mA) | 2.179 | 1.306 |
-| power (mW) | 2.614 | 1.410 |
-| output swing Q, single-ended p-p (V) | 0.557 at 6.00 GHz | 0.394 at 4.00 GHz |
+| corner (MOS / HBT / RES, temperature, supply) | mos_tt / hbt_typ / res_typ, 25 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
+| clock common mode (V) | 0.800 | 0.720 |
+| point of the figures below (input frequency, amplitude as CK-CKB peak) | 6 GHz, 400 mV | 4 GHz, 400 mV |
+| supply current (mA) | 2.18 | 1.31 |
+| power (mW) | 2.61 | 1.41 |
+| energy per output cycle (fJ, supply) | 871 | 705 |
+| output swing Q, single-ended p-p (V) | 0.556 | 0.394 |
 | output swing Q-QB p-p (V) | 1.107 | 0.781 |
-| clock-to-Q delay (ps, rising clock crossing to output crossing) | 38.4 | 44.4 |
-| highest toggle rate (GHz, input amplitude) | 13.50 (400 mV) | 9.11 (400 mV) |
-| self-oscillation (GHz, output) | 4.93 | - |
-| band divided at 200 mV (GHz) | 7.1-12.2 | 6.1-8.0 |
+| clock-to-Q delay (ps, rising clock crossing to output crossing) | 38.5 | 44.4 |
+| highest toggle rate (GHz, input amplitude, limit) | 13.5 (400 mV) | 9.19 (400 mV) |
+| toggle rate per power (GHz/mW) | 5.17 | 6.52 |
+| highest toggle rate against the kit flop ÷2 (dfrbp_div2), same bench | 5.65x | 6.31x |
+| self-oscillation, clock held at its common mode (GHz) | 4.92 (output) | none above 2 |
+| band divided at 200 mV (GHz) | 6.96-12.2 | 6.18-8 |
 | area (um2, prBoundary) | 725.8 | 725.8 |
-| time-step check: swing at step, step/2 (V) | 0.557, 0.557 | 0.394, 0.394 |
+| time-step check, step / half step: swing Q (V); current (mA); delay (ps) | 0.556 / 0.556; 2.176 / 2.176; 38.5 / 38.5 | 0.394 / 0.394; 1.306 / 1.306; 44.4 / 44.4 |
 
-Stated point, checked in CI at tt and ss on the extracted netlist (`tests/test_models.py`): at 2 GHz and 600 mV input it divides, follows its Verilog model (clock edge and output sequence) and gives at least 0.6 V Q-QB p-p.
+The clock's common mode scales with the supply like every DC level of the bench: 0.800 V at typ (supply 1.20 V), 0.720 V at slow (supply 1.08 V); the figures at the lower supply are taken at that lower level.
 
-Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_cml_div2_tail.png).
+Stated point, checked in CI at typ and slow on the extracted netlist (`tests/test_models.py`): at 2 GHz and 600 mV input it divides, follows its Verilog model (clock edge and output sequence) and gives at least 0.6 V Q-QB p-p.
+
+Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity typ](../../build/report/sensitivity_typ.png), [sensitivity slow](../../build/report/sensitivity_slow.png), [transient](../../build/report/transient_cml_div2_tail.png).
 
 ## Channel routing (pairs)
 

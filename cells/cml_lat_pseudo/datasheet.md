@@ -31,20 +31,29 @@ hold them over corners.
 
 The latch is measured in its divider `cml_div2_pseudo`: current per latch is half the divider's, the clock-to-Q delay is the slave latch's, the maximum rate the divider's.
 
-| figure | tt | ss |
+| figure | typ | slow |
 |---|---|---|
-| corner (MOS / HBT / RES, T, supply) | mos_tt / hbt_typ / res_typ, 27 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
-| supply current (mA) | 3.096 | 1.809 |
-| power (mW) | 3.716 | 1.954 |
-| output swing Q, single-ended p-p (V) | 0.625 at 6.00 GHz | 0.470 at 4.00 GHz |
-| output swing Q-QB p-p (V) | 1.238 | 0.896 |
+| corner (MOS / HBT / RES, temperature, supply) | mos_tt / hbt_typ / res_typ, 25 C, 1.20 V | mos_ss / hbt_wcs / res_wcs, 125 C, 1.08 V |
+| clock common mode (V) | 0.750 | 0.675 |
+| point of the figures below (input frequency, amplitude as CK-CKB peak) | 6 GHz, 400 mV | 4 GHz, 400 mV |
+| supply current (mA) | 3.09 | 1.81 |
+| power (mW) | 3.71 | 1.95 |
+| energy per output cycle (fJ, supply) | 1237 | 977 |
+| output swing Q, single-ended p-p (V) | 0.624 | 0.470 |
+| output swing Q-QB p-p (V) | 1.236 | 0.896 |
 | clock-to-Q delay (ps, rising clock crossing to output crossing) | 40.2 | 50.0 |
-| highest toggle rate (GHz, input amplitude) | 12.81 (400 mV) | 9.56 (400 mV) |
-| self-oscillation (GHz, output) | 4.23 | - |
-| band divided at 200 mV (GHz) | 5.3-11.3 | 5.5-8.5 |
+| highest toggle rate (GHz, input amplitude, limit) | 12.7 (400 mV) | 9.56 (400 mV, swing; divides to 9.95) |
+| toggle rate per power (GHz/mW) | 3.43 | 4.89 |
+| highest toggle rate against the kit flop ÷2 (dfrbp_div2), same bench | 5.33x | 6.56x |
+| self-oscillation, clock held at its common mode (GHz) | 4.22 (output) | none above 2 |
+| band divided at 200 mV (GHz) | 5.22-11.3 | 5.54-8.32 |
 | area (um2, prBoundary) | 766.1 | 766.1 |
-| time-step check: swing at step, step/2 (V) | 0.625, 0.625 | 0.470, 0.470 |
+| time-step check, step / half step: swing Q (V); current (mA); delay (ps) | 0.624 / 0.624; 3.092 / 3.092; 40.2 / 40.2 | 0.470 / 0.470; 1.809 / 1.809; 50.0 / 50.0 |
 
-Stated point, checked in CI at tt and ss on the extracted netlist (`tests/test_models.py`): at 2 GHz and 600 mV input it divides, follows its Verilog model (clock edge and output sequence) and gives at least 0.6 V Q-QB p-p.
+The clock's common mode scales with the supply like every DC level of the bench: 0.750 V at typ (supply 1.20 V), 0.675 V at slow (supply 1.08 V); the figures at the lower supply are taken at that lower level.
 
-Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_cml_div2_pseudo.png).
+'swing': beyond this rate the output Q-QB swing falls below 0.2 x VDD while it still divides, up to the rate after 'divides to' (judged at 0.05 x VDD).
+
+Stated point, checked in CI at typ and slow on the extracted netlist (`tests/test_models.py`): at 2 GHz and 600 mV input it divides, follows its Verilog model (clock edge and output sequence) and gives at least 0.6 V Q-QB p-p.
+
+Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivity typ](../../build/report/sensitivity_typ.png), [sensitivity slow](../../build/report/sensitivity_slow.png), [transient](../../build/report/transient_cml_div2_pseudo.png).

@@ -13,7 +13,7 @@ Views beside this file: `tspc_dff.spice` (hand-written schematic), `tspc_dff.lef
 | sign-off | kit DRC (full deck) 0 errors; kit LVS match; between kit cells in flipped/mirrored rows 0 errors (`tests/test_tspc*.py`); placed and routed in the ORFS block (`tests/test_block.py`) |
 | extractor of record | Magic R+C (`knip.extract.magic`) |
 
-## Liberty (`tspc_dff.lib` typ 1.20 V 25 °C, `tspc_dff_slow.lib` mos_ss 1.08 V 125 °C)
+## Liberty (`tspc_dff.lib` typ: mos_tt 1.20 V 25 °C, `tspc_dff_slow.lib` slow: mos_ss 1.08 V 125 °C)
 
 From `make liberty` (ngspice on the Magic R+C netlist; method in the README). Delays at the middle table point (CLK slew 0.12 ns, load 6 fF), kit thresholds (50 % delay, 20/80 % transition).
 
@@ -34,16 +34,16 @@ From `make liberty` (ngspice on the Magic R+C netlist; method in the README). De
 
 Both dividers after Magic R+C extraction on the same bench: a square clock with edges of min(5 % T, 20 ps), 2 fF on Q; tspc_dff measures as tspc_div2 (the same flop).
 
-| divider | corner | f_max (GHz) | lowest toggle rate (kHz) | energy per output cycle (fJ, at) | leakage (nW) |
-|---|---|---|---|---|---|
-| **tspc_div2** | tt (typ_1p20V_25C) | 6.20 | <= 10 | 51.0 at 2 GHz | 9.69 |
-| **tspc_div2** | ss (slow_1p08V_125C) | 4.36 | 31.6 | 41.2 at 1 GHz | 12.12 |
-| kit `sg13g2_dfrbp_1`, QN → D | tt (typ_1p20V_25C) | 2.64 | none (static) | 137.3 at 2 GHz | 9.20 |
-| kit `sg13g2_dfrbp_1`, QN → D | ss (slow_1p08V_125C) | 1.62 | none (static) | 111.0 at 1 GHz | 13.99 |
+| divider | corner | f_max (GHz) | lowest toggle rate (kHz) | energy per output cycle (fJ, at) |
+|---|---|---|---|---|
+| **tspc_div2** | typ (typ_1p20V_25C) | 7.30 | <= 10 | 51.0 at 2 GHz |
+| **tspc_div2** | slow (slow_1p08V_125C) | 4.36 | 30.51 | 41.2 at 1 GHz |
+| kit `sg13g2_dfrbp_1`, QN → D | typ (typ_1p20V_25C) | 2.64 | none (static) | 137.3 at 2 GHz |
+| kit `sg13g2_dfrbp_1`, QN → D | slow (slow_1p08V_125C) | 1.62 | none (static) | 111.0 at 1 GHz |
 
-tspc_div2 against the kit flop: tt: 2.35 × the f_max, 0.37 × the energy, ss: 2.69 × the f_max, 0.37 × the energy.
+tspc_div2 against the kit flop: typ: 2.76 × the f_max (1.96 × the highest toggle rate on the shared sine bench), 0.37 × the energy; slow: 2.69 × the f_max (2.14 × the highest toggle rate on the shared sine bench), 0.37 × the energy.
 
-Plots of the divider built from this flop (`tspc_div2`, shared bench): [sensitivity tt](../../build/report/sensitivity_tt.png), [sensitivity ss](../../build/report/sensitivity_ss.png), [transient](../../build/report/transient_tspc_div2.png).
+Plots of the divider built from this flop (`tspc_div2`, shared bench): [sensitivity typ](../../build/report/sensitivity_typ.png), [sensitivity slow](../../build/report/sensitivity_slow.png), [transient](../../build/report/transient_tspc_div2.png).
 
 ## Sizing (all l = 0.13 µm, one finger each)
 
@@ -60,7 +60,8 @@ Plots of the divider built from this flop (`tspc_div2`, shared bench): [sensitiv
 
 ## Caveats
 
-* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** clock frequency, set by leakage (table above, worst at 125 C); it lies far below any PLL reference rate, but a gated or stopped clock loses the state.
-* The leakage is our ngspice figure with the kit's PSP models; the kit flop measured the same way is in the table above (its own .lib states less).
+* Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** clock frequency, set by leakage: <= 10 kHz at typ (25 C), 30.51 kHz at slow (125 C) on the row bench ("<=": it still divides at the search's floor); it lies far below any PLL reference rate, but a gated or stopped clock loses the state.
+* Wired as a divider (`tspc_div2`, D fed from S3), it runs free with no clock swing: with CLK held at VDD/2 every stage conducts like an inverter, and the loop D → X → Y → S3 → D holds three inversions, a ring oscillator. Its output frequency, measured on the shared bench: 0.637 GHz at typ (CLK at 0.60 V), 0.34 GHz at slow (CLK at 0.54 V). A clock that idles at mid-rail (an AC-coupled VCO that stops, say) leaves a free-running output, not a silent one.
+* The leakage in the Liberty table is our ngspice figure with the kit's PSP models.
 * It powers up in either state (no reset); the Verilog model starts at Q = 0.
 * Setup/hold are pass/fail bisections (D captured or not, 8 ps resolution), not a 10 % push-out criterion.
