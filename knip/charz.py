@@ -10,7 +10,7 @@ extractor of record), at the spec's default corners (typ, slow; others on reques
 * supply current, power, output swing, clock-to-Q delay and energy per output cycle at a stated point;
 * area from the prBoundary; a time-step check (the stated point and the toggle rate rerun at half the step).
 
-Results go to build/char/<rival>/<corner>.json (and the waveform at the highest toggle rate);
+Results go to build/char/<rival>/<corner>.json;
 knip.measurements gathers them into reports/measurements.json."""
 from __future__ import annotations
 
@@ -20,10 +20,9 @@ import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 
-from . import catalog, divbench as B, extract, kit, layout, sim
+from . import catalog, divbench as B, extract, kit, layout, sim, spec
 from .kit import BUILD
 from .netlist import subckt_ports
 from .views import boundary
@@ -191,11 +190,12 @@ def characterise(name: str, corner_name: str) -> dict:
         curve = B.sensitivity_curve(dut, c, work, grid, A_LO, r.a_max, CURVE_RESOLUTION, progress)
         osc = so.result()
 
-    band = _band(curve, 0.2, lambda f: divides(f, 0.2))
-    if band:       # refine both edges of the 200 mV band between grid points
+    sense = spec.checks()["sensitivity_point_mv"] / 1e3        # the band's amplitude, 200 mV
+    band = _band(curve, sense, lambda f: divides(f, sense))
+    if band:       # refine both edges of the band between grid points
         below, above = [f for f in grid if f < band[0]], [f for f in grid if f > band[1]]
-        band = (B.rate_edge(dut, c, work, 0.2, band[0], below[-1]).f_hz if below else band[0],
-                B.rate_edge(dut, c, work, 0.2, band[1], above[0]).f_hz if above else band[1])
+        band = (B.rate_edge(dut, c, work, sense, band[0], below[-1]).f_hz if below else band[0],
+                B.rate_edge(dut, c, work, sense, band[1], above[0]).f_hz if above else band[1])
     passing = [f for f, a in curve if a is not None and a <= r.toggle_amp]
     # the highest toggle rate, walked from the highest grid point that divides at the stated amplitude
     start = next((f for f in sorted(passing, reverse=True) if divides(f, r.toggle_amp)), None)

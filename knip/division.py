@@ -18,7 +18,6 @@ Rising crossings are counted with hysteresis (armed below -HYSTERESIS x floor), 
 one crossing, not three."""
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 
 import numpy as np

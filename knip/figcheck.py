@@ -14,7 +14,7 @@ edge.
 | i_ma, p_mw, swing_v, swing_se_v, delay_ps, energy_fj | the stated point rerun at half the step, within 5 % |
 | area_um2 | the prBoundary of the GDS, read back with KLayout |
 | conditions, ratios | supply, common mode, corner sections and temperature from the spec; ratios from the checked figures |
-| row_* (square-clock row bench) | toggle as above; lowest rate: divides at 1.05x, not at 0.90x (a floor: divides there); energy at a step of a quarter, within 5 % |
+| row_* (square-clock row bench) | toggle as above; lowest rate: divides at 1.05x, not at 0.90x (a floor: divides there); energy at a time step capped at T/400, within 5 % |
 
 `check(data)` returns one Finding per check; a figure that no check covers is itself a failing finding."""
 from __future__ import annotations
@@ -22,7 +22,6 @@ from __future__ import annotations
 import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import charz, division, divbench as B, kit, liberty, measurements as M, rowbench, sim, spec
 from .kit import BUILD
@@ -49,7 +48,7 @@ def _within(value: float, target: float, tol: float) -> bool:
     return abs(value - target) <= tol * abs(target)
 
 
-class _Rival:
+class RivalChecks:
     """Bracket checks of one rival at one corner, on its extracted netlist."""
 
     def __init__(self, name: str, corner: str, figures: dict):
@@ -194,7 +193,7 @@ class _Rival:
         return out
 
 
-def _gds_area_um2(cell: str) -> float:
+def gds_area_um2(cell: str) -> float:
     """Area inside the prBoundary of a cell's GDS, read with KLayout (the kit flop from the kit's GDS)."""
     import klayout.db as kdb
     from . import catalog, layout
@@ -211,7 +210,7 @@ def _gds_area_um2(cell: str) -> float:
     return box.width() * box.height() * ly.dbu ** 2
 
 
-def _ratios(data: dict) -> list[Finding]:
+def ratio_findings(data: dict) -> list[Finding]:
     """toggle_ratio_to_baseline, ghz_per_mw and the row bench's ratio from the figures they divide."""
     base = spec.baseline()["name"]
     out = []
@@ -231,7 +230,7 @@ def _ratios(data: dict) -> list[Finding]:
     return out
 
 
-def _row(name: str, corner: str, f: dict) -> list[Finding]:
+def row_findings(name: str, corner: str, f: dict) -> list[Finding]:
     """The square-clock row bench's figures of one divider."""
     pvt, energy_hz = rowbench.CORNERS[corner]
     dut = rowbench.duts()[name]
@@ -282,13 +281,13 @@ def check(data: dict) -> list[Finding]:
     def run(job) -> list[Finding]:
         cell, corner, kind = job
         f = groups[(cell, corner)]
-        return _row(cell, corner, f) if kind == "row" else getattr(_Rival(cell, corner, f), kind)()
+        return row_findings(cell, corner, f) if kind == "row" else getattr(RivalChecks(cell, corner, f), kind)()
 
     with ThreadPoolExecutor(max_workers=max(1, kit.job_slots())) as pool:     # the job slots bound ngspice
         found = [x for batch in pool.map(run, jobs) for x in batch]
-        areas = dict(zip(cells, pool.map(_gds_area_um2, cells)))
+        areas = dict(zip(cells, pool.map(gds_area_um2, cells)))
     for cell, corner in rivals:
-        found += _Rival(cell, corner, groups[(cell, corner)]).conditions(areas[charz.rival(cell).cell])
-    found += _ratios(data)
+        found += RivalChecks(cell, corner, groups[(cell, corner)]).conditions(areas[charz.rival(cell).cell])
+    found += ratio_findings(data)
     looked = {x.key for x in found}
     return found + [Finding(k, False, "no check covers this figure") for k in data if k not in looked]

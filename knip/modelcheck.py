@@ -18,7 +18,6 @@ from pathlib import Path
 import numpy as np
 
 from . import divbench as B, kit, sim
-from .netlist import subckt_ports
 
 SAMPLE_AT = 0.9          # fraction of the period after each rising clock edge
 

@@ -15,7 +15,7 @@ def figures(cell, corner):
 def failed(cell, corner, kind, **changes):
     """The findings of one kind of check on the committed figures with `changes`, keyed by quantity."""
     f = dict(figures(cell, corner), **changes)
-    found = getattr(figcheck._Rival(cell, corner, f), kind)()
+    found = getattr(figcheck.RivalChecks(cell, corner, f), kind)()
     return {M.split(x.key)[2] for x in found if not x.ok}
 
 
@@ -113,8 +113,8 @@ def test_typ_and_slow_currents_exchanged_fail():
 
 def test_an_area_doubled_fails():
     f = figures("tspc_div2", "typ")
-    found = figcheck._Rival("tspc_div2", "typ", dict(f, area_um2=2 * f["area_um2"])).conditions(
-        figcheck._gds_area_um2("tspc_div2"))
+    found = figcheck.RivalChecks("tspc_div2", "typ", dict(f, area_um2=2 * f["area_um2"])).conditions(
+        figcheck.gds_area_um2("tspc_div2"))
     assert [x for x in found if x.key.endswith(".area_um2") and not x.ok]
 
 
@@ -125,12 +125,12 @@ def test_a_row_bench_figure_doubled_or_halved_fails(quantity, scale):
     f = figures("tspc_div2", "slow")
     assert f[quantity], quantity
     changed = dict(f, **{quantity: f[quantity] * scale, "row_fmin_on_floor": False})
-    found = figcheck._row("tspc_div2", "slow", changed)
+    found = figcheck.row_findings("tspc_div2", "slow", changed)
     assert [x for x in found if x.key.endswith(quantity) and not x.ok]
 
 
 def test_a_ratio_doubled_fails():
     data = M.load()
     k = "tspc_div2.typ.toggle_ratio_to_baseline"
-    found = figcheck._ratios(dict(data, **{k: 2 * data[k]}))
+    found = figcheck.ratio_findings(dict(data, **{k: 2 * data[k]}))
     assert [x for x in found if x.key == k and not x.ok]

@@ -37,7 +37,7 @@ from .. import measurements, primitives as prim, sim
 from ..layout import Placement, Rect, bbox, place, port, rect, snap_down, snap_up
 from ..rules import grid_um, layer, rule
 from ..template import TEMPLATE as T, signal_pin, slice_frame
-from ..wiring import via12, via12_m2_vertical, wire
+from ..wiring import via12, wire
 
 
 @dataclass(frozen=True)
