@@ -29,6 +29,8 @@ def test_divider_follows_its_model(name, corner_name, corner, build_dir):
     assert s == m or s == [1 - b for b in m], f"{name} {corner_name}: circuit {s} model {m}"
     assert len(set(s)) == 2, f"{name} {corner_name} does not toggle: {s}"
     w = B.simulate(dut, corner, work, f, r.check_amp, cycles=CYCLES)
+    verdict = B.divides(w, f, r.vdd * corner.vdd_scale)
+    assert verdict, f"{name} {corner_name}: {verdict.reason} {verdict.detail}"
     problem = modelcheck.edge_problem(w, f, _model(r.cell), r.vdd * corner.vdd_scale)
     assert problem is None, f"{name} {corner_name}: {problem}"
     if r.family in ("cml", "ecl"):   # current-mode and HBT dividers state their swing

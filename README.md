@@ -387,18 +387,21 @@ LEF/GDS/typ/slow Liberty as ADDITIONAL_*, our cells in DONT_USE_CELLS, die 150 Ã
 ## CI and its time
 
 `.ci/run` runs `make test` on a clean clone (fresh `.venv` and `.venv-kpex`, every cell rebuilt,
-signed off, extracted and characterised from source; nothing cached is committed) with one pytest
-worker per core (`nproc`, so `taskset` limits it too); `tests/conftest.py` prints the time of each
-stage (test module) at the end. Measured on this machine:
+signed off and extracted from source; nothing cached is committed) with one pytest worker per core
+(`nproc`, so `taskset` limits it too); `tests/conftest.py` prints the time of each stage (test module:
+its tests' set-up, call and tear-down summed) at the end. CI checks the committed figures
+(`tests/test_figures.py`, `tests/test_figcheck_cases.py`) instead of regenerating the characterisation,
+which stays in `make characterise` (289 s on 8 cores, beside a `make liberty` of 6 min). Every ngspice run
+has one thread (`set num_threads=1` in every deck): ngspice's default of two OpenMP threads gained no
+wall time on these netlists and doubled the CPU each run took from the job slots. Measured on this
+machine, clean clone, empty HOME:
 
 | cores | wall time | result | longest stages |
 |---|---|---|---|
-| 8 (idle) | 31.2 min (1869 s, of which set-up 70 s) | 200 passed | test_liberty_current 1773 s, test_comparison 1772 s, test_models 1396 s, test_tspc_speed 820 s, test_cml_faults 472 s, test_cml_cells 407 s |
-| 6 (`taskset -c 2-7`, the two-core run beside it) | 52.2 min (3134 s) | 201 passed | test_liberty_current 3028 s, test_comparison 2946 s, test_models 1504 s, test_tspc_speed 1387 s |
-| 2 (`taskset -c 0,1`) | not finished after 2 h 40 min (stopped for the session's end) | 59 of 200 passed, none failed | both workers still in the characterisation of the five rivals (test_comparison) and the Liberty re-characterisation |
+| 8 | 4.3 min (259 s, of which set-up 41 s) | 370 passed | test_figures 216 s, test_liberty_current 199 s, test_figcheck_cases 191 s, test_block 105 s, test_cml_cells 98 s, test_models 89 s, test_gallery 79 s, test_harness_faults 73 s |
+| 2 (`taskset -c 0,1`) | 14.3 min (859 s, of which set-up 48 s) | 370 passed | test_figures 437 s, test_liberty_current 335 s, test_figcheck_cases 217 s, test_block 114 s, test_cml_cells 64 s, test_slice_array 58 s, test_ecl_headroom 55 s |
 
-The three long stages are the work itself: a full Liberty re-characterisation of both row cells at
-both corners compared with the committed files, the characterisation of all five rivals at tt and
-ss behind `reports/comparison.md`, and the model-against-extracted-netlist checks of every cell at
-both corners. They share the job slots, so more cores shorten them almost in proportion; on two
-cores CI does not fit the hour (the 8-core budget of the mission is met with half an hour to spare).
+The long stages are the work itself: every figure of `reports/measurements.json` checked by runs of its
+own, the just-past cases of each kind of check, and a full Liberty re-characterisation of both row cells
+at both corners compared with the committed files. Before the figure checks replaced the regeneration
+and ngspice ran one thread, CI took 31 min on 8 cores and did not finish on 2 in 2 h 40 min.
