@@ -69,7 +69,7 @@ def test_missing_pdk_root_is_a_clear_error(monkeypatch):
 
 
 def test_pdk_is_forced_whatever_the_shell_says(monkeypatch):
-    monkeypatch.setenv("PDK", "sky130A")
+    monkeypatch.setenv("PDK", "nokit")
     kit.force_pdk_env()
     assert __import__("os").environ["PDK"] == "ihp-sg13g2"
 
