@@ -180,7 +180,6 @@ def characterise(name: str, corner_name: str) -> dict:
     vdd = r.vdd * c.vdd_scale
     t0 = time.perf_counter()
     grid = [f * 1e9 for f in r.grid_ghz]
-    divides = lambda f, a, floor=B.SWING_FLOOR: B.divides(B.simulate(dut, c, work, f, a), f, vdd, floor)
 
     # the curve is one chain (each frequency's search starts from the last threshold); rival-corners
     # run side by side, and the self-oscillation run beside the chain
@@ -191,14 +190,14 @@ def characterise(name: str, corner_name: str) -> dict:
         osc = so.result()
 
     sense = spec.checks()["sensitivity_point_mv"] / 1e3        # the band's amplitude, 200 mV
-    band = _band(curve, sense, lambda f: divides(f, sense))
+    band = _band(curve, sense, lambda f: B.run_verdict(dut, c, work, f, sense))
     if band:       # refine both edges of the band between grid points
         below, above = [f for f in grid if f < band[0]], [f for f in grid if f > band[1]]
         band = (B.rate_edge(dut, c, work, sense, band[0], below[-1]).f_hz if below else band[0],
                 B.rate_edge(dut, c, work, sense, band[1], above[0]).f_hz if above else band[1])
     passing = [f for f, a in curve if a is not None and a <= r.toggle_amp]
     # the highest toggle rate, walked from the highest grid point that divides at the stated amplitude
-    start = next((f for f in sorted(passing, reverse=True) if divides(f, r.toggle_amp)), None)
+    start = next((f for f in sorted(passing, reverse=True) if B.run_verdict(dut, c, work, f, r.toggle_amp)), None)
     toggle = division_limit = 0.0
     limit = "none"
     if start:
@@ -229,8 +228,7 @@ def characterise(name: str, corner_name: str) -> dict:
         "i_ma": round(point.i_vdd * 1e3, 4), "p_mw": round(p_w * 1e3, 4),
         "swing_se_v": round(swing_se, 4), "swing_v": round(swing_diff, 4),
         "delay_ps": None if delay is None else round(delay * 1e12, 2),
-        # supply energy per output cycle (two input periods) at the stated point
-        "energy_fj": round(p_w * 2 / f_ref * 1e15, 2),
+        "energy_fj": round(B.energy_per_output_cycle_fj(point, f_ref, vdd), 2),
         "self_osc_ghz": None if osc.f_hz is None else round(osc.f_hz / 1e9, 4), "self_osc_sense": "output",
         "self_osc_bound_ghz": round(osc.bound_hz / 1e9, 4),
         "toggle_ghz": round(toggle / 1e9, 3), "toggle_amp_v": r.toggle_amp, "toggle_limit": limit,

@@ -160,6 +160,11 @@ def swing(w: Wave, f_hz: float) -> tuple[float, float]:
     return float(np.ptp(w.q_se[m])), float(np.ptp(w.q[m]))
 
 
+def energy_per_output_cycle_fj(w: Wave, f_hz: float, vdd: float) -> float:
+    """Supply energy per output cycle (two input periods) of a run, from its average supply current."""
+    return w.i_vdd * vdd * 2 / f_hz * 1e15
+
+
 class Progress:
     def __init__(self, what: str, total: int):
         self.what, self.total, self.done, self.t0 = what, total, 0, time.perf_counter()
@@ -179,9 +184,14 @@ def _edge(passes, good: float, bad: float, resolution: float) -> float:
     return good
 
 
+def run_verdict(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, amp: float,
+                floor: float = SWING_FLOOR) -> division.Verdict:
+    """One bench run at f_hz and amp, judged with a swing floor of floor x the corner's supply."""
+    return divides(simulate(dut, corner, workdir, f_hz, amp), f_hz, dut.vdd * corner.vdd_scale, floor)
+
+
 def _divides_at(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, floor: float = SWING_FLOOR):
-    vdd = dut.vdd * corner.vdd_scale
-    return lambda f: divides(simulate(dut, corner, workdir, f, amp), f, vdd, floor)
+    return lambda f: run_verdict(dut, corner, workdir, f, amp, floor)
 
 
 @dataclass(frozen=True)
@@ -221,7 +231,7 @@ def min_amplitude(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, a_lo
     With a guess (the threshold at a neighbouring frequency) the bracket grows from it by factors of
     (1 + resolution), squared at each step, before the bisection: two runs where the curve is flat."""
     vdd = dut.vdd * corner.vdd_scale
-    ok = lambda a: bool(divides(simulate(dut, corner, workdir, f_hz, a), f_hz, vdd))
+    ok = lambda a: bool(run_verdict(dut, corner, workdir, f_hz, a))
     if guess is None or not a_lo < guess < a_hi:
         if not ok(a_hi):
             return None

@@ -62,8 +62,7 @@ class RivalChecks:
         return M.key(self.name, self.corner, q)
 
     def verdict(self, f_ghz: float, amp: float, floor: float = B.SWING_FLOOR) -> division.Verdict:
-        f = f_ghz * 1e9
-        return B.divides(B.simulate(self.dut, self.c, self.work, f, amp), f, self.vdd, floor)
+        return B.run_verdict(self.dut, self.c, self.work, f_ghz * 1e9, amp, floor)
 
     def runs(self, q: str, checks: list[tuple[float, float, bool, float]]) -> Finding:
         """Each (GHz, amplitude, must divide, floor) run; the finding fails on the first that disagrees."""
@@ -160,7 +159,7 @@ class RivalChecks:
         swing_se, swing_diff = B.swing(w, f)
         p_mw = w.i_vdd * self.vdd * 1e3
         found = {"i_ma": w.i_vdd * 1e3, "p_mw": p_mw, "swing_se_v": swing_se, "swing_v": swing_diff,
-                 "energy_fj": p_mw * 1e-3 * 2 / f * 1e15}
+                 "energy_fj": B.energy_per_output_cycle_fj(w, f, self.vdd)}
         out = [Finding(self.key(q), _within(v, self.f[q], POINT_TOLERANCE),
                        f"stated {self.f[q]}, {v:.4g} at {f / 1e9:g} GHz, half the step") for q, v in found.items()]
         if self.f["delay_ps"] is None:
