@@ -16,18 +16,14 @@ from __future__ import annotations
 
 import json
 import math
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-
-from . import catalog, divbench as B, extract, kit, layout, sim, spec
+from . import bench, catalog, divbench as B, kit, sim, spec
 from .kit import BUILD
-from .netlist import subckt_ports
 from .views import boundary
 
-EXTRACTOR = "Magic R+C (kit magicrc, ext2spice with extresist)"
 A_LO = 0.01
 
 
@@ -46,7 +42,7 @@ class Rival:
     check_ghz: float = 2.0       # a stated operating point for the model/swing checks of CI
     check_amp: float = 0.6
     stated_swing_v: float | None = None  # smallest Q-QB p-p swing stated there (current-mode and HBT rivals)
-    max_step_s: float | None = None    # divbench.Dut.max_step_s
+    max_step_s: float | None = None    # bench.Dut.max_step_s
     so_run_ns: float = 20.0      # self-oscillation run: states none above division.SO_PERIODS / (half of it)
     so_step_s: float = 1.25e-12
 
@@ -66,7 +62,6 @@ CMOS_MAX_STEP_S = 10e-12
 # tspc_div2 with its clock held at VDD/2 oscillates near 0.34 GHz at slow: 200 ns (a 100 ns window) sees
 # anything from 0.2 GHz up
 CMOS_SO_RUN_NS = 200.0
-KIT_BASELINE = "sg13g2_dfrbp_1"
 RIVALS = {
     # stated: Q-QB at least 0.6 V p-p at 2 GHz from a 600 mV input, enough to switch the next CML pair fully
     "cml_div2_tail": Rival("cml_div2_tail", "cml", "cml_div2_tail", CML_PINS, ck_dc=0.8, bias_cell="bias_vb",
@@ -75,7 +70,7 @@ RIVALS = {
     # CMOS rivals take a single-ended clock around VDD/2; their stated amplitude is rail to rail
     "tspc_div2": Rival("tspc_div2", "cmos", "tspc_div2", CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6, grid_ghz=CMOS_GRID,
                        check_ghz=1.0, max_step_s=CMOS_MAX_STEP_S, so_run_ns=CMOS_SO_RUN_NS, so_step_s=CMOS_MAX_STEP_S),
-    "dfrbp_div2": Rival("dfrbp_div2", "cmos", KIT_BASELINE, CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6,
+    "dfrbp_div2": Rival("dfrbp_div2", "cmos", bench.KIT_FLOP, CMOS_PINS, ck_dc=0.6, toggle_amp=0.6, a_max=0.6,
                         grid_ghz=CMOS_GRID, max_step_s=CMOS_MAX_STEP_S, so_run_ns=CMOS_SO_RUN_NS, so_step_s=CMOS_MAX_STEP_S),
 }
 
@@ -101,41 +96,9 @@ def rival(name: str) -> Rival:
     return RIVALS[name]
 
 
-_EXTRACT_LOCK = threading.Lock()
-_EXTRACTED: dict[str, tuple[str, str]] = {}
-
-
-def extracted(cell: str) -> tuple[str, str]:
-    """extract_cell, once per cell and process (corners characterised in parallel share it), one process at a time."""
-    with _EXTRACT_LOCK:
-        if cell not in _EXTRACTED:
-            # other test workers extract into the same folder
-            with kit.file_lock(BUILD / "char" / "extract" / f"{cell}.lock"):
-                _EXTRACTED[cell] = extract_cell(cell)
-        return _EXTRACTED[cell]
-
-
-def extract_cell(cell: str) -> tuple[str, str]:
-    """(netlist text, subcircuit name) of a cell after Magic R+C extraction: our cells built fresh from
-    source; the kit's sg13g2_dfrbp_1 read as it is from the kit GDS and wrapped as a ÷2 (QN to D,
-    RESET_B high) with our pin names."""
-    if cell == KIT_BASELINE:
-        gds = kit.kit_file("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
-        rc = extract.magic(gds, cell, BUILD / "char" / "extract" / cell)["rc"].read_text()
-        wiring = {"D": "QB", "Q_N": "QB", "RESET_B": "VDD"}
-        ports = subckt_ports(rc, cell)
-        wrapper = f".subckt dfrbp_div2 CLK Q QB VDD VSS\nXk {' '.join(wiring.get(p, p) for p in ports)} {cell}\n.ends\n"
-        return rc + wrapper, "dfrbp_div2"
-    e = catalog.entry(cell)
-    gds = BUILD / "char" / "gds" / f"{cell}.gds"
-    layout.write_gds(e.build(), gds)
-    out = extract.magic(gds, cell, BUILD / "char" / "extract" / cell)
-    return out["rc"].read_text(), cell
-
-
 def area_um2(cell: str) -> float:
     """Area inside the prBoundary (our cells from source, the kit cell from its GDS)."""
-    if cell == KIT_BASELINE:
+    if cell == bench.KIT_FLOP:
         import gdstk
         lib = gdstk.read_gds(str(kit.kit_file("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")))
         built = next(c for c in lib.cells if c.name == cell)
@@ -145,18 +108,20 @@ def area_um2(cell: str) -> float:
     return round((x1 - x0) * (y1 - y0), 3)
 
 
-def dut_of(r: Rival) -> B.Dut:
-    net, sub = extracted(r.cell)
+def dut_of(r: Rival) -> bench.Dut:
+    """The rival's extracted netlist (the kit baseline's flop wired as a divide-by-2) on the divider benches."""
+    divider = bench.kit_divider() if r.cell == bench.KIT_FLOP else bench.extracted(r.cell)
     bias = None
     if r.bias_cell:
-        bnet, bsub = extracted(r.bias_cell)
-        bias = (bnet, bsub, {"VDD": "VDD", "VSS": "VSS", "VB": "VB"})
+        b = bench.extracted(r.bias_cell)
+        bias = (b.netlist, b.subckt, {"VDD": "VDD", "VSS": "VSS", "VB": "VB"})
     pins = dict(r.pins)
     ties = {}
     if "VB" in pins and not r.bias_cell:      # the pseudo-differential latch's VB is a feed-through
         ties[pins.pop("VB")] = "VSS"
-    return B.Dut(r.name, net, sub, pins, vdd=r.vdd, ck_dc=r.ck_dc, differential=r.differential, bias=bias,
-                 ties=ties, extractor=EXTRACTOR, max_step_s=r.max_step_s)
+    return bench.Dut(r.name, divider.netlist, divider.subckt, pins, vdd=r.vdd, ck_dc=r.ck_dc,
+                     differential=r.differential, bias=bias, ties=ties, extractor=divider.extractor,
+                     max_step_s=r.max_step_s)
 
 
 CURVE_RESOLUTION = 0.15         # of the sensitivity curve's amplitudes
@@ -219,13 +184,13 @@ def characterise(name: str, corner_name: str) -> dict:
     delay_half = B.clock_to_q_s(point_half, f_ref, vdd) if ok_ref_half else None
     fast = B.simulate(dut, c, work, toggle, r.toggle_amp) if toggle else None
     fast_half = B.simulate(dut, c, work, toggle, r.toggle_amp, step_scale=0.5) if toggle else None
-    p_w = point.i_vdd * vdd
+    p_w = point.i_vdd_avg * vdd
     result = {
-        "rival": name, "family": r.family, "corner": corner_name, "extractor": EXTRACTOR,
+        "rival": name, "family": r.family, "corner": corner_name, "extractor": dut.extractor,
         "corner_libs": f"{c.mos} / {c.hbt} / {c.res}", "temp_c": c.temp_c,
         "vdd_v": round(vdd, 4), "ck_dc_v": round(r.ck_dc * c.vdd_scale, 4),
         "point_ghz": round(f_ref / 1e9, 3), "point_amp_v": r.toggle_amp,
-        "i_ma": round(point.i_vdd * 1e3, 4), "p_mw": round(p_w * 1e3, 4),
+        "i_ma": round(point.i_vdd_avg * 1e3, 4), "p_mw": round(p_w * 1e3, 4),
         "swing_se_v": round(swing_se, 4), "swing_v": round(swing_diff, 4),
         "delay_ps": None if delay is None else round(delay * 1e12, 2),
         "energy_fj": round(B.energy_per_output_cycle_fj(point, f_ref, vdd), 2),
@@ -240,7 +205,7 @@ def characterise(name: str, corner_name: str) -> dict:
         "curve": [[round(f / 1e9, 3), None if a is None else round(a, 4)] for f, a in curve],
         "area_um2": area_um2(r.cell),
         "timestep_check": {"swing_se_v": [round(swing_se, 4), round(sw_half[0], 4)],
-                           "i_ma": [round(point.i_vdd * 1e3, 4), round(point_half.i_vdd * 1e3, 4)],
+                           "i_ma": [round(point.i_vdd_avg * 1e3, 4), round(point_half.i_vdd_avg * 1e3, 4)],
                            "delay_ps": [None if d is None else round(d * 1e12, 2) for d in (delay, delay_half)],
                            "divides": [bool(ok_ref), bool(ok_ref_half)],
                            "divides_at_toggle": [bool(toggle) and bool(B.divides(x, toggle, vdd)) for x in (fast, fast_half)]},

@@ -1,8 +1,8 @@
 """Divide-by-2 benches shared by every rival (CML, ECL, TSPC, the kit's dfrbp_1 baseline).
 
-A DUT is a netlist with a subcircuit and a pin map. Differential DUTs take CK/CKB around a common mode
-with a differential peak amplitude A (CK - CKB = A sin wt) and give Q/QB; single-ended DUTs take CLK
-= Vdc + A sin wt and give Q. Each output carries a fixed load capacitance. Whether a run divides is
+A DUT (knip.bench.Dut) is a netlist with a subcircuit and a pin map. Differential DUTs take CK/CKB around
+a common mode with a differential peak amplitude A (CK - CKB = A sin wt) and give Q/QB; single-ended DUTs
+take CLK = Vdc + A sin wt and give Q. Each output carries a fixed load capacitance. Whether a run divides is
 knip.division's decision, on its counted periods after its settling ones."""
 from __future__ import annotations
 
@@ -11,12 +11,12 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import division, kit, sim
+from . import bench, division, kit, sim
 from .netlist import subckt_ports
 
 # a real swing, what a next stage takes: the figures' floor; and the smallest swing the decision still
@@ -32,44 +32,10 @@ LOAD_F = 5e-15
 KICK_A = 100e-6
 
 
-@dataclass(frozen=True)
-class Dut:
-    name: str
-    netlist: str                    # text holding `subckt` (and anything it calls)
-    subckt: str
-    pins: dict[str, str]            # role -> subckt pin: CK, CKB | CLK ; Q, QB ; VDD, VSS ; VB ; others tied via `ties`
-    vdd: float = 1.2
-    ck_dc: float = 0.9              # common mode (diff) or DC level (single)
-    differential: bool = True
-    bias: tuple[str, str, dict[str, str]] | None = None    # (netlist, subckt, pin map) making VB from VDD
-    ties: dict[str, str] = field(default_factory=dict)     # other subckt pin -> "VDD" / "VSS"
-    extractor: str = "schematic"
-    max_step_s: float | None = None  # a cap on the time step where period / STEPS_PER_PERIOD is too coarse
-
-
-@dataclass
-class Wave:
-    t: np.ndarray
-    q: np.ndarray            # Q (single) or Q - QB (differential)
-    q_se: np.ndarray         # Q alone
-    i_vdd: float             # average supply current, A
-
-
-def _deck(dut: Dut, corner: sim.Corner, f_hz: float | None, amp: float, cycles: int, step_s: float,
+def _deck(dut: bench.Dut, corner: sim.Corner, f_hz: float | None, amp: float, cycles: int, step_s: float,
           out: str) -> str:
     vdd = dut.vdd * corner.vdd_scale
-    ports = subckt_ports(dut.netlist, dut.subckt)
-    role_of = {pin: role for role, pin in dut.pins.items()}
-    nodes = []
-    for p in ports:
-        role = role_of.get(p)
-        if role is None:
-            tie = dut.ties.get(p)
-            if tie is None:
-                raise ValueError(f"{dut.name}: pin {p} of {dut.subckt} has no role and no tie")
-            nodes.append({"VDD": "vdd", "VSS": "0"}[tie])
-        else:
-            nodes.append({"VSS": "0", "VDD": "vdd"}.get(role, role.lower()))
+    nodes = [{"VSS": "0", "VDD": "vdd"}.get(role, role.lower()) for role in dut.ports]
     period = 1 / (f_hz or NO_INPUT_HZ)
     t_stop = cycles * period
     ck_dc = dut.ck_dc * corner.vdd_scale
@@ -100,7 +66,7 @@ def _deck(dut: Dut, corner: sim.Corner, f_hz: float | None, amp: float, cycles: 
                     method="trap", klu=True)
 
 
-def step_s(dut: Dut, f_hz: float | None) -> float:
+def step_s(dut: bench.Dut, f_hz: float | None) -> float:
     """The bench's time step: STEPS_PER_PERIOD per input period (NO_INPUT_HZ's with no input), capped by
     the DUT's max_step_s."""
     return min(1 / (f_hz or NO_INPUT_HZ) / STEPS_PER_PERIOD, dut.max_step_s or math.inf)
@@ -112,9 +78,9 @@ def step_s(dut: Dut, f_hz: float | None) -> float:
 STEP_HALVINGS = 2
 
 
-def simulate(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float | None, amp: float, *,
+def simulate(dut: bench.Dut, corner: sim.Corner, workdir: Path, f_hz: float | None, amp: float, *,
              step_scale: float = 1.0, cycles: int = division.SETTLE_CYCLES + division.COUNT_CYCLES + 1,
-             step: float | None = None, halvings_left: int = STEP_HALVINGS) -> Wave:
+             step: float | None = None, halvings_left: int = STEP_HALVINGS) -> bench.Wave:
     """One transient: input at f_hz (None: no input swing, for self-oscillation; cycles then count
     NO_INPUT_HZ periods) and amplitude amp, at the bench's step (or `step`) times step_scale."""
     step = (step or step_s(dut, f_hz)) * step_scale
@@ -128,41 +94,44 @@ def simulate(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float | None, am
             raise
         return simulate(dut, corner, workdir, f_hz, amp, cycles=cycles, step=step / 2,
                         halvings_left=halvings_left - 1)
-    cols = sim.read_wrdata(work / "wave.txt")
-    names = list(cols)
-    t, q = cols[names[0]], cols[names[1]]
-    qb = cols[names[2]] if "QB" in dut.pins else None
-    i_avg = abs(sim.measurements(log, ["iavg"])["iavg"])
-    return Wave(t, q - qb if qb is not None else q - dut.vdd * corner.vdd_scale / 2, q, i_avg)
+    return read_wave(dut, corner, work, log)
 
 
-def divides(w: Wave, f_hz: float, vdd: float, floor: float = SWING_FLOOR) -> division.Verdict:
+def read_wave(dut: bench.Dut, corner: sim.Corner, work: Path, log: str) -> bench.Wave:
+    """The Wave of the bench's run in `work`, whose log is `log`: Q (and QB) and the average supply current."""
+    t, q, *qb = sim.read_wrdata(work / "wave.txt").values()     # the deck writes v(q) (and v(qb))
+    v = {"Q": q, "QB": qb[0]} if "QB" in dut.pins else {"Q": q}
+    return bench.Wave(t, v, dut.vdd * corner.vdd_scale, i_vdd_avg=abs(sim.measurements(log, ["iavg"])["iavg"]))
+
+
+def divides(w: bench.Wave, f_hz: float, vdd: float, floor: float = SWING_FLOOR) -> division.Verdict:
     """knip.division's verdict on the last division.COUNT_CYCLES periods, with a swing floor of floor x vdd."""
     return division.judge(w.t, w.q, f_hz, floor_v=floor * vdd, count_cycles=division.COUNT_CYCLES)
 
 
-def self_oscillation(dut: Dut, corner: sim.Corner, workdir: Path, run_s: float, step: float) -> division.Oscillation:
+def self_oscillation(dut: bench.Dut, corner: sim.Corner, workdir: Path, run_s: float,
+                     step: float) -> division.Oscillation:
     """The output with the clock held at its common mode (DC level) for run_s; judged on the second half."""
     w = simulate(dut, corner, workdir, None, 0.0, cycles=round(run_s * NO_INPUT_HZ), step=step)
     return division.oscillation(w.t, w.q, dut.vdd * corner.vdd_scale, run_s / 2)
 
 
-def clock_to_q_s(w: Wave, f_hz: float, vdd: float) -> float:
+def clock_to_q_s(w: bench.Wave, f_hz: float, vdd: float) -> float:
     """Rising input crossing (at k / f_hz: the input is a sine of zero phase) to the output crossing that
     follows (knip.division.clock_to_q_s), over the measurement window."""
     return division.clock_to_q_s(w.t, w.q, f_hz, division.COUNT_CYCLES, division.HYSTERESIS * SWING_FLOOR * vdd)
 
 
-def swing(w: Wave, f_hz: float) -> tuple[float, float]:
+def swing(w: bench.Wave, f_hz: float) -> tuple[float, float]:
     """(single-ended peak-to-peak of Q, peak-to-peak of Q - QB) in the measurement window."""
     period = 1 / f_hz
     m = w.t >= w.t[-1] - division.COUNT_CYCLES * period
     return float(np.ptp(w.q_se[m])), float(np.ptp(w.q[m]))
 
 
-def energy_per_output_cycle_fj(w: Wave, f_hz: float, vdd: float) -> float:
+def energy_per_output_cycle_fj(w: bench.Wave, f_hz: float, vdd: float) -> float:
     """Supply energy per output cycle (two input periods) of a run, from its average supply current."""
-    return w.i_vdd * vdd * 2 / f_hz * 1e15
+    return w.i_vdd_avg * vdd * 2 / f_hz * 1e15
 
 
 class Progress:
@@ -184,13 +153,13 @@ def _edge(passes, good: float, bad: float, resolution: float) -> float:
     return good
 
 
-def run_verdict(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, amp: float,
+def run_verdict(dut: bench.Dut, corner: sim.Corner, workdir: Path, f_hz: float, amp: float,
                 floor: float = SWING_FLOOR) -> division.Verdict:
     """One bench run at f_hz and amp, judged with a swing floor of floor x the corner's supply."""
     return divides(simulate(dut, corner, workdir, f_hz, amp), f_hz, dut.vdd * corner.vdd_scale, floor)
 
 
-def _divides_at(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, floor: float = SWING_FLOOR):
+def _divides_at(dut: bench.Dut, corner: sim.Corner, workdir: Path, amp: float, floor: float = SWING_FLOOR):
     return lambda f: run_verdict(dut, corner, workdir, f, amp, floor)
 
 
@@ -200,7 +169,7 @@ class Edge:
     stop: division.Verdict | None   # the verdict one step past it (None: the walk reached its limit)
 
 
-def rate_edge(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, f_from: float, f_limit: float,
+def rate_edge(dut: bench.Dut, corner: sim.Corner, workdir: Path, amp: float, f_from: float, f_limit: float,
               step: float = 0.02, floor: float = SWING_FLOOR) -> Edge:
     """Walk from f_from, which must divide at amplitude amp, toward f_limit (up or down) in steps of
     `step`: the last frequency that divides before the first that does not, or f_limit. Near its edge a
@@ -224,7 +193,7 @@ def rate_edge(dut: Dut, corner: sim.Corner, workdir: Path, amp: float, f_from: f
         f = nxt
 
 
-def min_amplitude(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, a_lo: float, a_hi: float,
+def min_amplitude(dut: bench.Dut, corner: sim.Corner, workdir: Path, f_hz: float, a_lo: float, a_hi: float,
                   resolution: float = 0.1, guess: float | None = None) -> float | None:
     """Smallest amplitude in [a_lo, a_hi] that divides at f_hz; None if a_hi does not divide.
 
@@ -248,7 +217,7 @@ def min_amplitude(dut: Dut, corner: sim.Corner, workdir: Path, f_hz: float, a_lo
         probe, factor = nxt, factor * factor
 
 
-def sensitivity_curve(dut: Dut, corner: sim.Corner, workdir: Path, freqs_hz: list[float], a_lo: float,
+def sensitivity_curve(dut: bench.Dut, corner: sim.Corner, workdir: Path, freqs_hz: list[float], a_lo: float,
                       a_hi: float, resolution: float = 0.1, progress: "Progress | None" = None
                       ) -> list[tuple[float, float | None]]:
     """min_amplitude over ascending frequencies, each search started from the last threshold found."""

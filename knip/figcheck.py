@@ -14,16 +14,19 @@ edge.
 | i_ma, p_mw, swing_v, swing_se_v, delay_ps, energy_fj | the stated point rerun at half the step, within 5 % |
 | area_um2 | the prBoundary of the GDS, read back with KLayout |
 | conditions, ratios | supply, common mode, corner sections and temperature from the spec; ratios from the checked figures |
+| ci.<machine>.minutes, <cell>.<corner>.liberty_cpu_s (runs of the project itself) | a positive number, naming in <key>_commit a commit of the history (HEAD or an ancestor) |
 | row_* (square-clock row bench) | toggle as above; lowest rate: divides at 1.05x, not at 0.90x (a floor: divides there); energy at a time step capped at T/400, within 5 % |
 
 `check(data)` returns one Finding per check; a figure that no check covers is itself a failing finding."""
 from __future__ import annotations
 
 import math
+import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from . import charz, division, divbench as B, kit, libbench, measurements as M, rowbench, sim, spec
+from . import bench, charz, division, divbench as B, kit, libbench, measurements as M, rowbench, sim, spec
 from .kit import BUILD
 
 WORK = BUILD / "figcheck"
@@ -64,10 +67,16 @@ class RivalChecks:
     def verdict(self, f_ghz: float, amp: float, floor: float = B.SWING_FLOOR) -> division.Verdict:
         return B.run_verdict(self.dut, self.c, self.work, f_ghz * 1e9, amp, floor)
 
+    def steps(self, f_ghz: float) -> int:
+        """Time steps per input period of a bench run at f_ghz: its cost, as every run counts the same cycles."""
+        return round(1 / (f_ghz * 1e9 * B.step_s(self.dut, f_ghz * 1e9)))
+
     def runs(self, q: str, checks: list[tuple[float, float, bool, float]]) -> Finding:
-        """Each (GHz, amplitude, must divide, floor) run; the finding fails on the first that disagrees."""
+        """Each (GHz, amplitude, must divide, floor) run; the finding fails on the first that disagrees, and
+        needs every run to pass. The cheapest run goes first (runs of equal cost in the order given, the one
+        more likely to decide first), so a failing finding stops as early and as cheaply as it can."""
         told = []
-        for f_ghz, amp, want, floor in checks:
+        for f_ghz, amp, want, floor in sorted(checks, key=lambda run: self.steps(run[0])):
             v = self.verdict(f_ghz, amp, floor)
             told.append(f"{f_ghz:.4g} GHz {amp * 1e3:.0f} mV floor {floor:g}: {'divides' if v else v.reason}")
             if bool(v) != want:
@@ -91,12 +100,16 @@ class RivalChecks:
         if limit != "swing":
             return [Finding(self.key("toggle_limit"), False, f"unknown limit {limit!r}")]
         past = LIMIT_PAST * f
-        v_hi, v_lo = self.verdict(past, amp, hi), self.verdict(past, amp, lo)
+        if g > f:
+            v_hi, v_lo = self.verdict(past, amp, hi), self.verdict(past, amp, lo)     # one run, judged twice
+            limit_found = Finding(self.key("toggle_limit"), v_hi.reason == "swing" and bool(v_lo),
+                                  f"at {past:.4g} GHz: {v_hi.reason or 'divides'} at the swing floor, "
+                                  f"{'divides' if v_lo else v_lo.reason} at the smallest swing; division goes on to {g} GHz")
+        else:       # decided without the run: a swing limit is one that division goes on past
+            limit_found = Finding(self.key("toggle_limit"), False, f"division stops at {g} GHz, not past toggle_ghz {f} GHz")
         return [self.runs("toggle_ghz", [(TOGGLE_BELOW * f, amp, True, hi), (TOGGLE_ABOVE * f, amp, False, hi)]),
                 self.runs("toggle_division_ghz", [(TOGGLE_BELOW * g, amp, True, lo), (TOGGLE_ABOVE * g, amp, False, lo)]),
-                Finding(self.key("toggle_limit"), v_hi.reason == "swing" and bool(v_lo) and g > f,
-                        f"at {past:.4g} GHz: {v_hi.reason or 'divides'} at the swing floor, "
-                        f"{'divides' if v_lo else v_lo.reason} at the smallest swing; division goes on to {g} GHz")]
+                limit_found]
 
     def band(self) -> list[Finding]:
         lo, hi, amp = self.f["band200_min_ghz"], self.f["band200_max_ghz"], spec.checks()["sensitivity_point_mv"] / 1e3
@@ -157,8 +170,8 @@ class RivalChecks:
         w = B.simulate(self.dut, self.c, self.work, f, self.f["point_amp_v"], step_scale=0.5)
         verdict = B.divides(w, f, self.vdd)
         swing_se, swing_diff = B.swing(w, f)
-        p_mw = w.i_vdd * self.vdd * 1e3
-        found = {"i_ma": w.i_vdd * 1e3, "p_mw": p_mw, "swing_se_v": swing_se, "swing_v": swing_diff,
+        p_mw = w.i_vdd_avg * self.vdd * 1e3
+        found = {"i_ma": w.i_vdd_avg * 1e3, "p_mw": p_mw, "swing_se_v": swing_se, "swing_v": swing_diff,
                  "energy_fj": B.energy_per_output_cycle_fj(w, f, self.vdd)}
         out = [Finding(self.key(q), _within(v, self.f[q], POINT_TOLERANCE),
                        f"stated {self.f[q]}, {v:.4g} at {f / 1e9:g} GHz, half the step") for q, v in found.items()]
@@ -177,7 +190,7 @@ class RivalChecks:
         c = self.c
         want = {"vdd_v": round(self.vdd, 4), "ck_dc_v": round(self.r.ck_dc * c.vdd_scale, 4),
                 "corner_libs": f"{c.mos} / {c.hbt} / {c.res}", "temp_c": c.temp_c, "family": self.r.family,
-                "extractor": charz.EXTRACTOR}
+                "extractor": self.dut.extractor}
         out = [Finding(self.key(q), self.f[q] == v, f"stated {self.f[q]!r}, the spec and the rival give {v!r}")
                for q, v in want.items()]
         out.append(Finding(self.key("area_um2"), _within(self.f["area_um2"], area, 1e-3),
@@ -197,7 +210,7 @@ def gds_area_um2(cell: str) -> float:
     import klayout.db as kdb
     from . import catalog, layout
     from .rules import layer
-    if cell == charz.KIT_BASELINE:
+    if cell == bench.KIT_FLOP:
         gds = kit.kit_file("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
     else:
         gds = WORK / "gds" / f"{cell}.gds"
@@ -268,6 +281,44 @@ def row_findings(name: str, corner: str, f: dict) -> list[Finding]:
 RIVAL_CHECKS = ("toggle", "band", "curve", "self_oscillation", "point")
 
 
+# Figures of a run of the project itself, not of a circuit: CI's wall time (ci.<machine>.minutes) and a
+# characterisation's CPU time (<cell>.<corner>.liberty_cpu_s). No simulation can repeat them; each names, in
+# <key>_commit, the commit it measured.
+RUN_RECORDS = ("minutes", "liberty_cpu_s")
+
+
+def _in_history(commit) -> tuple[bool, str]:
+    """Is `commit` a commit hash of this repository's history (HEAD or an ancestor)? A git that cannot
+    tell is a failure, never a pass."""
+    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        return False, f"{commit!r} is no commit hash"
+    try:
+        r = subprocess.run(["git", "merge-base", "--is-ancestor", commit, "HEAD"], cwd=kit.ROOT,
+                           capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        return False, f"git could not tell whether {commit} is in the history: {e}"
+    if r.returncode == 0:
+        return True, f"{commit} is in the history"
+    if r.returncode == 1:
+        return False, f"{commit} is not an ancestor of HEAD"
+    return False, f"git could not tell whether {commit} is in the history: {r.stderr.strip()}"
+
+
+def run_record_findings(data: dict) -> list[Finding]:
+    """Each run record is a positive number and names a commit of the history; its commit key is covered
+    with it."""
+    out = []
+    for k, v in data.items():
+        if M.split(k)[2] not in RUN_RECORDS:
+            continue
+        commit = data.get(f"{k}_commit")
+        positive = isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0
+        known, why = _in_history(commit)
+        out += [Finding(k, positive and known, f"stated {v!r} (a positive number), measured at {why}"),
+                Finding(f"{k}_commit", known, why)]
+    return out
+
+
 def check(data: dict) -> list[Finding]:
     """Every check of every figure in `data` (a flat measurements object), run side by side. A figure that
     no check looked at is a failing finding."""
@@ -287,6 +338,6 @@ def check(data: dict) -> list[Finding]:
         areas = dict(zip(cells, pool.map(gds_area_um2, cells)))
     for cell, corner in rivals:
         found += RivalChecks(cell, corner, groups[(cell, corner)]).conditions(areas[charz.rival(cell).cell])
-    found += ratio_findings(data)
+    found += ratio_findings(data) + run_record_findings(data)
     looked = {x.key for x in found}
     return found + [Finding(k, False, "no check covers this figure") for k in data if k not in looked]

@@ -1,41 +1,35 @@
-"""The benches behind the row cells' Liberty tables: each one an ngspice transient of the extracted cell
-(knip.sim: kit .spiceinit, corner sections, one thread, every failure an error), read with numpy.
-knip.liberty arranges them into tables; knip.libcheck holds the tables to decks of its own.
+"""The benches behind the row cells' Liberty tables, on the one bench core (knip.bench: the Dut, its Wave):
+ngspice transients of the extracted cell (knip.sim: kit .spiceinit, corner sections, one thread, every
+failure an error), read with numpy. Each bench is a search (a generator that asks for transients and is
+handed their waves); drive() runs many side by side, round by round, several transients to one ngspice
+process (run_batch). knip.liberty arranges the results into tables; knip.libcheck holds the tables to decks
+of its own.
 
 Conventions are the kit library's (../shared/kit-notes/liberty.md):
 * slews 20-80 %, delays 50 %-50 %; a ramp given a 20-80 % slew s runs rail to rail in s / 0.6;
 * an event's energy is (E_VDD + E_VSS) / 2 over its window: the supply's energy and the energy that
   leaves by VSS, averaged, so a table carries half the C V^2 of the load it switches in rise and in fall
   alike, as the kit's tables do;
-* every energy window runs from the event's ramp to the next event's ramp, the events far enough apart
-  that every node has settled (the window's last fifth must hold under 1 % of its energy, else an error);
+* every energy window runs from the event's ramp to the next event's ramp, the events the cell's own
+  settling time apart (measured: settling()), and every node has settled (the window's last fifth must hold
+  under 1 % of its energy, else an error);
 * setup and hold by a CLK -> Q push-out of PUSHOUT, the kit's own criterion (measured on its flop).
 """
 from __future__ import annotations
 
 import concurrent.futures as cf
+import hashlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import division, extract, layout, sim, spec
-from .catalog import entry
-from .kit import BUILD
-from .netlist import subckt_ports
+from . import division, sim, spec
+from .bench import TAIL, Dut, Wave
 
 SLEW_SPAN = 0.6            # 20-80 % of a linear ramp
-SETTLE_NS = 1.5            # after a ramp, before the next event: every node has settled (the energy windows check it)
-SETTLE_NS_PER_PF = 60.0    # and this much more per pF of output load (QB's driver at 125 C: 50 fF settle in 3 ns)
-STATE_SETTLE_NS = 2.5      # the CLK and D energy runs: a slow CLK edge in a state leaves nodes creeping for longer
 FAST_SLEW_NS = 0.02        # the edge of an input that is not the table's variable
-TAIL = 0.2                 # the last fifth of an energy window ...
-TAIL_SHARE = 0.01          # ... holds at most this share of its energy (settled)
-TAIL_FLOOR_PJ = 2e-5       # or at most this much (windows of almost no energy)
 D_AFTER_FALL_NS = 0.2      # an arc run's D moves this long after a falling CLK edge ends: outside every rising-edge window
-ARC_STEP_PS = 2.0          # ngspice's largest step for arcs, edge energies, pulse widths and pin charge: a 25 ps
-                           # output transition read within 0.5 % (5 ps: 2.5 % long), a fast edge's energy within 1 %
-STEP_PS = 5.0              # for the setup/hold searches: CLK -> Q moves by under 0.5 ps from 0.5 ps to this
 
 
 @dataclass(frozen=True)
@@ -57,55 +51,21 @@ def pvt(corner: str) -> Pvt:
     return Pvt(table["liberty"], sim.corner(corner))
 
 
-@dataclass(frozen=True)
-class Dut:
-    name: str
-    netlist: str              # subcircuit text (extracted, or a wrapper around it)
-    ports: tuple
-
-    @property
-    def has_d(self) -> bool:
-        return "D" in self.ports
-
-
-KIT_FLOP = "sg13g2_dfrbp_1"
-
-
-def kit_flop() -> Dut:
-    """The kit's sg13g2_dfrbp_1 from its schematic netlist, RESET_B tied high, with the pins of ours."""
-    from . import kit
-    from .netlist import logical_lines
-    text = kit.kit_file("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice").read_text()
-    start = text.lower().index(f".subckt {KIT_FLOP} ")
-    body = text[start:text.lower().index(".ends", start)] + ".ends\n"
-    ports = logical_lines(body)[0].split()[2:]
-    wiring = {"Q_N": "QB", "RESET_B": "VDD"}
-    wrapper = (f".subckt kit_dff CLK D Q QB VDD VSS\nXk {' '.join(wiring.get(p, p) for p in ports)} {KIT_FLOP}\n"
-               ".ends\n")
-    return Dut("kit_dff", body + wrapper, ("CLK", "D", "Q", "QB", "VDD", "VSS"))
-
-
-def extracted(name: str, out_dir: Path | None = None) -> Dut:
-    """Magic R+C netlist of a cell, the project's extractor of record for row cells."""
-    e = entry(name)
-    layout.write_gds(e.build(), e.gds)
-    rc = extract.magic(e.gds, name, out_dir or BUILD / "liberty" / name / "magic")["rc"]
-    text = rc.read_text()
-    return Dut(name, text, tuple(subckt_ports(text, name)))
-
-
 # ---------------------------------------------------------------- stimulus, run and waveform
 
 def ramp_ns(slew_ns: float) -> float:
     return slew_ns / SLEW_SPAN
 
 
-def pwl(events: list[tuple[float, float]], v0: float, slew_ns: float, vdd: float) -> str:
-    """PWL source text: start at v0 (fraction of VDD), then at each (t50_ns, level) a ramp whose 50 % point
+def pwl(events: list[tuple[float, float]], v0: float, slew_ns: float, vdd: float) -> list[tuple[float, float]]:
+    """PWL points (ns, V): start at v0 (fraction of VDD), then at each (t50_ns, level) a ramp whose 50 % point
     is t50. Two ramps closer than a ramp's length meet where their lines cross (a pulse narrower than its
     edges is a triangle that falls short of the rail)."""
-    r = ramp_ns(slew_ns)
-    return "PWL(" + " ".join(f"{t:.5f}n {v * vdd:.4f}" for t, v in ramp_points(events, v0, r)) + ")"
+    return [(round(t, 5), round(v * vdd, 4)) for t, v in ramp_points(events, v0, ramp_ns(slew_ns))]
+
+
+def dc(volts: float) -> list[tuple[float, float]]:
+    return [(0.0, volts)]
 
 
 def ramp_points(events: list[tuple[float, float]], v0: float, full_ns: float) -> list[tuple[float, float]]:
@@ -124,71 +84,162 @@ def ramp_points(events: list[tuple[float, float]], v0: float, full_ns: float) ->
     return pts
 
 
-@dataclass
-class Wave:
-    t: np.ndarray
-    v: dict            # pin -> voltage
-    i_vdd: np.ndarray  # current delivered by the supply
-    i_vss: np.ndarray  # current leaving the cell by VSS
-    vdd: float
-    i: dict            # pin -> current delivered by its source
-
-    def crossings(self, node: str, frac: float, rising: bool, after_ns: float = 0.0) -> list[float]:
-        y, t = self.v[node] - frac * self.vdd, self.t
-        s = np.sign(y)
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-        out = [t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i]) for i in idx]
-        return [x * 1e9 for x in out if x * 1e9 >= after_ns]
-
-    def _integral_pj(self, current: np.ndarray, t0_ns: float, t1_ns: float) -> float:
-        grid = np.linspace(t0_ns * 1e-9, t1_ns * 1e-9, 4001)
-        inside = (self.t > grid[0]) & (self.t < grid[-1])
-        ts = np.concatenate([grid[:1], self.t[inside], grid[-1:]])
-        return float(np.trapezoid(np.interp(ts, self.t, current), ts) * self.vdd * 1e12)
-
-    def energy_pj(self, t0_ns: float, t1_ns: float) -> float:
-        """(E_VDD + E_VSS) / 2 over [t0, t1] (the kit's convention)."""
-        return (self._integral_pj(self.i_vdd, t0_ns, t1_ns) + self._integral_pj(self.i_vss, t0_ns, t1_ns)) / 2
-
-    def settled_energy_pj(self, t0_ns: float, t1_ns: float, what: str) -> float:
-        """energy_pj, refused unless the window's last fifth holds almost none of it."""
-        total = self.energy_pj(t0_ns, t1_ns)
-        tail = self.energy_pj(t1_ns - TAIL * (t1_ns - t0_ns), t1_ns)
-        if abs(tail) > max(TAIL_SHARE * abs(total), TAIL_FLOOR_PJ):
-            raise sim.SimError(f"{what}: the window {t0_ns:.3f}-{t1_ns:.3f} ns closes before the cell settles "
-                               f"({tail:.2e} of {total:.2e} pJ in its last fifth)")
-        return total
-
-    def level(self, node: str, at_ns: float) -> float:
-        return float(np.interp(at_ns * 1e-9, self.t, self.v[node])) / self.vdd
-
-    def mean_power_pw(self, t0_ns: float, t1_ns: float) -> float:
-        """Mean supply power over [t0, t1] (pJ per s is pW)."""
-        return self._integral_pj(self.i_vdd, t0_ns, t1_ns) / ((t1_ns - t0_ns) * 1e-9)
-
-
-def run(dut: Dut, pvt: Pvt, tag: str, sources: dict[str, str], loads: dict[str, float], stop_ns: float,
-        work: Path, *, max_step_ps: float | None = None, currents: tuple[str, ...] = ()) -> Wave:
-    """One transient of the cell with the given pin sources and loads (pF, to ground); `currents` names
-    pins whose source current is recorded too (Wave.i). `max_step_ps` caps ngspice's step."""
-    vdd = pvt.vdd_v
+def _bench_lines(dut: Dut, vdd: float, sources: dict[str, str], loads: dict[str, float]) -> list[str]:
+    """Supplies, the pins' sources (ngspice source text) and loads (pF, to ground), and the cell."""
     nodes = {p: p.lower() for p in dut.ports}
     nodes.update(VDD="vdd", VSS="vss")
     lines = [f"Vvdd vdd 0 {vdd}", "Vvss vss 0 0"]
     lines += [f"V{pin.lower()} {nodes[pin]} 0 {text}" for pin, text in sources.items()]
-    lines += [f"C{pin.lower()} {nodes[pin]} 0 {c_pf}p" for pin, c_pf in loads.items()]
-    lines.append(f"Xdut {' '.join(nodes[p] for p in dut.ports)} {dut.name}")
+    lines += [f"C{pin.lower()} {nodes[pin]} 0 {c_pf:g}p" for pin, c_pf in loads.items()]
+    lines.append(f"Xdut {' '.join(nodes[p] for p in dut.ports)} {dut.subckt}")
+    return lines
+
+
+def _probes(dut: Dut, currents: tuple[str, ...]) -> tuple[list[str], list[str]]:
     shown = [p for p in ("CLK", "D", "Q", "QB") if p in dut.ports]
-    probes = [f"v({nodes[p]})" for p in shown] + ["i(vvdd)", "i(vvss)"] + [f"i(v{p.lower()})" for p in currents]
+    return shown, [f"v({p.lower()})" for p in shown] + ["i(vvdd)", "i(vvss)"] + [f"i(v{p.lower()})" for p in currents]
+
+
+def _wave(data: dict, shown: list[str], currents: tuple[str, ...], vdd: float) -> Wave:
+    return Wave(data["time"], {p: data[f"v({p.lower()})"] for p in shown}, vdd, i_vdd=-data["i(vvdd)"],
+                i_vss=data["i(vvss)"], i={p: -data[f"i(v{p.lower()})"] for p in currents})
+
+
+def run(dut: Dut, pvt: Pvt, tag: str, sources: dict[str, str], loads: dict[str, float], stop_ns: float,
+        work: Path, *, max_step_ps: float | None = None) -> Wave:
+    """One transient of the cell with the given pin sources (ngspice source text) and loads (pF, to ground)
+    at ngspice's own step control; `max_step_ps` caps the step (the dividers' runs)."""
+    shown, probes = _probes(dut, ())
     # ngspice's largest step is the smaller of the output step and a fiftieth of the run
     step = f"{max_step_ps:g}p" if max_step_ps else f"{stop_ns / 2000:.4g}n"
     control = f"tran {step} {stop_ns:g}n\nwrdata {tag}.dat {' '.join(probes)}"
     d = Path(work) / tag
-    sim.run(sim.deck(f"{dut.name} {tag}", pvt.corner, "\n".join(lines), includes=[dut.netlist], control=control),
-            d, tag)
-    data = sim.read_wrdata(d / f"{tag}.dat")
-    return Wave(data["time"], {p: data[f"v({nodes[p]})"] for p in shown}, -data["i(vvdd)"], data["i(vvss)"], vdd,
-                {p: -data[f"i(v{p.lower()})"] for p in currents})
+    sim.run(sim.deck(f"{dut.name} {tag}", pvt.corner, "\n".join(_bench_lines(dut, pvt.vdd_v, sources, loads)),
+                     includes=[dut.netlist], control=control), d, tag)
+    return _wave(sim.read_wrdata(d / f"{tag}.dat"), shown, (), pvt.vdd_v)
+
+
+# ---------------------------------------------------------------- many transients per ngspice process
+
+# The Liberty benches' transients run under ngspice's truncation-error control tightened to RELTOL 1e-5,
+# the step free up to TMAX_PS: on tspc_dff's fastest arc (0.02 ns CLK slew, 1 fF, typ) CLK -> Q lands within
+# 0.01 ps, the 20-80 % transitions within 1.1 % and the edge energies within 0.1 % of a run capped at 0.5 ps,
+# in 728 time points where the old 2 ps cap took 5090 (and 5 ps read transitions 2.5 % long). Quiet
+# stretches between events cost a few points, so settling times are cheap.
+RELTOL = 1e-5
+TMAX_PS = 100.0
+# Transients per ngspice process: the kit's models load once per batch (0.2 s, as long as a whole probe of a
+# search), and a batch still leaves rounds of a few dozen transients several processes to share the cores.
+BATCH = 8
+
+
+@dataclass
+class Stimulus:
+    """One transient: each pin's PWL points ((t_ns, volts), ...), the loads (pF) and where it stops."""
+    sources: dict
+    loads: dict
+    stop_ns: float
+    currents: tuple = ()      # pins whose source current is recorded (Wave.i)
+    tmax_ps: float = TMAX_PS
+    reltol: float = RELTOL
+
+    def shape(self) -> tuple:
+        """What transients must share to run in one deck: their sources and loads (by pin), probes and
+        tolerance."""
+        return tuple(self.sources), tuple(self.loads), self.currents, self.reltol
+
+
+def _pwl_text(points) -> str:
+    return "PWL(" + " ".join(f"{t:.5f}n {v:.4f}" for t, v in points) + ")"
+
+
+def run_batch(dut: Dut, pvt: Pvt, label: str, stimuli: list[Stimulus], work: Path) -> list[Wave]:
+    """The transients of one shape in one ngspice process: the first as the deck gives it, each next one
+    after `alter`ing the sources and loads that differ (every transient starts from its own operating
+    point). The deck's folder is named by its text, so a batch asked for again is read back (knip.sim)."""
+    first = stimuli[0]
+    if any(s.shape() != first.shape() for s in stimuli):
+        raise ValueError(f"{label}: a batch holds transients of one shape only (sources, loads, probes)")
+    shown, probes = _probes(dut, first.currents)
+    lines = _bench_lines(dut, pvt.vdd_v, {p: _pwl_text(pts) for p, pts in first.sources.items()}, first.loads)
+    control, before = [], None
+    for k, s in enumerate(stimuli):
+        if before is not None:
+            control += [f"alter @v{p.lower()}[pwl] = [ " + " ".join(f"{t:.5f}e-9 {v:.4f}" for t, v in pts) + " ]"
+                        for p, pts in s.sources.items() if pts != before.sources[p]]
+            control += [f"alter c{p.lower()} {c:g}p" for p, c in s.loads.items() if c != before.loads[p]]
+        control += [f"tran 1p {s.stop_ns:.5f}n 0 {s.tmax_ps:g}p", f"wrdata t{k}.dat {' '.join(probes)}"]
+        before = s
+    deck = sim.deck(f"{dut.name} {label}", pvt.corner, "\n".join(lines), includes=[dut.netlist],
+                    control="\n".join(control), options=(f"reltol={first.reltol:g} trtol=1",))
+    tag = f"{label}_{hashlib.sha1(deck.encode()).hexdigest()[:12]}"
+    sim.run(deck, Path(work) / tag, tag)
+    return [_wave(sim.read_wrdata(Path(work) / tag / f"t{k}.dat"), shown, first.currents, pvt.vdd_v)
+            for k in range(len(stimuli))]
+
+
+# A search is a generator: it yields the transients it needs next (a list of Stimulus), is sent their waves
+# in the same order, and returns its result. drive() runs many searches side by side, round by round.
+
+def _advance(key, search, waves, asks: dict, results: dict) -> None:
+    try:
+        stimuli = search.send(waves) if waves is not None else next(search)
+    except StopIteration as done:
+        results[key] = done.value
+        return
+    if not stimuli:
+        raise ValueError(f"search {key!r} asked for no transient")
+    asks[key] = stimuli
+
+
+def together(searches: list):
+    """Several searches as one, side by side: each round holds what every unfinished one asks for; returns
+    their results in order."""
+    results, asks = {}, {}
+    for i, s in enumerate(searches):
+        _advance(i, s, None, asks, results)
+    while asks:
+        waves = iter((yield [stim for stims in asks.values() for stim in stims]))
+        pending, asks = asks, {}
+        for i, stims in pending.items():
+            _advance(i, searches[i], [next(waves) for _ in stims], asks, results)
+    return [results[i] for i in range(len(searches))]
+
+
+def single(stimulus: Stimulus, measure):
+    """A search of one transient: measure(wave)."""
+    (w,) = yield [stimulus]
+    return measure(w)
+
+
+def drive(dut: Dut, pvt: Pvt, work: Path, searches: dict, jobs: int, progress=None, label: str = "") -> dict:
+    """{key: result} of every search: round by round, the transients that all unfinished searches ask for,
+    BATCH of one shape to an ngspice process, the processes on `jobs` threads (the job slots bound them)."""
+    results, asks = {}, {}
+    for key, s in searches.items():
+        _advance(key, s, None, asks, results)
+    rounds = 0
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        while asks:
+            rounds += 1
+            by_shape: dict = {}
+            for key, stims in asks.items():
+                for k, stim in enumerate(stims):
+                    by_shape.setdefault(stim.shape(), []).append((key, k, stim))
+            chunks = [group[i:i + BATCH] for group in by_shape.values() for i in range(0, len(group), BATCH)]
+            futures = [pool.submit(run_batch, dut, pvt, "batch", [stim for _, _, stim in chunk], work)
+                       for chunk in chunks]
+            waves: dict = {}
+            for chunk, fut in zip(chunks, futures):
+                for (key, k, _), w in zip(chunk, fut.result()):
+                    waves[(key, k)] = w
+            pending, asks = asks, {}
+            for key, stims in pending.items():
+                _advance(key, searches[key], [waves[(key, k)] for k in range(len(stims))], asks, results)
+            if progress:
+                progress(len(results), len(searches), f"{label} round {rounds}: {sum(map(len, pending.values()))} "
+                                                      f"transients in {len(chunks)} processes")
+    return results
 
 
 def parallel(tasks: dict, jobs: int, progress=None, label: str = "") -> dict:
@@ -213,7 +264,7 @@ class Timeline:
     vdd: float
     start: dict                 # pin -> initial level (0/1)
     slews: dict                 # pin -> slew (ns)
-    settle_ns: float = SETTLE_NS
+    settle_ns: float
     t_ns: float = 0.5
     events: list = field(default_factory=list)     # (t50_ns, pin, level, name)
 
@@ -227,12 +278,9 @@ class Timeline:
         self.events.append((round(self.t_ns, 4), pin, level, name))
         return self.t_ns
 
-    def sources(self) -> dict[str, str]:
-        out = {}
-        for pin, v0 in self.start.items():
-            evs = [(t, lvl) for t, p, lvl, _ in self.events if p == pin]
-            out[pin] = pwl(evs, v0, self.slews[pin], self.vdd) if evs else f"DC {v0 * self.vdd:.4f}"
-        return out
+    def sources(self) -> dict:
+        return {pin: pwl([(t, lvl) for t, p, lvl, _ in self.events if p == pin], v0, self.slews[pin], self.vdd)
+                for pin, v0 in self.start.items()}
 
     def stop_ns(self) -> float:
         t, pin, _, _ = self.events[-1]
@@ -252,6 +300,74 @@ class Timeline:
                 for k, (_, _, _, name) in enumerate(self.events) if name}
 
 
+def _edges_timeline(pvt: Pvt, slew_ns: float, settle_ns: float, edges: int = 3) -> Timeline:
+    tl = Timeline(pvt.vdd_v, {"CLK": 0.0}, {"CLK": slew_ns}, settle_ns)
+    for k in range(edges):
+        tl.at("CLK", 1.0, f"edge{k}")
+        tl.at("CLK", 0.0)
+    return tl
+
+
+def _d_between_edges(tl: Timeline, pvt: Pvt) -> list:
+    """tspc_dff's D: 1 for the second rising edge, 0 for the third, each set just after a falling edge."""
+    falls = [t for t, _, level, _ in tl.events if level == 0.0]
+    half = ramp_ns(tl.slews["CLK"]) / 2
+    return pwl([(falls[0] + half + D_AFTER_FALL_NS, 1.0), (falls[1] + half + D_AFTER_FALL_NS, 0.0)], 0.0,
+               FAST_SLEW_NS, pvt.vdd_v)
+
+
+# ---------------------------------------------------------------- the cell's own settling time
+
+# Events follow each other after the cell's own settling time, measured once per cell and corner, instead of
+# fixed nanoseconds: rising CLK edges of FAST_SLEW_NS with each output at the smallest and the largest load,
+# SETTLE_PROBE_NS apart; settled is where, after the edge's ramp, the supply current above its quiet level
+# has delivered all but SETTLE_SHARE of the edge's charge. Events wait SETTLE_TIMES that (interpolated in
+# load) after the ramp before them ends, and every energy window is still refused if its last fifth holds
+# over 1 % of its energy.
+SETTLE_PROBE_NS = 6.0
+SETTLE_SHARE = 1e-2
+SETTLE_TIMES = 3.0
+SETTLE_FLOOR_NS = 0.5
+STATE_SETTLE_NS = 2.5      # the CLK and D energy runs' windows (the entries' definition, which libcheck shares)
+
+
+@dataclass(frozen=True)
+class Settling:
+    loads_pf: tuple
+    ns: tuple                  # measured settling after an edge at each load
+
+    def at(self, load_pf: float) -> float:
+        (c0, c1), (t0, t1) = self.loads_pf, self.ns
+        return round(max(SETTLE_FLOOR_NS, SETTLE_TIMES * (t0 + (t1 - t0) * (load_pf - c0) / (c1 - c0))), 3)
+
+
+def _settled_after(w: Wave, t0_ns: float, t1_ns: float) -> float:
+    """ns from t0 (the end of an edge's ramp) until all but SETTLE_SHARE of the charge drawn in [t0, t1]
+    (above the quiet current of its last fifth) has flowed."""
+    m = (w.t >= t0_ns * 1e-9) & (w.t <= t1_ns * 1e-9)
+    t, i = w.t[m], np.abs(w.i_vdd[m]) + np.abs(w.i_vss[m])
+    quiet = float(np.mean(i[t >= (t1_ns - TAIL * (t1_ns - t0_ns)) * 1e-9]))
+    flow = np.concatenate([[0.0], np.cumsum(np.maximum(i - quiet, 0)[1:] * np.diff(t))])
+    return float(t[np.searchsorted(flow, (1 - SETTLE_SHARE) * flow[-1])] * 1e9 - t0_ns)
+
+
+def settling(dut: Dut, pvt: Pvt, loads_pf: tuple[float, float]):
+    """A search: the Settling of the cell (rising CLK edges, both outputs at each load)."""
+    runs = []
+    for load in loads_pf:
+        tl = _edges_timeline(pvt, FAST_SLEW_NS, SETTLE_PROBE_NS)
+        sources = tl.sources()
+        if dut.has_d:
+            sources["D"] = _d_between_edges(tl, pvt)
+        runs.append((tl, Stimulus(sources, {"Q": load, "QB": load}, tl.stop_ns())))
+    waves = yield [s for _, s in runs]
+    ns = []
+    for (tl, _), w in zip(runs, waves):
+        edges = [k for k, e in enumerate(tl.events) if e[3]]
+        ns.append(max(_settled_after(w, tl.window(k)[0] + ramp_ns(FAST_SLEW_NS), tl.window(k)[1]) for k in edges))
+    return Settling(tuple(loads_pf), tuple(round(x, 4) for x in ns))
+
+
 # ---------------------------------------------------------------- CLK -> Q / QB: delay, transition, energy
 
 @dataclass
@@ -261,24 +377,18 @@ class ArcPoint:
     edge_pj: dict         # 'rise'|'fall' (of Q) -> energy of that CLK rising edge
 
 
-def arc_point(dut: Dut, pvt: Pvt, slew_ns: float, load_pf: float, pin: str, work: Path, min_load_pf: float) -> ArcPoint:
-    """CLK -> Q and QB with `pin` loaded by load_pf and the other output by min_load_pf: a priming edge,
-    then an edge that raises Q and one that lowers it (tspc_dff: D moves just after each falling edge;
-    a divider toggles on every edge)."""
-    tl = Timeline(pvt.vdd_v, {"CLK": 0.0}, {"CLK": slew_ns}, SETTLE_NS + SETTLE_NS_PER_PF * max(load_pf, min_load_pf))
-    for k in range(3):
-        tl.at("CLK", 1.0, f"edge{k}")
-        tl.at("CLK", 0.0)
+def arc_point(dut: Dut, pvt: Pvt, slew_ns: float, load_pf: float, pin: str, min_load_pf: float, settle: Settling):
+    """A search: CLK -> Q and QB with `pin` loaded by load_pf and the other output by min_load_pf: a priming
+    edge, then an edge that raises Q and one that lowers it (tspc_dff: D moves just after each falling
+    edge; a divider toggles on every edge)."""
+    tl = _edges_timeline(pvt, slew_ns, settle.at(max(load_pf, min_load_pf)))
     rises = [t for t, _, level, _ in tl.events if level == 1.0]
-    falls = [t for t, _, level, _ in tl.events if level == 0.0]
     sources = tl.sources()
-    if dut.has_d:   # D = 1 for the second edge, 0 for the third, each set just after a falling edge
-        sources["D"] = pwl([(falls[0] + ramp_ns(slew_ns) / 2 + D_AFTER_FALL_NS, 1.0),
-                            (falls[1] + ramp_ns(slew_ns) / 2 + D_AFTER_FALL_NS, 0.0)], 0.0, FAST_SLEW_NS, pvt.vdd_v)
+    if dut.has_d:
+        sources["D"] = _d_between_edges(tl, pvt)
     loads = {p: (load_pf if p == pin else min_load_pf) for p in ("Q", "QB")}
-    tag = f"arc_{pvt.lib_name}_{pin}_{slew_ns:g}_{load_pf:g}"
-    w = run(dut, pvt, tag, sources, loads, tl.stop_ns(), work, max_step_ps=ARC_STEP_PS)
-    energies = tl.energies(w, f"{dut.name} {tag}")
+    (w,) = yield [Stimulus(sources, loads, tl.stop_ns())]
+    energies = tl.energies(w, f"{dut.name} arc {pin} {slew_ns:g} ns {load_pf:g} pF")
     delay, slew, edge = {}, {}, {}
     for rising in (True, False):
         t_q = w.crossings("Q", 0.5, rising, rises[1])[0]
@@ -295,8 +405,8 @@ def arc_point(dut: Dut, pvt: Pvt, slew_ns: float, load_pf: float, pin: str, work
 
 # ---------------------------------------------------------------- CLK and D energy by state
 
-def clock_energy(dut: Dut, pvt: Pvt, slew_ns: float, work: Path, load_pf: float) -> dict[tuple[str, str], float]:
-    """Energy of CLK edges that switch no output, by edge and state: {('rise'|'fall', when): pJ}.
+def clock_energy(dut: Dut, pvt: Pvt, slew_ns: float, load_pf: float):
+    """A search: energy of CLK edges that switch no output, by edge and state: {('rise'|'fall', when): pJ}.
     tspc_dff: rising edges that hold Q (D = Q), falling edges in each of the four (D, Q) states (D moved
     in the high half before two of them); tspc_div2: falling edges after Q rose and after it fell."""
     tl = Timeline(pvt.vdd_v, {"CLK": 0.0, **({"D": 0.0} if dut.has_d else {})}, {"CLK": slew_ns, "D": FAST_SLEW_NS},
@@ -314,12 +424,11 @@ def clock_energy(dut: Dut, pvt: Pvt, slew_ns: float, work: Path, load_pf: float)
         for k in range(4):
             tl.at("CLK", 1.0)
             tl.at("CLK", 0.0, f"fall{k}")
-    tag = f"clk_energy_{pvt.lib_name}_{slew_ns:g}"
-    w = run(dut, pvt, tag, tl.sources(), {"Q": load_pf, "QB": load_pf}, tl.stop_ns(), work,
-            max_step_ps=ARC_STEP_PS)
-    found = tl.energies(w, f"{dut.name} {tag}")
+    (w,) = yield [Stimulus(tl.sources(), {"Q": load_pf, "QB": load_pf}, tl.stop_ns())]
+    what = f"{dut.name} CLK energy {slew_ns:g} ns"
+    found = tl.energies(w, what)
     if dut.has_d:
-        _expect_q(w, tl, {"fall !D&!Q": 0, "fall D&Q": 1, "fall !D&Q": 1, "fall D&!Q": 0}, tag)
+        _expect_q(w, tl, {"fall !D&!Q": 0, "fall D&Q": 1, "fall !D&Q": 1, "fall D&!Q": 0}, what)
         return {tuple(k.split(" ")): v for k, v in found.items()}
     out = {}
     for k in range(1, 4):    # the first falling edge follows an edge from an unknown state
@@ -328,8 +437,8 @@ def clock_energy(dut: Dut, pvt: Pvt, slew_ns: float, work: Path, load_pf: float)
     return out
 
 
-def d_energy(dut: Dut, pvt: Pvt, slew_ns: float, work: Path, load_pf: float) -> dict[tuple[str, str], float]:
-    """Energy of D transitions that are not captured, by direction and CLK level: {('rise'|'fall',
+def d_energy(dut: Dut, pvt: Pvt, slew_ns: float, load_pf: float):
+    """A search: energy of D transitions that are not captured, by direction and CLK level: {('rise'|'fall',
     'CLK'|'!CLK'): pJ}, each the mean over Q = 0 and Q = 1 (D pulses away from Q's value and back)."""
     tl = Timeline(pvt.vdd_v, {"CLK": 0.0, "D": 0.0}, {"CLK": FAST_SLEW_NS, "D": slew_ns}, STATE_SETTLE_NS)
     for q in (0, 1):
@@ -343,11 +452,10 @@ def d_energy(dut: Dut, pvt: Pvt, slew_ns: float, work: Path, load_pf: float) -> 
         tl.at("D", float(other), f"{d_name(other)} !CLK {q}")
         tl.at("D", float(q), f"{d_name(q)} !CLK {q}")
     tl.at("CLK", 1.0)
-    tag = f"d_energy_{pvt.lib_name}_{slew_ns:g}"
-    w = run(dut, pvt, tag, tl.sources(), {"Q": load_pf, "QB": load_pf}, tl.stop_ns(), work,
-            max_step_ps=ARC_STEP_PS)
-    found = tl.energies(w, f"{dut.name} {tag}")
-    _expect_q(w, tl, {f"rise CLK 0": 0, f"rise !CLK 0": 0, f"fall CLK 1": 1, f"fall !CLK 1": 1}, tag)
+    (w,) = yield [Stimulus(tl.sources(), {"Q": load_pf, "QB": load_pf}, tl.stop_ns())]
+    what = f"{dut.name} D energy {slew_ns:g} ns"
+    found = tl.energies(w, what)
+    _expect_q(w, tl, {"rise CLK 0": 0, "rise !CLK 0": 0, "fall CLK 1": 1, "fall !CLK 1": 1}, what)
     return {(edge, clk): (found[f"{edge} {clk} 0"] + found[f"{edge} {clk} 1"]) / 2
             for edge in ("rise", "fall") for clk in ("CLK", "!CLK")}
 
@@ -369,81 +477,148 @@ def _expect_q(w: Wave, tl: Timeline, want: dict[str, int], what: str) -> None:
 # kit's tables sit at a 15-20 % push-out, and this bench lands within 3 % of CLK -> Q on them
 # (tests/test_liberty_kit.py), where a pass/fail search is 6-13 % optimistic.
 PUSHOUT = 0.20
-BRACKET_NS = 0.01          # bisection down to this, then secant steps on the smooth CLK -> Q curve ...
-BISECT_NS = 0.0005         # ... until the boundary is known to this
-SECANT_STEPS = 4
 FAR_NS = 2.0               # D this far from the edge: its reference timing
+# Each point's search starts from its neighbours' results (or, for the first point of a table, from 0 with
+# SEED_STEP_NS), brackets the boundary with two probes STEP_NS either side of the guess, widening the step
+# x2 while it does not bracket, then steps by secant on the CLK -> Q curve (Illinois) until CLK -> Q is
+# within RESOLUTION_NS of the limit or the bracket is narrower than it (where capture fails outright, by
+# halving); at most SEARCH_PROBES probes, else an error.
+SEED_STEP_NS = 0.05
+STEP_NS = 0.004
+RESOLUTION_NS = 0.0005
+SEARCH_PROBES = 14
+REACH_NS = 2.0             # no constraint lies further than this from the edge
+EDGE_DAMPING = 0.5
 
 
-def capture_delay(dut: Dut, pvt: Pvt, d_slew: float, clk_slew: float, d_rises: bool, hold: bool,
-                    offset_ns: float, work: Path, tag: str) -> float | None:
-    """CLK -> Q (ns) of the measured edge with D's 50 % point offset_ns before it (setup) or after it (hold);
-    None when Q does not reach the value the edge should capture.
+def _capture(dut: Dut, pvt: Pvt, d_slew: float, clk_slew: float, d_rises: bool, hold: bool, offset_ns: float,
+             settle_ns: float):
+    """A search: CLK -> Q (ns) of the measured edge with D's 50 % point offset_ns before it (setup) or after it
+    (hold); None when Q does not reach the value the edge should capture.
     Setup: Q primed to the old value, D moves to the new one before the edge: Q must become new.
     Hold: Q primed to the new value, D holds the old one over the edge and leaves it after: Q must become old."""
     vdd = pvt.vdd_v
     new = 1.0 if d_rises else 0.0
     old = 1.0 - new
-    prime, measured = 1.0, 1.0 + SETTLE_NS * 2 + FAR_NS + ramp_ns(max(clk_slew, d_slew)) * 2
-    clk = pwl([(prime, 1.0), (prime + SETTLE_NS, 0.0), (measured, 1.0)], 0.0, clk_slew, vdd)
+    gap = ramp_ns(clk_slew) + settle_ns          # from one CLK edge's 50 % point to the next
+    prime = 0.5 + ramp_ns(clk_slew) / 2
+    measured = prime + 2 * gap + FAR_NS + ramp_ns(d_slew)
+    clk = pwl([(prime, 1.0), (prime + gap, 0.0), (measured, 1.0)], 0.0, clk_slew, vdd)
     t_d = measured + offset_ns if hold else measured - offset_ns
     d0 = new if hold else old
-    events = ([(prime + SETTLE_NS + 0.5, old), (t_d, new)] if hold else [(t_d, new)])
+    events = ([(prime + gap + ramp_ns(clk_slew) / 2 + 0.5, old), (t_d, new)] if hold else [(t_d, new)])
     want = old if hold else new
-    stop = measured + ramp_ns(clk_slew) / 2 + SETTLE_NS + max(0.0, offset_ns if hold else 0.0)
-    w = run(dut, pvt, tag, {"CLK": clk, "D": pwl(events, d0, d_slew, vdd)}, {"Q": 0.001, "QB": 0.001}, stop, work,
-            max_step_ps=STEP_PS)
+    # Q must still hold the captured value FAR_NS after the edge's ramp: near the boundary a half-captured
+    # value can sink for a nanosecond or more after the edge (read at the cell's settling time, hold at the
+    # largest CLK slews came out 19 ps optimistic)
+    stop = measured + ramp_ns(clk_slew) / 2 + FAR_NS + max(0.0, offset_ns if hold else 0.0)
+    (w,) = yield [Stimulus({"CLK": clk, "D": pwl(events, d0, d_slew, vdd)}, {"Q": 0.001, "QB": 0.001}, stop)]
     if abs(w.level("Q", stop) - want) > 0.2:
         return None
     t_q = w.crossings("Q", 0.5, want == 1.0, measured - ramp_ns(clk_slew))
     return t_q[-1] - measured if t_q else None
 
 
-def _constraint_tag(pvt: Pvt, d_slew: float, clk_slew: float, d_rises: bool, hold: bool) -> str:
-    return f"{'hold' if hold else 'setup'}_{pvt.lib_name}_{'r' if d_rises else 'f'}_{d_slew:g}_{clk_slew:g}"
+def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout, guess_ns, step_ns, settle_ns, what):
+    """A search: the offset at which CLK -> Q has grown by `pushout` over ref_ns (more offset passes). Near the
+    boundary the push-out grows about exponentially as D comes closer to the edge, so every step is a
+    secant on its logarithm, where the curve is almost straight: inside the bracket once there is one, else
+    through the two probes nearest the boundary (where capture fails, the step doubles instead)."""
+    limit, probes, found = ref_ns * (1 + pushout), 0, {}
 
+    def probe(offsets):
+        nonlocal probes
+        probes += len(offsets)
+        if probes > SEARCH_PROBES or any(abs(x) > REACH_NS for x in offsets):
+            raise sim.SimError(f"{what}: no boundary found within {SEARCH_PROBES} probes and {REACH_NS} ns")
+        found.update(zip(offsets, (yield from together([_capture(dut, pvt, d_slew, clk_slew, d_rises, hold, x,
+                                                                          settle_ns) for x in offsets]))))
 
-def reference_delay(dut: Dut, pvt: Pvt, d_slew: float, clk_slew: float, d_rises: bool, hold: bool, work: Path) -> float:
-    """CLK -> Q with D FAR_NS from the edge: what the push-out is measured against."""
-    base = _constraint_tag(pvt, d_slew, clk_slew, d_rises, hold)
-    ref = capture_delay(dut, pvt, d_slew, clk_slew, d_rises, hold, FAR_NS, work, f"{base}_ref")
-    if ref is None:
-        raise sim.SimError(f"{dut.name} {base}: no capture even with D {FAR_NS} ns from the edge")
-    return ref
+    passes = lambda x: found[x] is not None and found[x] <= limit
+    log_pushout = lambda x: np.log(max(found[x] - ref_ns, 1e-4 * ref_ns))
+    target = np.log(limit - ref_ns)
 
+    def secant(a: float, b: float) -> float | None:
+        ya, yb = log_pushout(a), log_pushout(b)
+        return None if abs(ya - yb) < 1e-9 else a + (b - a) * (ya - target) / (ya - yb)
 
-def constraint(dut: Dut, pvt: Pvt, d_slew: float, clk_slew: float, d_rises: bool, hold: bool, work: Path,
-               pushout: float = PUSHOUT) -> float:
-    """Setup (ns before the edge) or hold (ns after it) by the push-out criterion, 50 % points: bisection to
-    BRACKET_NS, then the crossing of the smooth CLK -> Q curve with the limit, by secant steps to BISECT_NS."""
-    kind = "hold" if hold else "setup"
-    base = _constraint_tag(pvt, d_slew, clk_slew, d_rises, hold)
-    probe = lambda offset: capture_delay(dut, pvt, d_slew, clk_slew, d_rises, hold, offset, work, f"{base}_{offset:+.5f}")
-    ref = reference_delay(dut, pvt, d_slew, clk_slew, d_rises, hold, work)
-    limit = ref * (1 + pushout)
-    excess = lambda d: None if d is None else d - limit     # <= 0 passes
-    lo, hi = -0.3 - ramp_ns(max(d_slew, clk_slew)), 0.3 + ramp_ns(max(d_slew, clk_slew))
-    e_lo, e_hi = excess(probe(lo)), excess(probe(hi))
-    if (e_lo is not None and e_lo <= 0) or e_hi is None or e_hi > 0:
-        raise sim.SimError(f"{dut.name} {base}: no {kind} boundary within [{lo}, {hi}] ns")
-    while hi - lo > BRACKET_NS or e_lo is None:
-        if hi - lo <= BISECT_NS:    # the boundary is where capture fails, not a smooth push-out
-            return round(hi, 5)
-        mid = round((lo + hi) / 2, 6)
-        e = excess(probe(mid))
-        if e is not None and e <= 0:
-            hi, e_hi = mid, e
-        else:
-            lo, e_lo = mid, e
-    for _ in range(SECANT_STEPS):   # secant steps inside the bracket: hi passes, lo fails
-        x = round(lo + (hi - lo) * e_lo / (e_lo - e_hi), 6)
-        e = excess(probe(x))
-        if e is None:               # no capture inside a smooth bracket: keep the safe side
-            return round(hi, 5)
-        if abs(e) <= BISECT_NS:     # CLK -> Q within 0.5 ps of the limit: the offset is as close
+    yield from probe([round(guess_ns - step_ns, 6), round(guess_ns + step_ns, 6)])
+    while True:
+        good = [x for x in found if passes(x)]
+        bad = [x for x in found if not passes(x) and (not good or x < min(good))]
+        if good and bad:                 # bracketed: lo fails, hi passes
+            lo, hi = max(bad), min(good)
+            if hi - lo <= RESOLUTION_NS:
+                return round(hi, 5)
+            x = (lo + hi) / 2 if found[lo] is None else secant(lo, hi)
+            x = min(max(x, lo + RESOLUTION_NS / 2), hi - RESOLUTION_NS / 2)
+        else:                            # all pass: the boundary is below them; all fail: above
+            near = sorted(good)[:2] if good else sorted(bad)[-2:]
+            edge = near[0] if good else near[-1]
+            x = secant(*near) if all(found[n] is not None for n in near) else None
+            step_ns *= 2
+            if x is None or abs(x - edge) > step_ns or (x >= edge if good else x <= edge):
+                x = edge - step_ns if good else edge + step_ns
+        x = round(x, 6)
+        yield from probe([x])
+        if found[x] is not None and abs(found[x] - limit) <= RESOLUTION_NS:
             return round(x, 5)
-        lo, e_lo, hi, e_hi = (lo, e_lo, x, e) if e <= 0 else (x, e, hi, e_hi)
-    return round(lo + (hi - lo) * e_lo / (e_lo - e_hi), 5)
+
+
+def _guess(found: dict, i: int, j: int, slews) -> tuple[float, float] | None:
+    """(guess, step) for point (i, j) from the points found before it: the plane through three neighbours,
+    else the line through two along the table (step STEP_NS); else one neighbour, with a wider step."""
+    f = found.get
+    if f((i - 1, j)) is not None and f((i, j - 1)) is not None and f((i - 1, j - 1)) is not None:
+        return f((i - 1, j)) + f((i, j - 1)) - f((i - 1, j - 1)), STEP_NS
+    axis = 0 if i > 0 else 1
+    line = [(i - 1, j), (i - 2, j)] if axis == 0 else [(i, j - 1), (i, j - 2)]
+    if f(line[0]) is None:
+        return None
+    if f(line[1]) is None:
+        return f(line[0]), SEED_STEP_NS / 2
+    s = [slews[(i, j)[axis]], slews[line[0][axis]], slews[line[1][axis]]]
+    # along the table's edges the values bend towards the slow slews: half the straight line's step
+    return f(line[0]) + EDGE_DAMPING * (f(line[0]) - f(line[1])) * (s[0] - s[1]) / (s[1] - s[2]), STEP_NS
+
+
+def constraint_table(dut: Dut, pvt: Pvt, slews: tuple, d_rises: bool, hold: bool, settle_ns: float,
+                     pushout: float = PUSHOUT):
+    """A search: the setup (ns before the edge) or hold (ns after it) table [d slew][clk slew] by the push-out
+    criterion, 50 % points. The references (D FAR_NS from the edge, where its slew does not matter) come
+    first, one per CLK slew; then the points in waves of i + j, each started from the waves before."""
+    kind = "hold" if hold else "setup"
+    refs = yield from together([_capture(dut, pvt, FAST_SLEW_NS, cs, d_rises, hold, FAR_NS, settle_ns) for cs in slews])
+    if None in refs:
+        raise sim.SimError(f"{dut.name} {kind}: no capture even with D {FAR_NS} ns from the edge")
+    n, found = len(slews), {}
+    for wave in range(2 * n - 1):
+        points = [(i, wave - i) for i in range(n) if 0 <= wave - i < n]
+        searches = []
+        for i, j in points:
+            guess, step = _guess(found, i, j, slews) or (0.0, SEED_STEP_NS)
+            what = f"{dut.name} {kind} D {'rise' if d_rises else 'fall'} {slews[i]:g}/{slews[j]:g} ns"
+            searches.append(_constraint_point(dut, pvt, slews[i], slews[j], d_rises, hold, refs[j], pushout,
+                                              guess, step, settle_ns, what))
+        found.update(zip(points, (yield from together(searches))))
+    return [[found[(i, j)] for j in range(n)] for i in range(n)]
+
+
+def constraints(dut: Dut, pvt: Pvt, points: list[tuple[float, float, bool, bool]], work: Path,
+                pushout: float = PUSHOUT, jobs: int = 8) -> dict:
+    """{(d_slew, clk_slew, d_rises, hold): (constraint, reference CLK -> Q)} of single points, searched side
+    by side from the seed step (no neighbours), after the cell's settling is measured."""
+    settle = drive(dut, pvt, work, {"settle": settling(dut, pvt, (0.001, 0.002))}, jobs)["settle"]
+    s = settle.at(0.001)
+
+    def point(d_slew, clk_slew, d_rises, hold):
+        (ref,) = yield from together([_capture(dut, pvt, FAST_SLEW_NS, clk_slew, d_rises, hold, FAR_NS, s)])
+        if ref is None:
+            raise sim.SimError(f"{dut.name}: no capture even with D {FAR_NS} ns from the edge")
+        value = yield from _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref, pushout, 0.0,
+                                             SEED_STEP_NS, s, f"{dut.name} {d_slew:g}/{clk_slew:g} ns")
+        return value, ref
+    return drive(dut, pvt, work, {p: point(*p) for p in points}, jobs)
 
 
 # ---------------------------------------------------------------- toggling: min_period, slew reach, lowest rate
@@ -458,8 +633,8 @@ def as_divider(dut: Dut) -> Dut:
     ports = [p for p in dut.ports if p != "D"]
     name = f"{dut.name}_div"
     netlist = dut.netlist + (f".subckt {name} {' '.join(ports)}\nXf "
-                             f"{' '.join('QB' if p == 'D' else p for p in dut.ports)} {dut.name}\n.ends\n")
-    return Dut(name, netlist, tuple(ports))
+                             f"{' '.join('QB' if p == 'D' else p for p in dut.ports)} {dut.subckt}\n.ends\n")
+    return Dut.of_subckt(name, netlist, extractor=dut.extractor)
 
 
 def divider_wave(dut: Dut, pvt: Pvt, freq_hz: float, work: Path, tag: str, load_pf: float = 0.002,
@@ -499,7 +674,7 @@ def energy_per_output_cycle_pj(dut: Dut, pvt: Pvt, freq_hz: float, work: Path,
                            "no energy figure")
     period_ns = 1e9 / freq_hz
     end_ns = (division.SETTLE_CYCLES + division.COUNT_CYCLES + 1) * period_ns
-    return w._integral_pj(w.i_vdd, end_ns - division.COUNT_CYCLES * period_ns, end_ns) / (division.COUNT_CYCLES / 2)
+    return w.integral_pj(w.i_vdd, end_ns - division.COUNT_CYCLES * period_ns, end_ns) / (division.COUNT_CYCLES / 2)
 
 
 def fmax_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = 0.5e9, hi_hz: float = 16e9, rounds: int = 4,
@@ -564,14 +739,22 @@ def fmin_hz(dut: Dut, pvt: Pvt, work: Path, lo_hz: float = FMIN_FLOOR_HZ, hi_hz:
 
 # ---------------------------------------------------------------- min pulse width
 
+# The narrowest CLK pulse that still works, to MPW_RESOLUTION_NS: the ramp first, then a bracket around a
+# guess (the ramp + MPW_SEED_NS; towards the kink, from the point before), widened x2 until it brackets,
+# then halving; at most MPW_PROBES probes, else an error.
 MPW_RESOLUTION_NS = 0.00025   # 0.25 ps: a 40 ps pulse to well under 1 %
+MPW_SEED_NS = 0.025
+MPW_STEP_NS = 0.001
+MPW_PROBES = 16
+KINK_STEPS = 4
 
 
-def _pulse_works(dut: Dut, pvt: Pvt, slew_ns: float, width_ns: float, high: bool, work: Path, tag: str) -> bool:
-    """A CLK pulse of width_ns (50 % to 50 %), high or low, between long phases: the rising edge it holds
-    (a high pulse's own, or the one that ends a low pulse) must capture a D opposite to Q (tspc_dff: Q
-    primed to 0, D raised long before that edge) or toggle Q (a divider), and Q must keep the new value."""
-    vdd, step = pvt.vdd_v, ramp_ns(slew_ns) + SETTLE_NS
+def _pulse_works(dut: Dut, pvt: Pvt, slew_ns: float, width_ns: float, high: bool, settle_ns: float):
+    """A search: does a CLK pulse of width_ns (50 % to 50 %), high or low, between long phases work? The
+    rising edge it holds (a high pulse's own, or the one that ends a low pulse) must capture a D opposite to
+    Q (tspc_dff: Q primed to 0, D raised long before that edge) or toggle Q (a divider), and Q must keep the
+    new value."""
+    vdd, step = pvt.vdd_v, ramp_ns(slew_ns) + settle_ns
     t_prime = 1.0 + ramp_ns(slew_ns)
     clk = [(t_prime, 1.0), (t_prime + step, 0.0), (t_prime + 2 * step, 1.0)]
     if high:    # the pulse: the rise at 2 steps, its fall width_ns later
@@ -584,64 +767,81 @@ def _pulse_works(dut: Dut, pvt: Pvt, slew_ns: float, width_ns: float, high: bool
     sources = {"CLK": pwl(clk, 0.0, slew_ns, vdd)}
     if dut.has_d:
         sources["D"] = pwl([(t_d, 1.0)], 0.0, FAST_SLEW_NS, vdd)
-    w = run(dut, pvt, tag, sources, {"Q": 0.001, "QB": 0.001}, stop, work, max_step_ps=ARC_STEP_PS)
+    (w,) = yield [Stimulus(sources, {"Q": 0.001, "QB": 0.001}, stop)]
     before, after = w.level("Q", t_edge - ramp_ns(slew_ns) / 2), w.level("Q", stop)
     if dut.has_d:
         return before < 0.2 and after > 0.8
     return abs(after - before) > 0.6
 
 
-def min_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, work: Path) -> float:
-    """The narrowest CLK pulse (high or low, 50 % to 50 %) that reaches the rail and still works, to
-    MPW_RESOLUTION_NS: never below the ramp (slew / 0.6), as the kit's tables (a narrower "pulse" is a
-    triangle that need not cross the far rail's half, and a dynamic flop may still toggle on one)."""
-    tag = f"mpw_{pvt.lib_name}_{'h' if high else 'l'}_{slew_ns:g}"
-    ok = lambda w_ns: _pulse_works(dut, pvt, slew_ns, w_ns, high, work, f"{tag}_{w_ns:.4f}")
-    lo, hi = ramp_ns(slew_ns), ramp_ns(slew_ns) + 1.0
-    if ok(lo):
-        return round(lo, 4)
-    if not ok(hi):
-        raise sim.SimError(f"{dut.name} {tag}: does not work even with a {hi:.3f} ns pulse")
+def min_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: float,
+                    guess: tuple[float, float] | None = None):
+    """A search: the narrowest CLK pulse (high or low, 50 % to 50 %) that reaches the rail and still works:
+    never below the ramp (slew / 0.6), as the kit's tables (a narrower "pulse" is a triangle that need not
+    cross the far rail's half, and a dynamic flop may still toggle on one). The ramp is tried first, then
+    (guess, step) (default: the ramp + MPW_SEED_NS) brackets the boundary, widened x2 until it does."""
+    ramp, probes = round(ramp_ns(slew_ns), 6), 0
+    what = f"{dut.name} min pulse {'high' if high else 'low'} at {slew_ns:g} ns"
+    ok = {}
+
+    def works(widths):
+        nonlocal probes
+        probes += len(widths)
+        if probes > MPW_PROBES:
+            raise sim.SimError(f"{what}: no boundary within {MPW_PROBES} probes")
+        ok.update(zip(widths, (yield from together([_pulse_works(dut, pvt, slew_ns, x, high, settle_ns)
+                                                    for x in widths]))))
+
+    yield from works([ramp])
+    if ok[ramp]:
+        return round(ramp, 4)
+    centre, step = guess or (ramp + MPW_SEED_NS, MPW_SEED_NS)
+    yield from works(sorted({round(x, 6) for x in (centre - step, centre + step) if x > ramp}))
+    while not any(ok.values()):          # widen upwards until a pulse works
+        step *= 2
+        yield from works([round(max(ok) + step, 6)])
+    hi = min(x for x, good in ok.items() if good)
+    lo = max(x for x, good in ok.items() if not good and x < hi)
     while hi - lo > MPW_RESOLUTION_NS:
-        mid = round((lo + hi) / 2, 5)
-        hi, lo = (mid, lo) if ok(mid) else (hi, mid)
+        mid = round((lo + hi) / 2, 6)
+        yield from works([mid])
+        hi, lo = (mid, lo) if ok[mid] else (hi, mid)
     return round(hi, 4)
 
 
-def min_pulse_table(dut: Dut, pvt: Pvt, slews_ns: tuple[float, ...], high: bool, work: Path) -> list[tuple[float, float]]:
-    """(slew, width) of min_pulse_width at every slew, and at the slews towards the kink where the width
-    stops being the flop's own and becomes the ramp's (each next slew's ramp is the last width, until the
-    ramp wins): a table needs points there to hold between them."""
-    found = {slews_ns[0]: min_pulse_width(dut, pvt, slews_ns[0], high, work)}
+def min_pulse_table(dut: Dut, pvt: Pvt, slews_ns: tuple[float, ...], high: bool, settle_ns: float):
+    """A search: (slew, width) of min_pulse_width at every slew, and at the slews towards the kink where the
+    width stops being the flop's own and becomes the ramp's (each next slew's ramp is the last width, until
+    the ramp wins): a table needs points there to hold between them. Towards the kink the width's excess over
+    its ramp about halves from point to point: each search starts there."""
     s = slews_ns[0]
+    found = {s: (yield from min_pulse_width(dut, pvt, s, high, settle_ns))}
     for _ in range(KINK_STEPS):
         nxt = round(found[s] * SLEW_SPAN, 4)
         if not s < nxt < slews_ns[1]:
             break
-        found[nxt] = min_pulse_width(dut, pvt, nxt, high, work)
+        excess = found[s] - ramp_ns(s)
+        found[nxt] = yield from min_pulse_width(dut, pvt, nxt, high, settle_ns,
+                                                (ramp_ns(nxt) + excess / 2, max(MPW_STEP_NS, excess / 8)))
         if found[nxt] <= ramp_ns(nxt) + MPW_RESOLUTION_NS:
             break
         s = nxt
     for s in slews_ns[1:]:
-        found[s] = min_pulse_width(dut, pvt, s, high, work)
+        found[s] = yield from min_pulse_width(dut, pvt, s, high, settle_ns)
     return sorted(found.items())
-
-
-KINK_STEPS = 4
 
 
 # ---------------------------------------------------------------- pin capacitance and leakage
 
-def pin_cap_pf(dut: Dut, pvt: Pvt, pin: str, slew_ns: float, work: Path) -> float:
-    """Charge drawn from the pin's source over a rising and a falling ramp (the other inputs low), / VDD,
-    averaged."""
-    t_r, t_f = 1.0, 1.0 + ramp_ns(slew_ns) + SETTLE_NS
-    sources = {p: "DC 0" for p in ("CLK", "D") if p in dut.ports}
+def pin_cap_pf(dut: Dut, pvt: Pvt, pin: str, slew_ns: float, settle_ns: float):
+    """A search: charge drawn from the pin's source over a rising and a falling ramp (the other inputs low),
+    / VDD, averaged."""
+    t_r, t_f = 1.0, 1.0 + ramp_ns(slew_ns) + settle_ns
+    sources = {p: dc(0.0) for p in ("CLK", "D") if p in dut.ports}
     sources[pin] = pwl([(t_r, 1.0), (t_f, 0.0)], 0.0, slew_ns, pvt.vdd_v)
-    w = run(dut, pvt, f"cap_{pvt.lib_name}_{pin}_{slew_ns:g}", sources, {}, t_f + ramp_ns(slew_ns) + SETTLE_NS,
-            work, currents=(pin,), max_step_ps=ARC_STEP_PS)
+    (w,) = yield [Stimulus(sources, {}, t_f + ramp_ns(slew_ns) + settle_ns, currents=(pin,))]
     half = ramp_ns(slew_ns) / 2
-    charge = lambda t_ns: abs(w._integral_pj(w.i[pin], t_ns - half - 0.2, t_ns + half + 0.2)) / w.vdd
+    charge = lambda t_ns: abs(w.integral_pj(w.i[pin], t_ns - half - 0.2, t_ns + half + 0.2)) / w.vdd
     return round((charge(t_r) + charge(t_f)) / 2 / pvt.vdd_v, 7)
 
 
@@ -658,16 +858,15 @@ def leakage_states(dut: Dut) -> list[dict[str, int]]:
     return [dict(zip(pins, bits)) for bits in np.ndindex(*(2,) * len(pins))]
 
 
-def leakage_pw(dut: Dut, pvt: Pvt, state: dict[str, int], work: Path, read_ns: float = LEAK_READ_NS) -> float:
-    """Mean supply power over LEAK_AVERAGE_NS ending read_ns after the last input edge, in `state`.
+def leakage_pw(dut: Dut, pvt: Pvt, state: dict[str, int], settle_ns: float, read_ns: float = LEAK_READ_NS):
+    """A search: mean supply power over LEAK_AVERAGE_NS ending read_ns after the last input edge, in `state`.
     tspc_dff: one edge captures D = Q, CLK stays at its level, D then moves to its state value.
     A divider: one rising edge or two (it toggles from an unknown start), whichever gives Q."""
     vdd = pvt.vdd_v
-    tag = f"leak_{pvt.lib_name}_" + "".join(f"{k}{v}" for k, v in state.items()) + f"_{read_ns:g}"
     for rises in ([1] if dut.has_d else [1, 2]):
         clk = []
         for k in range(rises):
-            clk += [(1.0 + 2 * k * SETTLE_NS, 1.0), (1.0 + (2 * k + 1) * SETTLE_NS, 0.0)]
+            clk += [(1.0 + 2 * k * settle_ns, 1.0), (1.0 + (2 * k + 1) * settle_ns, 0.0)]
         if state["CLK"]:
             clk.pop()
         sources = {"CLK": pwl(clk, 0.0, FAST_SLEW_NS, vdd)}
@@ -675,10 +874,10 @@ def leakage_pw(dut: Dut, pvt: Pvt, state: dict[str, int], work: Path, read_ns: f
         if dut.has_d:
             moves = state["D"] != state["Q"]
             if moves:
-                last += SETTLE_NS
+                last += settle_ns
             sources["D"] = pwl([(last, float(state["D"]))] if moves else [], float(state["Q"]), FAST_SLEW_NS, vdd)
         stop = last + read_ns
-        w = run(dut, pvt, f"{tag}_{rises}", sources, {"Q": 0.001, "QB": 0.001}, stop, work)
+        (w,) = yield [Stimulus(sources, {"Q": 0.001, "QB": 0.001}, stop, tmax_ps=stop * 1e3 / 2000)]
         if (w.level("Q", stop) > 0.5) == bool(state["Q"]):
             return round(w.mean_power_pw(stop - LEAK_AVERAGE_NS, stop), 3)
     raise sim.SimError(f"{dut.name}: could not hold {state} for {read_ns} ns in the leakage bench")

@@ -12,14 +12,19 @@ hold, the time leakage is read, the slew of the pin capacitance). Points lie bet
 | timing_type, timing_sense, function, next_state | outputs move only over rising CLK edges, both ways; Q takes D (a divider: !Q); QB is !Q | exact |
 | CLK internal_power by `when` | edges in each state at a CLK slew between the table's | arc_tolerance |
 | D internal_power by `when` | uncaptured D edges at a D slew between the table's | arc_tolerance |
-| setup_rising, hold_rising | a bisection of the D timing to the stated push-out, at a point between grid points | arc_tolerance x CLK->Q there |
-| min_pulse_width | a bisection of the narrowest pulse that captures, at a slew between the table's | arc_tolerance |
-| min_period | a bisection of the period at which the divider (tspc_dff: QB to D) still divides | arc_tolerance |
+| setup_rising, hold_rising | a search of the D timing to the stated push-out, at a point between grid points | arc_tolerance x CLK->Q there |
+| min_pulse_width | a search of the narrowest pulse that captures, at a slew between the table's | arc_tolerance |
+| min_period | a search of the period at which the divider (tspc_dff: QB to D) still divides | arc_tolerance |
 | max_transition, max_capacitance | the cell toggles there, and the tables reach it | arc_tolerance, never beyond the tables |
 | leakage_power by `when`, cell_leakage_power | the supply current in each state at the stated read time; their mean | arc_tolerance |
 | capacitance | the charge a ramp of the stated slew draws from the pin | arc_tolerance |
 
-Energies smaller than ENERGY_FLOOR_PJ are held to arc_tolerance of that floor."""
+Energies smaller than ENERGY_FLOOR_PJ are held to arc_tolerance of that floor.
+
+The searches (setup, hold, pulse width, period, slew reach) start at the file's value and step away from
+it, one grid step and then doubling, until two probes bracket the boundary, then halve the bracket. Their
+probes lie on fixed grids of the stated resolution, so the boundary found is the same from any start: a
+file far off costs more runs, never another result."""
 from __future__ import annotations
 
 import json
@@ -29,7 +34,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import division, libbench, libparse, liberty, sim, spec
+from . import bench, division, libbench, libparse, liberty, sim, spec
 from .kit import BUILD
 
 WORK = BUILD / "libcheck"
@@ -37,10 +42,17 @@ SETTLE_NS = 2.0            # between the events of a check deck ...
 SETTLE_NS_PER_PF = 80.0    # ... and more with a loaded output (an unsettled edge would be cut short)
 ENERGY_FLOOR_PJ = 1e-3     # 1 fJ: smaller energies are compared to within arc_tolerance of it
 STEP_PS = 2.0
-ARC_STEP_PS = 1.0          # arcs, edge energies, pulse widths, pin charge: half the benches' step, so a table that
-                           # moved with the step would show
-SEARCH_PS = 0.25           # the bisections' resolution
-PERIOD_SEARCH = 0.002      # min_period bisection, as a fraction of the period
+ARC_STEP_PS = 1.0          # arcs, edge energies, pulse widths, pin charge: a fixed 1 ps step, where the benches run
+                           # under ngspice's truncation-error control, so a table that moved with the step would show
+SEARCH_PS = 0.25           # the searches' resolution
+# The leakage runs last a microsecond while the floating nodes drift: a step capped at a 2000th of the run
+# (and ngspice's default tolerance) read tspc_div2 at typ 10 % low (347.8 pW against 383 pW at a 2 ps cap);
+# under reltol 1e-4 with the step free up to a 4000th of the run it reads 380.6 pW
+LEAK_RELTOL = 1e-4
+LEAK_STEPS = 4000
+PERIOD_SEARCH = 0.002      # min_period search, as a fraction of the period
+PERIOD_RANGE_NS = (0.01, 1e9 / libbench.SLEW_REACH_HZ)  # min_period search: from 100 GHz, which no cell of the
+                           # kit divides, to the clock of the slew reach, which every cell must divide
 
 
 def tolerance() -> float:
@@ -85,22 +97,68 @@ def _edges(v0: float, edges: list[tuple[float, float, float]], vdd: float) -> st
     return _pwl([(t, v * vdd) for t, v in pts])
 
 
-def _measure(dut: libbench.Dut, pvt: libbench.Pvt, tag: str, sources: dict[str, str], loads: dict[str, float],
+def _measure(dut: bench.Dut, pvt: libbench.Pvt, tag: str, sources: dict[str, str], loads: dict[str, float],
              stop_ns: float, meas: list[str], work: Path, step_ps: float = STEP_PS,
-             currents: tuple[str, ...] = ()) -> dict[str, float]:
-    """One transient with `.meas` lines; {name: value} of every measurement."""
+             currents: tuple[str, ...] = (), drift_reltol: float | None = None) -> dict[str, float]:
+    """One transient with `.meas` lines; {name: value} of every measurement. With drift_reltol the step is
+    ngspice's own under that tolerance, at most step_ps (the leakage runs: see LEAK_RELTOL)."""
     vdd = pvt.vdd_v
     net = {p: f"n_{p.lower()}" for p in dut.ports}
     net.update(VDD="n_vdd", VSS="n_vss")
     body = [f"Vsup n_vdd 0 {vdd}", "Vgnd n_vss 0 0"]
     body += [f"Vin_{p.lower()} {net[p]} 0 {text}" for p, text in sources.items()]
     body += [f"Cl_{p.lower()} {net[p]} 0 {c}p" for p, c in loads.items()]
-    body.append(f"Xcell {' '.join(net[p] for p in dut.ports)} {dut.name}")
+    body.append(f"Xcell {' '.join(net[p] for p in dut.ports)} {dut.subckt}")
     names = [m.split()[0] for m in meas]
-    control = "\n".join([f"tran {step_ps:g}p {stop_ns:.4f}n"] + [f"meas tran {m}" for m in meas])
-    deck = sim.deck(f"libcheck {dut.name} {tag}", pvt.corner, "\n".join(body), includes=[dut.netlist], control=control)
+    tran = f"tran 1p {stop_ns:.4f}n 0 {step_ps:g}p" if drift_reltol else f"tran {step_ps:g}p {stop_ns:.4f}n"
+    control = "\n".join([tran] + [f"meas tran {m}" for m in meas])
+    deck = sim.deck(f"libcheck {dut.name} {tag}", pvt.corner, "\n".join(body), includes=[dut.netlist], control=control,
+                    options=(f"reltol={drift_reltol:g}",) if drift_reltol else ())
     log = sim.run(deck, Path(work) / tag, tag)
     return sim.measurements(log, names)
+
+
+def _first_passing(passes, lowest: int, highest: int, near: int | None) -> int | None:
+    """The smallest grid index in [lowest, highest] at which passes(index) holds, for a passes() that fails
+    below some index and holds from it on; `lowest` when it holds there already, None when it holds
+    nowhere. The first probe is at `near` (the file's value), the next one index away from it, and the
+    steps double until two probes bracket the boundary, which is then halved to two neighbouring indices:
+    a file k indices off costs about 2 + 2 log2(k) runs (None: no value, a bisection of the whole range).
+    For a monotone passes() the index found does not depend on `near`."""
+    step = 1
+    if near is None:
+        near, step = (lowest + highest) // 2, (highest - lowest + 1) // 2
+    near = min(max(near, lowest), highest)
+    if passes(near):                # the boundary lies at `near` or below it
+        hi = near
+        while True:
+            if hi == lowest:
+                return lowest
+            lo = max(hi - step, lowest)
+            if not passes(lo):
+                break
+            hi, step = lo, 2 * step
+    else:                           # ... or above it
+        lo = near
+        while True:
+            if lo == highest:
+                return None
+            hi = min(lo + step, highest)
+            if passes(hi):
+                break
+            lo, step = hi, 2 * step
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        lo, hi = (lo, mid) if passes(mid) else (mid, hi)
+    return hi
+
+
+def _stated(value) -> float | None:
+    """The file's value where a search starts (value: a function giving it), None where the file lacks it."""
+    try:
+        return float(value())
+    except KeyError:
+        return None
 
 
 def _only_missed_crossings(message: str) -> bool:
@@ -204,10 +262,10 @@ class Check:
     """The independent measurements for one cell at one corner, made for the tables of `lib_text` (their
     indices and the limits they state) and compared with any text of the same cell (a damaged copy too)."""
 
-    def __init__(self, cell: str, corner: str, lib_text: str, dut: libbench.Dut | None = None):
+    def __init__(self, cell: str, corner: str, lib_text: str, dut: bench.Dut | None = None):
         self.cell, self.corner = cell, corner
         self.pvt = libbench.pvt(corner)
-        self.dut = dut or libbench.extracted(cell, WORK / cell / "magic")
+        self.dut = dut or bench.extracted(cell)
         self.work = WORK / cell / corner
         self.lib = libparse.parse(lib_text)
         self.c = self.lib.one("cell", cell)
@@ -235,15 +293,19 @@ class Check:
             self.m["constraint_point"] = (float(setup.index[0][1]), between(setup.index[1], 0))
             for kind in ("setup", "hold"):
                 for rises in (True, False):
-                    searches[(kind, rises)] = (self._constraint, *self.m["constraint_point"], rises, kind == "hold")
+                    stated = _stated(lambda: self.table("D", f"{'rise' if rises else 'fall'}_constraint",
+                                                        timing_type=f"{kind}_rising").at(*self.m["constraint_point"]))
+                    searches[(kind, rises)] = (self._constraint, *self.m["constraint_point"], rises, kind == "hold",
+                                               stated)
         self.m["mpw_slews"] = {}
         for high, kind in ((True, "rise_constraint"), (False, "fall_constraint")):
-            index = self.table("CLK", kind, timing_type="min_pulse_width").index[0]
-            self.m["mpw_slews"][high] = [between(index, 0), between(index, 1)]
+            mpw = self.table("CLK", kind, timing_type="min_pulse_width")
+            self.m["mpw_slews"][high] = [between(mpw.index[0], 0), between(mpw.index[0], 1)]
             for s in self.m["mpw_slews"][high]:
-                searches[("mpw", high, s)] = (self._min_pulse, s, high)
-        searches[("period",)] = (self._min_period, float(self.c.one("pin", "CLK").attr("min_period")))
-        searches[("reach",)] = (self._slew_reach, float(slews[-1]))
+                searches[("mpw", high, s)] = (self._min_pulse, s, high, mpw.at(s))
+        clk = self.c.one("pin", "CLK")
+        searches[("period",)] = (self._min_period, _stated(lambda: clk.attr("min_period")))
+        searches[("reach",)] = (self._slew_reach, float(slews[-1]), _stated(lambda: clk.attr("max_transition")))
         for s, c in self.m["arc_points"]:
             for pin in ("Q", "QB"):
                 runs[("arc", pin, s, c)] = (arc_run, self.dut, self.pvt, s, {pin: c, _other(pin): loads[0]}, self.work)
@@ -378,35 +440,40 @@ class Check:
             return None
         return m["tq"] * 1e9 - t_edge
 
-    def _constraint(self, d_slew: float, clk_slew: float, d_rises: bool, hold: bool) -> dict:
+    def _constraint(self, d_slew: float, clk_slew: float, d_rises: bool, hold: bool, stated: float | None) -> dict:
         """The D timing (setup: before the edge, hold: after) at which CLK -> Q has grown by the stated
-        push-out; bisection, then the crossing read between the last two probes."""
+        push-out: the cell of a grid of 8 x SEARCH_PS in which it crosses the limit, searched from the file's
+        value, and the crossing read between the cell's ends (where Q misses the value at the earlier end,
+        the boundary is a cliff: the cell on a grid of SEARCH_PS, its later end)."""
         ref = self._capture(d_slew, clk_slew, d_rises, hold, libbench.FAR_NS)
         if ref is None:
             raise sim.SimError(f"{self.cell}: no capture with D {libbench.FAR_NS} ns from the edge")
         limit = ref * (1 + libbench.PUSHOUT)
-        lo, hi = -0.6, 0.6 + (d_slew + clk_slew) / 0.6
-        d_lo, d_hi = self._capture(d_slew, clk_slew, d_rises, hold, lo), self._capture(d_slew, clk_slew, d_rises, hold, hi)
-        if (d_lo is not None and d_lo <= limit) or d_hi is None or d_hi > limit:
-            raise sim.SimError(f"{self.cell}: no boundary for the push-out within [{lo}, {hi}] ns")
-        while hi - lo > SEARCH_PS * 1e-3 * 8:
-            mid = round((lo + hi) / 2, 6)
-            d = self._capture(d_slew, clk_slew, d_rises, hold, mid)
-            if d is not None and d <= limit:
-                hi, d_hi = mid, d
-            else:
-                lo, d_lo = mid, d
+        delay: dict[float, float | None] = {}
+
+        def in_time(offset: float) -> bool:
+            offset = round(offset, 6)
+            if offset not in delay:
+                delay[offset] = self._capture(d_slew, clk_slew, d_rises, hold, offset)
+            return delay[offset] is not None and delay[offset] <= limit
+
+        fine = SEARCH_PS * 1e-3
+        coarse = 8 * fine
+        lowest, highest = math.floor(-0.6 / coarse), math.ceil((0.6 + (d_slew + clk_slew) / 0.6) / coarse)
+        near = None if stated is None else round(stated / coarse)
+        k = _first_passing(lambda k: in_time(k * coarse), lowest, highest, near)
+        if k is None or k == lowest:
+            raise sim.SimError(f"{self.cell}: no boundary for the push-out within "
+                               f"[{lowest * coarse:g}, {highest * coarse:g}] ns")
+        lo, hi = round((k - 1) * coarse, 6), round(k * coarse, 6)
+        d_lo, d_hi = delay[lo], delay[hi]
         if d_lo is not None:   # the delay is smooth here: where it crosses the limit
             value = lo + (hi - lo) * (d_lo - limit) / (d_lo - d_hi)
         else:
-            while hi - lo > SEARCH_PS * 1e-3:
-                mid = round((lo + hi) / 2, 6)
-                d = self._capture(d_slew, clk_slew, d_rises, hold, mid)
-                hi, lo = (mid, lo) if d is not None and d <= limit else (hi, mid)
-            value = hi
+            value = _first_passing(lambda j: in_time(j * fine), 8 * (k - 1), 8 * k, None) * fine
         return {"value_ns": value, "clk_to_q_ns": ref}
 
-    def _min_pulse(self, slew: float, high: bool) -> float:
+    def _min_pulse(self, slew: float, high: bool, stated: float) -> float:
         vdd, full = self.pvt.vdd_v, slew / 0.6
 
         def works(width: float) -> bool:
@@ -431,15 +498,13 @@ class Check:
             pre, end = m["q_pre"] / vdd, m["q_end"] / vdd
             return (pre < 0.2 and end > 0.8) if self.dut.has_d else abs(end - pre) > 0.6
 
-        lo, hi = full, full + 0.5
-        if works(lo):     # a full-swing pulse no wider than its ramps
-            return lo
-        if not works(hi):
-            raise sim.SimError(f"{self.cell}: no pulse of {hi} ns works")
-        while hi - lo > SEARCH_PS * 1e-3:
-            mid = round((lo + hi) / 2, 6)
-            hi, lo = (mid, lo) if works(mid) else (hi, mid)
-        return hi
+        # widths from a full-swing pulse no wider than its ramps to 0.5 ns more, on a grid of SEARCH_PS
+        res = SEARCH_PS * 1e-3
+        width = lambda k: round(full + k * res, 6)
+        k = _first_passing(lambda k: works(width(k)), 0, round(0.5 / res), round((stated - full) / res))
+        if k is None:
+            raise sim.SimError(f"{self.cell}: no pulse of {full + 0.5} ns works")
+        return width(k)
 
     def _divides(self, period_ns: float, slew_ns: float | None = None) -> bool:
         """The divider (tspc_dff: QB to D outside the cell) on a clock of edges min(5 % T, 20 ps) (or a 20-80 %
@@ -464,25 +529,27 @@ class Check:
         return bool(division.judge(data["time"], data["v(q)"] - vdd / 2, 1e9 / period_ns,
                                    floor_v=libbench.SWING_FLOOR * vdd, count_cycles=division.COUNT_CYCLES))
 
-    def _min_period(self, stated_ns: float) -> float:
-        lo, hi = stated_ns * 0.75, stated_ns * 1.33
-        if self._divides(lo) or not self._divides(hi):
-            return math.nan     # the boundary lies outside +-25 % of the file's value: the comparison fails
-        while hi / lo > 1 + PERIOD_SEARCH:
-            mid = round(math.sqrt(lo * hi), 6)
-            hi, lo = (mid, lo) if self._divides(mid) else (hi, mid)
-        return hi
+    def _min_period(self, stated_ns: float | None) -> float:
+        """The shortest period at which the divider divides, on a grid of ratio 1 + PERIOD_SEARCH within
+        PERIOD_RANGE_NS."""
+        ratio = math.log1p(PERIOD_SEARCH)
+        period = lambda k: round(math.exp(k * ratio), 6)
+        lowest, highest = (math.ceil(math.log(PERIOD_RANGE_NS[0]) / ratio),
+                           math.floor(math.log(PERIOD_RANGE_NS[1]) / ratio))
+        near = None if stated_ns is None else round(math.log(stated_ns) / ratio)
+        k = _first_passing(lambda k: self._divides(period(k)), lowest, highest, near)
+        if k is None or k == lowest:
+            return math.nan     # no boundary within the range: the comparison fails
+        return period(k)
 
-    def _slew_reach(self, last_slew: float) -> float:
-        """The largest CLK slew up to the tables' last at which the divider still divides (at 100 MHz)."""
-        period = 1e9 / libbench.SLEW_REACH_HZ
-        if self._divides(period, last_slew):
-            return last_slew
-        lo, hi = 0.0, last_slew
-        while hi - lo > 0.01 * last_slew:
-            mid = round((lo + hi) / 2, 5)
-            lo, hi = (mid, hi) if self._divides(period, mid) else (lo, mid)
-        return lo
+    def _slew_reach(self, last_slew: float, stated: float | None) -> float:
+        """The largest CLK slew up to the tables' last at which the divider still divides (at 100 MHz), on a
+        grid of 1 % of the last slew counted down from it (0: it divides at none)."""
+        period, res = 1e9 / libbench.SLEW_REACH_HZ, 0.01 * last_slew
+        slew = lambda k: round(last_slew - k * res, 5)
+        near = None if stated is None else round((last_slew - stated) / res)
+        k = _first_passing(lambda k: self._divides(period, slew(k)), 0, 99, near)
+        return 0.0 if k is None else slew(k)
 
     def _leak_states(self) -> list[str]:
         return [g.attr("when") for g in self.c.find("leakage_power")]
@@ -511,7 +578,7 @@ class Check:
             m = _measure(self.dut, self.pvt, f"leak_{when.replace('!', 'n').replace('&', '_')}_{read_ns:g}_{n}",
                          sources, {"Q": 0.001, "QB": 0.001}, stop,
                          [f"i_avg AVG i(Vsup) FROM={t0:.4f}n TO={stop:.4f}n", f"q_end FIND v(n_q) AT={stop - 0.01:.4f}n"],
-                         self.work, step_ps=max(stop * 1e3 / 2000, 1.0))
+                         self.work, step_ps=stop * 1e3 / LEAK_STEPS, drift_reltol=LEAK_RELTOL)
             if (m["q_end"] > vdd / 2) == bool(state["Q"]):
                 return -m["i_avg"] * vdd * 1e12
         raise sim.SimError(f"{self.cell}: no run held {when}")

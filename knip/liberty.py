@@ -30,6 +30,8 @@ What each entry is (every one checked in CI by knip.libcheck on decks of its own
 """
 from __future__ import annotations
 
+import concurrent.futures as cf
+import os
 import re
 import sys
 import time
@@ -38,7 +40,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import libbench as B, libparse, spec
+from . import bench, libbench as B, libparse, spec
 from .catalog import entry
 from .kit import BUILD
 
@@ -83,36 +85,44 @@ def when(state: dict[str, int]) -> str:
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
-def characterise(dut: B.Dut, pvt: B.Pvt, work: Path, jobs: int = 8, progress=None) -> Characterisation:
-    """Every bench of one cell at one corner, run in parallel."""
+def characterise(dut: bench.Dut, pvt: B.Pvt, work: Path, jobs: int = 8, progress=None) -> Characterisation:
+    """Every bench of one cell at one corner: the cell's settling first, then every table's searches side
+    by side (knip.libbench.drive), the divider runs of min_period and the slew reach beside them."""
     work = Path(work)
-    if not B.toggles_at_slew(dut, pvt, SLEWS_NS[-1], work):
-        raise B.sim.SimError(f"{dut.name} ({pvt.lib_name}) does not toggle with {SLEWS_NS[-1]} ns CLK edges, the "
-                             "last slew of its tables: lower SLEWS_NS[-1]")
-    # the searches first: each is a chain of runs, and the single runs fill the cores around them
-    tasks = {("fmax",): (B.fmax_hz, dut, pvt, work, 0.5e9, 16e9, 5)}
-    if dut.has_d:
-        for hold in (False, True):
-            for rises in (True, False):
-                for i, ds in enumerate(SLEWS_NS):
-                    for j, cs in enumerate(SLEWS_NS):
-                        tasks[("hold" if hold else "setup", rises, i, j)] = (B.constraint, dut, pvt, ds, cs, rises, hold, work)
-    for high in (True, False):
-        tasks[("mpw", high)] = (B.min_pulse_table, dut, pvt, SLEWS_NS, high, work)
-    for pin in ("Q", "QB"):
-        for i, s in enumerate(SLEWS_NS):
-            for j, c in enumerate(LOADS_PF):
-                tasks[("arc", pin, i, j)] = (B.arc_point, dut, pvt, s, c, pin, work, LOADS_PF[0])
-    for i, s in enumerate(SLEWS_NS):
-        tasks[("clk", i)] = (B.clock_energy, dut, pvt, s, work, ENERGY_LOAD_PF)
+    label = f"{dut.name} {pvt.lib_name}"
+    with cf.ThreadPoolExecutor(max_workers=2) as side:
+        reach = side.submit(B.toggles_at_slew, dut, pvt, SLEWS_NS[-1], work)
+        # a log bisection, one run a step, to (16 / 0.5)^(1/1024): 0.34 %
+        fmax = side.submit(B.fmax_hz, dut, pvt, work, 0.5e9, 16e9, 10, 1)
+        settle = B.drive(dut, pvt, work, {"settle": B.settling(dut, pvt, (LOADS_PF[0], LOADS_PF[-1]))},
+                         jobs, progress, label)["settle"]
+        quiet = settle.at(LOADS_PF[0])
+        searches = {}
         if dut.has_d:
-            tasks[("d", i)] = (B.d_energy, dut, pvt, s, work, ENERGY_LOAD_PF)
-    for pin in ("CLK", "D"):
-        if pin in dut.ports:
-            tasks[("cap", pin)] = (B.pin_cap_pf, dut, pvt, pin, CAP_SLEW_NS, work)
-    for state in B.leakage_states(dut):
-        tasks[("leak", when(state))] = (B.leakage_pw, dut, pvt, state, work)
-    r = B.parallel(tasks, jobs, progress, f"{dut.name} {pvt.lib_name}")
+            for hold in (False, True):
+                for rises in (True, False):
+                    searches[("hold" if hold else "setup", rises)] = B.constraint_table(dut, pvt, SLEWS_NS, rises,
+                                                                                       hold, quiet)
+        for high in (True, False):
+            searches[("mpw", high)] = B.min_pulse_table(dut, pvt, SLEWS_NS, high, quiet)
+        for pin in ("Q", "QB"):
+            for i, s in enumerate(SLEWS_NS):
+                for j, c in enumerate(LOADS_PF):
+                    searches[("arc", pin, i, j)] = B.arc_point(dut, pvt, s, c, pin, LOADS_PF[0], settle)
+        for i, s in enumerate(SLEWS_NS):
+            searches[("clk", i)] = B.clock_energy(dut, pvt, s, ENERGY_LOAD_PF)
+            if dut.has_d:
+                searches[("d", i)] = B.d_energy(dut, pvt, s, ENERGY_LOAD_PF)
+        for pin in ("CLK", "D"):
+            if pin in dut.ports:
+                searches[("cap", pin)] = B.pin_cap_pf(dut, pvt, pin, CAP_SLEW_NS, quiet)
+        for state in B.leakage_states(dut):
+            searches[("leak", when(state))] = B.leakage_pw(dut, pvt, state, quiet)
+        r = B.drive(dut, pvt, work, searches, jobs, progress, label)
+        if not reach.result():
+            raise B.sim.SimError(f"{label} does not toggle with {SLEWS_NS[-1]} ns CLK edges, the last slew of its "
+                                 "tables: lower SLEWS_NS[-1]")
+        r[("fmax",)] = fmax.result()
 
     out = Characterisation(dut.name, pvt)
     grid = lambda f: [[f(i, j) for j in range(len(LOADS_PF))] for i in range(len(SLEWS_NS))]
@@ -132,10 +142,9 @@ def characterise(dut: B.Dut, pvt: B.Pvt, work: Path, jobs: int = 8, progress=Non
         d = [r[("d", i)] for i in range(len(SLEWS_NS))]
         for edge, clk_state in d[0]:
             out.d_power.setdefault(clk_state, {})[edge] = [x[(edge, clk_state)] for x in d]
-        n = len(SLEWS_NS)
         for kind, table in (("setup", out.setup), ("hold", out.hold)):
             for rises in (True, False):
-                table["rise" if rises else "fall"] = [[r[(kind, rises, i, j)] for j in range(n)] for i in range(n)]
+                table["rise" if rises else "fall"] = r[(kind, rises)]
     out.mpw = {("high" if h else "low"): r[("mpw", h)] for h in (True, False)}
     out.cap_pf = {k[1]: v for k, v in r.items() if k[0] == "cap"}
     out.leakage_pw = {k[1]: v for k, v in sorted(r.items(), key=lambda kv: str(kv[0])) if k[0] == "leak"}
@@ -144,7 +153,7 @@ def characterise(dut: B.Dut, pvt: B.Pvt, work: Path, jobs: int = 8, progress=Non
 
 
 def print_progress(done: int, total: int, what: str) -> None:
-    print(f"\r[{done}/{total}] {what:<48}", end="\n" if done == total else "", file=sys.stderr, flush=True)
+    print(f"[{done}/{total} searches done] {what}", file=sys.stderr, flush=True)
 
 
 # ---------------------------------------------------------------- Liberty text
@@ -292,26 +301,34 @@ def area_um2(cell: str) -> float:
 
 
 def generate(cells=CELLS, suffixes=None, jobs: int = 8) -> dict[Path, str]:
-    """Characterise every cell at its corners: {path: text} of cells/<cell>/<cell>[_<corner>].lib and, from
-    the typical library, the Verilog model cells/<cell>/<cell>.v (nothing is written here)."""
-    texts = {}
+    """Characterise every cell at its corners, the cell-corners side by side (the job slots bound the
+    simulations): {path: text} of cells/<cell>/<cell>[_<corner>].lib and, from the typical library, the
+    Verilog model cells/<cell>/<cell>.v (nothing is written here)."""
     by_suffix = corners()
     for cell in cells:
         if cell not in CELLS:
             raise KeyError(f"{cell!r} is not a row cell with a Liberty view; those are {', '.join(CELLS)}")
-        dut = B.extracted(cell)
-        for suffix in (suffixes if suffixes is not None else by_suffix):
-            pvt = by_suffix[suffix]
-            started = time.monotonic()
-            c = characterise(dut, pvt, BUILD / "liberty" / cell / pvt.lib_name, jobs, print_progress)
-            lib = library_text([c], {cell: area_um2(cell)}, pvt)
-            texts[lib_path(cell, suffix)] = lib
-            if suffix == "":
-                texts[lib_path(cell, "").with_suffix(".v")] = verilog_text(cell, lib)
-            mid = len(SLEWS_NS) // 2, len(LOADS_PF) // 2
-            print(f"{cell} {pvt.lib_name}: CLK->Q rise/fall {c.delay[('Q', 'rise')][mid[0]][mid[1]]:.4f}/"
-                  f"{c.delay[('Q', 'fall')][mid[0]][mid[1]]:.4f} ns, min_period {c.min_period_ns} ns, "
-                  f"{time.monotonic() - started:.0f} s", flush=True)
+    duts = {cell: bench.extracted(cell) for cell in cells}
+    jobs_of = [(cell, suffix) for cell in cells for suffix in (suffixes if suffixes is not None else by_suffix)]
+
+    def one(cell: str, suffix: str) -> Characterisation:
+        pvt = by_suffix[suffix]
+        started = time.monotonic()
+        c = characterise(duts[cell], pvt, BUILD / "liberty" / cell / pvt.lib_name, jobs, print_progress)
+        mid = len(SLEWS_NS) // 2, len(LOADS_PF) // 2
+        print(f"{cell} {pvt.lib_name}: CLK->Q rise/fall {c.delay[('Q', 'rise')][mid[0]][mid[1]]:.4f}/"
+              f"{c.delay[('Q', 'fall')][mid[0]][mid[1]]:.4f} ns, min_period {c.min_period_ns} ns, "
+              f"{time.monotonic() - started:.0f} s", flush=True)
+        return c
+
+    with cf.ThreadPoolExecutor(max_workers=len(jobs_of)) as pool:
+        found = dict(zip(jobs_of, pool.map(lambda cs: one(*cs), jobs_of)))
+    texts = {}
+    for (cell, suffix), c in found.items():
+        lib = library_text([c], {cell: area_um2(cell)}, by_suffix[suffix])
+        texts[lib_path(cell, suffix)] = lib
+        if suffix == "":
+            texts[lib_path(cell, "").with_suffix(".v")] = verilog_text(cell, lib)
     return texts
 
 
@@ -374,6 +391,12 @@ def verilog_text(cell: str, lib_text: str) -> str:
         period=period)
 
 
+def cpu_s() -> float:
+    """CPU seconds of this process and of every tool it waited for (ngspice, Magic)."""
+    t = os.times()
+    return t.user + t.system + t.children_user + t.children_system
+
+
 if __name__ == "__main__":
     from .kit import force_pdk_env
     force_pdk_env()
@@ -382,4 +405,4 @@ if __name__ == "__main__":
     only = [a[2:] for a in sys.argv[1:] if a.startswith("--")]
     started = time.monotonic()
     write_all(picked or CELLS, [("" if c == "typ" else f"_{c}") for c in only] or None)
-    print(f"Liberty written in {time.monotonic() - started:.0f} s")
+    print(f"Liberty written in {time.monotonic() - started:.0f} s, {cpu_s():.0f} CPU-s")

@@ -17,12 +17,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import divbench as B, kit, sim
+from . import bench, divbench as B, kit, sim
 
 SAMPLE_AT = 0.9          # fraction of the period after each rising clock edge
 
 
-def spice_bits(dut: B.Dut, corner: sim.Corner, f_hz: float, amp: float, cycles: int, work: Path,
+def spice_bits(dut: bench.Dut, corner: sim.Corner, f_hz: float, amp: float, cycles: int, work: Path,
                data: list[int] | None = None) -> list[int]:
     """Output bits at (k + SAMPLE_AT) / f for k = 0 .. cycles - 1 from the extracted netlist."""
     if data is None:
@@ -33,8 +33,8 @@ def spice_bits(dut: B.Dut, corner: sim.Corner, f_hz: float, amp: float, cycles: 
     return [int(v > 0) for v in np.interp(times, w.t, w.q)]
 
 
-def _simulate_with_data(dut: B.Dut, corner: sim.Corner, f_hz: float, amp: float, cycles: int, work: Path,
-                        data: list[int]) -> B.Wave:
+def _simulate_with_data(dut: bench.Dut, corner: sim.Corner, f_hz: float, amp: float, cycles: int, work: Path,
+                        data: list[int]) -> bench.Wave:
     """The divider bench's deck with data sources on D (and DB): levels VDD and VDD - 0.4 V for the
     differential cells (a CML output's), rail to rail for CMOS."""
     period = 1 / f_hz
@@ -53,11 +53,7 @@ def _simulate_with_data(dut: B.Dut, corner: sim.Corner, f_hz: float, amp: float,
     sources = f"Vd d 0 {pwl(data)}\n" + (f"Vdb db 0 {pwl([1 - b for b in data])}\n" if dut.differential else "")
     deck = deck.replace("\nXDUT ", "\n" + sources + "XDUT ", 1)
     work = Path(work) / f"data_{corner.name}_{f_hz / 1e9:.3f}G".replace(".", "p")
-    log = sim.run(deck, work, "bench")
-    cols = sim.read_wrdata(work / "wave.txt")
-    names = list(cols)
-    q = cols[names[1]] - (cols[names[2]] if "QB" in dut.pins else vdd / 2)
-    return B.Wave(cols[names[0]], q, cols[names[1]], abs(sim.measurements(log, ["iavg"])["iavg"]))
+    return B.read_wave(dut, corner, work, sim.run(deck, work, "bench"))
 
 
 TESTBENCH = """`timescale 1ps/1fs
@@ -126,7 +122,7 @@ def specify_delay_s(model: Path, pin: str = "Q") -> float:
     return float(m.group(1)) * {"ps": 1e-12, "ns": 1e-9}[unit.group(1)]
 
 
-def edge_problem(w: B.Wave, f_hz: float, model: Path, vdd: float) -> str | None:
+def edge_problem(w: bench.Wave, f_hz: float, model: Path, vdd: float) -> str | None:
     """Why the circuit's output does not follow the model's clock edge, or None. The circuit's delay
     (rising input crossing to output crossing, divbench.clock_to_q_s) must lie within a quarter period
     of the model's: a toggle on the other edge is half a period away."""

@@ -6,8 +6,9 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from . import divbench, measurements, spec
-from .charz import EXTRACTOR, RIVALS
+from . import bench, divbench, measurements, spec
+from .bench import EXTRACTOR
+from .charz import RIVALS
 from .kit import BUILD, ROOT
 
 REPORT = BUILD / "report"
@@ -160,7 +161,7 @@ def recommendation(results: dict) -> str:
             f"({EXTRACTOR}); the reference papers' numbers are context only (other processes).")
 
 
-def transient_wave(name: str, r: dict) -> divbench.Wave:
+def transient_wave(name: str, r: dict) -> bench.Wave:
     """A rival at its committed highest toggle rate and amplitude at typ, simulated for the plot (the
     bench's run there: memoised where the characterisation or a check ran it)."""
     from . import charz, sim
@@ -242,7 +243,7 @@ def plots(results: dict, corners=DEFAULT_CORNERS) -> list[Path]:
         fig, ax = plt.subplots(figsize=(7, 3))
         ax.plot(t[keep], w.q[keep])
         ax.set_xlabel("time (ps)")
-        ax.set_ylabel("Q - QB (V)" if "QB" in RIVALS[name].pins else "Q - VDD/2 (V)")     # as divbench.Wave.q
+        ax.set_ylabel("Q - QB (V)" if "QB" in RIVALS[name].pins else "Q - VDD/2 (V)")     # as bench.Wave.q
         ax.set_title(f"{name}, {TYPICAL}, at its highest toggle rate {ghz(f_ghz)} GHz")
         ax.grid(True, alpha=0.3)
         save(fig, f"transient_{name}.png")

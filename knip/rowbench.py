@@ -9,43 +9,19 @@ Results: build/char/rowbench/<corner>.json, gathered into reports/measurements.j
 from __future__ import annotations
 
 import json
-import threading
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from . import extract, kit, libbench
+from . import bench, kit, libbench
 from .kit import BUILD
-from .netlist import subckt_ports
 
-KIT_FLOP = "sg13g2_dfrbp_1"
 # corner -> a toggle rate both dividers reach there, for the energy figure
 RATES_HZ = {"typ": 2.0e9, "slow": 1.0e9}
 WORK = BUILD / "char" / "rowbench"
 
 
-def kit_divider(out_dir: Path) -> libbench.Dut:
-    """sg13g2_dfrbp_1 from the kit GDS, Magic R+C, wrapped as a divider with the pins of ours."""
-    gds = kit.kit_file("libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
-    rc = extract.magic(gds, KIT_FLOP, out_dir)["rc"].read_text()
-    ports = subckt_ports(rc, KIT_FLOP)
-    wiring = {"D": "QB", "Q_N": "QB", "RESET_B": "VDD"}
-    wrapper = (f".subckt dfrbp_div2 CLK Q QB VDD VSS\nXk {' '.join(wiring.get(p, p) for p in ports)} {KIT_FLOP}\n"
-               ".ends\n")
-    return libbench.Dut("dfrbp_div2", rc + wrapper, ("CLK", "Q", "QB", "VDD", "VSS"))
-
-
-_EXTRACTED: dict[str, libbench.Dut] = {}
-_EXTRACT_LOCK = threading.Lock()
-
-
-def duts() -> dict[str, libbench.Dut]:
-    """Both dividers extracted once per process (corners measured side by side share them), and one
-    process at a time (test workers and `make characterise` extract into the same folders)."""
-    with _EXTRACT_LOCK, kit.file_lock(WORK / "extract.lock"):
-        if not _EXTRACTED:
-            _EXTRACTED["tspc_div2"] = libbench.extracted("tspc_div2", WORK / "tspc_div2" / "magic")
-            _EXTRACTED["dfrbp_div2"] = kit_divider(WORK / "dfrbp_div2" / "magic")
-        return dict(_EXTRACTED)
+def duts() -> dict[str, bench.Dut]:
+    """Both dividers, Magic R+C (knip.bench.extracted: once per process, one process at a time)."""
+    return {"tspc_div2": bench.extracted("tspc_div2"), "dfrbp_div2": bench.kit_divider()}
 
 
 def measure(corner: str) -> dict:

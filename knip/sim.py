@@ -3,6 +3,7 @@
 A failed or incomplete simulation raises SimError; it never returns empty results."""
 from __future__ import annotations
 
+import functools
 import hashlib
 import re
 import shutil
@@ -83,6 +84,15 @@ ERROR_PATTERNS = re.compile(r"^(error|.*\berror:|.*fatal|.*simulation\(s\) abort
                             r".*can't find|.*doAnalyses: .*failed)", re.I | re.M)
 
 
+@functools.cache
+def simulator_and_models() -> str:
+    """What a result depends on besides its deck: the ngspice binary and the kit's ngspice files (models,
+    OSDI libraries, .spiceinit), each by path, size and modification time."""
+    files = [Path(kit.tool("ngspice")).resolve()]
+    files += sorted(p for p in kit.kit_file("libs.tech", "ngspice").rglob("*") if p.is_file())
+    return "\n".join(f"{p} {p.stat().st_size} {p.stat().st_mtime_ns}" for p in files)
+
+
 def run(deck: str, workdir: Path, name: str, *, timeout_s: float = 1800) -> str:
     """Run one deck in batch mode; returns the log text. Raises SimError on any error report. Two callers
     of the same deck in the same folder (threads, test workers) take turns: the second finds it done."""
@@ -94,9 +104,10 @@ def run(deck: str, workdir: Path, name: str, *, timeout_s: float = 1800) -> str:
 
 def _run_once(deck: str, workdir: Path, name: str, timeout_s: float) -> str:
     deck_path, log, done = workdir / f"{name}.cir", workdir / f"{name}.log", workdir / f"{name}.done"
-    # the same deck run to completion before (same ngspice, same kit) is not run again: its log and
-    # outputs stand; `done` is written only after a clean run, so a killed run is always repeated
-    stamp = hashlib.sha256("\0".join([deck, kit.tool("ngspice"), str(kit.kit_dir())]).encode()).hexdigest()
+    # the same deck (its netlists are inside it) run to completion before by the same ngspice on the same
+    # models is not run again: its log and outputs stand; `done` is written only after a clean run, so a
+    # killed run is always repeated
+    stamp = hashlib.sha256("\0".join([deck, simulator_and_models()]).encode()).hexdigest()
     if done.is_file() and done.read_text() == stamp and deck_path.is_file() and deck_path.read_text() == deck:
         return log.read_text(errors="replace")
     done.unlink(missing_ok=True)
@@ -136,12 +147,14 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
 
 
 def deck(title: str, corner: Corner, body: str, *, includes: list[str] = (), control: str = "",
-         method: str = "gear", klu: bool = False) -> str:
-    """A complete deck: corner libraries, temperature, included netlists (converted for ngspice).
+         method: str = "gear", klu: bool = False, options: tuple[str, ...] = ()) -> str:
+    """A complete deck: corner libraries, temperature, `.option` lines of the bench's own (`options`),
+    included netlists (converted for ngspice).
 
     rshunt ties nets that float in DC (rppd bodies in extracted netlists) through 1 Tohm."""
     parts = [f"* {title}", corner.libraries(), f".temp {corner.temp_c}",
-             f".option method={method}" + (" klu" if klu else ""), ".option rshunt=1e12"]
+             f".option method={method}" + (" klu" if klu else ""), ".option rshunt=1e12",
+             *(f".option {o}" for o in options)]
     parts += [for_ngspice(text) for text in includes]
     # one thread a run: ngspice's default two OpenMP threads doubled the CPU time and gained no wall time
     # (the extracted CML ÷2 at 8 GHz: 2.3 s either way, 4.3 s of CPU against 2.5 s); the job slots count runs

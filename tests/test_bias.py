@@ -1,7 +1,7 @@
 """bias_vb: kit DRC clean, LVS match, and the stated DC test on its extracted netlist at typ and slow."""
 import pytest
 
-from knip import catalog, charz, drc, lvs, sim, views
+from knip import bench, catalog, drc, lvs, sim, views
 from knip.cells import bias
 
 from cml_support import built
@@ -24,7 +24,7 @@ def test_committed_lef_is_current():
 
 @pytest.mark.parametrize("corner_name, corner", [("typ", sim.TYPICAL), ("slow", sim.SLOW)])
 def test_extracted_dc_point_meets_the_stated_values(corner_name, corner, build_dir):
-    net, _ = charz.extracted("bias_vb")
+    net = bench.extracted("bias_vb").netlist
     m = bias.dc_point(net, corner, build_dir)
     for key, (value, tol) in bias.TARGETS[corner_name].items():
         assert abs(m[key] - value) <= tol, f"{corner_name} {key}: {m[key]} vs {value} +- {tol}"

@@ -4,7 +4,7 @@
 * a cml_lat_tail LEF with Q and QB exchanged, used to route cml_div2_tail: LVS fails."""
 import pytest
 
-from knip import catalog, charz, damage, divbench as B, extract, layout, lvs, sim, views
+from knip import bench, catalog, charz, damage, divbench as B, extract, layout, lvs, sim, views
 from knip.cells import cml
 
 from cml_support import VB_Y, built, latch_pair_drain_vias, vias_on_track
@@ -15,8 +15,8 @@ F_HZ, AMP = 4e9, 0.6      # an easy point: the healthy ÷2 divides here at typ
 def _divides(gds, work):
     net = extract.magic(gds, "cml_div2_pseudo", work / "magic")["rc"].read_text()
     pins = {k: k for k in ("CK", "CKB", "Q", "QB", "VDD", "VSS")}
-    dut = B.Dut("cml_div2_pseudo", net, "cml_div2_pseudo", pins, ck_dc=charz.rival("cml_div2_pseudo").ck_dc,
-                ties={"VB": "VSS"})
+    dut = bench.Dut("cml_div2_pseudo", net, "cml_div2_pseudo", pins, ck_dc=charz.rival("cml_div2_pseudo").ck_dc,
+                    ties={"VB": "VSS"})
     return B.divides(B.simulate(dut, sim.TYPICAL, work / "sim", F_HZ, AMP), F_HZ, 1.2)
 
 

@@ -3,7 +3,7 @@ inside that passes and one just past, on each side, that fails."""
 import numpy as np
 import pytest
 
-from knip import division as D, divbench as B, sim
+from knip import bench, division as D, divbench as B, sim
 
 F = 10e9
 T = 1 / F
@@ -146,7 +146,7 @@ def _model(tmp_path, delay_ps):
 
 def wave(delay):
     t, v = divider(delay=delay)
-    return B.Wave(t, v, v + 0.9, 1e-3)
+    return bench.Wave(t, {"Q": v + VDD / 2}, VDD)
 
 
 def test_a_divider_on_its_models_edge_passes(tmp_path):
@@ -173,6 +173,6 @@ def test_the_rate_edge_stops_at_the_first_failure_not_on_an_island(monkeypatch, 
 
 def test_the_rate_edge_needs_a_start_that_divides(monkeypatch):
     monkeypatch.setattr(B, "_divides_at", lambda *args: (lambda f: D.Verdict(False, "swing")))
-    dut = B.Dut("d", "", "d", {})
+    dut = bench.Dut("d", "", "d", {})
     with pytest.raises(ValueError, match="does not divide"):
         B.rate_edge(dut, sim.TYPICAL, None, 0.4, 10e9, 20e9)

@@ -4,7 +4,7 @@ reach their stated swing at the stated operating point (knip.charz.Rival.check_*
 output must follow the model's clock edge (modelcheck.edge_problem)."""
 import pytest
 
-from knip import catalog, charz, division, divbench as B, modelcheck, sim, spec
+from knip import bench, catalog, charz, division, divbench as B, modelcheck, sim, spec
 
 CYCLES = division.SETTLE_CYCLES + division.COUNT_CYCLES + 1     # the divider bench's own run
 CORNERS = [(c, sim.corner(c)) for c in spec.corner_set("default")]
@@ -47,11 +47,11 @@ DATA_CELLS = {"cml_lat_tail": "cml_div2_tail", "cml_lat_pseudo": "cml_div2_pseud
 @pytest.mark.parametrize("cell", DATA_CELLS)
 def test_data_cell_follows_its_model(cell, corner_name, corner, build_dir):
     r = charz.rival(DATA_CELLS[cell])
-    net, sub = charz.extracted(cell)
+    latch = bench.extracted(cell)
     bias = None
     if r.bias_cell:
-        bnet, bsub = charz.extracted(r.bias_cell)
-        bias = (bnet, bsub, {"VDD": "VDD", "VSS": "VSS", "VB": "VB"})
+        b = bench.extracted(r.bias_cell)
+        bias = (b.netlist, b.subckt, {"VDD": "VDD", "VSS": "VSS", "VB": "VB"})
     roles = ("CK", "CKB", "D", "DB", "Q", "QB", "VDD", "VSS") if r.differential else ("CLK", "D", "Q", "QB", "VDD", "VSS")
     pins = {k: k for k in roles}
     ties = {}
@@ -60,8 +60,8 @@ def test_data_cell_follows_its_model(cell, corner_name, corner, build_dir):
             pins["VB"] = "VB"
         else:
             ties["VB"] = "VSS"
-    dut = B.Dut(cell, net, sub, pins, vdd=r.vdd, ck_dc=r.ck_dc, differential=r.differential, bias=bias, ties=ties,
-                max_step_s=r.max_step_s)
+    dut = bench.Dut(cell, latch.netlist, latch.subckt, pins, vdd=r.vdd, ck_dc=r.ck_dc, differential=r.differential,
+                    bias=bias, ties=ties, max_step_s=r.max_step_s)
     data = [1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1]
     f = r.check_ghz * 1e9
     work = build_dir / cell / corner_name

@@ -54,37 +54,37 @@ library (knip_tspc_dff_typ_1p20V_25C) {
   }
   cell (tspc_dff) {
     area : 48.9888;
-    cell_leakage_power : 285.538;
+    cell_leakage_power : 286.712;
     leakage_power () {
-      value : 256.659;
+      value : 244.392;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 285.198;
+      value : 304.724;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 197.504;
+      value : 192.165;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 272.559;
+      value : 275.891;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 400.894;
+      value : 403.781;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 296.241;
+      value : 301.109;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 319.308;
+      value : 310.326;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 255.943;
+      value : 261.311;
       when : "CLK&D&Q";
     }
     pg_pin (VDD) {
@@ -103,7 +103,7 @@ library (knip_tspc_dff_typ_1p20V_25C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.007453;
+      capacitance : 0.007459;
       max_transition : 1.2;
       clock : true;
       min_period : 0.1975;
@@ -111,30 +111,30 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0408, 0.0512, 0.0563, 0.0589, 0.1, 0.3, 0.7, 1.2");
-          values ("0.068000, 0.085300, 0.093900, 0.098100, 0.100100, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0403, 0.0503, 0.0553, 0.0577, 0.1, 0.3, 0.7, 1.2");
+          values ("0.067100, 0.083900, 0.092200, 0.096200, 0.098200, 0.166700, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0269, 0.0306, 0.0325, 0.0335, 0.1, 0.3, 0.7, 1.2");
-          values ("0.044800, 0.051000, 0.054200, 0.055900, 0.056800, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0271, 0.0309, 0.0328, 0.0338, 0.1, 0.3, 0.7, 1.2");
+          values ("0.045200, 0.051500, 0.054700, 0.056400, 0.057300, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
-          values ("0.008822, 0.008354, 0.008710, 0.010163, 0.012675");
+          values ("0.008812, 0.008321, 0.008673, 0.010121, 0.012630");
         }
         fall_power (energy_5) {
-          values ("0.006169, 0.005904, 0.006123, 0.007167, 0.008697");
+          values ("0.006153, 0.005891, 0.006111, 0.007163, 0.008698");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (energy_5) {
-          values ("0.001633, 0.001744, 0.001796, 0.001790, 0.001790");
+          values ("0.001627, 0.001735, 0.001794, 0.001791, 0.001791");
         }
         fall_power (energy_5) {
-          values ("-0.000951, -0.001112, -0.001236, -0.001355, -0.001484");
+          values ("-0.000954, -0.001120, -0.001249, -0.001367, -0.001494");
         }
       }
       internal_power () {
@@ -143,7 +143,7 @@ library (knip_tspc_dff_typ_1p20V_25C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.004417, 0.004182, 0.004197, 0.004492, 0.005336");
+          values ("0.004399, 0.004151, 0.004170, 0.004474, 0.005332");
         }
       }
       internal_power () {
@@ -152,7 +152,7 @@ library (knip_tspc_dff_typ_1p20V_25C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.004878, 0.004745, 0.004609, 0.004546, 0.004632");
+          values ("0.004867, 0.004718, 0.004577, 0.004517, 0.004610");
         }
       }
     }
@@ -160,60 +160,60 @@ library (knip_tspc_dff_typ_1p20V_25C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.003289;
+      capacitance : 0.003281;
       max_transition : 1.2;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.006230, -0.018770, -0.040540, -0.053860, -0.060930", \
-            "0.039570, 0.008000, -0.017910, -0.033200, -0.042130", \
-            "0.087400, 0.050070, 0.011040, -0.007680, -0.018580", \
-            "0.148110, 0.106150, 0.045410, 0.018790, 0.004570", \
-            "0.202540, 0.153650, 0.076390, 0.036700, 0.019240");
+          values ("0.005910, -0.018480, -0.039780, -0.052610, -0.059180", \
+            "0.038890, 0.008340, -0.017830, -0.033030, -0.041950", \
+            "0.086430, 0.050790, 0.011250, -0.007700, -0.018870", \
+            "0.147160, 0.106790, 0.046230, 0.018770, 0.004130", \
+            "0.201060, 0.154220, 0.077350, 0.037160, 0.018840");
         }
         fall_constraint (constraint_5x5) {
-          values ("0.061040, 0.088420, 0.132410, 0.166100, 0.181480", \
-            "0.089920, 0.114720, 0.156560, 0.190480, 0.205610", \
-            "0.128960, 0.148550, 0.189380, 0.225510, 0.241550", \
-            "0.165740, 0.178900, 0.213930, 0.253700, 0.273370", \
-            "0.193490, 0.204170, 0.236130, 0.274460, 0.295450");
+          values ("0.061480, 0.088350, 0.132420, 0.166580, 0.182120", \
+            "0.089750, 0.114520, 0.156010, 0.190110, 0.205370", \
+            "0.128840, 0.148630, 0.188980, 0.225350, 0.241560", \
+            "0.165380, 0.178860, 0.214220, 0.253860, 0.273400", \
+            "0.192640, 0.203520, 0.236330, 0.274720, 0.295970");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.022960, 0.055700, 0.092300, 0.124120, 0.145500", \
-            "0.002400, 0.037340, 0.073590, 0.103810, 0.124990", \
-            "-0.025200, 0.018680, 0.061500, 0.088070, 0.107330", \
-            "-0.058310, -0.003190, 0.058650, 0.084580, 0.100980", \
-            "-0.084010, -0.021160, 0.065280, 0.093300, 0.106950");
+          values ("0.022670, 0.054720, 0.091240, 0.123120, 0.144310", \
+            "0.002810, 0.036970, 0.073320, 0.103620, 0.124850", \
+            "-0.024310, 0.018080, 0.061150, 0.088320, 0.107520", \
+            "-0.057510, -0.004300, 0.057980, 0.084900, 0.101640", \
+            "-0.082950, -0.022020, 0.064750, 0.093350, 0.107620");
         }
         fall_constraint (constraint_5x5) {
-          values ("-0.038740, -0.060610, -0.082030, -0.066960, -0.003930", \
-            "-0.061520, -0.081120, -0.102740, -0.088440, -0.023300", \
-            "-0.081640, -0.100780, -0.125780, -0.116020, -0.053060", \
-            "-0.092380, -0.113870, -0.137860, -0.133560, -0.074960", \
-            "-0.103040, -0.128030, -0.149080, -0.146560, -0.093770");
+          values ("-0.038280, -0.059760, -0.080360, -0.064710, 0.001070", \
+            "-0.060160, -0.079390, -0.100240, -0.085340, -0.017810", \
+            "-0.079260, -0.098490, -0.122840, -0.112940, -0.047660", \
+            "-0.088860, -0.110590, -0.134690, -0.130790, -0.069760", \
+            "-0.099860, -0.124340, -0.146190, -0.144290, -0.089760");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_5) {
-          values ("0.000942, 0.000852, 0.000805, 0.000781, 0.000773");
+          values ("0.000936, 0.000844, 0.000797, 0.000774, 0.000766");
         }
         fall_power (energy_5) {
-          values ("0.000667, 0.000632, 0.000619, 0.000611, 0.000605");
+          values ("0.000666, 0.000627, 0.000615, 0.000608, 0.000603");
         }
       }
       internal_power () {
         when : "!CLK";
         rise_power (energy_5) {
-          values ("0.004737, 0.004499, 0.004661, 0.005448, 0.006648");
+          values ("0.004722, 0.004480, 0.004653, 0.005452, 0.006661");
         }
         fall_power (energy_5) {
-          values ("0.004573, 0.004436, 0.004466, 0.004959, 0.005990");
+          values ("0.004560, 0.004419, 0.004457, 0.004956, 0.005989");
         }
       }
     }
@@ -228,49 +228,49 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.088243, 0.103400, 0.127604, 0.178036, 0.256375", \
-            "0.120904, 0.136136, 0.160468, 0.211156, 0.289646", \
-            "0.180676, 0.198030, 0.223947, 0.275706, 0.354263", \
-            "0.235289, 0.258577, 0.290187, 0.345005, 0.424164", \
-            "0.255108, 0.284423, 0.324017, 0.385754, 0.465545");
+          values ("0.088374, 0.103501, 0.127698, 0.178127, 0.256520", \
+            "0.120960, 0.136148, 0.160460, 0.211139, 0.289697", \
+            "0.180549, 0.197936, 0.223841, 0.275616, 0.354231", \
+            "0.234896, 0.258228, 0.289803, 0.344652, 0.423900", \
+            "0.254450, 0.283764, 0.323298, 0.385175, 0.465070");
         }
         rise_transition (delay_5x5) {
-          values ("0.026257, 0.040058, 0.065835, 0.129275, 0.238456", \
-            "0.026877, 0.040788, 0.066551, 0.129756, 0.238715", \
-            "0.035025, 0.047651, 0.071513, 0.132035, 0.239367", \
-            "0.052200, 0.065874, 0.086642, 0.139971, 0.243352", \
-            "0.070464, 0.087247, 0.108777, 0.153895, 0.248479");
+          values ("0.026466, 0.040159, 0.065868, 0.129532, 0.238682", \
+            "0.027093, 0.040855, 0.066605, 0.129996, 0.239276", \
+            "0.035491, 0.047864, 0.071607, 0.132222, 0.239929", \
+            "0.052955, 0.066254, 0.086864, 0.140341, 0.243722", \
+            "0.071430, 0.087579, 0.109157, 0.154382, 0.249043");
         }
         cell_fall (delay_5x5) {
-          values ("0.106498, 0.120222, 0.143584, 0.196135, 0.281071", \
-            "0.137381, 0.151092, 0.174455, 0.226979, 0.311911", \
-            "0.178769, 0.192547, 0.215993, 0.268644, 0.353737", \
-            "0.221920, 0.235841, 0.259375, 0.312008, 0.396953", \
-            "0.254132, 0.268426, 0.292187, 0.344891, 0.429782");
+          values ("0.106290, 0.120038, 0.143442, 0.196055, 0.281091", \
+            "0.136980, 0.150729, 0.174139, 0.226741, 0.311792", \
+            "0.178218, 0.192018, 0.215524, 0.268261, 0.353504", \
+            "0.221368, 0.235265, 0.258823, 0.311534, 0.396587", \
+            "0.253579, 0.267787, 0.291566, 0.344338, 0.429314");
         }
         fall_transition (delay_5x5) {
-          values ("0.020770, 0.034371, 0.060919, 0.127718, 0.241328", \
-            "0.020862, 0.034455, 0.060972, 0.127739, 0.241333", \
-            "0.021204, 0.034729, 0.061164, 0.128021, 0.241609", \
-            "0.022117, 0.035408, 0.061525, 0.127938, 0.241483", \
-            "0.023717, 0.036677, 0.062337, 0.128245, 0.241521");
+          values ("0.020825, 0.034401, 0.060939, 0.127824, 0.241536", \
+            "0.020927, 0.034502, 0.061023, 0.127807, 0.241544", \
+            "0.021287, 0.034779, 0.061190, 0.128077, 0.241813", \
+            "0.022224, 0.035442, 0.061578, 0.128023, 0.241703", \
+            "0.023887, 0.036776, 0.062385, 0.128314, 0.241715");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.008179, 0.010501, 0.015010, 0.025983, 0.044066", \
-            "0.008056, 0.010340, 0.014813, 0.025791, 0.043896", \
-            "0.007987, 0.010199, 0.014615, 0.025568, 0.043692", \
-            "0.008085, 0.010202, 0.014539, 0.025425, 0.043532", \
-            "0.008289, 0.010287, 0.014537, 0.025345, 0.043412");
+          values ("0.008178, 0.010495, 0.015009, 0.025970, 0.044038", \
+            "0.008054, 0.010330, 0.014807, 0.025770, 0.043861", \
+            "0.007983, 0.010189, 0.014606, 0.025546, 0.043654", \
+            "0.008080, 0.010186, 0.014525, 0.025403, 0.043493", \
+            "0.008287, 0.010273, 0.014526, 0.025320, 0.043373");
         }
         fall_power (energy_5x5) {
-          values ("0.010425, 0.012794, 0.017315, 0.028308, 0.046432", \
-            "0.010036, 0.012394, 0.016907, 0.027884, 0.045996", \
-            "0.009962, 0.012308, 0.016817, 0.027792, 0.045894", \
-            "0.010309, 0.012631, 0.017132, 0.028114, 0.046220", \
-            "0.011047, 0.013346, 0.017834, 0.028821, 0.046934");
+          values ("0.010396, 0.012769, 0.017304, 0.028305, 0.046437", \
+            "0.010000, 0.012361, 0.016885, 0.027869, 0.045990", \
+            "0.009934, 0.012277, 0.016795, 0.027777, 0.045887", \
+            "0.010294, 0.012605, 0.017109, 0.028095, 0.046207", \
+            "0.011040, 0.013330, 0.017821, 0.028806, 0.046922");
         }
       }
     }
@@ -285,49 +285,49 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.150765, 0.168286, 0.200038, 0.277520, 0.405987", \
-            "0.181651, 0.199187, 0.230963, 0.308493, 0.437015", \
-            "0.223194, 0.240730, 0.272530, 0.350106, 0.478666", \
-            "0.266722, 0.284242, 0.316004, 0.393520, 0.522028", \
-            "0.299749, 0.317250, 0.348977, 0.426430, 0.554853");
+          values ("0.150582, 0.168131, 0.199966, 0.277542, 0.406101", \
+            "0.181276, 0.198845, 0.230718, 0.308370, 0.437031", \
+            "0.222663, 0.240259, 0.272128, 0.349831, 0.478522", \
+            "0.266203, 0.283710, 0.315563, 0.393151, 0.521762", \
+            "0.299255, 0.316719, 0.348452, 0.425969, 0.554457");
         }
         rise_transition (delay_5x5) {
-          values ("0.023194, 0.043509, 0.086789, 0.197414, 0.382338", \
-            "0.023202, 0.043514, 0.086787, 0.197415, 0.382339", \
-            "0.023246, 0.043504, 0.086798, 0.197424, 0.382343", \
-            "0.023314, 0.043569, 0.086774, 0.197398, 0.382341", \
-            "0.023491, 0.043644, 0.086838, 0.197412, 0.382341");
+          values ("0.023303, 0.043590, 0.086885, 0.197825, 0.382855", \
+            "0.023316, 0.043586, 0.086926, 0.197871, 0.383145", \
+            "0.023353, 0.043632, 0.086919, 0.197820, 0.382957", \
+            "0.023508, 0.043670, 0.086902, 0.197703, 0.383151", \
+            "0.023589, 0.043745, 0.087043, 0.197737, 0.383055");
         }
         cell_fall (delay_5x5) {
-          values ("0.141721, 0.161204, 0.195792, 0.279323, 0.417632", \
-            "0.174746, 0.194245, 0.228848, 0.312393, 0.450712", \
-            "0.239464, 0.259054, 0.293748, 0.377376, 0.515742", \
-            "0.308358, 0.328529, 0.363448, 0.447190, 0.585597", \
-            "0.344311, 0.365524, 0.400851, 0.484751, 0.623132");
+          values ("0.141884, 0.161343, 0.195942, 0.279535, 0.417931", \
+            "0.174826, 0.194296, 0.228903, 0.312509, 0.450932", \
+            "0.239399, 0.258966, 0.293680, 0.377408, 0.515923", \
+            "0.308022, 0.328251, 0.363138, 0.446972, 0.585421", \
+            "0.343613, 0.364940, 0.400245, 0.484197, 0.622801");
         }
         fall_transition (delay_5x5) {
-          values ("0.024937, 0.045851, 0.089844, 0.202826, 0.392257", \
-            "0.025046, 0.045932, 0.089882, 0.202837, 0.392257", \
-            "0.025794, 0.046415, 0.090100, 0.202880, 0.392262", \
-            "0.028639, 0.048186, 0.090926, 0.203096, 0.392317", \
-            "0.032952, 0.051123, 0.092506, 0.203637, 0.392407");
+          values ("0.025083, 0.045980, 0.089979, 0.202969, 0.392600", \
+            "0.025236, 0.046003, 0.090041, 0.203014, 0.392608", \
+            "0.025929, 0.046505, 0.090242, 0.203028, 0.392653", \
+            "0.028966, 0.048365, 0.091121, 0.203314, 0.392565", \
+            "0.033457, 0.051378, 0.092718, 0.203830, 0.392723");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.010425, 0.012705, 0.017119, 0.027988, 0.046029", \
-            "0.010036, 0.012316, 0.016729, 0.027600, 0.045642", \
-            "0.009962, 0.012238, 0.016650, 0.027518, 0.045558", \
-            "0.010309, 0.012581, 0.016987, 0.027850, 0.045884", \
-            "0.011047, 0.013313, 0.017718, 0.028578, 0.046607");
+          values ("0.010396, 0.012687, 0.017106, 0.027974, 0.046009", \
+            "0.010000, 0.012290, 0.016708, 0.027577, 0.045612", \
+            "0.009934, 0.012217, 0.016633, 0.027496, 0.045525", \
+            "0.010294, 0.012568, 0.016974, 0.027833, 0.045846", \
+            "0.011040, 0.013308, 0.017709, 0.028559, 0.046579");
         }
         fall_power (energy_5x5) {
-          values ("0.008179, 0.010468, 0.014889, 0.025753, 0.043776", \
-            "0.008056, 0.010343, 0.014764, 0.025629, 0.043655", \
-            "0.007987, 0.010260, 0.014683, 0.025561, 0.043596", \
-            "0.008085, 0.010335, 0.014756, 0.025650, 0.043698", \
-            "0.008289, 0.010519, 0.014930, 0.025831, 0.043889");
+          values ("0.008178, 0.010474, 0.014892, 0.025747, 0.043772", \
+            "0.008054, 0.010348, 0.014766, 0.025624, 0.043650", \
+            "0.007983, 0.010264, 0.014684, 0.025554, 0.043591", \
+            "0.008080, 0.010342, 0.014760, 0.025650, 0.043692", \
+            "0.008287, 0.010527, 0.014940, 0.025830, 0.043890");
         }
       }
     }

@@ -14,12 +14,12 @@ module tspc_dff (CLK, D, Q, QB);
   assign Q = IQ;
   assign QB = ~IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.2239, 0.2160);
-    (posedge CLK => (QB -: D)) = (0.2725, 0.2937);
-    $setup(D, posedge CLK, 0.2954, notifier);
-    $hold(posedge CLK, D, 0.1455, notifier);
-    $width(posedge CLK, 0.0680, 0, notifier);
-    $width(negedge CLK, 0.0448, 0, notifier);
+    (posedge CLK => (Q +: D)) = (0.2238, 0.2155);
+    (posedge CLK => (QB -: D)) = (0.2721, 0.2937);
+    $setup(D, posedge CLK, 0.2960, notifier);
+    $hold(posedge CLK, D, 0.1443, notifier);
+    $width(posedge CLK, 0.0671, 0, notifier);
+    $width(negedge CLK, 0.0452, 0, notifier);
     $period(posedge CLK, 0.1975, notifier);
   endspecify
 endmodule

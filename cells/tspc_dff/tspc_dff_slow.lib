@@ -54,37 +54,37 @@ library (knip_tspc_dff_slow_1p08V_125C) {
   }
   cell (tspc_dff) {
     area : 48.9888;
-    cell_leakage_power : 1241.691;
+    cell_leakage_power : 1245.095;
     leakage_power () {
-      value : 942.484;
+      value : 929.672;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 858.699;
+      value : 862.970;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 1234.810;
+      value : 1222.355;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 1226.387;
+      value : 1228.346;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 1296.787;
+      value : 1309.882;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1576.541;
+      value : 1595.746;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 1248.699;
+      value : 1241.792;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 1549.124;
+      value : 1569.998;
       when : "CLK&D&Q";
     }
     pg_pin (VDD) {
@@ -103,38 +103,38 @@ library (knip_tspc_dff_slow_1p08V_125C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.007202;
+      capacitance : 0.007197;
       max_transition : 1.2;
       clock : true;
-      min_period : 0.3260;
+      min_period : 0.3238;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0592, 0.08, 0.0907, 0.0961, 0.1, 0.3, 0.7, 1.2");
-          values ("0.098600, 0.133300, 0.151200, 0.160200, 0.164800, 0.168100, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0598, 0.0806, 0.0913, 0.0966, 0.1, 0.3, 0.7, 1.2");
+          values ("0.099700, 0.134400, 0.152100, 0.161000, 0.165600, 0.168400, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0365, 0.0457, 0.0508, 0.0536, 0.1, 0.3, 0.7, 1.2");
-          values ("0.060900, 0.076100, 0.084700, 0.089400, 0.092000, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0362, 0.0452, 0.0501, 0.0528, 0.1, 0.3, 0.7, 1.2");
+          values ("0.060300, 0.075300, 0.083500, 0.088000, 0.090500, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
-          values ("0.007017, 0.006660, 0.006689, 0.007156, 0.007955");
+          values ("0.007002, 0.006637, 0.006663, 0.007122, 0.007919");
         }
         fall_power (energy_5) {
-          values ("0.005004, 0.004775, 0.004708, 0.004985, 0.005515");
+          values ("0.004987, 0.004763, 0.004700, 0.004977, 0.005511");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (energy_5) {
-          values ("0.001270, 0.001328, 0.001386, 0.001400, 0.001396");
+          values ("0.001263, 0.001319, 0.001382, 0.001398, 0.001394");
         }
         fall_power (energy_5) {
-          values ("-0.000695, -0.000791, -0.000886, -0.000955, -0.001016");
+          values ("-0.000698, -0.000797, -0.000897, -0.000966, -0.001025");
         }
       }
       internal_power () {
@@ -143,7 +143,7 @@ library (knip_tspc_dff_slow_1p08V_125C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.003726, 0.003516, 0.003443, 0.003507, 0.003668");
+          values ("0.003709, 0.003492, 0.003423, 0.003485, 0.003649");
         }
       }
       internal_power () {
@@ -152,7 +152,7 @@ library (knip_tspc_dff_slow_1p08V_125C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.003998, 0.003926, 0.003814, 0.003746, 0.003723");
+          values ("0.003987, 0.003906, 0.003793, 0.003719, 0.003700");
         }
       }
     }
@@ -160,60 +160,60 @@ library (knip_tspc_dff_slow_1p08V_125C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.003124;
+      capacitance : 0.003125;
       max_transition : 1.2;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.012690, -0.022510, -0.059650, -0.089030, -0.104490", \
-            "0.050740, 0.014290, -0.029620, -0.061620, -0.078900", \
-            "0.118370, 0.079210, 0.018270, -0.021340, -0.042100", \
-            "0.207240, 0.162300, 0.083660, 0.027810, 0.002340", \
-            "0.287620, 0.235620, 0.146590, 0.068800, 0.037890");
+          values ("0.012820, -0.022120, -0.059060, -0.087780, -0.102490", \
+            "0.050510, 0.014600, -0.029870, -0.061580, -0.078460", \
+            "0.117700, 0.079120, 0.017860, -0.021750, -0.042380", \
+            "0.206530, 0.162140, 0.083470, 0.027140, 0.001770", \
+            "0.287000, 0.235250, 0.147230, 0.068990, 0.037100");
         }
         fall_constraint (constraint_5x5) {
-          values ("0.090620, 0.119290, 0.182180, 0.250880, 0.292220", \
-            "0.123810, 0.152180, 0.210750, 0.279310, 0.320080", \
-            "0.185710, 0.209620, 0.262430, 0.329370, 0.370510", \
-            "0.254670, 0.271980, 0.317500, 0.385640, 0.430480", \
-            "0.304480, 0.316750, 0.354850, 0.418500, 0.466440");
+          values ("0.091410, 0.119440, 0.182030, 0.250580, 0.292280", \
+            "0.123910, 0.152010, 0.210270, 0.278330, 0.319220", \
+            "0.185800, 0.209390, 0.262530, 0.328760, 0.369900", \
+            "0.254240, 0.271510, 0.317560, 0.385300, 0.430190", \
+            "0.303690, 0.315780, 0.354750, 0.418830, 0.466620");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.035770, 0.074450, 0.136380, 0.196130, 0.237420", \
-            "0.008620, 0.049520, 0.110190, 0.168530, 0.209400", \
-            "-0.029760, 0.016670, 0.084590, 0.140350, 0.178250", \
-            "-0.079770, -0.028360, 0.061130, 0.122760, 0.157680", \
-            "-0.121480, -0.069070, 0.043630, 0.117960, 0.151730");
+          values ("0.036000, 0.074310, 0.135650, 0.194850, 0.235850", \
+            "0.009080, 0.049440, 0.110340, 0.168490, 0.209070", \
+            "-0.029320, 0.016520, 0.084930, 0.140940, 0.178600", \
+            "-0.078920, -0.028490, 0.061190, 0.123440, 0.158770", \
+            "-0.121370, -0.069280, 0.043820, 0.118460, 0.153010");
         }
         fall_constraint (constraint_5x5) {
-          values ("-0.056640, -0.086130, -0.129690, -0.156120, -0.141220", \
-            "-0.088410, -0.115760, -0.154690, -0.181190, -0.165370", \
-            "-0.131250, -0.156250, -0.192970, -0.223440, -0.209450", \
-            "-0.165430, -0.192290, -0.227020, -0.262470, -0.254090", \
-            "-0.179690, -0.211410, -0.244260, -0.281600, -0.276830");
+          values ("-0.055860, -0.083990, -0.126650, -0.152810, -0.138660", \
+            "-0.086720, -0.113350, -0.151010, -0.176670, -0.161770", \
+            "-0.128040, -0.153170, -0.188830, -0.219240, -0.205840", \
+            "-0.159360, -0.186490, -0.221650, -0.258560, -0.250910", \
+            "-0.171440, -0.203570, -0.237980, -0.277140, -0.274240");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_5) {
-          values ("0.000845, 0.000773, 0.000735, 0.000713, 0.000705");
+          values ("0.000839, 0.000764, 0.000727, 0.000706, 0.000698");
         }
         fall_power (energy_5) {
-          values ("0.000540, 0.000510, 0.000495, 0.000490, 0.000489");
+          values ("0.000538, 0.000506, 0.000492, 0.000487, 0.000486");
         }
       }
       internal_power () {
         when : "!CLK";
         rise_power (energy_5) {
-          values ("0.003934, 0.003735, 0.003694, 0.003931, 0.004359");
+          values ("0.003920, 0.003715, 0.003682, 0.003928, 0.004361");
         }
         fall_power (energy_5) {
-          values ("0.003721, 0.003608, 0.003567, 0.003637, 0.003873");
+          values ("0.003710, 0.003593, 0.003559, 0.003630, 0.003869");
         }
       }
     }
@@ -228,49 +228,49 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.138613, 0.162350, 0.200252, 0.278915, 0.401231", \
-            "0.174032, 0.198074, 0.236341, 0.315469, 0.437980", \
-            "0.251730, 0.276473, 0.315083, 0.394504, 0.517219", \
-            "0.349157, 0.380020, 0.423609, 0.506015, 0.629779", \
-            "0.415062, 0.453862, 0.505610, 0.592721, 0.716529");
+          values ("0.138729, 0.162464, 0.200342, 0.279008, 0.401447", \
+            "0.173969, 0.197993, 0.236242, 0.315369, 0.437933", \
+            "0.251649, 0.276376, 0.314964, 0.394391, 0.517148", \
+            "0.348703, 0.379601, 0.423197, 0.505636, 0.629496", \
+            "0.414275, 0.453025, 0.504869, 0.592074, 0.716009");
         }
         rise_transition (delay_5x5) {
-          values ("0.041389, 0.062840, 0.102644, 0.200228, 0.368520", \
-            "0.042396, 0.064026, 0.103849, 0.201075, 0.369002", \
-            "0.046730, 0.067097, 0.105618, 0.201785, 0.369265", \
-            "0.066057, 0.085155, 0.119466, 0.209368, 0.372522", \
-            "0.088202, 0.109285, 0.140552, 0.220131, 0.377499");
+          values ("0.041678, 0.063028, 0.102824, 0.200535, 0.368983", \
+            "0.042667, 0.064212, 0.103992, 0.201422, 0.369452", \
+            "0.047287, 0.067408, 0.105807, 0.202143, 0.370031", \
+            "0.067007, 0.086063, 0.119911, 0.209809, 0.373006", \
+            "0.089230, 0.109921, 0.141123, 0.220600, 0.378163");
         }
         cell_fall (delay_5x5) {
-          values ("0.163722, 0.185955, 0.224515, 0.312343, 0.454933", \
-            "0.200873, 0.223092, 0.261632, 0.349426, 0.492039", \
-            "0.264360, 0.286754, 0.325468, 0.413376, 0.556029", \
-            "0.335760, 0.358149, 0.396904, 0.484931, 0.627799", \
-            "0.392361, 0.414968, 0.453827, 0.541850, 0.684549");
+          values ("0.164145, 0.186299, 0.224773, 0.312521, 0.455178", \
+            "0.201327, 0.223477, 0.261927, 0.349631, 0.492223", \
+            "0.264787, 0.287094, 0.325687, 0.413488, 0.556153", \
+            "0.335920, 0.358166, 0.396837, 0.484804, 0.627584", \
+            "0.392103, 0.414621, 0.453399, 0.541370, 0.684212");
         }
         fall_transition (delay_5x5) {
-          values ("0.033373, 0.056090, 0.100571, 0.212393, 0.402026", \
-            "0.033479, 0.056176, 0.100635, 0.212419, 0.402032", \
-            "0.033976, 0.056642, 0.100907, 0.212518, 0.402069", \
-            "0.034578, 0.056988, 0.101107, 0.212704, 0.402536", \
-            "0.035888, 0.057948, 0.101619, 0.212771, 0.402299");
+          values ("0.033587, 0.056180, 0.100661, 0.212590, 0.402368", \
+            "0.033696, 0.056283, 0.100711, 0.212532, 0.402387", \
+            "0.034128, 0.056742, 0.101010, 0.212719, 0.402394", \
+            "0.034897, 0.057114, 0.101188, 0.212830, 0.402802", \
+            "0.036202, 0.058095, 0.101711, 0.212964, 0.402641");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.006538, 0.008420, 0.012065, 0.020940, 0.035580", \
-            "0.006471, 0.008337, 0.011967, 0.020847, 0.035498", \
-            "0.006378, 0.008205, 0.011804, 0.020683, 0.035356", \
-            "0.006358, 0.008140, 0.011703, 0.020559, 0.035235", \
-            "0.006405, 0.008142, 0.011667, 0.020491, 0.035156");
+          values ("0.006539, 0.008418, 0.012067, 0.020933, 0.035563", \
+            "0.006466, 0.008330, 0.011965, 0.020835, 0.035474", \
+            "0.006375, 0.008196, 0.011799, 0.020667, 0.035329", \
+            "0.006355, 0.008132, 0.011695, 0.020542, 0.035205", \
+            "0.006398, 0.008128, 0.011661, 0.020478, 0.035132");
         }
         fall_power (energy_5x5) {
-          values ("0.008396, 0.010312, 0.013968, 0.022870, 0.037552", \
-            "0.008113, 0.010021, 0.013671, 0.022561, 0.037238", \
-            "0.007951, 0.009852, 0.013500, 0.022386, 0.037054", \
-            "0.007978, 0.009867, 0.013511, 0.022400, 0.037066", \
-            "0.008167, 0.010042, 0.013679, 0.022572, 0.037241");
+          values ("0.008408, 0.010316, 0.013972, 0.022863, 0.037541", \
+            "0.008122, 0.010025, 0.013673, 0.022555, 0.037228", \
+            "0.007957, 0.009851, 0.013498, 0.022375, 0.037037", \
+            "0.007983, 0.009861, 0.013505, 0.022391, 0.037052", \
+            "0.008168, 0.010037, 0.013675, 0.022565, 0.037233");
         }
       }
     }
@@ -285,49 +285,49 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.236610, 0.264025, 0.313755, 0.435186, 0.636564", \
-            "0.273771, 0.301210, 0.350979, 0.472488, 0.673955", \
-            "0.337547, 0.365014, 0.414839, 0.536452, 0.738030", \
-            "0.409126, 0.436568, 0.486403, 0.608031, 0.809637", \
-            "0.466347, 0.493749, 0.543530, 0.665078, 0.866591");
+          values ("0.237105, 0.264458, 0.314175, 0.435526, 0.636985", \
+            "0.274297, 0.301705, 0.351409, 0.472789, 0.674317", \
+            "0.338080, 0.365437, 0.415223, 0.536753, 0.738403", \
+            "0.409346, 0.436725, 0.486492, 0.608027, 0.809737", \
+            "0.466181, 0.493580, 0.543338, 0.664820, 0.866476");
         }
         rise_transition (delay_5x5) {
-          values ("0.036363, 0.067928, 0.134966, 0.306210, 0.592488", \
-            "0.036382, 0.067932, 0.134970, 0.306211, 0.592488", \
-            "0.036435, 0.067961, 0.134975, 0.306211, 0.592488", \
-            "0.036472, 0.067938, 0.134953, 0.306215, 0.592492", \
-            "0.036572, 0.067981, 0.134965, 0.306214, 0.592489");
+          values ("0.036700, 0.068200, 0.135222, 0.306604, 0.593638", \
+            "0.036731, 0.068202, 0.135290, 0.306633, 0.593344", \
+            "0.036785, 0.068226, 0.135235, 0.306885, 0.593819", \
+            "0.036762, 0.068139, 0.135283, 0.306513, 0.593697", \
+            "0.036875, 0.068282, 0.135314, 0.306886, 0.593338");
         }
         cell_fall (delay_5x5) {
-          values ("0.225906, 0.258222, 0.316699, 0.458795, 0.694310", \
-            "0.262159, 0.294510, 0.353011, 0.495127, 0.730655", \
-            "0.341446, 0.373770, 0.432281, 0.574466, 0.810052", \
-            "0.453339, 0.485990, 0.544659, 0.687019, 0.922689", \
-            "0.538541, 0.571880, 0.630796, 0.773206, 1.008915");
+          values ("0.226117, 0.258387, 0.316852, 0.459110, 0.694713", \
+            "0.262186, 0.294491, 0.352974, 0.495290, 0.730986", \
+            "0.341511, 0.373797, 0.432288, 0.574587, 0.810390", \
+            "0.453033, 0.485641, 0.544319, 0.686836, 0.922541", \
+            "0.537800, 0.571236, 0.630140, 0.772717, 1.008490");
         }
         fall_transition (delay_5x5) {
-          values ("0.040824, 0.076606, 0.151657, 0.343351, 0.664176", \
-            "0.041005, 0.076722, 0.151716, 0.343365, 0.664178", \
-            "0.041212, 0.076847, 0.151763, 0.343376, 0.664179", \
-            "0.043352, 0.078088, 0.152304, 0.343523, 0.664212", \
-            "0.046992, 0.080306, 0.153313, 0.343744, 0.664257");
+          values ("0.041145, 0.076874, 0.151927, 0.343656, 0.664604", \
+            "0.041323, 0.076985, 0.151993, 0.343696, 0.664799", \
+            "0.041530, 0.077106, 0.152045, 0.343604, 0.664786", \
+            "0.043887, 0.078400, 0.152549, 0.343817, 0.664626", \
+            "0.047785, 0.080722, 0.153554, 0.344118, 0.664712");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.008396, 0.010241, 0.013813, 0.022619, 0.037239", \
-            "0.008113, 0.009957, 0.013530, 0.022337, 0.036959", \
-            "0.007951, 0.009794, 0.013365, 0.022171, 0.036791", \
-            "0.007978, 0.009817, 0.013386, 0.022188, 0.036804", \
-            "0.008167, 0.010002, 0.013567, 0.022365, 0.036976");
+          values ("0.008408, 0.010251, 0.013819, 0.022608, 0.037214", \
+            "0.008122, 0.009969, 0.013534, 0.022324, 0.036933", \
+            "0.007957, 0.009800, 0.013366, 0.022157, 0.036763", \
+            "0.007983, 0.009821, 0.013387, 0.022175, 0.036778", \
+            "0.008168, 0.010007, 0.013572, 0.022359, 0.036952");
         }
         fall_power (energy_5x5) {
-          values ("0.006538, 0.008388, 0.011964, 0.020760, 0.035359", \
-            "0.006471, 0.008320, 0.011896, 0.020694, 0.035294", \
-            "0.006378, 0.008222, 0.011798, 0.020601, 0.035205", \
-            "0.006358, 0.008190, 0.011768, 0.020583, 0.035195", \
-            "0.006405, 0.008225, 0.011800, 0.020622, 0.035242");
+          values ("0.006539, 0.008394, 0.011968, 0.020758, 0.035357", \
+            "0.006466, 0.008320, 0.011895, 0.020686, 0.035287", \
+            "0.006375, 0.008224, 0.011797, 0.020595, 0.035198", \
+            "0.006355, 0.008191, 0.011766, 0.020576, 0.035188", \
+            "0.006398, 0.008229, 0.011803, 0.020620, 0.035238");
         }
       }
     }

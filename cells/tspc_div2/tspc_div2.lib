@@ -54,21 +54,21 @@ library (knip_tspc_div2_typ_1p20V_25C) {
   }
   cell (tspc_div2) {
     area : 48.9888;
-    cell_leakage_power : 303.700;
+    cell_leakage_power : 324.460;
     leakage_power () {
-      value : 344.123;
+      value : 380.715;
       when : "!CLK&!Q";
     }
     leakage_power () {
-      value : 208.917;
+      value : 217.326;
       when : "!CLK&Q";
     }
     leakage_power () {
-      value : 351.894;
+      value : 383.032;
       when : "CLK&!Q";
     }
     leakage_power () {
-      value : 309.868;
+      value : 316.767;
       when : "CLK&Q";
     }
     pg_pin (VDD) {
@@ -87,7 +87,7 @@ library (knip_tspc_div2_typ_1p20V_25C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.009097;
+      capacitance : 0.009090;
       max_transition : 1.2;
       clock : true;
       min_period : 0.1471;
@@ -95,12 +95,12 @@ library (knip_tspc_div2_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0419, 0.047, 0.0485, 0.049, 0.1, 0.3, 0.7, 1.2");
-          values ("0.069900, 0.078300, 0.080800, 0.081600, 0.081900, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0415, 0.0464, 0.0479, 0.0482, 0.1, 0.3, 0.7, 1.2");
+          values ("0.069100, 0.077300, 0.079800, 0.080400, 0.080700, 0.166700, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0256, 0.0287, 0.0303, 0.0312, 0.1, 0.3, 0.7, 1.2");
-          values ("0.042700, 0.047800, 0.050500, 0.052000, 0.052700, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0263, 0.0296, 0.0313, 0.0322, 0.1, 0.3, 0.7, 1.2");
+          values ("0.043900, 0.049300, 0.052200, 0.053600, 0.054500, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
@@ -109,7 +109,7 @@ library (knip_tspc_div2_typ_1p20V_25C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.005584, 0.005431, 0.005179, 0.004836, 0.004623");
+          values ("0.005573, 0.005406, 0.005152, 0.004810, 0.004599");
         }
       }
       internal_power () {
@@ -118,7 +118,7 @@ library (knip_tspc_div2_typ_1p20V_25C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.005080, 0.004611, 0.004287, 0.004450, 0.005427");
+          values ("0.005060, 0.004582, 0.004258, 0.004428, 0.005420");
         }
       }
     }
@@ -133,49 +133,49 @@ library (knip_tspc_div2_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.126383, 0.145214, 0.172948, 0.226738, 0.306285", \
-            "0.160414, 0.179558, 0.207642, 0.261921, 0.341758", \
-            "0.232519, 0.253250, 0.282239, 0.336908, 0.416887", \
-            "0.311766, 0.338969, 0.374548, 0.434609, 0.516873", \
-            "0.350035, 0.383966, 0.428166, 0.496649, 0.581099");
+          values ("0.126513, 0.145347, 0.173041, 0.226832, 0.306392", \
+            "0.160399, 0.179555, 0.207594, 0.261856, 0.341760", \
+            "0.232236, 0.252947, 0.281980, 0.336617, 0.416618", \
+            "0.310753, 0.338049, 0.373589, 0.433791, 0.516075", \
+            "0.348014, 0.381975, 0.426330, 0.494993, 0.579525");
         }
         rise_transition (delay_5x5) {
-          values ("0.033852, 0.048127, 0.073110, 0.134180, 0.240775", \
-            "0.034678, 0.049150, 0.074258, 0.135116, 0.241338", \
-            "0.040603, 0.054077, 0.077344, 0.136270, 0.241695", \
-            "0.058676, 0.073360, 0.094517, 0.147511, 0.248487", \
-            "0.078864, 0.096377, 0.118133, 0.163898, 0.255979");
+          values ("0.033983, 0.048194, 0.073145, 0.134346, 0.241336", \
+            "0.034842, 0.049239, 0.074296, 0.135363, 0.241821", \
+            "0.040814, 0.054222, 0.077485, 0.136526, 0.241968", \
+            "0.059130, 0.073614, 0.094780, 0.147820, 0.248887", \
+            "0.079589, 0.096798, 0.118621, 0.164517, 0.256515");
         }
         cell_fall (delay_5x5) {
-          values ("0.123302, 0.138795, 0.164038, 0.217589, 0.302755", \
-            "0.153345, 0.168827, 0.193985, 0.247420, 0.332538", \
-            "0.195887, 0.211232, 0.236145, 0.289350, 0.374504", \
-            "0.241641, 0.257152, 0.282275, 0.335528, 0.420132", \
-            "0.276772, 0.292578, 0.317958, 0.371443, 0.456202");
+          values ("0.123097, 0.138633, 0.163908, 0.217501, 0.302775", \
+            "0.153006, 0.168504, 0.193693, 0.247200, 0.332401", \
+            "0.195442, 0.210801, 0.235754, 0.289006, 0.374225", \
+            "0.241124, 0.256652, 0.281789, 0.335093, 0.419768", \
+            "0.276207, 0.291962, 0.317362, 0.370898, 0.455735");
         }
         fall_transition (delay_5x5) {
-          values ("0.024164, 0.038174, 0.064014, 0.128758, 0.241366", \
-            "0.024248, 0.038206, 0.063974, 0.128762, 0.241396", \
-            "0.024142, 0.037923, 0.063458, 0.128612, 0.241602", \
-            "0.024883, 0.038621, 0.064075, 0.128357, 0.240353", \
-            "0.026110, 0.039669, 0.064888, 0.128933, 0.240947");
+          values ("0.024296, 0.038211, 0.064042, 0.128864, 0.241574", \
+            "0.024365, 0.038268, 0.064027, 0.128861, 0.241605", \
+            "0.024287, 0.037989, 0.063507, 0.128703, 0.241771", \
+            "0.025011, 0.038703, 0.064127, 0.128477, 0.240540", \
+            "0.026293, 0.039775, 0.064979, 0.129076, 0.241129");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.010288, 0.012556, 0.017039, 0.028025, 0.046120", \
-            "0.010178, 0.012432, 0.016890, 0.027869, 0.045979", \
-            "0.010027, 0.012214, 0.016608, 0.027547, 0.045669", \
-            "0.010059, 0.012143, 0.016447, 0.027303, 0.045394", \
-            "0.010216, 0.012179, 0.016381, 0.027133, 0.045163");
+          values ("0.010271, 0.012536, 0.017032, 0.028012, 0.046093", \
+            "0.010156, 0.012410, 0.016880, 0.027852, 0.045948", \
+            "0.010002, 0.012187, 0.016596, 0.027524, 0.045630", \
+            "0.010031, 0.012114, 0.016426, 0.027281, 0.045351", \
+            "0.010187, 0.012150, 0.016360, 0.027111, 0.045123");
         }
         fall_power (energy_5x5) {
-          values ("0.013028, 0.015374, 0.019896, 0.030922, 0.049083", \
-            "0.012471, 0.014805, 0.019315, 0.030311, 0.048450", \
-            "0.012343, 0.014671, 0.019178, 0.030166, 0.048287", \
-            "0.012753, 0.015058, 0.019553, 0.030543, 0.048658", \
-            "0.013437, 0.015715, 0.020192, 0.031181, 0.049301");
+          values ("0.012999, 0.015353, 0.019888, 0.030916, 0.049081", \
+            "0.012436, 0.014773, 0.019294, 0.030295, 0.048438", \
+            "0.012310, 0.014641, 0.019155, 0.030144, 0.048265", \
+            "0.012731, 0.015034, 0.019535, 0.030524, 0.048637", \
+            "0.013420, 0.015696, 0.020179, 0.031162, 0.049282");
         }
       }
     }
@@ -190,49 +190,49 @@ library (knip_tspc_div2_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.169981, 0.187603, 0.219402, 0.296921, 0.425403", \
-            "0.200009, 0.217636, 0.249453, 0.327012, 0.455545", \
-            "0.242322, 0.259930, 0.291740, 0.369321, 0.497883", \
-            "0.288451, 0.306054, 0.337845, 0.415374, 0.543878", \
-            "0.324176, 0.341788, 0.373540, 0.451006, 0.579435");
+          values ("0.169824, 0.187485, 0.219341, 0.296937, 0.425593", \
+            "0.199710, 0.217351, 0.249241, 0.326897, 0.455583", \
+            "0.241918, 0.259536, 0.291432, 0.369110, 0.497819", \
+            "0.287982, 0.305597, 0.337458, 0.415039, 0.543613", \
+            "0.323681, 0.341243, 0.373081, 0.450562, 0.579049");
         }
         rise_transition (delay_5x5) {
-          values ("0.023839, 0.043832, 0.086908, 0.197431, 0.382340", \
-            "0.023790, 0.043829, 0.086902, 0.197432, 0.382341", \
-            "0.023708, 0.043784, 0.086864, 0.197427, 0.382342", \
-            "0.023856, 0.043849, 0.086877, 0.197412, 0.382329", \
-            "0.023989, 0.043946, 0.086907, 0.197422, 0.382336");
+          values ("0.023993, 0.043981, 0.087123, 0.197752, 0.383210", \
+            "0.023907, 0.043951, 0.087091, 0.197786, 0.383302", \
+            "0.023808, 0.043848, 0.087048, 0.197889, 0.383304", \
+            "0.023979, 0.044001, 0.087124, 0.197761, 0.382983", \
+            "0.024146, 0.044093, 0.087159, 0.197912, 0.382772");
         }
         cell_fall (delay_5x5) {
-          values ("0.185437, 0.205118, 0.239863, 0.323526, 0.461857", \
-            "0.220202, 0.239922, 0.274690, 0.358371, 0.496707", \
-            "0.295248, 0.314988, 0.349768, 0.433494, 0.571864", \
-            "0.388421, 0.408784, 0.443799, 0.527662, 0.666107", \
-            "0.442556, 0.464022, 0.499412, 0.583472, 0.721914");
+          values ("0.185611, 0.205247, 0.239998, 0.323770, 0.462163", \
+            "0.220233, 0.239940, 0.274692, 0.358452, 0.496843", \
+            "0.295060, 0.314812, 0.349544, 0.433404, 0.571881", \
+            "0.387512, 0.407821, 0.442882, 0.526819, 0.665420", \
+            "0.440708, 0.462325, 0.497637, 0.581882, 0.720442");
         }
         fall_transition (delay_5x5) {
-          values ("0.025985, 0.046567, 0.090257, 0.202998, 0.392298", \
-            "0.026157, 0.046685, 0.090325, 0.203027, 0.392307", \
-            "0.026540, 0.046919, 0.090417, 0.203048, 0.392312", \
-            "0.029525, 0.048859, 0.091404, 0.203411, 0.392442", \
-            "0.033914, 0.051912, 0.093031, 0.204042, 0.392634");
+          values ("0.026163, 0.046714, 0.090422, 0.203181, 0.392644", \
+            "0.026272, 0.046835, 0.090491, 0.203176, 0.392664", \
+            "0.026694, 0.047040, 0.090587, 0.203256, 0.392670", \
+            "0.029822, 0.049062, 0.091601, 0.203570, 0.392758", \
+            "0.034391, 0.052241, 0.093283, 0.204288, 0.392959");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.013028, 0.015299, 0.019714, 0.030588, 0.048631", \
-            "0.012471, 0.014742, 0.019157, 0.030032, 0.048076", \
-            "0.012343, 0.014615, 0.019029, 0.029906, 0.047954", \
-            "0.012753, 0.015020, 0.019428, 0.030297, 0.048334", \
-            "0.013437, 0.015700, 0.020104, 0.030969, 0.049001");
+          values ("0.012999, 0.015285, 0.019705, 0.030574, 0.048609", \
+            "0.012436, 0.014718, 0.019136, 0.030007, 0.048041", \
+            "0.012310, 0.014592, 0.019011, 0.029880, 0.047913", \
+            "0.012731, 0.015004, 0.019416, 0.030274, 0.048294", \
+            "0.013420, 0.015690, 0.020096, 0.030949, 0.048969");
         }
         fall_power (energy_5x5) {
-          values ("0.010288, 0.012568, 0.016996, 0.027882, 0.045924", \
-            "0.010178, 0.012456, 0.016885, 0.027771, 0.045814", \
-            "0.010027, 0.012296, 0.016723, 0.027616, 0.045665", \
-            "0.010059, 0.012306, 0.016727, 0.027633, 0.045695", \
-            "0.010216, 0.012442, 0.016854, 0.027764, 0.045836");
+          values ("0.010271, 0.012563, 0.016995, 0.027872, 0.045911", \
+            "0.010156, 0.012448, 0.016880, 0.027755, 0.045797", \
+            "0.010002, 0.012285, 0.016714, 0.027598, 0.045645", \
+            "0.010031, 0.012292, 0.016721, 0.027617, 0.045676", \
+            "0.010187, 0.012427, 0.016850, 0.027759, 0.045826");
         }
       }
     }

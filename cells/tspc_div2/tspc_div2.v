@@ -15,10 +15,10 @@ module tspc_div2 (CLK, Q, QB);
   assign Q = IQ;
   assign QB = ~IQ;
   specify
-    (CLK => Q) = (0.2822, 0.2361);
-    (CLK => QB) = (0.2917, 0.3498);
-    $width(posedge CLK, 0.0699, 0, notifier);
-    $width(negedge CLK, 0.0427, 0, notifier);
+    (CLK => Q) = (0.2820, 0.2358);
+    (CLK => QB) = (0.2914, 0.3495);
+    $width(posedge CLK, 0.0691, 0, notifier);
+    $width(negedge CLK, 0.0439, 0, notifier);
     $period(posedge CLK, 0.1471, notifier);
   endspecify
 endmodule

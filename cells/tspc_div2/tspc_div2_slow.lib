@@ -54,21 +54,21 @@ library (knip_tspc_div2_slow_1p08V_125C) {
   }
   cell (tspc_div2) {
     area : 48.9888;
-    cell_leakage_power : 1278.498;
+    cell_leakage_power : 1357.129;
     leakage_power () {
-      value : 1299.438;
+      value : 1604.720;
       when : "!CLK&!Q";
     }
     leakage_power () {
-      value : 726.477;
+      value : 728.615;
       when : "!CLK&Q";
     }
     leakage_power () {
-      value : 1254.924;
+      value : 1310.178;
       when : "CLK&!Q";
     }
     leakage_power () {
-      value : 1833.152;
+      value : 1785.002;
       when : "CLK&Q";
     }
     pg_pin (VDD) {
@@ -87,7 +87,7 @@ library (knip_tspc_div2_slow_1p08V_125C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.008871;
+      capacitance : 0.008866;
       max_transition : 1.2;
       clock : true;
       min_period : 0.2470;
@@ -95,12 +95,12 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0637, 0.0741, 0.0776, 0.0788, 0.1, 0.3, 0.7, 1.2");
-          values ("0.106200, 0.123500, 0.129300, 0.131300, 0.132100, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0632, 0.0737, 0.0772, 0.0784, 0.1, 0.3, 0.7, 1.2");
+          values ("0.105400, 0.122900, 0.128600, 0.130700, 0.131400, 0.166700, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0351, 0.0436, 0.0483, 0.0509, 0.1, 0.3, 0.7, 1.2");
-          values ("0.058500, 0.072700, 0.080500, 0.084900, 0.087300, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0358, 0.0445, 0.0493, 0.0518, 0.1, 0.3, 0.7, 1.2");
+          values ("0.059700, 0.074100, 0.082100, 0.086400, 0.088700, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
@@ -109,7 +109,7 @@ library (knip_tspc_div2_slow_1p08V_125C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.004543, 0.004506, 0.004331, 0.004128, 0.003936");
+          values ("0.004534, 0.004487, 0.004313, 0.004105, 0.003913");
         }
       }
       internal_power () {
@@ -118,7 +118,7 @@ library (knip_tspc_div2_slow_1p08V_125C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.004269, 0.003931, 0.003640, 0.003497, 0.003595");
+          values ("0.004247, 0.003908, 0.003616, 0.003471, 0.003575");
         }
       }
     }
@@ -133,49 +133,49 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.200572, 0.230180, 0.273611, 0.357457, 0.481589", \
-            "0.239314, 0.269590, 0.313794, 0.398599, 0.523198", \
-            "0.321042, 0.351376, 0.395717, 0.480861, 0.605769", \
-            "0.448201, 0.484689, 0.533957, 0.622889, 0.748452", \
-            "0.543966, 0.589197, 0.647083, 0.742474, 0.871401");
+          values ("0.200671, 0.230286, 0.273689, 0.357537, 0.481741", \
+            "0.239111, 0.269384, 0.313529, 0.398324, 0.522970", \
+            "0.320831, 0.351029, 0.395417, 0.480470, 0.605457", \
+            "0.447000, 0.483592, 0.532930, 0.621947, 0.747524", \
+            "0.541932, 0.587128, 0.645296, 0.740827, 0.869836");
         }
         rise_transition (delay_5x5) {
-          values ("0.053490, 0.075527, 0.113985, 0.207787, 0.372035", \
-            "0.055059, 0.077400, 0.115986, 0.209421, 0.373041", \
-            "0.056115, 0.078598, 0.117204, 0.210298, 0.373513", \
-            "0.075008, 0.095652, 0.130388, 0.217323, 0.376053", \
-            "0.098244, 0.120561, 0.152151, 0.231667, 0.385860");
+          values ("0.053883, 0.075789, 0.114145, 0.208143, 0.372747", \
+            "0.055467, 0.077628, 0.116135, 0.209807, 0.373784", \
+            "0.056463, 0.078821, 0.117396, 0.210699, 0.374136", \
+            "0.075651, 0.096241, 0.130853, 0.217875, 0.376891", \
+            "0.099284, 0.121312, 0.152801, 0.232436, 0.386371");
         }
         cell_fall (delay_5x5) {
-          values ("0.190244, 0.215030, 0.256158, 0.345164, 0.488045", \
-            "0.226373, 0.251142, 0.292128, 0.380976, 0.523839", \
-            "0.289606, 0.314478, 0.355530, 0.444366, 0.587143", \
-            "0.364150, 0.388823, 0.429574, 0.517832, 0.660005", \
-            "0.423852, 0.448741, 0.489711, 0.578302, 0.720379");
+          values ("0.190195, 0.214999, 0.256181, 0.345290, 0.488258", \
+            "0.226246, 0.251065, 0.292088, 0.381057, 0.524051", \
+            "0.289299, 0.314236, 0.355369, 0.444319, 0.587228", \
+            "0.363636, 0.388332, 0.429153, 0.517599, 0.659930", \
+            "0.423184, 0.448046, 0.489094, 0.577744, 0.720077");
         }
         fall_transition (delay_5x5) {
-          values ("0.038432, 0.061548, 0.104688, 0.213480, 0.401874", \
-            "0.038537, 0.061566, 0.104620, 0.213486, 0.401927", \
-            "0.038841, 0.061809, 0.104743, 0.213564, 0.401985", \
-            "0.038920, 0.061590, 0.104143, 0.212344, 0.401414", \
-            "0.039960, 0.062496, 0.104913, 0.212952, 0.400410");
+          values ("0.038735, 0.061687, 0.104761, 0.213622, 0.402143", \
+            "0.038851, 0.061724, 0.104730, 0.213649, 0.402196", \
+            "0.039155, 0.061953, 0.104840, 0.213729, 0.402252", \
+            "0.039300, 0.061729, 0.104241, 0.212512, 0.401701", \
+            "0.040424, 0.062653, 0.105058, 0.213137, 0.400759");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.008186, 0.010033, 0.013665, 0.022557, 0.037209", \
-            "0.008136, 0.009977, 0.013602, 0.022499, 0.037162", \
-            "0.008016, 0.009830, 0.013423, 0.022304, 0.036984", \
-            "0.007930, 0.009695, 0.013245, 0.022093, 0.036771", \
-            "0.007939, 0.009658, 0.013167, 0.021976, 0.036637");
+          values ("0.008175, 0.010019, 0.013664, 0.022553, 0.037198", \
+            "0.008122, 0.009961, 0.013597, 0.022490, 0.037145", \
+            "0.008002, 0.009811, 0.013416, 0.022293, 0.036964", \
+            "0.007910, 0.009674, 0.013237, 0.022080, 0.036748", \
+            "0.007919, 0.009634, 0.013154, 0.021963, 0.036609");
         }
         fall_power (energy_5x5) {
-          values ("0.010541, 0.012442, 0.016102, 0.025031, 0.039743", \
-            "0.010120, 0.012012, 0.015661, 0.024570, 0.039272", \
-            "0.009911, 0.011799, 0.015446, 0.024341, 0.039023", \
-            "0.009907, 0.011784, 0.015427, 0.024327, 0.039004", \
-            "0.010123, 0.011987, 0.015621, 0.024519, 0.039196");
+          values ("0.010527, 0.012433, 0.016103, 0.025039, 0.039757", \
+            "0.010102, 0.012001, 0.015660, 0.024576, 0.039286", \
+            "0.009891, 0.011784, 0.015441, 0.024338, 0.039027", \
+            "0.009891, 0.011769, 0.015417, 0.024322, 0.039005", \
+            "0.010111, 0.011971, 0.015612, 0.024513, 0.039189");
         }
       }
     }
@@ -190,49 +190,49 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.266884, 0.294418, 0.344193, 0.465658, 0.667047", \
-            "0.302982, 0.330522, 0.380346, 0.501884, 0.703360", \
-            "0.366356, 0.393916, 0.443775, 0.565383, 0.766949", \
-            "0.440648, 0.468168, 0.518006, 0.639586, 0.841154", \
-            "0.500889, 0.528395, 0.578187, 0.699704, 0.901177");
+          values ("0.266903, 0.294528, 0.344370, 0.465949, 0.667619", \
+            "0.302950, 0.330582, 0.380451, 0.502187, 0.703768", \
+            "0.366117, 0.393755, 0.443759, 0.565569, 0.767269", \
+            "0.440215, 0.467788, 0.517704, 0.639532, 0.841269", \
+            "0.500326, 0.527870, 0.577739, 0.699387, 0.901084");
         }
         rise_transition (delay_5x5) {
-          values ("0.037231, 0.068351, 0.135120, 0.306233, 0.592488", \
-            "0.037188, 0.068338, 0.135112, 0.306232, 0.592488", \
-            "0.037221, 0.068343, 0.135119, 0.306233, 0.592489", \
-            "0.037143, 0.068286, 0.135072, 0.306204, 0.592468", \
-            "0.037267, 0.068362, 0.135099, 0.306224, 0.592469");
+          values ("0.037536, 0.068661, 0.135435, 0.306827, 0.593788", \
+            "0.037601, 0.068633, 0.135428, 0.306870, 0.593376", \
+            "0.037524, 0.068607, 0.135444, 0.306738, 0.593559", \
+            "0.037450, 0.068575, 0.135289, 0.306849, 0.593709", \
+            "0.037687, 0.068586, 0.135456, 0.306802, 0.593346");
         }
         cell_fall (delay_5x5) {
-          values ("0.296803, 0.329375, 0.388065, 0.530351, 0.765921", \
-            "0.337007, 0.369640, 0.428363, 0.570673, 0.806240", \
-            "0.419191, 0.451845, 0.510574, 0.652908, 0.888495", \
-            "0.558471, 0.591344, 0.650207, 0.792657, 1.028320", \
-            "0.672715, 0.706318, 0.765353, 0.907925, 1.143690");
+          values ("0.297074, 0.329583, 0.388257, 0.530693, 0.766238", \
+            "0.336956, 0.369543, 0.428210, 0.570702, 0.806401", \
+            "0.419124, 0.451708, 0.510367, 0.652903, 0.888474", \
+            "0.557543, 0.590406, 0.649247, 0.791802, 1.027605", \
+            "0.670989, 0.704663, 0.763665, 0.906437, 1.142260");
         }
         fall_transition (delay_5x5) {
-          values ("0.042330, 0.077615, 0.152229, 0.343563, 0.664219", \
-            "0.042616, 0.077801, 0.152336, 0.343606, 0.664230", \
-            "0.042776, 0.077893, 0.152386, 0.343627, 0.664235", \
-            "0.044599, 0.079028, 0.152929, 0.343770, 0.664258", \
-            "0.048221, 0.081220, 0.153990, 0.344189, 0.664418");
+          values ("0.042763, 0.077841, 0.152529, 0.343931, 0.664688", \
+            "0.043019, 0.078045, 0.152636, 0.343973, 0.664809", \
+            "0.043174, 0.078169, 0.152675, 0.343971, 0.664659", \
+            "0.045246, 0.079361, 0.153205, 0.344075, 0.664782", \
+            "0.049005, 0.081701, 0.154260, 0.344478, 0.664903");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.010541, 0.012380, 0.015953, 0.024763, 0.039384", \
-            "0.010120, 0.011958, 0.015532, 0.024343, 0.038967", \
-            "0.009911, 0.011749, 0.015322, 0.024132, 0.038755", \
-            "0.009907, 0.011743, 0.015315, 0.024125, 0.038748", \
-            "0.010123, 0.011956, 0.015524, 0.024327, 0.038942");
+          values ("0.010527, 0.012378, 0.015955, 0.024765, 0.039387", \
+            "0.010102, 0.011955, 0.015530, 0.024345, 0.038971", \
+            "0.009891, 0.011738, 0.015316, 0.024130, 0.038749", \
+            "0.009891, 0.011732, 0.015308, 0.024119, 0.038743", \
+            "0.010111, 0.011949, 0.015520, 0.024320, 0.038929");
         }
         fall_power (energy_5x5) {
-          values ("0.008186, 0.010030, 0.013614, 0.022431, 0.037047", \
-            "0.008136, 0.009979, 0.013563, 0.022381, 0.036999", \
-            "0.008016, 0.009858, 0.013441, 0.022260, 0.036879", \
-            "0.007930, 0.009760, 0.013341, 0.022168, 0.036795", \
-            "0.007939, 0.009757, 0.013335, 0.022168, 0.036801");
+          values ("0.008175, 0.010028, 0.013615, 0.022424, 0.037043", \
+            "0.008122, 0.009976, 0.013561, 0.022372, 0.036990", \
+            "0.008002, 0.009854, 0.013440, 0.022251, 0.036872", \
+            "0.007910, 0.009753, 0.013336, 0.022156, 0.036784", \
+            "0.007919, 0.009751, 0.013335, 0.022159, 0.036792");
         }
       }
     }

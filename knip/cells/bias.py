@@ -135,10 +135,10 @@ def without_wiring_of(netlist: str, net: str) -> str:
 
 
 def datasheet_text(name: str) -> str:
-    from .. import catalog, charz, sim
+    from .. import bench, catalog, sim
     from ..kit import BUILD
     from ..netlist import for_ngspice
-    net, _ = charz.extracted(name)
+    net = bench.extracted(name).netlist
     schematic = for_ngspice(catalog.entry(name).netlist())
     rows = ["| corner | VB (V) | stated | dummy tail current at IOUT = 0.3 V (mA) | stated | schematic | extracted, VSS wiring shorted |",
             "|---|---|---|---|---|---|---|"]

@@ -94,7 +94,7 @@ def lef_text(name: str) -> str:
 
 
 def datasheet_text(name: str) -> str:
-    from ..charz import EXTRACTOR
+    from ..bench import EXTRACTOR
     from .ecl import REPLICA_VCE_V, bias_table
     s = SIZES
     return "\n".join([

@@ -482,15 +482,14 @@ def _flat(netlist: str, subckt: str, rename: dict[str, str], prefix: str) -> tup
 
 def _headroom_deck(corner: str, f_ghz: float | None) -> tuple[str, list]:
     """The extracted ÷2 and its extracted reference at the stated clock (f_ghz None: DC, CK high)."""
-    from .. import charz
+    from .. import bench, charz
     c = sim.corner(corner)
     r = charz.rival("ecl_div2")
     vdd, ck = r.vdd * c.vdd_scale, r.ck_dc * c.vdd_scale
-    div, sub = charz.extracted("ecl_div2")
-    bias, bsub = charz.extracted("bias_ecl")
+    div, bias = bench.extracted("ecl_div2"), bench.extracted("bias_ecl")
     top = {"CK": "ck", "CKB": "ckb", "Q": "q", "QB": "qb", "VB": "vb", "VDD": "vdd", "VSS": "0"}
-    d_body, d_npn = _flat(div, sub, top, "d")
-    b_body, b_npn = _flat(bias, bsub, {"VB": "vb", "VDD": "vddb", "VSS": "0"}, "b")
+    d_body, d_npn = _flat(div.netlist, div.subckt, top, "d")
+    b_body, b_npn = _flat(bias.netlist, bias.subckt, {"VB": "vb", "VDD": "vddb", "VSS": "0"}, "b")
     half = r.toggle_amp / 2
     clock = (f"Vck ck 0 sin({ck} {half} {f_ghz}g 0 0 0)\nVckb ckb 0 sin({ck} {half} {f_ghz}g 0 0 180)" if f_ghz
              else f"Vck ck 0 {ck + half}\nVckb ckb 0 {ck - half}")
@@ -560,13 +559,14 @@ def ic_max_ma_per_emitter() -> float:
 def bias_point(corner: str) -> dict:
     """VB of the extracted bias_ecl and the current of a replica tail (npn13G2 and RE as in ecl_lat) whose
     collector is held REPLICA_VCE_V above the top of its degeneration, like the latch's tail node."""
-    from .. import charz
+    from .. import bench, charz
     from ..kit import BUILD
     from ..netlist import devices
     c = sim.corner(corner)
     r = charz.rival("ecl_div2")
     vdd = r.vdd * c.vdd_scale
-    bias, bsub = charz.extracted("bias_ecl")
+    ref = bench.extracted("bias_ecl")
+    bias, bsub = ref.netlist, ref.subckt
     tail = {d["name"].upper(): d for d in devices(catalog_schematic("ecl_lat"))}
     qt, re_ = tail["QT"], tail["RE"]
     from ..netlist import subckt_ports
@@ -581,7 +581,7 @@ def bias_point(corner: str) -> dict:
     m = sim.measurements(log, ["v(vb)", "-i(vdd)", "itail"])
     return {"corner": corner, "vdd_v": round(vdd, 4), "vb_v": round(m["v(vb)"], 4),
             "i_ref_ma": round(m["-i(vdd)"] * 1e3, 4), "i_tail_ma": round(m["itail"] * 1e3, 4),
-            "replica_vce_v": REPLICA_VCE_V, "extractor": charz.EXTRACTOR}
+            "replica_vce_v": REPLICA_VCE_V, "extractor": ref.extractor}
 
 
 def catalog_schematic(name: str) -> str:
@@ -630,10 +630,10 @@ def _load(what: str, corner: str) -> dict:
 def _fingerprint() -> str:
     """Hash of the extracted ÷2 and reference netlists (Magic R+C) and of the hand-written schematics."""
     import hashlib
-    from .. import charz
+    from .. import bench
     h = hashlib.sha1()
     for cell in ("ecl_div2", "bias_ecl"):
-        h.update(charz.extracted(cell)[0].encode())
+        h.update(bench.extracted(cell).netlist.encode())
         h.update(catalog_schematic(cell).encode())
     return h.hexdigest()[:16]
 
@@ -713,7 +713,7 @@ def _sizes_table() -> str:
 
 def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
     """The datasheet; its measured part from the measurements file at `path`."""
-    from ..charz import EXTRACTOR
+    from ..bench import EXTRACTOR
     from ..report import measured_rows
     from .cml import div2_routing
     kind = "divide-by-2 (master-slave, slave QB fed back to master D)" if name == "ecl_div2" else "D latch"

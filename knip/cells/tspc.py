@@ -312,10 +312,10 @@ def _self_osc_caveat(name: str, path: Path) -> str:
 def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
     """The datasheet; the bench figures from the measurements file at `path`, the Liberty ones from the
     committed Liberty files."""
-    from .. import catalog, charz, divbench, libbench, liberty, report
+    from .. import bench, catalog, charz, divbench, libbench, liberty, report
     from ..netlist import logical_lines
     t = row.template()
-    area, kit_area = liberty.area_um2(name), charz.area_um2(charz.KIT_BASELINE)
+    area, kit_area = liberty.area_um2(name), charz.area_um2(bench.KIT_FLOP)
     width = round(area / t.height_um, 2)
     lib_files = " / ".join(f"`{name}{suffix}.lib`" for suffix in liberty.corners())
     lib_corners = ", ".join(f"`{name}{suffix}.lib` {p.corner.name}: {p.corner.mos} {p.vdd_v:.2f} V {p.corner.temp_c:g} °C"
@@ -330,7 +330,7 @@ def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
         "(`python -m knip report`).", "",
         "| item | value |", "|---|---|",
         f"| size | {width:.2f} × {t.height_um:.2f} µm ({round(width / t.site_w_um)} CoreSites), **{area:.2f} µm²** "
-        f"(kit `{charz.KIT_BASELINE}`: {kit_area:.2f} µm²) |",
+        f"(kit `{bench.KIT_FLOP}`: {kit_area:.2f} µm²) |",
         f"| rails | Metal1 VSS y = {t.vss_rail.y0:.2f}..{t.vss_rail.y1:.2f} µm, VDD y = {t.vdd_rail.y0:.2f}..{t.vdd_rail.y1:.2f} µm, as the kit's rows |",
         f"| devices | {devices} lv MOS, l = 0.13 µm (hand-written schematic `{name}.spice`) |",
         "| taps | **carries its own taps**: contacted ptap/ntap strips under both rails over the full width, like the "

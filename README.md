@@ -52,6 +52,7 @@ issues is served; none was replaced.
 | `knip/template.py`, `knip/router.py`, `knip/wiring.py` | the differential slice template, the channel router, in-cell Metal1/Metal2 wiring |
 | `knip/cells/` | one module per family: `cml.py`, `bias.py`, `tspc.py` (with `rowcell.py`), `ecl.py` |
 | `knip/views.py`, `knip/verilog.py` | LEF from the layout (and the check that it sits on it), behavioural Verilog |
+| `knip/bench.py` | the one bench core: the DUT, its waveform, the extraction cache (Magic R+C, `build/extract/<cell>/`), the kit flop's wiring (÷2 and flop, our pin names) |
 | `knip/libbench.py`, `knip/liberty.py`, `knip/libparse.py`, `knip/libcheck.py` | the row cells' Liberty benches, the tables and text written from them, a Liberty reader, and CI's check of every entry by decks of its own |
 | `knip/division.py` | the one decision on division (and self-oscillation) that every bench and check uses |
 | `knip/divbench.py`, `knip/charz.py`, `knip/report.py` | the divider benches, the characterisation of every rival, the comparison report and datasheets |
@@ -374,21 +375,47 @@ thresholds (read from the spec's `[liberty]`). What each entry is:
 
 | entry | how it is measured |
 |---|---|
-| CLK→Q, CLK→QB delay and transition | one transient per point of a 5 × 5 grid (CLK slew 0.02/0.1/0.3/0.7/1.2 ns × load 1/4/10/25/50 fF), the measured output loaded and the other at 1 fF; ngspice's step capped at 2 ps (a 25 ps transition is then read within 0.5 %; at 5 ps it reads 2.5 % long) |
+| CLK→Q, CLK→QB delay and transition | one transient per point of a 5 × 5 grid (CLK slew 0.02/0.1/0.3/0.7/1.2 ns × load 1/4/10/25/50 fF), the measured output loaded and the other at 1 fF |
 | internal_power of Q and QB | the rising CLK edge that switches them, counted as the kit does, (E_VDD + E_VSS)/2, so each table carries half of its load's C·V² in rise and fall alike (`../shared/kit-notes/liberty.md`: the kit's tables match that convention within 2 %, not E_VDD − C·V²); Q's table with QB at 1 fF less half the edge at 1 fF on both, QB's likewise, so the two add up to the edge |
 | internal_power of CLK, by `when` | edges that switch no output: rising edges with D = Q, every falling edge in each (D, Q) state (tspc_div2: after Q rose, after it fell); an edge that switches Q is 0 here, as in the kit's files. With D = Q = 1 a TSPC clock edge costs almost nothing, with D = Q = 0 stage 2 discharges and precharges every cycle |
 | internal_power of D, by `when` (tspc_dff) | D pulses that are not captured, with CLK high and with CLK low, the mean over Q = 0 and 1 |
-| energy windows | each from its edge to the next event, every event a settling time after the one before; a window whose last fifth holds over 1 % of its energy is an error, not a figure (the old 1 ns window closed while Q still charged 25 fF at slow) |
-| setup and hold (tspc_dff) | the D timing at which CLK→Q has grown by **20 %** over its value with D 2 ns from the edge, 5 × 5 grid of D and CLK slews, bisection then secant steps to 0.5 ps. That is the criterion the kit's own tables follow: over all 36 points of sg13g2_dfrbp_1's typ tables (schematic netlist, 1 fF loads) a 20 % push-out lands within 11 ps of the kit (mean 4 ps; 17.5 % fits best on average, 3.7 ps; 10 % is 13 ps pessimistic on average, pass/fail 18 ps optimistic and below the kit at every point). `tests/test_liberty_kit.py` runs this very bench on the kit flop at 8 points: within 3 % of CLK→Q of the kit's table each, pass/fail below it each |
-| min_pulse_width | the narrowest CLK high and low pulse, reaching the rail, that still captures (toggles), to 0.25 ps; each table has a point at the slew where the pulse stops being the flop's and becomes its own ramps', so it holds between its points |
-| min_period | the shortest period at which the cell toggles as a divide-by-2 (tspc_dff with QB wired to D), by `knip.division`, to 0.3 % |
+| energy windows | each from its edge to the next event, every event the cell's own settling time after the ramp before it (below); a window whose last fifth holds over 1 % of its energy is an error, not a figure (the old 1 ns window closed while Q still charged 25 fF at slow). The CLK and D energy runs keep 2.5 ns windows: their length is part of what those entries are, and `knip.libcheck` uses the same |
+| settling time | measured once per cell and corner: rising CLK edges of 0.02 ns at the smallest and the largest load, 6 ns apart; settled is where the supply current above its quiet level has delivered all but 1 % of the edge's charge after the ramp. Events wait 3 × that (interpolated in load, at least 0.5 ns): tspc_dff at typ 0.26 ns at 1 fF and 0.98 ns at 50 fF measured, so 0.78 and 2.95 ns, where fixed 1.5 ns + 60 ns/pF stood before |
+| setup and hold (tspc_dff) | the D timing at which CLK→Q has grown by **20 %** over its value with D 2 ns from the edge (one reference per CLK slew, D's edge fast), Q still holding the captured value 2 ns after the edge's ramp, 5 × 5 grid of D and CLK slews. Each point's search starts from the points before it (the plane through three neighbours; along the table's edges half the straight line's step), brackets with two probes 4 ps either side, and steps by secant on the logarithm of the push-out (which grows about exponentially as D nears the edge) until CLK→Q is within 0.5 ps of the limit or the bracket is 0.5 ps wide; at most 14 probes, else an error. That is the criterion the kit's own tables follow: over all 36 points of sg13g2_dfrbp_1's typ tables (schematic netlist, 1 fF loads) a 20 % push-out lands within 11 ps of the kit (mean 4 ps; 17.5 % fits best on average, 3.7 ps; 10 % is 13 ps pessimistic on average, pass/fail 18 ps optimistic and below the kit at every point). `tests/test_liberty_kit.py` runs this very bench on the kit flop at 8 points: within 3 % of CLK→Q of the kit's table each, pass/fail below it each |
+| min_pulse_width | the narrowest CLK high and low pulse, reaching the rail, that still captures (toggles), to 0.25 ps, by halving from a bracket around a guess (the ramp + 25 ps at the first slew; towards the kink the width's excess over its ramp about halves from point to point), at most 16 probes; each table has a point at the slew where the pulse stops being the flop's and becomes its own ramps', so it holds between its points |
+| min_period | the shortest period at which the cell toggles as a divide-by-2 (tspc_dff with QB wired to D), by `knip.division`, a log bisection from 0.5–16 GHz to 0.34 % (ten runs) |
 | max_transition, max_capacitance | the last slew (the cell still divides there: checked; with much slower clock edges a TSPC stops dividing, at typ between 1.5 and 2 ns) and the last load of the tables |
 | leakage_power by `when` | supply power per (CLK, D, Q) state read 1 µs after the last edge: the switched nodes settle by then, and later the floating ones drift (the current creeps up and, at 125 °C, Q = 1 with CLK low is lost after about 5 µs); cell_leakage_power is the mean of the states, as the kit's. The old figure, read 4 ns after an edge, was 11–79 × too high |
 | capacitance | the charge a 0.1 ns ramp draws from the pin, rising and falling averaged, / VDD |
 
-Simulations run in parallel with a progress line and the time printed; `make liberty` (both cells, both
-corners) prints its time (from scratch in the clean-clone CI, beside the other test modules on 8 cores, the same regeneration took 37 min). `tests/test_liberty_current.py` regenerates every Liberty file and Verilog
-model and compares it with the committed one as text.
+**How the benches run** (`knip/libbench.py`). Every bench is a *search*: it asks for the transients it
+needs next and is handed their waveforms. `libbench.drive` runs all searches of a cell and corner side by
+side, round by round: the transients every unfinished search asks for are gathered, up to 8 of one shape
+(the same pins driven and loaded) to one ngspice process, the first as the deck gives it and each next
+one after `alter`ing its sources and loads, so the kit's models load once per batch instead of once per
+transient. Each transient starts from its own operating point; a batch's deck folder is named by its
+text, so a batch asked for again is read back (`knip.sim` memoises a deck by its text, the ngspice binary
+and the kit's model files, by path, size and time). The Liberty transients run under ngspice's
+truncation-error control tightened to reltol 1e-5 with the step free up to 100 ps: on tspc_dff's fastest
+arc (0.02 ns, 1 fF, typ) CLK→Q lands within 0.01 ps, the transitions within 1.1 % and the edge energies
+within 0.1 % of a run capped at 0.5 ps, in 728 time points where the old 2 ps cap took 5090 (reltol 1e-4
+moved CLK→Q near the setup boundary by up to 9 ps, so it is not used). The checks (`knip.libcheck`) keep
+fixed 1–2 ps steps of their own. min_period and the slew reach run on the row bench's divider runs
+(`divider_wave`) beside the searches. `make liberty` (both cells, both corners, the four cell-corners side
+by side) and `python -m knip.liberty <cell> --<corner>` print their time and CPU time.
+
+What this changed in the tables against 21e858b (`python -m knip.liberty`, compared entry by entry):
+delays, transitions, energies and capacitances moved by at most 1.6 %, pulse widths by at most 1.8 ps,
+min_period by at most 0.3 %; setup and hold by at most 8.3 ps — the references are now taken with a fast
+D edge (before, a 1.2 ns D ramp 2 ns from the edge began 1 ns after it), the priming pulse is a full
+pulse at every CLK slew (at 1.2 ns the old 1.5 ns spacing made it a triangle reaching 87 % of VDD), and
+Q must still hold 2 ns after the edge's ramp (read at the settling time instead, hold at the largest
+CLK slews came out 19 ps optimistic: a half-captured Q sinks for a nanosecond or more). Leakage rose by
+2–11 %: the old runs, capped at a 2000th of the microsecond they last under ngspice's default tolerance,
+integrated the floating nodes' drift coarsely (tspc_div2 at typ, `!CLK&!Q`: 344 pW; 383 pW at a 2 ps cap,
+381 pW now), and the check's leakage decks, which shared that step, now run under reltol 1e-4 with the
+step free up to a 4000th of the run (380.6 pW). `tests/test_liberty_current.py` regenerates every Liberty
+file and Verilog model and compares it with the committed one as text.
 
 **Every entry is checked in CI by a simulation of its own** (`knip/libcheck.py`, `tests/test_liberty.py`):
 decks written apart from the benches', values read by ngspice's `.meas`, searches of their own, at points

@@ -19,18 +19,18 @@ From `make liberty` (ngspice on the Magic R+C netlist; every entry and what it m
 
 | | typ | slow |
 |---|---|---|
-| CLK→Q rise / fall (ns) | 0.224 / 0.216 | 0.315 / 0.325 |
+| CLK→Q rise / fall (ns) | 0.224 / 0.216 | 0.315 / 0.326 |
 | Q transition rise / fall (ns) | 0.072 / 0.061 | 0.106 / 0.101 |
-| CLK→QB rise / fall (ns) | 0.273 / 0.294 | 0.415 / 0.432 |
+| CLK→QB rise / fall (ns) | 0.272 / 0.294 | 0.415 / 0.432 |
 | QB transition rise / fall (ns) | 0.087 / 0.090 | 0.135 / 0.152 |
-| energy of an edge that switches Q, Q rising / falling (fJ) | 29.3 / 33.5 | 23.6 / 26.9 |
-| setup, D rise / fall, fastest slews / worst of the table (ns) | 0.006 / 0.061 / 0.295 | 0.013 / 0.091 / 0.466 |
-| hold, D rise / fall, fastest slews / worst of the table (ns) | 0.023 / -0.039 / 0.145 | 0.036 / -0.057 / 0.237 |
-| min pulse width high / low at CLK slew 0.02 ns (ns) | 0.068 / 0.045 | 0.099 / 0.061 |
-| min_period (ns) | 0.198 (5.06 GHz) | 0.326 (3.07 GHz) |
+| energy of an edge that switches Q, Q rising / falling (fJ) | 29.3 / 33.4 | 23.6 / 26.9 |
+| setup, D rise / fall, fastest slews / worst of the table (ns) | 0.006 / 0.061 / 0.296 | 0.013 / 0.091 / 0.467 |
+| hold, D rise / fall, fastest slews / worst of the table (ns) | 0.023 / -0.038 / 0.144 | 0.036 / -0.056 / 0.236 |
+| min pulse width high / low at CLK slew 0.02 ns (ns) | 0.067 / 0.045 | 0.100 / 0.060 |
+| min_period (ns) | 0.198 (5.06 GHz) | 0.324 (3.09 GHz) |
 | CLK capacitance (fF) / max_transition (ns) | 7.5 / 1.2 | 7.2 / 1.2 |
 | D capacitance (fF) / max_transition (ns) | 3.3 / 1.2 | 3.1 / 1.2 |
-| leakage 1 µs after the last edge, mean (min–max of 8 states) (pW) | 286 (198–401) | 1242 (859–1577) |
+| leakage 1 µs after the last edge, mean (min–max of 8 states) (pW) | 287 (192–404) | 1245 (863–1596) |
 
 ## Against the kit flop (square clock, knip.rowbench)
 

@@ -19,15 +19,15 @@ From `make liberty` (ngspice on the Magic R+C netlist; every entry and what it m
 
 | | typ | slow |
 |---|---|---|
-| CLK→Q rise / fall (ns) | 0.282 / 0.236 | 0.396 / 0.356 |
-| Q transition rise / fall (ns) | 0.077 / 0.063 | 0.117 / 0.105 |
-| CLK→QB rise / fall (ns) | 0.292 / 0.350 | 0.444 / 0.511 |
-| QB transition rise / fall (ns) | 0.087 / 0.090 | 0.135 / 0.152 |
+| CLK→Q rise / fall (ns) | 0.282 / 0.236 | 0.395 / 0.355 |
+| Q transition rise / fall (ns) | 0.077 / 0.064 | 0.117 / 0.105 |
+| CLK→QB rise / fall (ns) | 0.291 / 0.350 | 0.444 / 0.510 |
+| QB transition rise / fall (ns) | 0.087 / 0.091 | 0.135 / 0.153 |
 | energy of an edge that switches Q, Q rising / falling (fJ) | 33.3 / 38.2 | 26.9 / 30.8 |
-| min pulse width high / low at CLK slew 0.02 ns (ns) | 0.070 / 0.043 | 0.106 / 0.059 |
+| min pulse width high / low at CLK slew 0.02 ns (ns) | 0.069 / 0.044 | 0.105 / 0.060 |
 | min_period (ns) | 0.147 (6.80 GHz) | 0.247 (4.05 GHz) |
 | CLK capacitance (fF) / max_transition (ns) | 9.1 / 1.2 | 8.9 / 1.2 |
-| leakage 1 µs after the last edge, mean (min–max of 4 states) (pW) | 304 (209–352) | 1278 (726–1833) |
+| leakage 1 µs after the last edge, mean (min–max of 4 states) (pW) | 324 (217–383) | 1357 (729–1785) |
 
 ## Against the kit flop (square clock, knip.rowbench)
 
