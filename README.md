@@ -405,16 +405,20 @@ fixed 1–2 ps steps of their own. min_period and the slew reach run on the row 
 by side) and `python -m knip.liberty <cell> --<corner>` print their time and CPU time.
 
 What this changed in the tables against 21e858b (`python -m knip.liberty`, compared entry by entry):
-delays, transitions, energies and capacitances moved by at most 1.6 %, pulse widths by at most 1.8 ps,
-min_period by at most 0.3 %; setup and hold by at most 8.3 ps — the references are now taken with a fast
+delays and transitions moved by at most 1.7 %, energies by 1.1 % (of the value, or of 1 fJ below it),
+capacitances by 0.3 %, pulse widths by at most 1.9 ps (the kink points moved with the widths they follow),
+min_period by at most 0.7 % (two searches of 0.34 % resolution each); setup and hold by at most 8.3 ps (hold
+fall of tspc_dff at slow) — the references are now taken with a fast
 D edge (before, a 1.2 ns D ramp 2 ns from the edge began 1 ns after it), the priming pulse is a full
 pulse at every CLK slew (at 1.2 ns the old 1.5 ns spacing made it a triangle reaching 87 % of VDD), and
 Q must still hold 2 ns after the edge's ramp (read at the settling time instead, hold at the largest
-CLK slews came out 19 ps optimistic: a half-captured Q sinks for a nanosecond or more). Leakage rose by
-2–11 %: the old runs, capped at a 2000th of the microsecond they last under ngspice's default tolerance,
+CLK slews came out 19 ps optimistic: a half-captured Q sinks for a nanosecond or more). Leakage per state
+moved by −5 to +24 % (cell_leakage_power: tspc_dff +0.4 % at typ and +0.3 % at slow, tspc_div2 +6.8 % and
++6.2 %): the old runs, capped at a 2000th of the microsecond they last under ngspice's default tolerance,
 integrated the floating nodes' drift coarsely (tspc_div2 at typ, `!CLK&!Q`: 344 pW; 383 pW at a 2 ps cap,
-381 pW now), and the check's leakage decks, which shared that step, now run under reltol 1e-4 with the
-step free up to a 4000th of the run (380.6 pW). `tests/test_liberty_current.py` regenerates every Liberty
+381 pW now; the largest move, tspc_div2 at slow `!CLK&!Q`, 1299 → 1605 pW), and the check's leakage decks,
+which shared that coarse step and agreed with the old values, now run under reltol 1e-4 with the step free
+up to a 4000th of the run (380.6 pW there). `tests/test_liberty_current.py` regenerates every Liberty
 file and Verilog model and compares it with the committed one as text.
 
 **Every entry is checked in CI by a simulation of its own** (`knip/libcheck.py`, `tests/test_liberty.py`):
@@ -423,11 +427,14 @@ between table points (delays, transitions and Q/QB energies at three slews of th
 loads, where bilinear interpolation holds to well under 1 % — between the slews of a 5-point table it is
 up to 3 % off on its own; setup and hold, pulse widths and CLK/D energies between slews), within the spec's
 `arc_tolerance` (10 %; for setup and hold 10 % of CLK→Q at that point). The largest disagreement of each
-entry type over both cells and corners: delays 0.6 % (2.0 % with the other output loaded as well),
-transitions 1.2 %, Q and QB energies 0.3 %, CLK and D energies 1.5 and 1.9 % (of the value, or of 1 fJ
-below it), setup and hold 2.7 % of CLK→Q, pulse widths 1.3 %, min_period 0.2 %, leakage 1.1 %,
-capacitance 1.8 %. The checks' arcs, energies and pulse widths run at half the benches' time step (1 ps
-against 2 ps), so a table that moved with the step would show. Each comparison has its just-past cases,
+entry type over both cells and corners (the committed files, `python -m knip.libcheck`): delays 0.7 %
+(2.0 % with the other output loaded as well), transitions 1.7 %, Q and QB energies 0.4 %, CLK and D
+energies 1.3 and 1.2 % (of the value, or of 1 fJ below it), setup and hold 2.3 % of CLK→Q, pulse widths
+2.4 %, min_period 0.5 %, leakage per state 4.9 % (tspc_div2 at slow, `!CLK&!Q`; cell_leakage_power 1.5 %),
+capacitance 1.8 %. The checks' arcs, energies and pulse widths run at a fixed 1 ps step where the benches
+run under truncation-error control, so a table that moved with the step would show. The checks' searches
+start at the file's value and step on a fixed grid of their own resolution, widening until they bracket,
+so where they land does not depend on the file (a file far off costs more runs, not a wrong value). Each comparison has its just-past cases,
 which fail: every table and scalar moved on its own to 11 % above and 11 % below the simulation at its
 first checked point (setup and hold by 0.11 of CLK→Q, an energy under 1 fJ by 0.11 fJ), every table
 doubled and halved, rise and fall exchanged wherever the simulation tells them apart, every timing sense
@@ -447,24 +454,40 @@ LEF/GDS/typ/slow Liberty as ADDITIONAL_*, our cells in DONT_USE_CELLS, die 150 �
 
 `.ci/run` runs `make test` on a clean clone (fresh `.venv` and `.venv-kpex`, every cell rebuilt,
 signed off and extracted from source; nothing cached is committed) with one pytest worker per core
-(`nproc`, so `taskset` limits it too); `tests/conftest.py` prints the time of each stage (test module:
-its tests' set-up, call and tear-down summed) at the end. CI checks the committed figures
-(`tests/test_figures.py`, `tests/test_figcheck_cases.py`) instead of regenerating the characterisation,
-which stays in `make characterise` (289 s on 8 cores). Every ngspice run
-has one thread (`set num_threads=1` in every deck): ngspice's default of two OpenMP threads gained no
-wall time on these netlists and doubled the CPU each run took from the job slots. Measured on this
-machine, clean clone, empty HOME:
+(`nproc`, so `taskset` limits it too). It prints the set-up's time, `tests/conftest.py` the time of each
+stage (test module: its tests' set-up, call and tear-down summed), and `.ci/run` the whole run's. CI checks
+the committed figures (`tests/test_figures.py`, `tests/test_figcheck_cases.py`) instead of regenerating
+the characterisation, which stays in `make characterise` (289 s on 8 cores); it does regenerate every
+Liberty file (`tests/test_liberty_current.py`). Every ngspice run has one thread (`set num_threads=1` in
+every deck): ngspice's default of two OpenMP threads gained no wall time on these netlists and doubled the
+CPU each run took from the job slots. Measured on this machine, clean clone, empty HOME, at 19b06b8 (this
+change; the tree then differed from the one committed only in this README and the run records of
+`reports/measurements.json`), beside 21e858b (before it):
 
-| cores | wall time | result | longest stages |
+| cores | 21e858b | 19b06b8 | longest stages at 19b06b8 |
 |---|---|---|---|
-| 8 | 39 min (2338 s, of which set-up 102 s) | 404 passed | test_liberty_current 2213 s, test_liberty_kit 1021 s, test_liberty 930 s, test_figures 846 s, test_figcheck_cases 796 s, test_models 298 s, test_gallery 272 s, test_cml_cells 261 s, test_block 246 s |
-| 2 (`taskset -c 0,1`) | not measured since the Liberty work (before it: 14.3 min, 370 passed) | | |
+| 8 | 39 min (2338 s; 2274 s in a second run), 404 passed | **7.1 min** (set-up 50 s, tests 376 s), 421 tests, 419 passed | test_liberty_current 369 s, test_figcheck_cases 368 s, test_figures 353 s, test_liberty 320 s, test_liberty_kit 226 s, test_gallery 155 s |
+| 2 (`taskset -c 0,1`) | 72 min (4331 s), 404 passed | **22.1 min** (set-up 50 s, tests 1274 s), 421 tests, 419 passed | test_liberty_current 534 s, test_figures 498 s, test_figcheck_cases 416 s, test_liberty 318 s, test_harness_faults 143 s, test_block 132 s |
 
-The long stages are the work itself: every figure of `reports/measurements.json` and every Liberty entry
-checked by runs of its own, the just-past cases of each kind of check, and a full Liberty
-re-characterisation of both row cells at both corners compared with the committed files. That last one
-sets the wall time now (it was 199 s): its 5 × 5 setup/hold grids by push-out search take about 2700
-ngspice runs, three quarters of its work, and the pulse-width searches 600 more. On two cores the whole
-run will take well over the spec's 60 min; making the regeneration fast (many points per ngspice run, no
-run repeated) is the next piece of work. Before the figure checks replaced the divider regeneration and
-ngspice ran one thread, CI took 31 min on 8 cores and did not finish on 2 in 2 h 40 min.
+The two that failed at 19b06b8 are `tests/test_run_records.py`'s checks that these very records are
+committed: they could only be written once the runs had ended. `reports/measurements.json` holds them as
+`ci.two_cores.minutes` and `ci.eight_cores.minutes`, each with the commit it measured
+(`ci.<machine>.minutes_commit`), and `knip.figcheck` holds each to being a positive number that names a
+commit of the history (it cannot rerun CI).
+
+`python -m knip.liberty tspc_dff --typ`, from scratch (`build/liberty/tspc_dff` removed), on two cores
+(`taskset -c 0,1`):
+
+| | 21e858b | 19b06b8 |
+|---|---|---|
+| wall time | 1120 s | 142 s |
+| CPU (Python and every ngspice it ran) | 2136 CPU-s, 173 jobs (one ngspice run per probe, about 1600 runs) | **214 CPU-s** (`tspc_dff.typ.liberty_cpu_s`), 76 searches in 75 rounds: 641 transients in 122 ngspice processes, and 12 divider runs of min_period and the slew reach |
+| output | the committed file | the committed file, byte for byte (run twice) |
+
+Where the CPU went before: 4.3 million time points, two thirds of them in setup/hold probes (13.6 runs a
+point, each capped at 5 ps over 8 ns) and 12 % each in the pulse-width searches and the arcs (2 ps caps).
+Now: setup/hold about 4 probes a point, every transient under truncation-error control, several to a
+process (*How the benches run* above). The four cell-corners of `make liberty` run side by side. The long
+stages left are the checks of the divider figures (`test_figures`, two thirds of it the curve points) and
+their just-past cases, which reuse its simulations where the points are the same, and the Liberty
+regeneration and checks.
