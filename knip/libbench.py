@@ -206,12 +206,6 @@ def together(searches: list):
     return [results[i] for i in range(len(searches))]
 
 
-def single(stimulus: Stimulus, measure):
-    """A search of one transient: measure(wave)."""
-    (w,) = yield [stimulus]
-    return measure(w)
-
-
 def drive(dut: Dut, pvt: Pvt, work: Path, searches: dict, jobs: int, progress=None, label: str = "") -> dict:
     """{key: result} of every search: round by round, the transients that all unfinished searches ask for,
     BATCH of one shape to an ngspice process, the processes on `jobs` threads (the job slots bound them)."""

@@ -1,0 +1,169 @@
+"""The Liberty benches' searches on made-up curves (no simulator): each answers a fake transient with the
+value the curve gives, so what is tested is the search itself — where it lands, from which start, with how
+many probes, and that its bound on the count is an error, never a value. The settling time takes the
+slower of two edges whichever comes first."""
+import math
+
+import numpy as np
+import pytest
+
+from knip import libbench as B, sim
+from knip.bench import Wave
+
+
+class FakeDut:
+    name = "made_up"
+    has_d = False
+
+
+def run(search):
+    """Drive a search whose fake transients are their own answers."""
+    asks, probes = next(search), 0
+    try:
+        while True:
+            probes += len(asks)
+            asks = search.send(list(asks))
+    except StopIteration as done:
+        return done.value, probes
+
+
+REF = 0.1
+
+
+def pushout_curve(x0_ns: float, tau_ns: float = 0.01, cliff_ns: float = -math.inf):
+    """CLK -> Q against the D offset: REF plus a push-out growing exponentially as D nears the edge, no
+    capture below the cliff."""
+    return lambda x: None if x < cliff_ns else REF + 0.5 * REF * math.exp(-(x - x0_ns) / tau_ns)
+
+
+def fake_capture(curve):
+    def capture(dut, pvt, d_slew, clk_slew, d_rises, hold, offset_ns, settle_ns):
+        (offset,) = yield [offset_ns]
+        return curve(offset)
+    return capture
+
+
+def root(x0_ns, tau_ns=0.01, pushout=B.PUSHOUT):
+    return x0_ns - tau_ns * math.log(pushout / 0.5)
+
+
+def point(guess, step, pushout=B.PUSHOUT):
+    return B._constraint_point(FakeDut(), None, 0.1, 0.1, True, False, REF, pushout, guess, step, 1.0, "made up")
+
+
+@pytest.mark.parametrize("guess", [-0.2, 0.0, 0.03, 0.3])
+def test_setup_lands_on_the_pushout_from_either_side(monkeypatch, guess):
+    monkeypatch.setattr(B, "_capture", fake_capture(pushout_curve(0.05)))
+    value, probes = run(point(guess, B.SEED_STEP_NS))
+    assert abs(value - root(0.05)) <= B.RESOLUTION_NS, (value, root(0.05))
+    assert probes <= B.SEARCH_PROBES
+
+
+def test_a_good_guess_costs_few_probes(monkeypatch):
+    monkeypatch.setattr(B, "_capture", fake_capture(pushout_curve(0.05)))
+    value, probes = run(point(root(0.05) + 0.002, B.STEP_NS))
+    assert abs(value - root(0.05)) <= B.RESOLUTION_NS and probes <= 4
+
+
+def test_a_cliff_before_the_pushout_gives_its_passing_side(monkeypatch):
+    cliff = root(0.05) + 0.01           # capture is lost before CLK -> Q has grown by 20 %
+    monkeypatch.setattr(B, "_capture", fake_capture(pushout_curve(0.05, cliff_ns=cliff)))
+    value, _ = run(point(0.0, B.SEED_STEP_NS))
+    assert cliff <= value <= cliff + B.RESOLUTION_NS
+
+
+def test_no_boundary_within_the_probe_bound_is_an_error(monkeypatch):
+    monkeypatch.setattr(B, "_capture", fake_capture(lambda x: None))      # never captures
+    with pytest.raises(sim.SimError, match="no boundary"):
+        run(point(0.0, B.STEP_NS))
+
+
+def fake_pulse(w_min_ns):
+    def works(dut, pvt, slew_ns, width_ns, high, settle_ns):
+        (width,) = yield [width_ns]
+        return width >= w_min_ns
+    return works
+
+
+@pytest.mark.parametrize("guess", [None, (0.05, 0.001), (0.2, 0.001)])
+def test_pulse_width_lands_on_the_narrowest_that_works(monkeypatch, guess):
+    monkeypatch.setattr(B, "_pulse_works", fake_pulse(0.0871))
+    value, probes = run(B.min_pulse_width(FakeDut(), None, 0.02, True, 1.0, guess))
+    assert 0.0871 - 5e-5 <= value <= 0.0871 + B.MPW_RESOLUTION_NS
+    assert probes <= B.MPW_PROBES
+
+
+def test_a_pulse_no_wider_than_its_ramp_is_the_ramp(monkeypatch):
+    monkeypatch.setattr(B, "_pulse_works", fake_pulse(0.0))
+    value, probes = run(B.min_pulse_width(FakeDut(), None, 0.3, True, 1.0))
+    assert value == round(B.ramp_ns(0.3), 4) and probes == 1
+
+
+def test_a_pulse_that_never_works_is_an_error(monkeypatch):
+    monkeypatch.setattr(B, "_pulse_works", fake_pulse(math.inf))
+    with pytest.raises(sim.SimError, match="no boundary"):
+        run(B.min_pulse_width(FakeDut(), None, 0.02, True, 1.0))
+
+
+def test_together_returns_each_search_its_own_answers():
+    def counter(n, tag):
+        got = []
+        for k in range(n):
+            (x,) = yield [(tag, k)]
+            got.append(x)
+        return got
+    value, probes = run(B.together([counter(3, "a"), counter(1, "b"), counter(2, "c")]))
+    assert value == [[("a", 0), ("a", 1), ("a", 2)], [("b", 0)], [("c", 0), ("c", 1)]] and probes == 6
+
+
+def test_the_guess_follows_the_plane_and_damps_the_edge_line():
+    slews = (0.02, 0.1, 0.3)
+    assert B._guess({}, 0, 0, slews) is None
+    assert B._guess({(0, 0): 0.01}, 1, 0, slews) == (0.01, B.SEED_STEP_NS / 2)
+    g, step = B._guess({(0, 0): 0.01, (1, 0): 0.03}, 2, 0, slews)
+    assert g == pytest.approx(0.03 + B.EDGE_DAMPING * 0.02 * 0.2 / 0.08) and step == B.STEP_NS
+    g, _ = B._guess({(0, 0): 0.01, (1, 0): 0.03, (0, 1): 0.0}, 1, 1, slews)
+    assert g == pytest.approx(0.02)
+
+
+# ---------------------------------------------------------------- the settling time
+
+class FakePvt:
+    vdd_v = 1.2
+
+
+def settling_waves(taus_ns: list[float]):
+    """The settling run's timeline with an edge current decaying with taus_ns[k] after edge k."""
+    tl = B._edges_timeline(FakePvt(), B.FAST_SLEW_NS, B.SETTLE_PROBE_NS)
+    t = np.linspace(0, tl.stop_ns(), 200001) * 1e-9
+    i = np.full_like(t, 1e-9)
+    for k, tau in zip([k for k, e in enumerate(tl.events) if e[3]], taus_ns):
+        start = tl.window(k)[0] + B.ramp_ns(B.FAST_SLEW_NS)
+        after = t >= start * 1e-9
+        i[after] += 1e-4 * np.exp(-(t[after] * 1e9 - start) / tau)
+    return Wave(t, {"Q": 0 * t}, 1.2, i_vdd=i, i_vss=i)
+
+
+@pytest.mark.parametrize("taus", [[0.1, 0.3, 0.1], [0.3, 0.1, 0.1], [0.1, 0.1, 0.3]])
+def test_settling_is_the_slowest_edge_wherever_it_stands(taus):
+    search = B.settling(FakeDut(), FakePvt(), (0.001, 0.05))
+    stimuli = next(search)
+    with pytest.raises(StopIteration) as done:
+        search.send([settling_waves(taus) for _ in stimuli])
+    found = done.value.value
+    want = 0.3 * math.log(1 / B.SETTLE_SHARE)
+    assert found.ns[0] == pytest.approx(want, rel=0.02) and found.ns[1] == pytest.approx(want, rel=0.02)
+
+
+def test_settling_interpolates_in_load_and_keeps_its_floor():
+    s = B.Settling((0.001, 0.05), (0.2, 1.0))
+    assert s.at(0.001) == pytest.approx(B.SETTLE_TIMES * 0.2)
+    assert s.at(0.0255) == pytest.approx(B.SETTLE_TIMES * 0.6)
+    assert B.Settling((0.001, 0.05), (0.01, 0.02)).at(0.001) == B.SETTLE_FLOOR_NS
+
+
+def test_a_batch_of_two_shapes_is_refused():
+    a = B.Stimulus({"CLK": B.dc(0.0)}, {"Q": 0.001}, 1.0)
+    b = B.Stimulus({"CLK": B.dc(0.0)}, {"QB": 0.001}, 1.0)
+    with pytest.raises(ValueError, match="one shape"):
+        B.run_batch(None, None, "mixed", [a, b], None)

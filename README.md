@@ -403,6 +403,10 @@ moved CLK→Q near the setup boundary by up to 9 ps, so it is not used). The che
 fixed 1–2 ps steps of their own. min_period and the slew reach run on the row bench's divider runs
 (`divider_wave`) beside the searches. `make liberty` (both cells, both corners, the four cell-corners side
 by side) and `python -m knip.liberty <cell> --<corner>` print their time and CPU time.
+`tests/test_libbench_search.py` runs the searches on made-up curves without a simulator: setup/hold lands
+within 0.5 ps of the push-out from starts on either side and on the passing side of a cliff, a pulse width
+within 0.25 ps, each bound on the probe count is an error, and the settling time is the slowest edge's
+wherever it stands.
 
 What this changed in the tables against 21e858b (`python -m knip.liberty`, compared entry by entry):
 delays and transitions moved by at most 1.7 %, energies by 1.1 % (of the value, or of 1 fJ below it),
