@@ -474,7 +474,10 @@ change; the tree then differed from the one committed only in this README and th
 | 2 (`taskset -c 0,1`) | 72 min (4331 s), 404 passed | **22.1 min** (set-up 50 s, tests 1274 s), 421 tests, 419 passed | test_liberty_current 534 s, test_figures 498 s, test_figcheck_cases 416 s, test_liberty 318 s, test_harness_faults 143 s, test_block 132 s |
 
 The two that failed at 19b06b8 are `tests/test_run_records.py`'s checks that these very records are
-committed: they could only be written once the runs had ended. `reports/measurements.json` holds them as
+committed: they could only be written once the runs had ended. Later clean-clone runs on 8 cores, all
+green: a76a271 (the records added) 421 passed in 9.5 min (set-up 65 s, tests 503 s), 1c066d2 (the
+search tests added) 440 passed in 9.9 min (57 s, 536 s); every stage took longer than at 19b06b8 by about
+the same share, so the machine was slower then, not the suite. `reports/measurements.json` holds them as
 `ci.two_cores.minutes` and `ci.eight_cores.minutes`, each with the commit it measured
 (`ci.<machine>.minutes_commit`), and `knip.figcheck` holds each to being a positive number that names a
 commit of the history (it cannot rerun CI).
