@@ -19,9 +19,10 @@ BASELINE = spec.baseline()["name"]
 
 # Context only: other processes, other circuits; never compared as if on SG13G2.
 CONTEXT = [
-    ("Reference [000]: 24 GHz programmable divider, CML ÷2 first stage", "65 nm CMOS",
+    ("\"A 24 GHz programmable frequency divider in 65-nm CMOS\", sections 2.1 (pseudo-differential latch ÷2) "
+     "and 3, Table 1", "65 nm CMOS",
      "16-32 GHz input at 200 mV (post-layout simulation); whole divider 7.3 mA from 1.2 V (8.76 mW)"),
-    ("Reference [001]: dynamic-logic (TSPC) divider for 5 GHz WLAN", "0.18 um CMOS",
+    ("\"A Dynamic-Logic Frequency Divider for 5-GHz WLAN\", abstract: dynamic-logic (TSPC) divider", "0.18 um CMOS",
      "5.15-5.825 GHz; 3.6 mW at 1.8 V; 0.285 mm2"),
 ]
 
