@@ -141,12 +141,10 @@ class Stimulus:
     stop_ns: float
     currents: tuple = ()      # pins whose source current is recorded (Wave.i)
     tmax_ps: float = TMAX_PS
-    reltol: float = RELTOL
 
     def shape(self) -> tuple:
-        """What transients must share to run in one deck: their sources and loads (by pin), probes and
-        tolerance."""
-        return tuple(self.sources), tuple(self.loads), self.currents, self.reltol
+        """What transients must share to run in one deck: their sources and loads (by pin) and probes."""
+        return tuple(self.sources), tuple(self.loads), self.currents
 
 
 def _pwl_text(points) -> str:
@@ -171,7 +169,7 @@ def run_batch(dut: Dut, pvt: Pvt, label: str, stimuli: list[Stimulus], work: Pat
         control += [f"tran 1p {s.stop_ns:.5f}n 0 {s.tmax_ps:g}p", f"wrdata t{k}.dat {' '.join(probes)}"]
         before = s
     deck = sim.deck(f"{dut.name} {label}", pvt.corner, "\n".join(lines), includes=[dut.netlist],
-                    control="\n".join(control), options=(f"reltol={first.reltol:g} trtol=1",))
+                    control="\n".join(control), options=(f"reltol={RELTOL:g} trtol=1",))
     tag = f"{label}_{hashlib.sha1(deck.encode()).hexdigest()[:12]}"
     sim.run(deck, Path(work) / tag, tag)
     return [_wave(sim.read_wrdata(Path(work) / tag / f"t{k}.dat"), shown, first.currents, pvt.vdd_v)
@@ -206,34 +204,44 @@ def together(searches: list):
     return [results[i] for i in range(len(searches))]
 
 
+class Probes(dict):
+    """A search's probes, position -> what search_of(position) found, at most `limit` of them (counted as
+    asked for), else an error naming `what`."""
+
+    def __init__(self, search_of, limit: int, what: str):
+        super().__init__()
+        self.search_of, self.limit, self.what, self.asked = search_of, limit, what, 0
+
+    def at(self, positions: list):
+        """A search: probe every position, side by side."""
+        self.asked += len(positions)
+        if self.asked > self.limit:
+            raise sim.SimError(f"{self.what}: no boundary found within {self.limit} probes")
+        self.update(zip(positions, (yield from together([self.search_of(x) for x in positions]))))
+
+
 def drive(dut: Dut, pvt: Pvt, work: Path, searches: dict, jobs: int, progress=None, label: str = "") -> dict:
-    """{key: result} of every search: round by round, the transients that all unfinished searches ask for,
-    BATCH of one shape to an ngspice process, the processes on `jobs` threads (the job slots bound them)."""
-    results, asks = {}, {}
-    for key, s in searches.items():
-        _advance(key, s, None, asks, results)
-    rounds = 0
+    """{key: result} of every search, run side by side (together): each round's transients BATCH of one shape
+    to an ngspice process, the processes on `jobs` threads (the job slots bound them); progress(what) is
+    told after each round."""
+    search, waves, rounds = together(list(searches.values())), None, 0
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
-        while asks:
-            rounds += 1
+        while True:
+            try:
+                stimuli = search.send(waves) if waves is not None else next(search)
+            except StopIteration as done:
+                return dict(zip(searches, done.value))
             by_shape: dict = {}
-            for key, stims in asks.items():
-                for k, stim in enumerate(stims):
-                    by_shape.setdefault(stim.shape(), []).append((key, k, stim))
+            for k, stim in enumerate(stimuli):
+                by_shape.setdefault(stim.shape(), []).append(k)
             chunks = [group[i:i + BATCH] for group in by_shape.values() for i in range(0, len(group), BATCH)]
-            futures = [pool.submit(run_batch, dut, pvt, "batch", [stim for _, _, stim in chunk], work)
+            futures = [pool.submit(run_batch, dut, pvt, "batch", [stimuli[k] for k in chunk], work)
                        for chunk in chunks]
-            waves: dict = {}
-            for chunk, fut in zip(chunks, futures):
-                for (key, k, _), w in zip(chunk, fut.result()):
-                    waves[(key, k)] = w
-            pending, asks = asks, {}
-            for key, stims in pending.items():
-                _advance(key, searches[key], [waves[(key, k)] for k in range(len(stims))], asks, results)
+            found = {k: w for chunk, fut in zip(chunks, futures) for k, w in zip(chunk, fut.result())}
+            waves = [found[k] for k in range(len(stimuli))]
+            rounds += 1
             if progress:
-                progress(len(results), len(searches), f"{label} round {rounds}: {sum(map(len, pending.values()))} "
-                                                      f"transients in {len(chunks)} processes")
-    return results
+                progress(f"{label} round {rounds}: {len(stimuli)} transients in {len(chunks)} processes")
 
 
 def parallel(tasks: dict, jobs: int, progress=None, label: str = "") -> dict:
@@ -472,11 +480,11 @@ def _expect_q(w: Wave, tl: Timeline, want: dict[str, int], what: str) -> None:
 # (tests/test_liberty_kit.py), where a pass/fail search is 6-13 % optimistic.
 PUSHOUT = 0.20
 FAR_NS = 2.0               # D this far from the edge: its reference timing
-# Each point's search starts from its neighbours' results (or, for the first point of a table, from 0 with
-# SEED_STEP_NS), brackets the boundary with two probes STEP_NS either side of the guess, widening the step
-# x2 while it does not bracket, then steps by secant on the CLK -> Q curve (Illinois) until CLK -> Q is
-# within RESOLUTION_NS of the limit or the bracket is narrower than it (where capture fails outright, by
-# halving); at most SEARCH_PROBES probes, else an error.
+# Each point's search starts from its neighbours' results (_guess; for the first point of a table, from 0 with
+# SEED_STEP_NS), probes STEP_NS either side of the guess, then steps by secant on the logarithm of the
+# push-out (_constraint_point) until CLK -> Q is within RESOLUTION_NS of the limit or the bracket is narrower
+# than it (where capture fails outright, by halving); at most SEARCH_PROBES probes, none further than
+# REACH_NS from the edge, else an error.
 SEED_STEP_NS = 0.05
 STEP_NS = 0.004
 RESOLUTION_NS = 0.0005
@@ -518,15 +526,13 @@ def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout
     boundary the push-out grows about exponentially as D comes closer to the edge, so every step is a
     secant on its logarithm, where the curve is almost straight: inside the bracket once there is one, else
     through the two probes nearest the boundary (where capture fails, the step doubles instead)."""
-    limit, probes, found = ref_ns * (1 + pushout), 0, {}
+    limit = ref_ns * (1 + pushout)
+    found = Probes(lambda x: _capture(dut, pvt, d_slew, clk_slew, d_rises, hold, x, settle_ns), SEARCH_PROBES, what)
 
     def probe(offsets):
-        nonlocal probes
-        probes += len(offsets)
-        if probes > SEARCH_PROBES or any(abs(x) > REACH_NS for x in offsets):
-            raise sim.SimError(f"{what}: no boundary found within {SEARCH_PROBES} probes and {REACH_NS} ns")
-        found.update(zip(offsets, (yield from together([_capture(dut, pvt, d_slew, clk_slew, d_rises, hold, x,
-                                                                          settle_ns) for x in offsets]))))
+        if any(abs(x) > REACH_NS for x in offsets):
+            raise sim.SimError(f"{what}: no boundary found within {REACH_NS} ns of the edge")
+        yield from found.at(offsets)
 
     passes = lambda x: found[x] is not None and found[x] <= limit
     log_pushout = lambda x: np.log(max(found[x] - ref_ns, 1e-4 * ref_ns))
@@ -606,7 +612,7 @@ def constraints(dut: Dut, pvt: Pvt, points: list[tuple[float, float, bool, bool]
     s = settle.at(0.001)
 
     def point(d_slew, clk_slew, d_rises, hold):
-        (ref,) = yield from together([_capture(dut, pvt, FAST_SLEW_NS, clk_slew, d_rises, hold, FAR_NS, s)])
+        ref = yield from _capture(dut, pvt, FAST_SLEW_NS, clk_slew, d_rises, hold, FAR_NS, s)
         if ref is None:
             raise sim.SimError(f"{dut.name}: no capture even with D {FAR_NS} ns from the edge")
         value = yield from _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref, pushout, 0.0,
@@ -774,17 +780,10 @@ def min_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: f
     never below the ramp (slew / 0.6), as the kit's tables (a narrower "pulse" is a triangle that need not
     cross the far rail's half, and a dynamic flop may still toggle on one). The ramp is tried first, then
     (guess, step) (default: the ramp + MPW_SEED_NS) brackets the boundary, widened x2 until it does."""
-    ramp, probes = round(ramp_ns(slew_ns), 6), 0
-    what = f"{dut.name} min pulse {'high' if high else 'low'} at {slew_ns:g} ns"
-    ok = {}
-
-    def works(widths):
-        nonlocal probes
-        probes += len(widths)
-        if probes > MPW_PROBES:
-            raise sim.SimError(f"{what}: no boundary within {MPW_PROBES} probes")
-        ok.update(zip(widths, (yield from together([_pulse_works(dut, pvt, slew_ns, x, high, settle_ns)
-                                                    for x in widths]))))
+    ramp = round(ramp_ns(slew_ns), 6)
+    ok = Probes(lambda x: _pulse_works(dut, pvt, slew_ns, x, high, settle_ns), MPW_PROBES,
+                f"{dut.name} min pulse {'high' if high else 'low'} at {slew_ns:g} ns")
+    works = ok.at
 
     yield from works([ramp])
     if ok[ramp]:

@@ -152,8 +152,8 @@ def characterise(dut: bench.Dut, pvt: B.Pvt, work: Path, jobs: int = 8, progress
     return out
 
 
-def print_progress(done: int, total: int, what: str) -> None:
-    print(f"[{done}/{total} searches done] {what}", file=sys.stderr, flush=True)
+def print_progress(what: str) -> None:
+    print(what, file=sys.stderr, flush=True)
 
 
 # ---------------------------------------------------------------- Liberty text
