@@ -337,3 +337,17 @@ def test_opensta_reads_every_file_and_times_a_netlist(build_dir, corner):
     assert "slack (MET)" in text or "slack (VIOLATED)" in text
     assert re.search(r"hold_rising|library hold time", text), text
     assert re.search(r"tspc_dff|tspc_div2", text[text.index("Group"):] if "Group" in text else text), text
+
+
+@pytest.mark.parametrize("boundary", [0, 1, 7, 25, 49, 50, None])
+def test_the_checks_search_finds_one_index_from_any_start(boundary):
+    """libcheck's searches step from the file's value on a fixed grid: the first passing index is the same
+    from every start (and with none), each index is asked at most once, and none passing is None."""
+    for near in [None, -5, 0, 3, 24, 25, 26, 50, 80]:
+        asked = []
+
+        def passes(k):
+            asked.append(k)
+            return boundary is not None and k >= boundary
+        assert libcheck._first_passing(passes, 0, 50, near) == boundary, (near, asked)
+        assert len(asked) == len(set(asked)), (near, asked)
