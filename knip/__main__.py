@@ -67,7 +67,7 @@ def cmd_views(args) -> int:
 
 
 def cmd_characterise(args) -> int:
-    from . import charz, measurements, rowbench, sim
+    from . import charz, leakdrift, liberty, measurements, rowbench, sim
     names = args.rivals or list(charz.RIVALS)
     for n in names:
         charz.rival(n)
@@ -78,8 +78,9 @@ def cmd_characterise(args) -> int:
     jobs = [(n, c) for n in names for c in corners]
     # the row-cell divider against the kit flop on the square clock, beside them (the TSPC datasheets' figures)
     row_corners = [c for c in corners if c in rowbench.RATES_HZ] if "tspc_div2" in names else []
-    with ThreadPoolExecutor(max_workers=args.parallel or len(jobs) + len(row_corners)) as pool:
+    with ThreadPoolExecutor(max_workers=args.parallel or len(jobs) + 2 * len(row_corners)) as pool:
         row = [pool.submit(rowbench.measure, c) for c in row_corners]
+        drift = [pool.submit(leakdrift.measure, c) for c in row_corners]
         for r in pool.map(lambda nc: charz.characterise(*nc), jobs):
             print(f"{r['rival']} {r['corner']}: toggle {r['toggle_ghz']} GHz ({r['toggle_limit']}), 200 mV band "
                   f"{r['band200_min_ghz']}-{r['band200_max_ghz']} GHz, self-oscillation {r['self_osc_ghz']} GHz, "
@@ -88,6 +89,10 @@ def cmd_characterise(args) -> int:
             r = f.result()
             print(f"row bench {r['corner']}: f_max tspc_div2 {r['tspc_div2']['fmax_ghz']} GHz, "
                   f"dfrbp_1 div2 {r['dfrbp_div2']['fmax_ghz']} GHz", flush=True)
+        for f in drift:
+            r = f.result()
+            print(f"leakage drift {r['corner']}: " + ", ".join(
+                f"{cell} holds {r[cell]['hold_us']} us ({r[cell]['state']})" for cell in liberty.CELLS), flush=True)
     path = measurements.write(measurements.gather(corners))
     print(f"characterisation of {len(jobs)} rival-corners took {time.perf_counter() - t0:.0f} s; "
           f"wrote {path.relative_to(kit.ROOT)}")

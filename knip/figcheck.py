@@ -16,6 +16,7 @@ edge.
 | conditions, ratios | supply, common mode, corner sections and temperature from the spec; ratios from the checked figures |
 | ci.<machine>.minutes, <cell>.<corner>.liberty_cpu_s (runs of the project itself) | a positive number, naming in <key>_commit a commit of the history (HEAD or an ancestor) |
 | row_* (square-clock row bench) | toggle as above; lowest rate: divides at 1.05x, not at 0.90x (a floor: divides there); energy at a time step capped at T/400, within 5 % |
+| leak_hold_us, leak_hold_state, leak_watch_us (row cells) | decks of its own per state: every state's largest supply current stays under 2x its reading at the Liberty's read time, and Q holds, until 0.9x the hold; the stated state no longer holds at 1.1x it; none stated: every state holds to the watch's end |
 
 `check(data)` returns one Finding per check; a figure that no check covers is itself a failing finding."""
 from __future__ import annotations
@@ -278,6 +279,83 @@ def row_findings(name: str, corner: str, f: dict) -> list[Finding]:
     return out
 
 
+# The row cells' leakage hold (knip.leakdrift), on decks of this module's own: each state set by its own
+# stimulus, read by .meas under reltol LEAK_RELTOL with the step free up to a LEAK_STEPS-th of the run
+LEAK_INSIDE, LEAK_PAST = 0.9, 1.1
+LEAK_RELTOL, LEAK_STEPS = 1e-4, 8000
+
+
+def _leak_run(dut: bench.Dut, pvt, state: dict[str, int], settle_ns: float, until_ns: float, work) -> dict | None:
+    """The cell brought into `state` (tspc_dff: a CLK pulse captures D = Q, CLK stays at its level, then D
+    moves; a divider: one pulse or two, whichever leaves Q), run until_ns past its last edge: the mean supply
+    current over the LEAK_AVERAGE_NS before the Liberty's read time, the largest after it, and Q's extremes
+    after it; None if no stimulus gives the state."""
+    vdd = pvt.vdd_v
+    ramp = libbench.FAST_SLEW_NS / 0.6
+    for pulses in ([1] if dut.has_d else [1, 2]):
+        edges = [t for k in range(pulses) for t in (1.0 + 2 * k * settle_ns, 1.0 + (2 * k + 1) * settle_ns)]
+        if state["CLK"]:
+            edges.pop()
+        last = edges[-1] + (settle_ns if dut.has_d and state["D"] != state["Q"] else 0.0)
+        level, clk = 0.0, ["0 0"]
+        for t in edges:
+            clk += [f"{t - ramp / 2:.4f}n {level * vdd:.4f}", f"{t + ramp / 2:.4f}n {(1 - level) * vdd:.4f}"]
+            level = 1 - level
+        src = {"CLK": f"PWL({' '.join(clk)})"}
+        if dut.has_d:
+            d0, d1 = state["Q"] * vdd, state["D"] * vdd
+            src["D"] = f"PWL(0 {d0} {last - ramp / 2:.4f}n {d0} {last + ramp / 2:.4f}n {d1})"
+        net = {p: f"n{p.lower()}" for p in dut.ports}
+        net.update(VDD="nvdd", VSS="0")
+        body = [f"Vs nvdd 0 {vdd}", *(f"V{p} {net[p]} 0 {text}" for p, text in src.items()),
+                "Cq nq 0 1f", "Cqb nqb 0 1f", f"X1 {' '.join(net[p] for p in dut.ports)} {dut.subckt}"]
+        read, stop = last + libbench.LEAK_READ_NS, last + until_ns
+        meas = [f"i_read AVG i(Vs) FROM={read - libbench.LEAK_AVERAGE_NS:.3f}n TO={read:.3f}n",
+                f"i_most MIN i(Vs) FROM={read:.3f}n TO={stop:.3f}n",
+                f"q_min MIN v(nq) FROM={read:.3f}n TO={stop:.3f}n", f"q_max MAX v(nq) FROM={read:.3f}n TO={stop:.3f}n",
+                f"q_read FIND v(nq) AT={read:.3f}n"]
+        tag = f"leak_{'_'.join(f'{k}{v}' for k, v in state.items())}_{until_ns:.0f}_{pulses}"
+        log = sim.run(sim.deck(f"figcheck leak {dut.name} {tag}", pvt.corner, "\n".join(body), includes=[dut.netlist],
+                               control=f"tran 1n {stop:.3f}n 0 {stop / LEAK_STEPS:.4f}n\n"
+                                       + "\n".join(f"meas tran {m}" for m in meas),
+                               options=(f"reltol={LEAK_RELTOL:g}",)), work / tag, tag)
+        m = sim.measurements(log, ["i_read", "i_most", "q_min", "q_max", "q_read"])
+        if (m["q_read"] > vdd / 2) == bool(state["Q"]):
+            # Vs delivers a negative current: the largest draw is its minimum
+            return {"read": -m["i_read"], "most": -m["i_most"],
+                    "q_kept": (m["q_min"] > vdd / 2) if state["Q"] else (m["q_max"] < vdd / 2)}
+    return None
+
+
+def leak_findings(cell: str, corner: str, f: dict) -> list[Finding]:
+    """The leakage hold of a row cell: every state holds (its largest supply current under DRIFT_LIMIT x its
+    reading, Q kept) until LEAK_INSIDE x the stated hold, and the stated state no longer holds at LEAK_PAST x it;
+    none stated: every state holds to the watch's end."""
+    pvt, dut = libbench.pvt(corner), bench.extracted(cell)
+    work = WORK / "leakdrift" / cell / corner
+    key = lambda q: M.key(cell, corner, q)
+    watch_ns = libbench.LEAK_WATCH_NS
+    settle = libbench.drive(dut, pvt, work, {"s": libbench.settling(dut, pvt, (0.001, 0.05))}, 1)["s"].at(0.001)
+    hold_ns = None if f["leak_hold_us"] is None else f["leak_hold_us"] * 1e3
+    states = {"&".join(p if v else f"!{p}" for p, v in s.items()): s for s in libbench.leakage_states(dut)}
+    holds = lambda r: r is not None and r["q_kept"] and r["most"] <= libbench.DRIFT_LIMIT * r["read"]
+    told, ok = [], True
+    for when, state in states.items():
+        inside = watch_ns if hold_ns is None else LEAK_INSIDE * hold_ns
+        r = _leak_run(dut, pvt, state, settle, inside, work)
+        told.append(f"{when} holds to {inside / 1e3:.3g} us: {holds(r)}")
+        ok &= holds(r)
+        if when == f["leak_hold_state"] and hold_ns is not None:
+            past = _leak_run(dut, pvt, state, settle, LEAK_PAST * hold_ns, work)
+            told.append(f"{when} holds to {LEAK_PAST * hold_ns / 1e3:.3g} us: {holds(past)}")
+            ok &= not holds(past)
+    stated_state = (f["leak_hold_state"] is None) if hold_ns is None else f["leak_hold_state"] in states
+    return [Finding(key("leak_hold_us"), ok, f"stated {f['leak_hold_us']} us ({f['leak_hold_state']}): " + "; ".join(told)),
+            Finding(key("leak_hold_state"), ok and stated_state, f"stated {f['leak_hold_state']!r}"),
+            Finding(key("leak_watch_us"), f["leak_watch_us"] == watch_ns / 1e3, f"stated {f['leak_watch_us']}, "
+                    f"the bench watches {watch_ns / 1e3:g} us")]
+
+
 RIVAL_CHECKS = ("toggle", "band", "curve", "self_oscillation", "point")
 
 
@@ -326,12 +404,15 @@ def check(data: dict) -> list[Finding]:
     rivals = [(cell, corner) for cell, corner in groups if cell in charz.RIVALS and "toggle_ghz" in groups[(cell, corner)]]
     jobs = [(cell, corner, kind) for cell, corner in rivals for kind in RIVAL_CHECKS]
     jobs += [(cell, corner, "row") for (cell, corner), f in groups.items() if any(q.startswith("row_") for q in f)]
+    jobs += [(cell, corner, "leak") for (cell, corner), f in groups.items() if "leak_hold_us" in f]
     cells = sorted({charz.rival(cell).cell for cell, _ in rivals})
 
     def run(job) -> list[Finding]:
         cell, corner, kind = job
         f = groups[(cell, corner)]
-        return row_findings(cell, corner, f) if kind == "row" else getattr(RivalChecks(cell, corner, f), kind)()
+        if kind in ("row", "leak"):
+            return (row_findings if kind == "row" else leak_findings)(cell, corner, f)
+        return getattr(RivalChecks(cell, corner, f), kind)()
 
     with ThreadPoolExecutor(max_workers=max(1, kit.job_slots())) as pool:     # the job slots bound ngspice
         found = [x for batch in pool.map(run, jobs) for x in batch]

@@ -407,20 +407,27 @@ def arc_point(dut: Dut, pvt: Pvt, slew_ns: float, load_pf: float, pin: str, min_
 
 # ---------------------------------------------------------------- CLK and D energy by state
 
+# tspc_dff's CLK energy run, (pin, level, name of a measured event): every measured edge in its steady state,
+# after a full cycle in the same state, and a falling edge with D != Q after D moved in a high phase whose
+# rise kept Q (a fall right after Q switched costs more: D = Q = 1 at typ and 0.1 ns, -1.12 fJ against -1.67
+# steady)
+DFF_CLOCK_SCRIPT = (("CLK", 1, ""), ("CLK", 0, ""), ("CLK", 1, ""), ("CLK", 0, ""),       # Q = 0, a cycle so
+                    ("CLK", 1, "rise !D&!Q"), ("CLK", 0, "fall !D&!Q"),
+                    ("CLK", 1, ""), ("D", 1, ""), ("CLK", 0, "fall D&!Q"),
+                    ("CLK", 1, ""), ("CLK", 0, ""), ("CLK", 1, ""), ("CLK", 0, ""),       # Q rises, a cycle so
+                    ("CLK", 1, "rise D&Q"), ("CLK", 0, "fall D&Q"),
+                    ("CLK", 1, ""), ("D", 0, ""), ("CLK", 0, "fall !D&Q"))
+
+
 def clock_energy(dut: Dut, pvt: Pvt, slew_ns: float, load_pf: float):
     """A search: energy of CLK edges that switch no output, by edge and state: {('rise'|'fall', when): pJ}.
     tspc_dff: rising edges that hold Q (D = Q), falling edges in each of the four (D, Q) states (D moved
-    in the high half before two of them); tspc_div2: falling edges after Q rose and after it fell."""
+    in the high half before two of them), each in its steady state; tspc_div2: falling edges after Q rose
+    and after it fell (it switches on every rise)."""
     tl = Timeline(pvt.vdd_v, {"CLK": 0.0, **({"D": 0.0} if dut.has_d else {})}, {"CLK": slew_ns, "D": FAST_SLEW_NS},
                   STATE_SETTLE_NS)
     if dut.has_d:
-        script = [("CLK", 1, ""), ("CLK", 0, ""),                                          # Q = 0
-                  ("CLK", 1, "rise !D&!Q"), ("CLK", 0, "fall !D&!Q"), ("D", 1, ""),
-                  ("CLK", 1, ""), ("CLK", 0, "fall D&Q"),                                   # Q rises
-                  ("CLK", 1, "rise D&Q"), ("D", 0, ""), ("CLK", 0, "fall !D&Q"),
-                  ("CLK", 1, ""), ("D", 1, ""), ("CLK", 0, "fall D&!Q"),                     # Q falls
-                  ("CLK", 1, "")]
-        for pin, level, name in script:
+        for pin, level, name in DFF_CLOCK_SCRIPT:
             tl.at(pin, float(level), name)
     else:
         for k in range(4):
@@ -430,7 +437,7 @@ def clock_energy(dut: Dut, pvt: Pvt, slew_ns: float, load_pf: float):
     what = f"{dut.name} CLK energy {slew_ns:g} ns"
     found = tl.energies(w, what)
     if dut.has_d:
-        _expect_q(w, tl, {"fall !D&!Q": 0, "fall D&Q": 1, "fall !D&Q": 1, "fall D&!Q": 0}, what)
+        _expect_q(w, tl, {"fall !D&!Q": 0, "fall D&!Q": 0, "fall D&Q": 1, "fall !D&Q": 1}, what)
         return {tuple(k.split(" ")): v for k, v in found.items()}
     out = {}
     for k in range(1, 4):    # the first falling edge follows an edge from an unknown state
@@ -480,6 +487,7 @@ def _expect_q(w: Wave, tl: Timeline, want: dict[str, int], what: str) -> None:
 # (tests/test_liberty_kit.py), where a pass/fail search is 6-13 % optimistic.
 PUSHOUT = 0.20
 FAR_NS = 2.0               # D this far from the edge: its reference timing
+CAPTURED = 0.1             # of VDD: Q this close to the captured value, read after the next falling edge
 # Each point's search starts from its neighbours' results (_guess; for the first point of a table, from 0 with
 # SEED_STEP_NS), probes STEP_NS either side of the guess, then steps by secant on the logarithm of the
 # push-out (_constraint_point) until CLK -> Q is within RESOLUTION_NS of the limit or the bracket is narrower
@@ -489,6 +497,9 @@ SEED_STEP_NS = 0.05
 STEP_NS = 0.004
 RESOLUTION_NS = 0.0005
 SEARCH_PROBES = 14
+# A constraint keeps this distance from the offset where capture fails outright (searched to RESOLUTION_NS):
+# the push-out point can lie within a picosecond of it, and an independent bench's decision another step away.
+CLIFF_MARGIN_NS = 0.001
 REACH_NS = 2.0             # no constraint lies further than this from the edge
 EDGE_DAMPING = 0.5
 
@@ -496,7 +507,7 @@ EDGE_DAMPING = 0.5
 def _capture(dut: Dut, pvt: Pvt, d_slew: float, clk_slew: float, d_rises: bool, hold: bool, offset_ns: float,
              settle_ns: float):
     """A search: CLK -> Q (ns) of the measured edge with D's 50 % point offset_ns before it (setup) or after it
-    (hold); None when Q does not reach the value the edge should capture.
+    (hold); None when Q does not hold the value the edge should capture through the falling edge after it.
     Setup: Q primed to the old value, D moves to the new one before the edge: Q must become new.
     Hold: Q primed to the new value, D holds the old one over the edge and leaves it after: Q must become old."""
     vdd = pvt.vdd_v
@@ -505,19 +516,21 @@ def _capture(dut: Dut, pvt: Pvt, d_slew: float, clk_slew: float, d_rises: bool, 
     gap = ramp_ns(clk_slew) + settle_ns          # from one CLK edge's 50 % point to the next
     prime = 0.5 + ramp_ns(clk_slew) / 2
     measured = prime + 2 * gap + FAR_NS + ramp_ns(d_slew)
-    clk = pwl([(prime, 1.0), (prime + gap, 0.0), (measured, 1.0)], 0.0, clk_slew, vdd)
+    # CLK falls FAR_NS after the measured edge's ramp (and after a D edge that follows it) and Q is read FAR_NS after
+    # that fall: near the boundary the edge leaves Q part-way (0.8 VDD and more, for nanoseconds while CLK is
+    # high) and the falling edge settles it; at the boundary it falls back. A value that does not survive the
+    # clock's next phase was not captured (read with CLK still high, hold fall came out 1.5-5 ps short).
+    fall = measured + ramp_ns(clk_slew) + FAR_NS + max(0.0, offset_ns if hold else -offset_ns)
+    clk = pwl([(prime, 1.0), (prime + gap, 0.0), (measured, 1.0), (fall, 0.0)], 0.0, clk_slew, vdd)
     t_d = measured + offset_ns if hold else measured - offset_ns
     d0 = new if hold else old
     events = ([(prime + gap + ramp_ns(clk_slew) / 2 + 0.5, old), (t_d, new)] if hold else [(t_d, new)])
     want = old if hold else new
-    # Q must still hold the captured value FAR_NS after the edge's ramp: near the boundary a half-captured
-    # value can sink for a nanosecond or more after the edge (read at the cell's settling time, hold at the
-    # largest CLK slews came out 19 ps optimistic)
-    stop = measured + ramp_ns(clk_slew) / 2 + FAR_NS + max(0.0, offset_ns if hold else 0.0)
+    stop = fall + ramp_ns(clk_slew) / 2 + FAR_NS
     (w,) = yield [Stimulus({"CLK": clk, "D": pwl(events, d0, d_slew, vdd)}, {"Q": 0.001, "QB": 0.001}, stop)]
-    if abs(w.level("Q", stop) - want) > 0.2:
+    if abs(w.level("Q", stop) - want) > CAPTURED:
         return None
-    t_q = w.crossings("Q", 0.5, want == 1.0, measured - ramp_ns(clk_slew))
+    t_q = [t for t in w.crossings("Q", 0.5, want == 1.0, measured - ramp_ns(clk_slew)) if t < fall]
     return t_q[-1] - measured if t_q else None
 
 
@@ -525,7 +538,9 @@ def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout
     """A search: the offset at which CLK -> Q has grown by `pushout` over ref_ns (more offset passes). Near the
     boundary the push-out grows about exponentially as D comes closer to the edge, so every step is a
     secant on its logarithm, where the curve is almost straight: inside the bracket once there is one, else
-    through the two probes nearest the boundary (where capture fails, the step doubles instead)."""
+    through the two probes nearest the boundary (where capture fails, the step doubles instead). The result
+    is never closer than CLIFF_MARGIN_NS to an offset at which capture fails outright: where the push-out
+    point lies nearer, the constraint is that boundary (searched to RESOLUTION_NS) plus the margin."""
     limit = ref_ns * (1 + pushout)
     found = Probes(lambda x: _capture(dut, pvt, d_slew, clk_slew, d_rises, hold, x, settle_ns), SEARCH_PROBES, what)
 
@@ -549,7 +564,8 @@ def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout
         if good and bad:                 # bracketed: lo fails, hi passes
             lo, hi = max(bad), min(good)
             if hi - lo <= RESOLUTION_NS:
-                return round(hi, 5)
+                value = round(hi, 5)
+                break
             x = (lo + hi) / 2 if found[lo] is None else secant(lo, hi)
             x = min(max(x, lo + RESOLUTION_NS / 2), hi - RESOLUTION_NS / 2)
         else:                            # all pass: the boundary is below them; all fail: above
@@ -562,7 +578,25 @@ def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout
         x = round(x, 6)
         yield from probe([x])
         if found[x] is not None and abs(found[x] - limit) <= RESOLUTION_NS:
-            return round(x, 5)
+            value = round(x, 5)
+            break
+
+    captures = lambda x: found[x] is not None
+    misses = [x for x in found if not captures(x) and x < value]
+    edge = round(value - CLIFF_MARGIN_NS, 6)
+    if not any(x >= edge for x in misses):
+        if edge not in found:
+            yield from probe([edge])
+        if captures(edge):
+            return value
+        misses.append(edge)
+    lo = max(misses)
+    hi = min(x for x in found if captures(x) and x > lo)
+    while hi - lo > RESOLUTION_NS:
+        mid = round((lo + hi) / 2, 6)
+        yield from probe([mid])
+        lo, hi = (lo, mid) if captures(mid) else (mid, hi)
+    return round(hi + CLIFF_MARGIN_NS, 5)
 
 
 def _guess(found: dict, i: int, j: int, slews) -> tuple[float, float] | None:
@@ -749,40 +783,67 @@ MPW_PROBES = 16
 KINK_STEPS = 4
 
 
-def _pulse_works(dut: Dut, pvt: Pvt, slew_ns: float, width_ns: float, high: bool, settle_ns: float):
-    """A search: does a CLK pulse of width_ns (50 % to 50 %), high or low, between long phases work? The
-    rising edge it holds (a high pulse's own, or the one that ends a low pulse) must capture a D opposite to
-    Q (tspc_dff: Q primed to 0, D raised long before that edge) or toggle Q (a divider), and Q must keep the
-    new value."""
+@dataclass(frozen=True)
+class PulseState:
+    """What a pulse meets: `cycles` full clock cycles before it (a divider toggles on each, so one and two
+    meet opposite states); tspc_dff's D at q, which those cycles capture, then at d over the pulse."""
+    cycles: int
+    q: int = 0
+    d: int = 0
+
+
+def pulse_states(dut: Dut) -> list[PulseState]:
+    """Every state a CLK pulse can meet: tspc_dff capturing 1 over Q = 0, 0 over Q = 1, and holding either;
+    a divider toggling from Q = 0 and from Q = 1."""
+    if dut.has_d:
+        return [PulseState(1, q, d) for q in (0, 1) for d in (0, 1)]
+    return [PulseState(1), PulseState(2)]
+
+
+def _pulse_works(dut: Dut, pvt: Pvt, slew_ns: float, width_ns: float, high: bool, settle_ns: float,
+                 state: PulseState):
+    """A search: does a CLK pulse of width_ns (50 % to 50 %), high or low, between long phases work in this
+    state? The rising edge it holds (a high pulse's own, or the one that ends a low pulse) must give Q its
+    next value (tspc_dff: D; a divider: not Q) and Q must still hold it a settling time after the clock's
+    next falling edge (a pulse a little too narrow leaves Q part-way, and that edge takes it back). Every
+    full cycle before must have done what it should, else the bench is wrong: an error."""
     vdd, step = pvt.vdd_v, ramp_ns(slew_ns) + settle_ns
-    t_prime = 1.0 + ramp_ns(slew_ns)
-    clk = [(t_prime, 1.0), (t_prime + step, 0.0), (t_prime + 2 * step, 1.0)]
-    if high:    # the pulse: the rise at 2 steps, its fall width_ns later
-        clk.append((clk[-1][0] + width_ns, 0.0))
-        t_edge, t_d = clk[2][0], clk[1][0] + step / 2
-    else:       # a full high phase, then the low pulse
-        clk += [(clk[-1][0] + step, 0.0), (clk[-1][0] + step + width_ns, 1.0)]
-        t_edge, t_d = clk[-1][0], clk[2][0] + step / 2
+    t = 1.0 + ramp_ns(slew_ns)
+    clk = []
+    for _ in range(state.cycles):
+        clk += [(t, 1.0), (t + step, 0.0)]
+        t += 2 * step
+    if high:    # the pulse: its rise, its fall width_ns later
+        clk += [(t, 1.0), (t + width_ns, 0.0)]
+        t_d = t - step / 2
+    else:       # a full high phase, the low pulse, the high phase its rise begins
+        clk += [(t, 1.0), (t + step, 0.0), (t + step + width_ns, 1.0), (t + 2 * step + width_ns, 0.0)]
+        t_d = t + step / 2
     stop = clk[-1][0] + step
     sources = {"CLK": pwl(clk, 0.0, slew_ns, vdd)}
     if dut.has_d:
-        sources["D"] = pwl([(t_d, 1.0)], 0.0, FAST_SLEW_NS, vdd)
+        sources["D"] = pwl([(t_d, float(state.d))] if state.d != state.q else [], float(state.q), FAST_SLEW_NS, vdd)
     (w,) = yield [Stimulus(sources, {"Q": 0.001, "QB": 0.001}, stop)]
-    before, after = w.level("Q", t_edge - ramp_ns(slew_ns) / 2), w.level("Q", stop)
+    rises = [t50 for t50, level in clk if level == 1.0]
+    before = [w.level("Q", t50 - ramp_ns(slew_ns) / 2) for t50 in rises]
     if dut.has_d:
-        return before < 0.2 and after > 0.8
-    return abs(after - before) > 0.6
+        if abs(before[-1] - state.q) > CAPTURED:
+            raise sim.SimError(f"{dut.name} pulse bench: Q = {before[-1]:.2f} VDD before the pulse, expected {state.q}")
+        return abs(w.level("Q", stop) - state.d) <= CAPTURED
+    if any(abs(b - a) < 1 - 2 * CAPTURED for a, b in zip(before, before[1:])):
+        raise sim.SimError(f"{dut.name} pulse bench: a full clock cycle did not toggle Q ({before})")
+    return abs(w.level("Q", stop) - (1 - round(before[-1]))) <= CAPTURED
 
 
-def min_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: float,
+def min_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: float, state: PulseState,
                     guess: tuple[float, float] | None = None):
-    """A search: the narrowest CLK pulse (high or low, 50 % to 50 %) that reaches the rail and still works:
-    never below the ramp (slew / 0.6), as the kit's tables (a narrower "pulse" is a triangle that need not
-    cross the far rail's half, and a dynamic flop may still toggle on one). The ramp is tried first, then
-    (guess, step) (default: the ramp + MPW_SEED_NS) brackets the boundary, widened x2 until it does."""
+    """A search: the narrowest CLK pulse (high or low, 50 % to 50 %) that reaches the rail and still works in
+    `state`: never below the ramp (slew / 0.6), as the kit's tables (a narrower "pulse" is a triangle that
+    need not cross the far rail's half, and a dynamic flop may still toggle on one). The ramp is tried first,
+    then (guess, step) (default: the ramp + MPW_SEED_NS) brackets the boundary, widened x2 until it does."""
     ramp = round(ramp_ns(slew_ns), 6)
-    ok = Probes(lambda x: _pulse_works(dut, pvt, slew_ns, x, high, settle_ns), MPW_PROBES,
-                f"{dut.name} min pulse {'high' if high else 'low'} at {slew_ns:g} ns")
+    ok = Probes(lambda x: _pulse_works(dut, pvt, slew_ns, x, high, settle_ns, state), MPW_PROBES,
+                f"{dut.name} min pulse {'high' if high else 'low'} at {slew_ns:g} ns, {state}")
     works = ok.at
 
     yield from works([ramp])
@@ -802,25 +863,34 @@ def min_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: f
     return round(hi, 4)
 
 
+def worst_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: float,
+                      guess: tuple[float, float] | None = None):
+    """A search: the widest, over every state the cell can be in (pulse_states), of the narrowest pulse that
+    works there: a min_pulse_width holds for every state, so it is the worst state's."""
+    widths = yield from together([min_pulse_width(dut, pvt, slew_ns, high, settle_ns, state, guess)
+                                  for state in pulse_states(dut)])
+    return max(widths)
+
+
 def min_pulse_table(dut: Dut, pvt: Pvt, slews_ns: tuple[float, ...], high: bool, settle_ns: float):
-    """A search: (slew, width) of min_pulse_width at every slew, and at the slews towards the kink where the
+    """A search: (slew, width) of worst_pulse_width at every slew, and at the slews towards the kink where the
     width stops being the flop's own and becomes the ramp's (each next slew's ramp is the last width, until
     the ramp wins): a table needs points there to hold between them. Towards the kink the width's excess over
     its ramp about halves from point to point: each search starts there."""
     s = slews_ns[0]
-    found = {s: (yield from min_pulse_width(dut, pvt, s, high, settle_ns))}
+    found = {s: (yield from worst_pulse_width(dut, pvt, s, high, settle_ns))}
     for _ in range(KINK_STEPS):
         nxt = round(found[s] * SLEW_SPAN, 4)
         if not s < nxt < slews_ns[1]:
             break
         excess = found[s] - ramp_ns(s)
-        found[nxt] = yield from min_pulse_width(dut, pvt, nxt, high, settle_ns,
-                                                (ramp_ns(nxt) + excess / 2, max(MPW_STEP_NS, excess / 8)))
+        found[nxt] = yield from worst_pulse_width(dut, pvt, nxt, high, settle_ns,
+                                                  (ramp_ns(nxt) + excess / 2, max(MPW_STEP_NS, excess / 8)))
         if found[nxt] <= ramp_ns(nxt) + MPW_RESOLUTION_NS:
             break
         s = nxt
     for s in slews_ns[1:]:
-        found[s] = yield from min_pulse_width(dut, pvt, s, high, settle_ns)
+        found[s] = yield from worst_pulse_width(dut, pvt, s, high, settle_ns)
     return sorted(found.items())
 
 
@@ -841,8 +911,11 @@ def pin_cap_pf(dut: Dut, pvt: Pvt, pin: str, slew_ns: float, settle_ns: float):
 # A dynamic cell's supply current after its last edge falls as the switched nodes settle and then creeps
 # up again as its floating nodes drift: read in between, at LEAK_READ_NS, a time at which every state still
 # holds at every corner (the lowest toggle rates of the datasheets allow half periods of 16 us and more).
+# How long each state holds after that is watched up to LEAK_WATCH_NS (leakage_hold_ns: the datasheets).
 LEAK_READ_NS = 1000.0
 LEAK_AVERAGE_NS = 100.0
+LEAK_WATCH_NS = 10000.0
+DRIFT_LIMIT = 2.0          # a state's leakage holds while its power stays below this many times its reading
 
 
 def leakage_states(dut: Dut) -> list[dict[str, int]]:
@@ -851,10 +924,11 @@ def leakage_states(dut: Dut) -> list[dict[str, int]]:
     return [dict(zip(pins, bits)) for bits in np.ndindex(*(2,) * len(pins))]
 
 
-def leakage_pw(dut: Dut, pvt: Pvt, state: dict[str, int], settle_ns: float, read_ns: float = LEAK_READ_NS):
-    """A search: mean supply power over LEAK_AVERAGE_NS ending read_ns after the last input edge, in `state`.
-    tspc_dff: one edge captures D = Q, CLK stays at its level, D then moves to its state value.
-    A divider: one rising edge or two (it toggles from an unknown start), whichever gives Q."""
+def _state_runs(dut: Dut, pvt: Pvt, state: dict[str, int], settle_ns: float, after_ns: float, tmax_share: int):
+    """(stimulus, time of the last input edge) of the runs that may leave the cell in `state`, going on after_ns
+    after that edge (step at most a tmax_share-th of the run). tspc_dff: one edge captures D = Q, CLK stays at
+    its level, D then moves to its state value. A divider: one rising edge or two (it toggles from an unknown
+    start), whichever gives Q."""
     vdd = pvt.vdd_v
     for rises in ([1] if dut.has_d else [1, 2]):
         clk = []
@@ -869,8 +943,46 @@ def leakage_pw(dut: Dut, pvt: Pvt, state: dict[str, int], settle_ns: float, read
             if moves:
                 last += settle_ns
             sources["D"] = pwl([(last, float(state["D"]))] if moves else [], float(state["Q"]), FAST_SLEW_NS, vdd)
-        stop = last + read_ns
-        (w,) = yield [Stimulus(sources, {"Q": 0.001, "QB": 0.001}, stop, tmax_ps=stop * 1e3 / 2000)]
-        if (w.level("Q", stop) > 0.5) == bool(state["Q"]):
-            return round(w.mean_power_pw(stop - LEAK_AVERAGE_NS, stop), 3)
-    raise sim.SimError(f"{dut.name}: could not hold {state} for {read_ns} ns in the leakage bench")
+        stop = last + after_ns
+        yield Stimulus(sources, {"Q": 0.001, "QB": 0.001}, stop, tmax_ps=stop * 1e3 / tmax_share), last
+
+
+def _in_state(dut: Dut, pvt: Pvt, state: dict[str, int], settle_ns: float, after_ns: float, tmax_share: int,
+              held_at_ns: float):
+    """A search: (wave, time of the last edge) of the first run whose Q is the state's held_at_ns after the last
+    edge; an error if none is."""
+    for stimulus, last in _state_runs(dut, pvt, state, settle_ns, after_ns, tmax_share):
+        (w,) = yield [stimulus]
+        if (w.level("Q", last + held_at_ns) > 0.5) == bool(state["Q"]):
+            return w, last
+    raise sim.SimError(f"{dut.name}: could not hold {state} for {held_at_ns} ns in the leakage bench")
+
+
+def leakage_pw(dut: Dut, pvt: Pvt, state: dict[str, int], settle_ns: float, read_ns: float = LEAK_READ_NS):
+    """A search: mean supply power over LEAK_AVERAGE_NS ending read_ns after the last input edge, in `state`."""
+    w, last = yield from _in_state(dut, pvt, state, settle_ns, read_ns, 2000, read_ns)
+    return round(w.mean_power_pw(last + read_ns - LEAK_AVERAGE_NS, last + read_ns), 3)
+
+
+def leakage_hold_ns(dut: Dut, pvt: Pvt, state: dict[str, int], settle_ns: float):
+    """A search: how long after its last edge the state's leakage holds: until the first LEAK_AVERAGE_NS window
+    after LEAK_READ_NS whose mean power exceeds DRIFT_LIMIT times the reading at LEAK_READ_NS ends, or Q
+    crosses mid-rail away from its value, whichever comes first; None when neither happens within
+    LEAK_WATCH_NS."""
+    w, last = yield from _in_state(dut, pvt, state, settle_ns, LEAK_WATCH_NS, 4000, LEAK_READ_NS)
+    read = w.mean_power_pw(last + LEAK_READ_NS - LEAK_AVERAGE_NS, last + LEAK_READ_NS)
+    ends = last + np.arange(LEAK_READ_NS + LEAK_AVERAGE_NS, LEAK_WATCH_NS + LEAK_AVERAGE_NS / 2, LEAK_AVERAGE_NS)
+    over = [t for t in ends if w.mean_power_pw(t - LEAK_AVERAGE_NS, t) > DRIFT_LIMIT * read]
+    lost = w.crossings("Q", 0.5, not state["Q"], last + LEAK_READ_NS)
+    times = over[:1] + lost[:1]
+    return round(min(times) - last, 1) if times else None
+
+
+def shortest_hold(holds: dict[str, float | None]) -> tuple[float | None, str | None]:
+    """(time, state) of the state whose leakage holds the shortest (None: every state holds to the watch's
+    end)."""
+    timed = {k: v for k, v in holds.items() if v is not None}
+    if not timed:
+        return None, None
+    state = min(timed, key=timed.get)
+    return timed[state], state

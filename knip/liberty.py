@@ -10,16 +10,23 @@ What each entry is (every one checked in CI by knip.libcheck on decks of its own
   with the measured output loaded and the other at the smallest load (each output has its own driver,
   so one output's load does not move the other's delay).
 * internal_power of Q and QB (related CLK): the energy of the rising CLK edge that switches the outputs,
-  (E_VDD + E_VSS) / 2 as the kit counts it, with the pin's load and the other output at the smallest
-  load, less half of that edge's energy with both at the smallest load (the other output's table holds
-  that half): Q's and QB's tables add up to the edge's energy.
+  (E_VDD + E_VSS) / 2, with the pin's load and the other output at the smallest load, less half of that
+  edge's energy with both at the smallest load (the other output's table holds that half), less the load's
+  own 1/2 C VDD^2, which OpenSTA adds as switching power: Q's and QB's tables and the switching power of
+  their loads add up to the edge's energy. So do the kit's typical tables of sg13g2_inv_1, nand2_1, dlhq_1
+  and dfrbpq_1 (flat in load); its dfrbp_1's grow by 1/2 VDD^2 a pF, counted twice by OpenSTA.
 * internal_power of CLK by `when` state: rising edges that switch no output (tspc_dff with D = Q), and
-  every falling edge, by the state of D and Q; a rising edge that switches Q is 0 here (it is the
-  outputs'). Of D (tspc_dff): transitions that are not captured, with CLK high and with CLK low.
+  every falling edge, by the state of D and Q, each in its steady state (after a full cycle in that state;
+  a fall with D != Q after D moved in a high phase that kept Q); a rising edge that switches Q is 0 here
+  (it is the outputs'). Of D (tspc_dff): transitions that are not captured, with CLK high and with CLK low.
 * setup/hold (tspc_dff): the D timing at which CLK -> Q has grown by libbench.PUSHOUT over its value
-  with D far from the edge (the kit's own criterion), on a 5 x 5 grid of D and CLK slews.
+  with D far from the edge (the kit's own criterion), on a 5 x 5 grid of D and CLK slews; never within
+  libbench.CLIFF_MARGIN_NS of a timing at which the capture fails (Q read after the clock's next falling
+  edge): there the constraint is that boundary plus the margin.
 * min_pulse_width: the narrowest CLK high and low pulse, reaching the rail, that still captures
-  (toggles), by CLK slew, with table points towards the kink where the ramps take over.
+  (toggles), by CLK slew, with table points towards the kink where the ramps take over: the widest over
+  every state the pulse can meet (libbench.pulse_states: tspc_dff capturing 1 or 0 or holding; the divider
+  from Q = 0 and from Q = 1).
 * min_period: the shortest clock period at which the cell toggles as a divide-by-2 (tspc_div2 as it is,
   tspc_dff with QB wired to D), by knip.division's decision.
 * max_transition: the last slew of the tables, where the cell still toggles (checked); max_capacitance
@@ -81,6 +88,12 @@ class Characterisation:
         return round(float(np.mean(list(self.leakage_pw.values()))), 3)
 
 
+def load_energy_pj(load_pf: float, pvt: B.Pvt) -> float:
+    """The output load's share of an output transition, 1/2 C VDD^2: OpenSTA counts it as switching power, so
+    the internal_power tables leave it out."""
+    return 0.5 * load_pf * pvt.vdd_v ** 2
+
+
 def when(state: dict[str, int]) -> str:
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
@@ -133,7 +146,7 @@ def characterise(dut: bench.Dut, pvt: B.Pvt, work: Path, jobs: int = 8, progress
         # the edge that raises Q lowers QB: Q's rise_power and QB's fall_power share it
         for d, q_edge in (("rise", "rise"), ("fall", "fall")) if pin == "Q" else (("fall", "rise"), ("rise", "fall")):
             out.power[(pin, d)] = grid(lambda i, j: r[("arc", pin, i, j)].edge_pj[q_edge]
-                                       - r[("arc", "Q", i, 0)].edge_pj[q_edge] / 2)
+                                       - r[("arc", "Q", i, 0)].edge_pj[q_edge] / 2 - load_energy_pj(LOADS_PF[j], pvt))
     clk = [r[("clk", i)] for i in range(len(SLEWS_NS))]
     for key in clk[0]:
         edge, state = key

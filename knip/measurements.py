@@ -11,7 +11,8 @@ self_osc_bound_ghz when null), i_ma, p_mw, swing_v (Q-QB p-p), swing_se_v, delay
 point_ghz, area_um2, ghz_per_mw, toggle_ratio_to_baseline, curve, and the conditions (vdd_v, ck_dc_v,
 corner_libs, temp_c, extractor). Of the square-clock row bench (knip.rowbench), per divider: row_toggle_ghz,
 row_fmin_khz (row_fmin_on_floor), row_energy_fj at row_energy_at_ghz, and for tspc_div2
-row_toggle_ratio_to_baseline."""
+row_toggle_ratio_to_baseline. Of the row cells' leakage drift (knip.leakdrift), per row cell: leak_hold_us,
+leak_hold_state, leak_watch_us."""
 from __future__ import annotations
 
 import json
@@ -81,6 +82,13 @@ def gather(corners: list[str]) -> dict:
                              key(name, corner, "row_energy_at_ghz"): r["energy_at_ghz"]})
             flat[key("tspc_div2", corner, "row_toggle_ratio_to_baseline")] = round(
                 r["tspc_div2"]["fmax_ghz"] / r[_baseline()]["fmax_ghz"], 3)
+        drift = BUILD / "char" / "leakdrift" / f"{corner}.json"
+        if drift.is_file():
+            r = json.loads(drift.read_text())
+            for name in (k for k, v in r.items() if isinstance(v, dict)):
+                flat.update({key(name, corner, "leak_hold_us"): r[name]["hold_us"],
+                             key(name, corner, "leak_hold_state"): r[name]["state"],
+                             key(name, corner, "leak_watch_us"): r[name]["watch_us"]})
     return flat
 
 

@@ -151,9 +151,10 @@ def deck(title: str, corner: Corner, body: str, *, includes: list[str] = (), con
     """A complete deck: corner libraries, temperature, `.option` lines of the bench's own (`options`),
     included netlists (converted for ngspice).
 
-    rshunt ties nets that float in DC (rppd bodies in extracted netlists) through 1 Tohm."""
+    No convergence aid that adds current (no `.option rshunt`, which ties every node to ground through a
+    resistor): a cell's leakage is its own."""
     parts = [f"* {title}", corner.libraries(), f".temp {corner.temp_c}",
-             f".option method={method}" + (" klu" if klu else ""), ".option rshunt=1e12",
+             f".option method={method}" + (" klu" if klu else ""),
              *(f".option {o}" for o in options)]
     parts += [for_ngspice(text) for text in includes]
     # one thread a run: ngspice's default two OpenMP threads doubled the CPU time and gained no wall time

@@ -134,3 +134,35 @@ def test_a_ratio_doubled_fails():
     k = "tspc_div2.typ.toggle_ratio_to_baseline"
     found = figcheck.ratio_findings(dict(data, **{k: 2 * data[k]}))
     assert [x for x in found if x.key == k and not x.ok]
+
+
+def leak_failed(cell, corner, **changes):
+    """The leakage-hold findings on the committed figures with `changes`, failing ones by quantity."""
+    f = dict(figures(cell, corner), **changes)
+    return {M.split(x.key)[2] for x in figcheck.leak_findings(cell, corner, f) if not x.ok}
+
+
+def test_the_committed_leakage_hold_passes():
+    assert not leak_failed("tspc_dff", "slow")
+
+
+@pytest.mark.parametrize("scale", [0.85, 1.15])
+def test_a_leakage_hold_just_past_either_bracket_fails(scale):
+    """Brackets at 0.9x and 1.1x: 15 % short, the stated state still holds at 1.1x; 15 % long, it no longer
+    holds at 0.9x."""
+    hold = figures("tspc_dff", "slow")["leak_hold_us"]
+    assert "leak_hold_us" in leak_failed("tspc_dff", "slow", leak_hold_us=round(hold * scale, 3))
+
+
+def test_a_leakage_hold_of_another_state_fails():
+    f = figures("tspc_dff", "slow")
+    other = "CLK&D&Q" if f["leak_hold_state"] != "CLK&D&Q" else "!CLK&!D&!Q"
+    assert {"leak_hold_us", "leak_hold_state"} <= leak_failed("tspc_dff", "slow", leak_hold_state=other)
+
+
+def test_a_leakage_hold_denied_or_invented_fails():
+    """None where a state stops holding within the watch, and a hold where every state lasts it."""
+    assert "leak_hold_us" in leak_failed("tspc_dff", "slow", leak_hold_us=None, leak_hold_state=None)
+    typ = figures("tspc_div2", "typ")
+    assert typ["leak_hold_us"] is None, "tspc_div2 at typ was measured holding to the watch's end"
+    assert "leak_hold_us" in leak_failed("tspc_div2", "typ", leak_hold_us=5.0, leak_hold_state="CLK&Q")

@@ -65,11 +65,24 @@ def test_a_good_guess_costs_few_probes(monkeypatch):
     assert abs(value - root(0.05)) <= B.RESOLUTION_NS and probes <= 4
 
 
-def test_a_cliff_before_the_pushout_gives_its_passing_side(monkeypatch):
+def test_a_cliff_before_the_pushout_gives_its_passing_side_and_the_margin(monkeypatch):
     cliff = root(0.05) + 0.01           # capture is lost before CLK -> Q has grown by 20 %
     monkeypatch.setattr(B, "_capture", fake_capture(pushout_curve(0.05, cliff_ns=cliff)))
+    value, probes = run(point(0.0, B.SEED_STEP_NS))
+    assert cliff + B.CLIFF_MARGIN_NS <= value <= cliff + B.CLIFF_MARGIN_NS + B.RESOLUTION_NS
+    assert probes <= B.SEARCH_PROBES
+
+
+@pytest.mark.parametrize("cliff_below_ns", [0.0002, 0.0006, 0.0009, 0.0011, 0.003])
+def test_the_constraint_is_the_later_of_the_pushout_and_the_cliff_plus_margin(monkeypatch, cliff_below_ns):
+    """The push-out point and the capture boundary in both orders: a cliff more than the margin below the
+    push-out point leaves the point; a nearer one moves the constraint to the cliff plus the margin."""
+    cliff = root(0.05) - cliff_below_ns
+    monkeypatch.setattr(B, "_capture", fake_capture(pushout_curve(0.05, cliff_ns=cliff)))
     value, _ = run(point(0.0, B.SEED_STEP_NS))
-    assert cliff <= value <= cliff + B.RESOLUTION_NS
+    want = max(root(0.05), cliff + B.CLIFF_MARGIN_NS)
+    assert want - B.RESOLUTION_NS <= value <= want + B.RESOLUTION_NS, (value, want)
+    assert value >= cliff + B.CLIFF_MARGIN_NS
 
 
 def test_no_boundary_within_the_probe_bound_is_an_error(monkeypatch):
@@ -79,30 +92,59 @@ def test_no_boundary_within_the_probe_bound_is_an_error(monkeypatch):
 
 
 def fake_pulse(w_min_ns):
-    def works(dut, pvt, slew_ns, width_ns, high, settle_ns):
+    """Every state works from w_min_ns, or from w_min_ns[state] (a dict by PulseState)."""
+    def works(dut, pvt, slew_ns, width_ns, high, settle_ns, state):
         (width,) = yield [width_ns]
-        return width >= w_min_ns
+        return width >= (w_min_ns[state] if isinstance(w_min_ns, dict) else w_min_ns)
     return works
+
+
+STATE = B.PulseState(1)
 
 
 @pytest.mark.parametrize("guess", [None, (0.05, 0.001), (0.2, 0.001)])
 def test_pulse_width_lands_on_the_narrowest_that_works(monkeypatch, guess):
     monkeypatch.setattr(B, "_pulse_works", fake_pulse(0.0871))
-    value, probes = run(B.min_pulse_width(FakeDut(), None, 0.02, True, 1.0, guess))
+    value, probes = run(B.min_pulse_width(FakeDut(), None, 0.02, True, 1.0, STATE, guess))
     assert 0.0871 - 5e-5 <= value <= 0.0871 + B.MPW_RESOLUTION_NS
     assert probes <= B.MPW_PROBES
 
 
 def test_a_pulse_no_wider_than_its_ramp_is_the_ramp(monkeypatch):
     monkeypatch.setattr(B, "_pulse_works", fake_pulse(0.0))
-    value, probes = run(B.min_pulse_width(FakeDut(), None, 0.3, True, 1.0))
+    value, probes = run(B.min_pulse_width(FakeDut(), None, 0.3, True, 1.0, STATE))
     assert value == round(B.ramp_ns(0.3), 4) and probes == 1
 
 
 def test_a_pulse_that_never_works_is_an_error(monkeypatch):
     monkeypatch.setattr(B, "_pulse_works", fake_pulse(math.inf))
     with pytest.raises(sim.SimError, match="no boundary"):
-        run(B.min_pulse_width(FakeDut(), None, 0.02, True, 1.0))
+        run(B.min_pulse_width(FakeDut(), None, 0.02, True, 1.0, STATE))
+
+
+class FakeFlop(FakeDut):
+    has_d = True
+
+
+@pytest.mark.parametrize("dut", [FakeDut(), FakeFlop()])
+def test_every_state_a_pulse_meets_is_tried(dut):
+    states = B.pulse_states(dut)
+    if dut.has_d:     # capture 1 over 0, 0 over 1, and hold either
+        assert {(s.q, s.d) for s in states} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    else:             # one and two full cycles before the pulse: opposite states
+        assert sorted(s.cycles for s in states) == [1, 2]
+
+
+@pytest.mark.parametrize("dut", [FakeDut(), FakeFlop()])
+@pytest.mark.parametrize("widest", [0, -1])
+def test_the_pulse_width_is_the_widest_state_s(monkeypatch, dut, widest):
+    """Unequal states in both orders: the table's width is the worst (widest) state's, wherever it stands."""
+    states = B.pulse_states(dut)
+    need = {s: 0.05 for s in states}
+    need[states[widest]] = 0.0871
+    monkeypatch.setattr(B, "_pulse_works", fake_pulse(need))
+    value, _ = run(B.worst_pulse_width(dut, None, 0.02, True, 1.0))
+    assert 0.0871 - 5e-5 <= value <= 0.0871 + B.MPW_RESOLUTION_NS
 
 
 def test_together_returns_each_search_its_own_answers():
@@ -167,3 +209,60 @@ def test_a_batch_of_two_shapes_is_refused():
     b = B.Stimulus({"CLK": B.dc(0.0)}, {"QB": 0.001}, 1.0)
     with pytest.raises(ValueError, match="one shape"):
         B.run_batch(None, None, "mixed", [a, b], None)
+
+
+# ---------------------------------------------------------------- steady states of the CLK energies
+
+def _script_states(script):
+    """(edge, D, Q before, Q after, name) of every CLK edge of a tspc_dff CLK energy script, Q from 0."""
+    d = q = 0
+    edges = []
+    for pin, level, name in script:
+        if pin == "D":
+            d = level
+            continue
+        before = q
+        if level == 1:
+            q = d
+        edges.append(("rise" if level else "fall", d, before, q, name))
+    return edges
+
+
+def test_every_clk_energy_is_taken_in_its_steady_state():
+    """Each measured rise follows a full cycle in its state (a rise and a fall with the same D and Q, the
+    rise keeping Q); each measured fall follows a rise that kept Q; and each name says the state it is in."""
+    edges = _script_states(B.DFF_CLOCK_SCRIPT)
+    measured = [k for k, e in enumerate(edges) if e[4]]
+    assert {edges[k][4] for k in measured} == {"rise !D&!Q", "fall !D&!Q", "rise D&Q", "fall D&Q", "fall !D&Q",
+                                                "fall D&!Q"}
+    for k in measured:
+        edge, d, q_before, q_after, name = edges[k]
+        assert name == f"{edge} {'' if d else '!'}D&{'' if q_after else '!'}Q", name
+        assert q_before == q_after, f"{name} switches Q"
+        rise_before = next(edges[j] for j in range(k - 1, -1, -1) if edges[j][0] == "rise")
+        assert rise_before[2] == rise_before[3], f"{name} follows a rise that switched Q"
+        if edge == "rise":
+            cycle = edges[k - 2:k]
+            assert [e[0] for e in cycle] == ["rise", "fall"] and all(e[1:4] == (d, q_before, q_after) for e in cycle), name
+
+
+def test_a_clk_energy_right_after_q_switched_is_caught(monkeypatch):
+    """The old script's order (a fall measured right after the rise that raised Q) fails the test above."""
+    old = (("CLK", 1, ""), ("CLK", 0, ""), ("CLK", 1, "rise !D&!Q"), ("CLK", 0, "fall !D&!Q"), ("D", 1, ""),
+           ("CLK", 1, ""), ("CLK", 0, "fall D&Q"), ("CLK", 1, "rise D&Q"), ("D", 0, ""), ("CLK", 0, "fall !D&Q"),
+           ("CLK", 1, ""), ("D", 1, ""), ("CLK", 0, "fall D&!Q"), ("CLK", 1, ""))
+    monkeypatch.setattr(B, "DFF_CLOCK_SCRIPT", old)
+    with pytest.raises(AssertionError, match="fall D&Q follows a rise that switched Q"):
+        test_every_clk_energy_is_taken_in_its_steady_state()
+
+
+# ---------------------------------------------------------------- the leakage's shortest hold
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_shortest_hold_is_the_least_wherever_it_stands(order):
+    holds = dict(list({"!CLK&Q": 4200.0, "CLK&Q": None, "CLK&!Q": 2500.0, "!CLK&!Q": 9000.0}.items())[::order])
+    assert B.shortest_hold(holds) == (2500.0, "CLK&!Q")
+
+
+def test_every_state_holding_to_the_watch_is_none():
+    assert B.shortest_hold({"CLK": None, "!CLK": None}) == (None, None)

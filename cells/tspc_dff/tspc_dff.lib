@@ -54,37 +54,37 @@ library (knip_tspc_dff_typ_1p20V_25C) {
   }
   cell (tspc_dff) {
     area : 48.9888;
-    cell_leakage_power : 286.712;
+    cell_leakage_power : 171.417;
     leakage_power () {
-      value : 244.392;
+      value : 110.590;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 304.724;
+      value : 169.717;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 192.165;
+      value : 63.801;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 275.891;
+      value : 158.941;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 403.781;
+      value : 275.924;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 301.109;
+      value : 223.592;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 310.326;
+      value : 188.385;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 261.311;
+      value : 180.386;
       when : "CLK&D&Q";
     }
     pg_pin (VDD) {
@@ -103,47 +103,29 @@ library (knip_tspc_dff_typ_1p20V_25C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.007459;
+      capacitance : 0.007495;
       max_transition : 1.2;
       clock : true;
-      min_period : 0.1975;
+      min_period : 0.1955;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0403, 0.0503, 0.0553, 0.0577, 0.1, 0.3, 0.7, 1.2");
-          values ("0.067100, 0.083900, 0.092200, 0.096200, 0.098200, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0427, 0.054, 0.0596, 0.0622, 0.1, 0.3, 0.7, 1.2");
+          values ("0.071200, 0.090000, 0.099300, 0.103700, 0.105800, 0.166700, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0271, 0.0309, 0.0328, 0.0338, 0.1, 0.3, 0.7, 1.2");
-          values ("0.045200, 0.051500, 0.054700, 0.056400, 0.057300, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0271, 0.0309, 0.0329, 0.034, 0.1, 0.3, 0.7, 1.2");
+          values ("0.045200, 0.051500, 0.054800, 0.056600, 0.057600, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
-          values ("0.008812, 0.008321, 0.008673, 0.010121, 0.012630");
+          values ("0.008812, 0.008321, 0.008672, 0.010119, 0.012629");
         }
         fall_power (energy_5) {
-          values ("0.006153, 0.005891, 0.006111, 0.007163, 0.008698");
-        }
-      }
-      internal_power () {
-        when : "D&Q";
-        rise_power (energy_5) {
-          values ("0.001627, 0.001735, 0.001794, 0.001791, 0.001791");
-        }
-        fall_power (energy_5) {
-          values ("-0.000954, -0.001120, -0.001249, -0.001367, -0.001494");
-        }
-      }
-      internal_power () {
-        when : "!D&Q";
-        rise_power (scalar) {
-          values ("0");
-        }
-        fall_power (energy_5) {
-          values ("0.004399, 0.004151, 0.004170, 0.004474, 0.005332");
+          values ("0.006153, 0.005891, 0.006111, 0.007162, 0.008697");
         }
       }
       internal_power () {
@@ -152,7 +134,25 @@ library (knip_tspc_dff_typ_1p20V_25C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.004867, 0.004718, 0.004577, 0.004517, 0.004610");
+          values ("0.004866, 0.004717, 0.004578, 0.004517, 0.004610");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          values ("0.001567, 0.001680, 0.001750, 0.001779, 0.001789");
+        }
+        fall_power (energy_5) {
+          values ("-0.001528, -0.001670, -0.001738, -0.001763, -0.001773");
+        }
+      }
+      internal_power () {
+        when : "!D&Q";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (energy_5) {
+          values ("0.004395, 0.004147, 0.004167, 0.004472, 0.005332");
         }
       }
     }
@@ -160,48 +160,48 @@ library (knip_tspc_dff_typ_1p20V_25C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.003281;
+      capacitance : 0.003283;
       max_transition : 1.2;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.005910, -0.018480, -0.039780, -0.052610, -0.059180", \
-            "0.038890, 0.008340, -0.017830, -0.033030, -0.041950", \
-            "0.086430, 0.050790, 0.011250, -0.007700, -0.018870", \
-            "0.147160, 0.106790, 0.046230, 0.018770, 0.004130", \
-            "0.201060, 0.154220, 0.077350, 0.037160, 0.018840");
+          values ("0.005870, -0.018530, -0.039850, -0.052620, -0.059160", \
+            "0.038830, 0.008260, -0.017920, -0.033070, -0.041990", \
+            "0.086360, 0.050700, 0.011150, -0.007650, -0.018920", \
+            "0.147070, 0.106660, 0.046090, 0.018730, 0.004120", \
+            "0.200960, 0.154160, 0.077240, 0.037160, 0.018840");
         }
         fall_constraint (constraint_5x5) {
-          values ("0.061480, 0.088350, 0.132420, 0.166580, 0.182120", \
-            "0.089750, 0.114520, 0.156010, 0.190110, 0.205370", \
-            "0.128840, 0.148630, 0.188980, 0.225350, 0.241560", \
-            "0.165380, 0.178860, 0.214220, 0.253860, 0.273400", \
-            "0.192640, 0.203520, 0.236330, 0.274720, 0.295970");
+          values ("0.061490, 0.088360, 0.132440, 0.166600, 0.182120", \
+            "0.089750, 0.114530, 0.156250, 0.190110, 0.205360", \
+            "0.128820, 0.148640, 0.188980, 0.225360, 0.241540", \
+            "0.165370, 0.178880, 0.214380, 0.253840, 0.273420", \
+            "0.192680, 0.203530, 0.236340, 0.274860, 0.295960");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.022670, 0.054720, 0.091240, 0.123120, 0.144310", \
-            "0.002810, 0.036970, 0.073320, 0.103620, 0.124850", \
-            "-0.024310, 0.018080, 0.061150, 0.088320, 0.107520", \
-            "-0.057510, -0.004300, 0.057980, 0.084900, 0.101640", \
-            "-0.082950, -0.022020, 0.064750, 0.093350, 0.107620");
+          values ("0.022690, 0.054760, 0.091280, 0.123140, 0.144350", \
+            "0.002850, 0.037030, 0.073400, 0.103630, 0.124800", \
+            "-0.024260, 0.018150, 0.061230, 0.088360, 0.107490", \
+            "-0.057460, -0.004150, 0.058390, 0.084900, 0.101660", \
+            "-0.082950, -0.021910, 0.064850, 0.093380, 0.107620");
         }
         fall_constraint (constraint_5x5) {
-          values ("-0.038280, -0.059760, -0.080360, -0.064710, 0.001070", \
-            "-0.060160, -0.079390, -0.100240, -0.085340, -0.017810", \
-            "-0.079260, -0.098490, -0.122840, -0.112940, -0.047660", \
-            "-0.088860, -0.110590, -0.134690, -0.130790, -0.069760", \
-            "-0.099860, -0.124340, -0.146190, -0.144290, -0.089760");
+          values ("-0.037280, -0.057760, -0.077110, -0.059210, 0.008730", \
+            "-0.058940, -0.077420, -0.097020, -0.079870, -0.009430", \
+            "-0.077770, -0.096250, -0.119350, -0.107200, -0.039010", \
+            "-0.087100, -0.107830, -0.130680, -0.124530, -0.060590", \
+            "-0.097930, -0.121410, -0.141760, -0.137860, -0.080420");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_5) {
-          values ("0.000936, 0.000844, 0.000797, 0.000774, 0.000766");
+          values ("0.000936, 0.000844, 0.000796, 0.000773, 0.000765");
         }
         fall_power (energy_5) {
           values ("0.000666, 0.000627, 0.000615, 0.000608, 0.000603");
@@ -210,10 +210,10 @@ library (knip_tspc_dff_typ_1p20V_25C) {
       internal_power () {
         when : "!CLK";
         rise_power (energy_5) {
-          values ("0.004722, 0.004480, 0.004653, 0.005452, 0.006661");
+          values ("0.004722, 0.004480, 0.004652, 0.005451, 0.006662");
         }
         fall_power (energy_5) {
-          values ("0.004560, 0.004419, 0.004457, 0.004956, 0.005989");
+          values ("0.004560, 0.004419, 0.004457, 0.004955, 0.005988");
         }
       }
     }
@@ -228,49 +228,49 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.088374, 0.103501, 0.127698, 0.178127, 0.256520", \
-            "0.120960, 0.136148, 0.160460, 0.211139, 0.289697", \
-            "0.180549, 0.197936, 0.223841, 0.275616, 0.354231", \
-            "0.234896, 0.258228, 0.289803, 0.344652, 0.423900", \
-            "0.254450, 0.283764, 0.323298, 0.385175, 0.465070");
+          values ("0.088349, 0.103494, 0.127691, 0.178129, 0.256509", \
+            "0.120947, 0.136140, 0.160453, 0.211138, 0.289656", \
+            "0.180565, 0.197913, 0.223837, 0.275593, 0.354208", \
+            "0.234901, 0.258219, 0.289818, 0.344655, 0.423865", \
+            "0.254406, 0.283733, 0.323310, 0.385191, 0.465049");
         }
         rise_transition (delay_5x5) {
-          values ("0.026466, 0.040159, 0.065868, 0.129532, 0.238682", \
-            "0.027093, 0.040855, 0.066605, 0.129996, 0.239276", \
-            "0.035491, 0.047864, 0.071607, 0.132222, 0.239929", \
-            "0.052955, 0.066254, 0.086864, 0.140341, 0.243722", \
-            "0.071430, 0.087579, 0.109157, 0.154382, 0.249043");
+          values ("0.026476, 0.040138, 0.065876, 0.129532, 0.238709", \
+            "0.027092, 0.040857, 0.066585, 0.129997, 0.239068", \
+            "0.035398, 0.047853, 0.071608, 0.132259, 0.239930", \
+            "0.052943, 0.066242, 0.086873, 0.140342, 0.243668", \
+            "0.071568, 0.087613, 0.109110, 0.154364, 0.249048");
         }
         cell_fall (delay_5x5) {
-          values ("0.106290, 0.120038, 0.143442, 0.196055, 0.281091", \
-            "0.136980, 0.150729, 0.174139, 0.226741, 0.311792", \
-            "0.178218, 0.192018, 0.215524, 0.268261, 0.353504", \
-            "0.221368, 0.235265, 0.258823, 0.311534, 0.396587", \
-            "0.253579, 0.267787, 0.291566, 0.344338, 0.429314");
+          values ("0.106432, 0.120150, 0.143503, 0.196075, 0.281084", \
+            "0.137165, 0.150886, 0.174226, 0.226769, 0.311795", \
+            "0.178436, 0.192175, 0.215621, 0.268291, 0.353471", \
+            "0.221478, 0.235327, 0.258890, 0.311540, 0.396592", \
+            "0.253556, 0.267835, 0.291641, 0.344360, 0.429337");
         }
         fall_transition (delay_5x5) {
-          values ("0.020825, 0.034401, 0.060939, 0.127824, 0.241536", \
-            "0.020927, 0.034502, 0.061023, 0.127807, 0.241544", \
-            "0.021287, 0.034779, 0.061190, 0.128077, 0.241813", \
-            "0.022224, 0.035442, 0.061578, 0.128023, 0.241703", \
-            "0.023887, 0.036776, 0.062385, 0.128314, 0.241715");
+          values ("0.020854, 0.034396, 0.060946, 0.127820, 0.241536", \
+            "0.020958, 0.034500, 0.061003, 0.127818, 0.241542", \
+            "0.021285, 0.034780, 0.061192, 0.128087, 0.241810", \
+            "0.022214, 0.035451, 0.061576, 0.128026, 0.241702", \
+            "0.023879, 0.036777, 0.062384, 0.128345, 0.241736");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.008178, 0.010495, 0.015009, 0.025970, 0.044038", \
-            "0.008054, 0.010330, 0.014807, 0.025770, 0.043861", \
-            "0.007983, 0.010189, 0.014606, 0.025546, 0.043654", \
-            "0.008080, 0.010186, 0.014525, 0.025403, 0.043493", \
-            "0.008287, 0.010273, 0.014526, 0.025320, 0.043373");
+          values ("0.007458, 0.007615, 0.007808, 0.007970, 0.008038", \
+            "0.007334, 0.007450, 0.007606, 0.007771, 0.007861", \
+            "0.007263, 0.007307, 0.007406, 0.007546, 0.007654", \
+            "0.007360, 0.007305, 0.007325, 0.007403, 0.007493", \
+            "0.007565, 0.007394, 0.007324, 0.007322, 0.007375");
         }
         fall_power (energy_5x5) {
-          values ("0.010396, 0.012769, 0.017304, 0.028305, 0.046437", \
-            "0.010000, 0.012361, 0.016885, 0.027869, 0.045990", \
-            "0.009934, 0.012277, 0.016795, 0.027777, 0.045887", \
-            "0.010294, 0.012605, 0.017109, 0.028095, 0.046207", \
-            "0.011040, 0.013330, 0.017821, 0.028806, 0.046922");
+          values ("0.009689, 0.009897, 0.010102, 0.010296, 0.010423", \
+            "0.009292, 0.009488, 0.009684, 0.009862, 0.009980", \
+            "0.009223, 0.009401, 0.009596, 0.009771, 0.009874", \
+            "0.009576, 0.009728, 0.009912, 0.010095, 0.010205", \
+            "0.010320, 0.010453, 0.010623, 0.010807, 0.010921");
         }
       }
     }
@@ -285,49 +285,49 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.150582, 0.168131, 0.199966, 0.277542, 0.406101", \
-            "0.181276, 0.198845, 0.230718, 0.308370, 0.437031", \
-            "0.222663, 0.240259, 0.272128, 0.349831, 0.478522", \
-            "0.266203, 0.283710, 0.315563, 0.393151, 0.521762", \
-            "0.299255, 0.316719, 0.348452, 0.425969, 0.554457");
+          values ("0.150728, 0.168238, 0.200024, 0.277566, 0.406147", \
+            "0.181463, 0.198986, 0.230803, 0.308396, 0.437025", \
+            "0.222881, 0.240426, 0.272229, 0.349861, 0.478505", \
+            "0.266318, 0.283816, 0.315606, 0.393160, 0.521710", \
+            "0.299236, 0.316743, 0.348486, 0.426006, 0.554501");
         }
         rise_transition (delay_5x5) {
-          values ("0.023303, 0.043590, 0.086885, 0.197825, 0.382855", \
-            "0.023316, 0.043586, 0.086926, 0.197871, 0.383145", \
-            "0.023353, 0.043632, 0.086919, 0.197820, 0.382957", \
-            "0.023508, 0.043670, 0.086902, 0.197703, 0.383151", \
-            "0.023589, 0.043745, 0.087043, 0.197737, 0.383055");
+          values ("0.023343, 0.043603, 0.086921, 0.197823, 0.383172", \
+            "0.023355, 0.043603, 0.086944, 0.197872, 0.383232", \
+            "0.023346, 0.043611, 0.086909, 0.197816, 0.382919", \
+            "0.023465, 0.043632, 0.086943, 0.197690, 0.382940", \
+            "0.023580, 0.043741, 0.087044, 0.197846, 0.383241");
         }
         cell_fall (delay_5x5) {
-          values ("0.141884, 0.161343, 0.195942, 0.279535, 0.417931", \
-            "0.174826, 0.194296, 0.228903, 0.312509, 0.450932", \
-            "0.239399, 0.258966, 0.293680, 0.377408, 0.515923", \
-            "0.308022, 0.328251, 0.363138, 0.446972, 0.585421", \
-            "0.343613, 0.364940, 0.400245, 0.484197, 0.622801");
+          values ("0.141854, 0.161323, 0.195938, 0.279567, 0.417929", \
+            "0.174808, 0.194298, 0.228892, 0.312537, 0.450965", \
+            "0.239427, 0.258975, 0.293676, 0.377430, 0.515856", \
+            "0.308019, 0.328235, 0.363164, 0.446987, 0.585400", \
+            "0.343587, 0.364940, 0.400252, 0.484220, 0.622786");
         }
         fall_transition (delay_5x5) {
-          values ("0.025083, 0.045980, 0.089979, 0.202969, 0.392600", \
-            "0.025236, 0.046003, 0.090041, 0.203014, 0.392608", \
-            "0.025929, 0.046505, 0.090242, 0.203028, 0.392653", \
-            "0.028966, 0.048365, 0.091121, 0.203314, 0.392565", \
-            "0.033457, 0.051378, 0.092718, 0.203830, 0.392723");
+          values ("0.025077, 0.045977, 0.090000, 0.203034, 0.392600", \
+            "0.025181, 0.046041, 0.090035, 0.202987, 0.392632", \
+            "0.025959, 0.046498, 0.090242, 0.203096, 0.392612", \
+            "0.029018, 0.048369, 0.091120, 0.203271, 0.392558", \
+            "0.033438, 0.051353, 0.092713, 0.203822, 0.392723");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.010396, 0.012687, 0.017106, 0.027974, 0.046009", \
-            "0.010000, 0.012290, 0.016708, 0.027577, 0.045612", \
-            "0.009934, 0.012217, 0.016633, 0.027496, 0.045525", \
-            "0.010294, 0.012568, 0.016974, 0.027833, 0.045846", \
-            "0.011040, 0.013308, 0.017709, 0.028559, 0.046579");
+          values ("0.009689, 0.009814, 0.009906, 0.009966, 0.009995", \
+            "0.009292, 0.009417, 0.009508, 0.009569, 0.009598", \
+            "0.009223, 0.009343, 0.009433, 0.009490, 0.009515", \
+            "0.009576, 0.009691, 0.009776, 0.009831, 0.009842", \
+            "0.010320, 0.010430, 0.010511, 0.010561, 0.010578");
         }
         fall_power (energy_5x5) {
-          values ("0.008178, 0.010474, 0.014892, 0.025747, 0.043772", \
-            "0.008054, 0.010348, 0.014766, 0.025624, 0.043650", \
-            "0.007983, 0.010264, 0.014684, 0.025554, 0.043591", \
-            "0.008080, 0.010342, 0.014760, 0.025650, 0.043692", \
-            "0.008287, 0.010527, 0.014940, 0.025830, 0.043890");
+          values ("0.007458, 0.007592, 0.007693, 0.007748, 0.007771", \
+            "0.007334, 0.007468, 0.007566, 0.007624, 0.007650", \
+            "0.007263, 0.007384, 0.007483, 0.007555, 0.007590", \
+            "0.007360, 0.007460, 0.007560, 0.007647, 0.007693", \
+            "0.007565, 0.007646, 0.007740, 0.007833, 0.007894");
         }
       }
     }

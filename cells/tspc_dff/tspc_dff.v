@@ -14,12 +14,12 @@ module tspc_dff (CLK, D, Q, QB);
   assign Q = IQ;
   assign QB = ~IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.2238, 0.2155);
-    (posedge CLK => (QB -: D)) = (0.2721, 0.2937);
+    (posedge CLK => (Q +: D)) = (0.2238, 0.2156);
+    (posedge CLK => (QB -: D)) = (0.2722, 0.2937);
     $setup(D, posedge CLK, 0.2960, notifier);
-    $hold(posedge CLK, D, 0.1443, notifier);
-    $width(posedge CLK, 0.0671, 0, notifier);
+    $hold(posedge CLK, D, 0.1444, notifier);
+    $width(posedge CLK, 0.0712, 0, notifier);
     $width(negedge CLK, 0.0452, 0, notifier);
-    $period(posedge CLK, 0.1975, notifier);
+    $period(posedge CLK, 0.1955, notifier);
   endspecify
 endmodule

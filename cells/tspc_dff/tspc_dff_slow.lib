@@ -54,37 +54,37 @@ library (knip_tspc_dff_slow_1p08V_125C) {
   }
   cell (tspc_dff) {
     area : 48.9888;
-    cell_leakage_power : 1245.095;
+    cell_leakage_power : 1139.311;
     leakage_power () {
-      value : 929.672;
+      value : 809.005;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
-      value : 862.970;
+      value : 755.408;
       when : "!CLK&!D&Q";
     }
     leakage_power () {
-      value : 1222.355;
+      value : 1112.805;
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 1228.346;
+      value : 1129.135;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 1309.882;
+      value : 1203.949;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
-      value : 1595.746;
+      value : 1494.289;
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 1241.792;
+      value : 1140.726;
       when : "CLK&D&!Q";
     }
     leakage_power () {
-      value : 1569.998;
+      value : 1469.169;
       when : "CLK&D&Q";
     }
     pg_pin (VDD) {
@@ -103,47 +103,29 @@ library (knip_tspc_dff_slow_1p08V_125C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.007197;
+      capacitance : 0.007199;
       max_transition : 1.2;
       clock : true;
-      min_period : 0.3238;
+      min_period : 0.3227;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0598, 0.0806, 0.0913, 0.0966, 0.1, 0.3, 0.7, 1.2");
-          values ("0.099700, 0.134400, 0.152100, 0.161000, 0.165600, 0.168400, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0629, 0.0853, 0.0967, 0.1, 0.3, 0.7, 1.2");
+          values ("0.104800, 0.142200, 0.161100, 0.170800, 0.173500, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0362, 0.0452, 0.0501, 0.0528, 0.1, 0.3, 0.7, 1.2");
-          values ("0.060300, 0.075300, 0.083500, 0.088000, 0.090500, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0363, 0.0454, 0.0505, 0.0532, 0.1, 0.3, 0.7, 1.2");
+          values ("0.060500, 0.075600, 0.084200, 0.088700, 0.091300, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (energy_5) {
-          values ("0.007002, 0.006637, 0.006663, 0.007122, 0.007919");
+          values ("0.007003, 0.006636, 0.006662, 0.007125, 0.007918");
         }
         fall_power (energy_5) {
-          values ("0.004987, 0.004763, 0.004700, 0.004977, 0.005511");
-        }
-      }
-      internal_power () {
-        when : "D&Q";
-        rise_power (energy_5) {
-          values ("0.001263, 0.001319, 0.001382, 0.001398, 0.001394");
-        }
-        fall_power (energy_5) {
-          values ("-0.000698, -0.000797, -0.000897, -0.000966, -0.001025");
-        }
-      }
-      internal_power () {
-        when : "!D&Q";
-        rise_power (scalar) {
-          values ("0");
-        }
-        fall_power (energy_5) {
-          values ("0.003709, 0.003492, 0.003423, 0.003485, 0.003649");
+          values ("0.004988, 0.004762, 0.004698, 0.004977, 0.005511");
         }
       }
       internal_power () {
@@ -153,6 +135,24 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         }
         fall_power (energy_5) {
           values ("0.003987, 0.003906, 0.003793, 0.003719, 0.003700");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (energy_5) {
+          values ("0.001215, 0.001276, 0.001340, 0.001370, 0.001382");
+        }
+        fall_power (energy_5) {
+          values ("-0.001151, -0.001251, -0.001315, -0.001342, -0.001351");
+        }
+      }
+      internal_power () {
+        when : "!D&Q";
+        rise_power (scalar) {
+          values ("0");
+        }
+        fall_power (energy_5) {
+          values ("0.003705, 0.003489, 0.003419, 0.003482, 0.003647");
         }
       }
     }
@@ -166,42 +166,42 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.012820, -0.022120, -0.059060, -0.087780, -0.102490", \
-            "0.050510, 0.014600, -0.029870, -0.061580, -0.078460", \
-            "0.117700, 0.079120, 0.017860, -0.021750, -0.042380", \
-            "0.206530, 0.162140, 0.083470, 0.027140, 0.001770", \
-            "0.287000, 0.235250, 0.147230, 0.068990, 0.037100");
+          values ("0.012820, -0.022130, -0.059040, -0.087850, -0.102440", \
+            "0.050510, 0.014590, -0.029850, -0.061610, -0.078450", \
+            "0.117690, 0.079140, 0.017830, -0.021800, -0.042390", \
+            "0.206550, 0.162130, 0.083400, 0.026830, 0.001600", \
+            "0.287050, 0.235240, 0.147110, 0.068950, 0.037030");
         }
         fall_constraint (constraint_5x5) {
-          values ("0.091410, 0.119440, 0.182030, 0.250580, 0.292280", \
-            "0.123910, 0.152010, 0.210270, 0.278330, 0.319220", \
-            "0.185800, 0.209390, 0.262530, 0.328760, 0.369900", \
-            "0.254240, 0.271510, 0.317560, 0.385300, 0.430190", \
-            "0.303690, 0.315780, 0.354750, 0.418830, 0.466620");
+          values ("0.091420, 0.119680, 0.181920, 0.250550, 0.292280", \
+            "0.123900, 0.152040, 0.210160, 0.278330, 0.319220", \
+            "0.186000, 0.209450, 0.262560, 0.328760, 0.369900", \
+            "0.254260, 0.271500, 0.317510, 0.385290, 0.430180", \
+            "0.303650, 0.315890, 0.354760, 0.418790, 0.466660");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.036000, 0.074310, 0.135650, 0.194850, 0.235850", \
-            "0.009080, 0.049440, 0.110340, 0.168490, 0.209070", \
-            "-0.029320, 0.016520, 0.084930, 0.140940, 0.178600", \
-            "-0.078920, -0.028490, 0.061190, 0.123440, 0.158770", \
-            "-0.121370, -0.069280, 0.043820, 0.118460, 0.153010");
+          values ("0.036010, 0.074300, 0.135660, 0.194870, 0.235630", \
+            "0.009080, 0.049470, 0.110330, 0.168480, 0.209020", \
+            "-0.029280, 0.016550, 0.084950, 0.140940, 0.178540", \
+            "-0.078930, -0.028400, 0.061120, 0.123480, 0.158810", \
+            "-0.121390, -0.069150, 0.043620, 0.118440, 0.153050");
         }
         fall_constraint (constraint_5x5) {
-          values ("-0.055860, -0.083990, -0.126650, -0.152810, -0.138660", \
-            "-0.086720, -0.113350, -0.151010, -0.176670, -0.161770", \
-            "-0.128040, -0.153170, -0.188830, -0.219240, -0.205840", \
-            "-0.159360, -0.186490, -0.221650, -0.258560, -0.250910", \
-            "-0.171440, -0.203570, -0.237980, -0.277140, -0.274240");
+          values ("-0.054470, -0.081600, -0.122510, -0.144670, -0.126020", \
+            "-0.085110, -0.110990, -0.146650, -0.168310, -0.148660", \
+            "-0.126160, -0.150290, -0.183700, -0.210360, -0.192710", \
+            "-0.156710, -0.182840, -0.215750, -0.248660, -0.236510", \
+            "-0.168300, -0.198930, -0.230840, -0.266500, -0.259100");
         }
       }
       internal_power () {
         when : "CLK";
         rise_power (energy_5) {
-          values ("0.000839, 0.000764, 0.000727, 0.000706, 0.000698");
+          values ("0.000840, 0.000764, 0.000727, 0.000706, 0.000698");
         }
         fall_power (energy_5) {
           values ("0.000538, 0.000506, 0.000492, 0.000487, 0.000486");
@@ -210,10 +210,10 @@ library (knip_tspc_dff_slow_1p08V_125C) {
       internal_power () {
         when : "!CLK";
         rise_power (energy_5) {
-          values ("0.003920, 0.003715, 0.003682, 0.003928, 0.004361");
+          values ("0.003920, 0.003714, 0.003684, 0.003927, 0.004361");
         }
         fall_power (energy_5) {
-          values ("0.003710, 0.003593, 0.003559, 0.003630, 0.003869");
+          values ("0.003710, 0.003593, 0.003559, 0.003629, 0.003869");
         }
       }
     }
@@ -228,49 +228,49 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.138729, 0.162464, 0.200342, 0.279008, 0.401447", \
-            "0.173969, 0.197993, 0.236242, 0.315369, 0.437933", \
-            "0.251649, 0.276376, 0.314964, 0.394391, 0.517148", \
-            "0.348703, 0.379601, 0.423197, 0.505636, 0.629496", \
-            "0.414275, 0.453025, 0.504869, 0.592074, 0.716009");
+          values ("0.138736, 0.162458, 0.200340, 0.279014, 0.401423", \
+            "0.173978, 0.197995, 0.236231, 0.315368, 0.437972", \
+            "0.251663, 0.276359, 0.314966, 0.394377, 0.517162", \
+            "0.348665, 0.379578, 0.423220, 0.505663, 0.629486", \
+            "0.414259, 0.453042, 0.504870, 0.592106, 0.716001");
         }
         rise_transition (delay_5x5) {
-          values ("0.041678, 0.063028, 0.102824, 0.200535, 0.368983", \
-            "0.042667, 0.064212, 0.103992, 0.201422, 0.369452", \
-            "0.047287, 0.067408, 0.105807, 0.202143, 0.370031", \
-            "0.067007, 0.086063, 0.119911, 0.209809, 0.373006", \
-            "0.089230, 0.109921, 0.141123, 0.220600, 0.378163");
+          values ("0.041678, 0.063026, 0.102793, 0.200370, 0.368880", \
+            "0.042691, 0.064208, 0.104035, 0.201419, 0.369348", \
+            "0.047328, 0.067406, 0.105805, 0.201976, 0.370027", \
+            "0.066960, 0.085711, 0.119892, 0.209856, 0.373274", \
+            "0.089200, 0.110522, 0.141120, 0.220755, 0.378085");
         }
         cell_fall (delay_5x5) {
-          values ("0.164145, 0.186299, 0.224773, 0.312521, 0.455178", \
-            "0.201327, 0.223477, 0.261927, 0.349631, 0.492223", \
-            "0.264787, 0.287094, 0.325687, 0.413488, 0.556153", \
-            "0.335920, 0.358166, 0.396837, 0.484804, 0.627584", \
-            "0.392103, 0.414621, 0.453399, 0.541370, 0.684212");
+          values ("0.164162, 0.186291, 0.224769, 0.312543, 0.455154", \
+            "0.201342, 0.223475, 0.261899, 0.349621, 0.492273", \
+            "0.264770, 0.287102, 0.325704, 0.413480, 0.556137", \
+            "0.335914, 0.358206, 0.396816, 0.484801, 0.627607", \
+            "0.392117, 0.414658, 0.453397, 0.541416, 0.684115");
         }
         fall_transition (delay_5x5) {
-          values ("0.033587, 0.056180, 0.100661, 0.212590, 0.402368", \
-            "0.033696, 0.056283, 0.100711, 0.212532, 0.402387", \
-            "0.034128, 0.056742, 0.101010, 0.212719, 0.402394", \
-            "0.034897, 0.057114, 0.101188, 0.212830, 0.402802", \
-            "0.036202, 0.058095, 0.101711, 0.212964, 0.402641");
+          values ("0.033575, 0.056174, 0.100651, 0.212522, 0.402327", \
+            "0.033670, 0.056276, 0.100721, 0.212531, 0.402341", \
+            "0.034119, 0.056746, 0.100994, 0.212635, 0.402394", \
+            "0.034864, 0.057119, 0.101200, 0.212830, 0.402757", \
+            "0.036196, 0.058107, 0.101728, 0.212963, 0.402633");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.006539, 0.008418, 0.012067, 0.020933, 0.035563", \
-            "0.006466, 0.008330, 0.011965, 0.020835, 0.035474", \
-            "0.006375, 0.008196, 0.011799, 0.020667, 0.035329", \
-            "0.006355, 0.008132, 0.011695, 0.020542, 0.035205", \
-            "0.006398, 0.008128, 0.011661, 0.020478, 0.035132");
+          values ("0.005956, 0.006085, 0.006235, 0.006353, 0.006403", \
+            "0.005883, 0.005996, 0.006132, 0.006254, 0.006315", \
+            "0.005792, 0.005863, 0.005967, 0.006087, 0.006169", \
+            "0.005772, 0.005797, 0.005865, 0.005961, 0.006045", \
+            "0.005815, 0.005796, 0.005829, 0.005897, 0.005971");
         }
         fall_power (energy_5x5) {
-          values ("0.008408, 0.010316, 0.013972, 0.022863, 0.037541", \
-            "0.008122, 0.010025, 0.013673, 0.022555, 0.037228", \
-            "0.007957, 0.009851, 0.013498, 0.022375, 0.037037", \
-            "0.007983, 0.009861, 0.013505, 0.022391, 0.037052", \
-            "0.008168, 0.010037, 0.013675, 0.022565, 0.037233");
+          values ("0.007825, 0.007983, 0.008139, 0.008285, 0.008381", \
+            "0.007539, 0.007692, 0.007840, 0.007974, 0.008067", \
+            "0.007374, 0.007519, 0.007667, 0.007795, 0.007876", \
+            "0.007399, 0.007530, 0.007673, 0.007811, 0.007892", \
+            "0.007585, 0.007704, 0.007842, 0.007985, 0.008072");
         }
       }
     }
@@ -285,49 +285,49 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.237105, 0.264458, 0.314175, 0.435526, 0.636985", \
-            "0.274297, 0.301705, 0.351409, 0.472789, 0.674317", \
-            "0.338080, 0.365437, 0.415223, 0.536753, 0.738403", \
-            "0.409346, 0.436725, 0.486492, 0.608027, 0.809737", \
-            "0.466181, 0.493580, 0.543338, 0.664820, 0.866476");
+          values ("0.237102, 0.264460, 0.314135, 0.435528, 0.637062", \
+            "0.274308, 0.301692, 0.351405, 0.472790, 0.674318", \
+            "0.338064, 0.365446, 0.415206, 0.536725, 0.738371", \
+            "0.409351, 0.436749, 0.486538, 0.608010, 0.809716", \
+            "0.466199, 0.493587, 0.543295, 0.664823, 0.866359");
         }
         rise_transition (delay_5x5) {
-          values ("0.036700, 0.068200, 0.135222, 0.306604, 0.593638", \
-            "0.036731, 0.068202, 0.135290, 0.306633, 0.593344", \
-            "0.036785, 0.068226, 0.135235, 0.306885, 0.593819", \
-            "0.036762, 0.068139, 0.135283, 0.306513, 0.593697", \
-            "0.036875, 0.068282, 0.135314, 0.306886, 0.593338");
+          values ("0.036694, 0.068200, 0.135226, 0.306819, 0.593813", \
+            "0.036794, 0.068172, 0.135290, 0.306638, 0.593455", \
+            "0.036788, 0.068227, 0.135212, 0.306879, 0.593493", \
+            "0.036780, 0.068144, 0.135311, 0.306862, 0.593524", \
+            "0.036874, 0.068185, 0.135263, 0.306885, 0.593488");
         }
         cell_fall (delay_5x5) {
-          values ("0.226117, 0.258387, 0.316852, 0.459110, 0.694713", \
-            "0.262186, 0.294491, 0.352974, 0.495290, 0.730986", \
-            "0.341511, 0.373797, 0.432288, 0.574587, 0.810390", \
-            "0.453033, 0.485641, 0.544319, 0.686836, 0.922541", \
-            "0.537800, 0.571236, 0.630140, 0.772717, 1.008490");
+          values ("0.226124, 0.258401, 0.316831, 0.459105, 0.694781", \
+            "0.262186, 0.294508, 0.352978, 0.495267, 0.730943", \
+            "0.341508, 0.373772, 0.432298, 0.574667, 0.810414", \
+            "0.453014, 0.485649, 0.544352, 0.686767, 0.922596", \
+            "0.537781, 0.571231, 0.630136, 0.772770, 1.008463");
         }
         fall_transition (delay_5x5) {
-          values ("0.041145, 0.076874, 0.151927, 0.343656, 0.664604", \
-            "0.041323, 0.076985, 0.151993, 0.343696, 0.664799", \
-            "0.041530, 0.077106, 0.152045, 0.343604, 0.664786", \
-            "0.043887, 0.078400, 0.152549, 0.343817, 0.664626", \
-            "0.047785, 0.080722, 0.153554, 0.344118, 0.664712");
+          values ("0.041145, 0.076858, 0.151931, 0.343646, 0.664729", \
+            "0.041326, 0.076987, 0.151994, 0.343684, 0.664722", \
+            "0.041591, 0.077076, 0.152035, 0.343643, 0.664792", \
+            "0.043825, 0.078413, 0.152541, 0.343735, 0.664716", \
+            "0.047786, 0.080719, 0.153555, 0.344086, 0.664709");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.008408, 0.010251, 0.013819, 0.022608, 0.037214", \
-            "0.008122, 0.009969, 0.013534, 0.022324, 0.036933", \
-            "0.007957, 0.009800, 0.013366, 0.022157, 0.036763", \
-            "0.007983, 0.009821, 0.013387, 0.022175, 0.036778", \
-            "0.008168, 0.010007, 0.013572, 0.022359, 0.036952");
+          values ("0.007825, 0.007919, 0.007986, 0.008028, 0.008054", \
+            "0.007539, 0.007635, 0.007702, 0.007744, 0.007774", \
+            "0.007374, 0.007467, 0.007534, 0.007576, 0.007602", \
+            "0.007399, 0.007489, 0.007557, 0.007596, 0.007618", \
+            "0.007585, 0.007675, 0.007737, 0.007779, 0.007791");
         }
         fall_power (energy_5x5) {
-          values ("0.006539, 0.008394, 0.011968, 0.020758, 0.035357", \
-            "0.006466, 0.008320, 0.011895, 0.020686, 0.035287", \
-            "0.006375, 0.008224, 0.011797, 0.020595, 0.035198", \
-            "0.006355, 0.008191, 0.011766, 0.020576, 0.035188", \
-            "0.006398, 0.008229, 0.011803, 0.020620, 0.035238");
+          values ("0.005956, 0.006061, 0.006136, 0.006178, 0.006196", \
+            "0.005883, 0.005988, 0.006063, 0.006106, 0.006126", \
+            "0.005792, 0.005890, 0.005965, 0.006015, 0.006038", \
+            "0.005772, 0.005859, 0.005934, 0.005996, 0.006028", \
+            "0.005815, 0.005895, 0.005971, 0.006040, 0.006077");
         }
       }
     }

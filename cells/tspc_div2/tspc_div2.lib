@@ -54,21 +54,21 @@ library (knip_tspc_div2_typ_1p20V_25C) {
   }
   cell (tspc_div2) {
     area : 48.9888;
-    cell_leakage_power : 324.460;
+    cell_leakage_power : 211.715;
     leakage_power () {
-      value : 380.715;
+      value : 255.304;
       when : "!CLK&!Q";
     }
     leakage_power () {
-      value : 217.326;
+      value : 91.190;
       when : "!CLK&Q";
     }
     leakage_power () {
-      value : 383.032;
+      value : 252.898;
       when : "CLK&!Q";
     }
     leakage_power () {
-      value : 316.767;
+      value : 247.468;
       when : "CLK&Q";
     }
     pg_pin (VDD) {
@@ -87,20 +87,20 @@ library (knip_tspc_div2_typ_1p20V_25C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.009090;
+      capacitance : 0.009258;
       max_transition : 1.2;
       clock : true;
-      min_period : 0.1471;
+      min_period : 0.1487;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0415, 0.0464, 0.0479, 0.0482, 0.1, 0.3, 0.7, 1.2");
-          values ("0.069100, 0.077300, 0.079800, 0.080400, 0.080700, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0557, 0.0741, 0.083, 0.0874, 0.1, 0.3, 0.7, 1.2");
+          values ("0.092900, 0.123500, 0.138400, 0.145600, 0.149000, 0.166700, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0263, 0.0296, 0.0313, 0.0322, 0.1, 0.3, 0.7, 1.2");
-          values ("0.043900, 0.049300, 0.052200, 0.053600, 0.054500, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0262, 0.0295, 0.0313, 0.0322, 0.1, 0.3, 0.7, 1.2");
+          values ("0.043700, 0.049200, 0.052100, 0.053600, 0.054500, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
@@ -109,7 +109,7 @@ library (knip_tspc_div2_typ_1p20V_25C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.005573, 0.005406, 0.005152, 0.004810, 0.004599");
+          values ("0.005574, 0.005406, 0.005151, 0.004809, 0.004600");
         }
       }
       internal_power () {
@@ -118,7 +118,7 @@ library (knip_tspc_div2_typ_1p20V_25C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.005060, 0.004582, 0.004258, 0.004428, 0.005420");
+          values ("0.005058, 0.004582, 0.004258, 0.004429, 0.005421");
         }
       }
     }
@@ -133,49 +133,49 @@ library (knip_tspc_div2_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.126513, 0.145347, 0.173041, 0.226832, 0.306392", \
-            "0.160399, 0.179555, 0.207594, 0.261856, 0.341760", \
-            "0.232236, 0.252947, 0.281980, 0.336617, 0.416618", \
-            "0.310753, 0.338049, 0.373589, 0.433791, 0.516075", \
-            "0.348014, 0.381975, 0.426330, 0.494993, 0.579525");
+          values ("0.126522, 0.145350, 0.173047, 0.226834, 0.306404", \
+            "0.160398, 0.179552, 0.207597, 0.261877, 0.341747", \
+            "0.232258, 0.252978, 0.281977, 0.336599, 0.416604", \
+            "0.310782, 0.337970, 0.373579, 0.433764, 0.516065", \
+            "0.348039, 0.382031, 0.426343, 0.495016, 0.579594");
         }
         rise_transition (delay_5x5) {
-          values ("0.033983, 0.048194, 0.073145, 0.134346, 0.241336", \
-            "0.034842, 0.049239, 0.074296, 0.135363, 0.241821", \
-            "0.040814, 0.054222, 0.077485, 0.136526, 0.241968", \
-            "0.059130, 0.073614, 0.094780, 0.147820, 0.248887", \
-            "0.079589, 0.096798, 0.118621, 0.164517, 0.256515");
+          values ("0.033996, 0.048195, 0.073141, 0.134387, 0.241312", \
+            "0.034840, 0.049236, 0.074294, 0.135365, 0.241835", \
+            "0.040810, 0.054231, 0.077445, 0.136553, 0.242176", \
+            "0.059119, 0.073622, 0.094797, 0.147898, 0.249059", \
+            "0.079566, 0.096794, 0.118639, 0.164503, 0.256647");
         }
         cell_fall (delay_5x5) {
-          values ("0.123097, 0.138633, 0.163908, 0.217501, 0.302775", \
-            "0.153006, 0.168504, 0.193693, 0.247200, 0.332401", \
-            "0.195442, 0.210801, 0.235754, 0.289006, 0.374225", \
-            "0.241124, 0.256652, 0.281789, 0.335093, 0.419768", \
-            "0.276207, 0.291962, 0.317362, 0.370898, 0.455735");
+          values ("0.123060, 0.138575, 0.163844, 0.217440, 0.302712", \
+            "0.152925, 0.168442, 0.193635, 0.247140, 0.332343", \
+            "0.195413, 0.210752, 0.235709, 0.288958, 0.374183", \
+            "0.241127, 0.256607, 0.281763, 0.335072, 0.419754", \
+            "0.276158, 0.292006, 0.317352, 0.370863, 0.455707");
         }
         fall_transition (delay_5x5) {
-          values ("0.024296, 0.038211, 0.064042, 0.128864, 0.241574", \
-            "0.024365, 0.038268, 0.064027, 0.128861, 0.241605", \
-            "0.024287, 0.037989, 0.063507, 0.128703, 0.241771", \
-            "0.025011, 0.038703, 0.064127, 0.128477, 0.240540", \
-            "0.026293, 0.039775, 0.064979, 0.129076, 0.241129");
+          values ("0.024340, 0.038210, 0.064059, 0.128865, 0.241575", \
+            "0.024328, 0.038248, 0.064010, 0.128867, 0.241605", \
+            "0.024318, 0.037974, 0.063498, 0.128686, 0.241770", \
+            "0.025086, 0.038705, 0.064127, 0.128476, 0.240554", \
+            "0.026398, 0.039763, 0.064980, 0.129078, 0.241165");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.010271, 0.012536, 0.017032, 0.028012, 0.046093", \
-            "0.010156, 0.012410, 0.016880, 0.027852, 0.045948", \
-            "0.010002, 0.012187, 0.016596, 0.027524, 0.045630", \
-            "0.010031, 0.012114, 0.016426, 0.027281, 0.045351", \
-            "0.010187, 0.012150, 0.016360, 0.027111, 0.045123");
+          values ("0.009550, 0.009657, 0.009833, 0.010013, 0.010092", \
+            "0.009436, 0.009530, 0.009681, 0.009854, 0.009949", \
+            "0.009282, 0.009307, 0.009393, 0.009524, 0.009631", \
+            "0.009311, 0.009233, 0.009226, 0.009282, 0.009349", \
+            "0.009466, 0.009269, 0.009160, 0.009109, 0.009125");
         }
         fall_power (energy_5x5) {
-          values ("0.012999, 0.015353, 0.019888, 0.030916, 0.049081", \
-            "0.012436, 0.014773, 0.019294, 0.030295, 0.048438", \
-            "0.012310, 0.014641, 0.019155, 0.030144, 0.048265", \
-            "0.012731, 0.015034, 0.019535, 0.030524, 0.048637", \
-            "0.013420, 0.015696, 0.020179, 0.031162, 0.049282");
+          values ("0.012283, 0.012473, 0.012687, 0.012916, 0.013079", \
+            "0.011718, 0.011897, 0.012098, 0.012295, 0.012440", \
+            "0.011594, 0.011762, 0.011958, 0.012146, 0.012267", \
+            "0.012015, 0.012155, 0.012338, 0.012525, 0.012639", \
+            "0.012707, 0.012822, 0.012985, 0.013167, 0.013288");
         }
       }
     }
@@ -190,49 +190,49 @@ library (knip_tspc_div2_typ_1p20V_25C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.169824, 0.187485, 0.219341, 0.296937, 0.425593", \
-            "0.199710, 0.217351, 0.249241, 0.326897, 0.455583", \
-            "0.241918, 0.259536, 0.291432, 0.369110, 0.497819", \
-            "0.287982, 0.305597, 0.337458, 0.415039, 0.543613", \
-            "0.323681, 0.341243, 0.373081, 0.450562, 0.579049");
+          values ("0.169768, 0.187427, 0.219272, 0.296903, 0.425490", \
+            "0.199621, 0.217273, 0.249184, 0.326854, 0.455505", \
+            "0.241873, 0.259488, 0.291368, 0.369049, 0.497785", \
+            "0.287976, 0.305569, 0.337421, 0.415046, 0.543602", \
+            "0.323626, 0.341280, 0.373010, 0.450569, 0.579107");
         }
         rise_transition (delay_5x5) {
-          values ("0.023993, 0.043981, 0.087123, 0.197752, 0.383210", \
-            "0.023907, 0.043951, 0.087091, 0.197786, 0.383302", \
-            "0.023808, 0.043848, 0.087048, 0.197889, 0.383304", \
-            "0.023979, 0.044001, 0.087124, 0.197761, 0.382983", \
-            "0.024146, 0.044093, 0.087159, 0.197912, 0.382772");
+          values ("0.023998, 0.043933, 0.087128, 0.197886, 0.383003", \
+            "0.023984, 0.043975, 0.087065, 0.197799, 0.383179", \
+            "0.023826, 0.043913, 0.087100, 0.197893, 0.383305", \
+            "0.023971, 0.043997, 0.087110, 0.197861, 0.382993", \
+            "0.024147, 0.044095, 0.087140, 0.197863, 0.383231");
         }
         cell_fall (delay_5x5) {
-          values ("0.185611, 0.205247, 0.239998, 0.323770, 0.462163", \
-            "0.220233, 0.239940, 0.274692, 0.358452, 0.496843", \
-            "0.295060, 0.314812, 0.349544, 0.433404, 0.571881", \
-            "0.387512, 0.407821, 0.442882, 0.526819, 0.665420", \
-            "0.440708, 0.462325, 0.497637, 0.581882, 0.720442");
+          values ("0.185605, 0.205268, 0.240009, 0.323740, 0.462125", \
+            "0.220230, 0.239929, 0.274680, 0.358464, 0.496902", \
+            "0.295079, 0.314816, 0.349580, 0.433436, 0.571869", \
+            "0.387535, 0.407946, 0.442891, 0.526762, 0.665348", \
+            "0.440708, 0.462248, 0.497593, 0.581777, 0.720375");
         }
         fall_transition (delay_5x5) {
-          values ("0.026163, 0.046714, 0.090422, 0.203181, 0.392644", \
-            "0.026272, 0.046835, 0.090491, 0.203176, 0.392664", \
-            "0.026694, 0.047040, 0.090587, 0.203256, 0.392670", \
-            "0.029822, 0.049062, 0.091601, 0.203570, 0.392758", \
-            "0.034391, 0.052241, 0.093283, 0.204288, 0.392959");
+          values ("0.026102, 0.046714, 0.090400, 0.203138, 0.392661", \
+            "0.026272, 0.046834, 0.090492, 0.203176, 0.392666", \
+            "0.026674, 0.047040, 0.090576, 0.203239, 0.392672", \
+            "0.029822, 0.049060, 0.091597, 0.203595, 0.392760", \
+            "0.034437, 0.052190, 0.093285, 0.204308, 0.392980");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.012999, 0.015285, 0.019705, 0.030574, 0.048609", \
-            "0.012436, 0.014718, 0.019136, 0.030007, 0.048041", \
-            "0.012310, 0.014592, 0.019011, 0.029880, 0.047913", \
-            "0.012731, 0.015004, 0.019416, 0.030274, 0.048294", \
-            "0.013420, 0.015690, 0.020096, 0.030949, 0.048969");
+          values ("0.012283, 0.012407, 0.012503, 0.012573, 0.012607", \
+            "0.011718, 0.011841, 0.011941, 0.012013, 0.012048", \
+            "0.011594, 0.011714, 0.011813, 0.011883, 0.011916", \
+            "0.012015, 0.012126, 0.012217, 0.012276, 0.012297", \
+            "0.012707, 0.012814, 0.012898, 0.012957, 0.012974");
         }
         fall_power (energy_5x5) {
-          values ("0.010271, 0.012563, 0.016995, 0.027872, 0.045911", \
-            "0.010156, 0.012448, 0.016880, 0.027755, 0.045797", \
-            "0.010002, 0.012285, 0.016714, 0.027598, 0.045645", \
-            "0.010031, 0.012292, 0.016721, 0.027617, 0.045676", \
-            "0.010187, 0.012427, 0.016850, 0.027759, 0.045826");
+          values ("0.009550, 0.009684, 0.009796, 0.009870, 0.009911", \
+            "0.009436, 0.009567, 0.009679, 0.009756, 0.009798", \
+            "0.009282, 0.009404, 0.009514, 0.009598, 0.009644", \
+            "0.009311, 0.009414, 0.009522, 0.009616, 0.009674", \
+            "0.009466, 0.009545, 0.009650, 0.009757, 0.009826");
         }
       }
     }

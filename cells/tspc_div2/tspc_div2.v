@@ -15,10 +15,10 @@ module tspc_div2 (CLK, Q, QB);
   assign Q = IQ;
   assign QB = ~IQ;
   specify
-    (CLK => Q) = (0.2820, 0.2358);
-    (CLK => QB) = (0.2914, 0.3495);
-    $width(posedge CLK, 0.0691, 0, notifier);
-    $width(negedge CLK, 0.0439, 0, notifier);
-    $period(posedge CLK, 0.1471, notifier);
+    (CLK => Q) = (0.2820, 0.2357);
+    (CLK => QB) = (0.2914, 0.3496);
+    $width(posedge CLK, 0.0929, 0, notifier);
+    $width(negedge CLK, 0.0437, 0, notifier);
+    $period(posedge CLK, 0.1487, notifier);
   endspecify
 endmodule

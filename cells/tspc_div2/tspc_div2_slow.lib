@@ -54,21 +54,21 @@ library (knip_tspc_div2_slow_1p08V_125C) {
   }
   cell (tspc_div2) {
     area : 48.9888;
-    cell_leakage_power : 1357.129;
+    cell_leakage_power : 1249.058;
     leakage_power () {
-      value : 1604.720;
+      value : 1480.610;
       when : "!CLK&!Q";
     }
     leakage_power () {
-      value : 728.615;
+      value : 622.818;
       when : "!CLK&Q";
     }
     leakage_power () {
-      value : 1310.178;
+      value : 1201.882;
       when : "CLK&!Q";
     }
     leakage_power () {
-      value : 1785.002;
+      value : 1690.923;
       when : "CLK&Q";
     }
     pg_pin (VDD) {
@@ -87,7 +87,7 @@ library (knip_tspc_div2_slow_1p08V_125C) {
       direction : "input";
       related_ground_pin : "VSS";
       related_power_pin : "VDD";
-      capacitance : 0.008866;
+      capacitance : 0.008870;
       max_transition : 1.2;
       clock : true;
       min_period : 0.2470;
@@ -95,12 +95,12 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0632, 0.0737, 0.0772, 0.0784, 0.1, 0.3, 0.7, 1.2");
-          values ("0.105400, 0.122900, 0.128600, 0.130700, 0.131400, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0823, 0.1, 0.3, 0.7, 1.2");
+          values ("0.137200, 0.194000, 0.209000, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0358, 0.0445, 0.0493, 0.0518, 0.1, 0.3, 0.7, 1.2");
-          values ("0.059700, 0.074100, 0.082100, 0.086400, 0.088700, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0353, 0.0438, 0.0486, 0.0512, 0.1, 0.3, 0.7, 1.2");
+          values ("0.058900, 0.073000, 0.081000, 0.085400, 0.087800, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
@@ -109,7 +109,7 @@ library (knip_tspc_div2_slow_1p08V_125C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.004534, 0.004487, 0.004313, 0.004105, 0.003913");
+          values ("0.004535, 0.004487, 0.004313, 0.004105, 0.003912");
         }
       }
       internal_power () {
@@ -118,7 +118,7 @@ library (knip_tspc_div2_slow_1p08V_125C) {
           values ("0");
         }
         fall_power (energy_5) {
-          values ("0.004247, 0.003908, 0.003616, 0.003471, 0.003575");
+          values ("0.004248, 0.003908, 0.003616, 0.003471, 0.003575");
         }
       }
     }
@@ -133,49 +133,49 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.200671, 0.230286, 0.273689, 0.357537, 0.481741", \
-            "0.239111, 0.269384, 0.313529, 0.398324, 0.522970", \
-            "0.320831, 0.351029, 0.395417, 0.480470, 0.605457", \
-            "0.447000, 0.483592, 0.532930, 0.621947, 0.747524", \
-            "0.541932, 0.587128, 0.645296, 0.740827, 0.869836");
+          values ("0.200680, 0.230295, 0.273712, 0.357544, 0.481738", \
+            "0.239093, 0.269347, 0.313564, 0.398324, 0.522966", \
+            "0.320826, 0.351081, 0.395433, 0.480515, 0.605486", \
+            "0.446999, 0.483583, 0.532931, 0.621959, 0.747544", \
+            "0.541955, 0.587249, 0.645296, 0.740814, 0.869862");
         }
         rise_transition (delay_5x5) {
-          values ("0.053883, 0.075789, 0.114145, 0.208143, 0.372747", \
-            "0.055467, 0.077628, 0.116135, 0.209807, 0.373784", \
-            "0.056463, 0.078821, 0.117396, 0.210699, 0.374136", \
-            "0.075651, 0.096241, 0.130853, 0.217875, 0.376891", \
-            "0.099284, 0.121312, 0.152801, 0.232436, 0.386371");
+          values ("0.053869, 0.075747, 0.114172, 0.208159, 0.372655", \
+            "0.055357, 0.077626, 0.116167, 0.209806, 0.373786", \
+            "0.056412, 0.078873, 0.117421, 0.210672, 0.374293", \
+            "0.075623, 0.096199, 0.130847, 0.217857, 0.376804", \
+            "0.099265, 0.121254, 0.152807, 0.232412, 0.386573");
         }
         cell_fall (delay_5x5) {
-          values ("0.190195, 0.214999, 0.256181, 0.345290, 0.488258", \
-            "0.226246, 0.251065, 0.292088, 0.381057, 0.524051", \
-            "0.289299, 0.314236, 0.355369, 0.444319, 0.587228", \
-            "0.363636, 0.388332, 0.429153, 0.517599, 0.659930", \
-            "0.423184, 0.448046, 0.489094, 0.577744, 0.720077");
+          values ("0.190186, 0.214996, 0.256182, 0.345286, 0.488286", \
+            "0.226261, 0.251067, 0.292083, 0.381070, 0.524093", \
+            "0.289309, 0.314215, 0.355336, 0.444311, 0.587250", \
+            "0.363628, 0.388347, 0.429149, 0.517592, 0.659899", \
+            "0.423155, 0.448035, 0.489055, 0.577807, 0.720061");
         }
         fall_transition (delay_5x5) {
-          values ("0.038735, 0.061687, 0.104761, 0.213622, 0.402143", \
-            "0.038851, 0.061724, 0.104730, 0.213649, 0.402196", \
-            "0.039155, 0.061953, 0.104840, 0.213729, 0.402252", \
-            "0.039300, 0.061729, 0.104241, 0.212512, 0.401701", \
-            "0.040424, 0.062653, 0.105058, 0.213137, 0.400759");
+          values ("0.038726, 0.061687, 0.104751, 0.213629, 0.402165", \
+            "0.038868, 0.061668, 0.104692, 0.213647, 0.402215", \
+            "0.039241, 0.061951, 0.104820, 0.213719, 0.402275", \
+            "0.039296, 0.061719, 0.104238, 0.212528, 0.401716", \
+            "0.040424, 0.062659, 0.105062, 0.213104, 0.400726");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.008175, 0.010019, 0.013664, 0.022553, 0.037198", \
-            "0.008122, 0.009961, 0.013597, 0.022490, 0.037145", \
-            "0.008002, 0.009811, 0.013416, 0.022293, 0.036964", \
-            "0.007910, 0.009674, 0.013237, 0.022080, 0.036748", \
-            "0.007919, 0.009634, 0.013154, 0.021963, 0.036609");
+          values ("0.007591, 0.007687, 0.007835, 0.007973, 0.008037", \
+            "0.007538, 0.007628, 0.007766, 0.007910, 0.007985", \
+            "0.007418, 0.007479, 0.007587, 0.007714, 0.007804", \
+            "0.007327, 0.007342, 0.007405, 0.007502, 0.007589", \
+            "0.007336, 0.007303, 0.007321, 0.007382, 0.007448");
         }
         fall_power (energy_5x5) {
-          values ("0.010527, 0.012433, 0.016103, 0.025039, 0.039757", \
-            "0.010102, 0.012001, 0.015660, 0.024576, 0.039286", \
-            "0.009891, 0.011784, 0.015441, 0.024338, 0.039027", \
-            "0.009891, 0.011769, 0.015417, 0.024322, 0.039005", \
-            "0.010111, 0.011971, 0.015612, 0.024513, 0.039189");
+          values ("0.009944, 0.010099, 0.010270, 0.010459, 0.010595", \
+            "0.009520, 0.009666, 0.009826, 0.009996, 0.010122", \
+            "0.009308, 0.009451, 0.009608, 0.009759, 0.009867", \
+            "0.009308, 0.009439, 0.009585, 0.009743, 0.009844", \
+            "0.009528, 0.009638, 0.009779, 0.009931, 0.010029");
         }
       }
     }
@@ -190,49 +190,49 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         timing_type : rising_edge;
         timing_sense : non_unate;
         cell_rise (delay_5x5) {
-          values ("0.266903, 0.294528, 0.344370, 0.465949, 0.667619", \
-            "0.302950, 0.330582, 0.380451, 0.502187, 0.703768", \
-            "0.366117, 0.393755, 0.443759, 0.565569, 0.767269", \
-            "0.440215, 0.467788, 0.517704, 0.639532, 0.841269", \
-            "0.500326, 0.527870, 0.577739, 0.699387, 0.901084");
+          values ("0.266888, 0.294515, 0.344334, 0.465963, 0.667486", \
+            "0.302938, 0.330546, 0.380426, 0.502191, 0.703841", \
+            "0.366161, 0.393781, 0.443726, 0.565527, 0.767379", \
+            "0.440206, 0.467808, 0.517715, 0.639453, 0.841198", \
+            "0.500298, 0.527772, 0.577690, 0.699381, 0.901062");
         }
         rise_transition (delay_5x5) {
-          values ("0.037536, 0.068661, 0.135435, 0.306827, 0.593788", \
-            "0.037601, 0.068633, 0.135428, 0.306870, 0.593376", \
-            "0.037524, 0.068607, 0.135444, 0.306738, 0.593559", \
-            "0.037450, 0.068575, 0.135289, 0.306849, 0.593709", \
-            "0.037687, 0.068586, 0.135456, 0.306802, 0.593346");
+          values ("0.037570, 0.068641, 0.135443, 0.306730, 0.593174", \
+            "0.037619, 0.068607, 0.135333, 0.306877, 0.593718", \
+            "0.037627, 0.068619, 0.135377, 0.306690, 0.593727", \
+            "0.037471, 0.068580, 0.135291, 0.306534, 0.593362", \
+            "0.037687, 0.068587, 0.135455, 0.306804, 0.593371");
         }
         cell_fall (delay_5x5) {
-          values ("0.297074, 0.329583, 0.388257, 0.530693, 0.766238", \
-            "0.336956, 0.369543, 0.428210, 0.570702, 0.806401", \
-            "0.419124, 0.451708, 0.510367, 0.652903, 0.888474", \
-            "0.557543, 0.590406, 0.649247, 0.791802, 1.027605", \
-            "0.670989, 0.704663, 0.763665, 0.906437, 1.142260");
+          values ("0.297069, 0.329596, 0.388271, 0.530703, 0.766268", \
+            "0.336934, 0.369538, 0.428258, 0.570709, 0.806329", \
+            "0.419128, 0.451707, 0.510425, 0.652850, 0.888503", \
+            "0.557543, 0.590406, 0.649258, 0.791774, 1.027660", \
+            "0.671006, 0.704560, 0.763659, 0.906437, 1.142266");
         }
         fall_transition (delay_5x5) {
-          values ("0.042763, 0.077841, 0.152529, 0.343931, 0.664688", \
-            "0.043019, 0.078045, 0.152636, 0.343973, 0.664809", \
-            "0.043174, 0.078169, 0.152675, 0.343971, 0.664659", \
-            "0.045246, 0.079361, 0.153205, 0.344075, 0.664782", \
-            "0.049005, 0.081701, 0.154260, 0.344478, 0.664903");
+          values ("0.042732, 0.077893, 0.152495, 0.343918, 0.664799", \
+            "0.043034, 0.078032, 0.152627, 0.343973, 0.664724", \
+            "0.043162, 0.078176, 0.152682, 0.343977, 0.664670", \
+            "0.045244, 0.079359, 0.153217, 0.344098, 0.664789", \
+            "0.049005, 0.081701, 0.154259, 0.344428, 0.664904");
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power (energy_5x5) {
-          values ("0.010527, 0.012378, 0.015955, 0.024765, 0.039387", \
-            "0.010102, 0.011955, 0.015530, 0.024345, 0.038971", \
-            "0.009891, 0.011738, 0.015316, 0.024130, 0.038749", \
-            "0.009891, 0.011732, 0.015308, 0.024119, 0.038743", \
-            "0.010111, 0.011949, 0.015520, 0.024320, 0.038929");
+          values ("0.009944, 0.010046, 0.010123, 0.010185, 0.010225", \
+            "0.009520, 0.009618, 0.009700, 0.009765, 0.009809", \
+            "0.009308, 0.009407, 0.009485, 0.009548, 0.009594", \
+            "0.009308, 0.009400, 0.009476, 0.009539, 0.009582", \
+            "0.009528, 0.009614, 0.009686, 0.009740, 0.009768");
         }
         fall_power (energy_5x5) {
-          values ("0.008175, 0.010028, 0.013615, 0.022424, 0.037043", \
-            "0.008122, 0.009976, 0.013561, 0.022372, 0.036990", \
-            "0.008002, 0.009854, 0.013440, 0.022251, 0.036872", \
-            "0.007910, 0.009753, 0.013336, 0.022156, 0.036784", \
-            "0.007919, 0.009751, 0.013335, 0.022159, 0.036792");
+          values ("0.007591, 0.007697, 0.007783, 0.007845, 0.007884", \
+            "0.007538, 0.007643, 0.007730, 0.007793, 0.007830", \
+            "0.007418, 0.007522, 0.007608, 0.007670, 0.007711", \
+            "0.007327, 0.007420, 0.007505, 0.007575, 0.007624", \
+            "0.007336, 0.007418, 0.007502, 0.007579, 0.007631");
         }
       }
     }

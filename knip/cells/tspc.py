@@ -212,16 +212,20 @@ def _liberty_rows(name: str) -> list[str]:
         row(f"CLK→{pin} rise / fall (ns)", lambda c, p=pin: pair(c, p, "cell_rise", "cell_fall", timing_type="rising_edge"))
         row(f"{pin} transition rise / fall (ns)",
             lambda c, p=pin: pair(c, p, "rise_transition", "fall_transition", timing_type="rising_edge"))
-    row("energy of an edge that switches Q, Q rising / falling (fJ)",
+    row("internal energy of an edge that switches Q (Q's and QB's tables), Q rising / falling (fJ)",
         lambda c: " / ".join(f"{(table(c, 'Q', a)[mid] + table(c, 'QB', b)[mid]) * 1e3:.1f}"
                              for a, b in (("rise_power", "fall_power"), ("fall_power", "rise_power"))))
+    if name == "tspc_dff":
+        cycle = lambda c, when: sum(table(c, "CLK", f"{e}_power", when=when)[0][1] for e in ("rise", "fall"))
+        row(f"a clock cycle that keeps Q = 1 / Q = 0, CLK slew {lib_.SLEWS_NS[1]:g} ns (fJ)",
+            lambda c: f"{cycle(c, 'D&Q') * 1e3:.2f} / {cycle(c, '!D&!Q') * 1e3:.2f}")
     if name == "tspc_dff":
         for kind in ("setup", "hold"):
             row(f"{kind}, D rise / fall, fastest slews / worst of the table (ns)",
                 lambda c, k=kind: " / ".join(f"{table(c, 'D', t, timing_type=f'{k}_rising')[0][0]:.3f}"
                                              for t in ("rise_constraint", "fall_constraint"))
                 + " / " + f"{max(table(c, 'D', t, timing_type=f'{k}_rising').max() for t in ('rise_constraint', 'fall_constraint')):.3f}")
-    row(f"min pulse width high / low at CLK slew {lib_.SLEWS_NS[0]:g} ns (ns)",
+    row(f"min pulse width high / low at CLK slew {lib_.SLEWS_NS[0]:g} ns, worst state (ns)",
         lambda c: " / ".join(f"{table(c, 'CLK', t, timing_type='min_pulse_width')[0][0]:.3f}"
                              for t in ("rise_constraint", "fall_constraint")))
     period = lambda c: float(cell[c].one("pin", "CLK").attr("min_period"))
@@ -309,6 +313,28 @@ def _self_osc_caveat(name: str, path: Path) -> str:
             "at mid-rail (an AC-coupled VCO that stops, say) leaves a free-running output, not a silent one.")
 
 
+def _leak_caveat(name: str, path: Path) -> str:
+    """When the Liberty's leakage is read, and how long each corner's states hold after it (knip.leakdrift)."""
+    from .. import libbench, report, spec
+    found = measurements.by_cell_corner(measurements.load(path))
+
+    def hold(c: str) -> str:
+        m = found[(name, c)]
+        if m["leak_hold_us"] is None:
+            return f"every state holds to {m['leak_watch_us']:g} µs at {c}"
+        return f"{m['leak_hold_us']:g} µs at {c} ({spec.corner_table(c)['temp_c']:g} C; shortest: `{m['leak_hold_state']}`)"
+    held = [hold(c) for c in report.DEFAULT_CORNERS if found.get((name, c), {}).get("leak_watch_us") is not None]
+    return (f"* Leakage depends on the time since the last edge: the switched nodes settle, then the floating ones "
+            f"drift. The Liberty's is read {libbench.LEAK_READ_NS / 1e3:g} µs after the last edge, per state, with the "
+            "kit's PSP models and no resistor to ground in the decks (ngspice's `rshunt` adds current of its own); "
+            "their mean is cell_leakage_power, as the kit's. After the read, a state holds while its supply power "
+            f"stays below {libbench.DRIFT_LIMIT:g}× its reading and Q keeps its value: "
+            + (f"{'; '.join(held)} (`make characterise`, measurements `leak_hold_us`)" if held
+               else "not measured yet (`make characterise`)")
+            + ". Beyond that, hot, a floating node nears "
+            "mid-rail: the current runs away to microwatts or Q is lost, as with a stopped clock.")
+
+
 def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
     """The datasheet; the bench figures from the measurements file at `path`, the Liberty ones from the
     committed Liberty files."""
@@ -343,7 +369,9 @@ def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
         f"each entry checked in CI against a simulation of its own (`knip.libcheck`). Delays, transitions and "
         f"energies at the middle table point (CLK slew {liberty.SLEWS_NS[len(liberty.SLEWS_NS) // 2]:g} ns, load "
         f"{liberty.LOADS_PF[len(liberty.LOADS_PF) // 2] * 1e3:g} fF), kit thresholds (50 % delay, 20/80 % transition), "
-        "energies as the kit counts them ((E_VDD + E_VSS) / 2, half the load's C·V² in each edge).", "",
+        "energies (E_VDD + E_VSS) / 2 of the cell itself: the outputs' tables leave out their loads' ½·C·VDD², "
+        "which OpenSTA adds as switching power (README: what OpenSTA's report_power gives). Every constraint "
+        "is the worst over the states the cell can be in.", "",
         *_liberty_rows(name), "",
         "## Against the kit flop (square clock, knip.rowbench)", "",
         "Both dividers after Magic R+C extraction on the same bench: a square clock with edges of min(5 % T, "
@@ -366,14 +394,15 @@ def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
     lines += ["", "## Caveats", "",
               _fmin_caveat(path),
               _self_osc_caveat(name, path),
-              f"* Leakage depends on the time since the last edge: the switched nodes settle within about 1 µs, then the "
-              f"floating ones drift. The Liberty's is read {libbench.LEAK_READ_NS / 1e3:g} µs after the last edge, per "
-              "state, with the kit's PSP models; their mean is cell_leakage_power, as the kit's.",
+              _leak_caveat(name, path),
               "* It powers up in either state (no reset); the Verilog model starts at Q = 0.",
               f"* CLK edges slower than {liberty.SLEWS_NS[-1]:g} ns (20–80 %) are outside its tables (max_transition); "
               "with much slower ones the precharge and evaluate devices conduct together and it stops dividing.",
               f"* Setup/hold follow a {libbench.PUSHOUT * 100:.0f} % CLK→Q push-out (the criterion the kit's own tables follow, "
-              "measured on its flop: README), not a pass/fail bisection, which is optimistic." if name == "tspc_dff" else "* Its shared-bench toggle rate (sine clock) is below the square-"
+              "measured on its flop: README), not a pass/fail bisection, which is optimistic; and never lie within "
+              f"{libbench.CLIFF_MARGIN_NS * 1e3:g} ps of a D timing at which the capture fails outright (Q read after the "
+              "clock's next falling edge: near that boundary Q sits part-way while CLK is high and the falling edge "
+              "takes it back)." if name == "tspc_dff" else "* Its shared-bench toggle rate (sine clock) is below the square-"
               "clock f_max: drive it from a buffer with sharp edges where the last GHz matters."]
     return "\n".join(lines) + "\n"
 

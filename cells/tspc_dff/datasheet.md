@@ -15,7 +15,7 @@ Views beside this file: `tspc_dff.spice` (hand-written schematic), `tspc_dff.lef
 
 ## Liberty (`tspc_dff.lib` typ: mos_tt 1.20 V 25 °C, `tspc_dff_slow.lib` slow: mos_ss 1.08 V 125 °C)
 
-From `make liberty` (ngspice on the Magic R+C netlist; every entry and what it means in the README), each entry checked in CI against a simulation of its own (`knip.libcheck`). Delays, transitions and energies at the middle table point (CLK slew 0.3 ns, load 10 fF), kit thresholds (50 % delay, 20/80 % transition), energies as the kit counts them ((E_VDD + E_VSS) / 2, half the load's C·V² in each edge).
+From `make liberty` (ngspice on the Magic R+C netlist; every entry and what it means in the README), each entry checked in CI against a simulation of its own (`knip.libcheck`). Delays, transitions and energies at the middle table point (CLK slew 0.3 ns, load 10 fF), kit thresholds (50 % delay, 20/80 % transition), energies (E_VDD + E_VSS) / 2 of the cell itself: the outputs' tables leave out their loads' ½·C·VDD², which OpenSTA adds as switching power (README: what OpenSTA's report_power gives). Every constraint is the worst over the states the cell can be in.
 
 | | typ | slow |
 |---|---|---|
@@ -23,14 +23,15 @@ From `make liberty` (ngspice on the Magic R+C netlist; every entry and what it m
 | Q transition rise / fall (ns) | 0.072 / 0.061 | 0.106 / 0.101 |
 | CLK→QB rise / fall (ns) | 0.272 / 0.294 | 0.415 / 0.432 |
 | QB transition rise / fall (ns) | 0.087 / 0.090 | 0.135 / 0.152 |
-| energy of an edge that switches Q, Q rising / falling (fJ) | 29.3 / 33.4 | 23.6 / 26.9 |
+| internal energy of an edge that switches Q (Q's and QB's tables), Q rising / falling (fJ) | 14.9 / 19.0 | 11.9 / 15.2 |
+| a clock cycle that keeps Q = 1 / Q = 0, CLK slew 0.1 ns (fJ) | 0.01 / 14.21 | 0.03 / 11.40 |
 | setup, D rise / fall, fastest slews / worst of the table (ns) | 0.006 / 0.061 / 0.296 | 0.013 / 0.091 / 0.467 |
-| hold, D rise / fall, fastest slews / worst of the table (ns) | 0.023 / -0.038 / 0.144 | 0.036 / -0.056 / 0.236 |
-| min pulse width high / low at CLK slew 0.02 ns (ns) | 0.067 / 0.045 | 0.100 / 0.060 |
-| min_period (ns) | 0.198 (5.06 GHz) | 0.324 (3.09 GHz) |
+| hold, D rise / fall, fastest slews / worst of the table (ns) | 0.023 / -0.037 / 0.144 | 0.036 / -0.054 / 0.236 |
+| min pulse width high / low at CLK slew 0.02 ns, worst state (ns) | 0.071 / 0.045 | 0.105 / 0.060 |
+| min_period (ns) | 0.196 (5.12 GHz) | 0.323 (3.10 GHz) |
 | CLK capacitance (fF) / max_transition (ns) | 7.5 / 1.2 | 7.2 / 1.2 |
 | D capacitance (fF) / max_transition (ns) | 3.3 / 1.2 | 3.1 / 1.2 |
-| leakage 1 µs after the last edge, mean (min–max of 8 states) (pW) | 287 (192–404) | 1245 (863–1596) |
+| leakage 1 µs after the last edge, mean (min–max of 8 states) (pW) | 171 (64–276) | 1139 (755–1494) |
 
 ## Against the kit flop (square clock, knip.rowbench)
 
@@ -65,7 +66,7 @@ Plots of the divider built from this flop (`tspc_div2`, shared bench): [sensitiv
 
 * Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** clock frequency, set by leakage: <= 10 kHz at typ (25 C), 26.42 kHz at slow (125 C) on the row bench ("<=": it still divides at the search's floor); it lies far below any PLL reference rate, but a gated or stopped clock loses the state.
 * Wired as a divider (`tspc_div2`, D fed from S3), it runs free with no clock swing: with CLK held at VDD/2 every stage conducts like an inverter, and the loop D → X → Y → S3 → D holds three inversions, a ring oscillator. Its output frequency, measured on the shared bench: 0.593 GHz at typ (CLK at 0.60 V), 0.319 GHz at slow (CLK at 0.54 V). A clock that idles at mid-rail (an AC-coupled VCO that stops, say) leaves a free-running output, not a silent one.
-* Leakage depends on the time since the last edge: the switched nodes settle within about 1 µs, then the floating ones drift. The Liberty's is read 1 µs after the last edge, per state, with the kit's PSP models; their mean is cell_leakage_power, as the kit's.
+* Leakage depends on the time since the last edge: the switched nodes settle, then the floating ones drift. The Liberty's is read 1 µs after the last edge, per state, with the kit's PSP models and no resistor to ground in the decks (ngspice's `rshunt` adds current of its own); their mean is cell_leakage_power, as the kit's. After the read, a state holds while its supply power stays below 2× its reading and Q keeps its value: 3.7 µs at typ (25 C; shortest: `!CLK&D&!Q`); 1.8 µs at slow (125 C; shortest: `CLK&!D&Q`) (`make characterise`, measurements `leak_hold_us`). Beyond that, hot, a floating node nears mid-rail: the current runs away to microwatts or Q is lost, as with a stopped clock.
 * It powers up in either state (no reset); the Verilog model starts at Q = 0.
 * CLK edges slower than 1.2 ns (20–80 %) are outside its tables (max_transition); with much slower ones the precharge and evaluate devices conduct together and it stops dividing.
-* Setup/hold follow a 20 % CLK→Q push-out (the criterion the kit's own tables follow, measured on its flop: README), not a pass/fail bisection, which is optimistic.
+* Setup/hold follow a 20 % CLK→Q push-out (the criterion the kit's own tables follow, measured on its flop: README), not a pass/fail bisection, which is optimistic; and never lie within 1 ps of a D timing at which the capture fails outright (Q read after the clock's next falling edge: near that boundary Q sits part-way while CLK is high and the falling edge takes it back).

@@ -15,19 +15,19 @@ Views beside this file: `tspc_div2.spice` (hand-written schematic), `tspc_div2.l
 
 ## Liberty (`tspc_div2.lib` typ: mos_tt 1.20 V 25 °C, `tspc_div2_slow.lib` slow: mos_ss 1.08 V 125 °C)
 
-From `make liberty` (ngspice on the Magic R+C netlist; every entry and what it means in the README), each entry checked in CI against a simulation of its own (`knip.libcheck`). Delays, transitions and energies at the middle table point (CLK slew 0.3 ns, load 10 fF), kit thresholds (50 % delay, 20/80 % transition), energies as the kit counts them ((E_VDD + E_VSS) / 2, half the load's C·V² in each edge).
+From `make liberty` (ngspice on the Magic R+C netlist; every entry and what it means in the README), each entry checked in CI against a simulation of its own (`knip.libcheck`). Delays, transitions and energies at the middle table point (CLK slew 0.3 ns, load 10 fF), kit thresholds (50 % delay, 20/80 % transition), energies (E_VDD + E_VSS) / 2 of the cell itself: the outputs' tables leave out their loads' ½·C·VDD², which OpenSTA adds as switching power (README: what OpenSTA's report_power gives). Every constraint is the worst over the states the cell can be in.
 
 | | typ | slow |
 |---|---|---|
 | CLK→Q rise / fall (ns) | 0.282 / 0.236 | 0.395 / 0.355 |
-| Q transition rise / fall (ns) | 0.077 / 0.064 | 0.117 / 0.105 |
+| Q transition rise / fall (ns) | 0.077 / 0.063 | 0.117 / 0.105 |
 | CLK→QB rise / fall (ns) | 0.291 / 0.350 | 0.444 / 0.510 |
 | QB transition rise / fall (ns) | 0.087 / 0.091 | 0.135 / 0.153 |
-| energy of an edge that switches Q, Q rising / falling (fJ) | 33.3 / 38.2 | 26.9 / 30.8 |
-| min pulse width high / low at CLK slew 0.02 ns (ns) | 0.069 / 0.044 | 0.105 / 0.060 |
-| min_period (ns) | 0.147 (6.80 GHz) | 0.247 (4.05 GHz) |
-| CLK capacitance (fF) / max_transition (ns) | 9.1 / 1.2 | 8.9 / 1.2 |
-| leakage 1 µs after the last edge, mean (min–max of 4 states) (pW) | 324 (217–383) | 1357 (729–1785) |
+| internal energy of an edge that switches Q (Q's and QB's tables), Q rising / falling (fJ) | 18.9 / 23.8 | 15.2 / 19.1 |
+| min pulse width high / low at CLK slew 0.02 ns, worst state (ns) | 0.093 / 0.044 | 0.137 / 0.059 |
+| min_period (ns) | 0.149 (6.72 GHz) | 0.247 (4.05 GHz) |
+| CLK capacitance (fF) / max_transition (ns) | 9.3 / 1.2 | 8.9 / 1.2 |
+| leakage 1 µs after the last edge, mean (min–max of 4 states) (pW) | 212 (91–255) | 1249 (623–1691) |
 
 ## Against the kit flop (square clock, knip.rowbench)
 
@@ -87,7 +87,7 @@ Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivit
 
 * Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** clock frequency, set by leakage: <= 10 kHz at typ (25 C), 26.42 kHz at slow (125 C) on the row bench ("<=": it still divides at the search's floor); it lies far below any PLL reference rate, but a gated or stopped clock loses the state.
 * It runs free with no clock swing: with CLK held at VDD/2 every stage conducts like an inverter, and the loop D → X → Y → S3 → D holds three inversions, a ring oscillator. Its output frequency, measured on the shared bench: 0.593 GHz at typ (CLK at 0.60 V), 0.319 GHz at slow (CLK at 0.54 V). A clock that idles at mid-rail (an AC-coupled VCO that stops, say) leaves a free-running output, not a silent one.
-* Leakage depends on the time since the last edge: the switched nodes settle within about 1 µs, then the floating ones drift. The Liberty's is read 1 µs after the last edge, per state, with the kit's PSP models; their mean is cell_leakage_power, as the kit's.
+* Leakage depends on the time since the last edge: the switched nodes settle, then the floating ones drift. The Liberty's is read 1 µs after the last edge, per state, with the kit's PSP models and no resistor to ground in the decks (ngspice's `rshunt` adds current of its own); their mean is cell_leakage_power, as the kit's. After the read, a state holds while its supply power stays below 2× its reading and Q keeps its value: every state holds to 10 µs at typ; 1.7 µs at slow (125 C; shortest: `CLK&Q`) (`make characterise`, measurements `leak_hold_us`). Beyond that, hot, a floating node nears mid-rail: the current runs away to microwatts or Q is lost, as with a stopped clock.
 * It powers up in either state (no reset); the Verilog model starts at Q = 0.
 * CLK edges slower than 1.2 ns (20–80 %) are outside its tables (max_transition); with much slower ones the precharge and evaluate devices conduct together and it stops dividing.
 * Its shared-bench toggle rate (sine clock) is below the square-clock f_max: drive it from a buffer with sharp edges where the last GHz matters.
