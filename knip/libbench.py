@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import hashlib
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -488,6 +489,18 @@ def _expect_q(w: Wave, tl: Timeline, want: dict[str, int], what: str) -> None:
 PUSHOUT = 0.20
 FAR_NS = 2.0               # D this far from the edge: its reference timing
 CAPTURED = 0.1             # of VDD: Q this close to the captured value, read after the next falling edge
+# How long the clock's phase after a capturing edge lasts decides whether the capture holds: near the boundary
+# the edge leaves a node of the flop part-way, and it drifts while the phase lasts (Q at 0.8 VDD and more for
+# nanoseconds, then the next edge settles it or takes it back). tspc_dff's hold fall boundary at typ,
+# 1.2/1.2 ns slews, against a table taken with CLK falling 2 ns after the edge: 1 ps below it after 2 ns high,
+# 20-50 ps above after 10 ns, 50-100 ps after 30 and 100 ns, 120-130 ps after 1 us; a high pulse of the width
+# that works with 1 ns low after it fails with 1 us low (2-5 % wider needed). Every constraint holds for clock
+# phases up to this long (clocks of 500 kHz and faster at 50 % duty), the leakage's read time; the quiet phase
+# costs few time points (the step free up to a 200th of it: the same boundary as at 0.1 ns). Setup and hold
+# are taken after the long phase only: with CLK falling the settling time after the edge instead, hold fall
+# of tspc_dff came out at least 12 ps (typ) and 46 ps (slow) lower at every point, and no other setup or hold
+# entry moved by more than 0.5 ps (the pulse widths take both lengths, PulseState).
+CLK_PHASE_NS = 1000.0
 # Each point's search starts from its neighbours' results (_guess; for the first point of a table, from 0 with
 # SEED_STEP_NS), probes STEP_NS either side of the guess, then steps by secant on the logarithm of the
 # push-out (_constraint_point) until CLK -> Q is within RESOLUTION_NS of the limit or the bracket is narrower
@@ -504,6 +517,11 @@ REACH_NS = 2.0             # no constraint lies further than this from the edge
 EDGE_DAMPING = 0.5
 
 
+def _up(x: float, digits: int) -> float:
+    """x rounded up to `digits` decimals: a constraint rounded down could lie on the failing side."""
+    return math.ceil(round(x * 10 ** digits, 6)) / 10 ** digits
+
+
 def _capture(dut: Dut, pvt: Pvt, d_slew: float, clk_slew: float, d_rises: bool, hold: bool, offset_ns: float,
              settle_ns: float):
     """A search: CLK -> Q (ns) of the measured edge with D's 50 % point offset_ns before it (setup) or after it
@@ -516,18 +534,18 @@ def _capture(dut: Dut, pvt: Pvt, d_slew: float, clk_slew: float, d_rises: bool, 
     gap = ramp_ns(clk_slew) + settle_ns          # from one CLK edge's 50 % point to the next
     prime = 0.5 + ramp_ns(clk_slew) / 2
     measured = prime + 2 * gap + FAR_NS + ramp_ns(d_slew)
-    # CLK falls FAR_NS after the measured edge's ramp (and after a D edge that follows it) and Q is read FAR_NS after
-    # that fall: near the boundary the edge leaves Q part-way (0.8 VDD and more, for nanoseconds while CLK is
-    # high) and the falling edge settles it; at the boundary it falls back. A value that does not survive the
-    # clock's next phase was not captured (read with CLK still high, hold fall came out 1.5-5 ps short).
-    fall = measured + ramp_ns(clk_slew) + FAR_NS + max(0.0, offset_ns if hold else -offset_ns)
+    # CLK stays high CLK_PHASE_NS after the measured edge's ramp (and after a D edge that follows it), then falls,
+    # and Q is read the cell's settling time after that fall: a value that does not survive the clock's next
+    # phase was not captured.
+    fall = measured + ramp_ns(clk_slew) + CLK_PHASE_NS + max(0.0, offset_ns if hold else -offset_ns)
     clk = pwl([(prime, 1.0), (prime + gap, 0.0), (measured, 1.0), (fall, 0.0)], 0.0, clk_slew, vdd)
     t_d = measured + offset_ns if hold else measured - offset_ns
     d0 = new if hold else old
     events = ([(prime + gap + ramp_ns(clk_slew) / 2 + 0.5, old), (t_d, new)] if hold else [(t_d, new)])
     want = old if hold else new
-    stop = fall + ramp_ns(clk_slew) / 2 + FAR_NS
-    (w,) = yield [Stimulus({"CLK": clk, "D": pwl(events, d0, d_slew, vdd)}, {"Q": 0.001, "QB": 0.001}, stop)]
+    stop = fall + ramp_ns(clk_slew) / 2 + settle_ns
+    (w,) = yield [Stimulus({"CLK": clk, "D": pwl(events, d0, d_slew, vdd)}, {"Q": 0.001, "QB": 0.001}, stop,
+                           tmax_ps=CLK_PHASE_NS * 1e3 / 200)]
     if abs(w.level("Q", stop) - want) > CAPTURED:
         return None
     t_q = [t for t in w.crossings("Q", 0.5, want == 1.0, measured - ramp_ns(clk_slew)) if t < fall]
@@ -564,7 +582,7 @@ def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout
         if good and bad:                 # bracketed: lo fails, hi passes
             lo, hi = max(bad), min(good)
             if hi - lo <= RESOLUTION_NS:
-                value = round(hi, 5)
+                value = _up(hi, 5)
                 break
             x = (lo + hi) / 2 if found[lo] is None else secant(lo, hi)
             x = min(max(x, lo + RESOLUTION_NS / 2), hi - RESOLUTION_NS / 2)
@@ -578,15 +596,18 @@ def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout
         x = round(x, 6)
         yield from probe([x])
         if found[x] is not None and abs(found[x] - limit) <= RESOLUTION_NS:
-            value = round(x, 5)
+            value = _up(x, 5)
             break
 
+    # capture only gets easier with more offset: a capture at or below the margin's edge, and no miss above
+    # it, settle that the boundary lies further down; else it is probed
     captures = lambda x: found[x] is not None
     misses = [x for x in found if not captures(x) and x < value]
     edge = round(value - CLIFF_MARGIN_NS, 6)
     if not any(x >= edge for x in misses):
-        if edge not in found:
-            yield from probe([edge])
+        if any(captures(x) for x in found if x <= edge):
+            return value
+        yield from probe([edge])
         if captures(edge):
             return value
         misses.append(edge)
@@ -596,7 +617,7 @@ def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout
         mid = round((lo + hi) / 2, 6)
         yield from probe([mid])
         lo, hi = (lo, mid) if captures(mid) else (mid, hi)
-    return round(hi + CLIFF_MARGIN_NS, 5)
+    return _up(hi + CLIFF_MARGIN_NS, 5)
 
 
 def _guess(found: dict, i: int, j: int, slews) -> tuple[float, float] | None:
@@ -786,44 +807,51 @@ KINK_STEPS = 4
 @dataclass(frozen=True)
 class PulseState:
     """What a pulse meets: `cycles` full clock cycles before it (a divider toggles on each, so one and two
-    meet opposite states); tspc_dff's D at q, which those cycles capture, then at d over the pulse."""
+    meet opposite states); tspc_dff's D at q, which those cycles capture, then at d over the pulse; and the
+    phase after the pulse's capturing edge, CLK_PHASE_NS long or the cell's settling time (`short`): a node
+    the edge left part-way resolves in it, and which length is the harder one depends on the pulse (measured
+    at typ: a high pulse needs 2-5 % more width before a long low phase, a low pulse up to 3 % more before a
+    short high phase)."""
     cycles: int
     q: int = 0
     d: int = 0
+    short: bool = False
 
 
 def pulse_states(dut: Dut) -> list[PulseState]:
     """Every state a CLK pulse can meet: tspc_dff capturing 1 over Q = 0, 0 over Q = 1, and holding either;
-    a divider toggling from Q = 0 and from Q = 1."""
+    a divider toggling from Q = 0 and from Q = 1; each before a long and a short phase."""
     if dut.has_d:
-        return [PulseState(1, q, d) for q in (0, 1) for d in (0, 1)]
-    return [PulseState(1), PulseState(2)]
+        return [PulseState(1, q, d, short) for q in (0, 1) for d in (0, 1) for short in (False, True)]
+    return [PulseState(cycles, short=short) for cycles in (1, 2) for short in (False, True)]
 
 
 def _pulse_works(dut: Dut, pvt: Pvt, slew_ns: float, width_ns: float, high: bool, settle_ns: float,
                  state: PulseState):
     """A search: does a CLK pulse of width_ns (50 % to 50 %), high or low, between long phases work in this
     state? The rising edge it holds (a high pulse's own, or the one that ends a low pulse) must give Q its
-    next value (tspc_dff: D; a divider: not Q) and Q must still hold it a settling time after the clock's
-    next falling edge (a pulse a little too narrow leaves Q part-way, and that edge takes it back). Every
-    full cycle before must have done what it should, else the bench is wrong: an error."""
+    next value (tspc_dff: D; a divider: not Q), and Q must still hold it after the phase that follows (the
+    state's: a high pulse's low phase; a low pulse's high phase, its fall and a settling time): a pulse a
+    little too narrow leaves a node part-way, and it drifts back. Every full cycle before must have done
+    what it should, else the bench is wrong: an error."""
     vdd, step = pvt.vdd_v, ramp_ns(slew_ns) + settle_ns
     t = 1.0 + ramp_ns(slew_ns)
     clk = []
     for _ in range(state.cycles):
         clk += [(t, 1.0), (t + step, 0.0)]
         t += 2 * step
-    if high:    # the pulse: its rise, its fall width_ns later
+    after = settle_ns if state.short else CLK_PHASE_NS
+    if high:    # the pulse: its rise, its fall width_ns later, the low phase after
         clk += [(t, 1.0), (t + width_ns, 0.0)]
-        t_d = t - step / 2
-    else:       # a full high phase, the low pulse, the high phase its rise begins
-        clk += [(t, 1.0), (t + step, 0.0), (t + step + width_ns, 1.0), (t + 2 * step + width_ns, 0.0)]
-        t_d = t + step / 2
-    stop = clk[-1][0] + step
+        t_d, stop = t - step / 2, t + width_ns + ramp_ns(slew_ns) / 2 + after
+    else:       # a full high phase, the low pulse, the high phase its rise begins, a fall
+        fall = t + step + width_ns + ramp_ns(slew_ns) + after
+        clk += [(t, 1.0), (t + step, 0.0), (t + step + width_ns, 1.0), (fall, 0.0)]
+        t_d, stop = t + step / 2, fall + step
     sources = {"CLK": pwl(clk, 0.0, slew_ns, vdd)}
     if dut.has_d:
         sources["D"] = pwl([(t_d, float(state.d))] if state.d != state.q else [], float(state.q), FAST_SLEW_NS, vdd)
-    (w,) = yield [Stimulus(sources, {"Q": 0.001, "QB": 0.001}, stop)]
+    (w,) = yield [Stimulus(sources, {"Q": 0.001, "QB": 0.001}, stop, tmax_ps=CLK_PHASE_NS * 1e3 / 200)]
     rises = [t50 for t50, level in clk if level == 1.0]
     before = [w.level("Q", t50 - ramp_ns(slew_ns) / 2) for t50 in rises]
     if dut.has_d:
@@ -848,7 +876,7 @@ def min_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: f
 
     yield from works([ramp])
     if ok[ramp]:
-        return round(ramp, 4)
+        return _up(ramp, 4)
     centre, step = guess or (ramp + MPW_SEED_NS, MPW_SEED_NS)
     yield from works(sorted({round(x, 6) for x in (centre - step, centre + step) if x > ramp}))
     while not any(ok.values()):          # widen upwards until a pulse works
@@ -860,7 +888,7 @@ def min_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: f
         mid = round((lo + hi) / 2, 6)
         yield from works([mid])
         hi, lo = (mid, lo) if ok[mid] else (hi, mid)
-    return round(hi, 4)
+    return _up(hi, 4)
 
 
 def worst_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: float,

@@ -129,10 +129,11 @@ class FakeFlop(FakeDut):
 @pytest.mark.parametrize("dut", [FakeDut(), FakeFlop()])
 def test_every_state_a_pulse_meets_is_tried(dut):
     states = B.pulse_states(dut)
-    if dut.has_d:     # capture 1 over 0, 0 over 1, and hold either
-        assert {(s.q, s.d) for s in states} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    if dut.has_d:     # capture 1 over 0, 0 over 1, and hold either; before a long and a short phase
+        assert sorted((s.q, s.d, s.short) for s in states) == sorted(
+            (q, d, short) for q in (0, 1) for d in (0, 1) for short in (False, True))
     else:             # one and two full cycles before the pulse: opposite states
-        assert sorted(s.cycles for s in states) == [1, 2]
+        assert sorted((s.cycles, s.short) for s in states) == [(1, False), (1, True), (2, False), (2, True)]
 
 
 @pytest.mark.parametrize("dut", [FakeDut(), FakeFlop()])
@@ -266,3 +267,9 @@ def test_the_shortest_hold_is_the_least_wherever_it_stands(order):
 
 def test_every_state_holding_to_the_watch_is_none():
     assert B.shortest_hold({"CLK": None, "!CLK": None}) == (None, None)
+
+
+def test_a_constraint_is_rounded_up_never_down():
+    """A width or offset found on a finer grid than the file's is written at or above itself."""
+    assert B._up(0.12341, 4) == 0.1235 and B._up(0.1234, 4) == 0.1234
+    assert B._up(-0.057761, 5) == -0.05776 and B._up(-0.05776, 5) == -0.05776

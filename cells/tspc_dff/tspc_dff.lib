@@ -111,12 +111,12 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0427, 0.054, 0.0596, 0.0622, 0.1, 0.3, 0.7, 1.2");
-          values ("0.071200, 0.090000, 0.099300, 0.103700, 0.105800, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0429, 0.0543, 0.0599, 0.0625, 0.1, 0.3, 0.7, 1.2");
+          values ("0.071500, 0.090500, 0.099800, 0.104200, 0.106400, 0.166700, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0271, 0.0309, 0.0329, 0.034, 0.1, 0.3, 0.7, 1.2");
-          values ("0.045200, 0.051500, 0.054800, 0.056600, 0.057600, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0272, 0.031, 0.033, 0.034, 0.1, 0.3, 0.7, 1.2");
+          values ("0.045300, 0.051600, 0.055000, 0.056700, 0.057600, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
@@ -166,36 +166,36 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.005870, -0.018530, -0.039850, -0.052620, -0.059160", \
-            "0.038830, 0.008260, -0.017920, -0.033070, -0.041990", \
-            "0.086360, 0.050700, 0.011150, -0.007650, -0.018920", \
-            "0.147070, 0.106660, 0.046090, 0.018730, 0.004120", \
-            "0.200960, 0.154160, 0.077240, 0.037160, 0.018840");
+          values ("0.005860, -0.018560, -0.039860, -0.052640, -0.059180", \
+            "0.038840, 0.008240, -0.017940, -0.033120, -0.041990", \
+            "0.086350, 0.050670, 0.011100, -0.007680, -0.018940", \
+            "0.147070, 0.106620, 0.046000, 0.018640, 0.004180", \
+            "0.200930, 0.154130, 0.077160, 0.037120, 0.018910");
         }
         fall_constraint (constraint_5x5) {
-          values ("0.061490, 0.088360, 0.132440, 0.166600, 0.182120", \
-            "0.089750, 0.114530, 0.156250, 0.190110, 0.205360", \
-            "0.128820, 0.148640, 0.188980, 0.225360, 0.241540", \
-            "0.165370, 0.178880, 0.214380, 0.253840, 0.273420", \
-            "0.192680, 0.203530, 0.236340, 0.274860, 0.295960");
+          values ("0.061490, 0.088400, 0.132440, 0.166600, 0.182150", \
+            "0.089850, 0.114530, 0.156250, 0.190090, 0.205360", \
+            "0.128880, 0.148630, 0.188990, 0.225330, 0.241550", \
+            "0.165400, 0.178870, 0.214170, 0.253810, 0.273420", \
+            "0.192740, 0.203560, 0.236360, 0.274810, 0.295960");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.022690, 0.054760, 0.091280, 0.123140, 0.144350", \
-            "0.002850, 0.037030, 0.073400, 0.103630, 0.124800", \
-            "-0.024260, 0.018150, 0.061230, 0.088360, 0.107490", \
-            "-0.057460, -0.004150, 0.058390, 0.084900, 0.101660", \
-            "-0.082950, -0.021910, 0.064850, 0.093380, 0.107620");
+          values ("0.022730, 0.054800, 0.091310, 0.123130, 0.144450", \
+            "0.002860, 0.037040, 0.073400, 0.103640, 0.124800", \
+            "-0.024230, 0.018180, 0.061270, 0.088400, 0.107480", \
+            "-0.057400, -0.004120, 0.058480, 0.084960, 0.101620", \
+            "-0.082870, -0.022000, 0.064890, 0.093430, 0.107630");
         }
         fall_constraint (constraint_5x5) {
-          values ("-0.037280, -0.057760, -0.077110, -0.059210, 0.008730", \
-            "-0.058940, -0.077420, -0.097020, -0.079870, -0.009430", \
-            "-0.077770, -0.096250, -0.119350, -0.107200, -0.039010", \
-            "-0.087100, -0.107830, -0.130680, -0.124530, -0.060590", \
-            "-0.097930, -0.121410, -0.141760, -0.137860, -0.080420");
+          values ("-0.024390, -0.037450, -0.038270, 0.023160, 0.116560", \
+            "-0.022990, -0.048550, -0.054620, 0.006310, 0.108360", \
+            "-0.031990, -0.058800, -0.071620, -0.017190, 0.085860", \
+            "-0.030990, -0.060050, -0.077370, -0.028440, 0.068110", \
+            "-0.037110, -0.065170, -0.079490, -0.041560, 0.049630");
         }
       }
       internal_power () {

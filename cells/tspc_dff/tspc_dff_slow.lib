@@ -111,12 +111,12 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0629, 0.0853, 0.0967, 0.1, 0.3, 0.7, 1.2");
-          values ("0.104800, 0.142200, 0.161100, 0.170800, 0.173500, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0656, 0.0895, 0.1, 0.3, 0.7, 1.2");
+          values ("0.109400, 0.149100, 0.169300, 0.178000, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
           index_1 ("0.02, 0.0363, 0.0454, 0.0505, 0.0532, 0.1, 0.3, 0.7, 1.2");
-          values ("0.060500, 0.075600, 0.084200, 0.088700, 0.091300, 0.166700, 0.500000, 1.166700, 2.000000");
+          values ("0.060500, 0.075600, 0.084200, 0.088700, 0.091400, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
@@ -166,36 +166,36 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.012820, -0.022130, -0.059040, -0.087850, -0.102440", \
-            "0.050510, 0.014590, -0.029850, -0.061610, -0.078450", \
-            "0.117690, 0.079140, 0.017830, -0.021800, -0.042390", \
-            "0.206550, 0.162130, 0.083400, 0.026830, 0.001600", \
-            "0.287050, 0.235240, 0.147110, 0.068950, 0.037030");
+          values ("0.012780, -0.022160, -0.059320, -0.087940, -0.102590", \
+            "0.050260, 0.014580, -0.029930, -0.061670, -0.078570", \
+            "0.117650, 0.079100, 0.017750, -0.021900, -0.042550", \
+            "0.206520, 0.162120, 0.083380, 0.026830, 0.001650", \
+            "0.287020, 0.235200, 0.147050, 0.068600, 0.036760");
         }
         fall_constraint (constraint_5x5) {
-          values ("0.091420, 0.119680, 0.181920, 0.250550, 0.292280", \
-            "0.123900, 0.152040, 0.210160, 0.278330, 0.319220", \
-            "0.186000, 0.209450, 0.262560, 0.328760, 0.369900", \
-            "0.254260, 0.271500, 0.317510, 0.385290, 0.430180", \
-            "0.303650, 0.315890, 0.354760, 0.418790, 0.466660");
+          values ("0.091240, 0.119510, 0.181940, 0.250670, 0.292250", \
+            "0.124070, 0.152030, 0.210250, 0.278340, 0.319260", \
+            "0.186040, 0.209430, 0.262540, 0.328750, 0.369910", \
+            "0.254300, 0.271510, 0.317560, 0.385330, 0.430240", \
+            "0.303730, 0.315880, 0.355160, 0.418890, 0.466580");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.036010, 0.074300, 0.135660, 0.194870, 0.235630", \
-            "0.009080, 0.049470, 0.110330, 0.168480, 0.209020", \
-            "-0.029280, 0.016550, 0.084950, 0.140940, 0.178540", \
-            "-0.078930, -0.028400, 0.061120, 0.123480, 0.158810", \
-            "-0.121390, -0.069150, 0.043620, 0.118440, 0.153050");
+          values ("0.036070, 0.074330, 0.135670, 0.194940, 0.235740", \
+            "0.009100, 0.049550, 0.110380, 0.168540, 0.209080", \
+            "-0.029280, 0.016610, 0.084930, 0.140980, 0.178600", \
+            "-0.078870, -0.028380, 0.061210, 0.123550, 0.158850", \
+            "-0.121300, -0.069180, 0.043710, 0.118520, 0.153070");
         }
         fall_constraint (constraint_5x5) {
-          values ("-0.054470, -0.081600, -0.122510, -0.144670, -0.126020", \
-            "-0.085110, -0.110990, -0.146650, -0.168310, -0.148660", \
-            "-0.126160, -0.150290, -0.183700, -0.210360, -0.192710", \
-            "-0.156710, -0.182840, -0.215750, -0.248660, -0.236510", \
-            "-0.168300, -0.198930, -0.230840, -0.266500, -0.259100");
+          values ("0.000220, -0.035880, -0.047250, -0.005370, 0.109060", \
+            "0.018410, -0.020940, -0.057810, -0.015930, 0.117000", \
+            "0.035150, -0.001200, -0.070320, -0.044690, 0.090490", \
+            "0.033890, -0.001460, -0.079080, -0.066700, 0.056480", \
+            "0.013860, -0.024740, -0.085860, -0.075230, 0.035950");
         }
       }
       internal_power () {

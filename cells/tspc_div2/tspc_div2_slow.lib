@@ -95,12 +95,12 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0823, 0.1, 0.3, 0.7, 1.2");
-          values ("0.137200, 0.194000, 0.209000, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0856, 0.1, 0.3, 0.7, 1.2");
+          values ("0.142600, 0.201800, 0.214000, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0353, 0.0438, 0.0486, 0.0512, 0.1, 0.3, 0.7, 1.2");
-          values ("0.058900, 0.073000, 0.081000, 0.085400, 0.087800, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0354, 0.044, 0.0487, 0.0513, 0.1, 0.3, 0.7, 1.2");
+          values ("0.059000, 0.073300, 0.081200, 0.085500, 0.087800, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {

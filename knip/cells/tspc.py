@@ -395,14 +395,19 @@ def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
               _fmin_caveat(path),
               _self_osc_caveat(name, path),
               _leak_caveat(name, path),
+              f"* Its constraints hold for clock phases up to {libbench.CLK_PHASE_NS / 1e3:g} µs (clocks of "
+              f"{1e6 / (2 * libbench.CLK_PHASE_NS):g} kHz and faster at 50 % duty), each the worst over that range: near "
+              "a pulse width's or a hold's boundary the edge leaves a node part-way, and it drifts while the next "
+              "phase lasts. " + ("Hold with D falling is up to 139 ps (typ) and 310 ps (slow) longer for it than "
+                                 "for a clock that falls 2 ns after its rising edge (README)." if name == "tspc_dff" else
+                                 "The high pulse is widest before a long low phase, the low pulse before a short "
+                                 "high one (README)."),
               "* It powers up in either state (no reset); the Verilog model starts at Q = 0.",
               f"* CLK edges slower than {liberty.SLEWS_NS[-1]:g} ns (20–80 %) are outside its tables (max_transition); "
               "with much slower ones the precharge and evaluate devices conduct together and it stops dividing.",
               f"* Setup/hold follow a {libbench.PUSHOUT * 100:.0f} % CLK→Q push-out (the criterion the kit's own tables follow, "
               "measured on its flop: README), not a pass/fail bisection, which is optimistic; and never lie within "
-              f"{libbench.CLIFF_MARGIN_NS * 1e3:g} ps of a D timing at which the capture fails outright (Q read after the "
-              "clock's next falling edge: near that boundary Q sits part-way while CLK is high and the falling edge "
-              "takes it back)." if name == "tspc_dff" else "* Its shared-bench toggle rate (sine clock) is below the square-"
+              f"{libbench.CLIFF_MARGIN_NS * 1e3:g} ps of a D timing at which the capture fails outright." if name == "tspc_dff" else "* Its shared-bench toggle rate (sine clock) is below the square-"
               "clock f_max: drive it from a buffer with sharp edges where the last GHz matters."]
     return "\n".join(lines) + "\n"
 

@@ -376,16 +376,16 @@ thresholds (read from the spec's `[liberty]`). What each entry is:
 | entry | how it is measured |
 |---|---|
 | CLK→Q, CLK→QB delay and transition | one transient per point of a 5 × 5 grid (CLK slew 0.02/0.1/0.3/0.7/1.2 ns × load 1/4/10/25/50 fF), the measured output loaded and the other at 1 fF |
-| internal_power of Q and QB | the rising CLK edge that switches them, counted as the kit does, (E_VDD + E_VSS)/2, so each table carries half of its load's C·V² in rise and fall alike (`../shared/kit-notes/liberty.md`: the kit's tables match that convention within 2 %, not E_VDD − C·V²); Q's table with QB at 1 fF less half the edge at 1 fF on both, QB's likewise, so the two add up to the edge |
-| internal_power of CLK, by `when` | edges that switch no output: rising edges with D = Q, every falling edge in each (D, Q) state (tspc_div2: after Q rose, after it fell); an edge that switches Q is 0 here, as in the kit's files. With D = Q = 1 a TSPC clock edge costs almost nothing, with D = Q = 0 stage 2 discharges and precharges every cycle |
+| internal_power of Q and QB | the rising CLK edge that switches them, (E_VDD + E_VSS)/2, less the load's own ½·C·VDD², which OpenSTA adds as switching power on the output's net; Q's table with QB at 1 fF less half the edge at 1 fF on both, QB's likewise, so the two tables and the two loads' switching power add up to the edge. The kit does the same in most of its cells (its typical tables of sg13g2_inv_1, nand2_1, dlhq_1 and dfrbpq_1 are flat in load) but not in sg13g2_dfrbp_1, whose tables grow by ½·VDD² a pF: OpenSTA counts that load twice. Before, ours carried the load too: OpenSTA overshot the supply energy by up to 47 % at 25 fF |
+| internal_power of CLK, by `when` | edges that switch no output: rising edges with D = Q, every falling edge in each (D, Q) state (tspc_div2: after Q rose, after it fell); an edge that switches Q is 0 here, as in the kit's files. Each in its steady state: after a full cycle in the same state, a fall with D ≠ Q after D moved in a high phase whose rise kept Q (`libbench.DFF_CLOCK_SCRIPT`; a fall right after Q rose costs more: `fall D&Q` at typ and 0.1 ns was −1.12 fJ, steady it is −1.67). With D = Q = 1 a TSPC clock cycle costs almost nothing (0.01 fJ at typ, 0.1 ns), with D = Q = 0 stage 2 discharges and precharges every cycle (14.2 fJ) |
 | internal_power of D, by `when` (tspc_dff) | D pulses that are not captured, with CLK high and with CLK low, the mean over Q = 0 and 1 |
 | energy windows | each from its edge to the next event, every event the cell's own settling time after the ramp before it (below); a window whose last fifth holds over 1 % of its energy is an error, not a figure (the old 1 ns window closed while Q still charged 25 fF at slow). The CLK and D energy runs keep 2.5 ns windows: their length is part of what those entries are, and `knip.libcheck` uses the same |
 | settling time | measured once per cell and corner: rising CLK edges of 0.02 ns at the smallest and the largest load, 6 ns apart; settled is where the supply current above its quiet level has delivered all but 1 % of the edge's charge after the ramp. Events wait 3 × that (interpolated in load, at least 0.5 ns): tspc_dff at typ 0.26 ns at 1 fF and 0.98 ns at 50 fF measured, so 0.78 and 2.95 ns, where fixed 1.5 ns + 60 ns/pF stood before |
-| setup and hold (tspc_dff) | the D timing at which CLK→Q has grown by **20 %** over its value with D 2 ns from the edge (one reference per CLK slew, D's edge fast), Q still holding the captured value 2 ns after the edge's ramp, 5 × 5 grid of D and CLK slews. Each point's search starts from the points before it (the plane through three neighbours; along the table's edges half the straight line's step), brackets with two probes 4 ps either side, and steps by secant on the logarithm of the push-out (which grows about exponentially as D nears the edge) until CLK→Q is within 0.5 ps of the limit or the bracket is 0.5 ps wide; at most 14 probes, else an error. That is the criterion the kit's own tables follow: over all 36 points of sg13g2_dfrbp_1's typ tables (schematic netlist, 1 fF loads) a 20 % push-out lands within 11 ps of the kit (mean 4 ps; 17.5 % fits best on average, 3.7 ps; 10 % is 13 ps pessimistic on average, pass/fail 18 ps optimistic and below the kit at every point). `tests/test_liberty_kit.py` runs this very bench on the kit flop at 8 points: within 3 % of CLK→Q of the kit's table each, pass/fail below it each |
-| min_pulse_width | the narrowest CLK high and low pulse, reaching the rail, that still captures (toggles), to 0.25 ps, by halving from a bracket around a guess (the ramp + 25 ps at the first slew; towards the kink the width's excess over its ramp about halves from point to point), at most 16 probes; each table has a point at the slew where the pulse stops being the flop's and becomes its own ramps', so it holds between its points |
+| setup and hold (tspc_dff) | the D timing at which CLK→Q has grown by **20 %** over its value with D 2 ns from the edge (one reference per CLK slew, D's edge fast), Q within 10 % of VDD of the captured value the settling time after the clock's *next falling edge*, which comes **1 µs** after the measured edge (`libbench.CLK_PHASE_NS`), 5 × 5 grid of D and CLK slews; and never within **1 ps** of a D timing at which the capture fails outright: where the push-out point lies nearer, the constraint is that boundary (to 0.5 ps) plus 1 ps; values rounded up, never down. Near the boundary the edge leaves a node part-way and it drifts while CLK stays high (Q at 0.8 VDD and more for nanoseconds), so how long the phase lasts decides the capture: tspc_dff's hold fall boundary at typ and 1.2/1.2 ns slews lies 1 ps below a table taken with CLK falling 2 ns after the edge, 20–50 ps above it after 10 ns high, 50–100 ps after 30 and 100 ns, 120–130 ps after 1 µs (read with CLK still high, as before issue 28, the table lay 1–9 ps on the failing side even of the 2 ns boundary). The constraints hold for clock phases up to 1 µs (clocks of 500 kHz and faster at 50 % duty): hold fall grew by 14–139 ps at typ and 48–310 ps at slow; a short phase (CLK falling the settling time after the edge) gave every setup and hold entry within 0.5 ps of that or lower. Each point's search starts from the points before it (the plane through three neighbours; along the table's edges half the straight line's step), brackets with two probes 4 ps either side, and steps by secant on the logarithm of the push-out (which grows about exponentially as D nears the edge) until CLK→Q is within 0.5 ps of the limit or the bracket is 0.5 ps wide; at most 14 probes, else an error. That is the criterion the kit's own tables follow: over all 36 points of sg13g2_dfrbp_1's typ tables (schematic netlist, 1 fF loads) a 20 % push-out lands within 11 ps of the kit (mean 4 ps; 17.5 % fits best on average, 3.7 ps; 10 % is 13 ps pessimistic on average, pass/fail 18 ps optimistic and below the kit at every point). `tests/test_liberty_kit.py` runs this very bench on the kit flop at 8 points: within 3 % of CLK→Q of the kit's table each, pass/fail below it each |
+| min_pulse_width | the narrowest CLK high and low pulse, reaching the rail, that still captures (toggles) with Q still right after the phase that follows, the **widest over every state** the pulse can meet (`libbench.pulse_states`: tspc_dff capturing 1 over Q = 0, 0 over Q = 1, and holding either; tspc_div2 after one and after two full cycles, so from Q = 0 and from Q = 1; each before a phase of 1 µs and one of the settling time: a high pulse needs 2–5 % more width before a long low phase, a low pulse more before a short high phase), to 0.25 ps, rounded up, by halving from a bracket around a guess (the ramp + 25 ps at the first slew; towards the kink the width's excess over its ramp about halves from point to point), at most 16 probes; each table has a point at the slew where the pulse stops being the flop's and becomes its own ramps', so it holds between its points |
 | min_period | the shortest period at which the cell toggles as a divide-by-2 (tspc_dff with QB wired to D), by `knip.division`, a log bisection from 0.5–16 GHz to 0.34 % (ten runs) |
 | max_transition, max_capacitance | the last slew (the cell still divides there: checked; with much slower clock edges a TSPC stops dividing, at typ between 1.5 and 2 ns) and the last load of the tables |
-| leakage_power by `when` | supply power per (CLK, D, Q) state read 1 µs after the last edge: the switched nodes settle by then, and later the floating ones drift (the current creeps up and, at 125 °C, Q = 1 with CLK low is lost after about 5 µs); cell_leakage_power is the mean of the states, as the kit's. The old figure, read 4 ns after an edge, was 11–79 × too high |
+| leakage_power by `when` | supply power per (CLK, D, Q) state read 1 µs after the last edge, in decks with no resistor to ground (until 5957c82 every deck carried ngspice's `.option rshunt=1e12`, a 1 TΩ resistor from every node to ground, whose current was most of the leakage at typ: cell_leakage_power fell 287 → 171 pW for tspc_dff and 324 → 212 pW for tspc_div2, and 9 and 8 % at slow; the decks converge without it, and no aid that adds current replaced it); cell_leakage_power is the mean of the states, as the kit's. The switched nodes settle by the read, and later the floating ones drift: `make characterise` (`knip.leakdrift`) runs every state to 10 µs and states how long it holds (supply power under 2 × its reading, Q kept): tspc_dff 3.7 µs at typ (`!CLK&D&!Q`, a slow creep) and 1.8 µs at slow (`CLK&!D&Q`, Q lost between 2 and 5 µs), tspc_div2 every state to 10 µs at typ and 1.7 µs at slow (`CLK&Q`, the current runs away to microwatts), in the measurements as `leak_hold_us` and in the datasheets |
 | capacitance | the charge a 0.1 ns ramp draws from the pin, rising and falling averaged, / VDD |
 
 **How the benches run** (`knip/libbench.py`). Every bench is a *search*: it asks for the transients it
@@ -404,25 +404,27 @@ fixed 1–2 ps steps of their own. min_period and the slew reach run on the row 
 (`divider_wave`) beside the searches. `make liberty` (both cells, both corners, the four cell-corners side
 by side) and `python -m knip.liberty <cell> --<corner>` print their time and CPU time.
 `tests/test_libbench_search.py` runs the searches on made-up curves without a simulator: setup/hold lands
-within 0.5 ps of the push-out from starts on either side and on the passing side of a cliff, a pulse width
-within 0.25 ps, each bound on the probe count is an error, and the settling time is the slowest edge's
-wherever it stands.
+within 0.5 ps of the push-out from starts on either side, and on the later of the push-out point and a cliff
+plus 1 ps with the cliff 0.2 to 3 ps below the point (both orders), a pulse width within 0.25 ps and the
+widest state's wherever it stands, each bound on the probe count is an error, the settling time is the
+slowest edge's wherever it stands, every CLK energy of the script follows a cycle in its own state (the
+old script fails that), and the shortest leakage hold is the least state's in either order.
 
-What this changed in the tables against 21e858b (`python -m knip.liberty`, compared entry by entry):
-delays and transitions moved by at most 1.7 %, energies by 1.1 % (of the value, or of 1 fJ below it),
-capacitances by 0.3 %, pulse widths by at most 1.9 ps (the kink points moved with the widths they follow),
-min_period by at most 0.7 % (two searches of 0.34 % resolution each); setup and hold by at most 8.3 ps (hold
-fall of tspc_dff at slow) — the references are now taken with a fast
-D edge (before, a 1.2 ns D ramp 2 ns from the edge began 1 ns after it), the priming pulse is a full
-pulse at every CLK slew (at 1.2 ns the old 1.5 ns spacing made it a triangle reaching 87 % of VDD), and
-Q must still hold 2 ns after the edge's ramp (read at the settling time instead, hold at the largest
-CLK slews came out 19 ps optimistic: a half-captured Q sinks for a nanosecond or more). Leakage per state
-moved by −5 to +24 % (cell_leakage_power: tspc_dff +0.4 % at typ and +0.3 % at slow, tspc_div2 +6.8 % and
-+6.2 %): the old runs, capped at a 2000th of the microsecond they last under ngspice's default tolerance,
-integrated the floating nodes' drift coarsely (tspc_div2 at typ, `!CLK&!Q`: 344 pW; 383 pW at a 2 ps cap,
-381 pW now; the largest move, tspc_div2 at slow `!CLK&!Q`, 1299 → 1605 pW), and the check's leakage decks,
-which shared that coarse step and agreed with the old values, now run under reltol 1e-4 with the step free
-up to a 4000th of the run (380.6 pW there). `tests/test_liberty_current.py` regenerates every Liberty
+What issue 28 changed in the tables against 0652ebc (`python -m knip.liberty`, compared entry by entry
+with the copies kept in `tests/cases/liberty_before_28/`): cell_leakage_power −40 % (tspc_dff typ), −35 %
+(tspc_div2 typ), −9 and −8 % at slow (the shunt); tspc_div2's min_pulse_width high at 0.02 ns 0.0691 →
+0.0929 ns at typ and 0.1054 → 0.1372 ns at slow (the other state), tspc_dff's 0.0671 → 0.0712 and 0.0997 →
+0.1048 ns (capturing 0 over Q = 1), the low pulses within 1 ps; hold fall of tspc_dff +1.0 to +9.3 ps at typ
+and +1.4 to +15.1 ps at slow, every other setup and hold entry within 0.4 ps (Q read after the next
+falling edge, the 1 ps margin); CLK `fall D&Q` −0.95..−1.49 → −1.53..−1.77 fJ over the slews at typ (steady
+state), the other `when` energies within 0.01 fJ; Q and QB internal_power lower by ½·C·VDD² at each load
+(0.7 fJ at 1 fF to 36 fJ at 50 fF at typ; to within 0.014 fJ); delays within 0.22 ps (0.14 %), transitions
+within 0.61 ps (0.55 %), capacitances within 1.9 % (tspc_div2's CLK at typ, 9.09 → 9.26 fF), min_period
+within 1.1 % (tspc_div2 at typ, 0.1471 → 0.1487 ns: its 0.34 % search, and the shunt). `make characterise` without the
+shunt (932 decks, run afresh at 0652ebc with only that line removed) gave every divider figure of
+`reports/measurements.json` back unchanged at its committed resolution, tspc_div2's lowest toggle rate
+(≤ 10 kHz at typ, 26.42 kHz at slow, a 5 % log bisection) among them.
+`tests/test_liberty_current.py` regenerates every Liberty
 file and Verilog model and compares it with the committed one as text.
 
 **Every entry is checked in CI by a simulation of its own** (`knip/libcheck.py`, `tests/test_liberty.py`):
