@@ -496,11 +496,13 @@ CAPTURED = 0.1             # of VDD: Q this close to the captured value, read af
 # 20-50 ps above after 10 ns, 50-100 ps after 30 and 100 ns, 120-130 ps after 1 us; a high pulse of the width
 # that works with 1 ns low after it fails with 1 us low (2-5 % wider needed). Every constraint holds for clock
 # phases up to this long (clocks of 500 kHz and faster at 50 % duty), the leakage's read time; the quiet phase
-# costs few time points (the step free up to a 200th of it: the same boundary as at 0.1 ns). Setup and hold
+# costs few time points (the step free up to a 50th of it: at 1.2/1.2 ns, the same boundary and Q within
+# 0.001 VDD of runs capped at 0.1 ns, in 500-600 time points instead of 10500). Setup and hold
 # are taken after the long phase only: with CLK falling the settling time after the edge instead, hold fall
 # of tspc_dff came out at least 12 ps (typ) and 46 ps (slow) lower at every point, and no other setup or hold
 # entry moved by more than 0.5 ps (the pulse widths take both lengths, PulseState).
 CLK_PHASE_NS = 1000.0
+PHASE_TMAX_PS = CLK_PHASE_NS * 1e3 / 50     # the step's cap in runs with a long phase
 # Each point's search starts from its neighbours' results (_guess; for the first point of a table, from 0 with
 # SEED_STEP_NS), probes STEP_NS either side of the guess, then steps by secant on the logarithm of the
 # push-out (_constraint_point) until CLK -> Q is within RESOLUTION_NS of the limit or the bracket is narrower
@@ -522,50 +524,89 @@ def _up(x: float, digits: int) -> float:
     return math.ceil(round(x * 10 ** digits, 6)) / 10 ** digits
 
 
+@dataclass(frozen=True)
+class CaptureCase:
+    """What a capturing edge meets besides D's timing: a hold run's D takes the value to hold in the high phase
+    after the priming edge (`early`, as a flop of the same clock drives it) or in the low phase before the
+    measured edge; the clock's phase after the measured edge lasts CLK_PHASE_NS or the settling time
+    (`short`). Measured on tspc_dff at slow: D settling in the high phase moves hold fall's boundary 10-60 ps
+    later than in the low phase, wherever in the high phase it moves."""
+    early: bool = True
+    short: bool = False
+
+
+def capture_cases(hold: bool) -> list[CaptureCase]:
+    """The case the push-out is searched in first, then every other one the capture must hold in too (setup:
+    D holds its old value from the start, so only the phase varies)."""
+    if hold:
+        return [CaptureCase(early, short) for short in (False, True) for early in (True, False)]
+    return [CaptureCase(), CaptureCase(short=True)]
+
+
 def _capture(dut: Dut, pvt: Pvt, d_slew: float, clk_slew: float, d_rises: bool, hold: bool, offset_ns: float,
-             settle_ns: float):
+             settle_ns: float, case: CaptureCase = CaptureCase()):
     """A search: CLK -> Q (ns) of the measured edge with D's 50 % point offset_ns before it (setup) or after it
     (hold); None when Q does not hold the value the edge should capture through the falling edge after it.
     Setup: Q primed to the old value, D moves to the new one before the edge: Q must become new.
-    Hold: Q primed to the new value, D holds the old one over the edge and leaves it after: Q must become old."""
+    Hold: Q primed to the new value, D takes the old one (case.early: in the priming edge's high phase) and
+    leaves it after the edge: Q must become old. A priming edge that did not set Q is an error."""
     vdd = pvt.vdd_v
     new = 1.0 if d_rises else 0.0
     old = 1.0 - new
-    gap = ramp_ns(clk_slew) + settle_ns          # from one CLK edge's 50 % point to the next
-    prime = 0.5 + ramp_ns(clk_slew) / 2
+    ramp = ramp_ns(clk_slew)
+    gap = ramp + settle_ns                       # from one CLK edge's 50 % point to the next
+    prime = 0.5 + ramp / 2
     measured = prime + 2 * gap + FAR_NS + ramp_ns(d_slew)
-    # CLK stays high CLK_PHASE_NS after the measured edge's ramp (and after a D edge that follows it), then falls,
-    # and Q is read the cell's settling time after that fall: a value that does not survive the clock's next
-    # phase was not captured.
-    fall = measured + ramp_ns(clk_slew) + CLK_PHASE_NS + max(0.0, offset_ns if hold else -offset_ns)
+    # CLK stays high for the case's phase after the measured edge's ramp (and after a D edge that follows it),
+    # then falls, and Q is read the cell's settling time after that fall: a value that does not survive the
+    # clock's next phase was not captured.
+    phase = settle_ns if case.short else CLK_PHASE_NS
+    fall = measured + ramp + phase + max(0.0, offset_ns if hold else -offset_ns)
     clk = pwl([(prime, 1.0), (prime + gap, 0.0), (measured, 1.0), (fall, 0.0)], 0.0, clk_slew, vdd)
     t_d = measured + offset_ns if hold else measured - offset_ns
     d0 = new if hold else old
-    events = ([(prime + gap + ramp_ns(clk_slew) / 2 + 0.5, old), (t_d, new)] if hold else [(t_d, new)])
+    t_old = prime + ramp / 2 + settle_ns / 2 if case.early else prime + gap + ramp / 2 + 0.5
+    events = [(t_old, old), (t_d, new)] if hold else [(t_d, new)]
     want = old if hold else new
-    stop = fall + ramp_ns(clk_slew) / 2 + settle_ns
+    stop = fall + ramp / 2 + settle_ns
     (w,) = yield [Stimulus({"CLK": clk, "D": pwl(events, d0, d_slew, vdd)}, {"Q": 0.001, "QB": 0.001}, stop,
-                           tmax_ps=CLK_PHASE_NS * 1e3 / 200)]
+                           tmax_ps=PHASE_TMAX_PS)]
+    primed = w.level("Q", measured - ramp / 2)
+    if abs(primed - d0) > CAPTURED:
+        raise sim.SimError(f"{dut.name} capture bench: Q = {primed:.2f} VDD before the measured edge, expected {d0:g}")
     if abs(w.level("Q", stop) - want) > CAPTURED:
         return None
-    t_q = [t for t in w.crossings("Q", 0.5, want == 1.0, measured - ramp_ns(clk_slew)) if t < fall]
+    t_q = [t for t in w.crossings("Q", 0.5, want == 1.0, measured - ramp) if t < fall]
     return t_q[-1] - measured if t_q else None
 
 
-def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout, guess_ns, step_ns, settle_ns, what):
-    """A search: the offset at which CLK -> Q has grown by `pushout` over ref_ns (more offset passes). Near the
-    boundary the push-out grows about exponentially as D comes closer to the edge, so every step is a
-    secant on its logarithm, where the curve is almost straight: inside the bracket once there is one, else
-    through the two probes nearest the boundary (where capture fails, the step doubles instead). The result
-    is never closer than CLIFF_MARGIN_NS to an offset at which capture fails outright: where the push-out
-    point lies nearer, the constraint is that boundary (searched to RESOLUTION_NS) plus the margin."""
-    limit = ref_ns * (1 + pushout)
-    found = Probes(lambda x: _capture(dut, pvt, d_slew, clk_slew, d_rises, hold, x, settle_ns), SEARCH_PROBES, what)
+def _captured_at(probes: dict, x: float) -> bool | None:
+    """Does the capture hold at offset x, by these probes: x's own, or a capture at a smaller offset (it only
+    gets easier with more offset); None where they do not tell."""
+    if x in probes:
+        return probes[x] is not None
+    below = [y for y in probes if y < x]
+    return True if below and probes[max(below)] is not None else None
 
-    def probe(offsets):
+
+def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout, guess_ns, step_ns, settle_ns, what):
+    """A search: the offset at which CLK -> Q has grown by `pushout` over ref_ns (more offset passes), in the
+    first of capture_cases. Near the boundary the push-out grows about exponentially as D comes closer to the
+    edge, so every step is a secant on its logarithm, where the curve is almost straight: inside the bracket
+    once there is one, else through the two probes nearest the boundary (where capture fails, the step doubles
+    instead). The result is never closer than CLIFF_MARGIN_NS to an offset at which the capture fails outright
+    in any of the cases: where the push-out point lies nearer (or a case's boundary lies above it), the
+    constraint is that boundary (searched to RESOLUTION_NS) plus the margin."""
+    limit = ref_ns * (1 + pushout)
+    cases = capture_cases(hold)
+    in_case = {c: Probes(lambda x, c=c: _capture(dut, pvt, d_slew, clk_slew, d_rises, hold, x, settle_ns, c),
+                         SEARCH_PROBES, f"{what} {c}") for c in cases}
+    found = in_case[cases[0]]
+
+    def probe(offsets, probes=found):
         if any(abs(x) > REACH_NS for x in offsets):
             raise sim.SimError(f"{what}: no boundary found within {REACH_NS} ns of the edge")
-        yield from found.at(offsets)
+        yield from probes.at(offsets)
 
     passes = lambda x: found[x] is not None and found[x] <= limit
     log_pushout = lambda x: np.log(max(found[x] - ref_ns, 1e-4 * ref_ns))
@@ -599,24 +640,25 @@ def _constraint_point(dut, pvt, d_slew, clk_slew, d_rises, hold, ref_ns, pushout
             value = _up(x, 5)
             break
 
-    # capture only gets easier with more offset: a capture at or below the margin's edge, and no miss above
-    # it, settle that the boundary lies further down; else it is probed
-    captures = lambda x: found[x] is not None
-    misses = [x for x in found if not captures(x) and x < value]
-    edge = round(value - CLIFF_MARGIN_NS, 6)
-    if not any(x >= edge for x in misses):
-        if any(captures(x) for x in found if x <= edge):
-            return value
-        yield from probe([edge])
-        if captures(edge):
-            return value
-        misses.append(edge)
-    lo = max(misses)
-    hi = min(x for x in found if captures(x) and x > lo)
+    def everywhere(x: float):
+        """A search: does the capture hold at x in every case? The searched case first; where it holds, each
+        other case not yet told, side by side."""
+        if _captured_at(found, x) is None:
+            yield from probe([x])
+        if not _captured_at(found, x):
+            return False
+        unknown = [p for p in in_case.values() if _captured_at(p, x) is None]
+        yield from together([probe([x], p) for p in unknown])
+        return all(_captured_at(p, x) for p in in_case.values())
+
+    lo, hi, step = round(value - CLIFF_MARGIN_NS, 6), value, CLIFF_MARGIN_NS
+    if (yield from everywhere(lo)):
+        return value
+    while not (yield from everywhere(hi)):   # another case's boundary lies above the push-out point
+        lo, hi, step = hi, round(hi + step, 6), 2 * step
     while hi - lo > RESOLUTION_NS:
         mid = round((lo + hi) / 2, 6)
-        yield from probe([mid])
-        lo, hi = (lo, mid) if captures(mid) else (mid, hi)
+        lo, hi = (lo, mid) if (yield from everywhere(mid)) else (mid, hi)
     return _up(hi + CLIFF_MARGIN_NS, 5)
 
 
@@ -821,8 +863,8 @@ class PulseState:
 def pulse_states(dut: Dut) -> list[PulseState]:
     """Every state a CLK pulse can meet: tspc_dff capturing 1 over Q = 0, 0 over Q = 1, and holding either;
     a divider toggling from Q = 0 and from Q = 1; each before a long and a short phase."""
-    if dut.has_d:
-        return [PulseState(1, q, d, short) for q in (0, 1) for d in (0, 1) for short in (False, True)]
+    if dut.has_d:   # the captures first: they are the widest, and the holds then cost a probe each
+        return [PulseState(1, q, d, short) for q, d in ((0, 1), (1, 0), (0, 0), (1, 1)) for short in (False, True)]
     return [PulseState(cycles, short=short) for cycles in (1, 2) for short in (False, True)]
 
 
@@ -851,7 +893,7 @@ def _pulse_works(dut: Dut, pvt: Pvt, slew_ns: float, width_ns: float, high: bool
     sources = {"CLK": pwl(clk, 0.0, slew_ns, vdd)}
     if dut.has_d:
         sources["D"] = pwl([(t_d, float(state.d))] if state.d != state.q else [], float(state.q), FAST_SLEW_NS, vdd)
-    (w,) = yield [Stimulus(sources, {"Q": 0.001, "QB": 0.001}, stop, tmax_ps=CLK_PHASE_NS * 1e3 / 200)]
+    (w,) = yield [Stimulus(sources, {"Q": 0.001, "QB": 0.001}, stop, tmax_ps=PHASE_TMAX_PS)]
     rises = [t50 for t50, level in clk if level == 1.0]
     before = [w.level("Q", t50 - ramp_ns(slew_ns) / 2) for t50 in rises]
     if dut.has_d:
@@ -894,10 +936,16 @@ def min_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: f
 def worst_pulse_width(dut: Dut, pvt: Pvt, slew_ns: float, high: bool, settle_ns: float,
                       guess: tuple[float, float] | None = None):
     """A search: the widest, over every state the cell can be in (pulse_states), of the narrowest pulse that
-    works there: a min_pulse_width holds for every state, so it is the worst state's."""
-    widths = yield from together([min_pulse_width(dut, pvt, slew_ns, high, settle_ns, state, guess)
-                                  for state in pulse_states(dut)])
-    return max(widths)
+    works there: a min_pulse_width holds for every state, so it is the worst state's. The first state is
+    searched; each next one is tried at the widest so far and searched only where that fails: a state
+    narrower than the widest needs no more than that probe."""
+    states = pulse_states(dut)
+    widest = yield from min_pulse_width(dut, pvt, slew_ns, high, settle_ns, states[0], guess)
+    for state in states[1:]:
+        if not (yield from _pulse_works(dut, pvt, slew_ns, widest, high, settle_ns, state)):
+            widest = yield from min_pulse_width(dut, pvt, slew_ns, high, settle_ns, state,
+                                                (widest + MPW_STEP_NS, MPW_STEP_NS))
+    return widest
 
 
 def min_pulse_table(dut: Dut, pvt: Pvt, slews_ns: tuple[float, ...], high: bool, settle_ns: float):

@@ -3,17 +3,19 @@
 The decks here are written apart from knip.libbench's: their own stimulus, ngspice's .meas for every
 value, their own searches. They share only the runner (knip.sim), the Magic R+C netlist, the one
 division decision (knip.division) and the definitions a Liberty entry states (the push-out of setup and
-hold, the time leakage is read, the slew of the pin capacitance). Points lie between table points.
+hold, the clock phase a capture must survive, the time leakage is read, the slew of the pin capacitance).
+Points lie between table points.
 
 | entry | independent check | within |
 |---|---|---|
 | cell_rise/fall, rise/fall_transition of Q and QB | .meas at slews of the table between its loads, and one point between both | arc_tolerance |
-| internal_power of Q and QB | the edge's (E_VDD + E_VSS) / 2 at those points, less half the edge at the smallest loads | arc_tolerance |
+| internal_power of Q and QB | the edge's (E_VDD + E_VSS) / 2 at those points, less half the edge at the smallest loads and the load's own C VDD^2 / 2 (OpenSTA adds that as switching power) | arc_tolerance |
 | timing_type, timing_sense, function, next_state | outputs move only over rising CLK edges, both ways; Q takes D (a divider: !Q); QB is !Q | exact |
-| CLK internal_power by `when` | edges in each state at a CLK slew between the table's | arc_tolerance |
+| CLK internal_power by `when` | edges in each state, each after a full clock cycle in it, at a CLK slew between the table's | arc_tolerance |
 | D internal_power by `when` | uncaptured D edges at a D slew between the table's | arc_tolerance |
-| setup_rising, hold_rising | a search of the D timing to the stated push-out, at a point between grid points | arc_tolerance x CLK->Q there |
-| min_pulse_width | a search of the narrowest pulse that captures, at a slew between the table's | arc_tolerance |
+| setup_rising, hold_rising | a search of the D timing to the stated push-out, Q read after the stated clock phase and the falling edge that ends it, at a point between grid points | arc_tolerance x CLK->Q there |
+| setup_rising, hold_rising | a search of the capture's pass/fail boundary there | never below it (SEARCH_PS) |
+| min_pulse_width | a search of the narrowest pulse that works in every state (tspc_dff: captures 1 and 0, holds D = Q; a divider: toggles from Q = 0 and from Q = 1; each before the stated clock phase and a short one), at slews between the table's; the widest | arc_tolerance |
 | min_period | a search of the period at which the divider (tspc_dff: QB to D) still divides | arc_tolerance |
 | max_transition, max_capacitance | the cell toggles there, and the tables reach it | arc_tolerance, never beyond the tables |
 | leakage_power by `when`, cell_leakage_power | the supply current in each state at the stated read time; their mean | arc_tolerance |
@@ -24,11 +26,12 @@ Energies smaller than ENERGY_FLOOR_PJ are held to arc_tolerance of that floor.
 The searches (setup, hold, pulse width, period, slew reach) start at the file's value and step away from
 it, one grid step and then doubling, until two probes bracket the boundary, then halve the bracket. Their
 probes lie on fixed grids of the stated resolution, so the boundary found is the same from any start: a
-file far off costs more runs, never another result."""
+file far off costs more runs, never another result. The capture's pass/fail boundary is searched from the
+push-out found (it lies at or below it); a pulse width works at a width where it works in every state."""
 from __future__ import annotations
 
-import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -41,7 +44,6 @@ WORK = BUILD / "libcheck"
 SETTLE_NS = 2.0            # between the events of a check deck ...
 SETTLE_NS_PER_PF = 80.0    # ... and more with a loaded output (an unsettled edge would be cut short)
 ENERGY_FLOOR_PJ = 1e-3     # 1 fJ: smaller energies are compared to within arc_tolerance of it
-STEP_PS = 2.0
 ARC_STEP_PS = 1.0          # arcs, edge energies, pulse widths, pin charge: a fixed 1 ps step, where the benches run
                            # under ngspice's truncation-error control, so a table that moved with the step would show
 SEARCH_PS = 0.25           # the searches' resolution
@@ -50,6 +52,12 @@ SEARCH_PS = 0.25           # the searches' resolution
 # under reltol 1e-4 with the step free up to a 4000th of the run it reads 380.6 pW
 LEAK_RELTOL = 1e-4
 LEAK_STEPS = 4000
+# A run with a clock phase of libbench.CLK_PHASE_NS (the definition of setup, hold and the pulse widths: a node
+# an edge left part-way drifts while the phase lasts, and Q goes with it) cannot take a fixed step: ngspice's
+# own, under reltol 1e-5 (1e-4 moved CLK -> Q near the setup boundary by up to 9 ps), free up to a 200th of
+# the phase. Such a run costs less than the 14 ns of a 2 ps fixed step.
+PHASE_RELTOL = 1e-5
+PHASE_STEP_PS = libbench.CLK_PHASE_NS * 1e3 / 200
 PERIOD_SEARCH = 0.002      # min_period search, as a fraction of the period
 PERIOD_RANGE_NS = (0.01, 1e9 / libbench.SLEW_REACH_HZ)  # min_period search: from 100 GHz, which no cell of the
                            # kit divides, to the clock of the slew reach, which every cell must divide
@@ -98,8 +106,8 @@ def _edges(v0: float, edges: list[tuple[float, float, float]], vdd: float) -> st
 
 
 def _measure(dut: bench.Dut, pvt: libbench.Pvt, tag: str, sources: dict[str, str], loads: dict[str, float],
-             stop_ns: float, meas: list[str], work: Path, step_ps: float = STEP_PS,
-             currents: tuple[str, ...] = (), drift_reltol: float | None = None) -> dict[str, float]:
+             stop_ns: float, meas: list[str], work: Path, step_ps: float,
+             drift_reltol: float | None = None) -> dict[str, float]:
     """One transient with `.meas` lines; {name: value} of every measurement. With drift_reltol the step is
     ngspice's own under that tolerance, at most step_ps (the leakage runs: see LEAK_RELTOL)."""
     vdd = pvt.vdd_v
@@ -110,12 +118,34 @@ def _measure(dut: bench.Dut, pvt: libbench.Pvt, tag: str, sources: dict[str, str
     body += [f"Cl_{p.lower()} {net[p]} 0 {c}p" for p, c in loads.items()]
     body.append(f"Xcell {' '.join(net[p] for p in dut.ports)} {dut.subckt}")
     names = [m.split()[0] for m in meas]
-    tran = f"tran 1p {stop_ns:.4f}n 0 {step_ps:g}p" if drift_reltol else f"tran {step_ps:g}p {stop_ns:.4f}n"
-    control = "\n".join([tran] + [f"meas tran {m}" for m in meas])
-    deck = sim.deck(f"libcheck {dut.name} {tag}", pvt.corner, "\n".join(body), includes=[dut.netlist], control=control,
-                    options=(f"reltol={drift_reltol:g}",) if drift_reltol else ())
-    log = sim.run(deck, Path(work) / tag, tag)
+
+    def run(stop: float, folder: str) -> str:
+        tran = f"tran 1p {stop:.4f}n 0 {step_ps:g}p" if drift_reltol else f"tran {step_ps:g}p {stop:.4f}n"
+        control = "\n".join([tran] + [f"meas tran {m}" for m in meas])
+        deck = sim.deck(f"libcheck {dut.name} {tag}", pvt.corner, "\n".join(body), includes=[dut.netlist],
+                        control=control, options=(f"reltol={drift_reltol:g}",) if drift_reltol else ())
+        return sim.run(deck, Path(work) / folder, tag)
+
+    try:
+        log = run(stop_ns, tag)
+    except sim.SimError:
+        if not _failed_on_its_last_step((Path(work) / tag / f"{tag}.log").read_text(errors="replace"), stop_ns):
+            raise
+        # ngspice 45 can stop on 'timestep too small' at the stop time itself, on a last step of 1e-24 s: a
+        # pulse-width deck of tspc_dff at slow did, with or without rshunt, at every stop 0.6 of a step past a
+        # whole step and at none of 0.1-0.5, 0.7-0.9 or a whole step. Every measurement is read before the
+        # stop, so the run half a step longer gives them all
+        log = run(stop_ns + step_ps / 2e3, f"{tag}_longer")
     return sim.measurements(log, names)
+
+
+LAST_STEP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+
+
+def _failed_on_its_last_step(log: str, stop_ns: float) -> bool:
+    """Did ngspice stop on 'timestep too small' at the stop time (to the 6 digits it prints)?"""
+    m = LAST_STEP.search(log)
+    return bool(m) and math.isclose(float(m.group(1)) * 1e9, stop_ns, rel_tol=1e-5)
 
 
 def _first_passing(passes, lowest: int, highest: int, near: int | None) -> int | None:
@@ -151,6 +181,43 @@ def _first_passing(passes, lowest: int, highest: int, near: int | None) -> int |
         mid = (lo + hi) // 2
         lo, hi = (lo, mid) if passes(mid) else (mid, hi)
     return hi
+
+
+def _widest(passes: dict, lowest: int, highest: int, near: int | None) -> int | None:
+    """The greatest of the states' first passing grid indices (passes: state -> passes(index), each failing
+    below its own boundary and holding from it on, as _first_passing wants it): the narrowest pulse that works
+    in every state; None where a state works nowhere. The first state is searched from `near`; each next one
+    is asked at the widest index so far and, only where it fails there, searched above it (from `near` where
+    that is higher). A state whose boundary lies lower costs one run, so the cheapest order puts the widest
+    state first; the result does not depend on the order."""
+    widest = None
+    for passes_in in passes.values():
+        if widest is None:
+            widest = _first_passing(passes_in, lowest, highest, near)
+        elif not passes_in(widest):
+            start = max(widest + 1, near if near is not None else lowest)
+            widest = _first_passing(passes_in, widest + 1, highest, start) if widest < highest else None
+        if widest is None:
+            return None
+    return widest
+
+
+def _q_levels_covered(levels: dict, what: str) -> None:
+    """levels: state -> Q (of VDD) before the tested edge in each of its runs. Each state must hold one rail
+    level in all its runs, and the states together both Q = 0 and Q = 1 (a divider's state is set by its
+    count of clock cycles only: this is where a count that does not give the Q meant shows); else an error."""
+    seen = {state: {round(v) for v in vs} for state, vs in levels.items()}
+    if any(len(q) != 1 for q in seen.values()) or set().union(*seen.values()) != {0, 1}:
+        raise sim.SimError(f"{what}: Q before the tested edge, by state, was {seen}: "
+                           "not Q = 0 and Q = 1, each state at one level")
+
+
+LEVEL_BAND = 0.2           # of VDD: Q this close to a level is at it (a capture, a toggle, a state)
+
+
+def _at(level: float, want: float) -> bool:
+    """Is Q (of VDD) at `want` (0 or 1), within LEVEL_BAND?"""
+    return abs(level - want) <= LEVEL_BAND
 
 
 def _stated(value) -> float | None:
@@ -289,8 +356,11 @@ class Check:
         self.m["arc_points"] = arc_points(slews, loads)
         searches, runs = {}, {}
         if self.dut.has_d:
-            setup = self.table("D", "rise_constraint", timing_type="setup_rising")
-            self.m["constraint_point"] = (float(setup.index[0][1]), between(setup.index[1], 0))
+            d_slews, clk_slews = self.table("D", "rise_constraint", timing_type="setup_rising").index
+            # D slew between the first two, CLK slew between the last two: towards the slowest CLK edges the hold
+            # boundary turns into a cliff, and bilinear interpolation lies furthest from it there (issue 28: the
+            # typ hold fall_constraint of tspc_dff lay 4.9 ps on the failing side of the capture at this point)
+            self.m["constraint_point"] = (between(d_slews, 0), between(clk_slews, len(clk_slews) - 2))
             for kind in ("setup", "hold"):
                 for rises in (True, False):
                     stated = _stated(lambda: self.table("D", f"{'rise' if rises else 'fall'}_constraint",
@@ -330,7 +400,10 @@ class Check:
     # ------------------------------------------------ benches of their own
     def _clock_energy(self, slew: float, load: float) -> dict:
         """tspc_dff: rising edges that hold Q (D = Q = 0, D = Q = 1) and falling edges in the four (D, Q)
-        states; a divider: the falling edges after Q rose and after it fell."""
+        states, each in its steady state: after a full clock cycle in that state (the dynamic nodes take a
+        cycle to settle: at typ the fall right after the rise that raised Q cost -1.18 fJ, the steady D = Q = 1
+        fall -1.70 fJ), D moved to D != Q in the high phase after a rise that held Q. A divider: the falling
+        edges after Q rose and after it fell, past its first cycle (its steady state toggles every cycle)."""
         vdd, full = self.pvt.vdd_v, slew / 0.6
         settle = libbench.STATE_SETTLE_NS     # the windows' length is part of what the entry is
         gap = full + settle
@@ -350,8 +423,14 @@ class Check:
             t += settle
 
         if self.dut.has_d:
-            for step in ("C1", "C0", "C1 rise !D&!Q", "C0 fall !D&!Q", "D1", "C1", "C0 fall D&Q", "C1 rise D&Q",
-                         "D0", "C0 fall !D&Q", "C1", "D1", "C0 fall D&!Q", "C1"):
+            for step in ("C1", "C0",                        # Q = 0
+                         "C1", "C0",                        # a full cycle at !D&!Q
+                         "C1 rise !D&!Q", "C0 fall !D&!Q",
+                         "C1", "D1", "C0 fall D&!Q",
+                         "C1", "C0",                        # Q rises
+                         "C1", "C0",                        # a full cycle at D&Q
+                         "C1 rise D&Q", "C0 fall D&Q",
+                         "C1", "D0", "C0 fall !D&Q"):
                 kind, _, name = step.partition(" ")
                 (clock if kind[0] == "C" else data)(int(kind[1]), name or None)
         else:
@@ -371,10 +450,14 @@ class Check:
         for name in windows:
             n = "w" + "".join(ch if ch.isalnum() else "_" for ch in name)
             edge, _, state = name.partition(" ")
+            q = m[f"{n}_q"] > vdd / 2
             if not self.dut.has_d:
                 if state == "0":
                     continue    # after an edge from an unknown start
-                state = "Q" if m[f"{n}_q"] > vdd / 2 else "!Q"
+                state = "Q" if q else "!Q"
+            elif q != ("!Q" not in state):
+                raise sim.SimError(f"{self.cell}: Q = {m[f'{n}_q'] / vdd:.2f} VDD after the '{name}' edge: "
+                                   "the energy would be another state's")
             out.setdefault(f"{edge} {state}", _energy(m, n, vdd))
         return out
 
@@ -411,32 +494,46 @@ class Check:
                 out[f"{edge} {clk_name}"] = np.mean([_energy(m, f"w_{edge}_{c}_{q}", vdd) for q in (0, 1)])
         return out
 
-    def _capture(self, d_slew: float, clk_slew: float, d_rises: bool, hold: bool, offset: float) -> float | None:
-        """CLK -> Q of the tested edge, or None when Q does not end at the value it should capture."""
+    def _capture(self, d_slew: float, clk_slew: float, d_rises: bool, hold: bool, offset: float,
+                 phase_ns: float = libbench.CLK_PHASE_NS) -> float | None:
+        """CLK -> Q of the tested edge (its last crossing while CLK is high), or None when Q does not end at
+        the value it should capture, read SETTLE_NS after CLK's falling edge that follows, phase_ns (the stated
+        phase, or a short one) after the edge's ramp and D's move: a half-captured value that drifts back over
+        the phase, or that the falling edge takes back, fails (tspc_dff at slow, hold fall at 0.02/1.2 ns with
+        D leaving 126 ps before the edge and CLK falling 2 ns after it: Q at VDD while CLK is high, 0 after)."""
         vdd = self.pvt.vdd_v
         new = 1 if d_rises else 0
         old = 1 - new
         cf, df = clk_slew / 0.6, d_slew / 0.6
         t_prime = 1.0 + cf
         t_edge = t_prime + 2 * (cf + SETTLE_NS) + df + 2.5
-        clk = _edges(0, [(t_prime, 1, clk_slew), (t_prime + cf + SETTLE_NS, 0, clk_slew), (t_edge, 1, clk_slew)], vdd)
-        if hold:    # D = new primes Q = new; D = old over the edge; D leaves for new `offset` after the edge
+        high_until = t_edge + cf + phase_ns + max(offset, 0) * hold
+        clk = _edges(0, [(t_prime, 1, clk_slew), (t_prime + cf + SETTLE_NS, 0, clk_slew), (t_edge, 1, clk_slew),
+                         (high_until, 0, clk_slew)], vdd)
+        # hold: D = new primes Q = new; D = old over the edge; D leaves for new `offset` after the edge. D takes
+        # `old` 0.3 ns after the priming fall's 50 % point, inside a slow fall's ramp: a history of its own (the
+        # benches try D in the high phase after the priming edge and 0.5 ns after the fall's ramp), and one that
+        # moves tspc_dff's hold fall boundary up by as much as 15 ps at slow against the latter (0.1/0.7 ns:
+        # -1.0 ps here, -17.0 ps with D 0.5 ns after the ramp)
+        if hold:
             d = _edges(new, [(t_prime + cf + SETTLE_NS + 0.3, old, 0.02), (t_edge + offset, new, d_slew)], vdd)
             want = old
         else:
             d = _edges(old, [(t_edge - offset, new, d_slew)], vdd)
             want = new
-        stop = t_edge + cf + SETTLE_NS + max(offset, 0) * hold
-        tag = f"{'hold' if hold else 'setup'}_{'r' if d_rises else 'f'}_{d_slew:g}_{clk_slew:g}_{offset:+.5f}"
+        stop = high_until + cf + SETTLE_NS
+        tag = (f"{'hold' if hold else 'setup'}_{'r' if d_rises else 'f'}_{d_slew:g}_{clk_slew:g}_{offset:+.5f}"
+               f"_{phase_ns:g}")
         try:
             m = _measure(self.dut, self.pvt, tag, {"CLK": clk, "D": d}, {"Q": 0.001, "QB": 0.001}, stop,
                          [f"q_end FIND v(n_q) AT={stop - 0.01:.4f}n", f"q_pre FIND v(n_q) AT={t_edge - cf / 2:.4f}n",
-                          f"tq WHEN v(n_q)={vdd / 2:.5f} {'RISE' if want else 'FALL'}=LAST"], self.work)
+                          f"tq WHEN v(n_q)={vdd / 2:.5f} {'RISE' if want else 'FALL'}=LAST "
+                          f"TO={high_until - cf / 2:.4f}n"], self.work, PHASE_STEP_PS, PHASE_RELTOL)
         except sim.SimError as e:
             if _only_missed_crossings(str(e)):
                 return None     # Q never crossed towards the value
             raise
-        if abs(m["q_end"] / vdd - want) > 0.2 or abs(m["q_pre"] / vdd - (new if hold else old)) > 0.2:
+        if not (_at(m["q_end"] / vdd, want) and _at(m["q_pre"] / vdd, new if hold else old)):
             return None
         return m["tq"] * 1e9 - t_edge
 
@@ -444,7 +541,8 @@ class Check:
         """The D timing (setup: before the edge, hold: after) at which CLK -> Q has grown by the stated
         push-out: the cell of a grid of 8 x SEARCH_PS in which it crosses the limit, searched from the file's
         value, and the crossing read between the cell's ends (where Q misses the value at the earlier end,
-        the boundary is a cliff: the cell on a grid of SEARCH_PS, its later end)."""
+        the boundary is a cliff: the cell on a grid of SEARCH_PS, its later end); with CLK -> Q far from the
+        edge, and the capture's pass/fail boundary searched from there (_capture_boundary)."""
         ref = self._capture(d_slew, clk_slew, d_rises, hold, libbench.FAR_NS)
         if ref is None:
             raise sim.SimError(f"{self.cell}: no capture with D {libbench.FAR_NS} ns from the edge")
@@ -471,39 +569,107 @@ class Check:
             value = lo + (hi - lo) * (d_lo - limit) / (d_lo - d_hi)
         else:
             value = _first_passing(lambda j: in_time(j * fine), 8 * (k - 1), 8 * k, None) * fine
-        return {"value_ns": value, "clk_to_q_ns": ref}
+        return {"value_ns": value, "clk_to_q_ns": ref,
+                "capture_ns": self._capture_boundary(d_slew, clk_slew, d_rises, hold, k, (lowest, highest))}
+
+    def _capture_boundary(self, d_slew: float, clk_slew: float, d_rises: bool, hold: bool, start: int,
+                          grid: tuple[int, int]) -> float:
+        """The smallest D timing at which the edge still captures (_capture) with the stated clock phase after
+        it and with a short one (SETTLE_NS), the greater of the two (_widest): the pass/fail boundary no
+        constraint may lie below, for it must hold for every phase up to the stated one, and which end is the
+        harder depends on the entry (tspc_dff at typ: hold fall 61 ps after a long phase, -38 ps after a short
+        one; setup fall -66 and +41 ps). On the push-out's grid of 8 x SEARCH_PS (indices `grid`) from `start`,
+        the push-out's cell, at or above which it lies (the long phase's first runs are the push-out's), then to
+        SEARCH_PS within the cell found."""
+        fine = SEARCH_PS * 1e-3
+        captures = {phase: (lambda j, phase=phase: self._capture(d_slew, clk_slew, d_rises, hold, round(j * fine, 6),
+                                                                 phase) is not None)
+                    for phase in (libbench.CLK_PHASE_NS, SETTLE_NS)}
+        k = _widest({phase: (lambda k, c=c: c(8 * k)) for phase, c in captures.items()}, *grid, start)
+        if k is None or k == grid[0]:
+            raise sim.SimError(f"{self.cell}: no capture boundary within [{grid[0] * 8 * fine:g}, "
+                               f"{grid[1] * 8 * fine:g}] ns")
+        return round(_widest(captures, 8 * (k - 1) + 1, 8 * k, None) * fine, 6)
+
+    def _pulse_states(self) -> dict:
+        """The states the cell can be in at a pulse, name -> (full clock cycles before it, D, Q before the
+        tested edge, the phase after that edge long): tspc_dff captures 1 from Q = 0 and 0 from Q = 1, and a
+        pulse with D = Q must leave Q as it is; a divider's state is set by its count of cycles alone (D and Q
+        None: one and two cycles give Q = 0 and Q = 1, whichever way round, and _q_levels_covered holds the
+        runs to that). Each before a phase of libbench.CLK_PHASE_NS and of SETTLE_NS: a node the edge left
+        part-way resolves in it, and which is the harder depends on the pulse."""
+        base = ({"D&!Q": (1, 1, 0), "!D&Q": (1, 0, 1), "D&Q": (1, 1, 1), "!D&!Q": (1, 0, 0)} if self.dut.has_d
+                else {"1 cycle": (1, None, None), "2 cycles": (2, None, None)})
+        return {f"{name} {'long' if long else 'short'}": (*state, long)
+                for name, state in base.items() for long in (True, False)}
+
+    def _pulse(self, slew: float, high: bool, state: str, width: float) -> tuple[float, float]:
+        """Q (of VDD) just before the tested edge and after it, in `state`: full clock cycles (tspc_dff: one,
+        capturing D = Q before the pulse; a divider: as many as its state says), then the pulse, high or low,
+        whose rising edge is the tested one (a low pulse's is its end); tspc_dff's D moves to its value in the
+        phase before the pulse. The state's phase follows the tested edge (a high pulse's low phase after its
+        end; a low pulse's high phase, then a falling edge), and Q is read SETTLE_NS after it, so a half-toggled
+        Q that sinks back fails."""
+        vdd, full = self.pvt.vdd_v, slew / 0.6
+        cycles, d, q, long = self._pulse_states()[state]
+        phase = full + SETTLE_NS
+        after = full + (libbench.CLK_PHASE_NS if long else SETTLE_NS)
+        clk = [(1.0 + full + k * phase, 1 - k % 2, slew) for k in range(2 * cycles)]
+        t = clk[-1][0] + phase
+        if high:
+            clk += [(t, 1, slew), (t + width, 0, slew)]
+            t_test, t_d, stop = t, clk[-3][0] + SETTLE_NS / 2, t + width + after
+        else:
+            clk += [(t, 1, slew), (t + phase, 0, slew), (t + phase + width, 1, slew),
+                    (t + phase + width + after, 0, slew)]
+            t_test, t_d, stop = t + phase + width, t + SETTLE_NS / 2, t + phase + width + after + phase
+        sources = {"CLK": _edges(0, clk, vdd)}
+        if self.dut.has_d:
+            sources["D"] = _edges(q, [(t_d, d, 0.02)] if d != q else [], vdd)
+        name = state.replace("!", "n").replace("&", "_").replace(" ", "")
+        tag = f"mpw_{'h' if high else 'l'}_{slew:g}_{name}_{width:.5f}"
+        m = _measure(self.dut, self.pvt, tag, sources, {"Q": 0.001, "QB": 0.001}, stop,
+                     [f"q_pre FIND v(n_q) AT={t_test - full / 2:.4f}n", f"q_end FIND v(n_q) AT={stop - 0.01:.4f}n"],
+                     self.work, *((PHASE_STEP_PS, PHASE_RELTOL) if long else (ARC_STEP_PS,)))
+        pre, end = m["q_pre"] / vdd, m["q_end"] / vdd
+        if not _at(pre, round(pre)) or (q is not None and round(pre) != q):
+            raise sim.SimError(f"{self.cell}: Q = {pre:.2f} VDD before the tested edge of the {state} pulse "
+                               f"({'high' if high else 'low'}, {slew:g} ns): not the state it was meant to test")
+        return pre, end
 
     def _min_pulse(self, slew: float, high: bool, stated: float) -> float:
-        vdd, full = self.pvt.vdd_v, slew / 0.6
-
-        def works(width: float) -> bool:
-            t1 = 1.0 + full
-            t2 = t1 + full + SETTLE_NS
-            t3 = t2 + full + SETTLE_NS
-            if high:
-                clk = [(t1, 1, slew), (t2, 0, slew), (t3, 1, slew), (t3 + width, 0, slew)]
-                t_test, t_d = t3, t2 + SETTLE_NS / 2
-            else:
-                t4 = t3 + full + SETTLE_NS
-                clk = [(t1, 1, slew), (t2, 0, slew), (t3, 1, slew), (t4, 0, slew), (t4 + width, 1, slew)]
-                t_test, t_d = t4 + width, t3 + SETTLE_NS / 2
-            stop = clk[-1][0] + full + SETTLE_NS
-            sources = {"CLK": _edges(0, clk, vdd)}
-            if self.dut.has_d:
-                sources["D"] = _edges(0, [(t_d, 1, 0.02)], vdd)
-            m = _measure(self.dut, self.pvt, f"mpw_{'h' if high else 'l'}_{slew:g}_{width:.5f}", sources,
-                         {"Q": 0.001, "QB": 0.001}, stop,
-                         [f"q_pre FIND v(n_q) AT={t_test - full / 2:.4f}n", f"q_end FIND v(n_q) AT={stop - 0.01:.4f}n"],
-                         self.work, ARC_STEP_PS)
-            pre, end = m["q_pre"] / vdd, m["q_end"] / vdd
-            return (pre < 0.2 and end > 0.8) if self.dut.has_d else abs(end - pre) > 0.6
-
-        # widths from a full-swing pulse no wider than its ramps to 0.5 ns more, on a grid of SEARCH_PS
+        """The narrowest pulse (high or low) that works in every state of _pulse_states: the widest of their
+        narrowest, on a grid of SEARCH_PS from a full-swing pulse no wider than its ramps to 0.5 ns more.
+        A pulse works when Q ends where the tested edge should leave it: D (tspc_dff), !Q (a divider)."""
+        full = slew / 0.6
         res = SEARCH_PS * 1e-3
         width = lambda k: round(full + k * res, 6)
-        k = _first_passing(lambda k: works(width(k)), 0, round(0.5 / res), round((stated - full) / res))
+        levels: dict[str, list[float]] = {}
+
+        def works(state: str, k: int) -> bool:
+            pre, end = self._pulse(slew, high, state, width(k))
+            levels.setdefault(state, []).append(pre)
+            d = self._pulse_states()[state][1]
+            return _at(end, d if d is not None else 1 - round(pre))
+
+        highest = round(0.5 / res)
+        near = min(max(round((stated - full) / res), 0), highest)
+
+        def q_before(state: str) -> int:
+            """Q before the tested edge; a divider's from its run at the file's width."""
+            q = self._pulse_states()[state][2]
+            if q is None:
+                works(state, near)
+                q = round(levels[state][0])
+            return q
+
+        # the states whose tested edge raises Q first: they needed the widest pulse at every slew tried (both
+        # cells and corners, high and low pulses), and _widest costs least with the widest state first
+        order = sorted(self._pulse_states(), key=q_before)
+        k = _widest({st: (lambda k, st=st: works(st, k)) for st in order}, 0, highest, near)
         if k is None:
-            raise sim.SimError(f"{self.cell}: no pulse of {full + 0.5} ns works")
+            raise sim.SimError(f"{self.cell}: no pulse of {full + 0.5} ns works in every state")
+        _q_levels_covered(levels, f"{self.cell} {'high' if high else 'low'} pulse at {slew:g} ns")
         return width(k)
 
     def _divides(self, period_ns: float, slew_ns: float | None = None) -> bool:
@@ -634,8 +800,9 @@ class Check:
                     add(f"{pin}|{d}_transition|{s:g},{c:g}", tab(pin, f"{d}_transition", s, c, timing_type="rising_edge"),
                         trans)
                     q_edge = d if pin == "Q" else ("fall" if d == "rise" else "rise")
+                    # less the load's own C V^2 / 2: OpenSTA adds that itself, as switching power
                     add(f"{pin}|{d}_power|{s:g},{c:g}", tab(pin, f"{d}_power", s, c),
-                        energy[q_edge] - e_min[q_edge] / 2, ENERGY_FLOOR_PJ)
+                        energy[q_edge] - e_min[q_edge] / 2 - c * self.pvt.vdd_v ** 2 / 2, ENERGY_FLOOR_PJ)
                 out += self._arc_kind(cell, run, pin, f"{s:g},{c:g}")
         s, c = self.m["both_loaded"]
         arcs, _ = _arc_values(r[("arc_both", s, c)])
@@ -668,9 +835,11 @@ class Check:
                 for rises in (True, False):
                     got = r[(kind, rises)]
                     edge = "rise" if rises else "fall"
-                    add(f"D|{kind}_rising|{edge}_constraint|{ds:g},{cs:g}",
-                        tab("D", f"{edge}_constraint", ds, cs, timing_type=f"{kind}_rising"), got["value_ns"],
+                    table = tab("D", f"{edge}_constraint", ds, cs, timing_type=f"{kind}_rising")
+                    add(f"D|{kind}_rising|{edge}_constraint|{ds:g},{cs:g}", table, got["value_ns"],
                         scale=got["clk_to_q_ns"])
+                    out.append(self._not_failing(table, got["capture_ns"],
+                                                 f"D|{kind}_rising|{edge}_constraint|capture|{ds:g},{cs:g}"))
         for high, name in ((True, "rise_constraint"), (False, "fall_constraint")):
             for s in self.m["mpw_slews"][high]:
                 add(f"CLK|min_pulse_width|{name}|{s:g}",
@@ -686,6 +855,17 @@ class Check:
         for pin in self._inputs():
             add(f"{pin}|capacitance", lambda p=pin: float(cell.one("pin", p).attr("capacitance")), r[("cap", pin)])
         return out
+
+    def _not_failing(self, table, boundary: float, where: str) -> Finding:
+        """A setup or hold value (table: a function giving it) never on the failing side of the capture's
+        pass/fail boundary, to the search's resolution."""
+        try:
+            value = table()
+        except KeyError as e:
+            return Finding(self.key(*where.split("|")), False, f"missing: {e}")
+        return Finding(self.key(*where.split("|")), value >= boundary - SEARCH_PS * 1e-3,
+                       f"table {value:.6g} against the capture boundary {boundary:.6g} (Q read after the clock's "
+                       f"next phase): no lower than it by more than {SEARCH_PS:g} ps")
 
     def _arc_kind(self, cell: libparse.Group, run: dict, pin: str, where: str) -> list[Finding]:
         """timing_type, timing_sense, the output's function and the ff's next_state, from one arc run."""

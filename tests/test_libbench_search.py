@@ -36,10 +36,11 @@ def pushout_curve(x0_ns: float, tau_ns: float = 0.01, cliff_ns: float = -math.in
     return lambda x: None if x < cliff_ns else REF + 0.5 * REF * math.exp(-(x - x0_ns) / tau_ns)
 
 
-def fake_capture(curve):
-    def capture(dut, pvt, d_slew, clk_slew, d_rises, hold, offset_ns, settle_ns):
+def fake_capture(curve, cliffs=None):
+    """The push-out curve in every case; `cliffs` {CaptureCase: offset}: no capture below it in that case."""
+    def capture(dut, pvt, d_slew, clk_slew, d_rises, hold, offset_ns, settle_ns, case=B.CaptureCase()):
         (offset,) = yield [offset_ns]
-        return curve(offset)
+        return None if cliffs and offset < cliffs.get(case, -math.inf) else curve(offset)
     return capture
 
 
@@ -70,7 +71,7 @@ def test_a_cliff_before_the_pushout_gives_its_passing_side_and_the_margin(monkey
     monkeypatch.setattr(B, "_capture", fake_capture(pushout_curve(0.05, cliff_ns=cliff)))
     value, probes = run(point(0.0, B.SEED_STEP_NS))
     assert cliff + B.CLIFF_MARGIN_NS <= value <= cliff + B.CLIFF_MARGIN_NS + B.RESOLUTION_NS
-    assert probes <= B.SEARCH_PROBES
+    assert probes <= B.SEARCH_PROBES * len(B.capture_cases(False))     # each case's probes have their bound
 
 
 @pytest.mark.parametrize("cliff_below_ns", [0.0002, 0.0006, 0.0009, 0.0011, 0.003])
@@ -83,6 +84,27 @@ def test_the_constraint_is_the_later_of_the_pushout_and_the_cliff_plus_margin(mo
     want = max(root(0.05), cliff + B.CLIFF_MARGIN_NS)
     assert want - B.RESOLUTION_NS <= value <= want + B.RESOLUTION_NS, (value, want)
     assert value >= cliff + B.CLIFF_MARGIN_NS
+
+
+@pytest.mark.parametrize("hold", [False, True])
+@pytest.mark.parametrize("above_ns", [-0.003, 0.0005, 0.02])
+def test_a_cliff_of_another_case_moves_the_constraint(monkeypatch, hold, above_ns):
+    """Every case the edge can meet must capture: another case's boundary above the push-out point (or within
+    the margin below it) sets the constraint, in every position of the cases."""
+    for other in B.capture_cases(hold)[1:]:
+        cliff = root(0.05) + above_ns
+        monkeypatch.setattr(B, "_capture", fake_capture(pushout_curve(0.05), {other: cliff}))
+        search = B._constraint_point(FakeDut(), None, 0.1, 0.1, True, hold, REF, B.PUSHOUT, 0.0, B.SEED_STEP_NS,
+                                     1.0, "made up")
+        value, _ = run(search)
+        want = max(root(0.05), cliff + B.CLIFF_MARGIN_NS)
+        assert want - B.RESOLUTION_NS <= value <= want + B.RESOLUTION_NS, (other, value, want)
+        assert value >= cliff + B.CLIFF_MARGIN_NS
+
+
+def test_every_case_an_edge_can_meet_is_tried():
+    assert set(B.capture_cases(True)) == {B.CaptureCase(e, s) for e in (False, True) for s in (False, True)}
+    assert set(B.capture_cases(False)) == {B.CaptureCase(True, s) for s in (False, True)}
 
 
 def test_no_boundary_within_the_probe_bound_is_an_error(monkeypatch):

@@ -11,7 +11,16 @@ Just past, on a copy of each committed file, each must fail its comparison:
   tolerance allows (the two edges of a bare capacitive node cost the same under the kit's energy
   convention: exchanging them is no error);
 * every timing_sense and timing_type flipped, setup and hold exchanged, a function or next_state inverted;
-* leakage read 5 ns after the last edge instead of the stated time."""
+* leakage read 5 ns after the last edge instead of the stated time;
+* each setup and hold table just below the capture's pass/fail boundary (less the search's resolution), and
+  just above it, which passes.
+
+The files as they were before issue 28 (tests/cases/liberty_before_28) fail where an outside bench found
+them wrong: tspc_div2's min_pulse_width high (one Q state of two), Q and QB internal_power at the largest
+load (the load's C VDD^2 / 2 inside), tspc_dff's CLK fall_power when D&Q (not in its steady state), its typ
+hold fall_constraint (on the failing side of the capture), cell_leakage_power at typ (ngspice's rshunt).
+The worst-of-states reduction of the pulse width, the Q states a divider's pulse runs must cover and the
+rerun of a run that fails on its last step are tested on made-up values."""
 import copy
 import os
 import re
@@ -351,3 +360,122 @@ def test_the_checks_search_finds_one_index_from_any_start(boundary):
             return boundary is not None and k >= boundary
         assert libcheck._first_passing(passes, 0, 50, near) == boundary, (near, asked)
         assert len(asked) == len(set(asked)), (near, asked)
+
+
+# ---------------------------------------------------------------- issue 28: the corrected definitions
+
+@pytest.mark.parametrize("boundaries", [(10, 30), (30, 10), (10, 30, 20), (30, 20, 10)])
+def test_the_pulse_width_is_the_widest_of_the_states(boundaries):
+    """Each state's narrowest working pulse on unequal grid indices, in either order: the widest is what
+    works in every state, from any start, each state asked at most once at an index; with the widest state
+    first every other one costs a single run."""
+    for near in [None, 0, 15, 25, 40]:
+        asked = []
+        passes = {f"state {i}": (lambda k, b=b, i=i: asked.append((i, k)) or k >= b) for i, b in enumerate(boundaries)}
+        assert libcheck._widest(passes, 0, 50, near) == max(boundaries), (near, asked)
+        assert len(asked) == len(set(asked)), (near, asked)
+        if boundaries[0] == max(boundaries):
+            assert all(sum(i == j for i, _ in asked) == 1 for j in range(1, len(boundaries))), (near, asked)
+
+
+def test_the_pulse_width_is_none_where_a_state_never_works():
+    for order in [(None, 10), (10, None)]:
+        passes = {i: (lambda k, b=b: b is not None and k >= b) for i, b in enumerate(order)}
+        assert libcheck._widest(passes, 0, 50, 20) is None
+
+
+@pytest.mark.parametrize("levels, covered", [
+    ({"1 cycle": [0.99, 1.0], "2 cycles": [0.01]}, True),
+    ({"1 cycle": [0.0], "2 cycles": [1.01, 0.98]}, True),
+    ({"1 cycle": [0.0], "2 cycles": [0.1]}, False),       # both states at Q = 0
+    ({"1 cycle": [1.0], "2 cycles": [0.9]}, False),       # both at Q = 1
+    ({"1 cycle": [0.0, 1.0], "2 cycles": [1.0]}, False),  # one state at both levels
+])
+def test_a_dividers_pulse_states_must_cover_q_0_and_q_1(levels, covered):
+    if covered:
+        libcheck._q_levels_covered(levels, "made up")
+    else:
+        with pytest.raises(libcheck.sim.SimError, match="Q = 0 and Q = 1"):
+            libcheck._q_levels_covered(levels, "made up")
+
+
+def _constraint_table(lib: libparse.Group, cell: str, kind: str, edge: str) -> libparse.Group:
+    return next(t for pin, g, t in _tables(lib, cell)
+                if pin == "D" and g.attrs.get("timing_type") == f"{kind}_rising" and t.kind == f"{edge}_constraint")
+
+
+@pytest.mark.parametrize("corner", liberty.LIBERTY_CORNERS)
+def test_a_constraint_just_below_the_capture_boundary_fails(checks, corner):
+    """Each setup and hold table moved so that at the checked point it lies just past the capture's pass/fail
+    boundary less the search's resolution (fails) and just inside it (passes)."""
+    c = checks[("tspc_dff", corner)]
+    ds, cs = c.m["constraint_point"]
+    res = libcheck.SEARCH_PS * 1e-3
+    wrong = []
+    for kind in ("setup", "hold"):
+        for rises in (True, False):
+            edge = "rise" if rises else "fall"
+            boundary = c.m["results"][(kind, rises)]["capture_ns"]
+            key = c.key("D", f"{kind}_rising", f"{edge}_constraint", "capture", f"{ds:g},{cs:g}")
+            for shift, ok in ((-res - 1e-6, False), (-res + 1e-6, True)):
+                lib = copy.deepcopy(c.lib)
+                t = _constraint_table(lib, c.cell, kind, edge)
+                at = c.table("D", f"{edge}_constraint", timing_type=f"{kind}_rising", lib=lib).at(ds, cs)
+                _set_values(t, _values(t) + (boundary + shift - at))
+                if {f.key: f.ok for f in c.compare(lib)}[key] != ok:
+                    wrong.append(f"{kind} {edge} at the boundary {shift * 1e3:+.3f} ps")
+    assert wrong == []
+
+
+BEFORE_28 = os.path.join(os.path.dirname(__file__), "cases", "liberty_before_28")
+
+
+def _before_28(cell: str, corner: str) -> str:
+    """The committed file as it was before issue 28 (the same indices as the file measured now)."""
+    with open(os.path.join(BEFORE_28, lib_file(cell, corner).name)) as f:
+        return f.read()
+
+
+@pytest.mark.parametrize("cell, corner, words", [
+    ("tspc_div2", "typ", ["CLK", "min_pulse_width", "rise_constraint"]),    # one Q state of two: too narrow
+    ("tspc_div2", "slow", ["CLK", "min_pulse_width", "rise_constraint"]),
+    ("tspc_dff", "typ", ["CLK", "fall_power", "D&Q"]),                       # right after Q rose: not steady
+    ("tspc_dff", "slow", ["CLK", "fall_power", "D&Q"]),
+    ("tspc_dff", "typ", ["D", "hold_rising", "fall_constraint", "capture"]),  # on the failing side
+    ("tspc_dff", "slow", ["D", "hold_rising", "fall_constraint", "capture"]),
+    ("tspc_dff", "typ", ["cell_leakage_power"]),                             # the 1 Tohm shunts' current inside
+    ("tspc_div2", "typ", ["cell_leakage_power"]),
+])
+def test_the_files_before_issue_28_fail_where_an_outside_bench_found_them_wrong(checks, cell, corner, words):
+    found = checks[(cell, corner)].compare(_before_28(cell, corner))
+    assert _failed(found, *words), libcheck.report([f for f in found if all(w in f.key.split(".") for w in words[:2])])
+
+
+@pytest.mark.parametrize("cell, corner", FILES)
+def test_the_output_energies_before_issue_28_fail_with_the_load_inside(checks, cell, corner):
+    """Q and QB internal_power at the largest load checked held half the load's C VDD^2, which OpenSTA adds
+    again as switching power."""
+    c = checks[(cell, corner)]
+    s, load = c.m["arc_points"][-1]
+    found = {f.key: f for f in c.compare(_before_28(cell, corner))}
+    keys = [c.key(pin, f"{d}_power", f"{s:g},{load:g}") for pin in ("Q", "QB") for d in ("rise", "fall")]
+    assert [found[k].what for k in keys if found[k].ok] == []
+
+
+@pytest.mark.parametrize("at, retried", [(1.0, True), (1 + 0.9e-5, True), (1 - 0.9e-5, True),
+                                         (1 + 1.1e-5, False), (1 - 1.1e-5, False)])
+def test_only_a_run_that_fails_on_its_very_last_step_is_run_again(at, retried):
+    """ngspice's 'timestep too small' at the stop time (to the 6 digits it prints) is run again half a step
+    longer; anywhere before the stop it is the run's failure."""
+    stop_ns = 11.3366
+    log = (f"doAnalyses: TRAN:  Timestep too small; time = {stop_ns * at * 1e-9:.8e}, timestep = 1.25e-24: "
+           'trouble with node "vin_d#branch"')
+    assert libcheck._failed_on_its_last_step(log, stop_ns) == retried
+    assert not libcheck._failed_on_its_last_step("Error: measure  q_end  find(AT) : out of interval", stop_ns)
+
+
+@pytest.mark.parametrize("level, want, at", [(0.81, 1, True), (0.79, 1, False), (1.19, 1, True), (1.21, 1, False),
+                                             (0.19, 0, True), (0.21, 0, False), (-0.19, 0, True), (-0.21, 0, False)])
+def test_q_is_at_a_level_within_the_band_on_either_side(level, want, at):
+    """The one band that decides a capture, a toggle and the state a pulse run meant (LEVEL_BAND of VDD)."""
+    assert libcheck._at(level, want) == at

@@ -115,8 +115,8 @@ library (knip_tspc_dff_typ_1p20V_25C) {
           values ("0.071500, 0.090500, 0.099800, 0.104200, 0.106400, 0.166700, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0272, 0.031, 0.033, 0.034, 0.1, 0.3, 0.7, 1.2");
-          values ("0.045300, 0.051600, 0.055000, 0.056700, 0.057600, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0271, 0.0309, 0.0329, 0.034, 0.1, 0.3, 0.7, 1.2");
+          values ("0.045200, 0.051500, 0.054800, 0.056600, 0.057600, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
@@ -184,18 +184,18 @@ library (knip_tspc_dff_typ_1p20V_25C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.022730, 0.054800, 0.091310, 0.123130, 0.144450", \
-            "0.002860, 0.037040, 0.073400, 0.103640, 0.124800", \
-            "-0.024230, 0.018180, 0.061270, 0.088400, 0.107480", \
-            "-0.057400, -0.004120, 0.058480, 0.084960, 0.101620", \
-            "-0.082870, -0.022000, 0.064890, 0.093430, 0.107630");
+          values ("0.022790, 0.054850, 0.091420, 0.123220, 0.144450", \
+            "0.002940, 0.037120, 0.073520, 0.103760, 0.124900", \
+            "-0.024080, 0.018320, 0.061400, 0.088550, 0.107530", \
+            "-0.057230, -0.003920, 0.058750, 0.085170, 0.101660", \
+            "-0.082690, -0.021640, 0.065270, 0.093670, 0.107700");
         }
         fall_constraint (constraint_5x5) {
-          values ("-0.024390, -0.037450, -0.038270, 0.023160, 0.116560", \
-            "-0.022990, -0.048550, -0.054620, 0.006310, 0.108360", \
-            "-0.031990, -0.058800, -0.071620, -0.017190, 0.085860", \
-            "-0.030990, -0.060050, -0.077370, -0.028440, 0.068110", \
-            "-0.037110, -0.065170, -0.079490, -0.041560, 0.049630");
+          values ("-0.003290, -0.028850, -0.024300, 0.027000, 0.116710", \
+            "0.007090, -0.032970, -0.037920, 0.014630, 0.108340", \
+            "0.005320, -0.034990, -0.052690, -0.005640, 0.086320", \
+            "-0.009950, -0.043760, -0.059710, -0.018660, 0.068300", \
+            "-0.017240, -0.047550, -0.061250, -0.028950, 0.049760");
         }
       }
       internal_power () {

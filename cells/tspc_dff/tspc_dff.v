@@ -19,7 +19,7 @@ module tspc_dff (CLK, D, Q, QB);
     $setup(D, posedge CLK, 0.2960, notifier);
     $hold(posedge CLK, D, 0.1444, notifier);
     $width(posedge CLK, 0.0715, 0, notifier);
-    $width(negedge CLK, 0.0453, 0, notifier);
+    $width(negedge CLK, 0.0452, 0, notifier);
     $period(posedge CLK, 0.1955, notifier);
   endspecify
 endmodule

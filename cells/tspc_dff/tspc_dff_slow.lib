@@ -115,8 +115,8 @@ library (knip_tspc_dff_slow_1p08V_125C) {
           values ("0.109400, 0.149100, 0.169300, 0.178000, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0363, 0.0454, 0.0505, 0.0532, 0.1, 0.3, 0.7, 1.2");
-          values ("0.060500, 0.075600, 0.084200, 0.088700, 0.091400, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0364, 0.0454, 0.0504, 0.0532, 0.1, 0.3, 0.7, 1.2");
+          values ("0.060600, 0.075700, 0.084000, 0.088700, 0.091300, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {
@@ -184,18 +184,18 @@ library (knip_tspc_dff_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint (constraint_5x5) {
-          values ("0.036070, 0.074330, 0.135670, 0.194940, 0.235740", \
-            "0.009100, 0.049550, 0.110380, 0.168540, 0.209080", \
-            "-0.029280, 0.016610, 0.084930, 0.140980, 0.178600", \
-            "-0.078870, -0.028380, 0.061210, 0.123550, 0.158850", \
-            "-0.121300, -0.069180, 0.043710, 0.118520, 0.153070");
+          values ("0.036130, 0.074440, 0.135830, 0.195110, 0.236160", \
+            "0.009220, 0.049620, 0.110560, 0.168720, 0.209300", \
+            "-0.029130, 0.016780, 0.085160, 0.141280, 0.178850", \
+            "-0.078590, -0.028080, 0.061670, 0.123810, 0.159110", \
+            "-0.121000, -0.068760, 0.044290, 0.118990, 0.153410");
         }
         fall_constraint (constraint_5x5) {
-          values ("0.000220, -0.035880, -0.047250, -0.005370, 0.109060", \
-            "0.018410, -0.020940, -0.057810, -0.015930, 0.117000", \
-            "0.035150, -0.001200, -0.070320, -0.044690, 0.090490", \
-            "0.033890, -0.001460, -0.079080, -0.066700, 0.056480", \
-            "0.013860, -0.024740, -0.085860, -0.075230, 0.035950");
+          values ("0.008430, -0.018550, -0.023770, 0.023260, 0.110160", \
+            "0.031310, 0.006330, -0.021640, 0.024390, 0.119290", \
+            "0.058910, 0.031180, -0.012540, 0.009990, 0.102140", \
+            "0.075510, 0.044280, -0.014940, -0.010910, 0.076490", \
+            "0.064890, 0.031910, -0.034810, -0.029280, 0.054370");
         }
       }
       internal_power () {

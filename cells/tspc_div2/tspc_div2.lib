@@ -96,11 +96,11 @@ library (knip_tspc_div2_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
           index_1 ("0.02, 0.056, 0.0745, 0.0835, 0.0878, 0.1, 0.3, 0.7, 1.2");
-          values ("0.093300, 0.124100, 0.139100, 0.146400, 0.149700, 0.166700, 0.500000, 1.166700, 2.000000");
+          values ("0.093300, 0.124100, 0.139100, 0.146400, 0.149800, 0.166700, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0262, 0.0295, 0.0313, 0.0322, 0.1, 0.3, 0.7, 1.2");
-          values ("0.043700, 0.049200, 0.052100, 0.053700, 0.054600, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0263, 0.0296, 0.0313, 0.0322, 0.1, 0.3, 0.7, 1.2");
+          values ("0.043800, 0.049300, 0.052200, 0.053700, 0.054500, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {

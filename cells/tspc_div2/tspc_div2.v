@@ -18,7 +18,7 @@ module tspc_div2 (CLK, Q, QB);
     (CLK => Q) = (0.2820, 0.2357);
     (CLK => QB) = (0.2914, 0.3496);
     $width(posedge CLK, 0.0933, 0, notifier);
-    $width(negedge CLK, 0.0437, 0, notifier);
+    $width(negedge CLK, 0.0438, 0, notifier);
     $period(posedge CLK, 0.1487, notifier);
   endspecify
 endmodule

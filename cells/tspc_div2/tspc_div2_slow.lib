@@ -95,12 +95,12 @@ library (knip_tspc_div2_slow_1p08V_125C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw) {
-          index_1 ("0.02, 0.0856, 0.1, 0.3, 0.7, 1.2");
-          values ("0.142600, 0.201800, 0.214000, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0855, 0.1, 0.3, 0.7, 1.2");
+          values ("0.142500, 0.201700, 0.214000, 0.500000, 1.166700, 2.000000");
         }
         fall_constraint (mpw) {
-          index_1 ("0.02, 0.0354, 0.044, 0.0487, 0.0513, 0.1, 0.3, 0.7, 1.2");
-          values ("0.059000, 0.073300, 0.081200, 0.085500, 0.087800, 0.166700, 0.500000, 1.166700, 2.000000");
+          index_1 ("0.02, 0.0354, 0.0439, 0.0487, 0.0513, 0.1, 0.3, 0.7, 1.2");
+          values ("0.059000, 0.073200, 0.081100, 0.085500, 0.087900, 0.166700, 0.500000, 1.166700, 2.000000");
         }
       }
       internal_power () {

@@ -398,8 +398,9 @@ def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
               f"* Its constraints hold for clock phases up to {libbench.CLK_PHASE_NS / 1e3:g} µs (clocks of "
               f"{1e6 / (2 * libbench.CLK_PHASE_NS):g} kHz and faster at 50 % duty), each the worst over that range: near "
               "a pulse width's or a hold's boundary the edge leaves a node part-way, and it drifts while the next "
-              "phase lasts. " + ("Hold with D falling is up to 139 ps (typ) and 310 ps (slow) longer for it than "
-                                 "for a clock that falls 2 ns after its rising edge (README)." if name == "tspc_dff" else
+              "phase lasts. " + ("Setup and hold also hold with D settling in the high phase after the edge "
+                                 "before, as a flop of the same clock drives it, which makes hold with D falling "
+                                 "longer than D settling in the low phase (README)." if name == "tspc_dff" else
                                  "The high pulse is widest before a long low phase, the low pulse before a short "
                                  "high one (README)."),
               "* It powers up in either state (no reset); the Verilog model starts at Q = 0.",

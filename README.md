@@ -381,7 +381,7 @@ thresholds (read from the spec's `[liberty]`). What each entry is:
 | internal_power of D, by `when` (tspc_dff) | D pulses that are not captured, with CLK high and with CLK low, the mean over Q = 0 and 1 |
 | energy windows | each from its edge to the next event, every event the cell's own settling time after the ramp before it (below); a window whose last fifth holds over 1 % of its energy is an error, not a figure (the old 1 ns window closed while Q still charged 25 fF at slow). The CLK and D energy runs keep 2.5 ns windows: their length is part of what those entries are, and `knip.libcheck` uses the same |
 | settling time | measured once per cell and corner: rising CLK edges of 0.02 ns at the smallest and the largest load, 6 ns apart; settled is where the supply current above its quiet level has delivered all but 1 % of the edge's charge after the ramp. Events wait 3 × that (interpolated in load, at least 0.5 ns): tspc_dff at typ 0.26 ns at 1 fF and 0.98 ns at 50 fF measured, so 0.78 and 2.95 ns, where fixed 1.5 ns + 60 ns/pF stood before |
-| setup and hold (tspc_dff) | the D timing at which CLK→Q has grown by **20 %** over its value with D 2 ns from the edge (one reference per CLK slew, D's edge fast), Q within 10 % of VDD of the captured value the settling time after the clock's *next falling edge*, which comes **1 µs** after the measured edge (`libbench.CLK_PHASE_NS`), 5 × 5 grid of D and CLK slews; and never within **1 ps** of a D timing at which the capture fails outright: where the push-out point lies nearer, the constraint is that boundary (to 0.5 ps) plus 1 ps; values rounded up, never down. Near the boundary the edge leaves a node part-way and it drifts while CLK stays high (Q at 0.8 VDD and more for nanoseconds), so how long the phase lasts decides the capture: tspc_dff's hold fall boundary at typ and 1.2/1.2 ns slews lies 1 ps below a table taken with CLK falling 2 ns after the edge, 20–50 ps above it after 10 ns high, 50–100 ps after 30 and 100 ns, 120–130 ps after 1 µs (read with CLK still high, as before issue 28, the table lay 1–9 ps on the failing side even of the 2 ns boundary). The constraints hold for clock phases up to 1 µs (clocks of 500 kHz and faster at 50 % duty): hold fall grew by 14–139 ps at typ and 48–310 ps at slow; a short phase (CLK falling the settling time after the edge) gave every setup and hold entry within 0.5 ps of that or lower. Each point's search starts from the points before it (the plane through three neighbours; along the table's edges half the straight line's step), brackets with two probes 4 ps either side, and steps by secant on the logarithm of the push-out (which grows about exponentially as D nears the edge) until CLK→Q is within 0.5 ps of the limit or the bracket is 0.5 ps wide; at most 14 probes, else an error. That is the criterion the kit's own tables follow: over all 36 points of sg13g2_dfrbp_1's typ tables (schematic netlist, 1 fF loads) a 20 % push-out lands within 11 ps of the kit (mean 4 ps; 17.5 % fits best on average, 3.7 ps; 10 % is 13 ps pessimistic on average, pass/fail 18 ps optimistic and below the kit at every point). `tests/test_liberty_kit.py` runs this very bench on the kit flop at 8 points: within 3 % of CLK→Q of the kit's table each, pass/fail below it each |
+| setup and hold (tspc_dff) | the D timing at which CLK→Q has grown by **20 %** over its value with D 2 ns from the edge (one reference per CLK slew, D's edge fast), Q within 10 % of VDD of the captured value the settling time after the clock's *next falling edge*, which comes **1 µs** after the measured edge (`libbench.CLK_PHASE_NS`), 5 × 5 grid of D and CLK slews; and never within **1 ps** of a D timing at which the capture fails outright: where the push-out point lies nearer, the constraint is that boundary (to 0.5 ps) plus 1 ps; values rounded up, never down. Near the boundary the edge leaves a node part-way and it drifts while CLK stays high (Q at 0.8 VDD and more for nanoseconds), so how long the phase lasts decides the capture: tspc_dff's hold fall boundary at typ and 1.2/1.2 ns slews lies 1 ps below a table taken with CLK falling 2 ns after the edge, 20–50 ps above it after 10 ns high, 50–100 ps after 30 and 100 ns, 120–130 ps after 1 µs (read with CLK still high, as before issue 28, the table lay 1–9 ps on the failing side even of the 2 ns boundary). The constraints hold for clock phases up to 1 µs (clocks of 500 kHz and faster at 50 % duty) and for every case the edge can meet (`libbench.capture_cases`): the phase after it 1 µs or the settling time, and, for hold, D taking the value to hold in the high phase after the edge before (as a flop of the same clock drives it) or in the low phase before the edge. The push-out is searched in the first case (1 µs, D in the high phase); then the capture must hold 1 ps below the point in every case, else the constraint is the highest case's boundary plus 1 ps. At slow, D settling in the high phase moves hold fall's boundary 10–60 ps above D settling in the low phase, wherever in the high phase D moves. Each point's search starts from the points before it (the plane through three neighbours; along the table's edges half the straight line's step), brackets with two probes 4 ps either side, and steps by secant on the logarithm of the push-out (which grows about exponentially as D nears the edge) until CLK→Q is within 0.5 ps of the limit or the bracket is 0.5 ps wide; at most 14 probes, else an error. That is the criterion the kit's own tables follow: over all 36 points of sg13g2_dfrbp_1's typ tables (schematic netlist, 1 fF loads) a 20 % push-out lands within 11 ps of the kit (mean 4 ps; 17.5 % fits best on average, 3.7 ps; 10 % is 13 ps pessimistic on average, pass/fail 18 ps optimistic and below the kit at every point). `tests/test_liberty_kit.py` runs this very bench on the kit flop at 8 points: within 3 % of CLK→Q of the kit's table each, pass/fail below it each |
 | min_pulse_width | the narrowest CLK high and low pulse, reaching the rail, that still captures (toggles) with Q still right after the phase that follows, the **widest over every state** the pulse can meet (`libbench.pulse_states`: tspc_dff capturing 1 over Q = 0, 0 over Q = 1, and holding either; tspc_div2 after one and after two full cycles, so from Q = 0 and from Q = 1; each before a phase of 1 µs and one of the settling time: a high pulse needs 2–5 % more width before a long low phase, a low pulse more before a short high phase), to 0.25 ps, rounded up, by halving from a bracket around a guess (the ramp + 25 ps at the first slew; towards the kink the width's excess over its ramp about halves from point to point), at most 16 probes; each table has a point at the slew where the pulse stops being the flop's and becomes its own ramps', so it holds between its points |
 | min_period | the shortest period at which the cell toggles as a divide-by-2 (tspc_dff with QB wired to D), by `knip.division`, a log bisection from 0.5–16 GHz to 0.34 % (ten runs) |
 | max_transition, max_capacitance | the last slew (the cell still divides there: checked; with much slower clock edges a TSPC stops dividing, at typ between 1.5 and 2 ns) and the last load of the tables |
@@ -413,15 +413,15 @@ old script fails that), and the shortest leakage hold is the least state's in ei
 What issue 28 changed in the tables against 0652ebc (`python -m knip.liberty`, compared entry by entry
 with the copies kept in `tests/cases/liberty_before_28/`): cell_leakage_power −40 % (tspc_dff typ), −35 %
 (tspc_div2 typ), −9 and −8 % at slow (the shunt); tspc_div2's min_pulse_width high at 0.02 ns 0.0691 →
-0.0929 ns at typ and 0.1054 → 0.1372 ns at slow (the other state), tspc_dff's 0.0671 → 0.0712 and 0.0997 →
-0.1048 ns (capturing 0 over Q = 1), the low pulses within 1 ps; hold fall of tspc_dff +1.0 to +9.3 ps at typ
-and +1.4 to +15.1 ps at slow, every other setup and hold entry within 0.4 ps (Q read after the next
-falling edge, the 1 ps margin); CLK `fall D&Q` −0.95..−1.49 → −1.53..−1.77 fJ over the slews at typ (steady
+0.0933 ns at typ and 0.1054 → 0.1425 ns at slow (the other state, and a long phase after the pulse),
+tspc_dff's 0.0671 → 0.0715 and 0.0997 → 0.1094 ns, the low pulses within 0.7 ps; hold fall of tspc_dff +31
+to +140 ps at typ and +64 to +329 ps at slow (the 1 µs phase, D settling in the high phase before, Q read
+after the next falling edge, the 1 ps margin), every other setup and hold entry within 0.8 ps; CLK `fall D&Q` −0.95..−1.49 → −1.53..−1.77 fJ over the slews at typ (steady
 state), the other `when` energies within 0.01 fJ; Q and QB internal_power lower by ½·C·VDD² at each load
 (0.7 fJ at 1 fF to 36 fJ at 50 fF at typ; to within 0.014 fJ); delays within 0.22 ps (0.14 %), transitions
 within 0.61 ps (0.55 %), capacitances within 1.9 % (tspc_div2's CLK at typ, 9.09 → 9.26 fF), min_period
-within 1.1 % (tspc_div2 at typ, 0.1471 → 0.1487 ns: its 0.34 % search, and the shunt). `make characterise` without the
-shunt (932 decks, run afresh at 0652ebc with only that line removed) gave every divider figure of
+within 1.1 % (tspc_div2 at typ, 0.1471 → 0.1487 ns: its 0.34 % search, and the shunt). `make characterise`
+without the shunt (932 decks, run afresh at 0652ebc with only that line removed) gave every divider figure of
 `reports/measurements.json` back unchanged at its committed resolution, tspc_div2's lowest toggle rate
 (≤ 10 kHz at typ, 26.42 kHz at slow, a 5 % log bisection) among them.
 `tests/test_liberty_current.py` regenerates every Liberty
@@ -446,7 +446,35 @@ first checked point (setup and hold by 0.11 of CLK→Q, an energy under 1 fJ by 
 doubled and halved, rise and fall exchanged wherever the simulation tells them apart, every timing sense
 and type flipped, setup and hold exchanged, functions inverted, CLK→Q halved (the spec's fault
 `liberty_delay_halved`), leakage read 5 ns after the last edge. OpenSTA reads every file with the kit's
-without a warning and reports slews, capacitances, pulse widths and power from them. The fast corner is
+without a warning and reports slews, capacitances and pulse widths from them.
+
+**What OpenSTA's report_power gives** (`knip/powercheck.py`, `tests/test_power_sta.py`, `python -m
+knip.powercheck`). OpenSTA 3.1.0's report_power for one instance of each row cell, with its Liberty file,
+is held to the power ngspice draws from the cell's VDD in the same operation, on a deck of the check's own
+(the Magic R+C netlist): a 1 GHz clock, 0.1 ns CLK and D slews, 1, 10 and 25 fF on Q and on QB, tspc_dff
+with D moving once a period (Q toggles every cycle) and holding D = 1 and D = 0, tspc_div2 dividing; within
+10 % or 0.2 fJ a period, at typ and slow. With the committed files (internal + switching + leakage against
+ngspice): tspc_div2 +0.3 to +0.4 % at typ and +0.8 to +1.2 % at slow; tspc_dff +6.6 / +4.3 / +2.8 % at
+1 / 10 / 25 fF at typ and +7.3 / +4.8 / +3.4 % at slow; a flop holding D = 1 0.010 µW against −0.001 µW at
+typ (0.01 fJ a cycle), holding D = 0 +2.4 % (typ) and +3.3 % (slow). The files from before issue 28 (the
+copies in `tests/cases/liberty_before_28/`) failed it: their Q and QB tables held the loads' ½·C·VDD², which
+OpenSTA adds again as switching power, so tspc_dff came out +13 / +42 / +63 % at typ (both outputs loaded),
+tspc_div2 +6 / +36 / +58 %, and the flop holding D = 1 cost 0.6 fJ a cycle against 0.00 simulated. What
+OpenSTA can and cannot do:
+* tspc_dff: OpenSTA derives Q's activity from D's. The flop's remaining +1.6 to +1.7 µW at 1 GHz (+1.6 fJ a
+  period, most of the +6.6 % at 1 fF) is OpenSTA's own: it weighs each CLK and D `when` state by the product
+  of its pins' duties, as if D and Q were independent, where in this operation D = Q at every falling edge
+  and D ≠ Q at every rising one.
+* tspc_div2: OpenSTA gives Q and QB no activity. Its only input is the clock, whose pins OpenSTA's activity
+  propagation never visits, and its next_state names no pin; activity set on Q or QB (`set_power_activity
+  -pins`, `read_saif`, `read_vcd`, all of which OpenSTA reports as annotated) is not used, and no true
+  Liberty form of the cell changes that. report_power alone gives 9–20 % of the divider's power (the CLK
+  falling-edge energy only). What works is to declare the outputs as what they are, clocks at half the rate:
+  `create_generated_clock -name q -source [get_ports clk] -divide_by 2 [get_pins u1/Q]` and the same with
+  `-invert` on QB (the figures above); with the instance's own CLK pin as the source OpenSTA 3.1.0's timing
+  update does not end. `set_power_activity -global -activity 1 -duty 0.5` gives the same totals.
+  `tests/cases/block/block.sdc` declares no generated clocks for the block's divider, so a report_power of the
+  block undercounts it: that SDC times the block and is left as it is. The fast corner is
 not characterised yet: the block reuses the typical files there.
 
 **Block** (`make block`, `knip/flow.py`, `tests/cases/block/`): a 4-bit counter of kit flops, a

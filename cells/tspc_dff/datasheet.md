@@ -26,8 +26,8 @@ From `make liberty` (ngspice on the Magic R+C netlist; every entry and what it m
 | internal energy of an edge that switches Q (Q's and QB's tables), Q rising / falling (fJ) | 14.9 / 19.0 | 11.9 / 15.2 |
 | a clock cycle that keeps Q = 1 / Q = 0, CLK slew 0.1 ns (fJ) | 0.01 / 14.21 | 0.03 / 11.40 |
 | setup, D rise / fall, fastest slews / worst of the table (ns) | 0.006 / 0.061 / 0.296 | 0.013 / 0.091 / 0.467 |
-| hold, D rise / fall, fastest slews / worst of the table (ns) | 0.023 / -0.024 / 0.144 | 0.036 / 0.000 / 0.236 |
-| min pulse width high / low at CLK slew 0.02 ns, worst state (ns) | 0.071 / 0.045 | 0.109 / 0.060 |
+| hold, D rise / fall, fastest slews / worst of the table (ns) | 0.023 / -0.003 / 0.144 | 0.036 / 0.008 / 0.236 |
+| min pulse width high / low at CLK slew 0.02 ns, worst state (ns) | 0.071 / 0.045 | 0.109 / 0.061 |
 | min_period (ns) | 0.196 (5.12 GHz) | 0.323 (3.10 GHz) |
 | CLK capacitance (fF) / max_transition (ns) | 7.5 / 1.2 | 7.2 / 1.2 |
 | D capacitance (fF) / max_transition (ns) | 3.3 / 1.2 | 3.1 / 1.2 |
@@ -67,7 +67,7 @@ Plots of the divider built from this flop (`tspc_div2`, shared bench): [sensitiv
 * Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** clock frequency, set by leakage: <= 10 kHz at typ (25 C), 26.42 kHz at slow (125 C) on the row bench ("<=": it still divides at the search's floor); it lies far below any PLL reference rate, but a gated or stopped clock loses the state.
 * Wired as a divider (`tspc_div2`, D fed from S3), it runs free with no clock swing: with CLK held at VDD/2 every stage conducts like an inverter, and the loop D → X → Y → S3 → D holds three inversions, a ring oscillator. Its output frequency, measured on the shared bench: 0.593 GHz at typ (CLK at 0.60 V), 0.319 GHz at slow (CLK at 0.54 V). A clock that idles at mid-rail (an AC-coupled VCO that stops, say) leaves a free-running output, not a silent one.
 * Leakage depends on the time since the last edge: the switched nodes settle, then the floating ones drift. The Liberty's is read 1 µs after the last edge, per state, with the kit's PSP models and no resistor to ground in the decks (ngspice's `rshunt` adds current of its own); their mean is cell_leakage_power, as the kit's. After the read, a state holds while its supply power stays below 2× its reading and Q keeps its value: 3.7 µs at typ (25 C; shortest: `!CLK&D&!Q`); 1.8 µs at slow (125 C; shortest: `CLK&!D&Q`) (`make characterise`, measurements `leak_hold_us`). Beyond that, hot, a floating node nears mid-rail: the current runs away to microwatts or Q is lost, as with a stopped clock.
-* Its constraints hold for clock phases up to 1 µs (clocks of 500 kHz and faster at 50 % duty), each the worst over that range: near a pulse width's or a hold's boundary the edge leaves a node part-way, and it drifts while the next phase lasts. Hold with D falling is up to 139 ps (typ) and 310 ps (slow) longer for it than for a clock that falls 2 ns after its rising edge (README).
+* Its constraints hold for clock phases up to 1 µs (clocks of 500 kHz and faster at 50 % duty), each the worst over that range: near a pulse width's or a hold's boundary the edge leaves a node part-way, and it drifts while the next phase lasts. Setup and hold also hold with D settling in the high phase after the edge before, as a flop of the same clock drives it, which makes hold with D falling longer than D settling in the low phase (README).
 * It powers up in either state (no reset); the Verilog model starts at Q = 0.
 * CLK edges slower than 1.2 ns (20–80 %) are outside its tables (max_transition); with much slower ones the precharge and evaluate devices conduct together and it stops dividing.
 * Setup/hold follow a 20 % CLK→Q push-out (the criterion the kit's own tables follow, measured on its flop: README), not a pass/fail bisection, which is optimistic; and never lie within 1 ps of a D timing at which the capture fails outright.

@@ -24,7 +24,7 @@ From `make liberty` (ngspice on the Magic R+C netlist; every entry and what it m
 | CLK→QB rise / fall (ns) | 0.291 / 0.350 | 0.444 / 0.510 |
 | QB transition rise / fall (ns) | 0.087 / 0.091 | 0.135 / 0.153 |
 | internal energy of an edge that switches Q (Q's and QB's tables), Q rising / falling (fJ) | 18.9 / 23.8 | 15.2 / 19.1 |
-| min pulse width high / low at CLK slew 0.02 ns, worst state (ns) | 0.093 / 0.044 | 0.143 / 0.059 |
+| min pulse width high / low at CLK slew 0.02 ns, worst state (ns) | 0.093 / 0.044 | 0.142 / 0.059 |
 | min_period (ns) | 0.149 (6.72 GHz) | 0.247 (4.05 GHz) |
 | CLK capacitance (fF) / max_transition (ns) | 9.3 / 1.2 | 8.9 / 1.2 |
 | leakage 1 µs after the last edge, mean (min–max of 4 states) (pW) | 212 (91–255) | 1249 (623–1691) |
