@@ -497,10 +497,8 @@ CAPTURED = 0.1             # of VDD: Q this close to the captured value, read af
 # that works with 1 ns low after it fails with 1 us low (2-5 % wider needed). Every constraint holds for clock
 # phases up to this long (clocks of 500 kHz and faster at 50 % duty), the leakage's read time; the quiet phase
 # costs few time points (the step free up to a 50th of it: at 1.2/1.2 ns, the same boundary and Q within
-# 0.001 VDD of runs capped at 0.1 ns, in 500-600 time points instead of 10500). Setup and hold
-# are taken after the long phase only: with CLK falling the settling time after the edge instead, hold fall
-# of tspc_dff came out at least 12 ps (typ) and 46 ps (slow) lower at every point, and no other setup or hold
-# entry moved by more than 0.5 ps (the pulse widths take both lengths, PulseState).
+# 0.001 VDD of runs capped at 0.1 ns, in 500-600 time points instead of 10500). A short phase (the settling
+# time) is tried as well (CaptureCase, PulseState): which length is the harder one depends on the entry.
 CLK_PHASE_NS = 1000.0
 PHASE_TMAX_PS = CLK_PHASE_NS * 1e3 / 50     # the step's cap in runs with a long phase
 # Each point's search starts from its neighbours' results (_guess; for the first point of a table, from 0 with
@@ -511,7 +509,7 @@ PHASE_TMAX_PS = CLK_PHASE_NS * 1e3 / 50     # the step's cap in runs with a long
 SEED_STEP_NS = 0.05
 STEP_NS = 0.004
 RESOLUTION_NS = 0.0005
-SEARCH_PROBES = 14
+SEARCH_PROBES = 20
 # A constraint keeps this distance from the offset where capture fails outright (searched to RESOLUTION_NS):
 # the push-out point can lie within a picosecond of it, and an independent bench's decision another step away.
 CLIFF_MARGIN_NS = 0.001

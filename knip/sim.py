@@ -146,15 +146,22 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     return {name: data[:, i] for i, name in enumerate(header)}
 
 
+HBT = re.compile(r"\bnpn13g2", re.I)
+HBT_SHUNT_OHM = 1e12
+
+
 def deck(title: str, corner: Corner, body: str, *, includes: list[str] = (), control: str = "",
          method: str = "gear", klu: bool = False, options: tuple[str, ...] = ()) -> str:
     """A complete deck: corner libraries, temperature, `.option` lines of the bench's own (`options`),
     included netlists (converted for ngspice).
 
-    No convergence aid that adds current (no `.option rshunt`, which ties every node to ground through a
-    resistor): a cell's leakage is its own."""
+    No convergence aid that adds current, so a cell's leakage is its own, but where an HBT is in the deck:
+    there `.option rshunt` ties every node to ground through HBT_SHUNT_OHM (the VBIC model's operating point
+    at 125 C comes out NaN without it, in the ECL bias, headroom and device-gallery decks), 1 pA a volt
+    against the milliamperes of those circuits."""
+    shunt = [f".option rshunt={HBT_SHUNT_OHM:g}"] if HBT.search(body + "".join(includes)) else []
     parts = [f"* {title}", corner.libraries(), f".temp {corner.temp_c}",
-             f".option method={method}" + (" klu" if klu else ""),
+             f".option method={method}" + (" klu" if klu else ""), *shunt,
              *(f".option {o}" for o in options)]
     parts += [for_ngspice(text) for text in includes]
     # one thread a run: ngspice's default two OpenMP threads doubled the CPU time and gained no wall time

@@ -381,11 +381,11 @@ thresholds (read from the spec's `[liberty]`). What each entry is:
 | internal_power of D, by `when` (tspc_dff) | D pulses that are not captured, with CLK high and with CLK low, the mean over Q = 0 and 1 |
 | energy windows | each from its edge to the next event, every event the cell's own settling time after the ramp before it (below); a window whose last fifth holds over 1 % of its energy is an error, not a figure (the old 1 ns window closed while Q still charged 25 fF at slow). The CLK and D energy runs keep 2.5 ns windows: their length is part of what those entries are, and `knip.libcheck` uses the same |
 | settling time | measured once per cell and corner: rising CLK edges of 0.02 ns at the smallest and the largest load, 6 ns apart; settled is where the supply current above its quiet level has delivered all but 1 % of the edge's charge after the ramp. Events wait 3 × that (interpolated in load, at least 0.5 ns): tspc_dff at typ 0.26 ns at 1 fF and 0.98 ns at 50 fF measured, so 0.78 and 2.95 ns, where fixed 1.5 ns + 60 ns/pF stood before |
-| setup and hold (tspc_dff) | the D timing at which CLK→Q has grown by **20 %** over its value with D 2 ns from the edge (one reference per CLK slew, D's edge fast), Q within 10 % of VDD of the captured value the settling time after the clock's *next falling edge*, which comes **1 µs** after the measured edge (`libbench.CLK_PHASE_NS`), 5 × 5 grid of D and CLK slews; and never within **1 ps** of a D timing at which the capture fails outright: where the push-out point lies nearer, the constraint is that boundary (to 0.5 ps) plus 1 ps; values rounded up, never down. Near the boundary the edge leaves a node part-way and it drifts while CLK stays high (Q at 0.8 VDD and more for nanoseconds), so how long the phase lasts decides the capture: tspc_dff's hold fall boundary at typ and 1.2/1.2 ns slews lies 1 ps below a table taken with CLK falling 2 ns after the edge, 20–50 ps above it after 10 ns high, 50–100 ps after 30 and 100 ns, 120–130 ps after 1 µs (read with CLK still high, as before issue 28, the table lay 1–9 ps on the failing side even of the 2 ns boundary). The constraints hold for clock phases up to 1 µs (clocks of 500 kHz and faster at 50 % duty) and for every case the edge can meet (`libbench.capture_cases`): the phase after it 1 µs or the settling time, and, for hold, D taking the value to hold in the high phase after the edge before (as a flop of the same clock drives it) or in the low phase before the edge. The push-out is searched in the first case (1 µs, D in the high phase); then the capture must hold 1 ps below the point in every case, else the constraint is the highest case's boundary plus 1 ps. At slow, D settling in the high phase moves hold fall's boundary 10–60 ps above D settling in the low phase, wherever in the high phase D moves. Each point's search starts from the points before it (the plane through three neighbours; along the table's edges half the straight line's step), brackets with two probes 4 ps either side, and steps by secant on the logarithm of the push-out (which grows about exponentially as D nears the edge) until CLK→Q is within 0.5 ps of the limit or the bracket is 0.5 ps wide; at most 14 probes, else an error. That is the criterion the kit's own tables follow: over all 36 points of sg13g2_dfrbp_1's typ tables (schematic netlist, 1 fF loads) a 20 % push-out lands within 11 ps of the kit (mean 4 ps; 17.5 % fits best on average, 3.7 ps; 10 % is 13 ps pessimistic on average, pass/fail 18 ps optimistic and below the kit at every point). `tests/test_liberty_kit.py` runs this very bench on the kit flop at 8 points: within 3 % of CLK→Q of the kit's table each, pass/fail below it each |
+| setup and hold (tspc_dff) | the D timing at which CLK→Q has grown by **20 %** over its value with D 2 ns from the edge (one reference per CLK slew, D's edge fast), Q within 10 % of VDD of the captured value the settling time after the clock's *next falling edge*, which comes **1 µs** after the measured edge (`libbench.CLK_PHASE_NS`), 5 × 5 grid of D and CLK slews; and never within **1 ps** of a D timing at which the capture fails outright: where the push-out point lies nearer, the constraint is that boundary (to 0.5 ps) plus 1 ps; values rounded up, never down. Near the boundary the edge leaves a node part-way and it drifts while CLK stays high (Q at 0.8 VDD and more for nanoseconds), so how long the phase lasts decides the capture: tspc_dff's hold fall boundary at typ and 1.2/1.2 ns slews lies 1 ps below a table taken with CLK falling 2 ns after the edge, 20–50 ps above it after 10 ns high, 50–100 ps after 30 and 100 ns, 120–130 ps after 1 µs (read with CLK still high, as before issue 28, the table lay 1–9 ps on the failing side even of the 2 ns boundary). The constraints hold for clock phases up to 1 µs (clocks of 500 kHz and faster at 50 % duty) and for every case the edge can meet (`libbench.capture_cases`): the phase after it 1 µs or the settling time, and, for hold, D taking the value to hold in the high phase after the edge before (as a flop of the same clock drives it) or in the low phase before the edge. The push-out is searched in the first case (1 µs, D in the high phase); then the capture must hold 1 ps below the point in every case, else the constraint is the highest case's boundary plus 1 ps. At slow, D settling in the high phase moves hold fall's boundary 10–60 ps above D settling in the low phase, wherever in the high phase D moves. Each point's search starts from the points before it (the plane through three neighbours; along the table's edges half the straight line's step), brackets with two probes 4 ps either side, and steps by secant on the logarithm of the push-out (which grows about exponentially as D nears the edge) until CLK→Q is within 0.5 ps of the limit or the bracket is 0.5 ps wide; at most 20 probes in each case, else an error. That is the criterion the kit's own tables follow: over all 36 points of sg13g2_dfrbp_1's typ tables (schematic netlist, 1 fF loads) a 20 % push-out lands within 11 ps of the kit (mean 4 ps; 17.5 % fits best on average, 3.7 ps; 10 % is 13 ps pessimistic on average, pass/fail 18 ps optimistic and below the kit at every point). `tests/test_liberty_kit.py` runs this very bench on the kit flop at 8 points: within 3 % of CLK→Q of the kit's table each, pass/fail below it each |
 | min_pulse_width | the narrowest CLK high and low pulse, reaching the rail, that still captures (toggles) with Q still right after the phase that follows, the **widest over every state** the pulse can meet (`libbench.pulse_states`: tspc_dff capturing 1 over Q = 0, 0 over Q = 1, and holding either; tspc_div2 after one and after two full cycles, so from Q = 0 and from Q = 1; each before a phase of 1 µs and one of the settling time: a high pulse needs 2–5 % more width before a long low phase, a low pulse more before a short high phase), to 0.25 ps, rounded up, by halving from a bracket around a guess (the ramp + 25 ps at the first slew; towards the kink the width's excess over its ramp about halves from point to point), at most 16 probes; each table has a point at the slew where the pulse stops being the flop's and becomes its own ramps', so it holds between its points |
 | min_period | the shortest period at which the cell toggles as a divide-by-2 (tspc_dff with QB wired to D), by `knip.division`, a log bisection from 0.5–16 GHz to 0.34 % (ten runs) |
 | max_transition, max_capacitance | the last slew (the cell still divides there: checked; with much slower clock edges a TSPC stops dividing, at typ between 1.5 and 2 ns) and the last load of the tables |
-| leakage_power by `when` | supply power per (CLK, D, Q) state read 1 µs after the last edge, in decks with no resistor to ground (until 5957c82 every deck carried ngspice's `.option rshunt=1e12`, a 1 TΩ resistor from every node to ground, whose current was most of the leakage at typ: cell_leakage_power fell 287 → 171 pW for tspc_dff and 324 → 212 pW for tspc_div2, and 9 and 8 % at slow; the decks converge without it, and no aid that adds current replaced it); cell_leakage_power is the mean of the states, as the kit's. The switched nodes settle by the read, and later the floating ones drift: `make characterise` (`knip.leakdrift`) runs every state to 10 µs and states how long it holds (supply power under 2 × its reading, Q kept): tspc_dff 3.7 µs at typ (`!CLK&D&!Q`, a slow creep) and 1.8 µs at slow (`CLK&!D&Q`, Q lost between 2 and 5 µs), tspc_div2 every state to 10 µs at typ and 1.7 µs at slow (`CLK&Q`, the current runs away to microwatts), in the measurements as `leak_hold_us` and in the datasheets |
+| leakage_power by `when` | supply power per (CLK, D, Q) state read 1 µs after the last edge, in decks with no resistor to ground (until 5957c82 every deck carried ngspice's `.option rshunt=1e12`, a 1 TΩ resistor from every node to ground, whose current was most of the leakage at typ: cell_leakage_power fell 287 → 171 pW for tspc_dff and 324 → 212 pW for tspc_div2, and 9 and 8 % at slow; the row cells' decks, and every deck without an HBT, converge without it and no aid that adds current replaced it; a deck with an npn13G2 keeps it, as the VBIC model's operating point at 125 °C comes out NaN without it in the ECL bias, headroom and device-gallery decks, and there it adds 1 pA a volt against milliamperes: `knip.sim.deck`); cell_leakage_power is the mean of the states, as the kit's. The switched nodes settle by the read, and later the floating ones drift: `make characterise` (`knip.leakdrift`) runs every state to 10 µs and states how long it holds (supply power under 2 × its reading, Q kept): tspc_dff 3.7 µs at typ (`!CLK&D&!Q`, a slow creep) and 1.8 µs at slow (`CLK&!D&Q`, Q lost between 2 and 5 µs), tspc_div2 every state to 10 µs at typ and 1.7 µs at slow (`CLK&Q`, the current runs away to microwatts), in the measurements as `leak_hold_us` and in the datasheets |
 | capacitance | the charge a 0.1 ns ramp draws from the pin, rising and falling averaged, / VDD |
 
 **How the benches run** (`knip/libbench.py`). Every bench is a *search*: it asks for the transients it
@@ -515,11 +515,18 @@ commit of the history (it cannot rerun CI).
 `python -m knip.liberty tspc_dff --typ`, from scratch (`build/liberty/tspc_dff` removed), on two cores
 (`taskset -c 0,1`):
 
-| | 21e858b | 19b06b8 |
-|---|---|---|
-| wall time | 1120 s | 142 s |
-| CPU (Python and every ngspice it ran) | 2136 CPU-s, 173 jobs (one ngspice run per probe, about 1600 runs) | **214 CPU-s** (`tspc_dff.typ.liberty_cpu_s`), 76 searches in 75 rounds: 641 transients in 122 ngspice processes, and 12 divider runs of min_period and the slew reach |
-| output | the committed file | the committed file, byte for byte (run twice) |
+| | 21e858b | 19b06b8 | 4bde9ed (issue 28) |
+|---|---|---|---|
+| wall time | 1120 s | 142 s | 272 s |
+| CPU (Python and every ngspice it ran) | 2136 CPU-s, 173 jobs (one ngspice run per probe, about 1600 runs) | 214 CPU-s, 76 searches in 75 rounds: 641 transients in 122 ngspice processes, and 12 divider runs of min_period and the slew reach | **385 CPU-s** (`tspc_dff.typ.liberty_cpu_s`): 1083 transients (767 of setup and hold, 246 of pulse widths) and the same 12 divider runs |
+| output | the committed file | the committed file, byte for byte (run twice) | the committed file |
+
+**Not met:** the spec's target `liberty_cpu_tspc_dff_typ` (at most 267 CPU-s) is missed since issue 28 by
+385 CPU-s. What the entries now hold costs it: each setup and hold point is captured in every case an edge
+can meet (two for setup, four for hold, each after a 1 µs phase where one run before took 2 ns), each pulse
+width in eight states (tspc_dff) where one was tried; the other cases are tried only at the point found
+(one probe each where they hold) and the other pulse states only at the widest width so far. The figure
+moves with the machine's load: the same code beside other jobs took 418 CPU-s.
 
 Where the CPU went before: 4.3 million time points, two thirds of them in setup/hold probes (13.6 runs a
 point, each capped at 5 ps over 8 ns) and 12 % each in the pulse-width searches and the arcs (2 ps caps).
