@@ -58,6 +58,7 @@ issues is served; none was replaced.
 | `knip/divbench.py`, `knip/charz.py`, `knip/report.py` | the divider benches, the characterisation of every rival, the comparison report and datasheets |
 | `knip/measurements.py`, `knip/figcheck.py` | `reports/measurements.json` (every committed figure); CI's checks of each figure by simulations of their own |
 | `knip/rowbench.py`, `knip/modelcheck.py` | tspc_div2 against the kit flop on a square clock; the Verilog models against the extracted netlists |
+| `knip/leakdrift.py`, `knip/powercheck.py` | how long each row cell's leakage holds after its last edge (`leak_hold_us`); OpenSTA's report_power on each row cell against ngspice |
 | `knip/damage.py` | damaged copies of layouts, for the tests that prove a check can fail |
 | `knip/flow.py` | the OpenROAD-flow-scripts block with our row cells |
 
@@ -432,20 +433,33 @@ decks written apart from the benches', values read by ngspice's `.meas`, searche
 between table points (delays, transitions and Q/QB energies at three slews of the table between its
 loads, where bilinear interpolation holds to well under 1 % — between the slews of a 5-point table it is
 up to 3 % off on its own; setup and hold, pulse widths and CLK/D energies between slews), within the spec's
-`arc_tolerance` (10 %; for setup and hold 10 % of CLK→Q at that point). The largest disagreement of each
-entry type over both cells and corners (the committed files, `python -m knip.libcheck`): delays 0.7 %
-(2.0 % with the other output loaded as well), transitions 1.7 %, Q and QB energies 0.4 %, CLK and D
-energies 1.3 and 1.2 % (of the value, or of 1 fJ below it), setup and hold 2.3 % of CLK→Q, pulse widths
-2.4 %, min_period 0.5 %, leakage per state 4.9 % (tspc_div2 at slow, `!CLK&!Q`; cell_leakage_power 1.5 %),
-capacitance 1.8 %. The checks' arcs, energies and pulse widths run at a fixed 1 ps step where the benches
-run under truncation-error control, so a table that moved with the step would show. The checks' searches
+`arc_tolerance` (10 %; for setup and hold 10 % of CLK→Q at that point). The checks hold the entries to the
+definitions of issue 28 with stimuli of their own: every pulse-width state (tspc_dff capturing 1 and 0 and
+holding D = Q, the divider from Q = 0 and Q = 1) before a 1 µs and a 2 ns phase, the widest; the CLK
+energies each after a full cycle in its state; Q and QB energies less the load's ½·C·VDD²; setup and hold
+with Q read after a 1 µs high phase and its falling edge, and a finding of their own that the table is never
+below the capture's pass/fail boundary (after a 1 µs and a 2 ns phase, with D taking the value to hold
+inside the priming edge's falling ramp, a history the benches do not use) by more than 0.25 ps, at D 0.0447
+/ CLK 0.9165 ns, where the file from before issue 28 lay 4.9 ps on the failing side at typ. The largest
+disagreement of each entry type over both cells and corners (the committed files, `python -m
+knip.libcheck`): delays 1.0 % (2.0 % with the other output loaded as well), transitions 1.8 %, Q and QB
+energies 0.8 %, CLK and D energies 1.1 and 1.3 % (of the value, or of 1 fJ below it), setup and hold 0.9 %
+of CLK→Q, the capture boundary at least 1.3 ps below the table, pulse widths 5.2 % (tspc_div2's high pulse
+at slow), min_period 0.2 %, leakage per state 5.3 % (tspc_div2 at slow, `!CLK&!Q`; cell_leakage_power
+1.5 %), capacitance 1.9 %. The checks' arcs, energies and short-phase pulse widths run at a fixed 1 ps
+step where the benches run under truncation-error control, so a table that moved with the step would show;
+their runs with a 1 µs phase run under reltol 1e-5 with the step free up to 5 ns. The checks' searches
 start at the file's value and step on a fixed grid of their own resolution, widening until they bracket,
 so where they land does not depend on the file (a file far off costs more runs, not a wrong value). Each comparison has its just-past cases,
 which fail: every table and scalar moved on its own to 11 % above and 11 % below the simulation at its
 first checked point (setup and hold by 0.11 of CLK→Q, an energy under 1 fJ by 0.11 fJ), every table
 doubled and halved, rise and fall exchanged wherever the simulation tells them apart, every timing sense
 and type flipped, setup and hold exchanged, functions inverted, CLK→Q halved (the spec's fault
-`liberty_delay_halved`), leakage read 5 ns after the last edge. OpenSTA reads every file with the kit's
+`liberty_delay_halved`), leakage read 5 ns after the last edge; a setup or hold value just below the
+capture boundary. And the files from before issue 28 (`tests/cases/liberty_before_28/`) fail where an outside
+bench found them wrong: tspc_div2's high pulse width (typ and slow), CLK `fall D&Q` (the fall right after
+Q rose), hold fall on the failing side of the capture, cell_leakage_power at typ (the shunt's current), and
+Q and QB energies at the largest load checked (the load inside). OpenSTA reads every file with the kit's
 without a warning and reports slews, capacitances and pulse widths from them.
 
 **What OpenSTA's report_power gives** (`knip/powercheck.py`, `tests/test_power_sta.py`, `python -m
