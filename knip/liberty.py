@@ -21,12 +21,14 @@ What each entry is (every one checked in CI by knip.libcheck on decks of its own
   (it is the outputs'). Of D (tspc_dff): transitions that are not captured, with CLK high and with CLK low.
 * setup/hold (tspc_dff): the D timing at which CLK -> Q has grown by libbench.PUSHOUT over its value
   with D far from the edge (the kit's own criterion), on a 5 x 5 grid of D and CLK slews; never within
-  libbench.CLIFF_MARGIN_NS of a timing at which the capture fails (Q read after the clock's next falling
-  edge): there the constraint is that boundary plus the margin.
+  libbench.CLIFF_MARGIN_NS of a timing at which the capture fails in any case an edge can meet
+  (libbench.capture_cases: the phase after the edge libbench.CLK_PHASE_NS or the settling time, Q read after
+  its falling edge; for hold, D taking the value to hold in the high phase after the edge before or in the
+  low phase): there the constraint is the highest boundary plus the margin.
 * min_pulse_width: the narrowest CLK high and low pulse, reaching the rail, that still captures
   (toggles), by CLK slew, with table points towards the kink where the ramps take over: the widest over
   every state the pulse can meet (libbench.pulse_states: tspc_dff capturing 1 or 0 or holding; the divider
-  from Q = 0 and from Q = 1).
+  from Q = 0 and from Q = 1; each before a phase of libbench.CLK_PHASE_NS and of the settling time).
 * min_period: the shortest clock period at which the cell toggles as a divide-by-2 (tspc_div2 as it is,
   tspc_dff with QB wired to D), by knip.division's decision.
 * max_transition: the last slew of the tables, where the cell still toggles (checked); max_capacitance

@@ -396,9 +396,9 @@ def datasheet_text(name: str, path: Path = measurements.PATH) -> str:
               _self_osc_caveat(name, path),
               _leak_caveat(name, path),
               f"* Its constraints hold for clock phases up to {libbench.CLK_PHASE_NS / 1e3:g} µs (clocks of "
-              f"{1e6 / (2 * libbench.CLK_PHASE_NS):g} kHz and faster at 50 % duty), each the worst over that range: near "
-              "a pulse width's or a hold's boundary the edge leaves a node part-way, and it drifts while the next "
-              "phase lasts. " + ("Setup and hold also hold with D settling in the high phase after the edge "
+              f"{1e6 / (2 * libbench.CLK_PHASE_NS):g} kHz and faster at 50 % duty), each the worse of a phase of the "
+              "cell's settling time and one of that length after the edge: near a pulse width's or a hold's "
+              "boundary the edge leaves a node part-way, and it drifts while the next phase lasts. " + ("Setup and hold also hold with D settling in the high phase after the edge "
                                  "before, as a flop of the same clock drives it, which makes hold with D falling "
                                  "longer than D settling in the low phase (README)." if name == "tspc_dff" else
                                  "The high pulse is widest before a long low phase, the low pulse before a short "

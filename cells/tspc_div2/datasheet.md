@@ -88,7 +88,7 @@ Extractor: Magic R+C (kit magicrc, ext2spice with extresist). Plots: [sensitivit
 * Dynamic logic: S3 floats while CLK is low and X/Y while CLK is high, so there is a **lowest** clock frequency, set by leakage: <= 10 kHz at typ (25 C), 26.42 kHz at slow (125 C) on the row bench ("<=": it still divides at the search's floor); it lies far below any PLL reference rate, but a gated or stopped clock loses the state.
 * It runs free with no clock swing: with CLK held at VDD/2 every stage conducts like an inverter, and the loop D → X → Y → S3 → D holds three inversions, a ring oscillator. Its output frequency, measured on the shared bench: 0.593 GHz at typ (CLK at 0.60 V), 0.319 GHz at slow (CLK at 0.54 V). A clock that idles at mid-rail (an AC-coupled VCO that stops, say) leaves a free-running output, not a silent one.
 * Leakage depends on the time since the last edge: the switched nodes settle, then the floating ones drift. The Liberty's is read 1 µs after the last edge, per state, with the kit's PSP models and no resistor to ground in the decks (ngspice's `rshunt` adds current of its own); their mean is cell_leakage_power, as the kit's. After the read, a state holds while its supply power stays below 2× its reading and Q keeps its value: every state holds to 10 µs at typ; 1.7 µs at slow (125 C; shortest: `CLK&Q`) (`make characterise`, measurements `leak_hold_us`). Beyond that, hot, a floating node nears mid-rail: the current runs away to microwatts or Q is lost, as with a stopped clock.
-* Its constraints hold for clock phases up to 1 µs (clocks of 500 kHz and faster at 50 % duty), each the worst over that range: near a pulse width's or a hold's boundary the edge leaves a node part-way, and it drifts while the next phase lasts. The high pulse is widest before a long low phase, the low pulse before a short high one (README).
+* Its constraints hold for clock phases up to 1 µs (clocks of 500 kHz and faster at 50 % duty), each the worse of a phase of the cell's settling time and one of that length after the edge: near a pulse width's or a hold's boundary the edge leaves a node part-way, and it drifts while the next phase lasts. The high pulse is widest before a long low phase, the low pulse before a short high one (README).
 * It powers up in either state (no reset); the Verilog model starts at Q = 0.
 * CLK edges slower than 1.2 ns (20–80 %) are outside its tables (max_transition); with much slower ones the precharge and evaluate devices conduct together and it stops dividing.
 * Its shared-bench toggle rate (sine clock) is below the square-clock f_max: drive it from a buffer with sharp edges where the last GHz matters.
