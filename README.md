@@ -512,10 +512,15 @@ CPU each run took from the job slots. Measured on this machine, clean clone, emp
 change; the tree then differed from the one committed only in this README and the run records of
 `reports/measurements.json`), beside 21e858b (before it):
 
-| cores | 21e858b | 19b06b8 | longest stages at 19b06b8 |
-|---|---|---|---|
-| 8 | 39 min (2338 s; 2274 s in a second run), 404 passed | **7.1 min** (set-up 50 s, tests 376 s), 421 tests, 419 passed | test_liberty_current 369 s, test_figcheck_cases 368 s, test_figures 353 s, test_liberty 320 s, test_liberty_kit 226 s, test_gallery 155 s |
-| 2 (`taskset -c 0,1`) | 72 min (4331 s), 404 passed | **22.1 min** (set-up 50 s, tests 1274 s), 421 tests, 419 passed | test_liberty_current 534 s, test_figures 498 s, test_figcheck_cases 416 s, test_liberty 318 s, test_harness_faults 143 s, test_block 132 s |
+| cores | 21e858b | 19b06b8 | longest stages at 19b06b8 | 622f0d4 (issue 28) | longest stages at 622f0d4 |
+|---|---|---|---|---|---|
+| 8 | 39 min (2338 s; 2274 s in a second run), 404 passed | 7.1 min (set-up 50 s, tests 376 s), 421 tests, 419 passed | test_liberty_current 369 s, test_figcheck_cases 368 s, test_figures 353 s, test_liberty 320 s, test_liberty_kit 226 s, test_gallery 155 s | **9.8 min** (set-up 50 s, tests 538 s), 531 passed | test_liberty_current 475 s, test_figcheck_cases 460 s, test_liberty 441 s, test_figures 385 s, test_liberty_kit 258 s, test_models 192 s |
+| 2 (`taskset -c 0,1`) | 72 min (4331 s), 404 passed | 22.1 min (set-up 50 s, tests 1274 s), 421 tests, 419 passed | test_liberty_current 534 s, test_figures 498 s, test_figcheck_cases 416 s, test_liberty 318 s, test_harness_faults 143 s, test_block 132 s | **31.1 min** (set-up 41 s, tests 1825 s), 531 passed | test_liberty_current 889 s, test_figures 654 s, test_figcheck_cases 631 s, test_liberty 512 s, test_liberty_kit 172 s, test_block 119 s |
+
+At 622f0d4 (issue 28) CI takes 9 minutes more on two cores, within the spec's 35: the Liberty regeneration
+does what the corrected entries ask (every capture case and pulse state, `tspc_dff.typ.liberty_cpu_s`
+above), libcheck checks them in kind, and the leakage-hold figures and OpenSTA's power are checked by runs
+of their own (`test_figures`, `test_figcheck_cases`, `test_power_sta`). The margin left is 3.9 minutes.
 
 The two that failed at 19b06b8 are `tests/test_run_records.py`'s checks that these very records are
 committed: they could only be written once the runs had ended. Later clean-clone runs on 8 cores, all
