@@ -27,7 +27,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from . import bench, charz, division, divbench as B, kit, libbench, measurements as M, rowbench, sim, spec
+from . import bench, charz, division, divbench as B, kit, libbench, liberty, measurements as M, rowbench, sim, spec
 from .kit import BUILD
 
 WORK = BUILD / "figcheck"
@@ -335,9 +335,9 @@ def leak_findings(cell: str, corner: str, f: dict) -> list[Finding]:
     work = WORK / "leakdrift" / cell / corner
     key = lambda q: M.key(cell, corner, q)
     watch_ns = libbench.LEAK_WATCH_NS
-    settle = libbench.drive(dut, pvt, work, {"s": libbench.settling(dut, pvt, (0.001, 0.05))}, 1)["s"].at(0.001)
+    settle = liberty.settling(dut, pvt, work, 1).at(liberty.LOADS_PF[0])
     hold_ns = None if f["leak_hold_us"] is None else f["leak_hold_us"] * 1e3
-    states = {"&".join(p if v else f"!{p}" for p, v in s.items()): s for s in libbench.leakage_states(dut)}
+    states = {liberty.when(s): s for s in libbench.leakage_states(dut)}
     holds = lambda r: r is not None and r["q_kept"] and r["most"] <= libbench.DRIFT_LIMIT * r["read"]
     told, ok = [], True
     for when, state in states.items():

@@ -26,9 +26,7 @@ def measure(corner: str, jobs: int = 8) -> dict:
         for cell in liberty.CELLS:
             dut, work = bench.extracted(cell), WORK / cell / corner
             # the Liberty's own quiet time between edges, so each reading is the Liberty's value for its state
-            settle = libbench.drive(dut, pvt, work, {"s": libbench.settling(dut, pvt, (liberty.LOADS_PF[0],
-                                                                                       liberty.LOADS_PF[-1]))}, jobs)
-            quiet = settle["s"].at(liberty.LOADS_PF[0])
+            quiet = liberty.settling(dut, pvt, work, jobs).at(liberty.LOADS_PF[0])
             states = {liberty.when(s): libbench.leakage_hold_ns(dut, pvt, s, quiet) for s in libbench.leakage_states(dut)}
             holds = libbench.drive(dut, pvt, work, states, jobs)
             hold_ns, state = libbench.shortest_hold(holds)

@@ -504,8 +504,8 @@ PHASE_TMAX_PS = CLK_PHASE_NS * 1e3 / 50     # the step's cap in runs with a long
 # Each point's search starts from its neighbours' results (_guess; for the first point of a table, from 0 with
 # SEED_STEP_NS), probes STEP_NS either side of the guess, then steps by secant on the logarithm of the
 # push-out (_constraint_point) until CLK -> Q is within RESOLUTION_NS of the limit or the bracket is narrower
-# than it (where capture fails outright, by halving); at most SEARCH_PROBES probes, none further than
-# REACH_NS from the edge, else an error.
+# than it (where capture fails outright, by halving); at most SEARCH_PROBES probes in each capture case, none
+# further than REACH_NS from the edge, else an error.
 SEED_STEP_NS = 0.05
 STEP_NS = 0.004
 RESOLUTION_NS = 0.0005

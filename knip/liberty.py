@@ -100,6 +100,13 @@ def when(state: dict[str, int]) -> str:
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
+def settling(dut: bench.Dut, pvt: B.Pvt, work: Path, jobs: int = 8, progress=None, label: str = "") -> B.Settling:
+    """The cell's settling over the tables' loads (libbench.settling): every bench's events wait for it, those
+    with the smallest loads (constraints, energies, leakage) for .at(LOADS_PF[0])."""
+    return B.drive(dut, pvt, work, {"settle": B.settling(dut, pvt, (LOADS_PF[0], LOADS_PF[-1]))}, jobs, progress,
+                   label)["settle"]
+
+
 def characterise(dut: bench.Dut, pvt: B.Pvt, work: Path, jobs: int = 8, progress=None) -> Characterisation:
     """Every bench of one cell at one corner: the cell's settling first, then every table's searches side
     by side (knip.libbench.drive), the divider runs of min_period and the slew reach beside them."""
@@ -109,8 +116,7 @@ def characterise(dut: bench.Dut, pvt: B.Pvt, work: Path, jobs: int = 8, progress
         reach = side.submit(B.toggles_at_slew, dut, pvt, SLEWS_NS[-1], work)
         # a log bisection, one run a step, to (16 / 0.5)^(1/1024): 0.34 %
         fmax = side.submit(B.fmax_hz, dut, pvt, work, 0.5e9, 16e9, 10, 1)
-        settle = B.drive(dut, pvt, work, {"settle": B.settling(dut, pvt, (LOADS_PF[0], LOADS_PF[-1]))},
-                         jobs, progress, label)["settle"]
+        settle = settling(dut, pvt, work, jobs, progress, label)
         quiet = settle.at(LOADS_PF[0])
         searches = {}
         if dut.has_d:
